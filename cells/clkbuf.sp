@@ -3,8 +3,30 @@
 * =============================================================================
 
 .subckt clkbuf in out vdd vss
-xmp1  mid  in   vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=2
-xmn1  mid  in   vss  vss  sg13_lv_nmos  w=1u    l=0.13u
-xmp2  out  mid  vdd  vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=4
-xmn2  out  mid  vss  vss  sg13_lv_nmos  w=4u    l=0.13u  ng=2
+
+* input stage, light on the line tap
+xmp1   mid   in    vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2
+xmn1   mid   in    vss   vss  sg13_lv_nmos  w=2u    l=0.13u
+
+* output stage, about 60 ps rise into eight slicers and wire
+xmp2   out   mid   vdd   vdd  sg13_lv_pmos  w=24u   l=0.13u  ng=8
+xmn2   out   mid   vss   vss  sg13_lv_nmos  w=12u   l=0.13u  ng=4
+
+* -----------------------------------------------------------------------------
+* Fixed load
+* -----------------------------------------------------------------------------
+
+* The clock inverters of the slicers of seven more DQs sit here, so every copy
+* (the two taps, the two dummies and PD1) drives the load of eight DQs with
+* one real slicer at its output.
+xmpld  spare out   vdd   vdd  sg13_lv_pmos  w=28u   l=0.13u  ng=14
+xmnld  spare out   vss   vss  sg13_lv_nmos  w=14u   l=0.13u  ng=7
+* Loading the dummies lightly keeps their Miller charge near that of a real
+* slicer clock inverter (delay within 2 ps of eight real slicers).
+cspare spare vss   20f
+
+* estimated wire loads
+cwmid  mid   vss   2f
+cwout  out   vss   30f
+
 .ends clkbuf

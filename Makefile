@@ -1,0 +1,52 @@
+# =============================================================================
+# Makefile                     Build, tests and sign-off
+# =============================================================================
+
+PYTHON  ?= .venv/bin/python
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all venv test pytest signoff lane plots clean
+
+all: venv rtl
+
+# -----------------------------------------------------------------------------
+# Python environment
+# -----------------------------------------------------------------------------
+
+venv: .venv/stamp
+
+.venv/stamp: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet -e .
+	touch $@
+
+# -----------------------------------------------------------------------------
+# Logic for d_cosim
+# -----------------------------------------------------------------------------
+
+include rtl/rtl.mk
+
+# -----------------------------------------------------------------------------
+# Tests and sign-off
+# -----------------------------------------------------------------------------
+
+test: pytest signoff
+
+pytest: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@set -e; for config in $(SIGNOFF_CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config; \
+	done
+
+lane: all
+	signoff sim signoff/rx.toml lane --corner tt
+
+plots: all
+	$(PYTHON) -m rx.channel --plot doc/plots/channel_loss.png
+
+clean:
+	rm -rf build

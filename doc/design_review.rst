@@ -1,0 +1,180 @@
+=============================
+Read Receiver Design Review
+=============================
+
+1. Findings
+===========
+
+The plan of the receiver was reviewed before design work by reviewers who had
+only the requirements and the plan. Each finding below was shown with a failing
+case and the plan was changed. The table gives the failing case, its severity,
+the fix, and the test or run that covers it. The last column says whether that
+run exists in the project yet. Figures quoted in the runs are from the
+schematic at the typical corner unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Run exists
+   * - DR-1
+     - Stage 2 locked to the falling strobe edge, so the 20 to 40 mV receiver
+       offset shortened the high time and pulled both sampling points early,
+       by 42 to 48 ps at ss against the 40 ps row.
+     - serious
+     - Four equal segments locked over a whole strobe period, rising edge to
+       rising edge, with slicers clocked from rising edges at UI/2 and 3UI/2.
+     - The lane prints ``sample_even_ps`` and ``sample_odd_ps`` against the
+       eye centre at every corner. The tracking figure of the model is not
+       built.
+     - lane: yes. model: no
+   * - DR-2
+     - Bit 0 of a burst was never sampled, and the word alignment moved with
+       N1.
+     - serious
+     - A 2 tCK toggling preamble, the gate open from the first preamble edge,
+       and a bit slip in rx_deser2 set from N1.
+     - The lane sends a BL16 burst, a gap and a 256-bit burst and compares
+       both at the predicted slip. The logic-bench case with N1 of 1 and 2 is
+       not built.
+     - lane: yes. logic: no
+   * - DR-3
+     - The gate could not be closed from the word clock, and the last bits of
+       a burst were stranded when ``open`` reset the divider.
+     - serious
+     - dqs_gate closes itself after a programmed edge count, a 1.5 tCK
+       postamble flushes the pipeline, the divider release is retimed by
+       clk_e, and the read logic resets it one word cycle after the gate
+       closes.
+     - The lane's BL16 burst is isolated and must deliver its 16 bits. The
+       dqs_gate bench counts 11 edges for an isolated read. The logic-bench
+       sweep of strobe phase and gap is not built.
+     - lane, dqs_gate: yes. logic: no
+   * - DR-4
+     - A coarse select changed while the line input was high could add or
+       drop an edge and slip the divider.
+     - serious
+     - Fine codes change at any time, coarse codes only while the gate is
+       closed.
+     - The dcdl_edge bench steps the fine code during a passing edge and
+       counts output edges. The logic assertion is not built.
+     - dcdl_edge: yes. logic: no
+   * - DR-5
+     - The coarse step was half its real size, so eight fine positions gave
+       14 to 21 ps against the 15 ps row.
+     - serious
+     - 15 thermometer fine loads (16 positions) and, after the second review
+       below, 32 coarse cells.
+     - The dcdl bench over every code at tt, ss and ff (rows fine_step,
+       monotonic, range).
+     - yes
+   * - DR-6
+     - With 31 single-ended trim steps behind a gain of 1.8 to 2.5 the range
+       at the highest gain fell below the 45 mV row, and the last steps
+       compressed.
+     - serious
+     - A differential trim that moves unit capacitors from one integrating
+       node to the other, sized for 60 mV at the highest gain.
+     - The offset bench prints the preamp gain and the pad-referred offset at
+       all 64 codes of both slicers.
+     - yes
+   * - DR-7
+     - Strobe centring by the split alone could not reach the eye edges.
+     - serious
+     - Centring and the margin scan step dcdl open-loop across half a UI each
+       side of the lock point; the split takes the offset, limited to 8 steps.
+     - Logic-bench case with a strobe duty error and a DQ to DQS skew.
+     - no
+   * - DR-8
+     - Two bang-bang loops with sampling latency dithered by three steps, and
+       idle gaps fed stale samples.
+     - serious
+     - One vote per burst for each PD, marked fresh by a toggle, with the two
+       stages updated in alternate bursts.
+     - Logic closed around the model for 100 us at each corner.
+     - no
+   * - DR-9
+     - Drift during a 1 us idle gap was not tracked.
+     - serious
+     - A keep-alive read after 1 us of idle.
+     - Model tracking figure over a 60 mV ramp with 25% read bursts.
+     - no
+   * - DR-10
+     - The CPU budget was undercounted.
+     - minor
+     - A per-bench CPU table and a measured cost per simulated bit.
+     - The lane prints ``cpu_s_per_bit``.
+     - yes
+   * - DR-11
+     - Budget arithmetic errors in the half-eye margin, loop slew and range.
+     - minor
+     - Tables recomputed.
+     - None beyond the rows that the figures feed.
+     - not needed
+
+2. Second review
+================
+
+A second reading of the plan against the specification found the cases below.
+Each was checked with the shortest run that shows it, or kept open where the
+part is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Run exists
+   * - SR-1
+     - With a fixed count of 11 edges, two seamless reads (19 edges) left the
+       gate open with 3 counts, which cut the next isolated read short.
+     - serious
+     - The gate decides at preamble plus BL/2 edges. With arm high it counts
+       BL/2 more and decides again, with arm low it passes the postamble edge
+       and closes.
+     - The dqs_gate bench passes 11, 19 and 11 edges for an isolated read,
+       two seamless reads and a following isolated read.
+     - yes
+   * - SR-2
+     - An isolated BL16 read has too few strobe edges to deliver its last bits
+       when N1 = 1, and rx_deser2 gets no wclk edge after its second group.
+     - serious
+     - wclk rises from the last clk_o edge of each group, and rx_deser2 writes
+       a word on the edge of its second group. With N1 = 2 the 16 bits fill
+       exactly two groups. N1 = 1 still needs a third, partial group.
+     - The lane's isolated BL16 burst at N1 = 2. N1 = 1 is open and listed.
+     - lane: yes. N1 = 1: no
+   * - SR-3
+     - A calibration switch that ties a driven pad to Vref leaves up to 14 mV
+       across the switch, which the trim cancels as offset.
+     - serious
+     - A break-before-make changeover disconnects the pad from the preamp
+       input before Vref is connected.
+     - The offset bench searches through cal_en with the pad driven and
+       measures the residual from the pad.
+     - yes
+   * - SR-4
+     - In a seamless read stream a due coarse carry waits for a gap that never
+       comes, and the odd sampling point drifts 78 ps.
+     - serious
+     - The sequencer requests a read gap when a carry is pending, and the
+       tracking figure includes a 100% read stream.
+     - Logic and model, not built.
+     - no
+   * - SR-5
+     - A 950 ps line cannot step 312 ps each side of a lock point that lies
+       162 ps from its end, so centring moves the split by a false 31 ps.
+     - serious
+     - dcdl has 32 coarse cells for at least 1,250 ps at ff, and the logic
+       flags a passing window that reaches the end of the line.
+     - The dcdl bench prints the range at ff. The logic flag is not built.
+     - dcdl: yes. logic: no

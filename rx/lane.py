@@ -1,0 +1,718 @@
+# =============================================================================
+# lane.py                      Transistor read lane at one corner
+# =============================================================================
+
+import json
+import shutil
+import sys
+from dataclasses import asdict, dataclass, field
+
+import numpy as np
+
+from rx import deck, measure
+from rx.plots import plot_eye
+from rx.rawfile import read_raw
+from rx.vcd import bus_values, read_vcd
+from rx.spice import SimulationError, corner_from_environment, run_deck, run_decks
+from rx.stimulus import build_stream
+
+SEED = 0x7F
+GATE_COUNT = 10
+PREAMBLE_EDGES = 2
+
+# Trapezoidal integration with a 10 ps ceiling: gear with 5 ps took twice the
+# CPU time, and free steps fell to 2 ps on the channel's PWL edges.
+TRAN_OPTIONS = ".option method=trap"
+TRAN_STEP = "10p"
+
+FRONT_EDGES = 8
+STROBE_EDGE_V = 0.05
+SECANT_RUNS = 5
+WALK_RUNS = 4
+WALK_STEP = 4
+PROBE_JOBS = 2
+
+
+@dataclass
+class Codes:
+    vref_select: int = 0
+    trim_even: int = 0
+    trim_odd: int = 0
+    trim_pd1: int = 0
+    n1: int = 2
+    dcdl: int = 0
+    dcdl_q: int = 0
+    split: int = 0
+    gate_count: int = GATE_COUNT
+    slip: int = 0
+    how: dict = field(default_factory=dict)
+
+
+# -----------------------------------------------------------------------------
+# Netlist of the lane
+# -----------------------------------------------------------------------------
+
+def pads(pins=("dq", "dqs_t", "dqs_c")):
+    # Every termination enable is a logic level from its block's supply rail.
+    rail = {"dq": "vdd_dq", "dqs_t": "vdd_stb", "dqs_c": "vdd_stb"}
+    lines = ["* pads with termination on"]
+    lines += [f"xpad_{pin} pad_{pin} {rail[pin]} {rail[pin]} 0 dq_pad" for pin in pins]
+    return "\n".join(lines)
+
+
+def reference(codes):
+    taps = deck.rails(deck.one_hot(codes.vref_select, deck.VREF_TAPS), "vdd_dq")
+    return f"* reference\nxvref {taps} vref vdd_dq 0 vref_ladder"
+
+
+def data_sampler(codes):
+    even = deck.rails(deck.signed(codes.trim_even, deck.TRIM_BITS), "vdd_dq")
+    odd = deck.rails(deck.signed(codes.trim_odd, deck.TRIM_BITS), "vdd_dq")
+    return f"* data sampler\nxsamp pad_dq vref clk_e clk_o 0 {even} {odd} q_even q_odd vdd_dq 0 dq_sampler"
+
+
+def strobe_front(codes):
+    """Strobe receiver, gate, stage 1 line and PD1."""
+    count = deck.rails(deck.binary(codes.gate_count, 4), "vdd_stb")
+    line = deck.line_code(codes.dcdl, deck.DCDL_COARSE, "vdd_stb")
+    pd1 = deck.rails(deck.signed(codes.trim_pd1, deck.TRIM_BITS), "vdd_stb")
+    unused = deck.rails([0] * deck.TRIM_BITS, "vdd_stb")
+    return "\n".join([
+        "* strobe receiver, gate and stage 1",
+        "xdqs_rx pad_dqs_t pad_dqs_c dqs_rx_out vdd_stb 0 dqs_rx",
+        f"xgate dqs_rx_out arm {count} gated gate_open vdd_stb 0 dqs_gate",
+        "* the gate has no reset and starts closed",
+        ".ic v(gate_open)=0",
+        f"xdcdl gated dqs_edge {line} vdd_stb 0 dcdl",
+        "",
+        "* PD1 clocked through a sampling-clock buffer; its odd slicer idles",
+        "xbuf_pd1 dqs_edge clk_pd1 vdd_stb 0 clkbuf",
+        f"xpd1 pad_dqs_t pad_dqs_c clk_pd1 0 0 {pd1} {unused} q_pd1 q_pd1_odd vdd_stb 0 dq_sampler",
+    ])
+
+
+def strobe_quarter(codes):
+    """Stage 2: four segments, sampling taps and PD2."""
+    base = codes.dcdl_q
+    long_code = deck.line_code(base + codes.split, deck.DCDL_Q_COARSE, "vdd_stb")
+    short_code = deck.line_code(base - codes.split, deck.DCDL_Q_COARSE, "vdd_stb")
+    return "\n".join([
+        "* stage 2 segments",
+        f"xseg_a dqs_edge tap_a {long_code} vdd_stb 0 dcdl_q",
+        f"xseg_b tap_a    tap_b {short_code} vdd_stb 0 dcdl_q",
+        f"xseg_c tap_b    tap_c {long_code} vdd_stb 0 dcdl_q",
+        f"xseg_d tap_c    tap_d {short_code} vdd_stb 0 dcdl_q",
+        "",
+        "* sampling taps; b and d carry equal buffers so every segment sees one load",
+        "xbuf_e tap_a clk_e   vdd_stb 0 clkbuf",
+        "xbuf_b tap_b clk_b   vdd_stb 0 clkbuf",
+        "xbuf_o tap_c clk_o   vdd_stb 0 clkbuf",
+        "xbuf_d tap_d clk_d   vdd_stb 0 clkbuf",
+        "xpd2   tap_d dqs_edge q_pd2 vdd_stb 0 pd2",
+    ])
+
+
+def supplies():
+    return "\n".join([
+        "* supplies: one DQ path, the strobe path, and bench logic",
+        "vdq  vdd_dq  0 {vdd}",
+        "vstb vdd_stb 0 {vdd}",
+        "vlog vdd_log 0 {vdd}",
+    ])
+
+
+def read_logic(windows, name, node, corner):
+    """A read-logic output with real edges behind 200 ohm."""
+    points = deck.logic_pwl(windows, corner.vdd)
+    return "\n".join([
+        deck.pwl_source(f"v{name}", f"{node}_src", points),
+        f"r{name} {node}_src {node} 200",
+    ])
+
+
+def header(title, corner):
+    return "\n".join([
+        title,
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        deck.bench_includes(),
+    ])
+
+
+# -----------------------------------------------------------------------------
+# Calibration: stage 1
+# -----------------------------------------------------------------------------
+
+def strobe_front_deck(corner, stream, codes, raw_name="front.raw"):
+    burst = stream.bursts[0]
+    stop = burst.dqs_rise_s[FRONT_EDGES + 1] + 4e-9
+    return "\n".join([
+        header("stage 1 lock point of the strobe path", corner),
+        supplies(),
+        deck.far_end(stream, pins=("dqs_t", "dqs_c")),
+        pads(("dqs_t", "dqs_c")),
+        read_logic([(burst.arm_rise_s, stop)], "arm", "arm", corner),
+        strobe_front(codes),
+        TRAN_OPTIONS,
+        ".control",
+        f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_STEP}",
+        f"write {raw_name} v(pad_dqs_t) v(pad_dqs_c) v(clk_pd1) v(q_pd1) v(gated) v(xpd1.pre_p) v(xpd1.pre_n)",
+        ".endc",
+        ".end",
+    ])
+
+
+def strobe_edges(time, differential):
+    """Rising zero crossings of a strobe that idles at zero.
+
+    An idle strobe has both legs low, so its differential wanders about zero.
+    An edge counts where the differential rises through +STROBE_EDGE_V, and its
+    time is the last zero crossing before that.
+    """
+    marks = measure.crossings_s(time, differential, STROBE_EDGE_V, "rise")
+    zeros = measure.crossings_s(time, differential, 0.0, "rise")
+    edges = []
+    for mark in marks:
+        before = zeros[zeros <= mark]
+        edges.append(before[-1] if len(before) and mark - before[-1] < 1e-9 else mark)
+    return np.array(edges)
+
+
+def front_result(raw, corner, stream, n1):
+    """Lock-point delay, PD1 preamp delay and PD1 decisions of a stage 1 run."""
+    time = raw["time"]
+    pad = raw["v(pad_dqs_t)"] - raw["v(pad_dqs_c)"]
+    preamp = raw["v(xpd1.pre_p)"] - raw["v(xpd1.pre_n)"]
+    sources = strobe_edges(time, pad)
+    preamp_rise = strobe_edges(time, preamp)
+    clock_rise = measure.crossings_s(time, raw["v(clk_pd1)"], corner.vdd / 2, "rise")
+    if min(len(sources), len(clock_rise)) < FRONT_EDGES + 1:
+        raise SimulationError(f"stage 1 run passed {len(clock_rise)} clock edges of {len(sources)}")
+    used = range(FRONT_EDGES - 5, FRONT_EDGES)
+
+    # PD1 clock behind its own source edge, and the preamp's own delay
+    delay_s = float(np.mean([clock_rise[k] - sources[k] for k in used]))
+    preamp_s = float(np.median([preamp_rise[preamp_rise > t][0] - t for t in sources[2:FRONT_EDGES]]))
+
+    # PD1 decisions, read just before the next clock edge
+    decisions = held_values(time, raw["v(q_pd1)"], [clock_rise[k + 1] for k in used], corner.vdd, 0.1 * corner.ui_s)
+    late_value = 1 if n1 % 2 == 0 else 0
+    late = sum(1 for value in decisions if value == late_value) > len(decisions) / 2
+    return delay_s, preamp_s, late, decisions
+
+
+def lock_stage1(corner, stream, codes, folder):
+    """N1 and the dcdl code at PD1's transition.
+
+    A secant search on the measured delay lands near the lock point. PD1's
+    transition is then bracketed in steps of WALK_STEP codes and halved.
+    """
+    cpu = {"s": 0.0}
+    cache = {}
+    state = {"n1": 2}
+
+    def probe_many(wanted):
+        new = [code for code in dict.fromkeys(wanted) if code not in cache]
+        jobs = []
+        for code in new:
+            trial = Codes(**{**asdict(codes), "dcdl": code})
+            jobs.append((strobe_front_deck(corner, stream, trial, f"front_{code}.raw"),
+                         folder, f"front_{code}", [f"front_{code}.raw"]))
+        for code, (log, cpu_s) in zip(new, run_decks(jobs, PROBE_JOBS)):
+            cpu["s"] += cpu_s
+            cache[code] = read_raw(folder / f"front_{code}.raw")
+        return [front_result(cache[code], corner, stream, state["n1"]) for code in wanted]
+
+    def probe(code):
+        return probe_many([code])[0]
+
+    last = deck.DCDL_COARSE * (deck.FINE_LOADS + 1) - 1
+    (shortest, preamp_s, _, _), (longest, _, _, _) = probe_many([0, last])
+
+    # the lock point nearest mid-range, N1 of 2 first
+    choices = [n1 for n1 in (2, 1) if shortest < n1 * corner.ui_s + preamp_s < longest]
+    if not choices:
+        raise SimulationError(
+            f"no lock point in the line: {shortest * 1e12:.0f} to {longest * 1e12:.0f} ps")
+    state["n1"] = n1 = choices[0]
+    target = n1 * corner.ui_s + preamp_s
+
+    # secant on the delay
+    low, high = (0, shortest), (last, longest)
+    code = None
+    for _ in range(SECANT_RUNS):
+        guess = low[0] + (target - low[1]) / (high[1] - low[1]) * (high[0] - low[0])
+        guess = int(np.clip(round(guess), low[0] + 1, high[0] - 1))
+        if guess == code or high[0] - low[0] <= 2:
+            break
+        code = guess
+        delay, _, _, _ = probe(code)
+        if delay < target:
+            low = (code, delay)
+        else:
+            high = (code, delay)
+    code = code if code is not None else low[0]
+
+    # bracket PD1's transition, PROBE_JOBS codes at a time
+    late = probe(code)[2]
+    step = -WALK_STEP if late else WALK_STEP
+    early_code = late_code = None
+    for round_index in range(WALK_RUNS):
+        offsets = [step * (round_index * PROBE_JOBS + k + 1) for k in range(PROBE_JOBS)]
+        trials = [int(np.clip(code + offset, 0, last)) for offset in offsets]
+        results = probe_many(trials)
+        flipped = [trial for trial, result in zip(trials, results) if result[2] != late]
+        if flipped:
+            other = flipped[0]
+            previous = [code] + trials
+            inside = previous[previous.index(other) - 1]
+            early_code, late_code = (other, inside) if late else (inside, other)
+            break
+        if trials[-1] in (0, last):
+            raise SimulationError(f"PD1 keeps one decision up to the end of the line at code {trials[-1]}")
+    else:
+        raise SimulationError(f"PD1 did not change its decision within {WALK_RUNS * PROBE_JOBS * WALK_STEP} codes")
+    while abs(late_code - early_code) > 1:
+        middle = (early_code + late_code) // 2
+        if probe(middle)[2]:
+            late_code = middle
+        else:
+            early_code = middle
+    code = late_code
+    delay, _, _, decisions = probe(code)
+    how = (f"{len(cache)} runs of the strobe front end: secant on the pad-to-PD1-clock delay "
+           f"toward {target * 1e12:.0f} ps (N1 = {n1} plus the {preamp_s * 1e12:.0f} ps PD1 preamp), "
+           f"then PD1 changes its decision between codes {early_code} and {code} "
+           f"(delay {delay * 1e12:.0f} ps at {code}, decisions {decisions}); "
+           f"line {shortest * 1e12:.0f} to {longest * 1e12:.0f} ps")
+    return n1, code, cpu["s"], how
+
+
+# -----------------------------------------------------------------------------
+# Calibration: stage 2
+# -----------------------------------------------------------------------------
+
+def quarter_deck(corner, codes, raw_name="quarter.raw", cycles=8):
+    period = 2 * corner.ui_s
+    stop = (cycles + 1) * period
+    clock = f"pulse(0 {{vdd}} {period / 2:.4e} 60p 60p {period / 2 - 60e-12:.4e} {period:.4e})"
+    return "\n".join([
+        header("stage 2 segment delay", corner),
+        supplies(),
+        "* strobe edge through a kit buffer, as dcdl's output stage drives it",
+        f"vclk clk_src 0 {clock}",
+        "rclk clk_src clk_in 200",
+        "xdrive clk_in dqs_edge vdd_log 0 clkbuf",
+        strobe_quarter(codes),
+        TRAN_OPTIONS,
+        ".control",
+        f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_STEP}",
+        f"write {raw_name} v(dqs_edge) v(tap_d) v(q_pd2)",
+        ".endc",
+        ".end",
+    ])
+
+
+def quarter_result(raw, corner):
+    time = raw["time"]
+    start = measure.crossings_s(time, raw["v(dqs_edge)"], corner.vdd / 2, "rise")
+    end = measure.crossings_s(time, raw["v(tap_d)"], corner.vdd / 2, "rise")
+    if len(start) < 6 or len(end) < 4:
+        raise SimulationError("stage 2 run passed too few edges")
+    delays = [end[k] - start[k] for k in range(2, min(len(end), len(start)) - 1)]
+    return float(np.median(delays))
+
+
+def lock_stage2(corner, codes, folder):
+    """dcdl_q base code whose four segments come nearest one strobe period."""
+    cpu_s = 0.0
+    cache = {}
+    period = 2 * corner.ui_s
+
+    def probe_many(wanted):
+        nonlocal cpu_s
+        new = [code for code in dict.fromkeys(wanted) if code not in cache]
+        jobs = [(quarter_deck(corner, Codes(**{**asdict(codes), "dcdl_q": code, "split": 0}), f"quarter_{code}.raw"),
+                 folder, f"quarter_{code}", [f"quarter_{code}.raw"]) for code in new]
+        for code, (log, cpu) in zip(new, run_decks(jobs, PROBE_JOBS)):
+            cpu_s += cpu
+            cache[code] = quarter_result(read_raw(folder / f"quarter_{code}.raw"), corner)
+        return [cache[code] for code in wanted]
+
+    def probe(code):
+        return probe_many([code])[0]
+
+    last = deck.DCDL_Q_COARSE * (deck.FINE_LOADS + 1) - 1
+    probe_many([0, last])
+    if probe(0) >= period:
+        raise SimulationError(f"four segments at the lowest code take {probe(0) * 1e12:.0f} ps")
+    if probe(last) <= period:
+        raise SimulationError(f"four segments at the highest code take {probe(last) * 1e12:.0f} ps")
+    low, high = 0, last
+    while high - low > 1:
+        middle = (low + high) // 2
+        if probe(middle) < period:
+            low = middle
+        else:
+            high = middle
+    best = min((low, high), key=lambda code: abs(probe(code) - period))
+    how = (f"bisection over {len(cache)} runs of the four segments: code {best} gives "
+           f"{probe(best) * 1e12:.1f} ps against the {period * 1e12:.0f} ps period")
+    return best, cpu_s, how
+
+
+# -----------------------------------------------------------------------------
+# Calibration: reference and trims
+# -----------------------------------------------------------------------------
+
+def reference_deck(corner):
+    low = deck.rails(deck.one_hot(0, deck.VREF_TAPS), "vdd_dq")
+    high = deck.rails(deck.one_hot(deck.VREF_TAPS - 1, deck.VREF_TAPS), "vdd_dq")
+    return "\n".join([
+        header("pad high level and reference ladder span", corner),
+        supplies(),
+        "* driver held high",
+        "vsrc_dq src_dq 0 {vddq}",
+        "xdrv_dq src_dq far_dq 0 dram_driver",
+        "xch_dq far_dq pad_dq channel",
+        pads(("dq",)),
+        f"xlow  {low}  vref_low  vdd_dq 0 vref_ladder",
+        f"xhigh {high} vref_high vdd_dq 0 vref_ladder",
+        ".control",
+        "op",
+        "print v(pad_dq) v(vref_low) v(vref_high)",
+        ".endc",
+        ".end",
+    ])
+
+
+def choose_reference(corner, folder):
+    log, cpu_s = run_deck(reference_deck(corner), folder, "reference")
+    values = {}
+    for name in ("pad_dq", "vref_low", "vref_high"):
+        found = [line.split("=")[-1] for line in log.splitlines() if line.strip().startswith(f"v({name})")]
+        if not found:
+            raise SimulationError(f"reference run printed no v({name})")
+        values[name] = float(found[-1])
+    target = values["pad_dq"] / 2
+    step = (values["vref_high"] - values["vref_low"]) / (deck.VREF_TAPS - 1)
+    select = int(round((target - values["vref_low"]) / step))
+    if not 0 <= select < deck.VREF_TAPS:
+        raise SimulationError(f"pad mid-level {target:.3f} V lies outside the ladder")
+    how = (f"pad high level {values['pad_dq'] * 1e3:.1f} mV from an operating point of driver, "
+           f"channel and pad; ladder {values['vref_low'] * 1e3:.1f} to {values['vref_high'] * 1e3:.1f} mV; "
+           f"tap {select} is nearest the mid-level {target * 1e3:.1f} mV")
+    return select, cpu_s, how
+
+
+def trim_deck(corner, codes, raw_name="trim.raw", cycles=6):
+    period = 2 * corner.ui_s
+    stop = (cycles + 1) * period
+    even = deck.rails(deck.signed(codes.trim_even, deck.TRIM_BITS), "vdd_dq")
+    odd = deck.rails(deck.signed(codes.trim_odd, deck.TRIM_BITS), "vdd_dq")
+    clock = f"pulse(0 {{vdd}} {{delay}} 60p 60p {period / 2 - 60e-12:.4e} {period:.4e})"
+    return "\n".join([
+        header("sampler offset with the calibration switch closed", corner),
+        supplies(),
+        "* pad driven low; cal_en ties the preamp input to vref",
+        "vsrc_dq src_dq 0 0",
+        "xdrv_dq src_dq far_dq 0 dram_driver",
+        "xch_dq far_dq pad_dq channel",
+        "xpad_dq pad_dq vdd_dq vdd_dq 0 dq_pad",
+        reference(codes),
+        "* sampling clocks through their buffers",
+        "vclk_e ce_src 0 " + clock.replace("{delay}", f"{period / 2:.4e}"),
+        "vclk_o co_src 0 " + clock.replace("{delay}", f"{period:.4e}"),
+        "rclk_e ce_src ce_in 200",
+        "rclk_o co_src co_in 200",
+        "xbuf_e ce_in clk_e vdd_stb 0 clkbuf",
+        "xbuf_o co_in clk_o vdd_stb 0 clkbuf",
+        f"xsamp pad_dq vref clk_e clk_o vdd_dq {even} {odd} q_even q_odd vdd_dq 0 dq_sampler",
+        TRAN_OPTIONS,
+        ".control",
+        f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_STEP}",
+        f"write {raw_name} v(clk_e) v(clk_o) v(q_even) v(q_odd)",
+        ".endc",
+        ".end",
+    ])
+
+
+def slicer_decisions(raw, corner, clock, output):
+    time = raw["time"]
+    edges = measure.crossings_s(time, raw[f"v({clock})"], corner.vdd / 2, "rise")
+    if len(edges) < 4:
+        raise SimulationError(f"trim run passed {len(edges)} edges of {clock}")
+    reads = [edge + 0.9 * 2 * corner.ui_s for edge in edges[1:-1]]
+    reads = [t for t in reads if t < time[-1]]
+    return [int(np.interp(t, time, raw[f"v({output})"]) > corner.vdd / 2) for t in reads]
+
+
+def choose_trims(corner, codes, folder):
+    """Trim codes of both slicers at the decision boundary with inputs shorted."""
+    cpu_s = 0.0
+    cache = {}
+
+    def probe_many(keys):
+        nonlocal cpu_s
+        new = [key for key in dict.fromkeys(keys) if key not in cache]
+        jobs = []
+        for even, odd in new:
+            trial = Codes(**{**asdict(codes), "trim_even": even, "trim_odd": odd})
+            name = f"trim_{even}_{odd}"
+            jobs.append((trim_deck(corner, trial, f"{name}.raw"), folder, name, [f"{name}.raw"]))
+        for (even, odd), (log, cpu) in zip(new, run_decks(jobs, PROBE_JOBS)):
+            cpu_s += cpu
+            raw = read_raw(folder / f"trim_{even}_{odd}.raw")
+            ones_even = measure.ones_fraction(slicer_decisions(raw, corner, "clk_e", "q_even"))
+            ones_odd = measure.ones_fraction(slicer_decisions(raw, corner, "clk_o", "q_odd"))
+            cache[(even, odd)] = (ones_even, ones_odd)
+        return [cache[key] for key in keys]
+
+    def probe(even, odd):
+        return probe_many([(even, odd)])[0]
+
+    low_code, high_code = -(1 << (deck.TRIM_BITS - 1)), (1 << (deck.TRIM_BITS - 1)) - 1
+    at_low, at_high = probe_many([(low_code, low_code), (high_code, high_code)])
+    result = []
+    for side in (0, 1):
+        if (at_low[side] > 0.5) == (at_high[side] > 0.5):
+            raise SimulationError(f"slicer {('even', 'odd')[side]} does not flip over the trim range")
+        result.append([low_code, high_code, at_low[side] > 0.5])
+
+    for _ in range(deck.TRIM_BITS):
+        trial = [(low + high) // 2 for low, high, _ in result]
+        ones = probe(*trial)
+        for side in (0, 1):
+            low, high, low_is_one = result[side]
+            if high - low <= 1:
+                continue
+            if (ones[side] > 0.5) == low_is_one:
+                result[side][0] = trial[side]
+            else:
+                result[side][1] = trial[side]
+    even, odd = result[0][1], result[1][1]
+    how = (f"bisection over {len(cache)} runs with cal_en high and the pad driven low: "
+           f"even slicer flips between {result[0][0]} and {even}, odd between {result[1][0]} and {odd}")
+    return even, odd, cpu_s, how
+
+
+# -----------------------------------------------------------------------------
+# The lane
+# -----------------------------------------------------------------------------
+
+PREAMP_OUT = ("xsamp.pre_p", "xsamp.pre_n")
+RESET_S = 1e-9
+WORD_BITS = 16
+
+
+def deserialiser(codes, corner, folder):
+    slip = deck.rails(deck.binary(codes.slip, 4), "vdd_log")
+    evens = " ".join(f"d_even{bit}" for bit in (3, 2, 1, 0))
+    odds = " ".join(f"d_odd{bit}" for bit in (3, 2, 1, 0))
+    words = " ".join(f"word{bit}" for bit in reversed(range(WORD_BITS)))
+    image = deck.ROOT / "build" / "rtl" / "rx_deser2.vvp"
+    if not image.exists():
+        raise SimulationError(f"{image} is missing; run make rtl")
+
+    # ngspice lowers the case of sim_args, so the image is read from the run folder.
+    shutil.copyfile(image, folder / "rx_deser2.vvp")
+    return "\n".join([
+        "* deserialiser on transistors",
+        f"xdeser q_even q_odd clk_e clk_o run {evens} {odds} wclk vdd_dq 0 deser",
+        "",
+        "* 2:1 stage in d_cosim; slip and reset are logic levels from the rails",
+        f"aadc [wclk rst run {slip} {evens} {odds}]",
+        f"+ [wclk_d rst_n run_d slip3 slip2 slip1 slip0 de3 de2 de1 de0 do3 do2 do1 do0] bridge_in",
+        f".model bridge_in adc_bridge(in_low={{vdd / 2}} in_high={{vdd / 2}} rise_delay=1p fall_delay=1p)",
+        f"ardes [wclk_d rst_n run_d slip3 slip2 slip1 slip0 de3 de2 de1 de0 do3 do2 do1 do0]",
+        f"+ [{words} word_valid] rx_deser2",
+        '.model rx_deser2 d_cosim simulation="ivlng" sim_args=["rx_deser2.vvp"]',
+    ])
+
+
+def lane_deck(corner, stream, codes, folder):
+    words = " ".join(f"word{bit}" for bit in reversed(range(WORD_BITS)))
+    probes = " ".join([
+        "v(pad_dq) v(pad_dqs_t) v(pad_dqs_c) v(vref)",
+        f"v({PREAMP_OUT[0]}) v({PREAMP_OUT[1]})",
+        "v(clk_e) v(clk_o) v(clk_pd1) v(dqs_edge) v(tap_d)",
+        "v(q_pd1) v(q_pd2) v(q_even) v(q_odd) v(gate_open) v(wclk)",
+        "i(vdq) i(vstb)",
+    ])
+    return "\n".join([
+        header("read lane, pad to word", corner),
+        supplies(),
+        deck.far_end(stream),
+        pads(),
+        reference(codes),
+        data_sampler(codes),
+        strobe_front(codes),
+        strobe_quarter(codes),
+        "* read logic: arm and the deserialiser run window",
+        read_logic([(b.arm_rise_s, b.arm_fall_s) for b in stream.bursts], "arm", "arm", corner),
+        read_logic([(b.run_rise_s, b.run_fall_s) for b in stream.bursts], "run", "run", corner),
+        read_logic([(RESET_S, stream.stop_s)], "rst", "rst", corner),
+        deserialiser(codes, corner, folder),
+        TRAN_OPTIONS,
+        ".control",
+        f"tran {TRAN_STEP} {stream.stop_s:.4e} 0 {TRAN_STEP}",
+        f"write lane.raw {probes}",
+        f"eprvcd {words} word_valid > words.vcd",
+        ".endc",
+        ".end",
+    ])
+
+
+# -----------------------------------------------------------------------------
+# Lane figures
+# -----------------------------------------------------------------------------
+
+def received_words(vcd_path):
+    """(time, word) at each toggle of word_valid."""
+    vcd = read_vcd(vcd_path)
+    if "word_valid" not in vcd:
+        raise SimulationError(f"{vcd_path} has no word_valid")
+    words = bus_values(vcd, "word", WORD_BITS)
+    toggles = vcd["word_valid"]
+    result = []
+    for (time_s, value), (_, previous) in zip(toggles[1:], toggles[:-1]):
+        if value not in "01" or previous not in "01":
+            raise SimulationError(f"word_valid is {value} at {time_s * 1e9:.3f} ns")
+        if value == previous:
+            continue
+        current = [entry for entry in words if entry.time_s <= time_s + 1e-15]
+        if not current or current[-1].value is None:
+            raise SimulationError(f"word is unknown at {time_s * 1e9:.3f} ns")
+        result.append((time_s, current[-1].value))
+    return result
+
+
+def burst_errors(stream, words):
+    """Errors and bits over every burst, at the fixed alignment."""
+    errors = bits = 0
+    for index, burst in enumerate(stream.bursts):
+        start = burst.preamble_s
+        stop = stream.bursts[index + 1].preamble_s if index + 1 < len(stream.bursts) else stream.stop_s + 1e-9
+        inside = [word for time_s, word in words if start <= time_s < stop]
+        sent = burst.bits
+        got = measure.words_to_bits(inside, WORD_BITS) if inside else []
+        compared = min(len(sent), len(got))
+        if compared:
+            wrong, _ = measure.compare_bits(sent[:compared], got[:compared])
+            errors += wrong
+        # missing bits and extra words count as errors
+        errors += abs(len(sent) - len(got))
+        bits += len(sent)
+    return errors, bits
+
+
+def held_values(time, values, clock_edges, vdd, before_s):
+    reads = [edge - before_s for edge in clock_edges if edge - before_s > time[0]]
+    return [int(np.interp(t, time, values) > vdd / 2) for t in reads]
+
+
+def lane_figures(raw, corner, stream, codes, folder):
+    time = raw["time"]
+    burst = stream.bursts[-1]
+    ui = corner.ui_s
+    steady_start = burst.first_bit_s + 16 * ui
+    steady_stop = burst.first_bit_s + (len(burst.bits) - 8) * ui
+    figures = {}
+
+    # energy of one DQ path and the strobe path
+    supply = corner.vdd
+    window_bits = round((steady_stop - steady_start) / ui)
+    dq = measure.energy_pj_per_bit(time, -raw["i(vdq)"], supply, steady_start, steady_stop, window_bits)
+    strobe = measure.energy_pj_per_bit(time, -raw["i(vstb)"], supply, steady_start, steady_stop, window_bits)
+    figures["energy_dq_pj_per_bit"] = dq
+    figures["energy_strobe_pj_per_bit"] = strobe
+    figures["energy_pj_per_bit"] = dq + strobe
+
+    # eyes at the pad and at the preamp output
+    pad_width, pad_centre = measure.eye_width_ps(
+        time, raw["v(pad_dq)"] - raw["v(vref)"], ui, steady_start, steady_stop)
+    preamp = raw[f"v({PREAMP_OUT[0]})"] - raw[f"v({PREAMP_OUT[1]})"]
+    preamp_width, preamp_centre = measure.eye_width_ps(time, preamp, ui, steady_start, steady_stop)
+    figures["pad_eye_width_ps"] = pad_width
+    figures["eye_width_ps"] = preamp_width
+    figures["preamp_delay_ps"] = ((preamp_centre - pad_centre) % ui) * 1e12
+    window = {"positive": PREAMP_OUT[0], "negative": PREAMP_OUT[1], "ui_s": ui,
+              "start_s": steady_start, "stop_s": steady_stop, "centre_s": preamp_centre,
+              "title": f"preamp output, PRBS7 at {corner.gbps} Gb/s, {corner.name}, transistors"}
+    (folder / "eye_window.json").write_text(json.dumps(window, indent=1))
+    plot_eye(time, preamp, ui, steady_start, steady_stop, preamp_centre, folder / "eye.png", window["title"])
+
+    # sampling instants against the preamp eye centre, referred to the pad
+    for phase, clock in (("even", "v(clk_e)"), ("odd", "v(clk_o)")):
+        edges = measure.crossings_s(time, raw[clock], corner.vdd / 2, "rise")
+        edges = [t for t in edges if steady_start < t < steady_stop]
+        offsets, worst = measure.sampling_offset_ps(edges, preamp_centre, ui)
+        figures[f"sample_{phase}_ps"] = float(np.mean(offsets))
+        figures[f"sample_{phase}_worst_ps"] = worst
+
+    # phase detectors at the chosen codes
+    pd1_edges = [t for t in measure.crossings_s(time, raw["v(clk_pd1)"], corner.vdd / 2, "rise")
+                 if steady_start < t < steady_stop]
+    pd2_edges = [t for t in measure.crossings_s(time, raw["v(dqs_edge)"], corner.vdd / 2, "rise")
+                 if steady_start < t < steady_stop]
+    figures["pd1_ones_fraction"] = measure.ones_fraction(
+        held_values(time, raw["v(q_pd1)"], pd1_edges[1:], corner.vdd, 0.1 * ui))
+    figures["pd2_ones_fraction"] = measure.ones_fraction(
+        held_values(time, raw["v(q_pd2)"], pd2_edges[1:], corner.vdd, 0.1 * ui))
+    return figures
+
+
+# -----------------------------------------------------------------------------
+# Main
+# -----------------------------------------------------------------------------
+
+def main():
+    corner = corner_from_environment()
+    folder = corner.folder
+    stream = build_stream(seed=SEED, gbps=corner.gbps, vddq=corner.vddq)
+    cpu = {}
+    codes = Codes()
+
+    # codes from block runs at this corner
+    codes.vref_select, cpu["reference"], codes.how["vref_select"] = choose_reference(corner, folder / "reference")
+    codes.trim_even, codes.trim_odd, cpu["trims"], codes.how["trims"] = choose_trims(corner, codes, folder / "trims")
+    codes.trim_pd1 = codes.trim_even
+    codes.how["trim_pd1"] = "PD1 is the same cell as the data sampler and takes the even slicer's code"
+    training = build_stream(seed=SEED, gbps=corner.gbps, vddq=corner.vddq, burst_bits=(16,), lead_s=2e-9)
+    codes.n1, codes.dcdl, cpu["stage1"], codes.how["dcdl"] = lock_stage1(corner, training, codes, folder / "stage1")
+    codes.dcdl_q, cpu["stage2"], codes.how["dcdl_q"] = lock_stage2(corner, codes, folder / "stage2")
+    codes.slip = PREAMBLE_EDGES - codes.n1
+    codes.how["slip"] = (f"predicted: with N1 = {codes.n1} the first clk_e edge after release samples "
+                         f"bit {codes.n1 - PREAMBLE_EDGES}, so bit 0 is stream bit {codes.slip}")
+    codes.how["gate_count"] = "preamble of 2 rising edges plus BL/2 of BL16"
+    codes.how["split"] = "no static skew is trained in this lane"
+    (folder / "codes.json").write_text(json.dumps(asdict(codes), indent=1))
+
+    # the whole lane
+    lane_folder = folder / "lane"
+    lane_folder.mkdir(parents=True, exist_ok=True)
+    log, cpu["lane"] = run_deck(lane_deck(corner, stream, codes, lane_folder), lane_folder, "lane",
+                                ["lane.raw", "words.vcd"])
+    raw = read_raw(lane_folder / "lane.raw")
+    words = received_words(lane_folder / "words.vcd")
+    errors, bits = burst_errors(stream, words)
+    figures = {"errors": errors, "bits": bits, "words": len(words)}
+    figures.update(lane_figures(raw, corner, stream, codes, folder))
+    simulated_bits = sum(len(burst.bits) for burst in stream.bursts)
+    figures["cpu_s_per_bit"] = cpu["lane"] / simulated_bits
+    figures["cpu_s_calibration"] = sum(cpu.values()) - cpu["lane"]
+    figures.update({"n1": codes.n1, "dcdl_code": codes.dcdl, "dcdl_q_code": codes.dcdl_q,
+                    "vref_code": codes.vref_select, "slip": codes.slip})
+    (folder / "figures.json").write_text(json.dumps(figures, indent=1))
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, ValueError, OSError) as failure:
+        print(f"lane: {failure}", file=sys.stderr)
+        sys.exit(1)

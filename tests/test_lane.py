@@ -1,0 +1,205 @@
+# =============================================================================
+# test_lane.py                 Lane codes, word capture and error count
+# =============================================================================
+
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from rx import deck
+from rx.lane import burst_errors, held_values, received_words
+from rx.prbs import prbs7
+from rx.spice import SimulationError
+
+
+# =============================================================================
+# Static codes
+# =============================================================================
+
+def test_line_code_selects_coarse_and_fine():
+    nodes = deck.line_code(16 * 3 + 5, deck.DCDL_COARSE, "vdd").split()
+    select, fine = nodes[:deck.DCDL_COARSE], nodes[deck.DCDL_COARSE:]
+    assert len(fine) == deck.FINE_LOADS
+    # MSB first: sel3 is the fourth name from the end
+    assert [index for index, node in enumerate(reversed(select)) if node == "vdd"] == [3]
+    assert [index for index, node in enumerate(reversed(fine)) if node == "vdd"] == [0, 1, 2, 3, 4]
+
+
+def test_line_code_out_of_range_raises():
+    with pytest.raises(ValueError):
+        deck.line_code(deck.DCDL_Q_COARSE * 16, deck.DCDL_Q_COARSE, "vdd")
+    with pytest.raises(ValueError):
+        deck.line_code(-1, deck.DCDL_COARSE, "vdd")
+
+
+def test_signed_trim_is_twos_complement():
+    assert deck.signed(-1, 6) == [1, 1, 1, 1, 1, 1]
+    assert deck.signed(31, 6) == [0, 1, 1, 1, 1, 1]
+    assert deck.signed(-32, 6) == [1, 0, 0, 0, 0, 0]
+    assert deck.signed(2, 6) == [0, 0, 0, 0, 1, 0]
+    with pytest.raises(ValueError):
+        deck.signed(32, 6)
+
+
+def test_binary_is_msb_first():
+    assert deck.binary(10, 4) == [1, 0, 1, 0]
+    assert deck.rails(deck.binary(10, 4), "vdd_stb") == "vdd_stb 0 vdd_stb 0"
+    with pytest.raises(ValueError):
+        deck.binary(16, 4)
+
+
+# =============================================================================
+# Word capture
+# =============================================================================
+
+def words_vcd(entries, valid_unknown=False):
+    """ngspice eprvcd style: word0..word15 and word_valid, 1 fs timescale."""
+    names = [f"word{bit}" for bit in range(16)] + ["word_valid"]
+    codes = {name: chr(33 + index) for index, name in enumerate(names)}
+    lines = ["$timescale 1fs $end"]
+    lines += [f"$var wire 1 {codes[name]} {name} $end" for name in names]
+    lines += ["$enddefinitions $end", "#0"]
+    lines += [f"0{codes[name]}" for name in names]
+    valid = 0
+    for time_s, word in entries:
+        lines.append(f"#{round(time_s * 1e15)}")
+        lines += [f"{(word >> bit) & 1}{codes[f'word{bit}']}" for bit in range(16)]
+        valid ^= 1
+        lines.append(f"{'x' if valid_unknown else valid}{codes['word_valid']}")
+    return "\n".join(lines) + "\n"
+
+
+def test_received_words_at_each_toggle(tmp_path):
+    path = tmp_path / "words.vcd"
+    path.write_text(words_vcd([(10e-9, 0x1234), (20e-9, 0xBEEF), (30e-9, 0x0001)]))
+    words = received_words(path)
+    assert [word for _, word in words] == [0x1234, 0xBEEF, 0x0001]
+    assert words[1][0] == pytest.approx(20e-9)
+
+
+def test_received_words_unknown_valid_raises(tmp_path):
+    path = tmp_path / "words.vcd"
+    path.write_text(words_vcd([(10e-9, 0x1234)], valid_unknown=True))
+    with pytest.raises(SimulationError):
+        received_words(path)
+
+
+def test_received_words_missing_file_raises(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        received_words(tmp_path / "none.vcd")
+
+
+# =============================================================================
+# Error count
+# =============================================================================
+
+def two_bursts():
+    bits = prbs7(48)
+    bursts = [SimpleNamespace(bits=bits[:16], preamble_s=0.0),
+              SimpleNamespace(bits=bits[16:], preamble_s=50e-9)]
+    return SimpleNamespace(bursts=bursts, stop_s=100e-9), bits
+
+
+def pack(bits):
+    return [sum(bit << index for index, bit in enumerate(bits[k:k + 16])) for k in range(0, len(bits), 16)]
+
+
+def test_burst_errors_clean():
+    stream, bits = two_bursts()
+    words = list(zip([10e-9, 60e-9, 70e-9], pack(bits)))
+    assert burst_errors(stream, words) == (0, 48)
+
+
+def test_burst_errors_counts_one_flipped_bit():
+    stream, bits = two_bursts()
+    flipped = list(bits)
+    flipped[20] ^= 1
+    words = list(zip([10e-9, 60e-9, 70e-9], pack(flipped)))
+    assert burst_errors(stream, words) == (1, 48)
+
+
+def test_burst_errors_counts_missing_and_extra_words():
+    stream, bits = two_bursts()
+    words = pack(bits)
+    missing = [(10e-9, words[0]), (60e-9, words[1])]
+    assert burst_errors(stream, missing) == (16, 48)
+    extra = [(10e-9, words[0]), (12e-9, words[0]), (60e-9, words[1]), (70e-9, words[2])]
+    assert burst_errors(stream, extra) == (16, 48)
+
+
+def test_burst_errors_never_realigns():
+    stream, bits = two_bursts()
+    shifted = bits[1:] + [bits[0]]
+    words = list(zip([10e-9, 60e-9, 70e-9], pack(shifted)))
+    errors, compared = burst_errors(stream, words)
+    assert compared == 48 and errors > 10
+
+
+# =============================================================================
+# Phase detector reads
+# =============================================================================
+
+def test_held_values_reads_before_each_edge():
+    time = np.linspace(0, 10e-9, 1001)
+    values = np.where(time < 5e-9, 0.0, 1.2)
+    edges = [2e-9, 4e-9, 6e-9, 8e-9]
+    assert held_values(time, values, edges, 1.2, 0.1e-9) == [0, 0, 1, 1]
+    # a swapped waveform gives the swapped answer
+    assert held_values(time, 1.2 - values, edges, 1.2, 0.1e-9) == [1, 1, 0, 0]
+
+
+# =============================================================================
+# Strobe edges
+# =============================================================================
+
+def strobe(time, rises, ui=625e-12, swing=0.3, edge=150e-12):
+    """Differential strobe idling at zero, high then low for one UI from each rise."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise - edge / 2, points[-1][1]), (rise + edge / 2, swing),
+                   (rise + ui - edge / 2, swing), (rise + ui + edge / 2, -swing)]
+    end = rises[-1] + 2 * ui
+    points += [(end - edge / 2, -swing), (end + edge / 2, 0.0), (time[-1], 0.0)]
+    times, values = zip(*points)
+    return np.interp(time, times, values)
+
+
+def test_strobe_edges_ignore_idle_wander():
+    from rx.lane import strobe_edges
+    time = np.linspace(0, 12e-9, 24001)
+    rises = [2e-9 + k * 1.25e-9 for k in range(6)]
+    wander = 0.01 * np.sin(2 * np.pi * time / 0.37e-9)
+    edges = strobe_edges(time, strobe(time, rises) + wander)
+    assert len(edges) == len(rises)
+    # edges after the first cross zero from below, near each listed rise
+    assert np.allclose(edges[1:], rises[1:], atol=15e-12)
+
+
+def test_strobe_edges_of_an_inverted_strobe_fall_half_a_period_later():
+    from rx.lane import strobe_edges
+    time = np.linspace(0, 12e-9, 24001)
+    rises = [2e-9 + k * 1.25e-9 for k in range(6)]
+    edges = strobe_edges(time, -strobe(time, rises))
+    assert np.allclose(edges, [r + 625e-12 for r in rises], atol=15e-12)
+
+
+# =============================================================================
+# ngspice runs
+# =============================================================================
+
+def test_failing_deck_raises(tmp_path):
+    from rx.spice import run_decks
+    good = "good\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    broken = "broken\nv1 a 0 1\nxbad a 0 nosuchcell\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    (log, cpu_s), = run_decks([(good, tmp_path, "good", [])])
+    assert "v(a) = 1" in log
+    with pytest.raises(SimulationError):
+        run_decks([(good, tmp_path, "good", []), (broken, tmp_path, "broken", [])], parallel=2)
+
+
+def test_missing_output_raises(tmp_path):
+    from rx.spice import run_deck
+    deck = "quiet\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(SimulationError):
+        run_deck(deck, tmp_path, "quiet", ["never.raw"])
