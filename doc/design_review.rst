@@ -61,8 +61,9 @@ schematic at the typical corner unless a corner is named.
      - serious
      - Fine codes change at any time, coarse codes only while the gate is
        closed.
-     - The dcdl_edge bench steps the fine code during a passing edge and
-       counts output edges. The logic assertion is not built.
+     - The dcdl_edge bench steps all 15 fine loads at once near a passing
+       edge and counts output edges (10 of 10 at tt, not yet timed onto a
+       rising edge). The logic assertion is not built.
      - dcdl_edge: yes. logic: no
    * - DR-5
      - The coarse step was half its real size, so eight fine positions gave
@@ -71,8 +72,11 @@ schematic at the typical corner unless a corner is named.
      - 15 thermometer fine loads (16 positions) and, after the second review
        below, 32 coarse cells.
      - The dcdl bench over every code at tt, ss and ff (rows fine_step,
-       monotonic, range).
-     - yes
+       monotonic, range). Its first cut needed 2.4 CPU hours a corner and ran
+       only codes 0 to 31 at tt (fine steps 6.9 to 8.5 ps, a boundary step
+       of -4.2 ps). The fine loads were then resized and the sweep is not yet
+       complete, so the rows stay pending.
+     - partly
    * - DR-6
      - With 31 single-ended trim steps behind a gain of 1.8 to 2.5 the range
        at the highest gain fell below the 45 mV row, and the last steps
@@ -81,8 +85,11 @@ schematic at the typical corner unless a corner is named.
      - A differential trim that moves unit capacitors from one integrating
        node to the other, sized for 60 mV at the highest gain.
      - The offset bench prints the preamp gain and the pad-referred offset at
-       all 64 codes of both slicers.
-     - yes
+       all 64 codes of both slicers. Nominal run at tt: gain 2.07, range
+       -99.8 to +92.8 mV (even) and -98.9 to +95.7 mV (odd), largest step
+       5.08 mV against the 4 mV of the plan, residual 2.7 mV. Mismatch, ss and
+       ff are not run yet.
+     - tt only
    * - DR-7
      - Strobe centring by the split alone could not reach the eye edges.
      - serious
@@ -108,7 +115,9 @@ schematic at the typical corner unless a corner is named.
      - The CPU budget was undercounted.
      - minor
      - A per-bench CPU table and a measured cost per simulated bit.
-     - The lane prints ``cpu_s_per_bit``.
+     - The lane prints ``cpu_s_per_bit``. The first transistor lane ran at
+       about 45 CPU s per simulated ns, and 19 s/ns after the changes of the
+       note on lane CPU time, against about 1.6 s/ns estimated.
      - yes
    * - DR-11
      - Budget arithmetic errors in the half-eye margin, loop slew and range.
@@ -142,7 +151,8 @@ part is not built.
        BL/2 more and decides again, with arm low it passes the postamble edge
        and closes.
      - The dqs_gate bench passes 11, 19 and 11 edges for an isolated read,
-       two seamless reads and a following isolated read.
+       two seamless reads and a following isolated read, at tt, ss and ff,
+       with no gated pulse shorter than 600 ps.
      - yes
    * - SR-2
      - An isolated BL16 read has too few strobe edges to deliver its last bits
@@ -151,16 +161,20 @@ part is not built.
      - wclk rises from the last clk_o edge of each group, and rx_deser2 writes
        a word on the edge of its second group. With N1 = 2 the 16 bits fill
        exactly two groups. N1 = 1 still needs a third, partial group.
-     - The lane's isolated BL16 burst at N1 = 2. N1 = 1 is open and listed.
-     - lane: yes. N1 = 1: no
+     - The deser bench delivers the isolated BL16 word and four words of a
+       longer burst with no error at tt, and the lane's isolated BL16 burst
+       at N1 = 2. N1 = 1 is open and listed.
+     - lane, deser: yes. N1 = 1: no
    * - SR-3
      - A calibration switch that ties a driven pad to Vref leaves up to 14 mV
        across the switch, which the trim cancels as offset.
      - serious
      - A break-before-make changeover disconnects the pad from the preamp
        input before Vref is connected.
-     - The offset bench searches through cal_en with the pad driven and
-       measures the residual from the pad.
+     - The offset bench searches through cal_en with the pad driven to
+       0.36 V and measures the residual from the pad with cal_en low (2.7 mV
+       at tt, nominal). The lane's trim search also runs through cal_en with
+       the pad driven.
      - yes
    * - SR-4
      - In a seamless read stream a due coarse carry waits for a gap that never
@@ -176,5 +190,7 @@ part is not built.
      - serious
      - dcdl has 32 coarse cells for at least 1,250 ps at ff, and the logic
        flags a passing window that reaches the end of the line.
-     - The dcdl bench prints the range at ff. The logic flag is not built.
-     - dcdl: yes. logic: no
+     - The dcdl bench prints the range at ff. Stage 1 training measured
+       750 to 4,318 ps from the pad edge to the PD1 clock over the line at tt,
+       a range of 3,570 ps. The logic flag is not built.
+     - dcdl: partly. logic: no

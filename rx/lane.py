@@ -20,17 +20,19 @@ SEED = 0x7F
 GATE_COUNT = 10
 PREAMBLE_EDGES = 2
 
-# Trapezoidal integration with a 10 ps ceiling: gear with 5 ps took twice the
-# CPU time, and free steps fell to 2 ps on the channel's PWL edges.
-TRAN_OPTIONS = ".option method=trap"
-TRAN_STEP = "10p"
+# Trapezoidal integration with a 20 ps ceiling and a looser truncation check.
+# Every deck starts from uic after an idle lead-in, because the operating point
+# of the whole lane took longer than 7 ns of its transient.
+TRAN_OPTIONS = ".option method=trap trtol=40 reltol=5e-3"
+TRAN_STEP = "20p"
 
-FRONT_EDGES = 8
+FRONT_EDGES = 7
 STROBE_EDGE_V = 0.05
 SECANT_RUNS = 5
-WALK_RUNS = 4
-WALK_STEP = 4
 PROBE_JOBS = 2
+LONG_CODE = 256
+SHORT_MARGIN_S = 2.5e-9
+LONG_MARGIN_S = 6e-9
 
 
 @dataclass
@@ -143,9 +145,9 @@ def header(title, corner):
 # Calibration: stage 1
 # -----------------------------------------------------------------------------
 
-def strobe_front_deck(corner, stream, codes, raw_name="front.raw"):
+def strobe_front_deck(corner, stream, codes, raw_name="front.raw", margin_s=SHORT_MARGIN_S):
     burst = stream.bursts[0]
-    stop = burst.dqs_rise_s[FRONT_EDGES + 1] + 4e-9
+    stop = burst.dqs_rise_s[FRONT_EDGES + 1] + margin_s
     return "\n".join([
         header("stage 1 lock point of the strobe path", corner),
         supplies(),
@@ -155,7 +157,7 @@ def strobe_front_deck(corner, stream, codes, raw_name="front.raw"):
         strobe_front(codes),
         TRAN_OPTIONS,
         ".control",
-        f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_STEP}",
+        f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_STEP} uic",
         f"write {raw_name} v(pad_dqs_t) v(pad_dqs_c) v(clk_pd1) v(q_pd1) v(gated) v(xpd1.pre_p) v(xpd1.pre_n)",
         ".endc",
         ".end",
@@ -204,8 +206,10 @@ def front_result(raw, corner, stream, n1):
 def lock_stage1(corner, stream, codes, folder):
     """N1 and the dcdl code at PD1's transition.
 
-    A secant search on the measured delay lands near the lock point. PD1's
-    transition is then bracketed in steps of WALK_STEP codes and halved.
+    A secant search on the measured delay finds the code that puts the PD1
+    clock on the lock crossing. The slicer's own sampling instant lies later
+    than its clock edge, so PD1's transition is then searched inside a window
+    of 0.45 UI each side, where its decision is monotonic in the code.
     """
     cpu = {"s": 0.0}
     cache = {}
@@ -216,7 +220,8 @@ def lock_stage1(corner, stream, codes, folder):
         jobs = []
         for code in new:
             trial = Codes(**{**asdict(codes), "dcdl": code})
-            jobs.append((strobe_front_deck(corner, stream, trial, f"front_{code}.raw"),
+            margin = LONG_MARGIN_S if code > LONG_CODE else SHORT_MARGIN_S
+            jobs.append((strobe_front_deck(corner, stream, trial, f"front_{code}.raw", margin),
                          folder, f"front_{code}", [f"front_{code}.raw"]))
         for code, (log, cpu_s) in zip(new, run_decks(jobs, PROBE_JOBS)):
             cpu["s"] += cpu_s
@@ -230,7 +235,8 @@ def lock_stage1(corner, stream, codes, folder):
     (shortest, preamp_s, _, _), (longest, _, _, _) = probe_many([0, last])
 
     # the lock point nearest mid-range, N1 of 2 first
-    choices = [n1 for n1 in (2, 1) if shortest < n1 * corner.ui_s + preamp_s < longest]
+    choices = [n1 for n1 in (2, 1) if shortest + 0.45 * corner.ui_s < n1 * corner.ui_s + preamp_s
+               < longest - 0.45 * corner.ui_s]
     if not choices:
         raise SimulationError(
             f"no lock point in the line: {shortest * 1e12:.0f} to {longest * 1e12:.0f} ps")
@@ -238,54 +244,51 @@ def lock_stage1(corner, stream, codes, folder):
     target = n1 * corner.ui_s + preamp_s
 
     # secant on the delay
-    low, high = (0, shortest), (last, longest)
-    code = None
-    for _ in range(SECANT_RUNS):
-        guess = low[0] + (target - low[1]) / (high[1] - low[1]) * (high[0] - low[0])
-        guess = int(np.clip(round(guess), low[0] + 1, high[0] - 1))
-        if guess == code or high[0] - low[0] <= 2:
-            break
-        code = guess
-        delay, _, _, _ = probe(code)
-        if delay < target:
-            low = (code, delay)
-        else:
-            high = (code, delay)
-    code = code if code is not None else low[0]
+    points = {0: shortest, last: longest}
 
-    # bracket PD1's transition, PROBE_JOBS codes at a time
-    late = probe(code)[2]
-    step = -WALK_STEP if late else WALK_STEP
-    early_code = late_code = None
-    for round_index in range(WALK_RUNS):
-        offsets = [step * (round_index * PROBE_JOBS + k + 1) for k in range(PROBE_JOBS)]
-        trials = [int(np.clip(code + offset, 0, last)) for offset in offsets]
-        results = probe_many(trials)
-        flipped = [trial for trial, result in zip(trials, results) if result[2] != late]
-        if flipped:
-            other = flipped[0]
-            previous = [code] + trials
-            inside = previous[previous.index(other) - 1]
-            early_code, late_code = (other, inside) if late else (inside, other)
-            break
-        if trials[-1] in (0, last):
-            raise SimulationError(f"PD1 keeps one decision up to the end of the line at code {trials[-1]}")
-    else:
-        raise SimulationError(f"PD1 did not change its decision within {WALK_RUNS * PROBE_JOBS * WALK_STEP} codes")
-    while abs(late_code - early_code) > 1:
-        middle = (early_code + late_code) // 2
-        if probe(middle)[2]:
-            late_code = middle
-        else:
-            early_code = middle
+    def secant(goal):
+        low = max((c for c in points if points[c] <= goal), key=lambda c: points[c])
+        high = min((c for c in points if points[c] > goal), key=lambda c: points[c])
+        for _ in range(SECANT_RUNS):
+            if high - low <= 1:
+                break
+            guess = low + (goal - points[low]) / (points[high] - points[low]) * (high - low)
+            guess = int(np.clip(round(guess), low + 1, high - 1))
+            points[guess] = probe(guess)[0]
+            if points[guess] <= goal:
+                low = guess
+            else:
+                high = guess
+        return min((low, high), key=lambda c: abs(points[c] - goal))
+
+    centre = secant(target)
+
+    # window of monotonic PD1 decisions, then an n-ary search inside it
+    slope = (longest - shortest) / last
+    reach = int(round(0.45 * corner.ui_s / slope))
+    early_code = int(np.clip(centre - reach, 0, last))
+    late_code = int(np.clip(centre + reach, 0, last))
+    early_result, late_result = probe_many([early_code, late_code])
+    if early_result[2] or not late_result[2]:
+        raise SimulationError(
+            f"PD1 is not early at code {early_code} and late at code {late_code} around the lock point")
+    while late_code - early_code > 1:
+        span = late_code - early_code
+        trials = sorted({early_code + span * (k + 1) // (PROBE_JOBS + 1) for k in range(PROBE_JOBS)}
+                        - {early_code, late_code})
+        for trial, result in zip(trials, probe_many(trials)):
+            if result[2]:
+                late_code = min(late_code, trial)
+            else:
+                early_code = max(early_code, trial)
     code = late_code
     delay, _, _, decisions = probe(code)
     how = (f"{len(cache)} runs of the strobe front end: secant on the pad-to-PD1-clock delay "
-           f"toward {target * 1e12:.0f} ps (N1 = {n1} plus the {preamp_s * 1e12:.0f} ps PD1 preamp), "
-           f"then PD1 changes its decision between codes {early_code} and {code} "
+           f"toward {target * 1e12:.0f} ps (N1 = {n1} plus the {preamp_s * 1e12:.0f} ps PD1 preamp) "
+           f"gave code {centre}; PD1 then changes its decision between codes {early_code} and {code} "
            f"(delay {delay * 1e12:.0f} ps at {code}, decisions {decisions}); "
            f"line {shortest * 1e12:.0f} to {longest * 1e12:.0f} ps")
-    return n1, code, cpu["s"], how
+    return n1, code, target - delay, cpu["s"], how
 
 
 # -----------------------------------------------------------------------------
@@ -306,7 +309,7 @@ def quarter_deck(corner, codes, raw_name="quarter.raw", cycles=8):
         strobe_quarter(codes),
         TRAN_OPTIONS,
         ".control",
-        f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_STEP}",
+        f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_STEP} uic",
         f"write {raw_name} v(dqs_edge) v(tap_d) v(q_pd2)",
         ".endc",
         ".end",
@@ -430,7 +433,7 @@ def trim_deck(corner, codes, raw_name="trim.raw", cycles=6):
         f"xsamp pad_dq vref clk_e clk_o vdd_dq {even} {odd} q_even q_odd vdd_dq 0 dq_sampler",
         TRAN_OPTIONS,
         ".control",
-        f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_STEP}",
+        f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_STEP} uic",
         f"write {raw_name} v(clk_e) v(clk_o) v(q_even) v(q_odd)",
         ".endc",
         ".end",
@@ -555,7 +558,7 @@ def lane_deck(corner, stream, codes, folder):
         deserialiser(codes, corner, folder),
         TRAN_OPTIONS,
         ".control",
-        f"tran {TRAN_STEP} {stream.stop_s:.4e} 0 {TRAN_STEP}",
+        f"tran {TRAN_STEP} {stream.stop_s:.4e} 0 {TRAN_STEP} uic",
         f"write lane.raw {probes}",
         f"eprvcd {words} word_valid > words.vcd",
         ".endc",
@@ -611,7 +614,7 @@ def held_values(time, values, clock_edges, vdd, before_s):
     return [int(np.interp(t, time, values) > vdd / 2) for t in reads]
 
 
-def lane_figures(raw, corner, stream, codes, folder):
+def lane_figures(raw, corner, stream, codes, folder, slicer_delay_s):
     time = raw["time"]
     burst = stream.bursts[-1]
     ui = corner.ui_s
@@ -642,9 +645,10 @@ def lane_figures(raw, corner, stream, codes, folder):
     (folder / "eye_window.json").write_text(json.dumps(window, indent=1))
     plot_eye(time, preamp, ui, steady_start, steady_stop, preamp_centre, folder / "eye.png", window["title"])
 
-    # sampling instants against the preamp eye centre, referred to the pad
+    # Sampling instants against the preamp eye centre. A slicer samples
+    # slicer_delay_s after its clock edge, as stage 1 training measured on PD1.
     for phase, clock in (("even", "v(clk_e)"), ("odd", "v(clk_o)")):
-        edges = measure.crossings_s(time, raw[clock], corner.vdd / 2, "rise")
+        edges = measure.crossings_s(time, raw[clock], corner.vdd / 2, "rise") + slicer_delay_s
         edges = [t for t in edges if steady_start < t < steady_stop]
         offsets, worst = measure.sampling_offset_ps(edges, preamp_centre, ui)
         figures[f"sample_{phase}_ps"] = float(np.mean(offsets))
@@ -679,7 +683,8 @@ def main():
     codes.trim_pd1 = codes.trim_even
     codes.how["trim_pd1"] = "PD1 is the same cell as the data sampler and takes the even slicer's code"
     training = build_stream(seed=SEED, gbps=corner.gbps, vddq=corner.vddq, burst_bits=(16,), lead_s=2e-9)
-    codes.n1, codes.dcdl, cpu["stage1"], codes.how["dcdl"] = lock_stage1(corner, training, codes, folder / "stage1")
+    codes.n1, codes.dcdl, slicer_delay_s, cpu["stage1"], codes.how["dcdl"] = lock_stage1(
+        corner, training, codes, folder / "stage1")
     codes.dcdl_q, cpu["stage2"], codes.how["dcdl_q"] = lock_stage2(corner, codes, folder / "stage2")
     codes.slip = PREAMBLE_EDGES - codes.n1
     codes.how["slip"] = (f"predicted: with N1 = {codes.n1} the first clk_e edge after release samples "
@@ -697,7 +702,8 @@ def main():
     words = received_words(lane_folder / "words.vcd")
     errors, bits = burst_errors(stream, words)
     figures = {"errors": errors, "bits": bits, "words": len(words)}
-    figures.update(lane_figures(raw, corner, stream, codes, folder))
+    figures.update(lane_figures(raw, corner, stream, codes, folder, slicer_delay_s))
+    figures["slicer_delay_ps"] = slicer_delay_s * 1e12
     simulated_bits = sum(len(burst.bits) for burst in stream.bursts)
     figures["cpu_s_per_bit"] = cpu["lane"] / simulated_bits
     figures["cpu_s_calibration"] = sum(cpu.values()) - cpu["lane"]
