@@ -188,6 +188,10 @@ def front_result(raw, corner, stream, n1):
     sources = strobe_edges(time, pad)
     preamp_rise = strobe_edges(time, preamp)
     clock_rise = measure.crossings_s(time, raw["v(clk_pd1)"], corner.vdd / 2, "rise")
+
+    # Edges from the start-up settling come before the first strobe edge.
+    if len(sources):
+        clock_rise = clock_rise[clock_rise > sources[0]]
     if min(len(sources), len(clock_rise)) < FRONT_EDGES + 1:
         raise SimulationError(f"stage 1 run passed {len(clock_rise)} clock edges of {len(sources)}")
     used = range(FRONT_EDGES - 5, FRONT_EDGES)
@@ -320,6 +324,10 @@ def quarter_result(raw, corner):
     time = raw["time"]
     start = measure.crossings_s(time, raw["v(dqs_edge)"], corner.vdd / 2, "rise")
     end = measure.crossings_s(time, raw["v(tap_d)"], corner.vdd / 2, "rise")
+
+    # Edges from the start-up settling come before the first strobe edge.
+    if len(start):
+        end = end[end > start[0]]
     if len(start) < 6 or len(end) < 4:
         raise SimulationError("stage 2 run passed too few edges")
     delays = [end[k] - start[k] for k in range(2, min(len(end), len(start)) - 1)]

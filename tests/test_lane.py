@@ -203,3 +203,57 @@ def test_missing_output_raises(tmp_path):
     deck = "quiet\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
     with pytest.raises(SimulationError):
         run_deck(deck, tmp_path, "quiet", ["never.raw"])
+
+
+# =============================================================================
+# Stage 1 run result
+# =============================================================================
+
+def stage1_raw(delay_s, spurious=True):
+    from rx.lane import FRONT_EDGES
+    time = np.linspace(0, 25e-9, 50001)
+    rises = [2e-9 + k * 1.25e-9 for k in range(FRONT_EDGES + 4)]
+    pad = strobe(time, rises)
+    clock_rises = [r + delay_s for r in rises]
+    clock = np.zeros_like(time)
+    for rise in clock_rises:
+        clock += 1.2 * ((time >= rise) & (time < rise + 625e-12))
+    if spurious:
+        clock += 1.2 * ((time > 0.1e-9) & (time < 0.3e-9))
+    # PD1 reads the strobe level at its clock edge and holds it
+    held = np.zeros_like(time)
+    for rise in clock_rises:
+        held[time >= rise] = 1.2 if np.interp(rise, time, pad) > 0 else 0.0
+    return {"time": time, "v(pad_dqs_t)": pad / 2, "v(pad_dqs_c)": -pad / 2,
+            "v(xpd1.pre_p)": pad, "v(xpd1.pre_n)": 0 * pad, "v(clk_pd1)": clock, "v(q_pd1)": held}
+
+
+def test_front_result_delay_and_decision():
+    from rx.lane import front_result
+    corner = SimpleNamespace(vdd=1.2, ui_s=625e-12)
+    late = front_result(stage1_raw(1300e-12), corner, None, 2)
+    early = front_result(stage1_raw(1200e-12), corner, None, 2)
+    assert late[0] == pytest.approx(1300e-12, abs=5e-12)
+    assert early[0] == pytest.approx(1200e-12, abs=5e-12)
+    # N1 = 2 locks to a rising crossing: a sample after it is late
+    assert late[2] is True and early[2] is False
+    # N1 = 1 locks to a falling crossing, where the same samples swap meaning
+    assert front_result(stage1_raw(1200e-12), corner, None, 1)[2] is True
+
+
+def test_front_result_ignores_start_up_edges():
+    from rx.lane import front_result
+    corner = SimpleNamespace(vdd=1.2, ui_s=625e-12)
+    clean = front_result(stage1_raw(3000e-12, spurious=False), corner, None, 2)
+    noisy = front_result(stage1_raw(3000e-12, spurious=True), corner, None, 2)
+    assert noisy[0] == pytest.approx(clean[0], abs=1e-12)
+    assert noisy[0] == pytest.approx(3000e-12, abs=5e-12)
+
+
+def test_front_result_too_few_edges_raises():
+    from rx.lane import front_result
+    corner = SimpleNamespace(vdd=1.2, ui_s=625e-12)
+    raw = stage1_raw(1300e-12)
+    raw["v(clk_pd1)"] = np.zeros_like(raw["time"])
+    with pytest.raises(SimulationError):
+        front_result(raw, corner, None, 2)
