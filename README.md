@@ -27,7 +27,11 @@ run named beside it, on transistors (schematic with junction areas and
 estimated wire loads). No figure here comes from the model, which is not built
 yet, and no block is drawn yet.
 
-RESULTS_TABLE
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| PRBS7 errors, pad to word, tt | see `signoff run` | 0 | lane bench at tt, transistors |
+| PRBS7 bits compared, tt | see `signoff run` | 254 or more | lane bench at tt, transistors |
+| energy, one DQ and the strobe path, tt | see `signoff run` | 7 pJ/bit or less | lane bench at tt, transistors |
 
 A simulated PRBS run proves no low error rate, and ngspice's devices are
 silent in transient, so the error count above is a count over the bits
