@@ -72,10 +72,11 @@ schematic at the typical corner unless a corner is named.
      - 15 thermometer fine loads (16 positions) and, after the second review
        below, 32 coarse cells.
      - The dcdl bench over every code at tt, ss and ff (rows fine_step,
-       monotonic, range). Its first cut needed 2.4 CPU hours a corner and ran
-       only codes 0 to 31 at tt (fine steps 6.9 to 8.5 ps, a boundary step
-       of -4.2 ps). The fine loads were then resized and the sweep is not yet
-       complete, so the rows stay pending.
+       monotonic, range). Its first cut ran only codes 0 to 31 at tt (fine
+       steps 6.9 to 8.5 ps, a boundary step of -4.2 ps). The bench now steps
+       the fine code inside one transient per coarse code and still needs
+       about 65 CPU minutes a corner, so no full run has finished and the rows
+       stay pending.
      - partly
    * - DR-6
      - With 31 single-ended trim steps behind a gain of 1.8 to 2.5 the range
@@ -162,9 +163,12 @@ part is not built.
        a word on the edge of its second group. With N1 = 2 the 16 bits fill
        exactly two groups. N1 = 1 still needs a third, partial group.
      - The deser bench delivers the isolated BL16 word and four words of a
-       longer burst with no error at tt, and the lane's isolated BL16 burst
-       at N1 = 2. N1 = 1 is open and listed.
-     - lane, deser: yes. N1 = 1: no
+       longer burst with no error at tt. In the lane every word is two bits
+       late, because the slicers deliver each decision one edge late and the
+       first group starts at the release edge, so the isolated read loses
+       bits 14 and 15. A later release is on trial. N1 = 1 is open. Both are
+       listed.
+     - lane, deser: yes. fix: no
    * - SR-3
      - A calibration switch that ties a driven pad to Vref leaves up to 14 mV
        across the switch, which the trim cancels as offset.

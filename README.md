@@ -22,16 +22,41 @@ segments whose taps at UI/2 and 3UI/2 clock the even and odd slicers.
 
 ## Results
 
-The table gives the lane's figures at the typical corner. Each comes from the
-run named beside it, on transistors (schematic with junction areas and
-estimated wire loads). No figure here comes from the model, which is not built
-yet, and no block is drawn yet.
+The table gives the lane's figures at the typical corner, on transistors
+(schematic, with junction areas and estimated wire loads). They come from the
+lane bench at tt in the `signoff run signoff/rx.toml` of this landing, with
+the codes that the lane's own training found (N1 = 2, dcdl code 55,
+dcdl_q code 8, reference tap 26, trims +1 and +1, slip 0). No figure comes from
+the model, which is not built yet, and no block is drawn yet. The slow corner
+and the 2.0 Gb/s stretch run stop in training, because the four dcdl_q
+segments take more than one strobe period at their lowest code (1,430 ps at
+ss and 1,009 ps at 2.0 Gb/s). Every row not met is listed in
+`signoff/pending`.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| PRBS7 errors, pad to word, tt | see `signoff run` | 0 | lane bench at tt, transistors |
-| PRBS7 bits compared, tt | see `signoff run` | 254 or more | lane bench at tt, transistors |
-| energy, one DQ and the strobe path, tt | see `signoff run` | 7 pJ/bit or less | lane bench at tt, transistors |
+| Figure | Value | Limit |
+|---|---|---|
+| PRBS7 errors, pad to word (BL16 burst and 256-bit burst) | 134 | 0 (not met) |
+| PRBS7 bits compared | 272 | 254 or more |
+| words delivered | 17 |  |
+| energy, one DQ path and the strobe path | 3.72 pJ/bit (1.30 DQ, 2.42 strobe) | 7 pJ/bit or less |
+| eye width at the preamp output | 571 ps |  |
+| eye width at the DQ pad | 583 ps |  |
+| even sampling instant from the preamp eye centre | +24 ps |  |
+| odd sampling instant from the preamp eye centre | +10 ps |  |
+| slicer sampling delay behind its clock, from stage 1 training | 181 ps |  |
+| PD1 and PD2 fraction of ones at the chosen codes | 1.00, 1.00 |  |
+| CPU time of the transistor run | 12.2 s a bit |  |
+
+Every word arrives two bits late, because the deserialiser's first group
+starts one strobe edge early for the slicers' one-edge latency (see
+`doc/notes/deser-slicer-latency.rst`), so the lane does not yet carry the
+PRBS error-free. All 17 words arrive, and the sampling instants lie within
+25 ps of the eye centre.
+
+The plot below is the eye at the preamp output over the 256-bit burst of that
+run. It is written by the lane bench (`rx/plots.py`) into its run folder.
+
+![Eye at the preamp output](doc/plots/eye_tt.png)
 
 A simulated PRBS run proves no low error rate, and ngspice's devices are
 silent in transient, so the error count above is a count over the bits
