@@ -80,6 +80,17 @@ def _folder(folder):
 # S-parameters
 # -----------------------------------------------------------------------------
 
+def _simulate_table(deck, name, columns, folder):
+    """Run a deck that writes NAME.txt with wrdata, and read its table."""
+    work, holder = _folder(folder)
+    try:
+        run_ngspice(deck, work, name)
+        return read_wrdata(work / f"{name}.txt", columns)
+    finally:
+        if holder is not None:
+            holder.cleanup()
+
+
 def ac_network(start_hz, stop_hz, points, sweep="lin", folder=None):
     """Two-port of the channel in a 40 ohm system, from one ngspice .ac run."""
     if sweep not in ("lin", "dec"):
@@ -106,13 +117,7 @@ wrdata ac.txt v(p1) v(q1) v(p2) v(q2)
 .endc
 .end
 """
-    work, holder = _folder(folder)
-    try:
-        run_ngspice(deck, work, "ac")
-        table = read_wrdata(work / "ac.txt", 9)
-    finally:
-        if holder is not None:
-            holder.cleanup()
+    table = _simulate_table(deck, "ac", 9, folder)
 
     volts = table[:, 1::2] + 1j * table[:, 2::2]
     s = np.empty((len(table), 2, 2), complex)
@@ -208,13 +213,7 @@ wrdata tran.txt v(out)
 .endc
 .end
 """
-    work, holder = _folder(folder)
-    try:
-        run_ngspice(deck, work, "tran")
-        table = read_wrdata(work / "tran.txt", 2)
-    finally:
-        if holder is not None:
-            holder.cleanup()
+    table = _simulate_table(deck, "tran", 2, folder)
     return table[:, 0], table[:, 1]
 
 
