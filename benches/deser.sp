@@ -38,27 +38,28 @@ xbfo   clk_o    clk_o_g    vdd  0  sg13g2_buf_4
 
 * Each sample changes 300 ps after the edge before the one that takes it, as a
 * slicer output would. The sources hold the inverse of the bits. The data are
-* 80 bits of PRBS7 (x^7 + x^6 + 1, register 0x5a): bits 0 to 15 on edges 2 to 9
-* of burst A and bits 16 to 79 on edges 2 to 33 of burst B. Other edges carry
-* filler bits.
+* 80 bits of PRBS7 (x^7 + x^6 + 1, register 0x5a): bits 0 to 15 on edges 3 to
+* 10 of burst A and bits 16 to 79 on edges 3 to 34 of burst B, as in the lane
+* at N1 = 2, where the first data bit is sampled on edge 2 and reaches the
+* register on edge 3. Other edges carry filler bits.
 vqe  q_even_src  0  pwl(
-+ 0.000n {vdd}  3.020n {vdd}  3.080n 0  5.520n 0  5.580n {vdd}  6.770n {vdd}
-+ 6.830n 0  10.520n 0  10.580n {vdd}  13.020n {vdd}  13.080n 0  15.520n 0
-+ 15.580n {vdd}  33.020n {vdd}  33.080n 0  35.520n 0  35.580n {vdd}  38.020n {vdd}
-+ 38.080n 0  39.270n 0  39.330n {vdd}  40.520n {vdd}  40.580n 0  41.770n 0
-+ 41.830n {vdd}  43.020n {vdd}  43.080n 0  44.270n 0  44.330n {vdd}  45.520n {vdd}
-+ 45.580n 0  54.270n 0  54.330n {vdd}  61.770n {vdd}  61.830n 0  63.020n 0
-+ 63.080n {vdd}  69.270n {vdd}  69.330n 0  71.770n 0  71.830n {vdd}
++ 0.000n {vdd}  4.270n {vdd}  4.330n 0  6.770n 0  6.830n {vdd}  8.020n {vdd}
++ 8.080n 0  11.770n 0  11.830n {vdd}  14.270n {vdd}  14.330n 0  16.770n 0
++ 16.830n {vdd}  34.270n {vdd}  34.330n 0  36.770n 0  36.830n {vdd}  39.270n {vdd}
++ 39.330n 0  40.520n 0  40.580n {vdd}  41.770n {vdd}  41.830n 0  43.020n 0
++ 43.080n {vdd}  44.270n {vdd}  44.330n 0  45.520n 0  45.580n {vdd}  46.770n {vdd}
++ 46.830n 0  55.520n 0  55.580n {vdd}  63.020n {vdd}  63.080n 0  64.270n 0
++ 64.330n {vdd}  70.520n {vdd}  70.580n 0  73.020n 0  73.080n {vdd}
 + )
 vqo  q_odd_src  0  pwl(
-+ 0.000n {vdd}  4.895n {vdd}  4.955n 0  8.645n 0  8.705n {vdd}  9.895n {vdd}
-+ 9.955n 0  11.145n 0  11.205n {vdd}  12.395n {vdd}  12.455n 0  13.645n 0
-+ 13.705n {vdd}  36.145n {vdd}  36.205n 0  42.395n 0  42.455n {vdd}  43.645n {vdd}
-+ 43.705n 0  44.895n 0  44.955n {vdd}  49.895n {vdd}  49.955n 0  53.645n 0
-+ 53.705n {vdd}  57.395n {vdd}  57.455n 0  58.645n 0  58.705n {vdd}  61.145n {vdd}
-+ 61.205n 0  62.395n 0  62.455n {vdd}  64.895n {vdd}  64.955n 0  67.395n 0
-+ 67.455n {vdd}  68.645n {vdd}  68.705n 0  71.145n 0  71.205n {vdd}  72.395n {vdd}
-+ 72.455n 0  73.645n 0  73.705n {vdd}  76.145n {vdd}  76.205n 0
++ 0.000n {vdd}  6.145n {vdd}  6.205n 0  9.895n 0  9.955n {vdd}  11.145n {vdd}
++ 11.205n 0  12.395n 0  12.455n {vdd}  13.645n {vdd}  13.705n 0  14.895n 0
++ 14.955n {vdd}  37.395n {vdd}  37.455n 0  43.645n 0  43.705n {vdd}  44.895n {vdd}
++ 44.955n 0  46.145n 0  46.205n {vdd}  51.145n {vdd}  51.205n 0  54.895n 0
++ 54.955n {vdd}  58.645n {vdd}  58.705n 0  59.895n 0  59.955n {vdd}  62.395n {vdd}
++ 62.455n 0  63.645n 0  63.705n {vdd}  66.145n {vdd}  66.205n 0  68.645n 0
++ 68.705n {vdd}  69.895n {vdd}  69.955n 0  72.395n 0  72.455n {vdd}  73.645n {vdd}
++ 73.705n 0  74.895n 0  74.955n {vdd}  77.395n {vdd}  77.455n 0
 + )
 xqe    q_even  q_even_src  vdd  0  sg13g2_inv_1
 xqo    q_odd   q_odd_src   vdd  0  sg13g2_inv_1
@@ -135,11 +136,11 @@ let deser_current_ua = -deser_current * 1e6
 let deser_energy_pj_per_bit = -deser_current * supply * 40e-9 / 64 * 1e12
 print deser_current_ua deser_energy_pj_per_bit
 
-* group 1 of burst A ends on clk_o rising edge 5
+* group 1 of burst A ends on clk_o rising edge 6
 let half = supply / 2
 let low = supply / 10
 let high = supply * 0.9
-meas tran wclk_delay trig v(clk_o) val=$&half rise=5 targ v(wclk) val=$&half rise=1
+meas tran wclk_delay trig v(clk_o) val=$&half rise=6 targ v(wclk) val=$&half rise=1
 let wclk_delay_ps = wclk_delay * 1e12
 meas tran clk_e_rise trig v(clk_e) val=$&low rise=3 targ v(clk_e) val=$&high rise=3
 meas tran clk_o_rise trig v(clk_o) val=$&low rise=3 targ v(clk_o) val=$&high rise=3

@@ -2,59 +2,127 @@
 * deser.sp                     Two 1:4 shift registers and word divider
 * =============================================================================
 
+* -----------------------------------------------------------------------------
+* Flip-flops
+* -----------------------------------------------------------------------------
+
+* True single-phase flip-flop, rising edge. qb is dynamic while clk is low,
+* which holds for the longest idle gap with ample margin. The last stage's
+* pull-down is kept weak against the precharged node y, and the output
+* inverter's threshold low, so the short dip of qb at a clock edge that
+* keeps q low never reaches q.
+.subckt deser_ff d clk q vdd vss
+xmp1  a    d    vdd  vdd  sg13_lv_pmos  w=0.6u   l=0.13u
+xmp2  x    clk  a    vdd  sg13_lv_pmos  w=0.6u   l=0.13u
+xmn1  x    d    vss  vss  sg13_lv_nmos  w=0.3u   l=0.13u
+xmp3  y    clk  vdd  vdd  sg13_lv_pmos  w=0.6u   l=0.13u
+xmn2  y    x    b    vss  sg13_lv_nmos  w=0.6u   l=0.13u
+xmn3  b    clk  vss  vss  sg13_lv_nmos  w=0.6u   l=0.13u
+xmp4  qb   y    vdd  vdd  sg13_lv_pmos  w=0.6u   l=0.13u
+xmn4  qb   clk  c    vss  sg13_lv_nmos  w=0.3u   l=0.13u
+xmn5  c    y    vss  vss  sg13_lv_nmos  w=0.3u   l=0.13u
+xmp5  q    qb   vdd  vdd  sg13_lv_pmos  w=0.3u   l=0.13u
+xmn6  q    qb   vss  vss  sg13_lv_nmos  w=0.6u   l=0.13u
+.ends deser_ff
+
+* The same with an asynchronous clear while rst_n is low. The clear also
+* holds x high, so y is discharged at any clock level and a release while clk
+* is high cannot load d before the next rising edge.
+.subckt deser_ffr d clk rst_n q vdd vss
+xmp1  a    d      vdd  vdd  sg13_lv_pmos  w=0.6u   l=0.13u
+xmp2  x    clk    a    vdd  sg13_lv_pmos  w=0.6u   l=0.13u
+xmn1  x    d      f    vss  sg13_lv_nmos  w=0.3u   l=0.13u
+xmn8  f    rst_n  vss  vss  sg13_lv_nmos  w=0.3u   l=0.13u
+xmp7  x    rst_n  vdd  vdd  sg13_lv_pmos  w=0.3u   l=0.13u
+xmp3  y    clk    vdd  vdd  sg13_lv_pmos  w=0.6u   l=0.13u
+xmn2  y    x      b    vss  sg13_lv_nmos  w=0.6u   l=0.13u
+xmn3  b    clk    vss  vss  sg13_lv_nmos  w=0.6u   l=0.13u
+xmp4  qb   y      vdd  vdd  sg13_lv_pmos  w=0.6u   l=0.13u
+xmn4  qb   clk    c    vss  sg13_lv_nmos  w=0.3u   l=0.13u
+xmn5  c    y      e    vss  sg13_lv_nmos  w=0.3u   l=0.13u
+xmn7  e    rst_n  vss  vss  sg13_lv_nmos  w=0.3u   l=0.13u
+xmp6  qb   rst_n  vdd  vdd  sg13_lv_pmos  w=0.3u   l=0.13u
+xmp5  q    qb     vdd  vdd  sg13_lv_pmos  w=0.3u   l=0.13u
+xmn6  q    qb     vss  vss  sg13_lv_nmos  w=0.6u   l=0.13u
+.ends deser_ffr
+
+* -----------------------------------------------------------------------------
+* Gates
+* -----------------------------------------------------------------------------
+
+* two-input AND with matched delay from either input
+.subckt deser_and y a b vdd vss
+xmp1  yb   a    vdd  vdd  sg13_lv_pmos  w=1u     l=0.13u
+xmp2  yb   b    vdd  vdd  sg13_lv_pmos  w=1u     l=0.13u
+xmn1  yb   a    m    vss  sg13_lv_nmos  w=1u     l=0.13u
+xmn2  m    b    vss  vss  sg13_lv_nmos  w=1u     l=0.13u
+xmp3  y    yb   vdd  vdd  sg13_lv_pmos  w=3u     l=0.13u  ng=2
+xmn3  y    yb   vss  vss  sg13_lv_nmos  w=1.5u   l=0.13u
+.ends deser_and
+
+.subckt deser_inv y a vdd vss wn=0.3u wp=0.6u
+xmp   y    a    vdd  vdd  sg13_lv_pmos  w={wp}   l=0.13u
+xmn   y    a    vss  vss  sg13_lv_nmos  w={wn}   l=0.13u
+.ends deser_inv
+
+* -----------------------------------------------------------------------------
+* Deserialiser
+* -----------------------------------------------------------------------------
+
 .subckt deser q_even q_odd clk_e clk_o open d_even3 d_even2 d_even1 d_even0
 + d_odd3 d_odd2 d_odd1 d_odd0 wclk vdd vss
 
-* -----------------------------------------------------------------------------
-* Shift registers
-* -----------------------------------------------------------------------------
-
 * even samples, clk_e
-xse0  se0  clk_e  q_even  vdd  vdd  vss  sg13g2_dfrbpq_1
-xse1  se1  clk_e  se0     vdd  vdd  vss  sg13g2_dfrbpq_1
-xse2  se2  clk_e  se1     vdd  vdd  vss  sg13g2_dfrbpq_1
-xse3  se3  clk_e  se2     vdd  vdd  vss  sg13g2_dfrbpq_1
+xse0  q_even  clk_e  se0  vdd vss  deser_ff
+xse1  se0     clk_e  se1  vdd vss  deser_ff
+xse2  se1     clk_e  se2  vdd vss  deser_ff
+xse3  se2     clk_e  se3  vdd vss  deser_ff
 
-* odd samples, clk_o behind an always-open clock gate
-* The odd register is clocked through a clock gate equal to the load gate, so
-* the load flops see no skew against it and shift-register hold applies. The
+* odd samples, clk_o behind an always-open gate
+* The odd register is clocked through a gate equal to the load gate, so the
+* load flops see no skew against it and shift-register hold applies. The
 * fourth odd sample is loaded straight from q_odd, so three stages are enough.
-xcgo  clk_o_b  clk_o  vdd  vdd  vss  sg13g2_lgcp_1
-xso0  so0  clk_o_b  q_odd  vdd  vdd  vss  sg13g2_dfrbpq_1
-xso1  so1  clk_o_b  so0    vdd  vdd  vss  sg13g2_dfrbpq_1
-xso2  so2  clk_o_b  so1    vdd  vdd  vss  sg13g2_dfrbpq_1
+xcgo  clk_os  clk_o  vdd  vdd vss  deser_and
+xso0  q_odd   clk_os  so0  vdd vss  deser_ff
+xso1  so0     clk_os  so1  vdd vss  deser_ff
+xso2  so1     clk_os  so2  vdd vss  deser_ff
 
 * -----------------------------------------------------------------------------
 * Parallel load
 * -----------------------------------------------------------------------------
 
-* gated clk_o, one pulse per group
-xcgl  clk_load  clk_o  load  vdd  vss  sg13g2_lgcp_1
+* load changes just after a clk_e edge, while clk_o is low, so the plain AND
+* passes whole clk_o pulses only
+xcgl  clk_load  clk_o  load  vdd vss  deser_and
 
-xde0  d_even0  clk_load  se3    vdd  vdd  vss  sg13g2_dfrbpq_1
-xde1  d_even1  clk_load  se2    vdd  vdd  vss  sg13g2_dfrbpq_1
-xde2  d_even2  clk_load  se1    vdd  vdd  vss  sg13g2_dfrbpq_1
-xde3  d_even3  clk_load  se0    vdd  vdd  vss  sg13g2_dfrbpq_1
-xdo0  d_odd0   clk_load  so2    vdd  vdd  vss  sg13g2_dfrbpq_1
-xdo1  d_odd1   clk_load  so1    vdd  vdd  vss  sg13g2_dfrbpq_1
-xdo2  d_odd2   clk_load  so0    vdd  vdd  vss  sg13g2_dfrbpq_1
-xdo3  d_odd3   clk_load  q_odd  vdd  vdd  vss  sg13g2_dfrbpq_1
+xde0  se3    clk_load  d_even0  vdd vss  deser_ff
+xde1  se2    clk_load  d_even1  vdd vss  deser_ff
+xde2  se1    clk_load  d_even2  vdd vss  deser_ff
+xde3  se0    clk_load  d_even3  vdd vss  deser_ff
+xdo0  so2    clk_load  d_odd0   vdd vss  deser_ff
+xdo1  so1    clk_load  d_odd1   vdd vss  deser_ff
+xdo2  so0    clk_load  d_odd2   vdd vss  deser_ff
+xdo3  q_odd  clk_load  d_odd3   vdd vss  deser_ff
 
 * -----------------------------------------------------------------------------
 * Divide by four
 * -----------------------------------------------------------------------------
 
-* release retimed by clk_e, reset asynchronously by open
-xrun  run  clk_e  open  open  vdd  vss  sg13g2_dfrbpq_1
+* Release, retimed by two clk_e edges. A slicer's decision reaches its
+* register one edge after the slicer's own clock, so the first group must
+* start one edge after the edge that samples the first data bit.
+xrun1 open  clk_e  open  run1  vdd vss  deser_ffr
+xrun2 run1  clk_e  open  run   vdd vss  deser_ffr
 
-* count 1, 2, 3, 0 from the edge after release
-xc0   c0  c0_n  clk_e  c0_n     run  vdd  vss  sg13g2_dfrbp_1
-xc1n  c1_next   c1     c0       vdd  vss       sg13g2_xor2_1
-xc1   c1  clk_e c1_next  run    vdd  vss       sg13g2_dfrbpq_1
-xc3   c3        c1     c0       vdd  vss       sg13g2_and2_1
+* Johnson count (j0 j1) 10, 11, 01, 00 from the edge after release
+xj0n  j0_n  j1     vdd vss  deser_inv
+xj0   j0_n  clk_e  run  j0  vdd vss  deser_ffr
+xj1   j0    clk_e  run  j1  vdd vss  deser_ffr
 
 * load is high from the fourth clk_e edge of a group to the next one
-xld   load  clk_e  c3  run  vdd  vss  sg13g2_dfrbpq_1
+xj0b  j0_b  j0     vdd vss  deser_inv
+xlast last  j0_b   j1   vdd vss  deser_and
+xld   last  clk_e  run  load  vdd vss  deser_ffr
 
 * -----------------------------------------------------------------------------
 * Word clock
@@ -62,12 +130,13 @@ xld   load  clk_e  c3  run  vdd  vss  sg13g2_dfrbpq_1
 
 * wclk rises on the falling clk_o edge that follows a load, the last edge that
 * a group provides, so an isolated burst still gets its last word clock.
-xldo  load_o  clk_o_b  load    run  vdd  vss  sg13g2_dfrbpq_1
-xcon  clk_o_n clk_o                 vdd  vss  sg13g2_inv_1
-xwck  wclk_q  clk_o_n  load_o  run  vdd  vss  sg13g2_dfrbpq_1
+xldo  load    clk_os   run  load_o  vdd vss  deser_ffr
+xcon  clk_o_n  clk_o   vdd vss  deser_inv  wn=0.5u  wp=1u
+xwck  load_o  clk_o_n  run  wclk_q  vdd vss  deser_ffr
 
 * output buffer for the word clock tree
-xwbf  wclk  wclk_q  vdd  vss  sg13g2_buf_2
+xwb1  wclk_b  wclk_q  vdd vss  deser_inv  wn=0.5u  wp=1u
+xwb2  wclk    wclk_b  vdd vss  deser_inv  wn=1.5u  wp=3u
 
 * -----------------------------------------------------------------------------
 * Estimated wire loads
@@ -75,7 +144,8 @@ xwbf  wclk  wclk_q  vdd  vss  sg13g2_buf_2
 
 cw_ce   clk_e    vss  6f
 cw_co   clk_o    vss  4f
-cw_cob  clk_o_b  vss  4f
+cw_cos  clk_os   vss  4f
+cw_cld  clk_load vss  6f
 cw_wck  wclk     vss  10f
 cw_de3  d_even3  vss  4f
 cw_de2  d_even2  vss  4f
