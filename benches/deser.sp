@@ -61,8 +61,16 @@ vqo  q_odd_src  0  pwl(
 + 68.705n {vdd}  69.895n {vdd}  69.955n 0  72.395n 0  72.455n {vdd}  73.645n {vdd}
 + 73.705n 0  74.895n 0  74.955n {vdd}  77.395n {vdd}  77.455n 0
 + )
-xqe    q_even  q_even_src  vdd  0  sg13g2_inv_1
-xqo    q_odd   q_odd_src   vdd  0  sg13g2_inv_1
+
+* The samples pass the same kit gates as the clocks, so at every corner they
+* change 300 ps after the buffered edge, as a slicer's output follows its
+* own clock.
+xqea   q_even_g  q_even_src  vdd  vdd  0  sg13g2_and2_2
+xqoa   q_odd_g   q_odd_src   vdd  vdd  0  sg13g2_and2_2
+xqeb   q_even_b  q_even_g    vdd  0  sg13g2_buf_4
+xqob   q_odd_b   q_odd_g     vdd  0  sg13g2_buf_4
+xqe    q_even    q_even_b    vdd  0  sg13g2_inv_1
+xqo    q_odd     q_odd_b     vdd  0  sg13g2_inv_1
 
 * open rises in each idle gap and falls 10 ns after the last strobe edge
 vopn   open_src  0  pwl(0 {vdd} 1.97n {vdd} 2.03n 0 27.97n 0 28.03n {vdd}

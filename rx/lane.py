@@ -20,6 +20,11 @@ SEED = 0x7F
 GATE_COUNT = 10
 PREAMBLE_EDGES = 2
 
+# The deserialiser's first group starts on the third gated rising edge, and a
+# slicer's decision reaches its register one edge after the slicer's clock, so
+# the first register bit was sampled on the second gated edge.
+FIRST_SAMPLED_EDGE = 2
+
 # Trapezoidal integration with a 20 ps ceiling and a looser truncation check.
 # Every deck starts from uic after an idle lead-in, because the operating point
 # of the whole lane took longer than 7 ns of its transient.
@@ -617,6 +622,18 @@ def burst_errors(stream, words):
     return errors, bits
 
 
+def predicted_slip(n1):
+    """Leading stream bits that rx_deser2 drops so that bit 0 lands in word bit 0.
+
+    Gated edge k comes from the source rising edge 2 (k - 1 - PREAMBLE_EDGES)
+    UI from the first data bit, and its even tap samples N1 UI later.
+    """
+    first_bit = n1 + 2 * (FIRST_SAMPLED_EDGE - 1 - PREAMBLE_EDGES)
+    if first_bit > 0:
+        raise SimulationError(f"with N1 = {n1} the deserialiser misses data bits 0 to {first_bit - 1}")
+    return -first_bit
+
+
 def held_values(time, values, clock_edges, vdd, before_s):
     reads = [edge - before_s for edge in clock_edges if edge - before_s > time[0]]
     return [int(np.interp(t, time, values) > vdd / 2) for t in reads]
@@ -694,9 +711,10 @@ def main():
     codes.n1, codes.dcdl, slicer_delay_s, cpu["stage1"], codes.how["dcdl"] = lock_stage1(
         corner, training, codes, folder / "stage1")
     codes.dcdl_q, cpu["stage2"], codes.how["dcdl_q"] = lock_stage2(corner, codes, folder / "stage2")
-    codes.slip = PREAMBLE_EDGES - codes.n1
-    codes.how["slip"] = (f"predicted: with N1 = {codes.n1} the first clk_e edge after release samples "
-                         f"bit {codes.n1 - PREAMBLE_EDGES}, so bit 0 is stream bit {codes.slip}")
+    codes.slip = predicted_slip(codes.n1)
+    codes.how["slip"] = (f"predicted: with N1 = {codes.n1} the first register bit was sampled on gated "
+                         f"edge {FIRST_SAMPLED_EDGE}, which is data bit {-codes.slip}, so bit 0 is stream "
+                         f"bit {codes.slip}")
     codes.how["gate_count"] = "preamble of 2 rising edges plus BL/2 of BL16"
     codes.how["split"] = "no static skew is trained in this lane"
     (folder / "codes.json").write_text(json.dumps(asdict(codes), indent=1))

@@ -137,6 +137,27 @@ def test_burst_errors_never_realigns():
 
 
 # =============================================================================
+# Bit slip
+# =============================================================================
+
+def test_slip_at_rising_lock_point_is_zero():
+    from rx.lane import predicted_slip
+    assert predicted_slip(2) == 0
+
+
+def test_slip_grows_as_the_lock_point_moves_early():
+    from rx.lane import predicted_slip
+    assert predicted_slip(1) == 1
+    assert predicted_slip(0) == 2
+
+
+def test_slip_past_the_first_group_raises():
+    from rx.lane import predicted_slip
+    with pytest.raises(SimulationError):
+        predicted_slip(3)
+
+
+# =============================================================================
 # Phase detector reads
 # =============================================================================
 
