@@ -517,6 +517,9 @@ def choose_trims(corner, codes, folder):
 # -----------------------------------------------------------------------------
 
 PREAMP_OUT = ("xsamp.pre_p", "xsamp.pre_n")
+# rx_deser2's reset is a low pulse after a high start, because Icarus fires an
+# asynchronous reset only on a falling edge, and a reset held low from time
+# zero left word_valid unknown, so no word was ever flagged.
 RESET_S = 1e-9
 WORD_BITS = 16
 
@@ -567,7 +570,7 @@ def lane_deck(corner, stream, codes, folder):
         "* read logic: arm and the deserialiser run window",
         read_logic([(b.arm_rise_s, b.arm_fall_s) for b in stream.bursts], "arm", "arm", corner),
         read_logic([(b.run_rise_s, b.run_fall_s) for b in stream.bursts], "run", "run", corner),
-        read_logic([(RESET_S, stream.stop_s)], "rst", "rst", corner),
+        read_logic([(RESET_S / 4, RESET_S / 2), (RESET_S, stream.stop_s)], "rst", "rst", corner),
         deserialiser(codes, corner, folder),
         TRAN_OPTIONS,
         ".control",
