@@ -6,11 +6,12 @@
 * Flip-flops
 * -----------------------------------------------------------------------------
 
-* True single-phase flip-flop, rising edge. qb is dynamic while clk is low,
-* which holds for the longest idle gap with ample margin. The last stage's
-* pull-down is kept weak against the precharged node y, and the output
-* inverter's threshold low, so the short dip of qb at a clock edge that
-* keeps q low never reaches q.
+* True single-phase flip-flop, rising edge. qb is dynamic while clk is low.
+* Every output is read within a strobe period of its edge and the divider is
+* held cleared between bursts, so a long idle gap loses nothing. The last
+* stage's pull-down is kept weak against the precharged node y, and the
+* output inverter's threshold low, so the short dip of qb at a clock edge
+* that keeps q low never reaches q.
 .subckt deser_ff d clk q vdd vss
 xmp1  a    d    vdd  vdd  sg13_lv_pmos  w=0.6u   l=0.13u
 xmp2  x    clk  a    vdd  sg13_lv_pmos  w=0.6u   l=0.13u
@@ -50,12 +51,13 @@ xmn6  q    qb     vss  vss  sg13_lv_nmos  w=0.6u   l=0.13u
 * Gates
 * -----------------------------------------------------------------------------
 
-* two-input AND with matched delay from either input
+* two-input AND; both clock gates take the clock on a, so their delays match
 .subckt deser_and y a b vdd vss
 xmp1  yb   a    vdd  vdd  sg13_lv_pmos  w=1u     l=0.13u
 xmp2  yb   b    vdd  vdd  sg13_lv_pmos  w=1u     l=0.13u
 xmn1  yb   a    m    vss  sg13_lv_nmos  w=1u     l=0.13u
 xmn2  m    b    vss  vss  sg13_lv_nmos  w=1u     l=0.13u
+* output sized for eight flip-flop clock inputs and wire
 xmp3  y    yb   vdd  vdd  sg13_lv_pmos  w=3u     l=0.13u  ng=2
 xmn3  y    yb   vss  vss  sg13_lv_nmos  w=1.5u   l=0.13u
 .ends deser_and

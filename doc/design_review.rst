@@ -160,15 +160,15 @@ part is not built.
        when N1 = 1, and rx_deser2 gets no wclk edge after its second group.
      - serious
      - wclk rises from the last clk_o edge of each group, and rx_deser2 writes
-       a word on the edge of its second group. With N1 = 2 the 16 bits fill
-       exactly two groups. N1 = 1 still needs a third, partial group.
+       a word on the edge of its second group. The divider's release passes
+       two clk_e flip-flops, so at N1 = 2 the first group starts with bit 0
+       and the 16 bits fill exactly two groups. Other N1 still need a third,
+       partial group.
      - The deser bench delivers the isolated BL16 word and four words of a
-       longer burst with no error at tt. In the lane every word is two bits
-       late, because the slicers deliver each decision one edge late and the
-       first group starts at the release edge, so the isolated read loses
-       bits 14 and 15. A later release is on trial. N1 = 1 is open. Both are
-       listed.
-     - lane, deser: yes. fix: no
+       longer burst with no error at tt, ss and ff. The lane delivers the
+       isolated BL16 word at tt. The flush of a partial group is not built
+       and is listed.
+     - lane, deser: yes. flush: no
    * - SR-3
      - A calibration switch that ties a driven pad to Vref leaves up to 14 mV
        across the switch, which the trim cancels as offset.
@@ -198,3 +198,119 @@ part is not built.
        750 to 4,318 ps from the pad edge to the PD1 clock over the line at tt,
        a range of 3,570 ps. The logic flag is not built.
      - dcdl: partly. logic: no
+
+3. Review of the first lane
+===========================
+
+The first transistor lane at tt was reviewed by reading its netlists, benches,
+lane script and sign-off files, and by running it from a clean clone. Its
+waveforms were read afterwards (RV-12 and RV-13). The revised plan was then
+reviewed once more with the measured figures (RV-8 to RV-11). The table gives
+the state of each finding in this landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Run exists
+   * - RV-1
+     - The lane cost 12.2 CPU s a simulated bit, so three corners and the
+       stretch run could not fit CI.
+     - serious
+     - Hand-written flip-flops, fewer static devices and lane codes from the
+       logic on the model. The deserialiser now uses single-phase
+       flip-flops (296 devices in place of 736). The gate is still built from
+       standard cells, and the codes still come from block runs.
+     - The lane prints ``cpu_s_per_bit`` (CPU_PER_BIT at tt in this
+       landing, against 5). The CPU of each phase and the run statistics are
+       not printed yet.
+     - partly
+   * - RV-2
+     - Four dcdl_q segments take 1,430 ps at ss and 1,009 ps at tt at their
+       lowest code, so stage 2 has no lock point at ss or at 2.0 Gb/s.
+     - serious
+     - A short fixed path in the segment. Not built.
+     - The dcdl_q bench and the lane at ss and at 2.0 Gb/s, which stop in
+       training.
+     - no
+   * - RV-3
+     - benches/dcdl.sp never moved its fine code, so it could not fail.
+     - serious
+     - A bench that counts the codes it ran and checks that the delay rises.
+       Not built.
+     - Rows fine_step, monotonic and range, listed as pending.
+     - no
+   * - RV-4
+     - Loose transient tolerances are unproven for timing.
+     - serious
+     - Compare the stage 1 and dcdl_q decks at default and lane tolerances.
+     - Not run.
+     - no
+   * - RV-5
+     - The lane script runs two ngspice processes on the one core that
+       sign-off gives a bench.
+     - minor
+     - One ngspice at a time. Not changed yet.
+     - None beyond the sign-off time.
+     - no
+   * - RV-6
+     - One offset run takes 9 CPU minutes, so its 30-sample run cannot enter
+       sign-off.
+     - serious
+     - The trim search inside one ngspice run. Not built.
+     - Row offset_residual, listed as pending.
+     - no
+   * - RV-7
+     - A hand-written gate and deserialiser that passed their benches lived
+       on a branch and were lost.
+     - minor
+     - Trial cells are kept on main beside the cells in use. The
+       deserialiser was rebuilt on main.
+     - None.
+     - not needed
+   * - RV-8
+     - N1 = 1 lies below the line's floor, and N1 = 2 leaves no room for
+       centring at ss.
+     - serious
+     - N1 from 2 to 4 chosen by training. The deserialiser's first group
+       starts for N1 = 2, and the lane stops with an error at a larger N1,
+       because bits 0 and 1 would be lost.
+     - The lane prints N1; the headroom is not printed yet.
+     - partly
+   * - RV-9
+     - In a back-to-back read stream every vote is stale.
+     - serious
+     - Votes carry their stage's update count. Logic not built.
+     - Model tracking with a 100% read stream.
+     - no
+   * - RV-10
+     - A short gap lets the divider reset from the word clock land inside
+       the next burst.
+     - serious
+     - The gate's closing resets the divider in the strobe domain. In this
+       lane the divider's release is a read-logic window from the bench.
+     - Two bursts at the shortest gap, not run.
+     - no
+   * - RV-11
+     - The plan named no change that brings the lane to 5 s a bit.
+     - serious
+     - Levers named: device count and iterations a step.
+     - The lane prints its CPU a bit; the run statistics are not printed yet.
+     - partly
+   * - RV-12
+     - Vref still settles when the first burst arrives.
+     - minor
+     - A lead-in of five time constants. Not changed yet.
+     - The lane's lead-in.
+     - no
+   * - RV-13
+     - Slicer kickback shows at the preamp output.
+     - minor
+     - The model's aperture and offset fits with both slicers clocked.
+     - Model eye agreement, not built.
+     - no
