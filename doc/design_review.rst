@@ -118,7 +118,8 @@ schematic at the typical corner unless a corner is named.
      - A per-bench CPU table and a measured cost per simulated bit.
      - The lane prints ``cpu_s_per_bit``. The first transistor lane ran at
        about 45 CPU s per simulated ns, and 19 s/ns after the changes of the
-       note on lane CPU time, against about 1.6 s/ns estimated.
+       note on lane CPU time, against about 1.6 s/ns estimated. With the
+       hand-written deserialiser it takes 8.5 CPU s a bit (about 10.8 s/ns).
      - yes
    * - DR-11
      - Budget arithmetic errors in the half-eye margin, loop slew and range.
@@ -226,9 +227,9 @@ the state of each finding in this landing.
        logic on the model. The deserialiser now uses single-phase
        flip-flops (296 devices in place of 736). The gate is still built from
        standard cells, and the codes still come from block runs.
-     - The lane prints ``cpu_s_per_bit`` (CPU_PER_BIT at tt in this
-       landing, against 5). The CPU of each phase and the run statistics are
-       not printed yet.
+     - The lane prints ``cpu_s_per_bit``, 8.5 s at tt in the lane bench
+       of this landing against 5 (12.2 s before). The CPU of each phase and
+       the run statistics are not printed yet.
      - partly
    * - RV-2
      - Four dcdl_q segments take 1,430 ps at ss and 1,009 ps at tt at their

@@ -15,3 +15,8 @@ replaced by ``uic`` with an idle lead-in, the time-step ceiling went from 10 to
 then ran at about 19 s/ns. Hand-written flip-flops in the deserialiser and the
 gate are the next step, because the device count sets the cost of every
 iteration.
+
+The deserialiser now uses hand-written single-phase flip-flops, 296 devices
+in place of 736, and the lane's transistor run at tt fell from 12.2 to
+8.5 CPU s a bit (2,302 CPU s for the 213.75 ns deck, in the lane bench of
+``signoff sim signoff/rx.toml lane --corner tt``). The gate is next.
