@@ -119,7 +119,7 @@ schematic at the typical corner unless a corner is named.
      - The lane prints ``cpu_s_per_bit``. The first transistor lane ran at
        about 45 CPU s per simulated ns, and 19 s/ns after the changes of the
        note on lane CPU time, against about 1.6 s/ns estimated. With the
-       hand-written deserialiser it takes 8.5 CPU s a bit (about 10.8 s/ns).
+       hand-written deserialiser it takes 8.8 CPU s a bit in sign-off.
      - yes
    * - DR-11
      - Budget arithmetic errors in the half-eye margin, loop slew and range.
@@ -167,7 +167,7 @@ part is not built.
        partial group.
      - The deser bench delivers the isolated BL16 word and four words of a
        longer burst with no error at tt, ss and ff. The lane delivers the
-       isolated BL16 word at tt. The flush of a partial group is not built
+       isolated BL16 word at tt and ff. The flush of a partial group is not built
        and is listed.
      - lane, deser: yes. flush: no
    * - SR-3
@@ -227,7 +227,7 @@ the state of each finding in this landing.
        logic on the model. The deserialiser now uses single-phase
        flip-flops (296 devices in place of 736). The gate is still built from
        standard cells, and the codes still come from block runs.
-     - The lane prints ``cpu_s_per_bit``, 8.5 s at tt in the lane bench
+     - The lane prints ``cpu_s_per_bit``, 8.8 s at tt in the sign-off run
        of this landing against 5 (12.2 s before). The CPU of each phase and
        the run statistics are not printed yet.
      - partly

@@ -22,36 +22,36 @@ segments whose taps at UI/2 and 3UI/2 clock the even and odd slicers.
 
 ## Results
 
-The table gives the lane's figures at the typical corner, on transistors
-(schematic, with junction areas and estimated wire loads). They come from the
-lane bench at tt in the `signoff run signoff/rx.toml` of this landing, with
-the codes that the lane's own training found (N1 = 2, dcdl code 55,
-dcdl_q code 8, reference tap 26, trims +1 and +1, slip 0). No figure comes from
-the model, which is not built yet, and no block is drawn yet. The slow corner
-and the 2.0 Gb/s stretch run stop in training, because the four dcdl_q
-segments take more than one strobe period at their lowest code (1,430 ps at
-ss and 1,009 ps at 2.0 Gb/s). Every row not met is listed in
+The table gives the lane's figures at the typical and fast corners, on
+transistors (schematic, with junction areas and estimated wire loads). They
+come from the lane bench in a whole `signoff run signoff/rx.toml` of this
+landing on 8 cores (60 minutes for the specification check, ending SIGNOFF
+OPEN), with the codes that the lane's own training found at each corner. No
+figure comes from the model, which is not built yet, and no block is drawn
+yet. The slow corner and the 2.0 Gb/s stretch run stop in training, because
+the four dcdl_q segments take more than one strobe period at their lowest code
+(1,430 ps at ss and 1,009 ps at 2.0 Gb/s). Every row not met is listed in
 `signoff/pending`.
 
-| Figure | Value | Limit |
-|---|---|---|
-| PRBS7 errors, pad to word (BL16 burst and 256-bit burst) | 134 | 0 (not met) |
-| PRBS7 bits compared | 272 | 254 or more |
-| words delivered | 17 |  |
-| energy, one DQ path and the strobe path | 3.72 pJ/bit (1.30 DQ, 2.42 strobe) | 7 pJ/bit or less |
-| eye width at the preamp output | 571 ps |  |
-| eye width at the DQ pad | 583 ps |  |
-| even sampling instant from the preamp eye centre | +24 ps |  |
-| odd sampling instant from the preamp eye centre | +10 ps |  |
-| slicer sampling delay behind its clock, from stage 1 training | 181 ps |  |
-| PD1 and PD2 fraction of ones at the chosen codes | 1.00, 1.00 |  |
-| CPU time of the transistor run | 12.2 s a bit |  |
+| Figure | tt | ff | Limit |
+|---|---|---|---|
+| PRBS7 errors, pad to word (BL16 burst and 256-bit burst) | 0 | 0 | 0 |
+| PRBS7 bits compared | 272 | 272 | 254 or more |
+| words delivered | 17 | 17 |  |
+| energy, one DQ path and the strobe path, pJ/bit | 3.49 (1.08 DQ, 2.41 strobe) | 4.27 (1.26 DQ, 3.01 strobe) | 7 at tt |
+| eye width at the preamp output | 571 ps | 579 ps |  |
+| eye width at the DQ pad | 583 ps | 587 ps |  |
+| even sampling instant from the preamp eye centre | +24 ps | +10 ps |  |
+| odd sampling instant from the preamp eye centre | +9 ps | -7 ps |  |
+| slicer sampling delay behind its clock, from stage 1 training | 181 ps | 127 ps |  |
+| PD1 and PD2 fraction of ones at the chosen codes | 1.00, 1.00 | 1.00, 1.00 |  |
+| codes: N1, dcdl, dcdl_q, reference tap, trims, slip | 2, 55, 8, 26, +1 +1, 0 | 2, 121, 25, 23, +1 +1, 0 |  |
+| CPU time of the transistor run | 8.8 s a bit | 10.7 s a bit |  |
+| CPU time of the training runs | 999 s | 1,021 s |  |
 
-Every word arrives two bits late, because the deserialiser's first group
-starts one strobe edge early for the slicers' one-edge latency (see
-`doc/notes/deser-slicer-latency.rst`), so the lane does not yet carry the
-PRBS error-free. All 17 words arrive, and the sampling instants lie within
-25 ps of the eye centre.
+The isolated BL16 burst arrives whole at both corners, and the sampling
+instants lie within 25 ps of the eye centre. CPU times vary by a few percent
+from run to run with the load on the machine.
 
 The plot below is the eye at the preamp output over the 256-bit burst of that
 run. It is written by the lane bench (`rx/plots.py`) into its run folder.
