@@ -163,12 +163,12 @@ part is not built.
      - wclk rises from the last clk_o edge of each group, and rx_deser2 writes
        a word on the edge of its second group. The divider's release passes
        two clk_e flip-flops, so at N1 = 2 the first group starts with bit 0
-       and the 16 bits fill exactly two groups. Other N1 still need a third,
+       and the 16 bits fill exactly two groups. N1 = 1 still needs a third,
        partial group.
      - The deser bench delivers the isolated BL16 word and four words of a
        longer burst with no error at tt, ss and ff. The lane delivers the
-       isolated BL16 word at tt and ff. The flush of a partial group is not built
-       and is listed.
+       isolated BL16 word at tt and ff. The flush of a partial group is not
+       built and is listed.
      - lane, deser: yes. flush: no
    * - SR-3
      - A calibration switch that ties a driven pad to Vref leaves up to 14 mV
