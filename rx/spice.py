@@ -71,10 +71,22 @@ def kit_root():
 
 
 def write_spiceinit(folder):
+    """Kit start-up file of a run folder.
+
+    Decks that run side by side share their folder's file, so it is written
+    once and replaced whole, never rewritten in place while another ngspice
+    may be reading it.
+    """
     osdi = kit_root() / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
     lines += [f"osdi {osdi / name}.osdi" for name in KIT_OSDI]
-    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+    text = "\n".join(lines) + "\n"
+    path = Path(folder) / ".spiceinit"
+    if path.exists() and path.read_text() == text:
+        return
+    partial = path.with_name(f".spiceinit.{os.getpid()}")
+    partial.write_text(text)
+    os.replace(partial, path)
 
 
 def check_log(text, deck_name):

@@ -2,6 +2,7 @@
 # test_lane.py                 Lane codes, word capture and error count
 # =============================================================================
 
+from time import sleep
 from types import SimpleNamespace
 
 import numpy as np
@@ -217,6 +218,17 @@ def test_failing_deck_raises(tmp_path):
     assert "v(a) = 1" in log
     with pytest.raises(SimulationError):
         run_decks([(good, tmp_path, "good", []), (broken, tmp_path, "broken", [])], parallel=2)
+
+
+def test_spiceinit_is_not_rewritten_while_decks_share_it(tmp_path):
+    from rx.spice import write_spiceinit
+    write_spiceinit(tmp_path)
+    first = (tmp_path / ".spiceinit").stat().st_mtime_ns
+    sleep(0.01)
+    write_spiceinit(tmp_path)
+    assert (tmp_path / ".spiceinit").stat().st_mtime_ns == first
+    assert "psp103.osdi" in (tmp_path / ".spiceinit").read_text()
+    assert [path.name for path in tmp_path.iterdir()] == [".spiceinit"]
 
 
 def test_missing_output_raises(tmp_path):
