@@ -207,7 +207,8 @@ The first transistor lane at tt was reviewed by reading its netlists, benches,
 lane script and sign-off files, and by running it from a clean clone. Its
 waveforms were read afterwards (RV-12 and RV-13). The revised plan was then
 reviewed once more with the measured figures (RV-8 to RV-11). The table gives
-the state of each finding in this landing.
+the state of each finding in this landing. Its figures are from the schematic
+at the typical corner.
 
 .. list-table::
    :header-rows: 1

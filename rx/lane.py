@@ -517,9 +517,9 @@ def choose_trims(corner, codes, folder):
 # -----------------------------------------------------------------------------
 
 PREAMP_OUT = ("xsamp.pre_p", "xsamp.pre_n")
-# rx_deser2's reset is a low pulse after a high start, because Icarus fires an
-# asynchronous reset only on a falling edge, and a reset held low from time
-# zero left word_valid unknown, so no word was ever flagged.
+# rx_deser2's reset rises, falls and rises again before RESET_S, because
+# Icarus fires an asynchronous reset only on a falling edge, and a reset held
+# low from time zero left word_valid unknown, so no word was ever flagged.
 RESET_S = 1e-9
 WORD_BITS = 16
 

@@ -13,8 +13,8 @@ The clear now also holds the first-stage node x high, which discharges y at
 either clock level. A flip-flop released while its clock is high then keeps
 its cleared output until the next rising edge.
 
-The same bench first failed at ss with five of five words wrong in the odd
-bits. Its slicer-output sources changed 300 ps after the unbuffered clock
-edge, which at ss is when the buffered clock reaches the register, so the odd
-register took the new bit. The sources now pass the same kit gates as the
+The same bench (schematic) first failed at ss with five of five words wrong
+in the odd bits. Its slicer-output sources changed 300 ps after the
+unbuffered clock edge, which at ss is when the buffered clock reaches the
+register, so the odd register took the new bit. The sources now pass the same kit gates as the
 clocks.

@@ -18,5 +18,5 @@ iteration.
 
 The deserialiser now uses hand-written single-phase flip-flops, 296 devices
 in place of 736, and the lane's transistor run at tt fell from 12.2 to
-8.5 CPU s a bit (2,302 CPU s for the 213.75 ns deck, in the lane bench of
-``signoff sim signoff/rx.toml lane --corner tt``). The gate is next.
+8.5 CPU s a bit (2,302 CPU s for the 213.75 ns deck of the schematic, in
+the lane bench of ``signoff sim signoff/rx.toml lane --corner tt``). The gate is next.

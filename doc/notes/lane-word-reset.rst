@@ -8,5 +8,5 @@ fires an ``always_ff`` with ``negedge rst_n`` only on a falling edge, and none
 came, so word_valid stayed unknown and never toggled. The deser bench had
 passed because its reset started high and pulsed low.
 
-The lane now starts the reset high and pulses it low before the release at
-1 ns.
+The lane's reset now rises at 0.25 ns and falls at 0.5 ns, which gives the
+falling edge, before the release at 1 ns.
