@@ -42,8 +42,10 @@ signoff: all
 	  signoff run $$config; \
 	done
 
+# The stretch row adds its 2.0 Gb/s point to every sim of the lane, so the
+# rate is pinned here to run the typical corner alone.
 lane: all
-	signoff sim signoff/rx.toml lane --corner tt
+	signoff sim signoff/rx.toml lane --corner tt --at gbps=1.6
 
 plots: all
 	$(PYTHON) -m rx.channel --plot doc/plots/channel_loss.png

@@ -79,7 +79,8 @@ Set-up, the tests and sign-off on every configuration in `signoff/`:
     make test
 
 `make lane` builds the Python environment and the d_cosim image of the logic
-first, then runs `signoff sim signoff/rx.toml lane --corner tt`. The lane
+first, then runs `signoff sim signoff/rx.toml lane --corner tt --at gbps=1.6`, the
+typical corner at 1.6 Gb/s alone. The lane
 script simulates the blocks at the corner to find its codes (reference tap,
 trims, N1, both line codes and the bit slip), writes them with how each was
 found to `codes.json` in its run folder, and then runs the whole transistor
