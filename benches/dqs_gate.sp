@@ -102,10 +102,11 @@ cdqs_t  dqs_t  0      200f
 cdqs_c  dqs_c  0      200f
 
 * arm from the logic, raised in each idle gap and dropped after the gate opens
-* (held through the first decision of the seamless pair)
+* (held through the first decision of the seamless pair). The last read is
+* armed 1 ns before its first preamble edge, the late end of the arm window.
 varm    arm_src  0  pwl(0 0  2n 0  2.1n {vdd}  10n {vdd}  10.1n 0
 +                      24n 0  24.1n {vdd}  42n {vdd}  42.1n 0
-+                      54n 0  54.1n {vdd}  62n {vdd}  62.1n 0)
++                      55.9n 0  56n {vdd}  62n {vdd}  62.1n 0)
 rarm    arm_src  arm  1k
 carm    arm      0    5f
 
@@ -166,10 +167,17 @@ while k le total
 end
 let min_pulse_ps = shortest * 1e12
 
+* open against arm and the last gated pulse of the first read
+meas tran open_delay trig v(arm) val=$&threshold rise=1 targ v(open) val=$&threshold rise=1
+meas tran close_delay trig v(gated) val=$&threshold fall=11 targ v(open) val=$&threshold fall=1
+let open_delay_ps = open_delay * 1e12
+let close_delay_ps = close_delay * 1e12
+
 * gate current over the whole run
 meas tran current avg i(vgate) from=0 to=75n
 let supply_ua = -current * 1e6
 
 print edges_read1 edges_seamless edges_read3 min_pulse_ps short_pulses supply_ua
+print open_delay_ps close_delay_ps
 .endc
 .end
