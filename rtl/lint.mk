@@ -1,0 +1,29 @@
+# =============================================================================
+# lint.mk                      Verilator and Yosys lint of the logic
+# =============================================================================
+
+VERILATOR    ?= verilator
+YOSYS        ?= yosys
+LINT_BUILD   := build/lint
+RTL_MODULES  := rx_decode rx_fifo rx_pd_vote rx_prbs rx_loop rx_offset_cal \
+                rx_train rx_regs rx_deser2
+RTL_SOURCES  := $(addprefix rtl/,$(addsuffix .sv,$(RTL_MODULES)))
+
+.PHONY: lint lint-verilator lint-yosys
+
+lint: lint-verilator lint-yosys
+
+# every module on its own, then the top with all of them
+lint-verilator:
+	@set -e; for module in $(RTL_MODULES); do \
+	  echo "== verilator $$module"; \
+	  $(VERILATOR) --lint-only -Wall rtl/lint.vlt rtl/$$module.sv --top-module $$module; \
+	done
+	@echo "== verilator rx_top"
+	$(VERILATOR) --lint-only -Wall rtl/lint.vlt rtl/rx_top.sv $(RTL_SOURCES) --top-module rx_top
+
+# abc hangs under a long TMPDIR, so Yosys runs with /tmp
+lint-yosys:
+	@mkdir -p $(LINT_BUILD)
+	TMPDIR=/tmp $(YOSYS) -q -l $(LINT_BUILD)/yosys.log \
+	  -p "read_slang rtl/rx_top.sv $(RTL_SOURCES) --top rx_top; hierarchy -check -top rx_top; proc; check -assert"

@@ -1,0 +1,339 @@
+// =============================================================================
+// rx_loop.sv                  Strobe loop filter for both stages
+// =============================================================================
+
+`timescale 1ns / 1ps
+
+module rx_loop #(
+  parameter int TAG_BITS      = 3,
+  parameter int CYCLES_PER_US = 100
+) (
+  input  logic                clk,
+  input  logic                rst_n,
+
+  // votes
+  input  logic                stage1_enable,
+  input  logic                stage2_enable,
+  input  logic                falling,
+  input  logic                vote_valid,
+  input  logic [1:0]          pd1_ones,
+  input  logic [1:0]          pd2_ones,
+  input  logic [TAG_BITS-1:0] stage1_tag,
+  input  logic [TAG_BITS-1:0] stage2_tag,
+
+  // loads from training and overrides
+  input  logic                stage1_load,
+  input  logic [8:0]          stage1_value,
+  input  logic                stage2_load,
+  input  logic [5:0]          stage2_value,
+  input  logic signed [4:0]   split,
+
+  // read path state
+  input  logic                read_arm,
+  input  logic                arm,
+  input  logic                open_sync,
+  input  logic                requests_enable,
+
+  // codes
+  output logic [4:0]          dcdl_coarse,
+  output logic [3:0]          dcdl_fine,
+  output logic [7:0]          segment_coarse,
+  output logic [15:0]         segment_fine,
+  output logic [8:0]          stage1_position,
+  output logic [5:0]          stage2_base,
+  output logic [1:0]          stage2_turn,
+  output logic [TAG_BITS-1:0] stage1_count,
+  output logic [TAG_BITS-1:0] stage2_count,
+
+  // events and requests
+  output logic                stage1_fresh,
+  output logic                stage2_fresh,
+  output logic                stage1_moved,
+  output logic                stage1_up,
+  output logic                stage2_moved,
+  output logic                stage2_up,
+  output logic                carry_pending,
+  output logic                quiet,
+  output logic                gap,
+  output logic                keepalive_request,
+  output logic                gap_request
+);
+
+  localparam int WAIT_BITS = $clog2(CYCLES_PER_US + 1);
+
+  logic [2:0]           idle;
+  logic [WAIT_BITS-1:0] idle_wait;
+  logic [WAIT_BITS-1:0] carry_wait;
+
+  logic                 turn;
+  logic                 use1;
+  logic                 use2;
+  logic                 unanimous1;
+  logic                 unanimous2;
+  logic                 want_up1;
+  logic                 want_up2;
+  logic [2:0]           run1;
+  logic [2:0]           run2;
+  logic                 last_up1;
+  logic                 last_up2;
+  logic                 double1;
+  logic                 double2;
+
+  logic [TAG_BITS-1:0]  count1_binary;
+  logic [TAG_BITS-1:0]  count2_binary;
+
+  logic signed [10:0]   window_low1;
+  logic signed [10:0]   window_high1;
+  logic signed [10:0]   target1;
+  logic [8:0]           next_position1;
+  logic signed [10:0]   offset1;
+  logic [4:0]           next_coarse1;
+  logic [3:0]           next_fine1;
+  logic                 carry1;
+
+  logic [5:0]           base_up1;
+  logic [1:0]           turn_up1;
+  logic [5:0]           base_up2;
+  logic [1:0]           turn_up2;
+  logic [5:0]           base_down1;
+  logic [1:0]           turn_down1;
+  logic [5:0]           base_down2;
+  logic [1:0]           turn_down2;
+  logic [5:0]           segment_position [4];
+  logic [7:0]           next_segment_coarse;
+  logic [15:0]          next_segment_fine;
+  logic                 carry2;
+
+  // -------------------------------------------------------------------------
+  // Read path idle and gap
+  // -------------------------------------------------------------------------
+
+  // A gap needs arm and the gate closed for several cycles, so a burst
+  // already on its way cannot meet a coarse change, and the FIFO has taken
+  // the last word of the burst before the codes move.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)                             idle <= '0;
+    else if (read_arm || arm || open_sync)  idle <= '0;
+    else if (idle != 3'd7)                  idle <= idle + 1'b1;
+  end
+
+  assign quiet = idle >= 3'd3;
+  assign gap   = idle >= 3'd5;
+
+  // -------------------------------------------------------------------------
+  // Vote selection
+  // -------------------------------------------------------------------------
+
+  assign stage1_fresh = vote_valid && stage1_tag == stage1_count;
+  assign stage2_fresh = vote_valid && stage2_tag == stage2_count;
+
+  assign use1 = stage1_enable && (!stage2_enable || !turn) && stage1_fresh;
+  assign use2 = stage2_enable && (!stage1_enable ||  turn) && stage2_fresh;
+
+  // PD1 reads high behind a rising crossing, so a high vote is late there,
+  // and early where the lock point is a falling crossing.
+  assign unanimous1 = pd1_ones == 2'd0 || pd1_ones == 2'd2;
+  assign unanimous2 = pd2_ones == 2'd0 || pd2_ones == 2'd2;
+  assign want_up1   = (pd1_ones == 2'd2) == falling;
+  assign want_up2   = pd2_ones == 2'd2;
+  assign double1    = want_up1 == last_up1 && run1 >= 3'd4;
+  assign double2    = want_up2 == last_up2 && run2 >= 3'd4;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      turn     <= 1'b0;
+      run1     <= '0;
+      run2     <= '0;
+      last_up1 <= 1'b0;
+      last_up2 <= 1'b0;
+    end else begin
+      if (use1 || use2) turn <= ~turn;
+      if (stage1_load || !stage1_enable) begin
+        run1 <= '0;
+      end else if (use1 && unanimous1) begin
+        run1     <= (want_up1 != last_up1) ? 3'd1 : (run1 == 3'd4) ? run1 : run1 + 1'b1;
+        last_up1 <= want_up1;
+      end
+      if (stage2_load || !stage2_enable) begin
+        run2 <= '0;
+      end else if (use2 && unanimous2) begin
+        run2     <= (want_up2 != last_up2) ? 3'd1 : (run2 == 3'd4) ? run2 : run2 + 1'b1;
+        last_up2 <= want_up2;
+      end
+    end
+  end
+
+  // -------------------------------------------------------------------------
+  // Stage 1
+  // -------------------------------------------------------------------------
+
+  // The wanted position may lead the line by one step past the coarse cell
+  // in use. The coarse select follows in the next gap.
+  assign window_low1  = 11'(signed'({2'b00, dcdl_coarse, 4'b0000})) - 11'sd1;
+  assign window_high1 = 11'(signed'({2'b00, dcdl_coarse, 4'b0000})) + 11'sd16;
+
+  always_comb begin
+    target1 = 11'(signed'({2'b00, stage1_position}));
+    if (use1 && unanimous1) begin
+      if (want_up1) target1 = target1 + (double1 ? 11'sd2 : 11'sd1);
+      else          target1 = target1 - (double1 ? 11'sd2 : 11'sd1);
+    end
+    if (target1 > window_high1) target1 = window_high1;
+    if (target1 < window_low1)  target1 = window_low1;
+    if (target1 > 11'sd511)     target1 = 11'sd511;
+    if (target1 < 11'sd0)       target1 = 11'sd0;
+    next_position1 = stage1_load ? stage1_value : target1[8:0];
+  end
+
+  always_comb begin
+    offset1 = 11'(signed'({2'b00, stage1_position})) - 11'(signed'({2'b00, dcdl_coarse, 4'b0000}));
+    if (gap) begin
+      next_coarse1 = stage1_position[8:4];
+      next_fine1   = stage1_position[3:0];
+    end else begin
+      next_coarse1 = dcdl_coarse;
+      next_fine1   = (offset1 < 11'sd0) ? 4'd0 : (offset1 > 11'sd15) ? 4'd15 : offset1[3:0];
+    end
+  end
+
+  assign carry1 = stage1_position[8:4] != dcdl_coarse;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      stage1_position <= '0;
+      dcdl_coarse     <= '0;
+      dcdl_fine       <= '0;
+      count1_binary   <= '0;
+      stage1_moved    <= 1'b0;
+      stage1_up       <= 1'b0;
+    end else begin
+      stage1_position <= next_position1;
+      dcdl_coarse     <= next_coarse1;
+      dcdl_fine       <= next_fine1;
+      if ({next_coarse1, next_fine1} != {dcdl_coarse, dcdl_fine}) count1_binary <= count1_binary + 1'b1;
+      stage1_moved <= !stage1_load && next_position1 != stage1_position;
+      stage1_up    <= next_position1 > stage1_position;
+    end
+  end
+
+  // -------------------------------------------------------------------------
+  // Stage 2
+  // -------------------------------------------------------------------------
+
+  // Segments a to d move one at a time, a first. Those below stage2_turn sit
+  // one step above the base, so the four differ by at most one step apart
+  // from the split (a and c at base + split, b and d at base - split).
+  function automatic logic [7:0] step_up(input logic [5:0] base, input logic [1:0] position);
+    if (position != 2'd3)  return {base, position + 2'd1};
+    else if (base != 6'd63) return {base + 6'd1, 2'd0};
+    else                    return {base, position};
+  endfunction
+
+  function automatic logic [7:0] step_down(input logic [5:0] base, input logic [1:0] position);
+    if (position != 2'd0)  return {base, position - 2'd1};
+    else if (base != 6'd0) return {base - 6'd1, 2'd3};
+    else                   return {base, position};
+  endfunction
+
+  assign {base_up1, turn_up1}     = step_up(stage2_base, stage2_turn);
+  assign {base_up2, turn_up2}     = step_up(base_up1, turn_up1);
+  assign {base_down1, turn_down1} = step_down(stage2_base, stage2_turn);
+  assign {base_down2, turn_down2} = step_down(base_down1, turn_down1);
+
+  always_comb begin
+    for (int k = 0; k < 4; k++) begin
+      logic signed [8:0] position;
+      position = 9'(signed'({3'b000, stage2_base})) + ((k % 2 == 0) ? 9'(split) : -9'(split))
+               + 9'(signed'({8'd0, 2'(k) < stage2_turn}));
+      if (position < 9'sd0)  position = 9'sd0;
+      if (position > 9'sd63) position = 9'sd63;
+      segment_position[k] = position[5:0];
+    end
+  end
+
+  always_comb begin
+    carry2 = 1'b0;
+    for (int k = 0; k < 4; k++) begin
+      logic signed [7:0] offset;
+      offset = 8'(signed'({2'b00, segment_position[k]})) - 8'(signed'({2'b00, segment_coarse[2*k +: 2], 4'b0000}));
+      if (segment_position[k][5:4] != segment_coarse[2*k +: 2]) carry2 = 1'b1;
+      if (gap) begin
+        next_segment_coarse[2*k +: 2] = segment_position[k][5:4];
+        next_segment_fine[4*k +: 4]   = segment_position[k][3:0];
+      end else begin
+        next_segment_coarse[2*k +: 2] = segment_coarse[2*k +: 2];
+        next_segment_fine[4*k +: 4]   = (offset < 8'sd0) ? 4'd0 : (offset > 8'sd15) ? 4'd15 : offset[3:0];
+      end
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      stage2_base    <= '0;
+      stage2_turn    <= '0;
+      segment_coarse <= '0;
+      segment_fine   <= '0;
+      count2_binary  <= '0;
+      stage2_moved   <= 1'b0;
+      stage2_up      <= 1'b0;
+    end else begin
+      stage2_moved <= 1'b0;
+      if (stage2_load) begin
+        stage2_base <= stage2_value;
+        stage2_turn <= '0;
+      end else if (use2 && unanimous2 && !carry2) begin
+        stage2_moved <= 1'b1;
+        stage2_up    <= want_up2;
+        case ({want_up2, double2})
+          2'b11:   {stage2_base, stage2_turn} <= {base_up2, turn_up2};
+          2'b10:   {stage2_base, stage2_turn} <= {base_up1, turn_up1};
+          2'b01:   {stage2_base, stage2_turn} <= {base_down2, turn_down2};
+          default: {stage2_base, stage2_turn} <= {base_down1, turn_down1};
+        endcase
+      end
+      segment_coarse <= next_segment_coarse;
+      segment_fine   <= next_segment_fine;
+      if ({next_segment_coarse, next_segment_fine} != {segment_coarse, segment_fine})
+        count2_binary <= count2_binary + 1'b1;
+    end
+  end
+
+  assign carry_pending = carry1 || carry2;
+
+  // -------------------------------------------------------------------------
+  // Update counts
+  // -------------------------------------------------------------------------
+
+  // The Gray counts change one cycle after the codes, together with the
+  // decoder outputs, so a vote tagged with the new count saw the new code.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      stage1_count <= '0;
+      stage2_count <= '0;
+    end else begin
+      stage1_count <= count1_binary ^ (count1_binary >> 1);
+      stage2_count <= count2_binary ^ (count2_binary >> 1);
+    end
+  end
+
+  // -------------------------------------------------------------------------
+  // Keep-alive and carry-gap requests
+  // -------------------------------------------------------------------------
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      idle_wait  <= '0;
+      carry_wait <= '0;
+    end else begin
+      if (read_arm || arm || open_sync)               idle_wait <= '0;
+      else if (idle_wait != WAIT_BITS'(CYCLES_PER_US)) idle_wait <= idle_wait + 1'b1;
+
+      if (!carry_pending || gap)                        carry_wait <= '0;
+      else if (carry_wait != WAIT_BITS'(CYCLES_PER_US)) carry_wait <= carry_wait + 1'b1;
+    end
+  end
+
+  assign keepalive_request = requests_enable && idle_wait == WAIT_BITS'(CYCLES_PER_US);
+  assign gap_request       = requests_enable && carry_wait == WAIT_BITS'(CYCLES_PER_US);
+
+endmodule

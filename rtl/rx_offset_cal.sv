@@ -1,0 +1,156 @@
+// =============================================================================
+// rx_offset_cal.sv            Slicer offset trim search
+// =============================================================================
+
+`timescale 1ns / 1ps
+
+module rx_offset_cal #(
+  parameter int SAMPLERS = 9
+) (
+  input  logic                      clk,
+  input  logic                      rst_n,
+  input  logic                      start,
+  input  logic [3:0]                bursts,
+  input  logic                      gap,
+
+  // one observation a burst: ones of each slicer (data slicers from the
+  // word, the last sampler's even slicer from the PD1 vote)
+  input  logic                      word_valid,
+  input  logic [(SAMPLERS-1)*8-1:0] word_ones,
+  input  logic                      vote_valid,
+  input  logic [1:0]                vote_ones,
+
+  output logic                      busy,
+  output logic                      done,
+  output logic                      read_request,
+  output logic [SAMPLERS-1:0]       cal_en,
+  output logic [SAMPLERS*6-1:0]     trim_even,
+  output logic [SAMPLERS*6-1:0]     trim_odd,
+  output logic [2*SAMPLERS-1:0]     failed
+);
+
+  localparam int SLICERS = 2 * SAMPLERS;
+  localparam int DATA    = 2 * (SAMPLERS - 1);
+
+  typedef enum logic [1:0] {IDLE, SETTLE, OBSERVE, DECIDE} state_t;
+
+  state_t             state;
+  logic [3:0]         step;
+  logic [4:0]         words_seen;
+  logic [4:0]         votes_seen;
+  logic signed [5:0]  low   [SLICERS];
+  logic signed [5:0]  high  [SLICERS];
+  logic signed [5:0]  trial [SLICERS];
+  logic signed [7:0]  tally [SLICERS];
+  logic               reads_high [SLICERS];
+
+  // -------------------------------------------------------------------------
+  // Trial codes
+  // -------------------------------------------------------------------------
+
+  // Step 0 tries the lowest code and step 1 the highest, so an offset out
+  // of reach shows before the bisection. A positive code raises the
+  // threshold, so a slicer that reads high wants a higher code.
+  always_comb begin
+    for (int k = 0; k < SLICERS; k++) begin
+      case (step)
+        4'd0:    trial[k] = -6'sd32;
+        4'd1:    trial[k] = 6'sd31;
+        default: trial[k] = 6'((7'(low[k]) + 7'(high[k])) >>> 1);
+      endcase
+      reads_high[k] = tally[k] > 8'sd0;
+    end
+  end
+
+  // outputs in sampler order, PD1 last; its odd slicer copies the even code
+  always_comb begin
+    for (int s = 0; s < SAMPLERS; s++) begin
+      trim_even[6*s +: 6] = busy ? trial[2*s]     : (failed[2*s]     ? low[2*s]     : high[2*s]);
+      trim_odd[6*s +: 6]  = busy ? trial[2*s + 1] : (failed[2*s + 1] ? low[2*s + 1] : high[2*s + 1]);
+    end
+    trim_odd[6*(SAMPLERS-1) +: 6] = trim_even[6*(SAMPLERS-1) +: 6];
+    cal_en = {SAMPLERS{busy}};
+  end
+
+  // -------------------------------------------------------------------------
+  // Sequence
+  // -------------------------------------------------------------------------
+
+  assign busy         = state != IDLE;
+  assign read_request = state == OBSERVE;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state      <= IDLE;
+      step       <= '0;
+      done       <= 1'b0;
+      failed     <= '0;
+      words_seen <= '0;
+      votes_seen <= '0;
+      for (int k = 0; k < SLICERS; k++) begin
+        low[k]   <= -6'sd32;
+        high[k]  <= 6'sd31;
+        tally[k] <= '0;
+      end
+    end else begin
+      done <= 1'b0;
+      case (state)
+        IDLE: if (start) begin
+          state  <= SETTLE;
+          step   <= '0;
+          failed <= '0;
+          for (int k = 0; k < SLICERS; k++) begin
+            low[k]  <= -6'sd32;
+            high[k] <= 6'sd31;
+          end
+        end
+
+        // trims are applied; count only bursts that start after a gap
+        SETTLE: begin
+          words_seen <= '0;
+          votes_seen <= '0;
+          for (int k = 0; k < SLICERS; k++) tally[k] <= '0;
+          if (gap) state <= OBSERVE;
+        end
+
+        OBSERVE: begin
+          if (word_valid && words_seen < 5'(bursts)) begin
+            words_seen <= words_seen + 1'b1;
+            for (int k = 0; k < DATA; k++)
+              tally[k] <= tally[k] + 8'(signed'({4'b0000, word_ones[4*k +: 4]})) - 8'sd4;
+          end
+          if (vote_valid && votes_seen < 5'(bursts)) begin
+            votes_seen <= votes_seen + 1'b1;
+            tally[DATA]     <= tally[DATA] + 8'(signed'({6'b000000, vote_ones})) - 8'sd1;
+            tally[DATA + 1] <= tally[DATA] + 8'(signed'({6'b000000, vote_ones})) - 8'sd1;
+          end
+          if (words_seen >= 5'(bursts) && votes_seen >= 5'(bursts)) state <= DECIDE;
+        end
+
+        default: begin
+          for (int k = 0; k < SLICERS; k++) begin
+            case (step)
+              4'd0:    if (!reads_high[k]) failed[k] <= 1'b1;
+              4'd1:    if (reads_high[k])  failed[k] <= 1'b1;
+              default: if (high[k] - low[k] > 6'sd1) begin
+                if (reads_high[k]) low[k]  <= trial[k];
+                else               high[k] <= trial[k];
+              end
+            endcase
+            // a slicer out of reach stays at the limit that comes nearest
+            if (step == 4'd0 && !reads_high[k]) high[k] <= -6'sd32;
+            if (step == 4'd1 && reads_high[k] && !failed[k]) low[k] <= 6'sd31;
+          end
+          if (step == 4'd7) begin
+            state <= IDLE;
+            done  <= 1'b1;
+          end else begin
+            step  <= step + 1'b1;
+            state <= SETTLE;
+          end
+        end
+      endcase
+    end
+  end
+
+endmodule
