@@ -7,8 +7,9 @@
 * -----------------------------------------------------------------------------
 
 * True single-phase flip-flop, rising edge. qb is dynamic while clk is low.
-* Every output is read within a strobe period of its edge and the divider is
-* held cleared between bursts, so a long idle gap loses nothing. The last
+* Every output is read within a strobe period of its edge, and the divider
+* state that must survive an idle gap is held by a clear, so a long gap loses
+* nothing. The last
 * stage's pull-down is kept weak against the precharged node y, and the
 * output inverter's threshold low, so the short dip of qb at a clock edge
 * that keeps q low never reaches q.
@@ -62,6 +63,13 @@ xmp3  y    yb   vdd  vdd  sg13_lv_pmos  w=3u     l=0.13u  ng=2
 xmn3  y    yb   vss  vss  sg13_lv_nmos  w=1.5u   l=0.13u
 .ends deser_and
 
+.subckt deser_nand y a b vdd vss
+xmp1  y    a    vdd  vdd  sg13_lv_pmos  w=0.6u   l=0.13u
+xmp2  y    b    vdd  vdd  sg13_lv_pmos  w=0.6u   l=0.13u
+xmn1  y    a    m    vss  sg13_lv_nmos  w=0.6u   l=0.13u
+xmn2  m    b    vss  vss  sg13_lv_nmos  w=0.6u   l=0.13u
+.ends deser_nand
+
 .subckt deser_inv y a vdd vss wn=0.3u wp=0.6u
 xmp   y    a    vdd  vdd  sg13_lv_pmos  w={wp}   l=0.13u
 xmn   y    a    vss  vss  sg13_lv_nmos  w={wn}   l=0.13u
@@ -110,21 +118,25 @@ xdo3  q_odd  clk_load  d_odd3   vdd vss  deser_ff
 * Divide by four
 * -----------------------------------------------------------------------------
 
-* Release, retimed by two clk_e edges. A slicer's decision reaches its
-* register one edge after the slicer's own clock, so the first group must
-* start one edge after the edge that samples the first data bit.
-xrun1 open  clk_e  open  run1  vdd vss  deser_ffr
-xrun2 run1  clk_e  open  run   vdd vss  deser_ffr
+* Johnson count (j0 j1) 00, 10, 11, 01 from the first clk_e edge of a burst.
+* Every burst has 3 + 8n edges, so the last one leaves 01, and the gate has
+* closed by then. The clear holds j1 low while the gate is closed and j0 is
+* low, which turns 01 into 00 after the last edge and never touches the
+* states 10 and 11 that the edges still in the line pass through. The
+* release is the next opening, in the idle gap.
+xopb  open_b  open   vdd vss  deser_inv
+xj0b  j0_b    j0     vdd vss  deser_inv
+xclr  clear_n open_b j0_b  vdd vss  deser_nand
+xj1n  j1_b    j1     vdd vss  deser_inv
+xj0   j1_b    clk_e  j0       vdd vss  deser_ff
+xj1   j0      clk_e  clear_n  j1  vdd vss  deser_ffr
 
-* Johnson count (j0 j1) 10, 11, 01, 00 from the edge after release
-xj0n  j0_n  j1     vdd vss  deser_inv
-xj0   j0_n  clk_e  run  j0  vdd vss  deser_ffr
-xj1   j0    clk_e  run  j1  vdd vss  deser_ffr
-
-* load is high from the fourth clk_e edge of a group to the next one
-xj0b  j0_b  j0     vdd vss  deser_inv
-xlast last  j0_b   j1   vdd vss  deser_and
-xld   last  clk_e  run  load  vdd vss  deser_ffr
+* load is high from the third clk_e edge of a burst to the fourth, and from
+* every fourth edge after it, so a group holds the decisions of edges -1 to 2,
+* 3 to 6 and so on, and the postamble edge loads the last one
+xlast last_b  j0  j1  vdd vss  deser_nand
+xlst  last    last_b  vdd vss  deser_inv
+xld   last    clk_e   load  vdd vss  deser_ff
 
 * -----------------------------------------------------------------------------
 * Word clock
@@ -132,9 +144,9 @@ xld   last  clk_e  run  load  vdd vss  deser_ffr
 
 * wclk rises on the falling clk_o edge that follows a load, the last edge that
 * a group provides, so an isolated burst still gets its last word clock.
-xldo  load    clk_os   run  load_o  vdd vss  deser_ffr
+xldo  load    clk_os   load_o  vdd vss  deser_ff
 xcon  clk_o_n  clk_o   vdd vss  deser_inv  wn=0.5u  wp=1u
-xwck  load_o  clk_o_n  run  wclk_q  vdd vss  deser_ffr
+xwck  load_o  clk_o_n  wclk_q  vdd vss  deser_ff
 
 * output buffer for the word clock tree
 xwb1  wclk_b  wclk_q  vdd vss  deser_inv  wn=0.5u  wp=1u

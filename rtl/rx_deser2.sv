@@ -22,7 +22,6 @@ module rx_deser2 (
   logic [5:0]  fill_next;
   logic        complete;
   logic [4:0]  start;
-  logic        clear_n;
 
   // group bits in time order
   always_comb begin
@@ -40,19 +39,20 @@ module rx_deser2 (
   assign complete    = fill_next >= 6'd16 + 6'(slip);
   assign start       = 5'(6'd24 + 6'(slip) - fill_next);
 
-  // run clears the count asynchronously, because no wclk edge follows the
-  // last group of an isolated burst. always_comb runs once at time zero, so a
-  // simulation that starts in reset still sees clear_n fall.
-  always_comb clear_n = rst_n & run;
-
   // stream window and fill
-  always_ff @(posedge wclk or negedge clear_n) begin
-    if (!clear_n) begin
+  // run is the gate's open flag. It has fallen before the wclk edge of the last
+  // group of a burst and rises again only in the next gap, so a group seen with
+  // run low ends the burst and the next group starts a new count.
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n) begin
       window <= '0;
       fill   <= '0;
     end else begin
       window <= window_next;
-      fill   <= complete ? fill_next - 6'd16 : fill_next;
+      if (!run)
+        fill <= '0;
+      else
+        fill <= complete ? fill_next - 6'd16 : fill_next;
     end
   end
 

@@ -20,10 +20,11 @@ SEED = 0x7F
 GATE_COUNT = 10
 PREAMBLE_EDGES = 2
 
-# The deserialiser's first group starts on the third gated rising edge, and a
-# slicer's decision reaches its register one edge after the slicer's clock, so
-# the first register bit was sampled on the second gated edge.
-FIRST_SAMPLED_EDGE = 2
+# The deserialiser loads its first group on the third gated rising edge, with
+# the decisions of the four edges before it. The first two of them never came
+# (edges -1 and 0), so the first register bit counts as sampled on edge -1 and
+# the slip drops it together with the preamble bits.
+FIRST_SAMPLED_EDGE = -1
 
 # Trapezoidal integration with a 20 ps ceiling and a looser truncation check.
 # Every deck starts from uic after an idle lead-in, because the operating point
@@ -536,11 +537,13 @@ def deserialiser(codes, corner, folder):
     # ngspice lowers the case of sim_args, so the image is read from the run folder.
     shutil.copyfile(image, folder / "rx_deser2.vvp")
     return "\n".join([
-        "* deserialiser on transistors",
-        f"xdeser q_even q_odd clk_e clk_o run {evens} {odds} wclk vdd_dq 0 deser",
+        "* deserialiser on transistors, run by the gate's open flag",
+        f"xdeser q_even q_odd clk_e clk_o gate_open {evens} {odds} wclk vdd_dq 0 deser",
+        "* divider starts cleared, as every burst leaves it",
+        ".ic v(xdeser.xj0.qb)={vdd} v(xdeser.xj1.qb)={vdd}",
         "",
         "* 2:1 stage in d_cosim; slip and reset are logic levels from the rails",
-        f"aadc [wclk rst run {slip} {evens} {odds}]",
+        f"aadc [wclk rst gate_open {slip} {evens} {odds}]",
         f"+ [wclk_d rst_n run_d slip3 slip2 slip1 slip0 de3 de2 de1 de0 do3 do2 do1 do0] bridge_in",
         f".model bridge_in adc_bridge(in_low={{vdd / 2}} in_high={{vdd / 2}} rise_delay=1p fall_delay=1p)",
         f"ardes [wclk_d rst_n run_d slip3 slip2 slip1 slip0 de3 de2 de1 de0 do3 do2 do1 do0]",
@@ -634,6 +637,10 @@ def predicted_slip(n1):
     first_bit = n1 + 2 * (FIRST_SAMPLED_EDGE - 1 - PREAMBLE_EDGES)
     if first_bit > 0:
         raise SimulationError(f"with N1 = {n1} the deserialiser misses data bits 0 to {first_bit - 1}")
+
+    # rx_deser2 holds three groups, so a slip beyond one group loses the last bits
+    if -first_bit > 8:
+        raise SimulationError(f"with N1 = {n1} the slip of {-first_bit} bits is beyond rx_deser2's 8")
     return -first_bit
 
 

@@ -141,21 +141,28 @@ def test_burst_errors_never_realigns():
 # Bit slip
 # =============================================================================
 
-def test_slip_at_rising_lock_point_is_zero():
+def test_slip_drops_the_preamble_bits_of_the_first_group():
     from rx.lane import predicted_slip
-    assert predicted_slip(2) == 0
+    assert predicted_slip(2) == 6
 
 
-def test_slip_grows_as_the_lock_point_moves_early():
+def test_slip_shrinks_by_one_bit_for_each_later_lock_point():
     from rx.lane import predicted_slip
-    assert predicted_slip(1) == 1
-    assert predicted_slip(0) == 2
+    assert predicted_slip(3) == 5
+    assert predicted_slip(4) == 4
 
 
 def test_slip_past_the_first_group_raises():
     from rx.lane import predicted_slip
     with pytest.raises(SimulationError):
-        predicted_slip(3)
+        predicted_slip(9)
+
+
+def test_slip_beyond_the_word_window_raises():
+    from rx.lane import predicted_slip
+    assert predicted_slip(0) == 8
+    with pytest.raises(SimulationError):
+        predicted_slip(-1)
 
 
 # =============================================================================
