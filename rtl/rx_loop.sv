@@ -174,15 +174,23 @@ module rx_loop #(
 
   always_comb begin
     target1 = 11'(signed'({2'b00, stage1_position}));
-    if (use1 && unanimous1) begin
-      if (want_up1) target1 = target1 + (double1 ? 11'sd2 : 11'sd1);
-      else          target1 = target1 - (double1 ? 11'sd2 : 11'sd1);
+    if (use1 && unanimous1 && want_up1) begin
+      target1 = target1 + (double1 ? 11'sd2 : 11'sd1);
+      if (target1 > window_high1) target1 = window_high1;
+      if (target1 > 11'sd511)     target1 = 11'sd511;
     end
-    if (target1 > window_high1) target1 = window_high1;
-    if (target1 < window_low1)  target1 = window_low1;
-    if (target1 > 11'sd511)     target1 = 11'sd511;
-    if (target1 < 11'sd0)       target1 = 11'sd0;
-    next_position1 = stage1_load ? stage1_value : target1[8:0];
+    if (use1 && unanimous1 && !want_up1) begin
+      target1 = target1 - (double1 ? 11'sd2 : 11'sd1);
+      if (target1 < window_low1) target1 = window_low1;
+      if (target1 < 11'sd0)      target1 = 11'sd0;
+    end
+    if (stage1_load)
+      next_position1 = stage1_value;
+    else if (use1 && unanimous1 && (want_up1 ? target1 > 11'(signed'({2'b00, stage1_position}))
+                                             : target1 < 11'(signed'({2'b00, stage1_position}))))
+      next_position1 = target1[8:0];
+    else
+      next_position1 = stage1_position;
   end
 
   always_comb begin

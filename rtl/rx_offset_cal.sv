@@ -132,7 +132,7 @@ module rx_offset_cal #(
             case (step)
               4'd0:    if (!reads_high[k]) failed[k] <= 1'b1;
               4'd1:    if (reads_high[k])  failed[k] <= 1'b1;
-              default: if (high[k] - low[k] > 6'sd1) begin
+              default: if (7'(high[k]) - 7'(low[k]) > 7'sd1) begin
                 if (reads_high[k]) low[k]  <= trial[k];
                 else               high[k] <= trial[k];
               end

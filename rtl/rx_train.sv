@@ -101,7 +101,7 @@ module rx_train #(
 
   typedef enum logic [3:0] {
     PHASE_ENTER, PHASE_APPLY, PHASE_SETTLE, PHASE_READ, PHASE_DECIDE,
-    PHASE_TRACK1, PHASE_TRACK2, PHASE_SEED, PHASE_FINISH
+    PHASE_TRACK1, PHASE_TRACK2, PHASE_SEED, PHASE_ENTER_WAIT, PHASE_FINISH
   } phase_t;
 
   typedef enum logic [1:0] {SEARCH_STAGE1, SEARCH_STAGE2, SEARCH_OTHER} search_t;
@@ -487,10 +487,14 @@ module rx_train #(
                                                                                     : stage1_position + 9'(half_ui);
               run_length    <= '0;
               best_length   <= '0;
-              prbs_clear    <= 1'b1;
-              seen          <= '0;
-              phase         <= PHASE_SEED;
+              phase         <= PHASE_SETTLE;
             end
+          end
+
+          // words still on their way from the last step are let through
+          PHASE_SETTLE: if (gap && !carry_pending) begin
+            prbs_clear <= 1'b1;
+            phase      <= PHASE_SEED;
           end
 
           // the first word after the clear seeds the checkers at the lock code
@@ -578,9 +582,13 @@ module rx_train #(
               vref_start    <= vref_code;
               run_length    <= '0;
               best_length   <= '0;
-              prbs_clear    <= 1'b1;
-              phase         <= PHASE_SEED;
+              phase         <= PHASE_ENTER_WAIT;
             end
+          end
+
+          PHASE_ENTER_WAIT: if (gap && !carry_pending) begin
+            prbs_clear <= 1'b1;
+            phase      <= PHASE_SEED;
           end
 
           PHASE_SEED: begin
