@@ -10,8 +10,10 @@ sampler offset after calibration and trim range, referred to the pad
 .include cells/clkbuf.sp
 .include cells/deser.sp
 
-* even edge of cycle k at first + k*period, odd edge half a period later
-.param period = 1.25n  first = 0.4n
+* Even edge of cycle k at first + k*period, odd edge half a period later.
+* The clock buffers delay the slicer edges by 70 ps (ff) to 180 ps (ss), so
+* the UIs on the pad are centred 120 ps after the source edges.
+.param period = 1.25n  first = 0.4n  skew = 120p
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -33,7 +35,7 @@ clevel_e lev_e  0     50f
 vlevel_o lev_o_s 0    dc 0
 rlevel_o lev_o_s lev_o 1k
 clevel_o lev_o  0     50f
-vsel    sel    0      pulse(0 1 {first + period/4 - 60p} 120p 120p {period/2 - 120p} {period})
+vsel    sel    0      pulse(0 1 {first + skew + period/4 - 60p} 120p 120p {period/2 - 120p} {period})
 bdrv    drv    0      v = v(lev_e) + (v(lev_o) - v(lev_e))*v(sel)
 rdrv    drv    pad    40
 cdrv    pad    0      200f
@@ -135,13 +137,14 @@ save v(pad) v(vref) v(vdd) v(vddq) v(cal) v(q_even) v(q_odd)
 * approximation of its trim with cal_en high and the pad toggling, then four
 * bisections of the pad level with cal_en low, at the calibrated code, code 0,
 * code -32 and code +31. The transient stops 0.7 ns after every slicer edge,
-* reads the decision and sets that slicer's next level and code while it is
-* in reset. Brackets are in pad volts, about vref for the first two and about
+* reads the decision and sets that slicer's next level, and stops again for a
+* new code. Brackets are in pad volts, about vref for the first two and about
 * the code 0 trip point for the extremes.
 let period = 1.25e-9
 let first = 0.4e-9
-let settle = 0.7e-9
-let aperture = 80e-12
+let clock_delay = 0.12e-9
+let read_delay = 0.15e-9
+let code_delay = 0.375e-9
 compose half_bracket values 0.032 0.064 0.128 0.128
 compose bisections   values 8     8     9     9
 let item_code = vector(4)*0
@@ -154,6 +157,7 @@ let sar_weight = vector(2)*0 + 32
 let cal_code = vector(2)*0
 let skip = vector(2)*0
 let code_now = vector(2)*0
+let code_set = vector(2)*0
 let level_now = vector(2)*0
 let lo = vector(2)*0
 let hi = vector(2)*0
@@ -181,7 +185,7 @@ let running = 1
 let started = 0
 while running gt 0
   let t_edge = first + cycle*period + side*period/2
-  let t_stop = t_edge + settle
+  let t_stop = t_edge + period/2 + clock_delay + read_delay
   set stop_at = "$&t_stop"
   delete all
   stop when time > $stop_at
@@ -189,17 +193,20 @@ while running gt 0
     tran 20p 100n
     let started = 1
     let supply = v(vdd)[0]
+    let half_supply = supply/2
     let data_high = v(vddq)[0]
     let pad_per_drive = v(pad)[0]/data_high
     let vref_start = v(vref)[0]
     let level_now[0] = data_high
+    meas tran slicer_edge when v(clk_e)=$&half_supply rise=1
+    let clock_delay = slicer_edge - first
   else
     resume
   end
 
   * decision, pad and vref at the edge, code on the trim nodes
   let last = length(time) - 1
-  let t_sample = t_edge + aperture
+  let t_sample = t_edge + clock_delay
   set sample_at = "$&t_sample"
   meas tran pad_sample find v(pad) at=$sample_at
   meas tran vref_sample find v(vref) at=$sample_at
@@ -213,7 +220,7 @@ while running gt 0
     let seen = -32*(v(to5)[last] gt half) + 16*(v(to4)[last] gt half) + 8*(v(to3)[last] gt half)
     let seen = seen + 4*(v(to2)[last] gt half) + 2*(v(to1)[last] gt half) + (v(to0)[last] gt half)
   end
-  if seen ne code_now[side]
+  if seen ne code_set[side]
     let bad_codes = bad_codes + 1
   end
 
@@ -289,31 +296,12 @@ while running gt 0
     let level_now[side] = data_high*(side eq 0)
   end
 
-  * next level and code of this slicer
+  * next level, set while the other slicer's UI is on the pad
   let level = level_now[side]
-  let code = code_now[side] + 64*(code_now[side] lt 0)
-  let bit5 = supply*(floor(code/32) - 2*floor(code/64))
-  let bit4 = supply*(floor(code/16) - 2*floor(code/32))
-  let bit3 = supply*(floor(code/8) - 2*floor(code/16))
-  let bit2 = supply*(floor(code/4) - 2*floor(code/8))
-  let bit1 = supply*(floor(code/2) - 2*floor(code/4))
-  let bit0 = supply*(code - 2*floor(code/2))
   if side eq 0
     alter vlevel_e dc = level
-    alter vte5s dc = bit5
-    alter vte4s dc = bit4
-    alter vte3s dc = bit3
-    alter vte2s dc = bit2
-    alter vte1s dc = bit1
-    alter vte0s dc = bit0
   else
     alter vlevel_o dc = level
-    alter vto5s dc = bit5
-    alter vto4s dc = bit4
-    alter vto3s dc = bit3
-    alter vto2s dc = bit2
-    alter vto1s dc = bit1
-    alter vto0s dc = bit0
   end
 
   * cal_en falls once the odd slicer has its code, and the even slicer skips
@@ -325,6 +313,42 @@ while running gt 0
         let cal_on = 0
       end
     end
+  end
+
+  * A new code waits until the other slicer has decided and this one has
+  * discharged its integrating nodes. A bank switched off while its node is
+  * still high keeps its bottom plate at about -0.5 V and spoils the next
+  * decision, and a code that changes during the other slicer's evaluation
+  * kicks the shared preamplifier outputs.
+  if code_now[side] ne code_set[side]
+    let t_code = t_edge + period/2 + clock_delay + code_delay
+    set code_at = "$&t_code"
+    delete all
+    stop when time > $code_at
+    resume
+    let code = code_now[side] + 64*(code_now[side] lt 0)
+    let bit5 = supply*(floor(code/32) - 2*floor(code/64))
+    let bit4 = supply*(floor(code/16) - 2*floor(code/32))
+    let bit3 = supply*(floor(code/8) - 2*floor(code/16))
+    let bit2 = supply*(floor(code/4) - 2*floor(code/8))
+    let bit1 = supply*(floor(code/2) - 2*floor(code/4))
+    let bit0 = supply*(code - 2*floor(code/2))
+    if side eq 0
+      alter vte5s dc = bit5
+      alter vte4s dc = bit4
+      alter vte3s dc = bit3
+      alter vte2s dc = bit2
+      alter vte1s dc = bit1
+      alter vte0s dc = bit0
+    else
+      alter vto5s dc = bit5
+      alter vto4s dc = bit4
+      alter vto3s dc = bit3
+      alter vto2s dc = bit2
+      alter vto1s dc = bit1
+      alter vto0s dc = bit0
+    end
+    let code_set[side] = code_now[side]
   end
 
   let cycle = cycle + side
