@@ -28,6 +28,7 @@ module rx_fifo #(
   logic [DEPTH_BITS:0] write_binary;
   logic [DEPTH_BITS:0] write_gray;
   logic                written;
+  logic                write_reset_n;
 
   logic [DEPTH_BITS:0] write_gray_meta;
   logic [DEPTH_BITS:0] write_gray_sync;
@@ -45,8 +46,12 @@ module rx_fifo #(
   // A word is committed on the wclk edge after the one that completed it,
   // while the source still holds it. The last word of a burst has no such
   // edge and is read live by the word clock (below).
-  always_ff @(posedge wclk or negedge wrst_n) begin
-    if (!wrst_n) begin
+  // always_comb runs once at time zero, so a reset held from time zero with
+  // wclk stopped still reaches the write side
+  always_comb write_reset_n = wrst_n;
+
+  always_ff @(posedge wclk or negedge write_reset_n) begin
+    if (!write_reset_n) begin
       write_binary <= '0;
       write_gray   <= '0;
       written      <= 1'b0;

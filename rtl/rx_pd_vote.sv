@@ -21,25 +21,30 @@ module rx_pd_vote #(
   output logic                vote_toggle
 );
 
+  logic                reset_n;
   logic                second;
   logic                pd1_first;
   logic                pd2_first;
   logic [TAG_BITS-1:0] stage1_start;
   logic [TAG_BITS-1:0] stage2_start;
 
+  // always_comb runs once at time zero, so a reset held from time zero with
+  // wclk stopped still takes effect
+  always_comb reset_n = rst_n;
+
   // window phase
   // open has fallen before the wclk edge of a burst's last group, so that
   // edge still ends its window, and the next burst starts a new one.
-  always_ff @(posedge wclk or negedge rst_n) begin
-    if (!rst_n) second <= 1'b0;
+  always_ff @(posedge wclk or negedge reset_n) begin
+    if (!reset_n) second <= 1'b0;
     else        second <= !second && open;
   end
 
   // first sample and the update counts at the window start
   // The counts are Gray coded in the word clock, so a capture that meets a
   // change takes the old or the new count and never a mix.
-  always_ff @(posedge wclk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge wclk or negedge reset_n) begin
+    if (!reset_n) begin
       pd1_first    <= 1'b0;
       pd2_first    <= 1'b0;
       stage1_start <= '0;
@@ -56,8 +61,8 @@ module rx_pd_vote #(
   // The PD outputs change near wclk edges, so a sample may take either of two
   // neighbouring decisions. Each is a valid one, and the vote is read at least
   // a word cycle later, after any metastability has settled.
-  always_ff @(posedge wclk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge wclk or negedge reset_n) begin
+    if (!reset_n) begin
       pd1_ones    <= '0;
       pd2_ones    <= '0;
       stage1_tag  <= '0;

@@ -58,6 +58,7 @@ module rx_top #(
   localparam int VOTE_BITS = 4 + 2 * TAG_BITS;
 
   // strobe domain
+  logic                      strobe_reset_n;
   logic [DQ_COUNT*16-1:0]    words;
   /* verilator lint_off UNUSEDSIGNAL */
   logic [DQ_COUNT-1:0]       word_toggles;
@@ -182,12 +183,17 @@ module rx_top #(
   // Strobe domain
   // =========================================================================
 
-  // The gate's open flag is rx_deser2's run, so a closing gate clears the
+  // wclk is stopped in reset, so the strobe domain resets on the falling
+  // edge alone. always_comb runs once at time zero, so a simulation that
+  // starts in reset still sees strobe_reset_n fall.
+  always_comb strobe_reset_n = rst_n;
+
+  // The gate's open flag is rx_deser2's run, so a closing gate ends the
   // group count inside the strobe domain.
   for (genvar d = 0; d < DQ_COUNT; d++) begin : lane
     rx_deser2 deser (
       .wclk       (wclk),
-      .rst_n      (rst_n),
+      .rst_n      (strobe_reset_n),
       .run        (gate_open),
       .slip       (slip),
       .d_even     (d_even[4*d +: 4]),
@@ -199,7 +205,7 @@ module rx_top #(
 
   rx_pd_vote #(.TAG_BITS(TAG_BITS)) vote (
     .wclk         (wclk),
-    .rst_n        (rst_n),
+    .rst_n        (strobe_reset_n),
     .open         (gate_open),
     .pd1          (pd1),
     .pd2          (pd2),
@@ -232,7 +238,7 @@ module rx_top #(
   // words of all eight.
   rx_fifo #(.WIDTH(DQ_COUNT * 16)) data_fifo (
     .wclk      (wclk),
-    .wrst_n    (rst_n),
+    .wrst_n    (strobe_reset_n),
     .in_data   (words),
     .in_toggle (word_toggles[0]),
     .clk       (clk),
@@ -244,7 +250,7 @@ module rx_top #(
 
   rx_fifo #(.WIDTH(VOTE_BITS)) vote_fifo (
     .wclk      (wclk),
-    .wrst_n    (rst_n),
+    .wrst_n    (strobe_reset_n),
     .in_data   ({vote_tag2, vote_tag1, vote_pd2, vote_pd1}),
     .in_toggle (vote_toggle),
     .clk       (clk),
