@@ -135,6 +135,7 @@ module rx_top #(
   logic                      offset_busy;
   logic                      offset_done;
   logic                      offset_read_request;
+  logic [SAMPLERS-1:0]       cal_active;
   logic [SAMPLERS*6-1:0]     cal_trim_even;
   logic [SAMPLERS*6-1:0]     cal_trim_odd;
   logic [2*SAMPLERS-1:0]     cal_failed;
@@ -369,7 +370,7 @@ module rx_top #(
     .busy         (offset_busy),
     .done         (offset_done),
     .read_request (offset_read_request),
-    .cal_en       (cal_en),
+    .cal_en       (cal_active),
     .trim_even    (cal_trim_even),
     .trim_odd     (cal_trim_odd),
     .failed       (cal_failed)
@@ -446,8 +447,19 @@ module rx_top #(
   assign split         = override_stage2 ? split_override : train_split;
   assign slip          = override_slip ? slip_override : train_slip;
   assign vref_code     = override_vref ? vref_override : train_vref;
-  assign te            = override_trims ? trim_even_override : cal_trim_even;
-  assign to            = override_trims ? trim_odd_override : cal_trim_odd;
+
+  // trims and changeover from flip-flops, as the decoded codes
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      te     <= '0;
+      to     <= '0;
+      cal_en <= '0;
+    end else begin
+      te     <= override_trims ? trim_even_override : cal_trim_even;
+      to     <= override_trims ? trim_odd_override : cal_trim_odd;
+      cal_en <= cal_active;
+    end
+  end
 
   rx_loop #(.TAG_BITS(TAG_BITS)) loop (
     .clk               (clk),
