@@ -136,10 +136,10 @@ save v(pad) v(vref) v(vdd) v(vddq) v(cal) v(q_even) v(q_odd)
 * Each slicer runs its own sequence, one decision a clock cycle: a successive
 * approximation of its trim with cal_en high and the pad toggling, then four
 * bisections of the pad level with cal_en low, at the calibrated code, code 0,
-* code -32 and code +31. The transient stops 0.7 ns after every slicer edge,
-* reads the decision and sets that slicer's next level, and stops again for a
-* new code. Brackets are in pad volts, about vref for the first two and about
-* the code 0 trip point for the extremes.
+* code -32 and code +31. The transient stops 150 ps after each slicer goes
+* into reset, reads its decision and sets its next level, and stops again for
+* a new code. Brackets are in pad volts, about vref for the first two and
+* about the code 0 trip point for the extremes.
 let period = 1.25e-9
 let first = 0.4e-9
 let clock_delay = 0.12e-9
@@ -315,11 +315,9 @@ while running gt 0
     end
   end
 
-  * A new code waits until the other slicer has decided and this one has
-  * discharged its integrating nodes. A bank switched off while its node is
-  * still high keeps its bottom plate at about -0.5 V and spoils the next
-  * decision, and a code that changes during the other slicer's evaluation
-  * kicks the shared preamplifier outputs.
+  * A new code waits 375 ps into the reset of its slicer. A bank switched off
+  * while its node is still high keeps its bottom plate near -0.5 V and
+  * spoils the next decision (ss, 105 C).
   if code_now[side] ne code_set[side]
     let t_code = t_edge + period/2 + clock_delay + code_delay
     set code_at = "$&t_code"
