@@ -324,14 +324,14 @@ Offsets 0x080 to 0x0fc are reserved for the margin scan and read as zero.
      - CONTROL
      - rw
      - [0] START, self-clearing. [5:1] steps offset, lock, gate, centring,
-       Vref (0x1f). [8] TRACK (1). [9] FREEZE (0). [10] ODT_EN (1);
-       [11] PRBS_CLEAR, self-clearing, also reloads the generator seed;
+       Vref (0x1f). [8] TRACK (1). [9] FREEZE (0). [10] ODT_EN (1).
+       [11] PRBS_CLEAR, self-clearing, also reloads the generator seed.
        [12] PRBS_ENABLE (1). [16] REQUESTS, keep-alive and gap requests (1)
    * - 0x004
      - STATUS
      - ro
      - [3:0] status code. [6:4] step. [7] busy. [10:8] crossing count from
-       the line floor. [11] falling lock point. [12] split limited;
+       the line floor. [11] falling lock point. [12] split limited.
        [13] window at line end. [14] carry pending. [24:16] UI in dcdl codes
    * - 0x008
      - CAL_FAIL
@@ -366,7 +366,7 @@ Offsets 0x080 to 0x0fc are reserved for the margin scan and read as zero.
    * - 0x044
      - TRAIN_CONFIG
      - rw
-     - [7:0] HEADROOM in codes (24). [11:8] BURSTS, at least 1 (2);
+     - [7:0] HEADROOM in codes (24). [11:8] BURSTS, at least 1 (2).
        [15:12] SETTLE in word cycles, at least 2 (2)
    * - 0x048
      - PATTERN

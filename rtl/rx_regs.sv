@@ -113,8 +113,9 @@ module rx_regs #(
   localparam logic [11:0] VREF_WINDOW  = 12'h074;
   localparam logic [11:0] REQUESTS     = 12'h078;
 
-  logic       write;
-  logic [4:0] override;
+  logic        write;
+  logic [4:0]  override;
+  logic [31:0] read_value;
 
   assign write   = psel && penable && pwrite;
   assign pready  = 1'b1;
@@ -207,35 +208,41 @@ module rx_regs #(
   // Code registers read back the codes in use, whether trained or forced.
   // Offsets from 0x080 to 0x0fc are kept for the margin scan and read as zero.
   always_comb begin
-    prdata = '0;
+    read_value = '0;
     case (paddr)
-      CONTROL:      prdata = {15'd0, requests_enable, 3'd0, prbs_enable, 1'b0, odt_en, freeze, track,
+      CONTROL:      read_value = {15'd0, requests_enable, 3'd0, prbs_enable, 1'b0, odt_en, freeze, track,
                               2'd0, train_steps, 1'b0};
-      STATUS:       prdata = {7'd0, ui_codes, 1'b0, carry_pending, window_at_end, split_limited, falling,
+      STATUS:       read_value = {7'd0, ui_codes, 1'b0, carry_pending, window_at_end, split_limited, falling,
                               crossing, busy, step, status};
-      CAL_FAIL:     prdata = 32'(cal_failed);
-      OVERRIDE:     prdata = {27'd0, override};
-      STAGE1:       prdata = {falling, 3'd0, dcdl_fine, 3'd0, dcdl_coarse, 7'd0, stage1_position};
-      STAGE2:       prdata = {14'd0, stage2_turn, 3'd0, split, 2'd0, stage2_base};
-      VREF:         prdata = {26'd0, vref_code};
-      SLIP:         prdata = {12'd0, gate_len, 16'(slip)};
-      TRAIN_CONFIG: prdata = {16'd0, settle, bursts, headroom};
-      PATTERN:      prdata = {16'd0, pattern};
-      PRBS_SEED:    prdata = {25'd0, prbs_seed};
-      PRBS_ERRORS:  prdata = prbs_errors;
-      PRBS_BITS_LO: prdata = prbs_bits[31:0];
-      PRBS_BITS_HI: prdata = {16'd0, prbs_bits[47:32]};
-      PRBS_LOCKED:  prdata = 32'(prbs_locked);
-      WINDOW:       prdata = {7'd0, window_high, 7'd0, window_low};
-      VREF_WINDOW:  prdata = {18'd0, vref_high, 2'd0, vref_low};
-      REQUESTS:     prdata = {29'd0, gap_request, keepalive_request, read_request};
+      CAL_FAIL:     read_value = 32'(cal_failed);
+      OVERRIDE:     read_value = {27'd0, override};
+      STAGE1:       read_value = {falling, 3'd0, dcdl_fine, 3'd0, dcdl_coarse, 7'd0, stage1_position};
+      STAGE2:       read_value = {14'd0, stage2_turn, 3'd0, split, 2'd0, stage2_base};
+      VREF:         read_value = {26'd0, vref_code};
+      SLIP:         read_value = {12'd0, gate_len, 16'(slip)};
+      TRAIN_CONFIG: read_value = {16'd0, settle, bursts, headroom};
+      PATTERN:      read_value = {16'd0, pattern};
+      PRBS_SEED:    read_value = {25'd0, prbs_seed};
+      PRBS_ERRORS:  read_value = prbs_errors;
+      PRBS_BITS_LO: read_value = prbs_bits[31:0];
+      PRBS_BITS_HI: read_value = {16'd0, prbs_bits[47:32]};
+      PRBS_LOCKED:  read_value = 32'(prbs_locked);
+      WINDOW:       read_value = {7'd0, window_high, 7'd0, window_low};
+      VREF_WINDOW:  read_value = {18'd0, vref_high, 2'd0, vref_low};
+      REQUESTS:     read_value = {29'd0, gap_request, keepalive_request, read_request};
       default: begin
         for (int s = 0; s < SAMPLERS; s++)
-          if (paddr == TRIM + 12'(4 * s)) prdata = {18'd0, trim_odd[6*s +: 6], 2'd0, trim_even[6*s +: 6]};
+          if (paddr == TRIM + 12'(4 * s)) read_value = {18'd0, trim_odd[6*s +: 6], 2'd0, trim_even[6*s +: 6]};
         for (int d = 0; d < DQ_COUNT; d++)
-          if (paddr == DQ_ERRORS + 12'(4 * (d / 2))) prdata[16*(d % 2) +: 16] = dq_errors[16*d +: 16];
+          if (paddr == DQ_ERRORS + 12'(4 * (d / 2))) read_value[16*(d % 2) +: 16] = dq_errors[16*d +: 16];
       end
     endcase
+  end
+
+  // prdata is loaded in the setup phase and holds through the access phase
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)                  prdata <= '0;
+    else if (psel && !penable)   prdata <= read_value;
   end
 
 endmodule
