@@ -223,6 +223,13 @@ let deser_current_ua = -deser_current * 1e6
 let deser_energy_pj_per_bit = -deser_current * supply * 20e-9 / 32 * 1e12
 print deser_current_ua deser_energy_pj_per_bit
 
+* The last wclk edge of read A must come before the flag opens for read B.
+let half = supply / 2
+meas tran last_word_a when v(wclk2)=$&half rise=3
+meas tran open_b when v(open2)=$&half rise=2
+let open_margin_ps = (open_b - last_word_a) * 1e12
+print open_margin_ps
+
 * ----------------------------------------------------------------------------
 * Word check
 * ----------------------------------------------------------------------------
