@@ -1,0 +1,318 @@
+# =============================================================================
+# plant.py                     Lane model around the logic
+# =============================================================================
+
+import math
+import random
+from dataclasses import dataclass, field
+
+import cocotb
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+from rx.prbs import prbs7
+
+DQ_COUNT   = 8
+SAMPLERS   = DQ_COUNT + 1
+BL         = 16
+WORD_NS    = 10.0
+WCLK_NS    = 5.0
+GROUP_BITS = 8
+GATE_STEP  = 3
+
+
+# -----------------------------------------------------------------------------
+# Codes read from the logic's outputs
+# -----------------------------------------------------------------------------
+
+def one_hot(value, width, name):
+    bits = [index for index in range(width) if (value >> index) & 1]
+    if len(bits) != 1:
+        raise AssertionError(f"{name} is not one-hot: {value:#x}")
+    return bits[0]
+
+
+def thermometer(value, width, name):
+    count = bin(value).count("1")
+    if value != (1 << count) - 1 or count > width:
+        raise AssertionError(f"{name} is not a thermometer code: {value:#x}")
+    return count
+
+
+def signed6(value):
+    return value - 64 if value & 32 else value
+
+
+@dataclass
+class Codes:
+    stage1: int
+    segments: tuple
+    vref: int
+    cal_en: int
+    trim_even: tuple
+    trim_odd: tuple
+
+    @property
+    def coarse(self):
+        return (self.stage1 // 16, tuple(code // 16 for code in self.segments))
+
+
+def read_codes(dut):
+    """Codes at the analog blocks' control pins, checked for their encodings."""
+    for name in ("dcdl_sel", "dcdl_fine", "segment_sel", "segment_fine", "vref_sel", "cal_en", "te", "to"):
+        if not getattr(dut, name).value.is_resolvable:
+            raise AssertionError(f"{name} is unknown: {getattr(dut, name).value}")
+    stage1 = 16 * one_hot(int(dut.dcdl_sel.value), 32, "dcdl_sel") + thermometer(int(dut.dcdl_fine.value), 15, "dcdl_fine")
+    segment_sel = int(dut.segment_sel.value)
+    segment_fine = int(dut.segment_fine.value)
+    segments = tuple(16 * one_hot((segment_sel >> (4 * s)) & 0xF, 4, f"segment_sel[{s}]")
+                     + thermometer((segment_fine >> (15 * s)) & 0x7FFF, 15, f"segment_fine[{s}]")
+                     for s in range(4))
+    te = int(dut.te.value)
+    to = int(dut.to.value)
+    return Codes(
+        stage1=stage1,
+        segments=segments,
+        vref=one_hot(int(dut.vref_sel.value), 64, "vref_sel"),
+        cal_en=int(dut.cal_en.value),
+        trim_even=tuple(signed6((te >> (6 * s)) & 63) for s in range(SAMPLERS)),
+        trim_odd=tuple(signed6((to >> (6 * s)) & 63) for s in range(SAMPLERS)),
+    )
+
+
+# -----------------------------------------------------------------------------
+# Conditions and traffic
+# -----------------------------------------------------------------------------
+
+@dataclass
+class Conditions:
+    """Supply and temperature as functions of simulated time in ns."""
+    vdd: object = lambda time_ns: 1.2
+    temp: object = lambda time_ns: 27.0
+
+
+@dataclass
+class Lane:
+    """Per-DQ skews and slicer offsets of the byte lane, and the DRAM's data."""
+    skew_s: tuple = (0.0,) * DQ_COUNT
+    offset_v: tuple = ((0.0, 0.0),) * SAMPLERS
+    duty_s: float = 0.0
+    strobe: bool = True
+    seed: int = 1
+    prbs_state: list = field(default_factory=lambda: [0x7F] * DQ_COUNT)
+
+
+# -----------------------------------------------------------------------------
+# The plant
+# -----------------------------------------------------------------------------
+
+class Plant:
+    """Drives the strobe domain of rx_top from the model, one burst at a time."""
+
+    def __init__(self, dut, analog, lane=None, conditions=None):
+        self.dut = dut
+        self.analog = analog
+        self.lane = lane or Lane()
+        self.conditions = conditions or Conditions()
+        self.random = random.Random(self.lane.seed)
+        self.inject = [0] * DQ_COUNT
+        self.sent_bits = 0
+        self.bursts = 0
+        self.coarse_changes_open = 0
+        self.samples = []
+        self.pattern_mode = False
+        self.pattern = 0x50C1
+        self.sent_words = []
+        self.error_bits = 0
+
+    def now_ns(self):
+        return cocotb.utils.get_sim_time("ns")
+
+    def idle(self):
+        dut = self.dut
+        dut.wclk.value = 0
+        dut.gate_open.value = 0
+        dut.d_even.value = 0
+        dut.d_odd.value = 0
+        dut.pd1.value = 0
+        dut.pd2.value = 0
+
+    # ------------------------------------------------------------------
+    # Decisions of one burst
+    # ------------------------------------------------------------------
+
+    def burst_data(self, count):
+        """BL16 data of `count` seamless bursts for every DQ."""
+        data = []
+        for dq in range(DQ_COUNT):
+            if self.pattern_mode:
+                bits = [(self.pattern >> (index % BL)) & 1 for index in range(BL * count)]
+            else:
+                bits = prbs7(BL * count, self.lane.prbs_state[dq])
+                state = 0
+                for bit in bits[-7:]:
+                    state = ((state << 1) | bit) & 0x7F
+                self.lane.prbs_state[dq] = state
+            data.append(bits)
+        for burst in range(count):
+            self.sent_words.append([sum(bit << index for index, bit in enumerate(data[dq][BL * burst:BL * (burst + 1)]))
+                                    for dq in range(DQ_COUNT)])
+        return data
+
+    def decide(self, codes, vdd, temp):
+        """PD levels, stream offsets and the bits that each slicer gets right."""
+        analog = self.analog
+        unit = analog.ui_s
+        tau = analog.pd1_instant_s(codes.stage1, vdd, temp)
+        phase = tau % (2 * unit)
+        pd1 = int(phase < unit + self.lane.duty_s)
+        total = sum(analog.segment_s(code, vdd, temp) for code in codes.segments) + analog.pd2_instant_s(vdd, temp)
+        pd2 = int(((2 * unit - total) % (2 * unit)) < unit + self.lane.duty_s)
+
+        even_s = tau + analog.segment_s(codes.segments[0], vdd, temp)
+        odd_s = even_s + analog.segment_s(codes.segments[1], vdd, temp) + analog.segment_s(codes.segments[2], vdd, temp)
+        return pd1, pd2, even_s, odd_s
+
+    def slicer_bit(self, sampler, phase, codes, history, error_s):
+        """One slicer decision on the model's pad-referred sample."""
+        analog = self.analog
+        trim = (codes.trim_even if phase == 0 else codes.trim_odd)[sampler]
+        offset = self.lane.offset_v[sampler][phase] - trim * analog.trim_step_v
+        noise = self.random.gauss(0.0, analog.noise_v)
+        if (codes.cal_en >> sampler) & 1:
+            return int(offset + noise > 0)
+        jitter = self.random.gauss(0.0, analog.jitter_s)
+        level = analog.sample_v(history, error_s + jitter) - analog.vref_v(codes.vref)
+        return int(level + offset + noise > 0)
+
+    def stream(self, dq, data, codes, even_s, odd_s):
+        """Bits that rx_deser2 receives, in time order, from the first group on.
+
+        The sample of clk_e that lies nearest bit n of the burst sets n, and
+        the deserialiser's first group holds 8 - n bits ahead of bit 0.
+        """
+        unit = self.analog.ui_s
+        skew = self.lane.skew_s[dq]
+        errors = []
+        indices = []
+        for instant in (even_s, odd_s):
+            position = instant - skew - unit / 2
+            index = math.floor(position / unit + 0.5)
+            indices.append(index)
+            errors.append(position - index * unit)
+            self.samples.append((dq, len(errors) - 1, errors[-1]))
+        lead = GROUP_BITS - indices[0]
+        if lead < 0:
+            raise AssertionError(f"DQ {dq} samples bit 0 {indices[0]} UI after its strobe edge, beyond the preamble")
+
+        sent = [0] * lead + list(data)
+        out = []
+        for position, bit in enumerate(sent):
+            history = sent[max(0, position - self.analog.memory + 1):position + 1]
+            history = [0] * (self.analog.memory - len(history)) + history
+            decision = self.slicer_bit(dq, position % 2, codes, history, errors[position % 2])
+            if position >= lead and self.inject[dq] > 0 and not (codes.cal_en >> dq) & 1:
+                decision ^= 1
+                self.inject[dq] -= 1
+            if position >= lead and decision != bit:
+                self.error_bits += 1
+            out.append(decision)
+        return out
+
+    # ------------------------------------------------------------------
+    # Strobe-domain waveforms
+    # ------------------------------------------------------------------
+
+    async def burst(self, count=1):
+        """Send `count` seamless BL16 bursts through the strobe domain."""
+        dut = self.dut
+        time_ns = self.now_ns()
+        vdd = self.conditions.vdd(time_ns)
+        temp = self.conditions.temp(time_ns)
+        codes = read_codes(dut)
+        coarse = codes.coarse
+        if not self.lane.strobe:
+            await Timer(WORD_NS * count, "ns")
+            return
+
+        self.pattern_mode = int(self.dut.step.value) == GATE_STEP
+        pd1, pd2, even_s, odd_s = self.decide(codes, vdd, temp)
+        if (codes.cal_en >> DQ_COUNT) & 1:
+            pd1 = self.slicer_bit(DQ_COUNT, 0, codes, [], 0.0)
+        data = self.burst_data(count)
+        streams = [self.stream(dq, data[dq], codes, even_s, odd_s) for dq in range(DQ_COUNT)]
+        length = len(streams[0])
+        groups = -(-length // GROUP_BITS)
+        for dq in range(DQ_COUNT):
+            streams[dq] += [self.random.getrandbits(1) for _ in range(groups * GROUP_BITS - length)]
+
+        dut.pd1.value = pd1
+        dut.pd2.value = pd2
+        dut.gate_open.value = 1
+        await Timer(WCLK_NS / 2, "ns")
+        for group in range(groups):
+            even = 0
+            odd = 0
+            for dq in range(DQ_COUNT):
+                chunk = streams[dq][GROUP_BITS * group:GROUP_BITS * (group + 1)]
+                for bit in range(4):
+                    even |= chunk[2 * bit] << (4 * dq + bit)
+                    odd |= chunk[2 * bit + 1] << (4 * dq + bit)
+            dut.d_even.value = even
+            dut.d_odd.value = odd
+            if group == groups - 1:
+                dut.gate_open.value = 0
+            await Timer(1.0, "ns")
+            dut.wclk.value = 1
+            await Timer(WCLK_NS / 2, "ns")
+            dut.wclk.value = 0
+            await Timer(WCLK_NS / 2 - 1.0, "ns")
+            if read_codes(dut).coarse != coarse:
+                self.coarse_changes_open += 1
+        self.bursts += count
+        self.sent_bits += BL * count * DQ_COUNT
+
+
+# -----------------------------------------------------------------------------
+# Words out of the logic
+# -----------------------------------------------------------------------------
+
+async def collect_words(dut, words):
+    """Append every word that the FIFO delivers, one list of eight a word."""
+    while True:
+        await RisingEdge(dut.clk)
+        if int(dut.read_valid.value):
+            value = int(dut.read_data.value)
+            words.append([(value >> (16 * dq)) & 0xFFFF for dq in range(DQ_COUNT)])
+
+
+# -----------------------------------------------------------------------------
+# Slicers that always decide right
+# -----------------------------------------------------------------------------
+
+class IdealAnalog:
+    """Fixed delays and an open eye, for the cases that test the logic's own
+    bookkeeping (counters, slip, registers) rather than its loops."""
+
+    ui_s        = 625e-12
+    memory      = 1
+    noise_v     = 0.0
+    jitter_s    = 0.0
+    trim_step_v = 2e-3
+
+    def __init__(self, n1=2):
+        self.n1 = n1
+
+    def pd1_instant_s(self, stage1, vdd, temp):
+        return self.n1 * self.ui_s
+
+    def segment_s(self, code, vdd, temp):
+        return self.ui_s / 2
+
+    def pd2_instant_s(self, vdd, temp):
+        return 0.0
+
+    def sample_v(self, history, error_s):
+        return 0.36 if history[-1] else 0.0
+
+    def vref_v(self, code):
+        return 0.18

@@ -1,0 +1,351 @@
+# =============================================================================
+# test_logic.py                Cases of the logic bench
+# =============================================================================
+
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import ClockCycles, RisingEdge, Timer
+from cocotb.types import LogicArray
+
+from plant import DQ_COUNT, IdealAnalog, Plant, Lane, Conditions, collect_words, read_codes
+
+# register offsets
+CONTROL      = 0x000
+STATUS       = 0x004
+CAL_FAIL     = 0x008
+OVERRIDE     = 0x00C
+STAGE1       = 0x010
+STAGE2       = 0x014
+VREF         = 0x018
+SLIP         = 0x01C
+TRIM         = 0x020
+TRAIN_CONFIG = 0x044
+PATTERN      = 0x048
+PRBS_SEED    = 0x04C
+PRBS_ERRORS  = 0x050
+PRBS_BITS_LO = 0x054
+PRBS_BITS_HI = 0x058
+PRBS_LOCKED  = 0x05C
+DQ_ERRORS    = 0x060
+REQUESTS     = 0x078
+
+# status codes and steps
+STATUS_DONE      = 2
+STATUS_GATE_TIME = 5
+STEP_BITS        = {"offset": 1, "lock": 2, "gate": 4, "centre": 8, "vref": 16}
+
+# CONTROL fields
+TRACK          = 1 << 8
+ODT_EN         = 1 << 10
+PRBS_CLEAR     = 1 << 11
+PRBS_ENABLE    = 1 << 12
+REQUESTS_ON    = 1 << 16
+CONTROL_RESET  = (0x1F << 1) | TRACK | ODT_EN | PRBS_ENABLE | REQUESTS_ON
+
+INPUTS  = ("psel", "penable", "pwrite", "paddr", "pwdata", "read_arm", "prbs_step",
+           "wclk", "gate_open", "d_even", "d_odd", "pd1", "pd2")
+OUTPUTS = ("prdata", "pready", "pslverr", "read_request", "keepalive_request", "gap_request",
+           "read_data", "read_valid", "prbs_word", "gate_arm", "gate_len", "odt_en", "dcdl_sel",
+           "dcdl_fine", "segment_sel", "segment_fine", "vref_sel", "cal_en", "te", "to")
+
+
+# -----------------------------------------------------------------------------
+# Bench pieces
+# -----------------------------------------------------------------------------
+
+async def start(dut, cycles=5, clock=True):
+    if clock:
+        cocotb.start_soon(Clock(dut.clk, 10, "ns").start())
+    for name in INPUTS:
+        getattr(dut, name).value = 0
+    dut.rst_n.value = 0
+    await ClockCycles(dut.clk, cycles)
+    dut.rst_n.value = 1
+    await ClockCycles(dut.clk, 2)
+
+
+class Apb:
+    def __init__(self, dut):
+        self.dut = dut
+
+    async def write(self, address, data):
+        dut = self.dut
+        await RisingEdge(dut.clk)
+        dut.psel.value = 1
+        dut.pwrite.value = 1
+        dut.paddr.value = address
+        dut.pwdata.value = data
+        await RisingEdge(dut.clk)
+        dut.penable.value = 1
+        await RisingEdge(dut.clk)
+        dut.psel.value = 0
+        dut.penable.value = 0
+        dut.pwrite.value = 0
+
+    async def read(self, address):
+        dut = self.dut
+        await RisingEdge(dut.clk)
+        dut.psel.value = 1
+        dut.pwrite.value = 0
+        dut.paddr.value = address
+        await RisingEdge(dut.clk)
+        dut.penable.value = 1
+        await Timer(1, "ns")
+        value = dut.prdata.value
+        await RisingEdge(dut.clk)
+        dut.psel.value = 0
+        dut.penable.value = 0
+        if not value.is_resolvable:
+            raise AssertionError(f"register {address:#05x} reads unknown bits {value}")
+        return int(value)
+
+
+class Controller:
+    """Reads as the memory controller issues them: on request, or as traffic."""
+
+    def __init__(self, dut, plant, gap_cycles=6, traffic=0.0, stream=False):
+        self.dut = dut
+        self.plant = plant
+        self.gap_cycles = gap_cycles
+        self.traffic = traffic
+        self.stream = stream
+        self.running = True
+        self.reads = 0
+
+    def wanted(self):
+        dut = self.dut
+        if int(dut.gap_request.value):
+            return False
+        if int(dut.read_request.value) or int(dut.keepalive_request.value):
+            return True
+        if self.stream:
+            return True
+        return self.plant.random.random() < self.traffic
+
+    async def run(self):
+        dut = self.dut
+        while self.running:
+            await RisingEdge(dut.clk)
+            if not self.wanted():
+                continue
+            dut.read_arm.value = 1
+            await ClockCycles(dut.clk, 2)
+            count = 1
+            while self.stream and count < 16 and not int(dut.gap_request.value):
+                count += 1
+            dut.read_arm.value = 0 if count == 1 else 1
+            await self.plant.burst(count)
+            dut.read_arm.value = 0
+            self.reads += count
+            await ClockCycles(dut.clk, self.gap_cycles)
+
+
+async def wait_training(dut, apb, limit_cycles):
+    for _ in range(limit_cycles // 50):
+        await ClockCycles(dut.clk, 50)
+        status = await apb.read(STATUS)
+        if not (status >> 7) & 1 and status & 0xF not in (0, 1):
+            return status
+    raise AssertionError(f"training still busy after {limit_cycles} cycles")
+
+
+def bench_folder():
+    return Path(os.environ.get("LOGIC_BENCH_DIR", "."))
+
+
+# -----------------------------------------------------------------------------
+# Register access and reset values
+# -----------------------------------------------------------------------------
+
+@cocotb.test()
+async def registers_reset_and_access(dut):
+    await start(dut)
+    apb = Apb(dut)
+
+    resets = {CONTROL: CONTROL_RESET, OVERRIDE: 0, VREF: 26, SLIP: 10 << 16,
+              TRAIN_CONFIG: (2 << 12) | (2 << 8) | 24, PATTERN: 0x50C1, PRBS_SEED: 0x7F,
+              PRBS_ERRORS: 0, PRBS_BITS_LO: 0, PRBS_BITS_HI: 0, PRBS_LOCKED: 0, CAL_FAIL: 0, STATUS: 0}
+    for address, expected in resets.items():
+        value = await apb.read(address)
+        assert value == expected, f"register {address:#05x} resets to {value:#x}, expected {expected:#x}"
+
+    for address in range(0x080, 0x100, 4):
+        value = await apb.read(address)
+        assert value == 0, f"reserved register {address:#05x} reads {value:#x}"
+
+    writes = {PATTERN: 0x1234, PRBS_SEED: 0x2A, TRAIN_CONFIG: (3 << 12) | (4 << 8) | 40, OVERRIDE: 0x1F,
+              VREF: 33, SLIP: (12 << 16) | 5, STAGE1: (1 << 31) | 0x123, STAGE2: (0x1D << 8) | 0x15,
+              TRIM + 4 * 3: (0x21 << 8) | 0x1F}
+    for address, data in writes.items():
+        await apb.write(address, data)
+    await ClockCycles(dut.clk, 3)
+    for address, data in writes.items():
+        value = await apb.read(address)
+        if address == STAGE1:
+            value &= (1 << 31) | 0x1FF
+        if address == STAGE2:
+            value &= 0x1F3F
+        assert value == data, f"register {address:#05x} reads {value:#x} after writing {data:#x}"
+
+    codes = read_codes(dut)
+    assert codes.vref == 33, f"vref_sel selects tap {codes.vref} under override, expected 33"
+    assert codes.stage1 == 0x123, f"dcdl code {codes.stage1} under override, expected {0x123}"
+    assert codes.trim_even[3] == 0x1F - 64 * 0 and codes.trim_odd[3] == 0x21 - 64, \
+        f"sampler 3 trims {codes.trim_even[3]}, {codes.trim_odd[3]} under override"
+
+
+# -----------------------------------------------------------------------------
+# Reset with unknown inputs
+# -----------------------------------------------------------------------------
+
+@cocotb.test()
+async def reset_with_unknown_inputs(dut):
+    """Every input but the clock and the idle APB select is unknown in reset."""
+    cocotb.start_soon(Clock(dut.clk, 10, "ns").start())
+    dut.rst_n.value = 1
+    dut.psel.value = 0
+    dut.penable.value = 0
+    for name in INPUTS:
+        if name in ("psel", "penable"):
+            continue
+        handle = getattr(dut, name)
+        handle.value = LogicArray("X" * len(handle))
+    await Timer(3, "ns")
+    dut.rst_n.value = 0
+    await ClockCycles(dut.clk, 3)
+
+    # The inputs go idle with the reset's release, so that any state the reset
+    # missed shows as an unknown output.
+    unknown = set()
+    for cycle in range(50):
+        if cycle == 10:
+            dut.rst_n.value = 1
+            for name in INPUTS:
+                getattr(dut, name).value = 0
+        await RisingEdge(dut.clk)
+        await Timer(1, "ns")
+        for name in OUTPUTS:
+            value = str(getattr(dut, name).value)
+            for index, bit in enumerate(reversed(value)):
+                if bit not in "01":
+                    unknown.add((name, index))
+    (bench_folder() / "unknown_outputs.txt").write_text(f"{len(unknown)}\n")
+    names = sorted({name for name, _ in unknown})
+    assert not unknown, f"{len(unknown)} output bits unknown after reset: {', '.join(names)}"
+
+
+# -----------------------------------------------------------------------------
+# Read-gate time-out with no strobe
+# -----------------------------------------------------------------------------
+
+@cocotb.test()
+async def read_gate_timeout_without_strobe(dut):
+    await start(dut)
+    apb = Apb(dut)
+    plant = Plant(dut, analog=None, lane=Lane(strobe=False))
+    plant.idle()
+    controller = Controller(dut, plant)
+    cocotb.start_soon(controller.run())
+
+    await apb.write(CONTROL, (CONTROL_RESET & ~(0x1F << 1)) | (STEP_BITS["gate"] << 1) | 1)
+    status = await wait_training(dut, apb, 4000)
+    controller.running = False
+    assert status & 0xF == STATUS_GATE_TIME, f"status {status & 0xF}, expected the gate time-out"
+    assert controller.reads > 0, "the sequencer asked for no read"
+
+
+# -----------------------------------------------------------------------------
+# Exact counts of injected PRBS errors
+# -----------------------------------------------------------------------------
+
+@cocotb.test()
+async def prbs_injected_error_counts(dut):
+    await start(dut)
+    apb = Apb(dut)
+    plant = Plant(dut, analog=IdealAnalog(n1=2))
+    plant.idle()
+
+    await apb.write(CONTROL, (CONTROL_RESET & ~TRACK & ~REQUESTS_ON))
+    await apb.write(SLIP, (10 << 16) | 6)
+    await apb.write(OVERRIDE, 1 << 4)
+    await ClockCycles(dut.clk, 8)
+    await apb.write(CONTROL, (CONTROL_RESET & ~TRACK & ~REQUESTS_ON) | PRBS_CLEAR)
+    await ClockCycles(dut.clk, 8)
+
+    controller = Controller(dut, plant)
+    bursts = 24
+    injected = [dq + 1 for dq in range(DQ_COUNT)]
+    for burst in range(bursts):
+        if burst == 4:
+            plant.inject = list(injected)
+        dut.read_arm.value = 1
+        await ClockCycles(dut.clk, 2)
+        dut.read_arm.value = 0
+        await plant.burst(1)
+        await ClockCycles(dut.clk, controller.gap_cycles)
+    await ClockCycles(dut.clk, 20)
+
+    assert sum(plant.inject) == 0, f"{sum(plant.inject)} errors were not injected"
+    locked = await apb.read(PRBS_LOCKED)
+    assert locked == 0xFF, f"checkers seeded {locked:#04x}, expected every DQ"
+    errors = await apb.read(PRBS_ERRORS)
+    bits = (await apb.read(PRBS_BITS_HI)) << 32 | await apb.read(PRBS_BITS_LO)
+    per_dq = []
+    for pair in range(DQ_COUNT // 2):
+        value = await apb.read(DQ_ERRORS + 4 * pair)
+        per_dq += [value & 0xFFFF, value >> 16]
+    assert errors == sum(injected), f"PRBS_ERRORS {errors}, injected {sum(injected)}"
+    assert per_dq == injected, f"per-DQ errors {per_dq}, injected {injected}"
+    assert bits == 16 * DQ_COUNT * (bursts - 1), f"{bits} bits checked, expected {16 * DQ_COUNT * (bursts - 1)}"
+
+
+# -----------------------------------------------------------------------------
+# Bit 0 of every burst in word bit 0
+# -----------------------------------------------------------------------------
+
+async def send(dut, plant, count, gap_cycles):
+    dut.read_arm.value = 1
+    await ClockCycles(dut.clk, 2)
+    dut.read_arm.value = 0 if count == 1 else 1
+    await plant.burst(count)
+    dut.read_arm.value = 0
+    await ClockCycles(dut.clk, gap_cycles)
+
+
+@cocotb.test()
+async def bit_zero_alignment(dut):
+    """Read-gate training at N1 of 2, 3 and 4, then isolated and seamless
+    bursts and bursts at the shortest gap, every word compared."""
+    misses = []
+    for n1 in (2, 3, 4):
+        await start(dut, clock=n1 == 2)
+        apb = Apb(dut)
+        plant = Plant(dut, analog=IdealAnalog(n1=n1))
+        plant.idle()
+        controller = Controller(dut, plant)
+        task = cocotb.start_soon(controller.run())
+        await apb.write(CONTROL, (CONTROL_RESET & ~(0x1F << 1) & ~TRACK) | (STEP_BITS["gate"] << 1) | 1)
+        status = await wait_training(dut, apb, 3000)
+        controller.running = False
+        await ClockCycles(dut.clk, 40)
+        task.cancel()
+        if status & 0xF != STATUS_DONE:
+            misses.append(f"N1 {n1}: gate training ended with status {status & 0xF}")
+            continue
+        slip = (await apb.read(SLIP)) & 0xF
+
+        words = []
+        monitor = cocotb.start_soon(collect_words(dut, words))
+        plant.sent_words = []
+        for count, gap in ((1, 6), (1, 6), (4, 6), (1, 5), (1, 5), (2, 5), (1, 5)):
+            await send(dut, plant, count, gap)
+        await ClockCycles(dut.clk, 20)
+        monitor.cancel()
+        if words != plant.sent_words:
+            wrong = sum(1 for got, sent in zip(words, plant.sent_words) if got != sent)
+            misses.append(f"N1 {n1} slip {slip}: {len(words)} words for {len(plant.sent_words)} sent, "
+                          f"{wrong} differ")
+    assert not misses, "; ".join(misses)

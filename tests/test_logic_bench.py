@@ -1,0 +1,65 @@
+# =============================================================================
+# test_logic_bench.py          Logic bench result reading
+# =============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
+
+from run import BenchError, case_results, unknown_count  # noqa: E402
+
+RESULTS = """<testsuites><testsuite name="all">
+<testcase name="registers" classname="test_logic"/>
+<testcase name="tracking" classname="test_logic"><failure message="dither 3 steps"/></testcase>
+<testcase name="reset" classname="test_logic"><error message="crashed"/></testcase>
+</testsuite></testsuites>
+"""
+
+
+def write(tmp_path, text, name="results.xml"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_cases_pass_and_fail(tmp_path):
+    cases = case_results(write(tmp_path, RESULTS))
+    assert [(name, passed) for name, passed, _ in cases] == [("registers", True), ("tracking", False), ("reset", False)]
+    assert cases[1][2] == "dither 3 steps"
+
+
+def test_selected_cases(tmp_path):
+    cases = case_results(write(tmp_path, RESULTS), ["tracking"])
+    assert [name for name, _, _ in cases] == ["tracking"]
+    with pytest.raises(BenchError):
+        case_results(write(tmp_path, RESULTS), ["centring"])
+
+
+def test_skipped_case_fails(tmp_path):
+    text = RESULTS.replace('<testcase name="registers" classname="test_logic"/>',
+                           '<testcase name="registers" classname="test_logic"><skipped/></testcase>')
+    with pytest.raises(BenchError):
+        case_results(write(tmp_path, text))
+
+
+@pytest.mark.parametrize("text", ["", "<testsuites><testsuite", "<testsuites></testsuites>"])
+def test_garbled_results_fail(tmp_path, text):
+    with pytest.raises(BenchError):
+        case_results(write(tmp_path, text))
+
+
+def test_missing_results_fail(tmp_path):
+    with pytest.raises(BenchError):
+        case_results(tmp_path / "results.xml")
+
+
+def test_unknown_count(tmp_path):
+    assert unknown_count(write(tmp_path, "12\n", "unknown.txt")) == 12
+    for text in ("", "twelve", "-1"):
+        with pytest.raises(BenchError):
+            unknown_count(write(tmp_path, text, "unknown.txt"))
+    with pytest.raises(BenchError):
+        unknown_count(tmp_path / "absent.txt")
