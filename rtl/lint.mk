@@ -4,12 +4,13 @@
 
 VERILATOR    ?= verilator
 YOSYS        ?= yosys
+IVERILOG     ?= iverilog
 LINT_BUILD   := build/lint
 RTL_MODULES  := rx_decode rx_fifo rx_pd_vote rx_prbs rx_loop rx_offset_cal \
                 rx_train rx_regs rx_deser2
 RTL_SOURCES  := $(addprefix rtl/,$(addsuffix .sv,$(RTL_MODULES)))
 
-.PHONY: lint lint-verilator lint-yosys
+.PHONY: lint lint-verilator lint-yosys logic-smoke
 
 lint: lint-verilator lint-yosys
 
@@ -27,3 +28,10 @@ lint-yosys:
 	@mkdir -p $(LINT_BUILD)
 	TMPDIR=/tmp $(YOSYS) -q -l $(LINT_BUILD)/yosys.log \
 	  -p "read_slang rtl/rx_top.sv $(RTL_SOURCES) --top rx_top; hierarchy -check -top rx_top; proc; check -assert"
+
+# self-checking run of rx_top on a simple lane model, two lock points
+logic-smoke:
+	@mkdir -p $(LINT_BUILD)
+	$(IVERILOG) -g2012 -s rx_top_smoke -o $(LINT_BUILD)/rx_top_smoke.vvp tb/rx_top_smoke.sv rtl/rx_top.sv $(RTL_SOURCES)
+	vvp -n $(LINT_BUILD)/rx_top_smoke.vvp | tee $(LINT_BUILD)/rx_top_smoke.log
+	@grep -qx PASS $(LINT_BUILD)/rx_top_smoke.log
