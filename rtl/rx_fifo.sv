@@ -43,13 +43,15 @@ module rx_fifo #(
   // Write side
   // -------------------------------------------------------------------------
 
-  // A word is committed on the wclk edge after the one that completed it,
-  // while the source still holds it. The last word of a burst has no such
-  // edge and is read live by the word clock (below).
+  // reset
   // always_comb runs once at time zero, so a reset held from time zero with
-  // wclk stopped still reaches the write side
+  // wclk stopped still reaches the write side.
   always_comb write_reset_n = wrst_n;
 
+  // commit
+  // A word is committed on the wclk edge after the one that completed it,
+  // while the source still holds it. The last word of a burst has no such
+  // edge and is read live by the word clock.
   always_ff @(posedge wclk or negedge write_reset_n) begin
     if (!write_reset_n) begin
       write_binary <= '0;

@@ -62,7 +62,7 @@ module rx_offset_cal #(
     end
   end
 
-  // outputs in sampler order, PD1 last; its odd slicer copies the even code
+  // outputs in sampler order, PD1 last with its odd slicer on the even code
   always_comb begin
     for (int s = 0; s < SAMPLERS; s++) begin
       trim_even[6*s +: 6] = busy ? trial[2*s]     : (failed[2*s]     ? low[2*s]     : high[2*s]);
@@ -105,7 +105,7 @@ module rx_offset_cal #(
           end
         end
 
-        // trims are applied; count only bursts that start after a gap
+        // new trials, counted only from bursts after a gap
         SETTLE: begin
           words_seen <= '0;
           votes_seen <= '0;

@@ -28,8 +28,9 @@ module rx_pd_vote #(
   logic [TAG_BITS-1:0] stage1_start;
   logic [TAG_BITS-1:0] stage2_start;
 
+  // reset
   // always_comb runs once at time zero, so a reset held from time zero with
-  // wclk stopped still takes effect
+  // wclk stopped still takes effect.
   always_comb reset_n = rst_n;
 
   // window phase

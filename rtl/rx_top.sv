@@ -342,7 +342,7 @@ module rx_top #(
   // Training and offset calibration
   // =========================================================================
 
-  // ones of each data slicer in a word; an odd slip swaps the phases
+  // ones of each data slicer, phases swapped by an odd slip
   always_comb begin
     for (int d = 0; d < DQ_COUNT; d++) begin
       logic [3:0] even_ones;

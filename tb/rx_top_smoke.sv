@@ -139,8 +139,7 @@ module rx_top_smoke;
       end
     end
 
-    // gate opens, then one group every 5 ns; the gate has closed before the
-    // last group's wclk edge
+    // one group every 5 ns, the gate closed before the last group's wclk edge
     #3 gate_open = 1'b1;
     #5;
     for (int g = 0; g < groups; g++) begin
@@ -157,7 +156,7 @@ module rx_top_smoke;
     end
   endtask
 
-  // controller: one burst a request, two word cycles apart
+  // controller, one burst a request
   initial begin
     forever begin
       @(posedge clk);
