@@ -414,8 +414,8 @@ The default PATTERN (0x50c1) is 16 bits of PRBS7 that differ from every copy
 of themselves shifted by 1 to 15 bits except 14. Its bit 0 is high, so idle
 low bits ahead of a burst never complete a match.
 
-7. Lint
-=======
+7. Lint and Smoke Run
+=====================
 
 ``make lint`` runs Verilator on every module alone and on ``rx_top`` with all
 of them, then Yosys with the built-in slang front end on ``rx_top``:
@@ -428,3 +428,11 @@ of them, then Yosys with the built-in slang front end on ``rx_top``:
 
 ``rtl/lint.vlt`` waives one warning, the oldest group of rx_deser2's window,
 which is shifted out unread.
+
+``make logic-smoke`` runs ``tb/rx_top_smoke.sv`` in Icarus. It trains
+``rx_top`` on a behavioural lane at a falling and a rising lock point, checks
+the trims, the flagged slicer, the slip, the Vref code and clk_e against the
+lane's eye centre, counts injected PRBS errors, and tracks 300 ps of drift
+through keep-alive reads and then a stream of seamless reads with gaps only on
+request. It prints PASS or each failure. The lane is a few lines of behaviour
+in the testbench, not the project's model.

@@ -67,6 +67,8 @@ module rx_top_smoke;
   int          inject;
   int          injected;
   int          failures;
+  logic        streaming;
+  int          gap_requests;
 
   function automatic int one_hot_index(input logic [63:0] value);
     for (int i = 0; i < 64; i++) if (value[i]) return i;
@@ -156,17 +158,58 @@ module rx_top_smoke;
     end
   endtask
 
+  // seamless reads, one BL16 burst every word cycle
+  task automatic stream(input int bursts);
+    int bits;
+    int groups;
+    int position;
+    bits   = slip_true + 16 * bursts;
+    groups = (bits + 7) / 8;
+    #3 gate_open = 1'b1;
+    #5;
+    position = 0;
+    for (int g = 0; g < groups; g++) begin
+      logic random;
+      random = sample_offset_ps() > 250 || sample_offset_ps() < -250
+            || one_hot_index(vref_sel) > vref_best + 12 || one_hot_index(vref_sel) < vref_best - 12;
+      for (int i = 0; i < 8; i++) begin
+        for (int q = 0; q < DQ_COUNT; q++) begin
+          logic bit_value;
+          bit_value = 1'b0;
+          if (position >= slip_true && position < bits) begin
+            prbs_state[q] = {prbs_state[q][5:0], prbs_state[q][6] ^ prbs_state[q][5]};
+            bit_value     = prbs_state[q][0] ^ (random & 1'($urandom % 2));
+          end
+          if (i % 2 == 0) d_even[4*q + i/2] = bit_value;
+          else            d_odd[4*q + i/2]  = bit_value;
+        end
+        position++;
+      end
+      #3.75;
+      if (g == groups - 1) gate_open = 1'b0;
+      #0.1 wclk = 1'b1;
+      #1.15 wclk = 1'b0;
+    end
+  endtask
+
   // controller, one burst a request
   initial begin
     forever begin
       @(posedge clk);
-      if (rst_n && (read_request || keepalive_request) && !gap_request) begin
+      if (rst_n && streaming && !gap_request) begin
+        read_arm <= 1'b1;
+        repeat (2) @(posedge clk);
+        stream(40);
+        read_arm <= 1'b0;
+        repeat (2) @(posedge clk);
+      end else if (rst_n && (read_request || keepalive_request) && !gap_request) begin
         read_arm <= 1'b1;
         repeat (2) @(posedge clk);
         burst();
         read_arm <= 1'b0;
         repeat (2) @(posedge clk);
       end
+      if (gap_request) gap_requests++;
     end
   end
 
@@ -233,6 +276,7 @@ module rx_top_smoke;
     eye_offset_ps = eye_offset;
     vref_best     = vref;
     drift_ps      = 0;
+    streaming     = 1'b0;
     inject        = 0;
     injected      = 0;
     for (int k = 0; k < 2 * (DQ_COUNT + 1); k++) offsets_mv[k] = int'($urandom % 41) - 20;
@@ -251,6 +295,7 @@ module rx_top_smoke;
     logic [31:0] value;
     int          start;
     int          cycles;
+    logic [31:0] bits_before;
 
     reset_lane(floor, slip, eye_offset, vref);
     $display("lane: floor %0d ps, slip %0d, eye %0d ps behind the crossing, best Vref %0d", floor, slip, eye_offset, vref);
@@ -315,6 +360,25 @@ module rx_top_smoke;
     end
     expect_register(12'h050, 32'hffff_ffff, 32'd7);
     $display("tracked: clk_e %0d ps from the eye centre after %0d ps of drift", sample_offset_ps(), drift_ps);
+
+    // 100 ps more over 10 us of seamless reads, with gaps only on request
+    apb_read(12'h054, value);
+    bits_before = value;
+    gap_requests = 0;
+    streaming = 1'b1;
+    for (int i = 0; i < 20; i++) begin
+      drift_ps += 5;
+      repeat (50) @(posedge clk);
+      if (sample_offset_ps() > 40 || sample_offset_ps() < -40)
+        fail($sformatf("clk_e %0d ps from the eye centre in the read stream", sample_offset_ps()));
+    end
+    streaming = 1'b0;
+    repeat (200) @(posedge clk);
+    expect_register(12'h050, 32'hffff_ffff, 32'd7);
+    apb_read(12'h054, value);
+    $display("stream: clk_e %0d ps from the eye centre after %0d ps of drift, %0d bits checked, gap requested for %0d cycles",
+             sample_offset_ps(), drift_ps, value - bits_before, gap_requests);
+    if (value - bits_before < 32'd100_000) fail("the read stream delivered too few words");
   endtask
 
   initial begin
