@@ -8,8 +8,8 @@ current_design rx_deser2
 # Clock
 # -----------------------------------------------------------------------------
 
-set wclk_period 5.0
-create_clock -name wclk -period $wclk_period [get_ports wclk]
+set clk_period 5.0
+create_clock -name wclk -period $clk_period [get_ports wclk]
 set_clock_uncertainty 0.1 [get_clocks wclk]
 
 # -----------------------------------------------------------------------------
@@ -30,9 +30,12 @@ set outputs     [all_outputs]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 $outputs
 
-set_input_delay  -clock wclk -max [expr 0.3 * $wclk_period] $data_inputs
-set_input_delay  -clock wclk -min 0.1                       $data_inputs
-set_input_delay  -clock wclk -max [expr 0.3 * $wclk_period] $resets
-set_input_delay  -clock wclk -min 0.1                       $resets
-set_output_delay -clock wclk -max [expr 0.3 * $wclk_period] $outputs
-set_output_delay -clock wclk -min 0.0                       $outputs
+source /opt/signoff/sdc.tcl
+set strobe_clock [at_mean_arrival wclk]
+
+set_input_delay  {*}$strobe_clock -max [expr 0.3 * $clk_period] $data_inputs
+set_input_delay  {*}$strobe_clock -min 0.1                       $data_inputs
+set_input_delay  {*}$strobe_clock -max [expr 0.3 * $clk_period] $resets
+set_input_delay  {*}$strobe_clock -min 0.1                       $resets
+set_output_delay {*}$strobe_clock -max [expr 0.3 * $clk_period] $outputs
+set_output_delay {*}$strobe_clock -min 0.0                       $outputs
