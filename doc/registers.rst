@@ -161,7 +161,9 @@ two word cycles before the first preamble edge reaches the pads, holds it over
 seamless bursts, and drops it so that ``gate_arm`` is low at the gate's decision
 point of the last burst. A gap needs ``read_arm``, ``gate_arm`` and the
 synchronised open flag low for five word cycles. Coarse codes and the slip
-change only in a gap.
+change only in a gap. The gate's open flag falls before the wclk edge of a
+burst's last group, and that edge must follow within 20 ns, because the word
+it completes is read three word cycles after the synchronised flag falls.
 
 The phase detectors are sampled on every rising wclk edge. The first two edges
 after the gate opens make one vote, the next two the next vote, and a single

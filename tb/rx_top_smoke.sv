@@ -219,6 +219,7 @@ module rx_top_smoke;
 
   logic [31:0] last_dcdl_sel;
   logic [15:0] last_segment_sel;
+  logic        last_carry;
 
   always @(posedge clk) begin
     if (rst_n) begin
@@ -231,9 +232,24 @@ module rx_top_smoke;
         fail("an output is unknown");
       if (gate_open && (dcdl_sel != last_dcdl_sel || segment_sel != last_segment_sel))
         fail("a coarse select changed while the gate was open");
+      // the decoded selects follow the loop's codes one cycle later
+      if (!dut.train.busy && !dut.carry_pending && !last_carry) begin
+        int low, high;
+        low  = 1000;
+        high = -1000;
+        for (int k = 0; k < 4; k++) begin
+          int position;
+          position = 16 * one_hot_index(64'(segment_sel[4*k +: 4])) + ones(segment_fine[15*k +: 15])
+                   - ((k % 2 == 0) ? 1 : -1) * int'(dut.split);
+          if (position < low)  low  = position;
+          if (position > high) high = position;
+        end
+        if (high - low > 1) fail($sformatf("segments differ by %0d steps apart from the split", high - low));
+      end
     end
     last_dcdl_sel    <= dcdl_sel;
     last_segment_sel <= segment_sel;
+    last_carry       <= dut.carry_pending;
   end
 
   // ---------------------------------------------------------------------------
