@@ -6,6 +6,7 @@ import json
 import shutil
 import sys
 from dataclasses import asdict, dataclass, field
+from time import process_time
 
 import numpy as np
 
@@ -13,7 +14,7 @@ from rx import deck, measure
 from rx.plots import plot_eye
 from rx.rawfile import read_raw
 from rx.vcd import bus_values, read_vcd
-from rx.spice import SimulationError, corner_from_environment, run_deck, run_decks
+from rx.spice import SimulationError, corner_from_environment, run_deck, run_statistics
 from rx.stimulus import build_stream
 
 SEED = 0x7F
@@ -26,24 +27,42 @@ PREAMBLE_EDGES = 2
 # the slip drops it together with the preamble bits.
 FIRST_SAMPLED_EDGE = -1
 
-# Trapezoidal integration with a 20 ps ceiling and a looser truncation check.
-# Every deck starts from uic after an idle lead-in, because the operating point
-# of the whole lane took longer than 7 ns of its transient.
-TRAN_OPTIONS = ".option method=trap trtol=40 reltol=5e-3"
-TRAN_STEP = "20p"
+# Trapezoidal integration with a 20 ps ceiling and a looser truncation check,
+# on KLU. Every deck starts from uic after an idle lead-in, because the
+# operating point of the whole lane took longer than 7 ns of its transient.
+TRAN_OPTIONS = ".option method=trap trtol=40 reltol=5e-3 klu"
+TRAN_STEP    = "20p"
 
-FRONT_EDGES = 7
-STROBE_EDGE_V = 0.05
-SECANT_RUNS = 5
-PROBE_JOBS = 2
-LONG_CODE = 256
-SHORT_MARGIN_S = 2.5e-9
-LONG_MARGIN_S = 6e-9
+# The lane deck holds XSPICE bridges, and ngspice then cuts trtol to 1 unless
+# xtrtol is set, which doubled the lane's time points. The lane's own truncation
+# check is set here. The run stops LANE_TAIL_UI after the last postamble, once
+# the last word has been flagged.
+LANE_OPTIONS = ".option method=trap reltol=5e-3"
+LANE_XTRTOL  = 7
+LANE_STEP    = "20p"
+LANE_TAIL_UI = 8
+
+# Strobe edges of a stage 1 run. Its margin covers the driver and channel,
+# which put each pad edge about 0.43 ns after its source edge.
+FRONT_FIRST       = 2
+FRONT_EDGES       = 5
+STROBE_EDGE_V     = 0.05
+FIRST_ALLOWANCE_S = 1.5e-9
+FRONT_MARGIN_S    = 0.6e-9
+
+# search steps, and first guesses from the typical corner
+SECANT_RUNS           = 4
+WINDOW_UI             = 0.45
+BRACKET_UI            = 0.05
+SLICER_GUESS_UI       = 0.3
+SLOPE_GUESS_S         = 7e-12
+QUARTER_SLOPE_GUESS_S = 28e-12
 
 
 @dataclass
 class Codes:
     vref_select: int = 0
+    vref_v: float = 0.0
     trim_even: int = 0
     trim_odd: int = 0
     trim_pd1: int = 0
@@ -70,7 +89,13 @@ def pads(pins=("dq", "dqs_t", "dqs_c")):
 
 def reference(codes):
     taps = deck.rails(deck.one_hot(codes.vref_select, deck.VREF_TAPS), "vdd_dq")
-    return f"* reference\nxvref {taps} vref vdd_dq 0 vref_ladder"
+    lines = ["* reference", f"xvref {taps} vref vdd_dq 0 vref_ladder"]
+
+    # The tap and its 1 pF decoupling settle with a time constant of about
+    # 2.2 ns, so vref starts at its tap voltage instead of zero.
+    if codes.vref_v > 0:
+        lines.append(f".ic v(vref)={codes.vref_v:.5f}")
+    return "\n".join(lines)
 
 
 def data_sampler(codes):
@@ -151,9 +176,11 @@ def header(title, corner):
 # Calibration: stage 1
 # -----------------------------------------------------------------------------
 
-def strobe_front_deck(corner, stream, codes, raw_name="front.raw", margin_s=SHORT_MARGIN_S):
+def strobe_front_deck(corner, stream, codes, raw_name="front.raw", allowance_s=FIRST_ALLOWANCE_S):
+    """The run stops once the PD1 clock edge of strobe edge FRONT_EDGES can
+    have passed, allowance_s being the longest pad-to-clock delay expected."""
     burst = stream.bursts[0]
-    stop = burst.dqs_rise_s[FRONT_EDGES + 1] + margin_s
+    stop = burst.dqs_rise_s[FRONT_EDGES] + allowance_s + FRONT_MARGIN_S
     return "\n".join([
         header("stage 1 lock point of the strobe path", corner),
         supplies(),
@@ -168,6 +195,10 @@ def strobe_front_deck(corner, stream, codes, raw_name="front.raw", margin_s=SHOR
         ".endc",
         ".end",
     ])
+
+
+class ShortRun(SimulationError):
+    """A stage 1 run that stopped before its last PD1 clock edge."""
 
 
 def strobe_edges(time, differential):
@@ -199,12 +230,12 @@ def front_result(raw, corner, stream, n1):
     if len(sources):
         clock_rise = clock_rise[clock_rise > sources[0]]
     if min(len(sources), len(clock_rise)) < FRONT_EDGES + 1:
-        raise SimulationError(f"stage 1 run passed {len(clock_rise)} clock edges of {len(sources)}")
-    used = range(FRONT_EDGES - 5, FRONT_EDGES)
+        raise ShortRun(f"stage 1 run passed {len(clock_rise)} clock edges of {len(sources)}")
+    used = range(FRONT_FIRST, FRONT_EDGES)
 
     # PD1 clock behind its own source edge, and the preamp's own delay
     delay_s = float(np.mean([clock_rise[k] - sources[k] for k in used]))
-    preamp_s = float(np.median([preamp_rise[preamp_rise > t][0] - t for t in sources[2:FRONT_EDGES]]))
+    preamp_s = float(np.median([preamp_rise[preamp_rise > t][0] - t for t in sources[FRONT_FIRST:FRONT_EDGES]]))
 
     # PD1 decisions, read just before the next clock edge
     decisions = held_values(time, raw["v(q_pd1)"], [clock_rise[k + 1] for k in used], corner.vdd, 0.1 * corner.ui_s)
@@ -216,96 +247,132 @@ def front_result(raw, corner, stream, n1):
 def lock_stage1(corner, stream, codes, folder):
     """N1 and the dcdl code at PD1's transition.
 
-    A secant search on the measured delay finds the code that puts the PD1
-    clock on the lock crossing. The slicer's own sampling instant lies later
-    than its clock edge, so PD1's transition is then searched inside a window
-    of 0.45 UI each side, where its decision is monotonic in the code.
+    The slicer samples later than its clock edge, so the search aims the PD1
+    clock SLICER_GUESS_UI ahead of the lock crossing. A secant on the measured
+    delay gets there, steps that double from BRACKET_UI find a code on each
+    side of PD1's transition, and a bisection ends on the first late code.
+    Only decisions within WINDOW_UI of the aim count, because PD1's decision
+    is monotonic in the code over less than one UI.
     """
+    ui = corner.ui_s
+    last = deck.DCDL_COARSE * (deck.FINE_LOADS + 1) - 1
     cpu = {"s": 0.0}
-    cache = {}
+    raws = {}
     state = {"n1": 2}
 
-    def probe_many(wanted):
-        new = [code for code in dict.fromkeys(wanted) if code not in cache]
-        jobs = []
-        for code in new:
-            trial = Codes(**{**asdict(codes), "dcdl": code})
-            margin = LONG_MARGIN_S if code > LONG_CODE else SHORT_MARGIN_S
-            jobs.append((strobe_front_deck(corner, stream, trial, f"front_{code}.raw", margin),
-                         folder, f"front_{code}", [f"front_{code}.raw"]))
-        for code, (log, cpu_s) in zip(new, run_decks(jobs, PROBE_JOBS)):
-            cpu["s"] += cpu_s
-            cache[code] = read_raw(folder / f"front_{code}.raw")
-        return [front_result(cache[code], corner, stream, state["n1"]) for code in wanted]
+    def expected_delay(code):
+        known = sorted(raws)
+        if not known:
+            return FIRST_ALLOWANCE_S
+        if len(known) == 1:
+            return result(known[0])[0] + 1.5 * SLOPE_GUESS_S * abs(code - known[0])
+        nearest = sorted(known, key=lambda c: abs(c - code))[:2]
+        (c0, d0), (c1, d1) = [(c, result(c)[0]) for c in sorted(nearest)]
+        return d0 + (d1 - d0) / (c1 - c0) * (code - c0)
 
     def probe(code):
-        return probe_many([code])[0]
-
-    last = deck.DCDL_COARSE * (deck.FINE_LOADS + 1) - 1
-    (shortest, preamp_s, _, _), (longest, _, _, _) = probe_many([0, last])
-
-    # the lock point nearest mid-range, N1 of 2 first
-    choices = [n1 for n1 in (2, 1) if shortest + 0.45 * corner.ui_s < n1 * corner.ui_s + preamp_s
-               < longest - 0.45 * corner.ui_s]
-    if not choices:
-        raise SimulationError(
-            f"no lock point in the line: {shortest * 1e12:.0f} to {longest * 1e12:.0f} ps")
-    state["n1"] = n1 = choices[0]
-    target = n1 * corner.ui_s + preamp_s
-
-    # secant on the delay
-    points = {0: shortest, last: longest}
-
-    def secant(goal):
-        low = max((c for c in points if points[c] <= goal), key=lambda c: points[c])
-        high = min((c for c in points if points[c] > goal), key=lambda c: points[c])
-        for _ in range(SECANT_RUNS):
-            if high - low <= 1:
+        if code not in raws:
+            allowance = 1.1 * expected_delay(code) + 0.1e-9
+            for attempt in range(3):
+                name = f"front_{code}"
+                trial = Codes(**{**asdict(codes), "dcdl": code})
+                log, cpu_s = run_deck(strobe_front_deck(corner, stream, trial, f"{name}.raw", allowance),
+                                      folder, name, [f"{name}.raw"])
+                cpu["s"] += cpu_s
+                raw = read_raw(folder / f"{name}.raw")
+                try:
+                    front_result(raw, corner, stream, state["n1"])
+                except ShortRun:
+                    if attempt == 2:
+                        raise
+                    allowance += 4 * ui
+                    continue
+                raws[code] = raw
                 break
-            guess = low + (goal - points[low]) / (points[high] - points[low]) * (high - low)
-            guess = int(np.clip(round(guess), low + 1, high - 1))
-            points[guess] = probe(guess)[0]
-            if points[guess] <= goal:
-                low = guess
-            else:
-                high = guess
-        return min((low, high), key=lambda c: abs(points[c] - goal))
+        return result(code)
 
-    centre = secant(target)
+    def result(code):
+        return front_result(raws[code], corner, stream, state["n1"])
 
-    # window of monotonic PD1 decisions, then an n-ary search inside it
-    slope = (longest - shortest) / last
-    reach = int(round(0.45 * corner.ui_s / slope))
-    early_code = int(np.clip(centre - reach, 0, last))
-    late_code = int(np.clip(centre + reach, 0, last))
-    early_result, late_result = probe_many([early_code, late_code])
-    if early_result[2] or not late_result[2]:
-        raise SimulationError(
-            f"PD1 is not early at code {early_code} and late at code {late_code} around the lock point")
+    def slope_near(code):
+        others = [c for c in raws if c != code]
+        if not others:
+            return SLOPE_GUESS_S
+        other = min(others, key=lambda c: abs(c - code))
+        slope = (result(code)[0] - result(other)[0]) / (code - other)
+        if slope <= 0:
+            raise SimulationError(f"dcdl delay falls from code {min(code, other)} to {max(code, other)}")
+        return slope
+
+    # N1 from the shortest delay
+    shortest, preamp_s, _, _ = probe(0)
+    choices = [n1 for n1 in (2, 1) if shortest + WINDOW_UI * ui < n1 * ui + preamp_s]
+    if not choices:
+        raise SimulationError(f"no lock point in the line, which starts at {shortest * 1e12:.0f} ps")
+    state["n1"] = n1 = choices[0]
+    target = n1 * ui + preamp_s
+    aim = target - SLICER_GUESS_UI * ui
+
+    # secant on the delay toward the aim
+    code = 0
+    for _ in range(SECANT_RUNS):
+        guess = int(np.clip(round(code + (aim - result(code)[0]) / slope_near(code)), 0, last))
+        if guess == code or guess in raws:
+            break
+        code = guess
+        probe(code)
+        if abs(result(code)[0] - aim) < BRACKET_UI * ui:
+            break
+
+    # codes on both sides of PD1's transition, by doubling steps
+    def inside(c):
+        return abs(result(c)[0] - aim) < WINDOW_UI * ui
+
+    step = max(1, int(round(BRACKET_UI * ui / slope_near(code))))
+    while True:
+        window = sorted(c for c in raws if inside(c))
+        early = [c for c in window if not result(c)[2]]
+        late = [c for c in window if result(c)[2]]
+        if early and late:
+            if max(early) > min(late):
+                raise SimulationError(f"PD1 is late at code {min(late)} but early at code {max(early)}")
+            break
+        if not window:
+            raise SimulationError(f"no stage 1 run came within {WINDOW_UI} UI of {aim * 1e12:.0f} ps")
+        # Steps stop at the window's edge, where a run is still counted.
+        start = min(late) if late else max(early)
+        edge = aim - WINDOW_UI * ui if late else aim + WINDOW_UI * ui
+        room = int(0.9 * abs(edge - result(start)[0]) / slope_near(start))
+        trial = int(np.clip(start + (-1 if late else 1) * min(step, room), 0, last))
+        if trial == start or trial in raws:
+            raise SimulationError(f"PD1 does not change its decision within {WINDOW_UI} UI of "
+                                  f"{aim * 1e12:.0f} ps or inside the line")
+        probe(trial)
+        step *= 2
+    early_code, late_code = max(early), min(late)
+    bracket = (early_code, late_code)
+
+    # bisection to adjacent codes
     while late_code - early_code > 1:
-        span = late_code - early_code
-        trials = sorted({early_code + span * (k + 1) // (PROBE_JOBS + 1) for k in range(PROBE_JOBS)}
-                        - {early_code, late_code})
-        for trial, result in zip(trials, probe_many(trials)):
-            if result[2]:
-                late_code = min(late_code, trial)
-            else:
-                early_code = max(early_code, trial)
-    code = late_code
-    delay, _, _, decisions = probe(code)
-    how = (f"{len(cache)} runs of the strobe front end: secant on the pad-to-PD1-clock delay "
-           f"toward {target * 1e12:.0f} ps (N1 = {n1} plus the {preamp_s * 1e12:.0f} ps PD1 preamp) "
-           f"gave code {centre}; PD1 then changes its decision between codes {early_code} and {code} "
-           f"(delay {delay * 1e12:.0f} ps at {code}, decisions {decisions}); "
-           f"line {shortest * 1e12:.0f} to {longest * 1e12:.0f} ps")
-    return n1, code, target - delay, cpu["s"], how
+        middle = (early_code + late_code) // 2
+        if probe(middle)[2]:
+            late_code = middle
+        else:
+            early_code = middle
+    delay, _, _, decisions = result(late_code)
+    how = (f"{len(raws)} runs of the strobe front end: secant on the pad-to-PD1-clock delay toward "
+           f"{aim * 1e12:.0f} ps ({SLICER_GUESS_UI} UI ahead of N1 = {n1} plus the {preamp_s * 1e12:.0f} ps "
+           f"PD1 preamp); PD1 early at code {bracket[0]} and late at {bracket[1]}, then changes its decision "
+           f"between codes {early_code} and {late_code} (delay {delay * 1e12:.0f} ps, decisions {decisions}); "
+           f"line starts at {shortest * 1e12:.0f} ps")
+    return n1, late_code, target - delay, cpu["s"], how
 
 
 # -----------------------------------------------------------------------------
 # Calibration: stage 2
 # -----------------------------------------------------------------------------
 
-def quarter_deck(corner, codes, raw_name="quarter.raw", cycles=8):
+def quarter_deck(corner, codes, raw_name="quarter.raw", cycles=6):
     period = 2 * corner.ui_s
     stop = (cycles + 1) * period
     clock = f"pulse(0 {{vdd}} {period / 2:.4e} 60p 60p {period / 2 - 60e-12:.4e} {period:.4e})"
@@ -341,39 +408,51 @@ def quarter_result(raw, corner):
 
 
 def lock_stage2(corner, codes, folder):
-    """dcdl_q base code whose four segments come nearest one strobe period."""
+    """dcdl_q base code whose four segments come nearest one strobe period.
+
+    The first guess comes from the lowest code and QUARTER_SLOPE_GUESS_S,
+    later ones from the runs on each side of the period.
+    """
     cpu_s = 0.0
     cache = {}
     period = 2 * corner.ui_s
 
-    def probe_many(wanted):
-        nonlocal cpu_s
-        new = [code for code in dict.fromkeys(wanted) if code not in cache]
-        jobs = [(quarter_deck(corner, Codes(**{**asdict(codes), "dcdl_q": code, "split": 0}), f"quarter_{code}.raw"),
-                 folder, f"quarter_{code}", [f"quarter_{code}.raw"]) for code in new]
-        for code, (log, cpu) in zip(new, run_decks(jobs, PROBE_JOBS)):
-            cpu_s += cpu
-            cache[code] = quarter_result(read_raw(folder / f"quarter_{code}.raw"), corner)
-        return [cache[code] for code in wanted]
-
     def probe(code):
-        return probe_many([code])[0]
+        nonlocal cpu_s
+        if code not in cache:
+            name = f"quarter_{code}"
+            trial = Codes(**{**asdict(codes), "dcdl_q": code, "split": 0})
+            log, cpu = run_deck(quarter_deck(corner, trial, f"{name}.raw"), folder, name, [f"{name}.raw"])
+            cpu_s += cpu
+            cache[code] = quarter_result(read_raw(folder / f"{name}.raw"), corner)
+        return cache[code]
 
     last = deck.DCDL_Q_COARSE * (deck.FINE_LOADS + 1) - 1
-    probe_many([0, last])
     if probe(0) >= period:
         raise SimulationError(f"four segments at the lowest code take {probe(0) * 1e12:.0f} ps")
-    if probe(last) <= period:
-        raise SimulationError(f"four segments at the highest code take {probe(last) * 1e12:.0f} ps")
-    low, high = 0, last
-    while high - low > 1:
-        middle = (low + high) // 2
-        if probe(middle) < period:
-            low = middle
+
+    # extrapolation until a code reaches the period, then interpolation
+    low, high = 0, None
+    while high is None or high - low > 1:
+        if high is None:
+            known = sorted(cache)
+            slope = QUARTER_SLOPE_GUESS_S
+            if len(known) > 1:
+                slope = (probe(known[-1]) - probe(known[-2])) / (known[-1] - known[-2])
+            if slope <= 0:
+                raise SimulationError(f"segment delay falls from code {known[-2]} to {known[-1]}")
+            guess = int(np.clip(round(low + (period - probe(low)) / slope), low + 1, last))
         else:
-            high = middle
+            guess = low + (period - probe(low)) / (probe(high) - probe(low)) * (high - low)
+            guess = int(np.clip(round(guess), low + 1, high - 1))
+        if probe(guess) < period:
+            low = guess
+            if low == last:
+                raise SimulationError(f"four segments at the highest code take {probe(last) * 1e12:.0f} ps")
+        else:
+            high = guess
     best = min((low, high), key=lambda code: abs(probe(code) - period))
-    how = (f"bisection over {len(cache)} runs of the four segments: code {best} gives "
+    how = (f"interpolation over {len(cache)} runs of the four segments: code {best} gives "
            f"{probe(best) * 1e12:.1f} ps against the {period * 1e12:.0f} ps period")
     return best, cpu_s, how
 
@@ -416,10 +495,11 @@ def choose_reference(corner, folder):
     select = int(round((target - values["vref_low"]) / step))
     if not 0 <= select < deck.VREF_TAPS:
         raise SimulationError(f"pad mid-level {target:.3f} V lies outside the ladder")
+    volts = values["vref_low"] + select * step
     how = (f"pad high level {values['pad_dq'] * 1e3:.1f} mV from an operating point of driver, "
            f"channel and pad; ladder {values['vref_low'] * 1e3:.1f} to {values['vref_high'] * 1e3:.1f} mV; "
-           f"tap {select} is nearest the mid-level {target * 1e3:.1f} mV")
-    return select, cpu_s, how
+           f"tap {select} ({volts * 1e3:.1f} mV) is nearest the mid-level {target * 1e3:.1f} mV")
+    return select, volts, cpu_s, how
 
 
 def trim_deck(corner, codes, raw_name="trim.raw", cycles=6):
@@ -465,51 +545,60 @@ def slicer_decisions(raw, corner, clock, output):
 
 
 def choose_trims(corner, codes, folder):
-    """Trim codes of both slicers at the decision boundary with inputs shorted."""
+    """Trim codes of both slicers at the decision boundary with inputs shorted.
+
+    A positive code biases a slicer's decision low, so each search starts at
+    zero, steps outward by doubling until the decision flips, and bisects.
+    Each slicer ends on the lowest code that decides zero.
+    """
     cpu_s = 0.0
     cache = {}
 
-    def probe_many(keys):
+    def probe(even, odd):
         nonlocal cpu_s
-        new = [key for key in dict.fromkeys(keys) if key not in cache]
-        jobs = []
-        for even, odd in new:
+        if (even, odd) not in cache:
             trial = Codes(**{**asdict(codes), "trim_even": even, "trim_odd": odd})
             name = f"trim_{even}_{odd}"
-            jobs.append((trim_deck(corner, trial, f"{name}.raw"), folder, name, [f"{name}.raw"]))
-        for (even, odd), (log, cpu) in zip(new, run_decks(jobs, PROBE_JOBS)):
+            log, cpu = run_deck(trim_deck(corner, trial, f"{name}.raw"), folder, name, [f"{name}.raw"])
             cpu_s += cpu
-            raw = read_raw(folder / f"trim_{even}_{odd}.raw")
+            raw = read_raw(folder / f"{name}.raw")
             ones_even = measure.ones_fraction(slicer_decisions(raw, corner, "clk_e", "q_even"))
             ones_odd = measure.ones_fraction(slicer_decisions(raw, corner, "clk_o", "q_odd"))
             cache[(even, odd)] = (ones_even, ones_odd)
-        return [cache[key] for key in keys]
+        return cache[(even, odd)]
 
-    def probe(even, odd):
-        return probe_many([(even, odd)])[0]
-
-    low_code, high_code = -(1 << (deck.TRIM_BITS - 1)), (1 << (deck.TRIM_BITS - 1)) - 1
-    at_low, at_high = probe_many([(low_code, low_code), (high_code, high_code)])
-    result = []
-    for side in (0, 1):
-        if (at_low[side] > 0.5) == (at_high[side] > 0.5):
-            raise SimulationError(f"slicer {('even', 'odd')[side]} does not flip over the trim range")
-        result.append([low_code, high_code, at_low[side] > 0.5])
-
-    for _ in range(deck.TRIM_BITS):
-        trial = [(low + high) // 2 for low, high, _ in result]
+    def update(brackets, trial):
         ones = probe(*trial)
-        for side in (0, 1):
-            low, high, low_is_one = result[side]
-            if high - low <= 1:
-                continue
-            if (ones[side] > 0.5) == low_is_one:
-                result[side][0] = trial[side]
+        for side, bracket in enumerate(brackets):
+            if bracket[0] is None or bracket[1] is None or bracket[1] - bracket[0] > 1:
+                bracket[0 if ones[side] > 0.5 else 1] = trial[side]
+
+    # [highest code that decides one, lowest code that decides zero]
+    low_code, high_code = -(1 << (deck.TRIM_BITS - 1)), (1 << (deck.TRIM_BITS - 1)) - 1
+    brackets = [[None, None], [None, None]]
+    update(brackets, (0, 0))
+
+    step = 1
+    while any(None in bracket for bracket in brackets):
+        trial = []
+        for side, (below, above) in enumerate(brackets):
+            if above is None and below == high_code or below is None and above == low_code:
+                raise SimulationError(f"slicer {('even', 'odd')[side]} does not flip over the trim range")
+            if above is None:
+                trial.append(min(below + step, high_code))
+            elif below is None:
+                trial.append(max(above - step, low_code))
             else:
-                result[side][1] = trial[side]
-    even, odd = result[0][1], result[1][1]
-    how = (f"bisection over {len(cache)} runs with cal_en high and the pad driven low: "
-           f"even slicer flips between {result[0][0]} and {even}, odd between {result[1][0]} and {odd}")
+                trial.append(above)
+        update(brackets, tuple(trial))
+        step *= 2
+
+    while any(above - below > 1 for below, above in brackets):
+        update(brackets, tuple((below + above) // 2 if above - below > 1 else above
+                               for below, above in brackets))
+    (even_below, even), (odd_below, odd) = brackets
+    how = (f"{len(cache)} runs with cal_en high and the pad driven low, stepping out from zero and "
+           f"bisecting: even slicer flips between {even_below} and {even}, odd between {odd_below} and {odd}")
     return even, odd, cpu_s, how
 
 
@@ -552,6 +641,10 @@ def deserialiser(codes, corner, folder):
     ])
 
 
+def lane_stop_s(stream):
+    return min(stream.stop_s, stream.bursts[-1].end_s + LANE_TAIL_UI * stream.ui_s)
+
+
 def lane_deck(corner, stream, codes, folder):
     words = " ".join(f"word{bit}" for bit in reversed(range(WORD_BITS)))
     probes = " ".join([
@@ -575,9 +668,11 @@ def lane_deck(corner, stream, codes, folder):
         read_logic([(b.run_rise_s, b.run_fall_s) for b in stream.bursts], "run", "run", corner),
         read_logic([(RESET_S / 4, RESET_S / 2), (RESET_S, stream.stop_s)], "rst", "rst", corner),
         deserialiser(codes, corner, folder),
-        TRAN_OPTIONS,
+        LANE_OPTIONS,
         ".control",
-        f"tran {TRAN_STEP} {stream.stop_s:.4e} 0 {TRAN_STEP} uic",
+        f"set xtrtol={LANE_XTRTOL}",
+        f"tran {LANE_STEP} {lane_stop_s(stream):.4e} 0 {LANE_STEP} uic",
+        "rusage traniter tranpoints accept rejected",
         f"write lane.raw {probes}",
         f"eprvcd {words} word_valid > words.vcd",
         ".endc",
@@ -649,6 +744,14 @@ def held_values(time, values, clock_edges, vdd, before_s):
     return [int(np.interp(t, time, values) > vdd / 2) for t in reads]
 
 
+def vref_shortfall_mv(time, vref, at_s, steady_start_s, steady_stop_s):
+    """How far vref at at_s lies below its mean over the steady window."""
+    if not time[0] <= at_s <= time[-1] or not time[0] <= steady_start_s < steady_stop_s <= time[-1]:
+        raise SimulationError("vref is not recorded over the instants asked for")
+    inside = (time >= steady_start_s) & (time <= steady_stop_s)
+    return float((np.mean(vref[inside]) - np.interp(at_s, time, vref)) * 1e3)
+
+
 def lane_figures(raw, corner, stream, codes, folder, slicer_delay_s):
     time = raw["time"]
     burst = stream.bursts[-1]
@@ -665,6 +768,10 @@ def lane_figures(raw, corner, stream, codes, folder, slicer_delay_s):
     figures["energy_dq_pj_per_bit"] = dq
     figures["energy_strobe_pj_per_bit"] = strobe
     figures["energy_pj_per_bit"] = dq + strobe
+
+    # reference settled before the first preamble
+    figures["vref_shortfall_mv"] = vref_shortfall_mv(
+        time, raw["v(vref)"], stream.bursts[0].preamble_s, steady_start, steady_stop)
 
     # eyes at the pad and at the preamp output
     pad_width, pad_centre = measure.eye_width_ps(
@@ -705,18 +812,19 @@ def lane_figures(raw, corner, stream, codes, folder, slicer_delay_s):
 # Main
 # -----------------------------------------------------------------------------
 
-def main():
-    corner = corner_from_environment()
-    folder = corner.folder
-    stream = build_stream(seed=SEED, gbps=corner.gbps, vddq=corner.vddq)
+def calibrate(corner, folder):
+    """Codes from block runs at this corner, the slicer delay and the CPU of each phase."""
     cpu = {}
     codes = Codes()
 
-    # codes from block runs at this corner
-    codes.vref_select, cpu["reference"], codes.how["vref_select"] = choose_reference(corner, folder / "reference")
+    # reference and trims
+    codes.vref_select, codes.vref_v, cpu["reference"], codes.how["vref_select"] = choose_reference(
+        corner, folder / "reference")
     codes.trim_even, codes.trim_odd, cpu["trims"], codes.how["trims"] = choose_trims(corner, codes, folder / "trims")
     codes.trim_pd1 = codes.trim_even
     codes.how["trim_pd1"] = "PD1 is the same cell as the data sampler and takes the even slicer's code"
+
+    # strobe path, stage 1 then stage 2
     training = build_stream(seed=SEED, gbps=corner.gbps, vddq=corner.vddq, burst_bits=(16,), lead_s=2e-9)
     codes.n1, codes.dcdl, slicer_delay_s, cpu["stage1"], codes.how["dcdl"] = lock_stage1(
         corner, training, codes, folder / "stage1")
@@ -728,12 +836,23 @@ def main():
     codes.how["gate_count"] = "preamble of 2 rising edges plus BL/2 of BL16"
     codes.how["split"] = "no static skew is trained in this lane"
     (folder / "codes.json").write_text(json.dumps(asdict(codes), indent=1))
+    return codes, slicer_delay_s, cpu
+
+
+def main():
+    corner = corner_from_environment()
+    folder = corner.folder
+    stream = build_stream(seed=SEED, gbps=corner.gbps, vddq=corner.vddq)
+    codes, slicer_delay_s, cpu = calibrate(corner, folder)
 
     # the whole lane
     lane_folder = folder / "lane"
     lane_folder.mkdir(parents=True, exist_ok=True)
     log, cpu["lane"] = run_deck(lane_deck(corner, stream, codes, lane_folder), lane_folder, "lane",
                                 ["lane.raw", "words.vcd"])
+    if f"Override trtol to {LANE_XTRTOL}" not in log:
+        raise SimulationError("the lane ran without its own truncation check, see lane.log")
+    statistics = run_statistics(log)
     raw = read_raw(lane_folder / "lane.raw")
     words = received_words(lane_folder / "words.vcd")
     errors, bits = burst_errors(stream, words)
@@ -743,6 +862,9 @@ def main():
     simulated_bits = sum(len(burst.bits) for burst in stream.bursts)
     figures["cpu_s_per_bit"] = cpu["lane"] / simulated_bits
     figures["cpu_s_calibration"] = sum(cpu.values()) - cpu["lane"]
+    figures.update({f"cpu_s_{phase}": seconds for phase, seconds in cpu.items()})
+    figures["cpu_s_script"] = process_time()
+    figures.update({f"lane_{key}": value for key, value in statistics.items()})
     figures.update({"n1": codes.n1, "dcdl_code": codes.dcdl, "dcdl_q_code": codes.dcdl_q,
                     "vref_code": codes.vref_select, "slip": codes.slip})
     (folder / "figures.json").write_text(json.dumps(figures, indent=1))

@@ -166,6 +166,34 @@ def printed_values(text):
     return values
 
 
+RUN_STATISTICS = {
+    "Transient iterations": "iterations",
+    "Transient timepoints": "points",
+    "Accepted timepoints":  "accepted",
+    "Rejected timepoints":  "rejected",
+}
+
+
+def run_statistics(text):
+    """Transient statistics that 'rusage traniter tranpoints accept rejected' printed."""
+    found = {}
+    for line in text.splitlines():
+        label, equals, value = line.partition("=")
+        key = RUN_STATISTICS.get(label.strip())
+        if equals and key:
+            try:
+                found[key] = int(value)
+            except ValueError:
+                raise SimulationError(f"garbled run statistic: {line.strip()}") from None
+    missing = [key for key in RUN_STATISTICS.values() if key not in found]
+    if missing:
+        raise SimulationError(f"the run printed no {', '.join(missing)}")
+    if found["accepted"] + found["rejected"] != found["points"] or found["accepted"] == 0:
+        raise SimulationError(f"run statistics do not add up: {found}")
+    found["iterations_per_point"] = found["iterations"] / found["accepted"]
+    return found
+
+
 def bus(prefix, width, value):
     """Node names of a static code, MSB first, tied to the rails."""
     return " ".join("vdd" if (value >> bit) & 1 else "0" for bit in reversed(range(width)))

@@ -297,3 +297,156 @@ def test_front_result_too_few_edges_raises():
     raw["v(clk_pd1)"] = np.zeros_like(raw["time"])
     with pytest.raises(SimulationError):
         front_result(raw, corner, None, 2)
+
+
+# =============================================================================
+# Run statistics
+# =============================================================================
+
+STATISTICS_LOG = """Transient iterations = 8267
+
+Transient timepoints = 2272
+
+Accepted timepoints = 2263
+
+Rejected timepoints = 9
+Transient iterations for the last time point = 0
+"""
+
+
+def test_run_statistics_known_answer():
+    from rx.spice import run_statistics
+    found = run_statistics(STATISTICS_LOG)
+    assert (found["iterations"], found["points"], found["accepted"], found["rejected"]) == (8267, 2272, 2263, 9)
+    assert found["iterations_per_point"] == pytest.approx(8267 / 2263)
+
+
+def test_run_statistics_missing_or_garbled_raises():
+    from rx.spice import run_statistics
+    with pytest.raises(SimulationError):
+        run_statistics(STATISTICS_LOG.replace("Rejected timepoints = 9", ""))
+    with pytest.raises(SimulationError):
+        run_statistics(STATISTICS_LOG.replace("= 2263", "= 22x3"))
+    with pytest.raises(SimulationError):
+        run_statistics(STATISTICS_LOG.replace("= 2263", "= 2200"))
+
+
+# =============================================================================
+# Reference settling
+# =============================================================================
+
+def test_vref_shortfall_of_a_settling_tap():
+    from rx.lane import vref_shortfall_mv
+    time = np.linspace(0, 50e-9, 5001)
+    vref = 0.18 * (1 - np.exp(-time / 2.2e-9))
+    # 5 ns into a 2.2 ns settling, vref is 18 mV short of 180 mV
+    assert vref_shortfall_mv(time, vref, 5e-9, 30e-9, 50e-9) == pytest.approx(180 * np.exp(-5 / 2.2), abs=0.5)
+    assert vref_shortfall_mv(time, 0.18 + 0 * time, 5e-9, 30e-9, 50e-9) == pytest.approx(0, abs=1e-9)
+    with pytest.raises(SimulationError):
+        vref_shortfall_mv(time, vref, 60e-9, 30e-9, 50e-9)
+
+
+# =============================================================================
+# Calibration searches on stand-in blocks
+# =============================================================================
+
+def stand_in_runs(monkeypatch, result):
+    """Block runs replaced by result(deck_name), with the runs counted."""
+    import rx.lane as lane
+    runs = []
+
+    def run_deck(text, folder, name, expect=()):
+        runs.append(name)
+        return "", 1.0
+
+    monkeypatch.setattr(lane, "run_deck", run_deck)
+    monkeypatch.setattr(lane, "read_raw", lambda path: path.stem)
+    return runs
+
+
+def test_trims_step_out_and_bisect(monkeypatch, tmp_path):
+    import rx.lane as lane
+    # even decides zero from code 5 up, odd from code -7 up
+    thresholds = {"q_even": 5, "q_odd": -7}
+    runs = stand_in_runs(monkeypatch, None)
+
+    def decisions(raw, corner, clock, output):
+        even, odd = (int(text) for text in raw.split("_")[1:])
+        code = even if output == "q_even" else odd
+        return [0 if code >= thresholds[output] else 1] * 4
+
+    monkeypatch.setattr(lane, "slicer_decisions", decisions)
+    monkeypatch.setattr(lane, "trim_deck", lambda corner, codes, raw_name: "")
+    even, odd, cpu_s, how = lane.choose_trims(SimpleNamespace(), lane.Codes(), tmp_path)
+    assert (even, odd) == (5, -7)
+    assert len(runs) == cpu_s <= 8
+
+    thresholds["q_odd"] = 40
+    with pytest.raises(SimulationError):
+        lane.choose_trims(SimpleNamespace(), lane.Codes(), tmp_path)
+
+
+def stage1_stand_in(monkeypatch, slicer_ui, slope_s=7.04e-12):
+    """A line of slope_s a code from 750 ps and a slicer that samples slicer_ui late."""
+    import rx.lane as lane
+    ui = 625e-12
+    preamp_s = 75e-12
+    runs = stand_in_runs(monkeypatch, None)
+
+    def delay(code):
+        # fine steps a little short of a sixteenth of a coarse step
+        coarse, fine = divmod(code, 16)
+        return 750e-12 + slope_s * (16 * coarse + 0.9 * fine)
+
+    def front_result(raw, corner, stream, n1):
+        code = int(raw.split("_")[1])
+        # PD1 reads the strobe at its clock plus its sampling delay; the strobe
+        # is high for one UI after each rise, and rises 2 UI apart
+        phase = ((delay(code) + slicer_ui * ui - preamp_s) / ui) % 2
+        late = phase < 1 if n1 % 2 == 0 else phase >= 1
+        return delay(code), preamp_s, late, [int(late)] * 3
+
+    monkeypatch.setattr(lane, "front_result", front_result)
+    monkeypatch.setattr(lane, "strobe_front_deck", lambda *args: "")
+    corner = SimpleNamespace(ui_s=ui)
+    return lane, corner, runs, delay
+
+
+@pytest.mark.parametrize("slicer_ui", [0.29, 0.05, 0.42])
+def test_stage1_ends_on_the_first_late_code(monkeypatch, tmp_path, slicer_ui):
+    lane, corner, runs, delay = stage1_stand_in(monkeypatch, slicer_ui)
+    n1, code, slicer_s, cpu_s, how = lane.lock_stage1(corner, None, lane.Codes(), tmp_path)
+    target = 2 * 625e-12 + 75e-12
+    assert n1 == 2
+    assert delay(code) + slicer_ui * 625e-12 >= target > delay(code - 1) + slicer_ui * 625e-12
+    assert slicer_s == pytest.approx(target - delay(code))
+    assert len(runs) <= 10
+
+
+def test_stage1_with_a_steeper_line(monkeypatch, tmp_path):
+    lane, corner, runs, delay = stage1_stand_in(monkeypatch, 0.3, slope_s=11e-12)
+    n1, code, slicer_s, cpu_s, how = lane.lock_stage1(corner, None, lane.Codes(), tmp_path)
+    assert delay(code) + 0.3 * 625e-12 >= 1325e-12 > delay(code - 1) + 0.3 * 625e-12
+    assert len(runs) <= 10
+
+
+def test_stage1_slicer_outside_the_window_raises(monkeypatch, tmp_path):
+    lane, corner, runs, delay = stage1_stand_in(monkeypatch, 0.9)
+    with pytest.raises(SimulationError):
+        lane.lock_stage1(corner, None, lane.Codes(), tmp_path)
+
+
+def test_stage2_interpolates_to_the_period(monkeypatch, tmp_path):
+    import rx.lane as lane
+    runs = stand_in_runs(monkeypatch, None)
+    monkeypatch.setattr(lane, "quarter_deck", lambda *args: "")
+
+    def quarter(raw, corner):
+        code = int(raw.split("_")[1])
+        return 1007e-12 + 28.4e-12 * code + 0.05e-12 * code ** 2
+
+    monkeypatch.setattr(lane, "quarter_result", quarter)
+    code, cpu_s, how = lane.lock_stage2(SimpleNamespace(ui_s=625e-12), lane.Codes(), tmp_path)
+    assert quarter(f"q_{code - 1}", None) < 1250e-12 <= quarter(f"q_{code + 1}", None)
+    assert abs(quarter(f"q_{code}", None) - 1250e-12) <= 14.2e-12
+    assert len(runs) <= 4
