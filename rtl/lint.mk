@@ -23,11 +23,20 @@ lint-verilator:
 	@echo "== verilator rx_top"
 	$(VERILATOR) --lint-only -Wall rtl/lint.vlt rtl/rx_top.sv $(RTL_SOURCES) --top-module rx_top
 
-# abc hangs under a long TMPDIR, so Yosys runs with /tmp
+# every module on its own, then the top; abc hangs under a long TMPDIR, so
+# Yosys runs with /tmp
 lint-yosys:
 	@mkdir -p $(LINT_BUILD)
+	@set -e; for module in $(RTL_MODULES); do \
+	  echo "== yosys $$module"; \
+	  TMPDIR=/tmp $(YOSYS) -q -l $(LINT_BUILD)/yosys_$$module.log \
+	    -p "read_slang rtl/$$module.sv --top $$module; hierarchy -check -top $$module; proc; check -assert"; \
+	  grep -q "0 errors, 0 warnings" $(LINT_BUILD)/yosys_$$module.log; \
+	done
+	@echo "== yosys rx_top"
 	TMPDIR=/tmp $(YOSYS) -q -l $(LINT_BUILD)/yosys.log \
 	  -p "read_slang rtl/rx_top.sv $(RTL_SOURCES) --top rx_top; hierarchy -check -top rx_top; proc; check -assert"
+	@grep -q "0 errors, 0 warnings" $(LINT_BUILD)/yosys.log
 
 # self-checking run of rx_top on a simple lane model, two lock points
 logic-smoke:
