@@ -23,8 +23,8 @@ lint-verilator:
 	@echo "== verilator rx_top"
 	$(VERILATOR) --lint-only -Wall rtl/lint.vlt rtl/rx_top.sv $(RTL_SOURCES) --top-module rx_top
 
-# every module on its own, then the top; abc hangs under a long TMPDIR, so
-# Yosys runs with /tmp
+# every module on its own, then the top
+# abc hangs under a long TMPDIR, so Yosys runs with /tmp
 lint-yosys:
 	@mkdir -p $(LINT_BUILD)
 	@set -e; for module in $(RTL_MODULES); do \
