@@ -10,6 +10,7 @@ module rx_offset_cal #(
   input  logic                      clk,
   input  logic                      rst_n,
   input  logic                      start,
+  input  logic                      cancel,
   input  logic [3:0]                bursts,
   input  logic                      gap,
 
@@ -94,7 +95,8 @@ module rx_offset_cal #(
       end
     end else begin
       done <= 1'b0;
-      case (state)
+      if (cancel) state <= IDLE;
+      else case (state)
         IDLE: if (start) begin
           state  <= SETTLE;
           step   <= '0;

@@ -361,6 +361,7 @@ module rx_top #(
     .clk          (clk),
     .rst_n        (rst_n),
     .start        (offset_start),
+    .cancel       (step != 3'd1),
     .bursts       (bursts),
     .gap          (gap),
     .word_valid   (read_valid),

@@ -68,6 +68,7 @@ module rx_top_smoke;
   int          injected;
   int          failures;
   logic        streaming;
+  logic        silent;
   int          gap_requests;
 
   function automatic int one_hot_index(input logic [63:0] value);
@@ -196,13 +197,15 @@ module rx_top_smoke;
   initial begin
     forever begin
       @(posedge clk);
-      if (rst_n && streaming && !gap_request) begin
+      if (!rst_n || silent) begin
+        read_arm <= 1'b0;
+      end else if (streaming && !gap_request) begin
         read_arm <= 1'b1;
         repeat (2) @(posedge clk);
         stream(40);
         read_arm <= 1'b0;
         repeat (2) @(posedge clk);
-      end else if (rst_n && (read_request || keepalive_request) && !gap_request) begin
+      end else if ((read_request || keepalive_request) && !gap_request) begin
         read_arm <= 1'b1;
         repeat (2) @(posedge clk);
         burst();
@@ -293,6 +296,7 @@ module rx_top_smoke;
     vref_best     = vref;
     drift_ps      = 0;
     streaming     = 1'b0;
+    silent        = 1'b0;
     inject        = 0;
     injected      = 0;
     for (int k = 0; k < 2 * (DQ_COUNT + 1); k++) offsets_mv[k] = int'($urandom % 41) - 20;
@@ -397,8 +401,32 @@ module rx_top_smoke;
     if (value - bits_before < 32'd100_000) fail("the read stream delivered too few words");
   endtask
 
+  // ---------------------------------------------------------------------------
+  // Time-outs with no strobe
+  // ---------------------------------------------------------------------------
+
+  task automatic silent_run(input logic [4:0] steps, input logic [3:0] status, input int limit);
+    logic [31:0] value;
+    int          start;
+    reset_lane(930, 3, 0, 28);
+    silent = 1'b1;
+    apb_write(12'h000, 32'h0001_1501 | 32'(steps) << 1);
+    start = $time;
+    do begin
+      repeat (100) @(posedge clk);
+      apb_read(12'h004, value);
+    end while (value[7] && $time - start < 1_000_000);
+    $display("no strobe, steps %b: status %0d after %0d cycles", steps, value[3:0], ($time - start) / 10);
+    if (value[3:0] != status) fail($sformatf("status %0d with no strobe, expected %0d", value[3:0], status));
+    if (($time - start) / 10 < limit || ($time - start) / 10 > limit + 300) fail("time-out at the wrong cycle");
+    if (cal_en != '0) fail("cal_en left high after a time-out");
+    silent = 1'b0;
+  endtask
+
   initial begin
     failures = 0;
+    silent_run(5'b11111, 4'd3, 2400);
+    silent_run(5'b00100, 4'd5, 2000);
     run(930, 3, 30, 28, 1'b1);
     run(1500, 5, -40, 20, 1'b0);
     if (failures == 0) $display("PASS");
