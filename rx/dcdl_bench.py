@@ -1,0 +1,428 @@
+# =============================================================================
+# dcdl_bench.py                Stage 1 delay line over its codes
+# =============================================================================
+
+"""Delay of every dcdl code from a coarse sweep, a fine profile and checks.
+
+Every rising edge of one transient runs at its own code. The fine code moves
+in the output tail while the tail is idle, and the coarse code moves while
+no edge is near the turn cell, so one strobe period measures one code.
+
+The 512 delays are built as delay(coarse, fine) = A(coarse) + B(fine), with
+A the measured delay at fine 0 of every coarse code and B the measured fine
+profile of one reference coarse code. This holds because the fine loads sit
+on ret0 and on the tail's first inverter output, which only the return gate
+of cell 0 drives. For coarse codes of 1 and up that gate switches from its
+ret1 input, which the return gate of cell 1 drives from the same kind of
+input, so the edge that reaches the loaded nodes has one shape whichever cell
+turned it, and a coarse code only shifts it in time. Coarse 0 turns at cell 0
+itself (the bend input) and the first cells see the turn's own slope, so
+those codes are checked directly, as are the top fine codes of many coarse
+codes. The largest difference between a direct code and the sum is printed.
+"""
+
+import json
+import sys
+from dataclasses import dataclass
+from time import process_time
+
+import numpy as np
+
+from rx import deck, measure
+from rx.rawfile import read_raw
+from rx.spice import SimulationError, corner_from_environment, kit_root, run_deck
+
+COARSE = deck.DCDL_COARSE
+FINE = deck.FINE_LOADS + 1
+REFERENCE_COARSE = 3
+PROBE_COARSE = 8
+
+# segment a of stage 2 loads dqs_edge at a code near its lane lock point
+LOAD_CODE = 8
+
+STROBE_EDGE_S = 50e-12
+CODE_EDGE_S = 30e-12
+FIRST_EDGE_S = 0.3e-9
+
+# The step ceiling sets the run time. At 10 ps the delay of coarse code 4
+# sits 1 ps above its value at 2 ps, and neighbouring codes share most of
+# that error, so a code step moves far less.
+TRAN_STEP = "10p"
+
+# coarse change around the turn cell
+TURN_MARGIN_S = 40e-12
+BREAK_AFTER_MAKE_S = 50e-12
+SETTLE_GATES = 2
+
+# the delay must rise by at least this part of the estimate over the codes
+LEAST_RISE = 0.5
+
+
+# -----------------------------------------------------------------------------
+# Codes to measure
+# -----------------------------------------------------------------------------
+
+def sweep_codes():
+    """Measured (coarse, fine) codes in run order, coarse never falling.
+
+    The first and the last code are unmeasured lead-in and trailing edges.
+    The run starts with every fine load
+    on, so that each load is later switched at the phase it was left in and
+    no floating capacitor shares charge with the tail.
+    """
+    codes = [(0, FINE - 1), (0, FINE - 1), (0, 0)]
+    for coarse in range(1, COARSE):
+        if coarse == REFERENCE_COARSE:
+            codes += [(coarse, fine) for fine in range(FINE)]
+        elif coarse < REFERENCE_COARSE or coarse % 2:
+            codes += [(coarse, 0), (coarse, FINE - 1)]
+        else:
+            codes.append((coarse, 0))
+
+    # The last edge is followed by one more, because the edges behind a
+    # measured edge move its delay by about 1 ps on the longest codes.
+    return codes + [codes[-1]]
+
+
+def check_sequence(codes):
+    for (coarse, _), (following, _) in zip(codes, codes[1:]):
+        if following not in (coarse, coarse + 1):
+            raise ValueError(f"coarse code steps from {coarse} to {following}")
+
+
+# -----------------------------------------------------------------------------
+# Timing from a static probe run
+# -----------------------------------------------------------------------------
+
+@dataclass
+class Timing:
+    forward_s: float
+    turn_s: float
+    step_s: float
+    delay_s: float
+    probe: int
+
+    def to_cell_s(self, coarse):
+        """Input edge to the forward input of cell coarse."""
+        return coarse * self.forward_s
+
+    def delay_estimate_s(self, coarse, fine):
+        fine_s = fine / (FINE - 1) * self.step_s
+        return self.delay_s + (coarse - self.probe) * self.step_s + fine_s
+
+
+def first_after(time, wave, vdd, after_s, name):
+    times = measure.crossings_s(time, wave, vdd / 2, "both")
+    later = times[times > after_s]
+    if not len(later):
+        raise SimulationError(f"probe: no edge on {name}")
+    return float(later[0])
+
+
+def probe_timing(time, waves, vdd, probe=PROBE_COARSE):
+    """Line timing of the second rising edge of a static run at coarse probe."""
+    starts = measure.crossings_s(time, waves["v(in)"], vdd / 2, "rise")
+    if len(starts) < 2:
+        raise SimulationError("probe: fewer than two input edges")
+    start = float(starts[1])
+
+    # each node's edge after the one before it, because the previous falling
+    # edge may still be on the return path
+    at = {}
+    after = start
+    for name in ("v(xdut.fwd1)", f"v(xdut.fwd{probe})", f"v(xdut.ret{probe})", "v(xdut.ret1)", "v(edge)"):
+        at[name] = after = first_after(time, waves[name], vdd, after, name)
+    forward_s = (at[f"v(xdut.fwd{probe})"] - start) / probe
+    returning_s = (at["v(xdut.ret1)"] - at[f"v(xdut.ret{probe})"]) / (probe - 1)
+    if not (0 < forward_s < 1e-9 and 0 < returning_s < 1e-9):
+        raise SimulationError("probe: forward or return gate delay out of range")
+    return Timing(forward_s=forward_s,
+                  turn_s=at[f"v(xdut.ret{probe})"] - at[f"v(xdut.fwd{probe})"],
+                  step_s=forward_s + returning_s,
+                  delay_s=at["v(edge)"] - start,
+                  probe=probe)
+
+
+# -----------------------------------------------------------------------------
+# Code sources
+# -----------------------------------------------------------------------------
+
+def edge_times(count, period_s):
+    """Rising and falling input edges (source midpoints) of count pulses."""
+    rises = FIRST_EDGE_S + period_s * np.arange(count)
+    return rises, rises + period_s / 2
+
+
+def strobe_points(count, period_s, vdd):
+    rises, falls = edge_times(count, period_s)
+    points = [(0.0, 0.0)]
+    for rise, fall in zip(rises, falls):
+        half = STROBE_EDGE_S / 2
+        points += [(rise - half, 0.0), (rise + half, vdd), (fall - half, vdd), (fall + half, 0.0)]
+    return points
+
+
+def coarse_changes(codes, timing, period_s):
+    """(time of the make, time of the break, old, new) for each coarse step.
+
+    A coarse change from c to c + 1 first raises sel(c + 1), which leaves the
+    line at code c, and then drops sel(c) while fwd(c) is low. Then only
+    selb(c) and turn(c) of the turn cell move, and bend(c) stays high, so no
+    edge is made. fwd(c) follows the input for even c and its inverse for odd
+    c, so the break comes after the falling input edge for even c and after
+    the rising one for odd c. For odd c that rising edge is still measured,
+    so the break waits as long as it can and the edge is well down the
+    return path or out of the line when the turn cell moves.
+    """
+    rises, falls = edge_times(len(codes), period_s)
+    settle_s = CODE_EDGE_S + SETTLE_GATES * timing.forward_s
+    changes = []
+    for index, ((coarse, _), (following, _)) in enumerate(zip(codes, codes[1:])):
+        if following == coarse:
+            continue
+        edge = rises[index] if coarse % 2 else falls[index]
+        passed = edge + timing.to_cell_s(coarse) + timing.turn_s + TURN_MARGIN_S
+        latest = edge + period_s / 2 + timing.to_cell_s(coarse) - STROBE_EDGE_S - settle_s
+        release = latest if coarse % 2 else passed + CODE_EDGE_S + BREAK_AFTER_MAKE_S
+        make = release - CODE_EDGE_S - BREAK_AFTER_MAKE_S
+        if make < passed or release > latest:
+            raise SimulationError(f"no room for the coarse change from {coarse} at this corner")
+        changes.append((make, release, coarse, following))
+    return changes
+
+
+def fine_changes(codes, timing, period_s):
+    """Time of each fine change, in the tail's idle time after a rising edge."""
+    rises, _ = edge_times(len(codes), period_s)
+    changes = []
+    for index, ((coarse, fine), (_, following)) in enumerate(zip(codes, codes[1:])):
+        if following == fine:
+            continue
+        out = rises[index] + timing.delay_estimate_s(coarse, fine)
+        changes.append((out + period_s / 5, fine, following))
+    return changes
+
+
+def level_points(initial, changes, vdd):
+    """PWL points of a logic level from [(time, new level)]."""
+    points = [(0.0, vdd if initial else 0.0)]
+    level = initial
+    for time_s, new in changes:
+        if new == level:
+            continue
+        points += [(time_s, vdd if level else 0.0), (time_s + CODE_EDGE_S, vdd if new else 0.0)]
+        level = new
+    return points
+
+
+def code_sources(codes, timing, period_s, vdd):
+    """PWL sources of sel31..sel0 and fine14..fine0 for the sweep."""
+    first_coarse, first_fine = codes[0]
+    selects = {bit: [] for bit in range(COARSE)}
+    for make, release, old, new in coarse_changes(codes, timing, period_s):
+        selects[new].append((make, 1))
+        selects[old].append((release, 0))
+    fines = {bit: [] for bit in range(FINE - 1)}
+    for time_s, old, new in fine_changes(codes, timing, period_s):
+        for bit in range(FINE - 1):
+            fines[bit].append((time_s, int(bit < new)))
+
+    lines = []
+    for bit in reversed(range(COARSE)):
+        points = level_points(bit == first_coarse, sorted(selects[bit]), vdd)
+        lines.append(deck.pwl_source(f"vsel{bit}", f"sel{bit}", points))
+    for bit in reversed(range(FINE - 1)):
+        points = level_points(bit < first_fine, fines[bit], vdd)
+        lines.append(deck.pwl_source(f"vfine{bit}", f"fine{bit}", points))
+    return "\n".join(lines)
+
+
+def static_sources(coarse, fine):
+    bits = deck.one_hot(coarse, COARSE) + deck.thermometer(fine, FINE - 1)
+    names = [f"sel{bit}" for bit in reversed(range(COARSE))] + [f"fine{bit}" for bit in reversed(range(FINE - 1))]
+    return "\n".join(f"v{name} {name} 0 {{vdd}}" if bit else f"v{name} {name} 0 0"
+                      for name, bit in zip(names, bits))
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+
+def line_deck(corner, title, strobe, sources, stop_s, probes):
+    ports = " ".join(f"sel{bit}" for bit in reversed(range(COARSE)))
+    ports += " " + " ".join(f"fine{bit}" for bit in reversed(range(FINE - 1)))
+    load = deck.line_code(LOAD_CODE, deck.DCDL_Q_COARSE, "vdd")
+    stdcells = kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    return "\n".join([
+        title,
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {stdcells}",
+        "vdd vdd 0 {vdd}",
+        "",
+        "* strobe through the gate's output AND, as in the lane",
+        deck.pwl_source("vstb", "stb", strobe),
+        "xdrive in stb vdd vdd 0 sg13g2_and2_2",
+        "",
+        "* line under test",
+        f"xdut in edge {ports} vdd 0 dcdl",
+        sources,
+        "",
+        "* dqs_edge loads of the lane: PD1 clock buffer and stage 2 segment a",
+        "xbuf edge clk vdd 0 clkbuf",
+        f"xseg edge tap {load} vdd 0 dcdl_q",
+        "xbuf_e tap clk_e vdd 0 clkbuf",
+        "",
+        ".control",
+        f"tran {TRAN_STEP} {stop_s:.5e}",
+        "write line.raw " + " ".join(probes),
+        ".endc",
+        ".end",
+    ])
+
+
+def run_line(text, folder, name):
+    log, cpu_s = run_deck(text, folder, name, ["line.raw"])
+    return read_raw(folder / "line.raw"), cpu_s
+
+
+# -----------------------------------------------------------------------------
+# Delays and figures
+# -----------------------------------------------------------------------------
+
+def edge_delays(time, source, line_out, vdd, count):
+    """Delay of each rising edge of source to the matching edge of line_out.
+
+    Every input pulse must come out as exactly one pulse, so a lost or extra
+    edge (a glitch from a code change) fails the run.
+    """
+    rises_in = measure.crossings_s(time, source, vdd / 2, "rise")
+    rises_out = measure.crossings_s(time, line_out, vdd / 2, "rise")
+    falls_in = measure.crossings_s(time, source, vdd / 2, "fall")
+    falls_out = measure.crossings_s(time, line_out, vdd / 2, "fall")
+    counts = (len(rises_in), len(rises_out), len(falls_in), len(falls_out))
+    if counts != (count,) * 4:
+        raise SimulationError(f"{count} pulses sent, edges in and out (rise, rise, fall, fall) are {counts}")
+    delays = rises_out - rises_in
+    if np.any(delays <= 0) or np.any(np.diff(rises_out) <= 0):
+        raise SimulationError("an output edge comes before its input edge")
+    return delays
+
+
+def delay_table(measured):
+    """512 delays from {(coarse, fine): delay}, and the check differences.
+
+    A(coarse) is the delay at fine 0 of each coarse code, and B(fine) the fine
+    profile of the reference coarse code. A code that was measured keeps its
+    own delay. Every measured code that neither A nor B uses is a check.
+    """
+    missing = [(coarse, 0) for coarse in range(COARSE) if (coarse, 0) not in measured]
+    missing += [(REFERENCE_COARSE, fine) for fine in range(FINE) if (REFERENCE_COARSE, fine) not in measured]
+    if missing:
+        raise ValueError(f"codes {missing} were not measured")
+    coarse_part = np.array([measured[(coarse, 0)] for coarse in range(COARSE)])
+    fine_part = np.array([measured[(REFERENCE_COARSE, fine)] for fine in range(FINE)]) - coarse_part[REFERENCE_COARSE]
+    table = coarse_part[:, None] + fine_part[None, :]
+
+    checks = {}
+    for (coarse, fine), delay in measured.items():
+        if fine != 0 and coarse != REFERENCE_COARSE:
+            checks[(coarse, fine)] = delay - table[coarse, fine]
+        table[coarse, fine] = delay
+    return table.reshape(-1), checks
+
+
+def figures(delays, checks, estimate_rise_s):
+    """Figures of a 512-delay table in seconds; fails if the code did not move."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.shape != (COARSE * FINE,) or not np.all(np.isfinite(delays)):
+        raise ValueError(f"expected {COARSE * FINE} finite delays")
+    rise = delays[-1] - delays[0]
+    if not rise > LEAST_RISE * estimate_rise_s:
+        raise SimulationError(f"delay rose {rise * 1e12:.1f} ps from the first code to the last, "
+                              f"against {estimate_rise_s * 1e12:.1f} ps expected")
+    table = delays.reshape(COARSE, FINE)
+    fine_range = table[:, -1] - table[:, 0]
+    coarse_step = np.diff(table[:, 0])
+    if not np.all(fine_range[1:] > LEAST_RISE * coarse_step):
+        raise SimulationError("the fine code moves the delay by less than half a coarse step")
+    steps = np.diff(delays)
+    boundaries = table[1:, 0] - table[:-1, -1]
+    values = {
+        "max_step_ps": steps.max(),
+        "least_step_ps": steps.min(),
+        "range_ps": rise,
+        "least_boundary_step_ps": boundaries.min(),
+        "max_boundary_step_ps": boundaries.max(),
+        "delay_min_ps": delays[0],
+        "delay_max_ps": delays[-1],
+        "decomposition_error_ps": max(abs(value) for value in checks.values()) if checks else np.nan,
+    }
+    result = {name: value * 1e12 for name, value in values.items()}
+    result["check_codes"] = len(checks)
+    return result
+
+
+# -----------------------------------------------------------------------------
+# Bench
+# -----------------------------------------------------------------------------
+
+def probe_run(corner, folder, period_s):
+    pulses = 2
+    strobe = strobe_points(pulses, period_s, corner.vdd)
+    probes = ["v(in)", "v(edge)", "v(xdut.fwd1)", f"v(xdut.fwd{PROBE_COARSE})",
+              f"v(xdut.ret{PROBE_COARSE})", "v(xdut.ret1)"]
+    stop_s = FIRST_EDGE_S + period_s + 3e-9
+    text = line_deck(corner, "dcdl timing at one static code", strobe,
+                     static_sources(PROBE_COARSE, 0), stop_s, probes)
+    raw, cpu_s = run_line(text, folder, "probe")
+    return probe_timing(raw["time"], raw, corner.vdd), cpu_s
+
+
+def sweep_run(corner, folder, period_s, timing, codes):
+    check_sequence(codes)
+    strobe = strobe_points(len(codes), period_s, corner.vdd)
+    last = edge_times(len(codes), period_s)[1][-1]
+    stop_s = last + timing.delay_estimate_s(*codes[-1]) + period_s / 2
+    text = line_deck(corner, "dcdl delay of one code a strobe period", strobe,
+                     code_sources(codes, timing, period_s, corner.vdd), stop_s, ["v(in)", "v(edge)"])
+    raw, cpu_s = run_line(text, folder, "sweep")
+    delays = edge_delays(raw["time"], raw["v(in)"], raw["v(edge)"], corner.vdd, len(codes))
+    measured = {}
+    for code, delay in zip(codes[1:-1], delays[1:-1]):
+        measured[code] = float(delay)
+    return measured, cpu_s
+
+
+def main():
+    corner = corner_from_environment()
+    folder = corner.folder / "dcdl"
+    folder.mkdir(parents=True, exist_ok=True)
+    period_s = corner.tck_s
+
+    timing, probe_cpu_s = probe_run(corner, folder, period_s)
+    codes = sweep_codes()
+    measured, sweep_cpu_s = sweep_run(corner, folder, period_s, timing, codes)
+    delays, checks = delay_table(measured)
+    estimate_rise_s = timing.delay_estimate_s(COARSE - 1, FINE - 1) - timing.delay_estimate_s(0, 0)
+    values = figures(delays, checks, estimate_rise_s)
+    values["codes"] = len(delays)
+    values["codes_measured"] = len(measured)
+    values["cpu_s"] = probe_cpu_s + sweep_cpu_s + process_time()
+
+    (folder / "delays.json").write_text(json.dumps({
+        "delays_ps": [round(value * 1e12, 3) for value in delays],
+        "measured_ps": {f"{coarse},{fine}": round(value * 1e12, 3) for (coarse, fine), value in measured.items()},
+        "checks_ps": {f"{coarse},{fine}": round(value * 1e12, 3) for (coarse, fine), value in checks.items()},
+    }, indent=1))
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, ValueError, OSError) as failure:
+        print(f"dcdl: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,193 @@
+# =============================================================================
+# test_dcdl_bench.py           Delay-line bench measurements
+# =============================================================================
+
+import numpy as np
+import pytest
+
+from rx import dcdl_bench as bench
+from rx.spice import SimulationError
+
+PERIOD = 1.25e-9
+VDD = 1.2
+TIMING = bench.Timing(forward_s=55e-12, turn_s=110e-12, step_s=113e-12, delay_s=1.47e-9, probe=8)
+
+
+def pulses(rises, width, stop, step=1e-12, edge=40e-12):
+    time = np.arange(0, stop, step)
+    volts = np.zeros_like(time)
+    for rise in rises:
+        volts = np.maximum(volts, np.clip((time - rise) / edge + 0.5, 0, 1) * np.clip((rise + width - time) / edge + 0.5, 0, 1))
+    return time, volts * VDD
+
+
+def linear_table(coarse_step=110e-12, fine_step=6.5e-12, offset=500e-12):
+    return {(coarse, fine): offset + coarse * coarse_step + fine * fine_step
+            for coarse in range(bench.COARSE) for fine in range(bench.FINE)}
+
+
+# -----------------------------------------------------------------------------
+# Codes and code changes
+# -----------------------------------------------------------------------------
+
+def test_sweep_covers_coarse_part_profile_and_checks():
+    codes = bench.sweep_codes()
+    bench.check_sequence(codes)
+    measured = set(codes[1:-1])
+    assert all((coarse, 0) in measured for coarse in range(bench.COARSE))
+    assert all((bench.REFERENCE_COARSE, fine) in measured for fine in range(bench.FINE))
+    checks = [code for code in measured if code[1] and code[0] != bench.REFERENCE_COARSE]
+    assert len(checks) >= 16
+    assert len(codes) - 2 == len(measured)
+    assert codes[0] == codes[1] and codes[-1] == codes[-2]
+
+
+def test_sequence_with_a_coarse_jump_is_refused():
+    with pytest.raises(ValueError):
+        bench.check_sequence([(0, 0), (2, 0)])
+
+
+def test_coarse_break_follows_the_edge_that_leaves_fwd_low():
+    codes = [(0, 0), (1, 0), (2, 0)]
+    (make0, break0, _, _), (make1, break1, _, _) = bench.coarse_changes(codes, TIMING, PERIOD)
+    rises, falls = bench.edge_times(3, PERIOD)
+    settle = bench.CODE_EDGE_S + bench.SETTLE_GATES * TIMING.forward_s
+
+    # even cell: just after the falling edge has left the turn cell
+    assert make0 == pytest.approx(falls[0] + TIMING.turn_s + bench.TURN_MARGIN_S)
+
+    # odd cell: as late as the falling edge allows, after the measured rising edge
+    assert break1 == pytest.approx(falls[1] + TIMING.to_cell_s(1) - bench.STROBE_EDGE_S - settle)
+    assert make1 > rises[1] + TIMING.to_cell_s(1) + TIMING.turn_s
+    assert break0 > make0 + bench.CODE_EDGE_S and break1 > make1 + bench.CODE_EDGE_S
+
+
+def test_coarse_change_without_room_fails():
+    slow = bench.Timing(forward_s=55e-12, turn_s=400e-12, step_s=200e-12, delay_s=2e-9, probe=8)
+    with pytest.raises(SimulationError):
+        bench.coarse_changes([(0, 0), (1, 0)], slow, PERIOD)
+
+
+def test_sources_hold_one_select_and_the_fine_code():
+    text = bench.code_sources([(0, 15), (0, 0), (1, 0)], TIMING, PERIOD, VDD)
+    assert text.count("vsel") == bench.COARSE and text.count("vfine") == bench.FINE - 1
+    assert "vsel0 sel0 0 pwl(\n+ 0.00000e+00 1.20000" in text
+    assert "vfine14 fine14 0 pwl(\n+ 0.00000e+00 1.20000" in text
+
+
+# -----------------------------------------------------------------------------
+# Edge delays
+# -----------------------------------------------------------------------------
+
+def test_edge_delays_known_answer():
+    rises = [0.3e-9, 1.55e-9, 2.8e-9]
+    delays = [700e-12, 810e-12, 705e-12]
+    time, source = pulses(rises, 625e-12, 5e-9)
+    _, line = pulses([rise + delay for rise, delay in zip(rises, delays)], 625e-12, 5e-9)
+    got = bench.edge_delays(time, source, line, VDD, 3)
+    assert got == pytest.approx(delays, abs=0.5e-12)
+
+
+def test_edge_delays_fail_on_glitch_or_lost_edge():
+    rises = [0.3e-9, 1.55e-9]
+    time, source = pulses(rises, 625e-12, 4e-9)
+    _, glitched = pulses([1.0e-9, 1.5e-9, 2.25e-9], 300e-12, 4e-9)
+    with pytest.raises(SimulationError):
+        bench.edge_delays(time, source, glitched, VDD, 2)
+    _, lost = pulses([1.0e-9], 625e-12, 4e-9)
+    with pytest.raises(SimulationError):
+        bench.edge_delays(time, source, lost, VDD, 2)
+
+
+# -----------------------------------------------------------------------------
+# Table and figures
+# -----------------------------------------------------------------------------
+
+def test_table_is_coarse_part_plus_fine_profile_and_prints_check_error():
+    full = linear_table()
+    measured = {code: full[code] for code in bench.sweep_codes()[1:-1]}
+    measured[(20, 0)] += 1e-12
+    measured[(21, 15)] += 0.3e-12
+    delays, checks = bench.delay_table(measured)
+    table = delays.reshape(bench.COARSE, bench.FINE)
+    assert table[20, 7] == pytest.approx(full[(20, 7)] + 1e-12)
+    assert table[21, 15] == pytest.approx(full[(21, 15)] + 0.3e-12)
+    assert checks[(21, 15)] == pytest.approx(0.3e-12)
+    assert checks[(19, 15)] == pytest.approx(0)
+
+
+def test_table_needs_every_coarse_code():
+    full = linear_table()
+    measured = {code: full[code] for code in bench.sweep_codes()[1:-1] if code != (9, 0)}
+    with pytest.raises(ValueError):
+        bench.delay_table(measured)
+
+
+def test_figures_known_answer_in_both_orders():
+    full = linear_table(fine_step=7e-12)
+    delays = np.array([full[(coarse, fine)] for coarse in range(bench.COARSE) for fine in range(bench.FINE)])
+    delays[100:] += 3e-12      # one step of 10 ps
+    delays[300:] -= 8e-12      # one step of -1 ps
+    values = bench.figures(delays, {(5, 15): -0.2e-12, (7, 15): 0.1e-12}, 3.5e-9)
+    assert values["max_step_ps"] == pytest.approx(10)
+    assert values["least_step_ps"] == pytest.approx(-1)
+    assert values["least_boundary_step_ps"] == pytest.approx(5)
+    assert values["range_ps"] == pytest.approx(31 * 110 + 15 * 7 - 5)
+    assert values["decomposition_error_ps"] == pytest.approx(0.2)
+    assert values["check_codes"] == 2
+
+    swapped = np.array([full[(coarse, fine)] for coarse in range(bench.COARSE) for fine in range(bench.FINE)])
+    swapped[100:] -= 6e-12     # one step of 1 ps
+    swapped[300:] += 16e-12    # one step of 23 ps
+    values = bench.figures(swapped, {}, 3.5e-9)
+    assert values["max_step_ps"] == pytest.approx(23)
+    assert values["least_step_ps"] == pytest.approx(1)
+
+
+def test_figures_fail_when_the_code_does_not_move():
+    flat = np.full(bench.COARSE * bench.FINE, 700e-12)
+    with pytest.raises(SimulationError):
+        bench.figures(flat, {}, 3.5e-9)
+
+
+def test_figures_fail_when_the_fine_code_does_not_move():
+    full = linear_table(fine_step=0.0)
+    delays = np.array([full[(coarse, fine)] for coarse in range(bench.COARSE) for fine in range(bench.FINE)])
+    with pytest.raises(SimulationError):
+        bench.figures(delays, {}, 3.5e-9)
+
+
+def test_figures_refuse_a_short_or_garbled_table():
+    with pytest.raises(ValueError):
+        bench.figures(np.zeros(511), {}, 3.5e-9)
+    garbled = np.linspace(0, 4e-9, 512)
+    garbled[40] = np.nan
+    with pytest.raises(ValueError):
+        bench.figures(garbled, {}, 3.5e-9)
+
+
+def test_probe_timing_known_answer():
+    step = 1e-12
+    time = np.arange(0, 6e-9, step)
+
+    def edge_at(times):
+        wave = np.zeros_like(time)
+        for index, at in enumerate(times):
+            level = VDD if index % 2 == 0 else 0
+            wave = np.where(time >= at, level, wave)
+        return wave
+
+    start = [0.3e-9, 0.9e-9, 1.55e-9, 2.2e-9]
+    waves = {
+        "v(in)": edge_at(start),
+        "v(xdut.fwd1)": edge_at([1.55e-9 + 60e-12]),
+        "v(xdut.fwd8)": edge_at([1.55e-9 + 8 * 55e-12]),
+        "v(xdut.ret8)": edge_at([1.55e-9 + 8 * 55e-12 + 100e-12]),
+        "v(xdut.ret1)": edge_at([1.55e-9 + 8 * 55e-12 + 100e-12 + 7 * 58e-12]),
+        "v(edge)": edge_at([1.55e-9 + 1.4e-9]),
+    }
+    timing = bench.probe_timing(time, waves, VDD, probe=8)
+    assert timing.forward_s == pytest.approx(55e-12, abs=0.5e-12)
+    assert timing.turn_s == pytest.approx(100e-12, abs=0.5e-12)
+    assert timing.step_s == pytest.approx(113e-12, abs=0.5e-12)
+    assert timing.delay_s == pytest.approx(1.4e-9, abs=0.5e-12)
