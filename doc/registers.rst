@@ -432,7 +432,8 @@ of them, then Yosys with the built-in slang front end on ``rx_top``:
 which is shifted out unread.
 
 ``make logic-smoke`` runs ``tb/rx_top_smoke.sv`` in Icarus. It first checks
-the offset and read-gate time-outs with no strobe, then trains
+that every output is known in reset with unknown inputs, and the offset and
+read-gate time-outs with no strobe. It then trains
 ``rx_top`` on a behavioural lane at a falling and a rising lock point, checks
 the trims, the flagged slicer, the slip, the Vref code and clk_e against the
 lane's eye centre, counts injected PRBS errors, and tracks 300 ps of drift

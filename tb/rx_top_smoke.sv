@@ -423,8 +423,35 @@ module rx_top_smoke;
     silent = 1'b0;
   endtask
 
+  // ---------------------------------------------------------------------------
+  // Reset with unknown inputs
+  // ---------------------------------------------------------------------------
+
+  task automatic unknown_inputs_in_reset();
+    logic unknown;
+    rst_n = 1'b0;
+    {psel, penable, pwrite, paddr, pwdata, read_arm, prbs_step} = 'x;
+    {gate_open, d_even, d_odd, pd1, pd2} = 'x;
+    repeat (3) begin
+      #1.3 wclk = 1'bx;
+      #1.3 wclk = 1'b0;
+    end
+    repeat (10) @(posedge clk);
+    unknown = $isunknown(read_request) || $isunknown(keepalive_request) || $isunknown(gap_request)
+           || $isunknown(read_valid) || $isunknown(read_data) || $isunknown(prbs_word) || $isunknown(gate_arm)
+           || $isunknown(gate_len) || $isunknown(odt_en) || $isunknown(dcdl_sel) || $isunknown(dcdl_fine)
+           || $isunknown(segment_sel) || $isunknown(segment_fine) || $isunknown(vref_sel) || $isunknown(cal_en)
+           || $isunknown(te) || $isunknown(to) || $isunknown(prdata) || $isunknown(pready) || $isunknown(pslverr);
+    if (unknown) fail("an output is unknown in reset with unknown inputs");
+    if (!unknown) $display("reset with unknown inputs: every output known");
+    {psel, penable, pwrite, paddr, pwdata, read_arm, prbs_step} = '0;
+    {gate_open, d_even, d_odd, pd1, pd2} = '0;
+    wclk = 1'b0;
+  endtask
+
   initial begin
     failures = 0;
+    #2 unknown_inputs_in_reset();
     silent_run(5'b11111, 4'd3, 2400);
     silent_run(5'b00100, 4'd5, 2000);
     run(930, 3, 30, 28, 1'b1);
