@@ -1,0 +1,886 @@
+# =============================================================================
+# fits.py                      Model parameters from short block benches
+# =============================================================================
+
+import json
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.signal import lfilter
+
+from rx import deck
+from rx.measure import crossings_s
+from rx.rawfile import RawFileError, read_raw
+from rx.spice import SimulationError, printed_values, run_deck
+
+NOMINAL_V = 1.2
+NOMINAL_T = 27.0
+LOW_V     = 1.14
+HOT_T     = 105.0
+
+GATE_COUNT   = 10
+VREF_TAP     = 25
+EDGE_S       = 150e-12
+CLOCK_EDGE_S = 60e-12
+SOURCE_OHM   = 200
+
+# Trapezoidal integration with a 20 ps ceiling, as in the lane decks. The
+# operating point goes straight to source stepping, because gmin stepping took
+# four times as many iterations on the strobe decks.
+TRAN_OPTIONS = ".option method=trap trtol=40 reltol=5e-3 gminsteps=0"
+TRAN_STEP    = "20p"
+
+# Stop times cover the slowest condition of each corner with some margin; a
+# run that stops short fails on a missing edge.
+SLOWNESS = {"tt": 1.0, "ff": 0.85, "ss": 1.45}
+
+OFFSET_LIMIT_V = 0.2
+FIT_GRID_S  = 1e-12
+
+
+@dataclass
+class Condition:
+    name: str
+    vdd: float
+    temp: float
+
+
+@dataclass
+class Fit:
+    """Every fitted figure with the deck that made it."""
+    corner: str
+    process: str
+    values: dict = field(default_factory=dict)
+    decks: dict = field(default_factory=dict)
+    cpu_s: dict = field(default_factory=dict)
+
+    def put(self, name, value, deck_name):
+        self.values[name] = plain(value)
+        self.decks[name] = deck_name
+
+    def to_json(self):
+        return json.dumps({"corner": self.corner, "process": self.process, "values": self.values,
+                           "decks": self.decks, "cpu_s": self.cpu_s}, indent=1)
+
+    @classmethod
+    def from_json(cls, text):
+        data = json.loads(text)
+        return cls(data["corner"], data["process"], data["values"], data["decks"], data["cpu_s"])
+
+
+def plain(value):
+    """JSON-ready copy of a figure: floats, ints and lists of them."""
+    if isinstance(value, (list, tuple, np.ndarray)):
+        return [plain(item) for item in value]
+    if isinstance(value, (int, np.integer)) and not isinstance(value, bool):
+        return int(value)
+    return float(value)
+
+
+def conditions():
+    return [Condition("nominal", NOMINAL_V, NOMINAL_T),
+            Condition("low", LOW_V, NOMINAL_T),
+            Condition("hot", NOMINAL_V, HOT_T)]
+
+
+# -----------------------------------------------------------------------------
+# Deck pieces
+# -----------------------------------------------------------------------------
+
+def condition_header(header_text, condition):
+    """The corner's header with its supply and temperature replaced."""
+    text, temps = re.subn(r"^\.temp\s+\S+", f".temp {condition.temp:g}", header_text, flags=re.M | re.I)
+    text, vdds = re.subn(r"^\.param\s+vdd\s*=\s*\S+", f".param vdd={condition.vdd:g}", text, flags=re.M | re.I)
+    if temps != 1 or vdds != 1:
+        raise SimulationError("the corner header must hold exactly one .temp and one .param vdd line")
+    return text
+
+
+def deck_top(title, corner, condition):
+    return "\n".join([
+        title,
+        condition_header(Path(corner.header).read_text(), condition),
+        f".include {corner.netlist}",
+        deck.bench_includes(),
+        "vsup vdd 0 {vdd}",
+    ])
+
+
+def pwl_text(name, node, points):
+    return deck.pwl_source(name, node, points)
+
+
+def ramps(transitions, low, high, edge_s=EDGE_S, initial=0.0):
+    """PWL points of a level that moves at the given (centre time, fraction of the swing) steps."""
+    level = low + initial * (high - low)
+    points = [(0.0, level)]
+    for time_s, fraction in transitions:
+        target = low + fraction * (high - low)
+        points.append((time_s - edge_s / 2, level))
+        points.append((time_s + edge_s / 2, target))
+        level = target
+    return points
+
+
+def line_rails(coarse, fine, cells):
+    return deck.rails(deck.one_hot(coarse, cells), "vdd") + " " + deck.rails(deck.thermometer(fine, deck.FINE_LOADS), "vdd")
+
+
+def fine_sources(prefix, change_times):
+    """Thermometer fine inputs that count up one load at each change time."""
+    lines, nodes = [], []
+    for load in reversed(range(deck.FINE_LOADS)):
+        node = f"{prefix}{load}"
+        nodes.append(node)
+        on = change_times[load]
+        lines.append(f"v{node} {node} 0 pwl(0 0 {on:.5e} 0 {on + CLOCK_EDGE_S:.5e} {{vdd}})")
+    return "\n".join(lines), " ".join(nodes)
+
+
+def first_after(times, start_s, name):
+    later = times[times > start_s]
+    if not len(later):
+        raise SimulationError(f"{name} has no edge after {start_s * 1e9:.3f} ns")
+    return float(later[0])
+
+
+def load_raw(path):
+    try:
+        return read_raw(path)
+    except (RawFileError, FileNotFoundError) as failure:
+        raise SimulationError(f"{path}: {failure}") from None
+
+
+def vector(raw, name, path="raw file"):
+    if name not in raw:
+        raise SimulationError(f"{path} holds no {name}")
+    values = np.asarray(raw[name], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise SimulationError(f"{name} in {path} holds a value that is not finite")
+    return values
+
+
+# -----------------------------------------------------------------------------
+# Strobe path: receiver and gate with the segments, then the line
+# -----------------------------------------------------------------------------
+
+STROBE_START_S = 0.3e-9
+LINE_START_S   = 0.3e-9
+TCK_S          = 1.25e-9
+
+
+def front_deck(corner, condition, slowness=1.0):
+    """Receiver and gate driving a chain of segments, four of them at coarse 0 to 3.
+
+    The gate drives a segment here, whose first cell is the line's own, so it
+    sees the load it has in the lane.
+    """
+    start = STROBE_START_S
+    true_steps = [(start, 1), (start + TCK_S / 2, 0)]
+    complement_steps = [(start, 0), (start + TCK_S / 2, 1)]
+    stop = start + 3.8e-9 * slowness
+    segment_codes = [line_rails(coarse, 0, deck.DCDL_Q_COARSE) for coarse in range(4)]
+    probes = "v(pad_t) v(pad_c) v(gated) v(seg_in) " + " ".join(f"v(tap{segment})" for segment in range(4))
+    return "\n".join([
+        deck_top(f"strobe receiver, gate and segments at {condition.vdd:g} V {condition.temp:g} C",
+                 corner, condition),
+        "* strobe from the bench DRAM through the channels, starting from the preamble state",
+        pwl_text("vsrc_t", "src_t", ramps(true_steps, 0, corner.vddq)),
+        pwl_text("vsrc_c", "src_c", ramps(complement_steps, 0, corner.vddq, initial=1)),
+        "xdrv_t src_t far_t 0 dram_driver",
+        "xdrv_c src_c far_c 0 dram_driver",
+        "xch_t far_t pad_t channel",
+        "xch_c far_c pad_c channel",
+        "xpad_t pad_t vdd vdd 0 dq_pad",
+        "xpad_c pad_c vdd vdd 0 dq_pad",
+        "",
+        "* receiver and gate, armed from the start",
+        "xrx pad_t pad_c rx_out vdd 0 dqs_rx",
+        "varm arm_src 0 {vdd}",
+        "rarm arm_src arm 200",
+        f"xgate rx_out arm {deck.rails(deck.binary(GATE_COUNT, 4), 'vdd')} gated gate_open vdd 0 dqs_gate",
+        "",
+        "* The first segment only drives the measured ones, so that every measured",
+        "* segment has a segment before and after it, as in the lane.",
+        f"xseg_in gated seg_in {segment_codes[0]} vdd 0 dcdl_q",
+        "xbuf_in seg_in ck_in vdd 0 clkbuf",
+        f"xseg0 seg_in tap0 {segment_codes[0]} vdd 0 dcdl_q",
+        f"xseg1 tap0 tap1 {segment_codes[1]} vdd 0 dcdl_q",
+        f"xseg2 tap1 tap2 {segment_codes[2]} vdd 0 dcdl_q",
+        f"xseg3 tap2 tap3 {segment_codes[3]} vdd 0 dcdl_q",
+        "xbuf0 tap0 ck0 vdd 0 clkbuf",
+        "xbuf1 tap1 ck1 vdd 0 clkbuf",
+        "xbuf2 tap2 ck2 vdd 0 clkbuf",
+        "xbuf3 tap3 ck3 vdd 0 clkbuf",
+        "xpd2 tap3 gated q_pd2 vdd 0 pd2",
+        TRAN_OPTIONS,
+        ".control",
+        f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_STEP}",
+        f"write front.raw {probes}",
+        ".endc",
+        ".end",
+    ])
+
+
+def front_result(raw, vdd, path="front.raw"):
+    """Receiver-and-gate delay and the four segment delays of the rising strobe edge."""
+    time = vector(raw, "time", path)
+    pad = vector(raw, "v(pad_t)", path) - vector(raw, "v(pad_c)", path)
+    rising = crossings_s(time, pad, 0.0, "rise")
+    rising = rising[rising > STROBE_START_S]
+    if len(rising) != 1:
+        raise SimulationError(f"{path}: the strobe at the pads crosses upward {len(rising)} times")
+    t_pad = float(rising[0])
+    gated = crossings_s(time, vector(raw, "v(gated)", path), vdd / 2, "rise")
+    t_gated = first_after(gated, t_pad, "gated")
+    result = {"rx_gate_s": t_gated - t_pad}
+    entry = crossings_s(time, vector(raw, "v(seg_in)", path), vdd / 2, "rise")
+    segments, before = [], first_after(entry, t_gated, "seg_in")
+    for segment in range(4):
+        taps = crossings_s(time, vector(raw, f"v(tap{segment})", path), vdd / 2, "rise")
+        t_tap = first_after(taps, before, f"tap{segment}")
+        segments.append(t_tap - before)
+        before = t_tap
+    result["dcdl_q_coarse_s"] = segments
+    return result
+
+
+def line_deck(corner, condition, slowness=1.0):
+    """The line at its last coarse cell, one rising and one falling edge."""
+    probes = ["v(in)", "v(edge)", "v(clk_pd1)"]
+    probes += [f"v(xline.fwd{cell})" for cell in range(1, deck.DCDL_COARSE)]
+    probes += [f"v(xline.ret{cell})" for cell in range(deck.DCDL_COARSE)]
+    high = TCK_S / 2 - CLOCK_EDGE_S
+    stop_s = LINE_START_S + TCK_S / 2 + 4.4e-9 * slowness
+    return "\n".join([
+        deck_top(f"strobe line over its coarse cells at {condition.vdd:g} V {condition.temp:g} C",
+                 corner, condition),
+        f"vin in_src 0 pulse(0 {{vdd}} {LINE_START_S - CLOCK_EDGE_S / 2:.4e} {CLOCK_EDGE_S:.0e} "
+        f"{CLOCK_EDGE_S:.0e} {high:.4e} 10n)",
+        f"rin in_src in {SOURCE_OHM}",
+        f"xline in edge {line_rails(deck.DCDL_COARSE - 1, 0, deck.DCDL_COARSE)} vdd 0 dcdl",
+        "xbuf_pd1 edge clk_pd1 vdd 0 clkbuf",
+        "xpd2 0 edge q_pd2 vdd 0 pd2",
+        TRAN_OPTIONS,
+        ".control",
+        f"tran {TRAN_STEP} {stop_s:.4e} 0 {TRAN_STEP}",
+        f"write line.raw {' '.join(probes)}",
+        ".endc",
+        ".end",
+    ])
+
+
+def line_result(raw, vdd, path="line.raw"):
+    """Coarse table of the line from one pass through all of its cells.
+
+    For code c the edge runs forward through c cells, turns in cell c and
+    returns through c return gates. The pass at the last cell times the
+    forward part and the return from each cell. The turn itself is timed at
+    the last cell, for either polarity of the forward edge: the falling input
+    reaches an odd cell as a rising edge.
+    """
+    time = vector(raw, "time", path)
+    half = vdd / 2
+
+    def edges(name, direction="both"):
+        return crossings_s(time, vector(raw, f"v({name})", path), half, direction)
+
+    t_in = first_after(edges("in", "rise"), 0.0, "in")
+    t_in_fall = first_after(edges("in", "fall"), t_in, "in")
+    t_edge = first_after(edges("edge", "rise"), t_in, "edge")
+    t_edge_fall = first_after(edges("edge", "fall"), t_edge, "edge")
+
+    cells = deck.DCDL_COARSE
+    last = cells - 1
+    forward_rise = [t_in] + [first_after(edges(f"xline.fwd{c}"), t_in, f"fwd{c}") for c in range(1, cells)]
+    forward_fall = [t_in_fall] + [first_after(edges(f"xline.fwd{c}"), forward_rise[c], f"fwd{c}")
+                                  for c in range(1, cells)]
+    ret_last_rise = first_after(edges(f"xline.ret{last}"), forward_rise[last], f"ret{last}")
+    ret_last_fall = first_after(edges(f"xline.ret{last}"), max(forward_fall[last], ret_last_rise), f"ret{last}")
+    turn = {last % 2: ret_last_rise - forward_rise[last], (last + 1) % 2: ret_last_fall - forward_fall[last]}
+    table = []
+    for cell in range(last):
+        t_ret = first_after(edges(f"xline.ret{cell}"), ret_last_rise, f"ret{cell}")
+        table.append((forward_rise[cell] - t_in) + turn[cell % 2] + (t_edge - t_ret))
+    table.append(t_edge - t_in)
+    if np.any(np.diff(table) <= 0):
+        raise SimulationError(f"{path}: the coarse table does not rise with the code")
+
+    t_pd1 = first_after(edges("clk_pd1", "rise"), t_edge, "clk_pd1")
+    return {"dcdl_coarse_s": table, "clkbuf_s": t_pd1 - t_edge, "dcdl_fall_s": t_edge_fall - t_in_fall}
+
+
+# -----------------------------------------------------------------------------
+# Fine loads and combined codes
+# -----------------------------------------------------------------------------
+
+FINE_PERIOD_S = 500e-12
+FINE_START_S  = 0.5e-9
+FINE_CODES    = list(range(deck.FINE_LOADS + 1))
+
+
+def clock_source(name, node, start_s, period_s, count, vdd_text="{vdd}"):
+    high = period_s / 2 - CLOCK_EDGE_S
+    return (f"v{name} {node}_src 0 pulse(0 {vdd_text} {start_s - CLOCK_EDGE_S / 2:.4e} "
+            f"{CLOCK_EDGE_S:.0e} {CLOCK_EDGE_S:.0e} {high:.4e} {period_s:.4e} {count})\n"
+            f"r{name} {node}_src {node} {SOURCE_OHM}")
+
+
+def fine_deck(corner, condition):
+    """Both lines at their shortest coarse cell, the fine code stepping one a clock."""
+    count = len(FINE_CODES)
+    # load k switches on 0.2 of a period ahead of the clock edge of code k + 1
+    changes = [FINE_START_S + (load + 0.8) * FINE_PERIOD_S for load in range(deck.FINE_LOADS)]
+    line_sources, line_fine = fine_sources("fl", changes)
+    segment_sources, segment_fine = fine_sources("fq", changes)
+    stop = FINE_START_S + count * FINE_PERIOD_S + 0.2e-9
+    line_sel = deck.rails(deck.one_hot(0, deck.DCDL_COARSE), "vdd")
+    segment_sel = deck.rails(deck.one_hot(0, deck.DCDL_Q_COARSE), "vdd")
+    return "\n".join([
+        deck_top(f"fine tables at {condition.vdd:g} V {condition.temp:g} C", corner, condition),
+        clock_source("ck", "ck", FINE_START_S, FINE_PERIOD_S, count),
+        "* fine inputs step after each output edge",
+        line_sources,
+        segment_sources,
+        f"xline ck line_out {line_sel} {line_fine} vdd 0 dcdl",
+        "xbuf_line line_out line_ck vdd 0 clkbuf",
+        f"xseg ck seg_out {segment_sel} {segment_fine} vdd 0 dcdl_q",
+        f"xseg_load seg_out load_out {line_rails(0, 0, deck.DCDL_Q_COARSE)} vdd 0 dcdl_q",
+        "xbuf_seg seg_out seg_ck vdd 0 clkbuf",
+        TRAN_OPTIONS,
+        ".control",
+        f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_STEP}",
+        "write fine.raw v(ck) v(line_out) v(seg_out)",
+        ".endc",
+        ".end",
+    ])
+
+
+def fine_result(raw, vdd, path="fine.raw"):
+    time = vector(raw, "time", path)
+    half = vdd / 2
+    clock = crossings_s(time, vector(raw, "v(ck)", path), half, "rise")
+    clock = clock[clock > FINE_START_S - FINE_PERIOD_S / 2]
+    if len(clock) < len(FINE_CODES):
+        raise SimulationError(f"{path}: {len(clock)} clock edges for {len(FINE_CODES)} fine codes")
+    result = {}
+    for name, node in (("dcdl_fine_s", "line_out"), ("dcdl_q_fine_s", "seg_out")):
+        out = crossings_s(time, vector(raw, f"v({node})", path), half, "rise")
+        delays = [first_after(out, clock[index], node) - clock[index] for index in range(len(FINE_CODES))]
+        result[name] = [delay - delays[0] for delay in delays]
+    return result
+
+
+CHECK_LINE = (5, 11)
+CHECK_SEGMENT = (2, 7)
+CHECK_START_S = 0.5e-9
+
+
+def check_deck(corner, condition):
+    """One line and one segment at combined codes, to hold the tables to."""
+    stop = CHECK_START_S + 2.8e-9
+    line = line_rails(*CHECK_LINE, deck.DCDL_COARSE)
+    segment = line_rails(*CHECK_SEGMENT, deck.DCDL_Q_COARSE)
+    return "\n".join([
+        deck_top(f"combined line codes at {condition.vdd:g} V {condition.temp:g} C", corner, condition),
+        clock_source("ck", "ck", CHECK_START_S, 1.25e-9, 2),
+        f"xline ck line_out {line} vdd 0 dcdl",
+        "xbuf_line line_out line_ck vdd 0 clkbuf",
+        f"xseg ck seg_out {segment} vdd 0 dcdl_q",
+        f"xseg_load seg_out load_out {line_rails(0, 0, deck.DCDL_Q_COARSE)} vdd 0 dcdl_q",
+        "xbuf_seg seg_out seg_ck vdd 0 clkbuf",
+        TRAN_OPTIONS,
+        ".control",
+        f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_STEP}",
+        "write check.raw v(ck) v(line_out) v(seg_out)",
+        ".endc",
+        ".end",
+    ])
+
+
+def check_result(raw, vdd, path="check.raw"):
+    time = vector(raw, "time", path)
+    half = vdd / 2
+    clock = crossings_s(time, vector(raw, "v(ck)", path), half, "rise")
+    clock = clock[clock > CHECK_START_S - 0.1e-9]
+    if len(clock) < 2:
+        raise SimulationError(f"{path}: the check clock has {len(clock)} rising edges")
+    # The first edge through the line starts from uic and is not used.
+    out_line = crossings_s(time, vector(raw, "v(line_out)", path), half, "rise")
+    out_segment = crossings_s(time, vector(raw, "v(seg_out)", path), half, "rise")
+    return {"check_dcdl_s": first_after(out_line, clock[1], "line_out") - clock[1],
+            "check_dcdl_q_s": first_after(out_segment, clock[1], "seg_out") - clock[1]}
+
+
+# -----------------------------------------------------------------------------
+# PD2 decision instant
+# -----------------------------------------------------------------------------
+
+PD2_STEPS = 9
+
+
+def pd2_deck(corner, condition):
+    """Bisection on the d-to-clk skew at which PD2 changes its decision."""
+    half = condition.vdd / 2
+    measures = [
+        f"meas tran t_clk when v(clk)={half:g} rise=1",
+        f"meas tran t_d when v(d)={half:g} rise=1",
+        "meas tran q_read find v(q) at=1.5n",
+    ]
+    return "\n".join([
+        deck_top(f"PD2 decision instant at {condition.vdd:g} V {condition.temp:g} C", corner, condition),
+        ".param skew = 0",
+        TRAN_OPTIONS,
+        "vclk clk_src 0 pulse(0 {vdd} 0.97n 60p 60p 565p 1.25n)",
+        "vd d_src 0 pulse(0 {vdd} {0.97n + skew} 60p 60p 500p 100n)",
+        "rclk clk_src clk 200",
+        "rd d_src d 200",
+        "xpd d clk q vdd 0 pd2",
+        ".control",
+        "let early = -150e-12",
+        "let late = 150e-12",
+        f"repeat {PD2_STEPS}",
+        "  let middle = 0.5 * (early + late)",
+        "  alterparam skew = $&middle",
+        "  reset",
+        "  tran 5p 1.6n",
+        "  meas tran q_read find v(q) at=1.5n",
+        "  let high = q_read gt " + f"{half:g}",
+        "  if high",
+        "    let early = const.middle",
+        "  else",
+        "    let late = const.middle",
+        "  end",
+        "  setplot const",
+        "end",
+        "print early late",
+        "alterparam skew = $&early",
+        "reset",
+        "tran 5p 1.6n",
+        *measures,
+        "let pd2_skew_s = t_d - t_clk",
+        "print pd2_skew_s q_read",
+        ".endc",
+        ".end",
+    ])
+
+
+def pd2_result(log, vdd):
+    values = printed_values(log)
+    for name in ("early", "late", "pd2_skew_s", "q_read"):
+        if name not in values:
+            raise SimulationError(f"the PD2 run printed no {name}")
+    if values["q_read"] < vdd / 2:
+        raise SimulationError("PD2 reads low with d ahead of its clock at the end of the bisection")
+    if values["late"] - values["early"] > 1e-12:
+        raise SimulationError("the PD2 bisection did not close to 1 ps")
+    if values["early"] <= -149e-12 or values["late"] >= 149e-12:
+        raise SimulationError("PD2 does not change its decision inside +-150 ps")
+    return {"pd2_instant_s": values["pd2_skew_s"]}
+
+
+# -----------------------------------------------------------------------------
+# Reference ladder, termination, preamp gain and noise
+# -----------------------------------------------------------------------------
+
+def preamp_deck(corner, condition):
+    low = deck.rails(deck.one_hot(0, deck.VREF_TAPS), "vdd")
+    high = deck.rails(deck.one_hot(deck.VREF_TAPS - 1, deck.VREF_TAPS), "vdd")
+    mid = deck.rails(deck.one_hot(VREF_TAP, deck.VREF_TAPS), "vdd")
+    zero_trim = deck.rails([0] * deck.TRIM_BITS, "vdd")
+    return "\n".join([
+        deck_top(f"ladder ends, pad level and preamp small signal at {condition.vdd:g} V", corner, condition),
+        "* ladder ends",
+        f"xlow  {low}  vref_low  vdd 0 vref_ladder",
+        f"xhigh {high} vref_high vdd 0 vref_ladder",
+        "* pad held high",
+        "vhigh src_high 0 {vddq}",
+        "xdrv_high src_high pad_high 0 dram_driver",
+        "xpad_high pad_high vdd vdd 0 dq_pad",
+        "* sampler at its switching point, clocks low",
+        "vsrc src 0 dc {vddq/2} ac 1",
+        "xdrv src pad 0 dram_driver",
+        "xpad pad vdd vdd 0 dq_pad",
+        f"xvref {mid} vref vdd 0 vref_ladder",
+        "xbuf_e 0 clk_e vdd 0 clkbuf",
+        "xbuf_o 0 clk_o vdd 0 clkbuf",
+        f"xsamp pad vref clk_e clk_o 0 {zero_trim} {zero_trim} q_even q_odd vdd 0 dq_sampler",
+        ".control",
+        "op",
+        "let vref_low_v = v(vref_low)",
+        "let vref_high_v = v(vref_high)",
+        "let pad_high_v = v(pad_high)",
+        "let pad_mid_v = v(pad)",
+        "let vref_mid_v = v(vref)",
+        "print vref_low_v vref_high_v pad_high_v pad_mid_v vref_mid_v",
+        "ac dec 20 1e7 3e10",
+        "let gain = abs(v(xsamp.pre_p) - v(xsamp.pre_n)) / abs(v(pad))",
+        "meas ac preamp_ac_gain find gain at=1e7",
+        "let corner_gain = preamp_ac_gain / sqrt(2)",
+        "meas ac preamp_ac_pole_hz when gain=corner_gain fall=1",
+        "print preamp_ac_gain preamp_ac_pole_hz",
+        "noise v(xsamp.pre_p, xsamp.pre_n) vsrc dec 20 1e6 3e10",
+        "setplot noise2",
+        "let preamp_noise_v = onoise_total",
+        "print preamp_noise_v",
+        ".endc",
+        ".end",
+    ])
+
+
+def preamp_result(log, vddq):
+    values = printed_values(log)
+    names = ("vref_low_v", "vref_high_v", "pad_high_v", "pad_mid_v", "vref_mid_v",
+             "preamp_ac_gain", "preamp_ac_pole_hz", "preamp_noise_v")
+    for name in names:
+        if name not in values:
+            raise SimulationError(f"the preamp run printed no {name}")
+    pad_high = values["pad_high_v"]
+    if not 0 < pad_high < vddq:
+        raise SimulationError(f"pad high level {pad_high} V is outside 0 to VDDQ")
+    result = {name: values[name] for name in names}
+    result["termination_ohm"] = 40.0 * pad_high / (vddq - pad_high)
+    result["vref_step_v"] = (values["vref_high_v"] - values["vref_low_v"]) / (deck.VREF_TAPS - 1)
+    if result["vref_step_v"] <= 0:
+        raise SimulationError("the reference ladder does not rise with its code")
+    return result
+
+
+# -----------------------------------------------------------------------------
+# Sampler: preamp step response, sampling instant, aperture, offset, trim
+# -----------------------------------------------------------------------------
+
+SAMPLER_START_S = 0.8e-9
+WIDE_CENTRE_S   = 170e-12
+WIDE_SPAN_S     = 320e-12
+WIDE_COUNT      = 18
+NARROW_SPAN_S   = 80e-12
+NARROW_COUNT    = 16
+TRIM_PROBE      = 16
+TRIM_SPAN_S     = 120e-12
+
+
+@dataclass
+class Vernier:
+    """Data transitions placed at stepped offsets from the slicer clocks.
+
+    Transition j lands near sampling edge j (even j on clk_e) and sets the
+    pad to rises[j] ? high : low, with high a fraction of VDDQ. The rises
+    run 1 1 0 0, so each slicer sees rising and falling transitions in turn;
+    the extra transition that this needs sits half a UI away from both
+    slicers' sampling instants.
+    """
+    offsets_s: list
+    highs: list
+    trim_even: int = 0
+    trim_odd: int = 0
+
+    @property
+    def rises(self):
+        return [(index // 2) % 2 == 0 for index in range(len(self.offsets_s))]
+
+    def steps(self, start_s, ui_s):
+        steps, level = [], 0.0
+        for index, (offset, high, rise) in enumerate(zip(self.offsets_s, self.highs, self.rises)):
+            at = start_s + index * ui_s + offset
+            target = high if rise else 0.0
+            if (level > 0) == rise:
+                steps.append((at - ui_s / 2, 0.0 if rise else high))
+            steps.append((at, target))
+            level = target
+        return steps
+
+
+def vernier_plan(centre_s, span_s, count, trim_even=0, trim_odd=0):
+    """count transitions across centre +- span/2 at full swing."""
+    offsets = list(np.linspace(centre_s - span_s / 2, centre_s + span_s / 2, count))
+    return Vernier(offsets, [1.0] * count, trim_even, trim_odd)
+
+
+def sampler_deck(corner, condition, plan, vref_tap):
+    ui = corner.ui_s
+    count = len(plan.offsets_s)
+    steps = plan.steps(SAMPLER_START_S, ui)
+    stop = SAMPLER_START_S + (count + 1) * ui + 0.2e-9
+    period = 2 * ui
+    edges = (count + 3) // 2
+    taps = deck.rails(deck.one_hot(vref_tap, deck.VREF_TAPS), "vdd")
+    even = deck.rails(deck.signed(plan.trim_even, deck.TRIM_BITS), "vdd")
+    odd = deck.rails(deck.signed(plan.trim_odd, deck.TRIM_BITS), "vdd")
+    return "\n".join([
+        deck_top(f"sampler vernier at {condition.vdd:g} V {condition.temp:g} C", corner, condition),
+        "* data from the bench DRAM driver straight onto the pad",
+        pwl_text("vsrc", "src", ramps(steps, 0.0, corner.vddq)),
+        "xdrv src pad 0 dram_driver",
+        "xpad pad vdd vdd 0 dq_pad",
+        f"xvref {taps} vref vdd 0 vref_ladder",
+        "* both slicers clocked through their buffers",
+        clock_source("cke", "ce", SAMPLER_START_S, period, edges),
+        clock_source("cko", "co", SAMPLER_START_S + ui, period, edges),
+        "xbuf_e ce clk_e vdd 0 clkbuf",
+        "xbuf_o co clk_o vdd 0 clkbuf",
+        f"xsamp pad vref clk_e clk_o 0 {even} {odd} q_even q_odd vdd 0 dq_sampler",
+        TRAN_OPTIONS,
+        ".control",
+        f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_STEP}",
+        "write sampler.raw v(pad) v(vref) v(xsamp.pre_p) v(xsamp.pre_n) v(clk_e) v(clk_o) v(q_even) v(q_odd)"
+        " v(xsamp.xeven.xp) v(xsamp.xeven.xn) v(xsamp.xodd.xp) v(xsamp.xodd.xn)",
+        ".endc",
+        ".end",
+    ])
+
+
+def uniform(time, values, step_s=FIT_GRID_S, start_s=None):
+    start = time[0] if start_s is None else start_s
+    grid = np.arange(start, time[-1], step_s)
+    return grid, np.interp(grid, time, values)
+
+
+def single_pole(x, tau_s, step_s=FIT_GRID_S):
+    """First-order low pass of a uniformly sampled signal, unit DC gain."""
+    decay = np.exp(-step_s / tau_s)
+    filtered, _ = lfilter([1 - decay], [1, -decay], x, zi=[decay * x[0]])
+    return filtered
+
+
+def fit_single_pole(x, y, taus_s=np.arange(10e-12, 400e-12, 2e-12), step_s=FIT_GRID_S):
+    """Gain, pole and output offset of y = A lowpass(x) + offset, least squares."""
+    best = None
+    for tau in taus_s:
+        filtered = single_pole(x, tau, step_s)
+        basis = np.column_stack([filtered, np.ones_like(filtered)])
+        (gain, offset), residual, _, _ = np.linalg.lstsq(basis, y, rcond=None)
+        error = float(np.sqrt(np.mean((basis @ [gain, offset] - y) ** 2)))
+        if best is None or error < best[3]:
+            best = (float(gain), float(tau), float(offset), error)
+    gain, tau, offset, error = best
+    if tau in (taus_s[0], taus_s[-1]):
+        raise SimulationError(f"the preamp pole fit ran to the end of its range ({tau * 1e12:.0f} ps)")
+    return {"gain": gain, "pole_hz": 1 / (2 * np.pi * tau), "offset_v": offset, "rms_v": error}
+
+
+def window_means(grid, y, instants_s, aperture_s, step_s=FIT_GRID_S):
+    """Mean of y over aperture_s centred on each instant."""
+    cumulative = np.concatenate([[0.0], np.cumsum(y) * step_s])
+    half = aperture_s / 2
+    low = np.clip(((np.asarray(instants_s) - half - grid[0]) / step_s).astype(int), 0, len(y))
+    high = np.clip(((np.asarray(instants_s) + half - grid[0]) / step_s).astype(int), 0, len(y))
+    span = np.maximum(high - low, 1) * step_s
+    return (cumulative[high] - cumulative[low]) / span
+
+
+def integration_window(time, node_p, node_n, clocks_s, vdd):
+    """Mean integration time of a StrongARM after its clock edges.
+
+    The integrating nodes of the PMOS-input core start from vss. The input
+    steers their charge until they reach a PMOS threshold, where the latch
+    takes over, so the aperture is taken as the rise of their common mode
+    from 5% to 30% of the supply (0.36 V at 1.2 V).
+    """
+    common = 0.5 * (node_p + node_n)
+    start = crossings_s(time, common, 0.05 * vdd, "rise")
+    stop = crossings_s(time, common, 0.30 * vdd, "rise")
+    widths = []
+    for clock in clocks_s:
+        began = first_after(start, clock - 0.2e-9, "integrating node")
+        widths.append(first_after(stop, began, "integrating node") - began)
+    return float(np.mean(widths))
+
+
+def fit_slicer(grid, y, clocks_s, decisions, instants_s, aperture_s):
+    """Sampling instant and offset that reproduce every decision.
+
+    A decision is modelled as 1 when the mean of the preamp output over the
+    aperture, centred t_s after the clock, exceeds the offset. The instants
+    (1 ps grid) for which some offset explains every decision form a range;
+    t_s is its middle and the offset the middle of the offsets there.
+    """
+    clocks_s = np.asarray(clocks_s)
+    decisions = np.asarray(decisions, dtype=bool)
+    if decisions.all() or not decisions.any():
+        raise SimulationError("the slicer never changed its decision over the vernier")
+    rows = []
+    for instant in instants_s:
+        means = window_means(grid, y, clocks_s + instant, aperture_s)
+        floor = max(means[~decisions].max(), -OFFSET_LIMIT_V)
+        ceiling = min(means[decisions].min(), OFFSET_LIMIT_V)
+        if floor < ceiling:
+            rows.append((instant, floor, ceiling))
+    if not rows:
+        raise SimulationError("no sampling instant and offset explain every slicer decision")
+    instants = np.array([row[0] for row in rows])
+    if np.any(np.diff(instants) > 1.5 * FIT_GRID_S):
+        raise SimulationError("the sampling instants that explain the decisions are not one range")
+    instant = float(np.median(instants))
+    row = rows[int(np.argmin(abs(instants - instant)))]
+    return {"instant_s": instant, "instant_range_s": (float(instants.min()), float(instants.max())),
+            "offset_v": 0.5 * (row[1] + row[2]), "offset_range_v": (float(row[1]), float(row[2]))}
+
+
+def sampler_result(raw, corner, vdd, plan, path="sampler.raw", fit=True):
+    time = vector(raw, "time", path)
+    half = vdd / 2
+    pre = vector(raw, "v(xsamp.pre_p)", path) - vector(raw, "v(xsamp.pre_n)", path)
+    pad = vector(raw, "v(pad)", path) - vector(raw, "v(vref)", path)
+    grid, y = uniform(time, pre, start_s=SAMPLER_START_S - 0.5e-9)
+    _, x = uniform(time, pad, start_s=SAMPLER_START_S - 0.5e-9)
+    result = {"preamp": fit_single_pole(x, y)}
+
+    ui = corner.ui_s
+    count = len(plan.offsets_s)
+    for phase, clock, output in (("even", "clk_e", "q_even"), ("odd", "clk_o", "q_odd")):
+        edges = crossings_s(time, vector(raw, f"v({clock})", path), half, "rise")
+        edges = edges[edges > SAMPLER_START_S - 0.3 * ui]
+        indices = [index for index in range(count) if index % 2 == (0 if phase == "even" else 1)]
+        if len(edges) < len(indices):
+            raise SimulationError(f"{path}: {clock} has {len(edges)} edges for {len(indices)} transitions")
+        clocks = edges[:len(indices)]
+        reads = clocks + 1.7 * ui
+        if reads[-1] > time[-1]:
+            raise SimulationError(f"{path} ends before the last {output} decision")
+        decisions = np.interp(reads, time, vector(raw, f"v({output})", path)) > half
+        slicer = "xeven" if phase == "even" else "xodd"
+        aperture = integration_window(time, vector(raw, f"v(xsamp.{slicer}.xp)", path),
+                                      vector(raw, f"v(xsamp.{slicer}.xn)", path), clocks, vdd)
+        instants = np.arange(0.0, 400e-12, FIT_GRID_S)
+        result[phase] = fit_slicer(grid, y, clocks, decisions, instants, aperture) if fit else {}
+        result[phase]["aperture_s"] = aperture
+        result[phase]["decisions"] = [int(value) for value in decisions]
+    return result
+
+
+# -----------------------------------------------------------------------------
+# Drift
+# -----------------------------------------------------------------------------
+
+def drift(nominal, low, hot):
+    """alpha_V and alpha_T of D = D_0 (1 + alpha_V (V - V_0) + alpha_T (T - T_0))."""
+    nominal, low, hot = (np.asarray(value, dtype=float) for value in (nominal, low, hot))
+    if np.any(nominal <= 0):
+        raise SimulationError("a nominal delay is not positive")
+    alpha_v = (low / nominal - 1) / (LOW_V - NOMINAL_V)
+    alpha_t = (hot / nominal - 1) / (HOT_T - NOMINAL_T)
+    return alpha_v, alpha_t
+
+
+# -----------------------------------------------------------------------------
+# The fits of one corner
+# -----------------------------------------------------------------------------
+
+def run(text, folder, name, expect=()):
+    log, cpu_s = run_deck(text, folder, name, list(expect))
+    return log, cpu_s
+
+
+def fit_corner(corner, folder, process=""):
+    folder = Path(folder)
+    fit = Fit(corner=corner.name, process=process)
+    fit.put("gbps", corner.gbps, "corner")
+    fit.put("vddq", corner.vddq, "corner")
+    slowness = SLOWNESS.get(corner.name, max(SLOWNESS.values()))
+    by_condition = {}
+
+    for condition in conditions():
+        work = folder / condition.name
+        tag = condition.name
+
+        # receiver, gate and segments, then the line
+        name = f"front_{tag}"
+        _, fit.cpu_s[name] = run(front_deck(corner, condition, slowness), work, name, ["front.raw"])
+        strobe = front_result(load_raw(work / "front.raw"), condition.vdd, work / "front.raw")
+        name = f"line_{tag}"
+        _, fit.cpu_s[name] = run(line_deck(corner, condition, slowness), work, name, ["line.raw"])
+        strobe.update(line_result(load_raw(work / "line.raw"), condition.vdd, work / "line.raw"))
+
+        # PD2
+        name = f"pd2_{tag}"
+        log, fit.cpu_s[name] = run(pd2_deck(corner, condition), work, name)
+        strobe.update(pd2_result(log, condition.vdd))
+        by_condition[tag] = strobe
+
+    nominal, low, hot = (by_condition[tag] for tag in ("nominal", "low", "hot"))
+    for key in ("rx_gate_s", "clkbuf_s", "pd2_instant_s", "dcdl_coarse_s", "dcdl_q_coarse_s"):
+        deck_name = {"rx_gate_s": "front", "dcdl_q_coarse_s": "front", "pd2_instant_s": "pd2"}.get(key, "line")
+        alpha_v, alpha_t = drift(nominal[key], low[key], hot[key])
+        fit.put(key, nominal[key], f"{deck_name}_nominal")
+        fit.put(key.replace("_s", "_alpha_v"), alpha_v.tolist(), f"{deck_name}_nominal, {deck_name}_low")
+        fit.put(key.replace("_s", "_alpha_t"), alpha_t.tolist(), f"{deck_name}_nominal, {deck_name}_hot")
+
+    # fine tables and combined codes at nominal
+    condition = conditions()[0]
+    work = folder / condition.name
+    _, fit.cpu_s["fine_nominal"] = run(fine_deck(corner, condition), work, "fine_nominal", ["fine.raw"])
+    for key, value in fine_result(load_raw(work / "fine.raw"), condition.vdd, work / "fine.raw").items():
+        fit.put(key, value, "fine_nominal")
+    _, fit.cpu_s["check_nominal"] = run(check_deck(corner, condition), work, "check_nominal", ["check.raw"])
+    for key, value in check_result(load_raw(work / "check.raw"), condition.vdd, work / "check.raw").items():
+        fit.put(key, value, "check_nominal")
+
+    # ladder, termination, small signal and noise
+    log, fit.cpu_s["preamp_nominal"] = run(preamp_deck(corner, condition), work, "preamp_nominal")
+    preamp = preamp_result(log, corner.vddq)
+    for key, value in preamp.items():
+        fit.put(key, value, "preamp_nominal")
+    vref_tap = int(round((preamp["pad_high_v"] / 2 - preamp["vref_low_v"]) / preamp["vref_step_v"]))
+
+    # sampler: a wide vernier, a narrow one at each condition, and one with trim
+    wide = vernier_plan(WIDE_CENTRE_S, WIDE_SPAN_S, WIDE_COUNT)
+    _, fit.cpu_s["sampler_wide"] = run(sampler_deck(corner, condition, wide, vref_tap), work,
+                                       "sampler_wide", ["sampler.raw"])
+    coarse = sampler_result(load_raw(work / "sampler.raw"), corner, condition.vdd, wide, fit=False)
+    centre = _transition_offset(coarse, wide)
+    samplers = {}
+    runs = [(condition, "nominal", 0, 0) for condition in conditions()[:1]]
+    runs += [(condition, condition.name, 0, 0) for condition in conditions()[1:]]
+    runs += [(conditions()[0], "trim", TRIM_PROBE, -TRIM_PROBE)]
+    for condition, tag, trim_even, trim_odd in runs:
+        work = folder / condition.name
+        span = TRIM_SPAN_S if trim_even else NARROW_SPAN_S
+        plan = vernier_plan(centre, span, NARROW_COUNT, trim_even, trim_odd)
+        name = f"sampler_{tag}"
+        _, fit.cpu_s[name] = run(sampler_deck(corner, condition, plan, vref_tap), work, name, ["sampler.raw"])
+        samplers[tag] = sampler_result(load_raw(work / "sampler.raw"), corner, condition.vdd, plan)
+
+    sampler = samplers["nominal"]
+    fit.put("vref_tap_fit", vref_tap, "preamp_nominal")
+    fit.put("preamp_gain", sampler["preamp"]["gain"], "sampler_nominal")
+    fit.put("preamp_pole_hz", sampler["preamp"]["pole_hz"], "sampler_nominal")
+    fit.put("preamp_fit_rms_v", sampler["preamp"]["rms_v"], "sampler_nominal")
+    for phase in ("even", "odd"):
+        fit.put(f"slicer_{phase}_offset_v", sampler[phase]["offset_v"], "sampler_nominal")
+        fit.put(f"slicer_{phase}_offset_range_v", sampler[phase]["offset_range_v"], "sampler_nominal")
+        fit.put(f"slicer_{phase}_instant_range_s", sampler[phase]["instant_range_s"], "sampler_nominal")
+    instants = [np.mean([samplers[tag][phase]["instant_s"] for phase in ("even", "odd")])
+                for tag in ("nominal", "low", "hot")]
+    alpha_v, alpha_t = drift(*instants)
+    fit.put("slicer_instant_s", instants[0], "sampler_nominal")
+    fit.put("slicer_instant_alpha_v", float(alpha_v), "sampler_nominal, sampler_low")
+    fit.put("slicer_instant_alpha_t", float(alpha_t), "sampler_nominal, sampler_hot")
+    fit.put("slicer_aperture_s", float(np.mean([sampler[phase]["aperture_s"] for phase in ("even", "odd")])),
+            "sampler_nominal")
+    trim = samplers["trim"]
+    steps = [(trim["even"]["offset_v"] - sampler["even"]["offset_v"]) / TRIM_PROBE,
+             (trim["odd"]["offset_v"] - sampler["odd"]["offset_v"]) / -TRIM_PROBE]
+    if min(steps) <= 0:
+        raise SimulationError(f"the slicer threshold does not rise with the trim code ({steps})")
+    fit.put("trim_step_v", float(np.mean(steps)), "sampler_nominal, sampler_trim")
+    return fit
+
+
+def _transition_offset(result, plan):
+    """Offset of the data transition from the clock source that puts it at t_s."""
+    offsets = np.array(plan.offsets_s)
+    rises = np.array(plan.rises)
+    estimates = []
+    for phase, start in (("even", 0), ("odd", 1)):
+        decisions = np.array(result[phase]["decisions"], dtype=bool)
+        own = offsets[start::2][:len(decisions)]
+        new_bit = decisions == rises[start::2][:len(decisions)]
+        changes = np.flatnonzero(np.diff(new_bit.astype(int)))
+        if len(changes) != 1:
+            raise SimulationError(f"the {phase} slicer changes between old and new bit {len(changes)} times "
+                                  "over the wide vernier")
+        estimates.append(0.5 * (own[changes[0]] + own[changes[0] + 1]))
+    return float(np.mean(estimates))
