@@ -35,7 +35,9 @@ from rx.spice import SimulationError, corner_from_environment, kit_root, run_dec
 COARSE = deck.DCDL_COARSE
 FINE = deck.FINE_LOADS + 1
 REFERENCE_COARSE = 3
-PROBE_COARSE = 8
+
+# longer than the whole line at the slow corner
+PROBE_LENGTH_S = 7e-9
 
 # segment a of stage 2 loads dqs_edge at a code near its lane lock point
 LOAD_CODE = 8
@@ -96,19 +98,33 @@ def check_sequence(codes):
 
 @dataclass
 class Timing:
-    forward_s: float
-    turn_s: float
-    step_s: float
-    delay_s: float
-    probe: int
+    """Arrival times from a source edge, from a static run at the top code.
 
-    def to_cell_s(self, coarse):
-        """Input edge to the forward input of cell coarse."""
-        return coarse * self.forward_s
+    Index c of the forward arrivals is the forward input of cell c (the line
+    input for c = 0), and index c of the return arrivals is ret(c).
+    """
+    forward_rise_s: np.ndarray
+    forward_fall_s: np.ndarray
+    return_s: np.ndarray
+    turn_s: float
+    out_s: float
+
+    def to_cell_s(self, coarse, rising=True):
+        return float((self.forward_rise_s if rising else self.forward_fall_s)[coarse])
+
+    @property
+    def gate_s(self):
+        return float(self.forward_rise_s[-1] - self.forward_rise_s[1]) / (COARSE - 2)
+
+    @property
+    def step_s(self):
+        forward = self.forward_rise_s[-1] - self.forward_rise_s[0]
+        back = self.return_s[0] - self.return_s[-1]
+        return float(forward + back) / (COARSE - 1)
 
     def delay_estimate_s(self, coarse, fine):
-        fine_s = fine / (FINE - 1) * self.step_s
-        return self.delay_s + (coarse - self.probe) * self.step_s + fine_s
+        line_s = self.forward_rise_s[coarse] + self.turn_s + self.out_s - self.return_s[coarse]
+        return float(line_s + fine / (FINE - 1) * self.step_s)
 
 
 def first_after(time, wave, vdd, after_s, name):
@@ -119,28 +135,35 @@ def first_after(time, wave, vdd, after_s, name):
     return float(later[0])
 
 
-def probe_timing(time, waves, vdd, probe=PROBE_COARSE):
-    """Line timing of the second rising edge of a static run at coarse probe."""
-    starts = measure.crossings_s(time, waves["v(in)"], vdd / 2, "rise")
-    if len(starts) < 2:
-        raise SimulationError("probe: fewer than two input edges")
-    start = float(starts[1])
+def probe_nodes():
+    forward = ["v(in)"] + [f"v(xdut.fwd{cell})" for cell in range(1, COARSE)]
+    returning = [f"v(xdut.ret{cell})" for cell in range(COARSE)]
+    return forward, returning
 
-    # each node's edge after the one before it, because the previous falling
-    # edge may still be on the return path
-    at = {}
-    after = start
-    for name in ("v(xdut.fwd1)", f"v(xdut.fwd{probe})", f"v(xdut.ret{probe})", "v(xdut.ret1)", "v(edge)"):
-        at[name] = after = first_after(time, waves[name], vdd, after, name)
-    forward_s = (at[f"v(xdut.fwd{probe})"] - start) / probe
-    returning_s = (at["v(xdut.ret1)"] - at[f"v(xdut.ret{probe})"]) / (probe - 1)
-    if not (0 < forward_s < 1e-9 and 0 < returning_s < 1e-9):
-        raise SimulationError("probe: forward or return gate delay out of range")
-    return Timing(forward_s=forward_s,
-                  turn_s=at[f"v(xdut.ret{probe})"] - at[f"v(xdut.fwd{probe})"],
-                  step_s=forward_s + returning_s,
-                  delay_s=at["v(edge)"] - start,
-                  probe=probe)
+
+def probe_timing(time, waves, vdd, rise_s, fall_s):
+    """Arrivals of the rising edge at rise_s and the falling one at fall_s.
+
+    Each node's crossing is taken after the one before it on the path,
+    because earlier edges are still on the return path.
+    """
+    forward, returning = probe_nodes()
+
+    def path(source_s, names):
+        after = source_s
+        arrivals = []
+        for name in names:
+            after = first_after(time, waves[name], vdd, after, name)
+            arrivals.append(after - source_s)
+        return np.array(arrivals)
+
+    rise = path(rise_s, forward + returning[::-1] + ["v(edge)"])
+    fall = path(fall_s, forward)
+    forward_rise, back = rise[:COARSE], rise[COARSE:2 * COARSE][::-1]
+    if np.any(np.diff(forward_rise) <= 0) or np.any(np.diff(fall) <= 0):
+        raise SimulationError("probe: forward arrivals do not rise along the line")
+    return Timing(forward_rise_s=forward_rise, forward_fall_s=fall, return_s=back,
+                  turn_s=float(back[-1] - forward_rise[-1]), out_s=float(rise[-1]))
 
 
 # -----------------------------------------------------------------------------
@@ -175,17 +198,18 @@ def coarse_changes(codes, timing, period_s):
     return path or out of the line when the turn cell moves.
     """
     rises, falls = edge_times(len(codes), period_s)
-    settle_s = CODE_EDGE_S + SETTLE_GATES * timing.forward_s
+    settle_s = CODE_EDGE_S + SETTLE_GATES * timing.gate_s
     changes = []
     for index, ((coarse, _), (following, _)) in enumerate(zip(codes, codes[1:])):
         if following == coarse:
             continue
-        edge = rises[index] if coarse % 2 else falls[index]
-        passed = edge + timing.to_cell_s(coarse) + timing.turn_s + TURN_MARGIN_S
-        latest = edge + period_s / 2 + timing.to_cell_s(coarse) - STROBE_EDGE_S - settle_s
-        release = latest if coarse % 2 else passed + CODE_EDGE_S + BREAK_AFTER_MAKE_S
-        make = release - CODE_EDGE_S - BREAK_AFTER_MAKE_S
-        if make < passed or release > latest:
+        odd = coarse % 2 == 1
+        edge = rises[index] if odd else falls[index]
+        passed = edge + timing.to_cell_s(coarse, odd) + timing.turn_s + TURN_MARGIN_S
+        latest = edge + period_s / 2 + timing.to_cell_s(coarse, not odd) - STROBE_EDGE_S - settle_s
+        gap_s = CODE_EDGE_S + BREAK_AFTER_MAKE_S
+        make, release = (latest - gap_s, latest) if odd else (passed, passed + gap_s)
+        if latest - passed < gap_s:
             raise SimulationError(f"no room for the coarse change from {coarse} at this corner")
         changes.append((make, release, coarse, following))
     return changes
@@ -370,20 +394,20 @@ def figures(delays, checks, estimate_rise_s):
 def probe_run(corner, folder, period_s):
     pulses = 2
     strobe = strobe_points(pulses, period_s, corner.vdd)
-    probes = ["v(in)", "v(edge)", "v(xdut.fwd1)", f"v(xdut.fwd{PROBE_COARSE})",
-              f"v(xdut.ret{PROBE_COARSE})", "v(xdut.ret1)"]
-    stop_s = FIRST_EDGE_S + period_s + 3e-9
-    text = line_deck(corner, "dcdl timing at one static code", strobe,
-                     static_sources(PROBE_COARSE, 0), stop_s, probes)
+    rises, falls = edge_times(pulses, period_s)
+    forward, returning = probe_nodes()
+    stop_s = falls[-1] + PROBE_LENGTH_S
+    text = line_deck(corner, "dcdl arrivals along the line at the top code", strobe,
+                     static_sources(COARSE - 1, 0), stop_s, forward + returning + ["v(edge)"])
     raw, cpu_s = run_line(text, folder, "probe")
-    return probe_timing(raw["time"], raw, corner.vdd), cpu_s
+    return probe_timing(raw["time"], raw, corner.vdd, rises[-1], falls[-1]), cpu_s
 
 
 def sweep_run(corner, folder, period_s, timing, codes):
     check_sequence(codes)
     strobe = strobe_points(len(codes), period_s, corner.vdd)
     last = edge_times(len(codes), period_s)[1][-1]
-    stop_s = last + timing.delay_estimate_s(*codes[-1]) + period_s / 2
+    stop_s = last + 1.2 * timing.delay_estimate_s(*codes[-1]) + period_s / 2
     text = line_deck(corner, "dcdl delay of one code a strobe period", strobe,
                      code_sources(codes, timing, period_s, corner.vdd), stop_s, ["v(in)", "v(edge)"])
     raw, cpu_s = run_line(text, folder, "sweep")

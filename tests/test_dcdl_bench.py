@@ -10,7 +10,17 @@ from rx.spice import SimulationError
 
 PERIOD = 1.25e-9
 VDD = 1.2
-TIMING = bench.Timing(forward_s=55e-12, turn_s=110e-12, step_s=113e-12, delay_s=1.47e-9, probe=8)
+
+
+def uniform_timing(gate=55e-12, turn=110e-12, driver=40e-12, tail=150e-12):
+    cells = np.arange(bench.COARSE)
+    forward = driver + gate * cells
+    back = forward[-1] + turn + gate * (bench.COARSE - 1 - cells)
+    return bench.Timing(forward_rise_s=forward, forward_fall_s=forward + 5e-12, return_s=back,
+                        turn_s=turn, out_s=back[0] + tail)
+
+
+TIMING = uniform_timing()
 
 
 def pulses(rises, width, stop, step=1e-12, edge=40e-12):
@@ -51,19 +61,19 @@ def test_coarse_break_follows_the_edge_that_leaves_fwd_low():
     codes = [(0, 0), (1, 0), (2, 0)]
     (make0, break0, _, _), (make1, break1, _, _) = bench.coarse_changes(codes, TIMING, PERIOD)
     rises, falls = bench.edge_times(3, PERIOD)
-    settle = bench.CODE_EDGE_S + bench.SETTLE_GATES * TIMING.forward_s
+    settle = bench.CODE_EDGE_S + bench.SETTLE_GATES * TIMING.gate_s
 
     # even cell: just after the falling edge has left the turn cell
-    assert make0 == pytest.approx(falls[0] + TIMING.turn_s + bench.TURN_MARGIN_S)
+    assert make0 == pytest.approx(falls[0] + TIMING.to_cell_s(0, False) + TIMING.turn_s + bench.TURN_MARGIN_S)
 
     # odd cell: as late as the falling edge allows, after the measured rising edge
-    assert break1 == pytest.approx(falls[1] + TIMING.to_cell_s(1) - bench.STROBE_EDGE_S - settle)
+    assert break1 == pytest.approx(falls[1] + TIMING.to_cell_s(1, False) - bench.STROBE_EDGE_S - settle)
     assert make1 > rises[1] + TIMING.to_cell_s(1) + TIMING.turn_s
     assert break0 > make0 + bench.CODE_EDGE_S and break1 > make1 + bench.CODE_EDGE_S
 
 
 def test_coarse_change_without_room_fails():
-    slow = bench.Timing(forward_s=55e-12, turn_s=400e-12, step_s=200e-12, delay_s=2e-9, probe=8)
+    slow = uniform_timing(gate=80e-12, turn=400e-12)
     with pytest.raises(SimulationError):
         bench.coarse_changes([(0, 0), (1, 0)], slow, PERIOD)
 
@@ -166,28 +176,42 @@ def test_figures_refuse_a_short_or_garbled_table():
         bench.figures(garbled, {}, 3.5e-9)
 
 
-def test_probe_timing_known_answer():
+def test_timing_estimates_known_answer():
+    assert TIMING.gate_s == pytest.approx(55e-12)
+    assert TIMING.step_s == pytest.approx(110e-12)
+    assert TIMING.delay_estimate_s(0, 0) == pytest.approx(40e-12 + 110e-12 + 150e-12)
+    assert TIMING.delay_estimate_s(31, 15) == pytest.approx(300e-12 + 32 * 110e-12)
+
+
+def test_probe_timing_follows_each_edge_along_the_path():
     step = 1e-12
-    time = np.arange(0, 6e-9, step)
+    time = np.arange(0, 12e-9, step)
+    rise_s, fall_s = 1.55e-9, 2.175e-9
+    truth = uniform_timing()
 
-    def edge_at(times):
-        wave = np.zeros_like(time)
-        for index, at in enumerate(times):
-            level = VDD if index % 2 == 0 else 0
-            wave = np.where(time >= at, level, wave)
-        return wave
+    # each node toggles once for the rising and once for the falling edge,
+    # after an earlier falling edge that is still on the return path
+    forward, returning = bench.probe_nodes()
+    names = forward + returning[::-1] + ["v(edge)"]
+    rise_at = list(truth.forward_rise_s) + list(truth.return_s[::-1]) + [truth.out_s]
+    waves = {}
+    for index, name in enumerate(names):
+        fall_at = truth.forward_fall_s[index] if index < bench.COARSE else rise_at[index] + 5e-12
+        times = sorted([0.925e-9 + fall_at, rise_s + rise_at[index], fall_s + fall_at])
+        level = np.zeros_like(time)
+        for count, at in enumerate(times):
+            level = np.where(time >= at, VDD * ((count + 1) % 2 == 0), level)
+        waves[name] = level
+    timing = bench.probe_timing(time, waves, VDD, rise_s, fall_s)
+    assert timing.forward_rise_s == pytest.approx(truth.forward_rise_s, abs=1e-12)
+    assert timing.return_s == pytest.approx(truth.return_s, abs=1e-12)
+    assert timing.turn_s == pytest.approx(truth.turn_s, abs=1e-12)
+    assert timing.out_s == pytest.approx(truth.out_s, abs=1e-12)
 
-    start = [0.3e-9, 0.9e-9, 1.55e-9, 2.2e-9]
-    waves = {
-        "v(in)": edge_at(start),
-        "v(xdut.fwd1)": edge_at([1.55e-9 + 60e-12]),
-        "v(xdut.fwd8)": edge_at([1.55e-9 + 8 * 55e-12]),
-        "v(xdut.ret8)": edge_at([1.55e-9 + 8 * 55e-12 + 100e-12]),
-        "v(xdut.ret1)": edge_at([1.55e-9 + 8 * 55e-12 + 100e-12 + 7 * 58e-12]),
-        "v(edge)": edge_at([1.55e-9 + 1.4e-9]),
-    }
-    timing = bench.probe_timing(time, waves, VDD, probe=8)
-    assert timing.forward_s == pytest.approx(55e-12, abs=0.5e-12)
-    assert timing.turn_s == pytest.approx(100e-12, abs=0.5e-12)
-    assert timing.step_s == pytest.approx(113e-12, abs=0.5e-12)
-    assert timing.delay_s == pytest.approx(1.4e-9, abs=0.5e-12)
+
+def test_probe_timing_fails_on_a_missing_edge():
+    time = np.arange(0, 4e-9, 1e-12)
+    forward, returning = bench.probe_nodes()
+    waves = {name: np.zeros_like(time) for name in forward + returning + ["v(edge)"]}
+    with pytest.raises(SimulationError):
+        bench.probe_timing(time, waves, VDD, 1.55e-9, 2.175e-9)
