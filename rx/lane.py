@@ -34,10 +34,9 @@ TRAN_OPTIONS = ".option method=trap trtol=40 reltol=5e-3 klu"
 TRAN_STEP    = "20p"
 
 # The lane deck holds XSPICE bridges, and ngspice then cuts trtol to 1 unless
-# xtrtol is set, which doubled the lane's time points. The lane's own truncation
-# check is set here. The run stops LANE_TAIL_UI after the last postamble, once
-# the last word has been flagged.
-LANE_OPTIONS = ".option method=trap reltol=5e-3"
+# xtrtol is set, which took 1.6 times the iterations. The run stops
+# LANE_TAIL_UI after the last postamble, once the last word has been flagged.
+LANE_OPTIONS = ".option method=trap reltol=5e-3 abstol=1e-10 vntol=1e-4 klu"
 LANE_XTRTOL  = 7
 LANE_STEP    = "20p"
 LANE_TAIL_UI = 8
@@ -92,9 +91,11 @@ def reference(codes):
     lines = ["* reference", f"xvref {taps} vref vdd_dq 0 vref_ladder"]
 
     # The tap and its 1 pF decoupling settle with a time constant of about
-    # 2.2 ns, so vref starts at its tap voltage instead of zero.
+    # 2.2 ns, so vref starts at its tap voltage instead of zero. The kit's MIM
+    # capacitor sits behind a series resistor, and its inner node needs the
+    # same start or it pulls vref back to zero.
     if codes.vref_v > 0:
-        lines.append(f".ic v(vref)={codes.vref_v:.5f}")
+        lines.append(f".ic v(vref)={codes.vref_v:.5f} v(xvref.xcdec.1)={codes.vref_v:.5f}")
     return "\n".join(lines)
 
 

@@ -450,3 +450,10 @@ def test_stage2_interpolates_to_the_period(monkeypatch, tmp_path):
     assert quarter(f"q_{code - 1}", None) < 1250e-12 <= quarter(f"q_{code + 1}", None)
     assert abs(quarter(f"q_{code}", None) - 1250e-12) <= 14.2e-12
     assert len(runs) <= 4
+
+
+def test_reference_starts_vref_and_its_capacitor_at_the_tap():
+    from rx.lane import Codes, reference
+    text = reference(Codes(vref_select=26, vref_v=0.18188))
+    assert ".ic v(vref)=0.18188 v(xvref.xcdec.1)=0.18188" in text
+    assert ".ic" not in reference(Codes(vref_select=26))
