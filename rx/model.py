@@ -551,7 +551,7 @@ def main():
         if not (arguments.fit and arguments.lane):
             raise ValueError("--plot needs --fit and --lane")
         fit = Fit.from_json(Path(arguments.fit).read_text())
-        plant = Plant(fit, gbps=fit.values["gbps"], vddq=fit.values["vddq"])
+        plant = Plant(fit, gbps=fit.values.get("gbps", 1.6), vddq=fit.values.get("vddq", 0.6))
         plot_eyes(plant, mid_vref_code(plant, fit), arguments.lane, arguments.plot)
         return 0
 
@@ -566,8 +566,10 @@ def main():
     (folder / "model_fit.json").write_text(fit.to_json())
 
     print(f"# fitted at {corner.name} ({process}), each figure with the deck that made it")
-    for name in fit.values:
-        print(f"{name} = {describe(fit.values[name])}    # {fit.decks[name]}")
+    # Tables print with a colon, so that only scalar figures read as name = value.
+    for name, value in fit.values.items():
+        joint = ":" if isinstance(value, list) else " ="
+        print(f"{name}{joint} {describe(value)}    # {fit.decks[name]}")
     cpu = sum(fit.cpu_s.values())
     for name, seconds in fit.cpu_s.items():
         print(f"cpu_{name}_s = {seconds:.3g}")

@@ -185,8 +185,8 @@ def test_pd2_reads_high_while_the_segments_are_short(plant):
     votes = [plant.pd2_vote(model.Codes(dcdl_q=code), 1.2, 27) for code in range(0, 64)]
     change = first_change(votes)
     assert votes[0] == 1 and votes[-1] == 0
-    line = 4 * plant.segment.delay(change, 1.2, 27)
-    assert line == pytest.approx(2 * plant.ui_s + plant.pd2_instant.at(1.2, 27), abs=12e-12)
+    lock = 2 * plant.ui_s + plant.pd2_instant.at(1.2, 27)
+    assert 4 * plant.segment.delay(change - 1, 1.2, 27) < lock < 4 * plant.segment.delay(change, 1.2, 27)
 
 
 def test_split_moves_both_taps_one_way(plant):
