@@ -11,7 +11,7 @@ sampler offset after calibration and trim range, referred to the pad
 .include cells/deser.sp
 
 * Even edge of cycle k at first + k*period, odd edge half a period later.
-* The clock buffers delay the slicer edges by 70 ps (ff) to 180 ps (ss), so
+* The clock buffers delay the slicer edges by 85 ps (ff) to 140 ps (ss), so
 * the UIs on the pad are centred 120 ps after the source edges.
 .param period = 1.25n  first = 0.4n  skew = 120p
 
