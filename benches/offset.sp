@@ -151,6 +151,7 @@ let item_code = vector(4)*0
 let item_code[2] = -32
 let item_code[3] = 31
 
+* search state, one entry a slicer and four items a slicer
 let phase = vector(2)*0
 let sar_code = vector(2)*0
 let sar_weight = vector(2)*0 + 32
@@ -210,15 +211,16 @@ while running gt 0
   set sample_at = "$&t_sample"
   meas tran pad_sample find v(pad) at=$sample_at
   meas tran vref_sample find v(vref) at=$sample_at
-  let half = supply/2
   if side eq 0
-    let decision = v(q_even)[last] gt half
-    let seen = -32*(v(te5)[last] gt half) + 16*(v(te4)[last] gt half) + 8*(v(te3)[last] gt half)
-    let seen = seen + 4*(v(te2)[last] gt half) + 2*(v(te1)[last] gt half) + (v(te0)[last] gt half)
+    let decision = v(q_even)[last] gt half_supply
+    let seen = -32*(v(te5)[last] gt half_supply) + 16*(v(te4)[last] gt half_supply)
+    let seen = seen + 8*(v(te3)[last] gt half_supply) + 4*(v(te2)[last] gt half_supply)
+    let seen = seen + 2*(v(te1)[last] gt half_supply) + (v(te0)[last] gt half_supply)
   else
-    let decision = v(q_odd)[last] gt half
-    let seen = -32*(v(to5)[last] gt half) + 16*(v(to4)[last] gt half) + 8*(v(to3)[last] gt half)
-    let seen = seen + 4*(v(to2)[last] gt half) + 2*(v(to1)[last] gt half) + (v(to0)[last] gt half)
+    let decision = v(q_odd)[last] gt half_supply
+    let seen = -32*(v(to5)[last] gt half_supply) + 16*(v(to4)[last] gt half_supply)
+    let seen = seen + 8*(v(to3)[last] gt half_supply) + 4*(v(to2)[last] gt half_supply)
+    let seen = seen + 2*(v(to1)[last] gt half_supply) + (v(to0)[last] gt half_supply)
   end
   if seen ne code_set[side]
     let bad_codes = bad_codes + 1

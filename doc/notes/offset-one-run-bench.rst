@@ -57,7 +57,7 @@ or wider than 2 mV, when an extreme code moved the trip point by less than
 5 mV, or when the search did not finish in 60 cycles. Any failed measure voids
 the run in sign-off.
 
-Two copies of the tt deck were run by hand to check this. With the even trim
+Two altered copies of the tt deck were run outside sign-off. With the even trim
 sources never altered, the run reported 23 decisions at another code than the
 one set and an extreme code that moved the trip point by less than 5 mV. With
 the even level never altered, it reported four bracket ends that never saw
