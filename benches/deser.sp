@@ -158,13 +158,13 @@ xqe    q_even    q_even_b    vdd  0  sg13g2_inv_1
 xqo    q_odd     q_odd_b     vdd  0  sg13g2_inv_1
 
 * -----------------------------------------------------------------------------
-* Gate open flags
+* Gate open flag
 * -----------------------------------------------------------------------------
 
 * The gate runs N1 UI ahead of clk_e, so its flag is moved N1 UI earlier.
-* It closes 0.7 ns after its last rising edge, as
-* dqs_gate does at ss, and opens again 3 ns after the end of the postamble,
-* the early end of the arm window. The sources hold the inverse.
+* It closes 0.7 ns after its last rising edge, as dqs_gate does at ss, and
+* opens again 3 ns after the end of the postamble, the early end of the arm
+* window. The source holds the inverse.
 vopn2  open2_src  0  pwl(
 +   0.000n {vdd}    1.720n {vdd}    1.780n 0   15.920n 0
 +  15.980n {vdd}   20.095n {vdd}   20.155n 0   45.920n 0

@@ -158,13 +158,13 @@ xqe    q_even    q_even_b    vdd  0  sg13g2_inv_1
 xqo    q_odd     q_odd_b     vdd  0  sg13g2_inv_1
 
 * -----------------------------------------------------------------------------
-* Gate open flags
+* Gate open flag
 * -----------------------------------------------------------------------------
 
 * The gate runs N1 UI ahead of clk_e, so its flag is moved N1 UI earlier.
-* It closes 0.7 ns after its last rising edge, as
-* dqs_gate does at ss, and opens again 3 ns after the end of the postamble,
-* the early end of the arm window. The sources hold the inverse.
+* It closes 0.7 ns after its last rising edge, as dqs_gate does at ss, and
+* opens again 3 ns after the end of the postamble, the early end of the arm
+* window. The source holds the inverse.
 vopn3  open3_src  0  pwl(
 +   0.000n {vdd}    1.095n {vdd}    1.155n 0   15.295n 0
 +  15.355n {vdd}   19.470n {vdd}   19.530n 0   45.295n 0

@@ -158,13 +158,13 @@ xqe    q_even    q_even_b    vdd  0  sg13g2_inv_1
 xqo    q_odd     q_odd_b     vdd  0  sg13g2_inv_1
 
 * -----------------------------------------------------------------------------
-* Gate open flags
+* Gate open flag
 * -----------------------------------------------------------------------------
 
 * The gate runs N1 UI ahead of clk_e, so its flag is moved N1 UI earlier.
-* It closes 0.7 ns after its last rising edge, as
-* dqs_gate does at ss, and opens again 3 ns after the end of the postamble,
-* the early end of the arm window. The sources hold the inverse.
+* It closes 0.7 ns after its last rising edge, as dqs_gate does at ss, and
+* opens again 3 ns after the end of the postamble, the early end of the arm
+* window. The source holds the inverse.
 vopn4  open4_src  0  pwl(
 +   0.000n {vdd}    0.470n {vdd}    0.530n 0   14.670n 0
 +  14.730n {vdd}   18.845n {vdd}   18.905n 0   44.670n 0

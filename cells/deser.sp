@@ -29,7 +29,8 @@ xmn6  q    qb   vss  vss  sg13_lv_nmos  w=0.6u   l=0.13u
 
 * The same with an asynchronous clear while rst_n is low. The clear also
 * holds x high, so y is discharged at any clock level and a release while clk
-* is high cannot load d before the next rising edge.
+* is high cannot load d before the next rising edge. The weak keeper holds a
+* cleared output through a long wait between the opening and the first edge.
 .subckt deser_ffr d clk rst_n q vdd vss
 xmp1  a    d      vdd  vdd  sg13_lv_pmos  w=0.6u   l=0.13u
 xmp2  x    clk    a    vdd  sg13_lv_pmos  w=0.6u   l=0.13u
@@ -44,6 +45,7 @@ xmn4  qb   clk    c    vss  sg13_lv_nmos  w=0.3u   l=0.13u
 xmn5  c    y      e    vss  sg13_lv_nmos  w=0.3u   l=0.13u
 xmn7  e    rst_n  vss  vss  sg13_lv_nmos  w=0.3u   l=0.13u
 xmp6  qb   rst_n  vdd  vdd  sg13_lv_pmos  w=0.3u   l=0.13u
+xmp8  qb   q      vdd  vdd  sg13_lv_pmos  w=0.15u  l=0.5u
 xmp5  q    qb     vdd  vdd  sg13_lv_pmos  w=0.3u   l=0.13u
 xmn6  q    qb     vss  vss  sg13_lv_nmos  w=0.6u   l=0.13u
 .ends deser_ffr
@@ -123,12 +125,13 @@ xdo3  q_odd  clk_load  d_odd3   vdd vss  deser_ff
 * closed by then. The clear holds j1 low while the gate is closed and j0 is
 * low, which turns 01 into 00 after the last edge and never touches the
 * states 10 and 11 that the edges still in the line pass through. The
-* release is the next opening, in the idle gap.
+* release is the next opening, in the idle gap. The same clear holds j0 low,
+* so neither bit rests on a dynamic node through the gap.
 xopb  open_b  open   vdd vss  deser_inv
 xj0b  j0_b    j0     vdd vss  deser_inv
 xclr  clear_n open_b j0_b  vdd vss  deser_nand
 xj1n  j1_b    j1     vdd vss  deser_inv
-xj0   j1_b    clk_e  j0       vdd vss  deser_ff
+xj0   j1_b    clk_e  clear_n  j0  vdd vss  deser_ffr
 xj1   j0      clk_e  clear_n  j1  vdd vss  deser_ffr
 
 * load is high from the third clk_e edge of a burst to the fourth, and from
