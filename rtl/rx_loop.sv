@@ -117,8 +117,10 @@ module rx_loop #(
     else if (idle != 3'd7)                  idle <= idle + 1'b1;
   end
 
+  // read_arm closes the gap at once, because the decoder adds a cycle and
+  // the preamble may follow the arm by two.
   assign quiet = idle >= 3'd3;
-  assign gap   = idle >= 3'd5;
+  assign gap   = idle >= 3'd5 && !read_arm;
 
   // -------------------------------------------------------------------------
   // Vote selection

@@ -95,7 +95,7 @@ class Lane:
     """Per-DQ skews and slicer offsets of the byte lane, and the DRAM's data."""
     skew_s: tuple = (0.0,) * DQ_COUNT
     offset_v: tuple = ((0.0, 0.0),) * SAMPLERS
-    duty_s: float = 0.0
+    strobe_delay_s: float = 0.0
     strobe: bool = True
     seed: int = 1
     prbs_state: list = field(default_factory=lambda: [0x7F] * DQ_COUNT)
@@ -118,6 +118,7 @@ class Plant:
         self.sent_bits = 0
         self.bursts = 0
         self.coarse_changes_open = 0
+        self.coarse_change_log = []
         self.samples = []
         self.pattern_mode = False
         self.pattern = 0x50C1
@@ -159,57 +160,51 @@ class Plant:
         return data
 
     def decide(self, codes, vdd, temp):
-        """PD levels, stream offsets and the bits that each slicer gets right."""
+        """PD levels and the absolute sampling instants of both phases."""
         analog = self.analog
-        unit = analog.ui_s
-        tau = analog.pd1_instant_s(codes.stage1, vdd, temp)
-        phase = tau % (2 * unit)
-        pd1 = int(phase < unit + self.lane.duty_s)
-        total = sum(analog.segment_s(code, vdd, temp) for code in codes.segments) + analog.pd2_instant_s(vdd, temp)
-        pd2 = int(((2 * unit - total) % (2 * unit)) < unit + self.lane.duty_s)
+        extra = self.lane.strobe_delay_s
+        pd1 = analog.pd1_level(codes, self.lane.offset_v[DQ_COUNT][0], extra, vdd, temp)
+        pd2 = analog.pd2_level(codes.segments, vdd, temp)
+        even_s, odd_s = analog.instants(codes, vdd, temp)
+        return pd1, pd2, even_s + extra, odd_s + extra
 
-        even_s = tau + analog.segment_s(codes.segments[0], vdd, temp)
-        odd_s = even_s + analog.segment_s(codes.segments[1], vdd, temp) + analog.segment_s(codes.segments[2], vdd, temp)
-        return pd1, pd2, even_s, odd_s
-
-    def slicer_bit(self, sampler, phase, codes, history, error_s):
-        """One slicer decision on the model's pad-referred sample."""
+    def slicer_bit(self, sampler, phase, codes, window, error_s):
+        """One slicer decision. A positive offset or trim raises the threshold."""
         analog = self.analog
         trim = (codes.trim_even if phase == 0 else codes.trim_odd)[sampler]
-        offset = self.lane.offset_v[sampler][phase] - trim * analog.trim_step_v
+        offset = self.lane.offset_v[sampler][phase] + trim * analog.trim_step_v
         noise = self.random.gauss(0.0, analog.noise_v)
         if (codes.cal_en >> sampler) & 1:
-            return int(offset + noise > 0)
+            return int(noise > analog.threshold_v(None, offset))
         jitter = self.random.gauss(0.0, analog.jitter_s)
-        level = analog.sample_v(history, error_s + jitter) - analog.vref_v(codes.vref)
-        return int(level + offset + noise > 0)
+        return int(analog.level_v(window, error_s + jitter) + noise > analog.threshold_v(codes.vref, offset))
 
     def stream(self, dq, data, codes, even_s, odd_s):
         """Bits that rx_deser2 receives, in time order, from the first group on.
 
-        The sample of clk_e that lies nearest bit n of the burst sets n, and
-        the deserialiser's first group holds 8 - n bits ahead of bit 0.
+        The clk_e sample nearest bit n of the burst sets n, and the
+        deserialiser's first group holds 8 - n bits ahead of bit 0.
         """
         unit = self.analog.ui_s
-        skew = self.lane.skew_s[dq]
+        centre = self.analog.eye_centre_s(codes.vref) + self.lane.skew_s[dq]
         errors = []
         indices = []
-        for instant in (even_s, odd_s):
-            position = instant - skew - unit / 2
-            index = math.floor(position / unit + 0.5)
+        for phase, instant in enumerate((even_s, odd_s)):
+            index = math.floor((instant - centre) / unit + 0.5)
             indices.append(index)
-            errors.append(position - index * unit)
-            self.samples.append((dq, len(errors) - 1, errors[-1]))
+            errors.append(instant - centre - index * unit)
+            self.samples.append((dq, phase, errors[-1]))
         lead = GROUP_BITS - indices[0]
         if lead < 0:
             raise AssertionError(f"DQ {dq} samples bit 0 {indices[0]} UI after its strobe edge, beyond the preamble")
 
         sent = [0] * lead + list(data)
+        memory = self.analog.memory
         out = []
         for position, bit in enumerate(sent):
-            history = sent[max(0, position - self.analog.memory + 1):position + 1]
-            history = [0] * (self.analog.memory - len(history)) + history
-            decision = self.slicer_bit(dq, position % 2, codes, history, errors[position % 2])
+            window = [sent[position + 1] if position + 1 < len(sent) else 0]
+            window += [sent[position - k] if position - k >= 0 else 0 for k in range(memory - 1)]
+            decision = self.slicer_bit(dq, position % 2, codes, window, errors[position % 2])
             if position >= lead and self.inject[dq] > 0 and not (codes.cal_en >> dq) & 1:
                 decision ^= 1
                 self.inject[dq] -= 1
@@ -237,13 +232,12 @@ class Plant:
         self.pattern_mode = int(self.dut.step.value) == GATE_STEP
         pd1, pd2, even_s, odd_s = self.decide(codes, vdd, temp)
         if (codes.cal_en >> DQ_COUNT) & 1:
-            pd1 = self.slicer_bit(DQ_COUNT, 0, codes, [], 0.0)
+            pd1 = self.slicer_bit(DQ_COUNT, 0, codes, None, 0.0)
         data = self.burst_data(count)
         streams = [self.stream(dq, data[dq], codes, even_s, odd_s) for dq in range(DQ_COUNT)]
-        length = len(streams[0])
-        groups = -(-length // GROUP_BITS)
+        groups = -(-max(len(stream) for stream in streams) // GROUP_BITS)
         for dq in range(DQ_COUNT):
-            streams[dq] += [self.random.getrandbits(1) for _ in range(groups * GROUP_BITS - length)]
+            streams[dq] += [self.random.getrandbits(1) for _ in range(groups * GROUP_BITS - len(streams[dq]))]
 
         dut.pd1.value = pd1
         dut.pd2.value = pd2
@@ -268,6 +262,7 @@ class Plant:
             await Timer(WCLK_NS / 2 - 1.0, "ns")
             if read_codes(dut).coarse != coarse:
                 self.coarse_changes_open += 1
+                self.coarse_change_log.append((self.now_ns(), coarse, read_codes(dut).coarse, group, groups))
         self.bursts += count
         self.sent_bits += BL * count * DQ_COUNT
 
@@ -294,7 +289,7 @@ class IdealAnalog:
     bookkeeping (counters, slip, registers) rather than its loops."""
 
     ui_s        = 625e-12
-    memory      = 1
+    memory      = 2
     noise_v     = 0.0
     jitter_s    = 0.0
     trim_step_v = 2e-3
@@ -302,17 +297,21 @@ class IdealAnalog:
     def __init__(self, n1=2):
         self.n1 = n1
 
-    def pd1_instant_s(self, stage1, vdd, temp):
-        return self.n1 * self.ui_s
+    def pd1_level(self, codes, offset_v, extra_s, vdd, temp):
+        return 1
 
-    def segment_s(self, code, vdd, temp):
+    def pd2_level(self, segments, vdd, temp):
+        return 1
+
+    def instants(self, codes, vdd, temp):
+        even = (self.n1 + 0.5) * self.ui_s
+        return even, even + self.ui_s
+
+    def eye_centre_s(self, vref_code):
         return self.ui_s / 2
 
-    def pd2_instant_s(self, vdd, temp):
-        return 0.0
+    def level_v(self, window, error_s):
+        return 0.36 if window[1] else 0.0
 
-    def sample_v(self, history, error_s):
-        return 0.36 if history[-1] else 0.0
-
-    def vref_v(self, code):
-        return 0.18
+    def threshold_v(self, vref_code, offset_v):
+        return 0.18 + offset_v

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 TOPLEVEL = "rx_top"
 UNKNOWN_FILE = "unknown_outputs.txt"
+FIGURES_FILE = "figures.txt"
 
 
 class BenchError(RuntimeError):
@@ -119,8 +120,9 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     folder.mkdir(parents=True, exist_ok=True)
     unknown_file = folder / UNKNOWN_FILE
-    if unknown_file.exists():
-        unknown_file.unlink()
+    for stale in (unknown_file, folder / FIGURES_FILE):
+        if stale.exists():
+            stale.unlink()
 
     try:
         results = run(folder, "test_logic", testcase=arguments.case)

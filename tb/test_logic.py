@@ -3,6 +3,7 @@
 # =============================================================================
 
 import os
+import random
 from pathlib import Path
 
 import cocotb
@@ -10,7 +11,11 @@ from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, RisingEdge, Timer
 from cocotb.types import LogicArray
 
+from analog import ModelAnalog
 from plant import DQ_COUNT, IdealAnalog, Plant, Lane, Conditions, collect_words, read_codes
+
+ROOT      = Path(__file__).resolve().parent.parent
+MODEL_FIT = os.environ.get("LOGIC_MODEL_FIT", str(ROOT / "tests" / "cases" / "model_fit_tt.json"))
 
 # register offsets
 CONTROL      = 0x000
@@ -349,3 +354,269 @@ async def bit_zero_alignment(dut):
             misses.append(f"N1 {n1} slip {slip}: {len(words)} words for {len(plant.sent_words)} sent, "
                           f"{wrong} differ")
     assert not misses, "; ".join(misses)
+
+
+# -----------------------------------------------------------------------------
+# Cases around the model
+# -----------------------------------------------------------------------------
+
+async def train(dut, apb, plant, steps=0x1F, traffic=0.0, limit_cycles=60000):
+    """Full training with reads on request; returns status and word cycles."""
+    controller = Controller(dut, plant, traffic=traffic)
+    task = cocotb.start_soon(controller.run())
+    await apb.write(CONTROL, (CONTROL_RESET & ~(0x1F << 1)) | (steps << 1) | 1)
+    begin = cocotb.utils.get_sim_time("ns")
+    status = await wait_training(dut, apb, limit_cycles)
+    cycles = (cocotb.utils.get_sim_time("ns") - begin) / 10.0
+    controller.running = False
+    await ClockCycles(dut.clk, 20)
+    task.cancel()
+    return status, cycles
+
+
+async def error_free_reads(dut, apb, plant, bursts=40):
+    """PRBS errors over `bursts` isolated reads after a checker clear."""
+    await apb.write(CONTROL, (CONTROL_RESET & ~REQUESTS_ON) | PRBS_CLEAR)
+    await ClockCycles(dut.clk, 8)
+    for _ in range(bursts):
+        await send(dut, plant, 1, 6)
+    await ClockCycles(dut.clk, 20)
+    errors = await apb.read(PRBS_ERRORS)
+    bits = (await apb.read(PRBS_BITS_HI)) << 32 | await apb.read(PRBS_BITS_LO)
+    return errors, bits
+
+
+def worst_sample_ps(plant, since=0):
+    return max(abs(error) for _, _, error in plant.samples[since:]) * 1e12
+
+
+def dither_ps(plant, since=0):
+    """Largest peak-to-peak spread of one DQ's sampling instant, either phase."""
+    spans = {}
+    for dq, phase, error in plant.samples[since:]:
+        low, high = spans.get((dq, phase), (error, error))
+        spans[(dq, phase)] = (min(low, error), max(high, error))
+    return max(high - low for low, high in spans.values()) * 1e12
+
+
+def sample_summary(plant, since=0):
+    """Mean and extremes of the sampling error in ps for each phase."""
+    parts = []
+    for phase, name in ((0, "even"), (1, "odd")):
+        errors = [error * 1e12 for _, which, error in plant.samples[since:] if which == phase]
+        parts.append(f"{name} mean {sum(errors) / len(errors):+.1f} range {min(errors):+.1f} to {max(errors):+.1f}")
+    return ", ".join(parts)
+
+
+def record(name, value):
+    with open(bench_folder() / "figures.txt", "a") as handle:
+        handle.write(f"{name} = {value:.6g}\n")
+
+
+def model_plant(**options):
+    from rx.model import plant_from_file
+    return plant_from_file(MODEL_FIT, **options)
+
+
+def model_lane(seed, offset_sigma_v=8e-3, skew_span_s=15e-12, **changes):
+    """A byte lane with seeded skews and raw slicer offsets."""
+    draw = random.Random(seed)
+    lane = Lane(
+        skew_s=tuple(draw.uniform(-skew_span_s, skew_span_s) for _ in range(DQ_COUNT)),
+        offset_v=tuple((draw.gauss(0, offset_sigma_v), draw.gauss(0, offset_sigma_v)) for _ in range(DQ_COUNT + 1)),
+        seed=seed,
+    )
+    for name, value in changes.items():
+        setattr(lane, name, value)
+    return lane
+
+
+async def trained_lane(dut, lane, conditions=None, plant_options=None, steps=0x1F, clock=True):
+    await start(dut, clock=clock)
+    apb = Apb(dut)
+    plant = Plant(dut, analog=ModelAnalog(model_plant(**(plant_options or {}))), lane=lane, conditions=conditions)
+    plant.idle()
+    status, cycles = await train(dut, apb, plant, steps)
+    return apb, plant, status, cycles
+
+
+def assert_no_open_coarse_change(plant):
+    assert plant.coarse_changes_open == 0, (f"a coarse code changed {plant.coarse_changes_open} times with the gate "
+                                            f"open: {plant.coarse_change_log[:3]}")
+
+
+@cocotb.test()
+async def full_training(dut):
+    lane = model_lane(seed=11)
+    apb, plant, status, cycles = await trained_lane(dut, lane)
+    assert status & 0xF == STATUS_DONE, f"training ended with status {status & 0xF}"
+    record("training_time_us", cycles / 100.0)
+    failed = await apb.read(CAL_FAIL)
+    assert failed == 0, f"calibration flagged slicers {failed:#x} inside trim reach"
+
+    since = len(plant.samples)
+    errors, bits = await error_free_reads(dut, apb, plant)
+    worst = worst_sample_ps(plant, since)
+    record("trained_worst_ps", worst)
+    assert bits > 0 and errors == 0, f"{errors} PRBS errors in {bits} bits after training"
+    assert worst <= 40, f"a sampling instant lies {worst:.1f} ps from its eye centre after training ({sample_summary(plant, since)})"
+    assert_no_open_coarse_change(plant)
+
+
+@cocotb.test()
+async def offset_beyond_trim_reach(dut):
+    probe = ModelAnalog(model_plant())
+    reach = 32 * probe.trim_step_v
+    lane = model_lane(seed=12)
+    offsets = list(lane.offset_v)
+    offsets[5] = (1.5 * reach, offsets[5][1])
+    lane.offset_v = tuple(offsets)
+    apb, plant, status, cycles = await trained_lane(dut, lane)
+    failed = await apb.read(CAL_FAIL)
+    assert failed == 1 << 10, f"CAL_FAIL reads {failed:#x}, expected only DQ 5 even ({1 << 10:#x})"
+    trim = await apb.read(TRIM + 4 * 5)
+    assert trim & 0x3F == 0x20, f"DQ 5 even trim ends at code {trim & 0x3F:#x}, not at its low limit -32"
+    assert status & 0xF == STATUS_DONE, f"training of the other DQs ended with status {status & 0xF}"
+
+
+@cocotb.test()
+async def lock_points_n1_and_polarity(dut):
+    """The strobe's trace made longer by 0 to 1.5 UI moves the first crossing
+    with room to N1 of 2, 3 and 4, rising and falling."""
+    misses = []
+    seen = set()
+    for extra_ui in (0.0, 0.5, 1.0, 1.5):
+        lane = model_lane(seed=13, strobe_delay_s=extra_ui * 625e-12)
+        apb, plant, status, cycles = await trained_lane(dut, lane, clock=extra_ui == 0.0)
+        if status & 0xF != STATUS_DONE:
+            misses.append(f"extra {extra_ui} UI: status {status & 0xF}")
+            continue
+        falling = (status >> 11) & 1
+        errors, bits = await error_free_reads(dut, apb, plant, bursts=12)
+        seen.add(((status >> 8) & 7, falling))
+        if errors or not bits:
+            misses.append(f"extra {extra_ui} UI, crossing {(status >> 8) & 7}, falling {falling}: "
+                          f"{errors} errors in {bits} bits")
+        assert_no_open_coarse_change(plant)
+    if len({falling for _, falling in seen}) < 2:
+        misses.append(f"lock points seen {sorted(seen)} hold only one polarity")
+    assert not misses, "; ".join(misses)
+
+
+# -----------------------------------------------------------------------------
+# Tracking
+# -----------------------------------------------------------------------------
+
+async def run_traffic(dut, plant, duration_ns, traffic=0.25, stream=False):
+    """Reads for duration_ns, with the logic's own keep-alive and gap requests."""
+    controller = Controller(dut, plant, traffic=traffic, stream=stream)
+    task = cocotb.start_soon(controller.run())
+    await Timer(duration_ns, "ns")
+    controller.running = False
+    await ClockCycles(dut.clk, 30)
+    task.cancel()
+    return controller.reads
+
+
+class Ramp:
+    """Supply and temperature that move linearly from a start time."""
+
+    def __init__(self, start_ns, vdd=(1.2, 1.2), temp=(27.0, 27.0), vdd_ns=10000.0, temp_ns=10000.0):
+        self.start_ns = start_ns
+        self.vdd_span = vdd
+        self.temp_span = temp
+        self.vdd_ns = vdd_ns
+        self.temp_ns = temp_ns
+
+    @staticmethod
+    def along(span, fraction):
+        fraction = min(max(fraction, 0.0), 1.0)
+        return span[0] + (span[1] - span[0]) * fraction
+
+    def vdd(self, time_ns):
+        return self.along(self.vdd_span, (time_ns - self.start_ns) / self.vdd_ns)
+
+    def temp(self, time_ns):
+        return self.along(self.temp_span, (time_ns - self.start_ns) / self.temp_ns)
+
+
+async def tracked_worst_ps(dut, ramp, stream, seed, settle_ns=0.0, duration_ns=12000.0, clock=True):
+    """Train at 1.2 V and 27 C, then follow the ramp; worst sampling error in ps."""
+    lane = model_lane(seed=seed)
+    apb, plant, status, cycles = await trained_lane(dut, lane, conditions=Conditions(), clock=clock)
+    assert status & 0xF == STATUS_DONE, f"training ended with status {status & 0xF}"
+    ramp.start_ns = cocotb.utils.get_sim_time("ns") + settle_ns
+    plant.conditions = Conditions(vdd=ramp.vdd, temp=ramp.temp)
+    since = len(plant.samples)
+    codes_before = plant.bursts
+    await run_traffic(dut, plant, settle_ns + duration_ns, traffic=0.25, stream=stream)
+    assert plant.bursts > codes_before, "no read reached the lane while tracking"
+    assert_no_open_coarse_change(plant)
+    return worst_sample_ps(plant, since)
+
+
+@cocotb.test()
+async def tracking_ramp_bursty(dut):
+    """60 mV down over 10 us and 27 to 105 C, 25% reads and the keep-alive."""
+    worst = await tracked_worst_ps(dut, Ramp(0, vdd=(1.2, 1.14), temp=(27.0, 105.0)), stream=False, seed=21)
+    record("tracking_bursty_ps", worst)
+    assert worst <= 40, f"worst sampling error {worst:.1f} ps over the ramp with 25% reads"
+
+
+@cocotb.test()
+async def tracking_ramp_stream(dut):
+    """The same ramp under a 100% read stream, where stale votes must be dropped."""
+    worst = await tracked_worst_ps(dut, Ramp(0, vdd=(1.2, 1.14), temp=(27.0, 105.0)), stream=True, seed=22)
+    record("tracking_stream_ps", worst)
+    assert worst <= 40, f"worst sampling error {worst:.1f} ps over the ramp with a 100% read stream"
+
+
+@cocotb.test()
+async def stream_dither(dut):
+    """A 100% read stream at constant conditions: the codes dither by a step at most."""
+    lane = model_lane(seed=23)
+    apb, plant, status, cycles = await trained_lane(dut, lane)
+    assert status & 0xF == STATUS_DONE, f"training ended with status {status & 0xF}"
+    positions = []
+    segments = []
+
+    async def watch():
+        while True:
+            await RisingEdge(dut.clk)
+            codes = read_codes(dut)
+            positions.append(codes.stage1)
+            segments.append(sum(codes.segments))
+
+    watcher = cocotb.start_soon(watch())
+    since = len(plant.samples)
+    await run_traffic(dut, plant, 20000.0, stream=True)
+    watcher.cancel()
+    stage1 = max(positions) - min(positions)
+    stage2 = max(segments) - min(segments)
+    record("dither_stage1_steps", stage1)
+    record("dither_stage2_steps", stage2)
+    spread = dither_ps(plant, since)
+    record("dither_ps", spread)
+    worst = worst_sample_ps(plant, since)
+    assert spread <= 15, (f"sampling instants dither {spread:.1f} ps peak to peak "
+                          f"({stage1} stage 1 steps, {stage2} stage 2 segment steps)")
+    assert worst <= 40, f"worst sampling error {worst:.1f} ps in the stream"
+
+
+@cocotb.test()
+async def centring_with_duty_error_and_skew(dut):
+    """A 24 ps strobe duty error and every DQ 40 ps late: centring lands within
+    one fine step of the model's eye centre."""
+    lane = model_lane(seed=24, offset_sigma_v=0.0, skew_span_s=0.0)
+    lane.skew_s = (40e-12,) * DQ_COUNT
+    apb, plant, status, cycles = await trained_lane(dut, lane, plant_options={"duty_error_s": 24e-12})
+    assert status & 0xF == STATUS_DONE, f"training ended with status {status & 0xF}"
+    since = len(plant.samples)
+    errors, bits = await error_free_reads(dut, apb, plant, bursts=8)
+    line = plant.analog.plant.line
+    code = read_codes(dut).stage1
+    step_ps = (line.delay(code + 1, 1.2, 27.0) - line.delay(code, 1.2, 27.0)) * 1e12
+    centre = sum(error for _, _, error in plant.samples[since:]) / len(plant.samples[since:]) * 1e12
+    record("centring_offset_ps", centre)
+    assert abs(centre) <= max(step_ps, 1.0), f"mean sampling error {centre:.1f} ps after centring, fine step {step_ps:.1f} ps"
+    assert errors == 0, f"{errors} PRBS errors after centring"
