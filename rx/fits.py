@@ -128,17 +128,6 @@ def line_rails(coarse, fine, cells):
     return deck.rails(deck.one_hot(coarse, cells), "vdd") + " " + deck.rails(deck.thermometer(fine, deck.FINE_LOADS), "vdd")
 
 
-def fine_sources(prefix, change_times):
-    """Thermometer fine inputs that count up one load at each change time."""
-    lines, nodes = [], []
-    for load in reversed(range(deck.FINE_LOADS)):
-        node = f"{prefix}{load}"
-        nodes.append(node)
-        on = change_times[load]
-        lines.append(f"v{node} {node} 0 pwl(0 0 {on:.5e} 0 {on + CLOCK_EDGE_S:.5e} {{vdd}})")
-    return "\n".join(lines), " ".join(nodes)
-
-
 def first_after(times, start_s, name):
     later = times[times > start_s]
     if not len(later):
@@ -316,9 +305,8 @@ def line_result(raw, vdd, path="line.raw"):
 # Fine loads and combined codes
 # -----------------------------------------------------------------------------
 
-FINE_PERIOD_S = 500e-12
-FINE_START_S  = 0.5e-9
-FINE_CODES    = list(range(deck.FINE_LOADS + 1))
+FINE_START_S = 0.3e-9
+FINE_CODES   = [0, 3, 6, 9, 12, 15]
 
 
 def clock_source(name, node, start_s, period_s, count, vdd_text="{vdd}"):
@@ -328,53 +316,62 @@ def clock_source(name, node, start_s, period_s, count, vdd_text="{vdd}"):
             f"r{name} {node}_src {node} {SOURCE_OHM}")
 
 
-def fine_deck(corner, condition):
-    """Both lines at their shortest coarse cell, the fine code stepping one a clock."""
-    count = len(FINE_CODES)
-    # load k switches on 0.2 of a period ahead of the clock edge of code k + 1
-    changes = [FINE_START_S + (load + 0.8) * FINE_PERIOD_S for load in range(deck.FINE_LOADS)]
-    line_sources, line_fine = fine_sources("fl", changes)
-    segment_sources, segment_fine = fine_sources("fq", changes)
-    stop = FINE_START_S + count * FINE_PERIOD_S + 0.2e-9
-    line_sel = deck.rails(deck.one_hot(0, deck.DCDL_COARSE), "vdd")
-    segment_sel = deck.rails(deck.one_hot(0, deck.DCDL_Q_COARSE), "vdd")
-    return "\n".join([
-        deck_top(f"fine tables at {condition.vdd:g} V {condition.temp:g} C", corner, condition),
-        clock_source("ck", "ck", FINE_START_S, FINE_PERIOD_S, count),
-        "* fine inputs step after each output edge",
-        line_sources,
-        segment_sources,
-        f"xline ck line_out {line_sel} {line_fine} vdd 0 dcdl",
-        "xbuf_line line_out line_ck vdd 0 clkbuf",
-        f"xseg ck seg_out {segment_sel} {segment_fine} vdd 0 dcdl_q",
-        f"xseg_load seg_out load_out {line_rails(0, 0, deck.DCDL_Q_COARSE)} vdd 0 dcdl_q",
-        "xbuf_seg seg_out seg_ck vdd 0 clkbuf",
+def fine_deck(corner, condition, slowness=1.0):
+    """Both lines at their first coarse cell, one static copy for each fine code measured.
+
+    Each copy has its own source and a clock buffer as its load. Fine codes
+    stepped inside one run read 40% short of static codes, so every code here
+    is static.
+    """
+    stop = FINE_START_S + 0.9e-9 * slowness
+    lines = [deck_top(f"fine tables at {condition.vdd:g} V {condition.temp:g} C", corner, condition)]
+    for code in FINE_CODES:
+        line = line_rails(0, code, deck.DCDL_COARSE)
+        segment = line_rails(0, code, deck.DCDL_Q_COARSE)
+        lines += [
+            f"* fine code {code}",
+            clock_source(f"l{code}", f"lin{code}", FINE_START_S, 2 * TCK_S, 1),
+            clock_source(f"q{code}", f"qin{code}", FINE_START_S, 2 * TCK_S, 1),
+            f"xline{code} lin{code} lout{code} {line} vdd 0 dcdl",
+            f"xlbuf{code} lout{code} lck{code} vdd 0 clkbuf",
+            f"xseg{code} qin{code} qout{code} {segment} vdd 0 dcdl_q",
+            f"xqbuf{code} qout{code} qck{code} vdd 0 clkbuf",
+        ]
+    probes = " ".join(f"v(lin{code}) v(lout{code}) v(qin{code}) v(qout{code})" for code in FINE_CODES)
+    lines += [
         TRAN_OPTIONS,
         ".control",
         f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_STEP}",
-        "write fine.raw v(ck) v(line_out) v(seg_out)",
+        f"write fine.raw {probes}",
         ".endc",
         ".end",
-    ])
+    ]
+    return "\n".join(lines)
 
 
 def fine_result(raw, vdd, path="fine.raw"):
+    """Fine tables over all codes, measured codes joined by straight lines."""
     time = vector(raw, "time", path)
     half = vdd / 2
-    clock = crossings_s(time, vector(raw, "v(ck)", path), half, "rise")
-    clock = clock[clock > FINE_START_S - FINE_PERIOD_S / 2]
-    if len(clock) < len(FINE_CODES):
-        raise SimulationError(f"{path}: {len(clock)} clock edges for {len(FINE_CODES)} fine codes")
     result = {}
-    for name, node in (("dcdl_fine_s", "line_out"), ("dcdl_q_fine_s", "seg_out")):
-        out = crossings_s(time, vector(raw, f"v({node})", path), half, "rise")
-        delays = [first_after(out, clock[index], node) - clock[index] for index in range(len(FINE_CODES))]
-        result[name] = [delay - delays[0] for delay in delays]
+    for name, source, output in (("dcdl_fine_s", "lin", "lout"), ("dcdl_q_fine_s", "qin", "qout")):
+        delays = []
+        for code in FINE_CODES:
+            start = first_after(crossings_s(time, vector(raw, f"v({source}{code})", path), half, "rise"), 0.0,
+                                f"{source}{code}")
+            out = crossings_s(time, vector(raw, f"v({output}{code})", path), half, "rise")
+            delays.append(first_after(out, start, f"{output}{code}") - start)
+        steps = np.array(delays) - delays[0]
+        if np.any(np.diff(steps) <= 0):
+            raise SimulationError(f"{path}: {name} does not rise with the fine code")
+        result[name] = list(np.interp(np.arange(deck.FINE_LOADS + 1), FINE_CODES, steps))
     return result
 
 
-CHECK_LINE = (5, 11)
-CHECK_SEGMENT = (2, 7)
+# Full fine codes on a coarse cell, where a fine table that falls short of the
+# coarse step would show most.
+CHECK_LINE    = (4, 15)
+CHECK_SEGMENT = (1, 15)
 CHECK_START_S = 0.5e-9
 
 
@@ -560,6 +557,7 @@ NARROW_SPAN_S   = 80e-12
 NARROW_COUNT    = 16
 TRIM_PROBE      = 16
 TRIM_SPAN_S     = 120e-12
+DRIFT_SPAN_S    = 100e-12
 
 
 @dataclass
@@ -711,6 +709,8 @@ def fit_slicer(grid, y, clocks_s, decisions, instants_s, aperture_s):
     if not rows:
         raise SimulationError("no sampling instant and offset explain every slicer decision")
     instants = np.array([row[0] for row in rows])
+    if instants[0] == instants_s[0] or instants[-1] == instants_s[-1]:
+        raise SimulationError("the sampling instants that explain the decisions reach the end of the search")
     if np.any(np.diff(instants) > 1.5 * FIT_GRID_S):
         raise SimulationError("the sampling instants that explain the decisions are not one range")
     instant = float(np.median(instants))
@@ -741,6 +741,13 @@ def sampler_result(raw, corner, vdd, plan, path="sampler.raw", fit=True):
         if reads[-1] > time[-1]:
             raise SimulationError(f"{path} ends before the last {output} decision")
         decisions = np.interp(reads, time, vector(raw, f"v({output})", path)) > half
+        if fit:
+            rises = np.array(plan.rises)[indices]
+            new_bit = decisions == rises
+            for edge_rises in (rises, ~rises):
+                if new_bit[edge_rises].all() or not new_bit[edge_rises].any():
+                    raise SimulationError(f"{path}: the {phase} slicer's decisions do not bracket its "
+                                          "sampling instant; the vernier misses it")
         slicer = "xeven" if phase == "even" else "xodd"
         aperture = integration_window(time, vector(raw, f"v(xsamp.{slicer}.xp)", path),
                                       vector(raw, f"v(xsamp.{slicer}.xn)", path), clocks, vdd)
@@ -811,12 +818,16 @@ def fit_corner(corner, folder, process=""):
     # fine tables and combined codes at nominal
     condition = conditions()[0]
     work = folder / condition.name
-    _, fit.cpu_s["fine_nominal"] = run(fine_deck(corner, condition), work, "fine_nominal", ["fine.raw"])
+    _, fit.cpu_s["fine_nominal"] = run(fine_deck(corner, condition, slowness), work, "fine_nominal", ["fine.raw"])
     for key, value in fine_result(load_raw(work / "fine.raw"), condition.vdd, work / "fine.raw").items():
         fit.put(key, value, "fine_nominal")
     _, fit.cpu_s["check_nominal"] = run(check_deck(corner, condition), work, "check_nominal", ["check.raw"])
     for key, value in check_result(load_raw(work / "check.raw"), condition.vdd, work / "check.raw").items():
         fit.put(key, value, "check_nominal")
+    for line, fine, (coarse_code, fine_code) in (("dcdl", "dcdl_fine_s", CHECK_LINE),
+                                                  ("dcdl_q", "dcdl_q_fine_s", CHECK_SEGMENT)):
+        table = fit.values[f"{line}_coarse_s"][coarse_code] + fit.values[fine][fine_code]
+        fit.put(f"check_{line}_error_s", table - fit.values[f"check_{line}_s"], "check_nominal")
 
     # ladder, termination, small signal and noise
     log, fit.cpu_s["preamp_nominal"] = run(preamp_deck(corner, condition), work, "preamp_nominal")
@@ -832,13 +843,21 @@ def fit_corner(corner, folder, process=""):
     coarse = sampler_result(load_raw(work / "sampler.raw"), corner, condition.vdd, wide, fit=False)
     centre = _transition_offset(coarse, wide)
     samplers = {}
-    runs = [(condition, "nominal", 0, 0) for condition in conditions()[:1]]
+    runs = [(conditions()[0], "nominal", 0, 0), (conditions()[0], "trim", TRIM_PROBE, -TRIM_PROBE)]
     runs += [(condition, condition.name, 0, 0) for condition in conditions()[1:]]
-    runs += [(conditions()[0], "trim", TRIM_PROBE, -TRIM_PROBE)]
     for condition, tag, trim_even, trim_odd in runs:
         work = folder / condition.name
         span = TRIM_SPAN_S if trim_even else NARROW_SPAN_S
-        plan = vernier_plan(centre, span, NARROW_COUNT, trim_even, trim_odd)
+        middle = centre
+        if tag in ("low", "hot"):
+            # The clock buffer and the slicer slow down together, so the
+            # transition that lands on t_s moves with the clock buffer's drift.
+            nominal = samplers["nominal"]
+            instant = np.mean([nominal[phase]["instant_s"] for phase in ("even", "odd")])
+            ratio = by_condition[tag]["clkbuf_s"] / by_condition["nominal"]["clkbuf_s"]
+            middle = centre + (instant + by_condition["nominal"]["clkbuf_s"]) * (ratio - 1)
+            span = DRIFT_SPAN_S
+        plan = vernier_plan(middle, span, NARROW_COUNT, trim_even, trim_odd)
         name = f"sampler_{tag}"
         _, fit.cpu_s[name] = run(sampler_deck(corner, condition, plan, vref_tap), work, name, ["sampler.raw"])
         samplers[tag] = sampler_result(load_raw(work / "sampler.raw"), corner, condition.vdd, plan)
@@ -854,6 +873,10 @@ def fit_corner(corner, folder, process=""):
         fit.put(f"slicer_{phase}_instant_range_s", sampler[phase]["instant_range_s"], "sampler_nominal")
     instants = [np.mean([samplers[tag][phase]["instant_s"] for phase in ("even", "odd")])
                 for tag in ("nominal", "low", "hot")]
+    for tag in ("low", "hot"):
+        for phase in ("even", "odd"):
+            fit.put(f"slicer_{phase}_instant_range_{tag}_s", samplers[tag][phase]["instant_range_s"],
+                    f"sampler_{tag}")
     alpha_v, alpha_t = drift(*instants)
     fit.put("slicer_instant_s", instants[0], "sampler_nominal")
     fit.put("slicer_instant_alpha_v", float(alpha_v), "sampler_nominal, sampler_low")

@@ -152,3 +152,9 @@ def test_vernier_gives_each_slicer_both_edges():
     levels = [level for _, level in steps]
     assert all(a != b for a, b in zip(levels, levels[1:]))
     assert len(steps) == 8 + 4
+
+
+def test_slicer_fit_outside_its_search_fails():
+    grid, y, clocks, decisions = slicer_case(290e-12, 0.0)
+    with pytest.raises(SimulationError):
+        fits.fit_slicer(grid, y, clocks, decisions, np.arange(0, 250e-12, 1e-12), 20e-12)
