@@ -65,21 +65,28 @@ LEAST_RISE = 0.5
 # -----------------------------------------------------------------------------
 
 def sweep_codes():
-    """Measured (coarse, fine) codes in run order, coarse never falling.
+    """(coarse, fine) codes in run order, coarse never falling.
 
-    The first and the last code are unmeasured lead-in and trailing edges.
-    The run starts with every fine load
-    on, so that each load is later switched at the phase it was left in and
-    no floating capacitor shares charge with the tail.
+    A code that appears twice in a row is measured on its second edge. The
+    first edge after the start, and after each change from an even to an odd
+    coarse code, runs slower by up to 2 ps at the typical corner, because
+    the new turn cell has not yet seen a falling edge. A change from an odd
+    code lets a falling edge through before the next rising one, so it needs
+    no spare edge. The run starts with every fine load on, so that each load
+    is later switched at the phase it was left in and no floating capacitor
+    shares charge with the tail.
     """
     codes = [(0, FINE - 1), (0, FINE - 1), (0, 0)]
     for coarse in range(1, COARSE):
         if coarse == REFERENCE_COARSE:
-            codes += [(coarse, fine) for fine in range(FINE)]
+            group = [(coarse, fine) for fine in range(FINE)]
         elif coarse < REFERENCE_COARSE or coarse % 2:
-            codes += [(coarse, 0), (coarse, FINE - 1)]
+            group = [(coarse, 0), (coarse, FINE - 1)]
         else:
-            codes.append((coarse, 0))
+            group = [(coarse, 0)]
+        if coarse % 2:
+            group = group[:1] + group
+        codes += group
 
     # The last edge is followed by one more, because the edges behind a
     # measured edge move its delay by about 1 ps on the longest codes.
@@ -413,7 +420,7 @@ def sweep_run(corner, folder, period_s, timing, codes):
     raw, cpu_s = run_line(text, folder, "sweep")
     delays = edge_delays(raw["time"], raw["v(in)"], raw["v(edge)"], corner.vdd, len(codes))
     measured = {}
-    for code, delay in zip(codes[1:-1], delays[1:-1]):
+    for code, delay in zip(codes[:-1], delays[:-1]):
         measured[code] = float(delay)
     return measured, cpu_s
 

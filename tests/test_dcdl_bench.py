@@ -43,12 +43,17 @@ def linear_table(coarse_step=110e-12, fine_step=6.5e-12, offset=500e-12):
 def test_sweep_covers_coarse_part_profile_and_checks():
     codes = bench.sweep_codes()
     bench.check_sequence(codes)
-    measured = set(codes[1:-1])
+    measured = set(codes[:-1])
     assert all((coarse, 0) in measured for coarse in range(bench.COARSE))
     assert all((bench.REFERENCE_COARSE, fine) in measured for fine in range(bench.FINE))
     checks = [code for code in measured if code[1] and code[0] != bench.REFERENCE_COARSE]
     assert len(checks) >= 16
-    assert len(codes) - 2 == len(measured)
+
+    # every measured edge follows one at its own coarse code or at an odd one
+    for index in range(1, len(codes) - 1):
+        spare = codes[index + 1] == codes[index] and index + 1 < len(codes) - 1
+        if not spare:
+            assert codes[index - 1][0] == codes[index][0] or codes[index - 1][0] % 2 == 1
     assert codes[0] == codes[1] and codes[-1] == codes[-2]
 
 
@@ -115,7 +120,7 @@ def test_edge_delays_fail_on_glitch_or_lost_edge():
 
 def test_table_is_coarse_part_plus_fine_profile_and_prints_check_error():
     full = linear_table()
-    measured = {code: full[code] for code in bench.sweep_codes()[1:-1]}
+    measured = {code: full[code] for code in bench.sweep_codes()[:-1]}
     measured[(20, 0)] += 1e-12
     measured[(21, 15)] += 0.3e-12
     delays, checks = bench.delay_table(measured)
@@ -128,7 +133,7 @@ def test_table_is_coarse_part_plus_fine_profile_and_prints_check_error():
 
 def test_table_needs_every_coarse_code():
     full = linear_table()
-    measured = {code: full[code] for code in bench.sweep_codes()[1:-1] if code != (9, 0)}
+    measured = {code: full[code] for code in bench.sweep_codes()[:-1] if code != (9, 0)}
     with pytest.raises(ValueError):
         bench.delay_table(measured)
 
