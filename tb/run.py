@@ -79,8 +79,9 @@ def unknown_count(path):
 # Build and run
 # -----------------------------------------------------------------------------
 
-def run(folder, module, testcase=None, extra_env=None):
+def run(folder, module, testcase=None, extra_env=None, figures=None):
     folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
     build = folder / "sim_build"
     runner = get_runner("icarus")
     runner.build(
@@ -93,7 +94,8 @@ def run(folder, module, testcase=None, extra_env=None):
         log_file=folder / "build.log",
     )
 
-    env = {"PYTHONPATH": os.pathsep.join([str(ROOT / "tb"), str(ROOT)]), "LOGIC_BENCH_DIR": str(folder)}
+    env = {"PYTHONPATH": os.pathsep.join([str(ROOT / "tb"), str(ROOT)]), "LOGIC_BENCH_DIR": str(folder),
+           "LOGIC_FIGURES": str(figures or folder / FIGURES_FILE)}
     env.update(extra_env or {})
     results = folder / "results.xml"
     if results.exists():

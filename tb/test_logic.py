@@ -15,6 +15,10 @@ from analog import ModelAnalog
 from plant import DQ_COUNT, IdealAnalog, Plant, Lane, Conditions, collect_words, read_codes
 
 ROOT      = Path(__file__).resolve().parent.parent
+
+# settling and measuring time at each grid point
+GRID_SETTLE_NS  = 15000.0
+GRID_MEASURE_NS = 5000.0
 MODEL_FIT = os.environ.get("LOGIC_MODEL_FIT", str(ROOT / "tests" / "cases" / "model_fit_tt.json"))
 
 # register offsets
@@ -409,12 +413,14 @@ def sample_summary(plant, since=0):
 
 
 def record(name, value):
-    with open(bench_folder() / "figures.txt", "a") as handle:
+    with open(os.environ.get("LOGIC_FIGURES", bench_folder() / "figures.txt"), "a") as handle:
         handle.write(f"{name} = {value:.6g}\n")
 
 
 def model_plant(**options):
     from rx.model import plant_from_file
+    options.setdefault("gbps", float(os.environ.get("LOGIC_MODEL_GBPS", "1.6")))
+    options.setdefault("vddq", float(os.environ.get("LOGIC_MODEL_VDDQ", "0.6")))
     return plant_from_file(MODEL_FIT, **options)
 
 
@@ -620,3 +626,26 @@ async def centring_with_duty_error_and_skew(dut):
     record("centring_offset_ps", centre)
     assert abs(centre) <= max(step_ps, 1.0), f"mean sampling error {centre:.1f} ps after centring, fine step {step_ps:.1f} ps"
     assert errors == 0, f"{errors} PRBS errors after centring"
+
+
+@cocotb.test()
+async def tracking_settled_grid(dut):
+    """Trained at 1.2 V and 27 C, then held at each point of the supply and
+    temperature grid with 25% reads until settled."""
+    lane = model_lane(seed=25)
+    apb, plant, status, cycles = await trained_lane(dut, lane)
+    assert status & 0xF == STATUS_DONE, f"training ended with status {status & 0xF}"
+    worst = 0.0
+    where = None
+    for vdd in (1.14, 1.2, 1.26):
+        for temp in (-40.0, 27.0, 105.0):
+            plant.conditions = Conditions(vdd=lambda time_ns, vdd=vdd: vdd, temp=lambda time_ns, temp=temp: temp)
+            await run_traffic(dut, plant, GRID_SETTLE_NS, traffic=0.25)
+            since = len(plant.samples)
+            await run_traffic(dut, plant, GRID_MEASURE_NS, traffic=0.25)
+            point = worst_sample_ps(plant, since)
+            if point > worst:
+                worst, where = point, (vdd, temp)
+    record("tracking_grid_ps", worst)
+    assert_no_open_coarse_change(plant)
+    assert worst <= 40, f"worst settled sampling error {worst:.1f} ps at {where[0]} V and {where[1]} C"

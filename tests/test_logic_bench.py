@@ -63,3 +63,33 @@ def test_unknown_count(tmp_path):
             unknown_count(write(tmp_path, text, "unknown.txt"))
     with pytest.raises(BenchError):
         unknown_count(tmp_path / "absent.txt")
+
+
+# -----------------------------------------------------------------------------
+# Model bench figures
+# -----------------------------------------------------------------------------
+
+from model_bench import read_figures, worst_tracking  # noqa: E402
+
+
+def test_worst_tracking_in_both_orders(tmp_path):
+    low_first = write(tmp_path, "tracking_grid_ps = 12.5\ntracking_bursty_ps = 31\ntracking_stream_ps = 20\n", "a.txt")
+    high_first = write(tmp_path, "tracking_grid_ps = 31\ntracking_bursty_ps = 12.5\ntracking_stream_ps = 20\n", "b.txt")
+    assert worst_tracking(read_figures(low_first)) == 31
+    assert worst_tracking(read_figures(high_first)) == 31
+
+
+def test_tracking_figure_missing_fails(tmp_path):
+    with pytest.raises(BenchError):
+        worst_tracking(read_figures(write(tmp_path, "tracking_grid_ps = 12\n", "c.txt")))
+
+
+@pytest.mark.parametrize("text", ["tracking_grid_ps 12\n", "tracking_grid_ps = twelve\n"])
+def test_garbled_figures_fail(tmp_path, text):
+    with pytest.raises(BenchError):
+        read_figures(write(tmp_path, text, "d.txt"))
+
+
+def test_missing_figures_fail(tmp_path):
+    with pytest.raises(BenchError):
+        read_figures(tmp_path / "absent.txt")
