@@ -58,6 +58,11 @@ is armed 1 ns before its first preamble edge.
      - 73.2
      - 86.3
 
+The standard-cell gate on a copy of the same bench at tt (run
+build/signoff/gate-old-tt) passed the same counts with 168 uA of supply
+current, and its run took 77 CPU s against 34 s for the hand-written gate.
+Both runs include the strobe receiver.
+
 3. Start-up state
 -----------------
 
