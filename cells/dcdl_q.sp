@@ -6,14 +6,14 @@
 * Gates
 * -----------------------------------------------------------------------------
 
-.subckt dcdl_q_nand y a b vdd vss wn=0.5u wp=0.5u
-xmp1  y  a  vdd  vdd  sg13_lv_pmos  w={wp}  l=0.13u
-xmp2  y  b  vdd  vdd  sg13_lv_pmos  w={wp}  l=0.13u
-xmn1  y  a  mid  vss  sg13_lv_nmos  w={wn}  l=0.13u
-xmn2  mid b  vss  vss  sg13_lv_nmos  w={wn}  l=0.13u
+.subckt dcdl_q_nand y a b vdd vss wn=0.3u wp=0.3u
+xmp1  y    a  vdd  vdd  sg13_lv_pmos  w={wp}  l=0.13u
+xmp2  y    b  vdd  vdd  sg13_lv_pmos  w={wp}  l=0.13u
+xmn1  y    a  mid  vss  sg13_lv_nmos  w={wn}  l=0.13u
+xmn2  mid  b  vss  vss  sg13_lv_nmos  w={wn}  l=0.13u
 .ends dcdl_q_nand
 
-.subckt dcdl_q_inv y a vdd vss wn=0.3u wp=0.45u
+.subckt dcdl_q_inv y a vdd vss wn=0.15u wp=0.22u
 xmp   y  a  vdd  vdd  sg13_lv_pmos  w={wp}  l=0.13u
 xmn   y  a  vss  vss  sg13_lv_nmos  w={wn}  l=0.13u
 .ends dcdl_q_inv
@@ -26,15 +26,16 @@ xmn   y  a  vss  vss  sg13_lv_nmos  w={wn}  l=0.13u
 * before it. The cell just past the turn point then holds its return output
 * high, which a plain one-hot select would leave to the parity of the tail.
 .subckt dcdl_q_cell in fwd rin rout sel selb_prev selb vdd vss
++ wfn=0.3u wfp=0.3u wbn=0.3u wbp=0.3u wrn=0.6u wrp=0.6u
 
 * select decode, static
-xsel   selb   sel   vdd  vss  dcdl_q_inv   wn=0.3u   wp=0.45u
-xturn  turn   selb  selb_prev  vdd  vss  dcdl_q_nand  wn=0.3u  wp=0.3u
+xsel   selb   sel   vdd  vss        dcdl_q_inv
+xturn  turn   selb  selb_prev  vdd  vss  dcdl_q_nand  wn=0.15u  wp=0.15u
 
 * forward, turn and return gates
-xfwd   fwd    in    selb  vdd  vss  dcdl_q_nand  wn=0.35u  wp=0.35u
-xbend  bend   in    turn  vdd  vss  dcdl_q_nand  wn=0.5u   wp=0.5u
-xret   rout   rin   bend  vdd  vss  dcdl_q_nand  wn=0.5u   wp=0.5u
+xfwd   fwd    in    selb  vdd  vss  dcdl_q_nand  wn={wfn}  wp={wfp}
+xbend  bend   in    turn  vdd  vss  dcdl_q_nand  wn={wbn}  wp={wbp}
+xret   rout   rin   bend  vdd  vss  dcdl_q_nand  wn={wrn}  wp={wrp}
 
 * estimated wire load
 cwf    fwd    vss   0.5f
@@ -45,61 +46,55 @@ cwr    rout   vss   0.5f
 * Fine load
 * -----------------------------------------------------------------------------
 
-* Transmission gate onto an accumulation-mode PMOS capacitor with its n-well
-* tied to vss, so that its value stays flat over the whole swing.
-.subckt dcdl_q_fine node en vdd vss wc=0.16u
-xinv   enb    en    vdd  vss  dcdl_q_inv   wn=0.15u  wp=0.22u
-xmsn   node   en    cap  vss  sg13_lv_nmos  w=0.15u  l=0.13u
-xmsp   node   enb   cap  vdd  sg13_lv_pmos  w=0.15u  l=0.13u
-xmc    vss    cap   vss  vss  sg13_lv_pmos  w={wc}    l=0.5u
+* The switch is a transmission gate 0.55 um wide, so its resistance stays
+* small against the edge at ss. A narrower gate let the fine range fall about
+* 6% further behind the coarse step at ss than at ff. The capacitor is a PMOS
+* with its n-well at vss (depletion over the lower half of the swing), whose
+* value rises slightly at ss and keeps the fine range in step with the gates.
+.subckt dcdl_q_fine node en vdd vss
+xinv   enb    en    vdd  vss  dcdl_q_inv
+xmsn   node   en    cap  vss  sg13_lv_nmos  w=0.55u  l=0.13u
+xmsp   node   enb   cap  vdd  sg13_lv_pmos  w=0.55u  l=0.13u
+xmc    vss    cap   vss  vss  sg13_lv_pmos  w=0.82u  l=0.3u
 .ends dcdl_q_fine
-
-* -----------------------------------------------------------------------------
-* Output tail with fine loads
-* -----------------------------------------------------------------------------
-
-.subckt dcdl_q_tail ret out fine14 fine13 fine12 fine11 fine10 fine9 fine8
-+ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vdd vss
-
-xinv1  mid    ret   vdd  vss  dcdl_q_inv   wn=0.6u   wp=0.9u
-xinv2  out    mid   vdd  vss  dcdl_q_inv   wn=2u     wp=3u
-
-xf0    ret    fine0   vdd  vss  dcdl_q_fine  wc=0.12u
-xf1    mid    fine1   vdd  vss  dcdl_q_fine  wc=0.28u
-xf2    ret    fine2   vdd  vss  dcdl_q_fine  wc=0.12u
-xf3    mid    fine3   vdd  vss  dcdl_q_fine  wc=0.28u
-xf4    ret    fine4   vdd  vss  dcdl_q_fine  wc=0.12u
-xf5    mid    fine5   vdd  vss  dcdl_q_fine  wc=0.28u
-xf6    ret    fine6   vdd  vss  dcdl_q_fine  wc=0.12u
-xf7    mid    fine7   vdd  vss  dcdl_q_fine  wc=0.28u
-xf8    ret    fine8   vdd  vss  dcdl_q_fine  wc=0.12u
-xf9    mid    fine9   vdd  vss  dcdl_q_fine  wc=0.28u
-xf10   ret    fine10  vdd  vss  dcdl_q_fine  wc=0.12u
-xf11   mid    fine11  vdd  vss  dcdl_q_fine  wc=0.28u
-xf12   ret    fine12  vdd  vss  dcdl_q_fine  wc=0.12u
-xf13   mid    fine13  vdd  vss  dcdl_q_fine  wc=0.28u
-xf14   ret    fine14  vdd  vss  dcdl_q_fine  wc=0.12u
-
-* estimated wire load
-cwr    ret    vss   1f
-cwm    mid    vss   1f
-.ends dcdl_q_tail
 
 * -----------------------------------------------------------------------------
 * Segment
 * -----------------------------------------------------------------------------
 
+* Cell 0 returns straight onto the output, which carries the fine loads, so
+* the fixed path at code 0 is two gates (turn and return of cell 0). Only
+* rising edges set timing, and the falling edge stays within about 10 ps of
+* the rising one at code 0 to keep the duty cycle over four segments.
 .subckt dcdl_q in out sel3 sel2 sel1 sel0
 + fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vdd vss
 
 * coarse cells, cell 0 nearest the ports
-xc0   in     fwd1   ret1   ret0   sel0   vdd     selb0   vdd vss dcdl_q_cell
+* Cell 0's return gate drives the output, the next segment and a clkbuf. Its
+* turn gate is sized to it, and its forward gate is widened to take out of the
+* first coarse step the time the large turn gate saves at code 0.
+xc0   in     fwd1   ret1   out    sel0   vdd     selb0   vdd vss dcdl_q_cell
++ wfn=1.2u  wfp=1.2u  wbn=1u  wbp=0.8u  wrn=1.5u  wrp=1.5u
 xc1   fwd1   fwd2   ret2   ret1   sel1   selb0   selb1   vdd vss dcdl_q_cell
 xc2   fwd2   fwd3   ret3   ret2   sel2   selb1   selb2   vdd vss dcdl_q_cell
 xc3   fwd3   fwd4   vdd    ret3   sel3   selb2   selb3   vdd vss dcdl_q_cell
 
-* output tail and fine loads
-xtail ret0 out fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vdd vss dcdl_q_tail
+* fine loads on the output
+xf0   out    fine0   vdd  vss  dcdl_q_fine
+xf1   out    fine1   vdd  vss  dcdl_q_fine
+xf2   out    fine2   vdd  vss  dcdl_q_fine
+xf3   out    fine3   vdd  vss  dcdl_q_fine
+xf4   out    fine4   vdd  vss  dcdl_q_fine
+xf5   out    fine5   vdd  vss  dcdl_q_fine
+xf6   out    fine6   vdd  vss  dcdl_q_fine
+xf7   out    fine7   vdd  vss  dcdl_q_fine
+xf8   out    fine8   vdd  vss  dcdl_q_fine
+xf9   out    fine9   vdd  vss  dcdl_q_fine
+xf10  out    fine10  vdd  vss  dcdl_q_fine
+xf11  out    fine11  vdd  vss  dcdl_q_fine
+xf12  out    fine12  vdd  vss  dcdl_q_fine
+xf13  out    fine13  vdd  vss  dcdl_q_fine
+xf14  out    fine14  vdd  vss  dcdl_q_fine
 
 * estimated wire load
 cwo   out    vss  2f
