@@ -306,7 +306,7 @@ def line_result(raw, vdd, path="line.raw"):
 # -----------------------------------------------------------------------------
 
 FINE_START_S = 0.3e-9
-FINE_CODES   = [0, 3, 6, 9, 12, 15]
+FINE_CODES   = [0, 5, 10, 15]
 
 
 def clock_source(name, node, start_s, period_s, count, vdd_text="{vdd}"):
@@ -555,7 +555,8 @@ WIDE_SPAN_S     = 320e-12
 WIDE_COUNT      = 18
 NARROW_SPAN_S   = 80e-12
 NARROW_COUNT    = 16
-TRIM_PROBE      = 16
+TRIM_PROBE      = 10
+TRIM_COUNT      = 24
 TRIM_SPAN_S     = 120e-12
 DRIFT_SPAN_S    = 100e-12
 
@@ -857,7 +858,8 @@ def fit_corner(corner, folder, process=""):
             ratio = by_condition[tag]["clkbuf_s"] / by_condition["nominal"]["clkbuf_s"]
             middle = centre + (instant + by_condition["nominal"]["clkbuf_s"]) * (ratio - 1)
             span = DRIFT_SPAN_S
-        plan = vernier_plan(middle, span, NARROW_COUNT, trim_even, trim_odd)
+        count = TRIM_COUNT if trim_even else NARROW_COUNT
+        plan = vernier_plan(middle, span, count, trim_even, trim_odd)
         name = f"sampler_{tag}"
         _, fit.cpu_s[name] = run(sampler_deck(corner, condition, plan, vref_tap), work, name, ["sampler.raw"])
         samplers[tag] = sampler_result(load_raw(work / "sampler.raw"), corner, condition.vdd, plan)

@@ -439,6 +439,32 @@ class Plant:
         levels = np.convolve(bits, taps)[main:main + len(bits)]
         return (levels > self.threshold_v(codes.vref, offset_v)).astype(int)
 
+    # reference lock -----------------------------------------------------------
+
+    def lock(self, n1=2, vdd=NOMINAL_V, temp=NOMINAL_T, vref_code=26):
+        """Codes at both PD transitions, as training on the model would find them.
+
+        Stage 1 takes the PD1 transition (low to high for even N1) whose
+        sampling instant is nearest N1 UI after the strobe's rising crossing
+        at the pad. Stage 2 takes the first base code at which PD2 reads the
+        segments long.
+        """
+        codes = Codes(vref=vref_code)
+        votes = [self.pd1_vote(Codes(dcdl=code), vdd, temp) for code in range(self.line.codes)]
+        wanted = (0, 1) if n1 % 2 == 0 else (1, 0)
+        changes = [code for code in range(1, len(votes)) if (votes[code - 1], votes[code]) == wanted]
+        if not changes:
+            raise ValueError(f"PD1 has no transition for N1 = {n1} over the line")
+        target = n1 * self.ui_s + self._pad_strobe_s()
+        reach = [self.dqs_edge_s(Codes(dcdl=code), vdd, temp) + self.clkbuf.at(vdd, temp)
+                 + self.instant.at(vdd, temp) for code in changes]
+        codes.dcdl = changes[int(np.argmin([abs(instant - target) for instant in reach]))]
+        for base in range(self.segment.codes):
+            codes.dcdl_q = base
+            if self.pd2_vote(codes, vdd, temp) == 0:
+                return codes
+        raise ValueError("PD2 reads the segments short at every base code")
+
     # tracking ---------------------------------------------------------------
 
     def tracking_s(self, codes, points):
@@ -590,6 +616,12 @@ def main():
     print(f"stat_eye_width_ps = {stat_width * 1e12:.1f}    # estimate at 1e-12: Gaussian noise "
           f"{plant.sigma_n_v * 1e3:.2f} mV rms at the preamp output, jitter 2 ps rms, residual offset "
           f"+-{residual * 1e3:.2f} mV at the pad, trained Vref")
+    codes = plant.lock(vref_code=vref_code)
+    even, odd = plant.strobe_delays(codes, NOMINAL_V, NOMINAL_T)[0]
+    print(f"lock_dcdl_code = {codes.dcdl}    # model PD1 transition, N1 = 2")
+    print(f"lock_dcdl_q_code = {codes.dcdl_q}    # model PD2 transition")
+    print(f"sample_even_ps = {even * 1e12:.1f}    # at the lock codes, from the eye centre")
+    print(f"sample_odd_ps = {odd * 1e12:.1f}")
     if not (width > 0 and stat_width > 0):
         print("model: the model eye is closed", file=sys.stderr)
         return 1

@@ -158,3 +158,29 @@ def test_slicer_fit_outside_its_search_fails():
     grid, y, clocks, decisions = slicer_case(290e-12, 0.0)
     with pytest.raises(SimulationError):
         fits.fit_slicer(grid, y, clocks, decisions, np.arange(0, 250e-12, 1e-12), 20e-12)
+
+
+def fine_raw(delays_s, vdd=1.2):
+    time = np.arange(0, 2e-9, 1e-12)
+    raw = {"time": time}
+    for prefix, out in (("lin", "lout"), ("qin", "qout")):
+        for code, delay in zip(fits.FINE_CODES, delays_s):
+            raw[f"v({prefix}{code})"] = np.where(time > 0.3e-9, vdd, 0.0)
+            raw[f"v({out}{code})"] = np.where(time > 0.3e-9 + delay, vdd, 0.0)
+    return raw
+
+
+def test_fine_table_joins_measured_codes():
+    delays = [200e-12 + 7e-12 * code for code in fits.FINE_CODES]
+    table = fits.fine_result(fine_raw(delays), 1.2)["dcdl_fine_s"]
+    assert len(table) == 16
+    assert table[0] == pytest.approx(0, abs=1e-12)
+    assert table[7] == pytest.approx(49e-12, abs=1.5e-12)
+    assert table[15] == pytest.approx(105e-12, abs=1.5e-12)
+
+
+def test_fine_table_that_falls_fails():
+    delays = [200e-12 + 7e-12 * code for code in fits.FINE_CODES]
+    delays[3] = delays[2] - 5e-12
+    with pytest.raises(SimulationError):
+        fits.fine_result(fine_raw(delays), 1.2)

@@ -245,3 +245,11 @@ def test_prbs_is_clean_at_the_eye_centre_and_not_at_its_edge(plant):
         plant.faults[0] = model.DqFault()
     assert sum(a != b for a, b in zip(bits, decided)) > 10
     assert 400e-12 < width < plant.ui_s
+
+
+def test_lock_sits_on_both_pd_transitions(plant):
+    codes = plant.lock(n1=2)
+    assert plant.pd1_vote(codes, 1.2, 27) == 1
+    assert plant.pd1_vote(model.Codes(dcdl=codes.dcdl - 1), 1.2, 27) == 0
+    assert plant.pd2_vote(codes, 1.2, 27) == 0
+    assert plant.pd2_vote(model.Codes(dcdl_q=codes.dcdl_q - 1), 1.2, 27) == 1
