@@ -83,7 +83,7 @@ let code = 0
 while code < 64
   alterparam code = $&code
   reset
-  tran 1p 2.6n 0 2p
+  tran 1p 2.4n 0 5p
   meas tran seg trig v(ta) val=$vhalfs rise=1 targ v(tb) val=$vhalfs rise=1
   let sel_now = v(sel1)[0] + 2 * v(sel2)[0] + 3 * v(sel3)[0]
   let fine_now = v(fine0)[0] + v(fine7)[0] + v(fine14)[0]

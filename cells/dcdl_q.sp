@@ -55,7 +55,7 @@ cwr    rout   vss   0.5f
 xinv   enb    en    vdd  vss  dcdl_q_inv
 xmsn   node   en    cap  vss  sg13_lv_nmos  w=0.55u  l=0.13u
 xmsp   node   enb   cap  vdd  sg13_lv_pmos  w=0.55u  l=0.13u
-xmc    vss    cap   vss  vss  sg13_lv_pmos  w=0.82u  l=0.3u
+xmc    vss    cap   vss  vss  sg13_lv_pmos  w=0.65u  l=0.3u
 .ends dcdl_q_fine
 
 * -----------------------------------------------------------------------------
