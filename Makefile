@@ -6,7 +6,7 @@ PYTHON  ?= .venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv test pytest signoff lane plots clean
+.PHONY: all venv test pytest signoff lane model-case plots clean
 
 all: venv rtl
 
@@ -47,6 +47,11 @@ signoff: all
 # rate is pinned here to run the typical corner alone.
 lane: all
 	signoff sim signoff/rx.toml lane --corner tt --at gbps=1.6
+
+# Model parameters at tt for the logic bench, from the model bench's fits
+model-case: all
+	signoff sim signoff/rx.toml model --corner tt --out build/signoff/model-case
+	$(PYTHON) tb/fit_case.py build/signoff/model-case/spec/model/tt/model_fit.json tests/cases/model_fit_tt.json
 
 plots: all
 	$(PYTHON) -m rx.channel --plot doc/plots/channel_loss.png

@@ -50,7 +50,8 @@ def case_results(results_xml, selected=None):
         skipped = list(case.iter("skipped"))
         if skipped:
             raise BenchError(f"case {name} was skipped, and a skipped case is not a pass")
-        message = "; ".join((problem.get("message") or problem.text or "failed").strip() for problem in problems)
+        message = "; ".join((problem.get("error_msg") or problem.get("message") or problem.text or "failed")
+                            .strip().splitlines()[0] for problem in problems)
         cases.append((name, not problems, message))
     if not cases:
         raise BenchError(f"results file {path} holds no test case")
@@ -117,6 +118,7 @@ def run(folder, module, testcase=None, extra_env=None, figures=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--case", action="append", help="run these cases alone")
+    parser.add_argument("--require-pass", action="store_true", help="exit non-zero when a case fails")
     arguments = parser.parse_args(argv)
 
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
@@ -141,7 +143,7 @@ def main(argv=None):
     print(f"failures = {len(failures)}")
     if unknown is not None:
         print(f"unknown_outputs = {unknown}")
-    return 0
+    return 1 if arguments.require_pass and failures else 0
 
 
 if __name__ == "__main__":

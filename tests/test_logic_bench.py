@@ -13,7 +13,7 @@ from run import BenchError, case_results, unknown_count  # noqa: E402
 
 RESULTS = """<testsuites><testsuite name="all">
 <testcase name="registers" classname="test_logic"/>
-<testcase name="tracking" classname="test_logic"><failure message="dither 3 steps"/></testcase>
+<testcase name="tracking" classname="test_logic"><failure error_type="AssertionError" error_msg="dither 3 steps&#10;assert 3 &lt;= 1"/></testcase>
 <testcase name="reset" classname="test_logic"><error message="crashed"/></testcase>
 </testsuite></testsuites>
 """
