@@ -1,22 +1,151 @@
 Lane CPU time
 =============
 
-The first transistor lane took about 45 s of CPU for each simulated
-nanosecond at the typical corner, against the one second a bit (about 1.6 s/ns)
-of the plan's estimate. The lane holds about 2,170 devices after flattening,
-and the kit's PSP model costs 15 to 18 us of CPU for each device and Newton
-iteration, whether or not the device switches. The deserialiser (736 devices)
-and the gate (344) were built from the kit's standard cells, whose flip-flops
-carry scan, reset and output buffers.
+1. Cost of a transistor run
+---------------------------
 
-Three changes were made. The operating point of the whole lane (150 s) was
-replaced by ``uic`` with an idle lead-in, the time-step ceiling went from 10 to
-20 ps, and the truncation check was relaxed (trtol 40, reltol 5e-3). The lane
-then ran at about 19 s/ns. Hand-written flip-flops in the deserialiser and the
-gate are the next step, because the device count sets the cost of every
-iteration.
+The lane's transistor run costs the number of Newton iterations times the
+devices evaluated in each. The lane holds about 2,040 PSP devices after the
+hand-written gate (155) and deserialiser (258), and the kit's PSP model costs
+15 to 18 us of CPU for each device and iteration, whether or not the device
+switches. Device evaluation took 84 to 89 % of the runs below, the matrix
+factor and solve most of the rest.
 
-The deserialiser now uses hand-written single-phase flip-flops, 296 devices
-in place of 736, and the lane's transistor run at tt fell from 12.2 to
-8.5 CPU s a bit (2,302 CPU s for the 213.75 ns deck of the schematic, in
-the lane bench of ``signoff sim signoff/rx.toml lane --corner tt``). The gate is next.
+The first lane (about 2,170 devices) took 45 s of CPU for each simulated
+nanosecond. Starting from ``uic`` instead of an operating point, a 20 ps step
+ceiling and hand-written flip-flops in the deserialiser brought it to
+8.5 CPU s a bit at the typical corner.
+
+2. Truncation check with XSPICE devices
+---------------------------------------
+
+The lane deck asked for ``trtol=40``, but ngspice cuts trtol to 1 in any deck
+that holds XSPICE devices (here the bridges into rx_deser2) unless ``set
+xtrtol`` is given, and prints "Reducing trtol to 1" in the log. The lane then
+took 1.6 times the iterations of trtol 7 and rejected 19 % of its time points.
+The lane now sets ``xtrtol=7`` and fails unless the log confirms the override.
+The block runs of the training hold no XSPICE devices and keep trtol 40.
+
+3. Solver settings measured
+---------------------------
+
+Every setting was run on the same short lane deck (one 32-bit burst, 39.4 ns,
+old gate netlist, fixed tt codes) and compared against a reference run with
+trtol 1, reltol 1e-3 and a 5 ps ceiling. Unless the table says otherwise, a
+run used trap, reltol 5e-3 and a 20 ps ceiling. The table below gives the
+ngspice statistics (``rusage``) and the shift of the strobe path's rising
+edges at dqs_edge and at the last stage 2 tap, against that reference. CPU
+figures carry about 10 % of scatter from the load on the machine. All runs
+were error-free.
+
+=======================================  ======  ========  ==========  =========  =====  ============  =========
+Settings                                 Points  Rejected  Iterations  Per point  CPU s  dqs_edge, ps  tap_d, ps
+=======================================  ======  ========  ==========  =========  =====  ============  =========
+trtol cut to 1 by ngspice (old lane)      3,954       737      13,322       4.14    449          +3.4       +6.4
+xtrtol 7                                  2,272         9       8,267       3.65    295          +5.5      +10.5
+xtrtol 7, KLU                             2,272         9       8,267       3.65    240          +5.5      +10.5
+xtrtol 3, KLU                             2,500        97       8,877       3.69    264          +4.8       +9.2
+xtrtol 7, KLU, abstol 1e-10, vntol 1e-4   2,272         9       7,990       3.53    247          +5.5      +10.5
+xtrtol 7, KLU, abstol 1e-9, vntol 1e-3    2,272         9       7,683       3.40    213          +5.5      +10.5
+xtrtol 7, gear, maxord 2, KLU             2,414        60       8,829       3.75    273         +13.5      +30.3
+xtrtol 7, 40 ps ceiling                   1,352        25       5,953       4.49    185         +13.3      +32.9
+xtrtol 7, 100 ps ceiling                  1,050        55       5,386       5.41    173         +33.1      +66.5
+trtol 7, no bridges and no rx_deser2      2,272         9       8,258       3.65    285          +5.5      +10.5
+=======================================  ======  ========  ==========  =========  =====  ============  =========
+
+The step ceiling sets the timing error of the strobe path, because every
+inverter edge of the delay lines gets only one or two time points. A 40 ps
+ceiling moved tap_d by 33 ps and flipped PD2's decision, and 100 ps moved
+both sampling instants by about 30 ps. The ceiling stays at 20 ps, the same
+as in the training runs, so the lane sees the strobe path as its training
+did. Against the old lane setting (trtol cut to 1), xtrtol 7 moves dqs_edge
+by 2.1 ps and the sampling instants by 2.0 ps (even) and 3.2 ps (odd).
+
+KLU changes no time point and saves about a fifth of the CPU. In the training
+it moved no stage 1 delay by more than 1 fs. The looser abstol and vntol save
+3 % of the iterations with no edge moving by more than 0.1 ps. The bridges
+and the co-simulated rx_deser2 add no time points.
+
+The lane runs trap with xtrtol 7, reltol 5e-3, abstol 1e-10, vntol 1e-4, KLU
+and a 20 ps ceiling. The training runs add KLU to their trap, trtol 40,
+reltol 5e-3 and 20 ps ceiling. The setting with abstol 1e-9 and vntol 1e-3
+saves another 4 % of the iterations, but it was measured after the full run
+of section 6 and is not in use.
+
+4. Reference start
+------------------
+
+With ``uic`` the reference started from zero and settled through the tap
+switch and the 1 pF decoupling with a time constant of about 2.2 ns, so it
+was 41 to 44 mV short of its 180 mV at the first preamble, 5 ns in. An
+``.ic`` on vref alone did not hold, because the kit's MIM capacitor sits
+behind a 55 mohm resistor and its inner node started at zero. Both nodes now
+start at the tap voltage from the reference run, and the lane prints the
+shortfall at the first preamble (vref_shortfall_mv).
+
+5. Training runs
+----------------
+
+The searches now run one deck at a time, start from guesses taken at the
+typical corner, and stop each stage 1 run once its last PD1 clock edge can
+have passed. The table below compares the training of the full lane run at
+tt before (two decks at a time, old gate) with a training run of the current
+netlist (``lanecal`` bench, one deck at a time). Both found N1 of 2, a
+1,143 ps lock delay, dcdl_q code 8 and trims of +1.
+
+=========  ==================================  ===============================================  =====
+Phase      Before                              Now                                              CPU s
+=========  ==================================  ===============================================  =====
+reference  one operating point                 one operating point                                0.8
+trims      8 runs, bisection                   2 runs, steps out from zero, then bisection        8.4
+stage 1    15 runs of 14.5 to 20 ns            5 runs of 10.2 to 10.6 ns                        119.5
+stage 2    8 runs of 11.25 ns                  3 runs of 8.75 ns                                 51.3
+total      859 CPU s, two decks at a time                                                       180.1
+=========  ==================================  ===============================================  =====
+
+Stage 1 aims the PD1 clock 0.3 UI ahead of the lock crossing, which is the
+slicer's sampling delay at tt, reaches it by a secant from code 0 with a
+guessed slope of 7 ps a code, brackets PD1's transition with steps that
+double from 0.05 UI, and bisects. Stage 2 extrapolates from code 0 with a
+guessed 28 ps a code and interpolates once a code reaches the period. The
+first stage 1 run at the current netlist stopped before its last clock edge,
+because the stop time left out the 0.43 ns flight of driver and channel, so
+every run was repeated once. The margin now covers the flight. The repeated
+runs, 1.6 ns longer, gave the same delays to 1 fs. Averaging strobe edges 2
+to 4 instead of 2 to 6 moves a stage 1 delay by 0.2 ps or less, and the
+stage 2 delay is the same on every edge to 0.1 ps, so the shorter runs move
+no lock point.
+
+6. Full lane at tt
+------------------
+
+The whole lane bench was run once at tt after these changes (``signoff sim``
+of the lane bench at 1.6 Gb/s, schematic, hand-written gate and the
+deserialiser of that day, run folder ``build/signoff/lane-work``). The table
+below compares it with the same bench run before them
+(``build/signoff/rx.sim.lane``), which still had the standard-cell gate.
+
+====================================  ===================  =================
+Figure                                Before               After
+====================================  ===================  =================
+errors, bits, words                   0, 272, 17           0, 272, 17
+transistor run, CPU s a bit           8.46                 4.44
+transistor run, CPU s                 2,302                1,207
+time points accepted, rejected        17,742, not printed  12,190, 13
+Newton iterations, a time point       not printed          47,422, 3.89
+training runs, CPU s                  859                  207
+energy, pJ/bit (DQ, strobe)           3.49 (1.08, 2.41)    3.39 (1.08, 2.32)
+eye width, preamp and pad, ps         571, 583             571, 584
+even and odd sampling instant, ps     +24.2, +8.5          +24.6, +11.2
+slicer delay from training, ps        181                  179
+vref short at the first preamble, mV  not printed          1.7
+codes: N1, dcdl, dcdl_q, tap, trims   2, 55, 8, 26, +1     2, 63, 8, 26, +1
+====================================  ===================  =================
+
+The bench took 25 minutes of wall time on one core. The transistor run meets
+the budget of 5 CPU s a bit but not the aim of 2, and the bench as a whole
+(1,414 CPU s) fits its 25 minutes. About 600 of the lane's devices never
+switch at the typical codes: the 28 dcdl coarse cells beyond the turn (504),
+the 63 open switches of the reference ladder and PD1's idle odd slicer (49).
+They cost the same for each iteration as the devices that do switch, and they
+are the next step toward the aim.
