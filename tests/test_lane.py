@@ -457,3 +457,13 @@ def test_reference_starts_vref_and_its_capacitor_at_the_tap():
     text = reference(Codes(vref_select=26, vref_v=0.18188))
     assert ".ic v(vref)=0.18188 v(xvref.xcdec.1)=0.18188" in text
     assert ".ic" not in reference(Codes(vref_select=26))
+
+
+def test_lane_stops_eight_ui_after_the_last_postamble():
+    from rx.lane import lane_stop_s
+    from rx.stimulus import build_stream
+    stream = build_stream(burst_bits=(16, 256))
+    assert lane_stop_s(stream) == pytest.approx(stream.bursts[-1].end_s + 8 * 625e-12)
+    assert lane_stop_s(stream) < stream.stop_s
+    # the last word was flagged 1.25 ns after the postamble in the tt lane
+    assert lane_stop_s(stream) > stream.bursts[-1].end_s + 2.5e-9
