@@ -465,5 +465,5 @@ def test_lane_stops_eight_ui_after_the_last_postamble():
     stream = build_stream(burst_bits=(16, 256))
     assert lane_stop_s(stream) == pytest.approx(stream.bursts[-1].end_s + 8 * 625e-12)
     assert lane_stop_s(stream) < stream.stop_s
-    # the last word was flagged 1.25 ns after the postamble in the tt lane
-    assert lane_stop_s(stream) > stream.bursts[-1].end_s + 2.5e-9
+    # the last word was flagged 2.5 ns after the postamble in the tt lane
+    assert lane_stop_s(stream) > stream.bursts[-1].end_s + 4e-9
