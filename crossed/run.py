@@ -17,9 +17,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# longest first, so the two delay lines do not finish last
-BENCHES = ["dcdl", "deser", "offset", "sampler", "pd2", "dcdl_q", "dqs_gate", "dqs_rx", "clkbuf"]
+# longest first, so the delay lines do not finish last
+BENCHES = ["dcdl_q", "dcdl", "deser", "sampler", "offset", "pd2", "dqs_gate", "dqs_rx", "clkbuf"]
 CORNERS = ["ss_cold", "ff_hot_low", "tt_wcs", "tt_bcs"]
+
+# The crossings of process with supply and temperature run ahead of the
+# typical ones, which differ from tt only in the kit's passives.
+FIRST_CORNERS = ["ss_cold", "ff_hot_low"]
 
 POINT = re.compile(r"^(?P<bench>\w[\w-]*) (?P<corner>\w+): (?P<text>.*)$")
 FIGURES = re.compile(r"^\w+=\S+(?:, \w+=\S+)*$")
@@ -219,7 +223,7 @@ def provenance(root, commit):
     return {"commit": head.stdout.strip(), "root": str(root), "uncommitted": dirty.splitlines()}
 
 
-def run_all(points, root, config_path, out, jobs, stop_at, origin):
+def run_all(order, root, config_path, out, jobs, stop_at, origin):
     logs = out / "logs"
     logs.mkdir(parents=True, exist_ok=True)
     waiting, running = list(points), {}
@@ -293,10 +297,11 @@ def results(out, points, config, root):
 
 
 def table(rows):
-    lines = ["| Bench | Corner | Result | Figures | Reason |", "|---|---|---|---|---|"]
+    lines = ["| Bench | Corner | Result | Figures | Reason | Commit |", "|---|---|---|---|---|---|"]
     for row in rows:
         figures = " ".join(f"{name}={short(value)}" for name, value in row["figures"].items())
-        lines.append(f"| {row['bench']} | {row['corner']} | {row['result']} | {figures} | {'; '.join(row['reasons'])} |")
+        lines.append(f"| {row['bench']} | {row['corner']} | {row['result']} | {figures} | {'; '.join(row['reasons'])} "
+                     f"| {row.get('commit', '')[:7]} |")
     return "\n".join(lines) + "\n"
 
 
@@ -324,13 +329,14 @@ def main(argv=None):
 
     out = (ROOT / options.out).resolve()
     points = [(bench, corner) for bench in options.bench.split(",") for corner in options.corner.split(",")]
+    order = sorted(points, key=lambda point: point[1] not in FIRST_CORNERS)
     root = ROOT
     if not options.table_only:
         out.mkdir(parents=True, exist_ok=True)
         root = snapshot(options.commit, out) if options.commit else ROOT
         origin = provenance(root, options.commit)
         stop_at = utc_time(options.stop_at) if options.stop_at else None
-        run_all(points, root, options.config, out, options.jobs, stop_at, origin)
+        run_all(order, root, options.config, out, options.jobs, stop_at, origin)
 
     config = load_config(options.config, root)
     rows = results(out, points, config, root)
