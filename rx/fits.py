@@ -4,6 +4,7 @@
 
 import json
 import re
+import resource
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -319,9 +320,10 @@ def clock_source(name, node, start_s, period_s, count, vdd_text="{vdd}"):
 def fine_deck(corner, condition, slowness=1.0):
     """Both lines at their first coarse cell, one static copy for each fine code measured.
 
-    Each copy has its own source and a clock buffer as its load. Fine codes
-    stepped inside one run read 40% short of static codes, so every code here
-    is static.
+    Each copy has its own source. A line copy drives a clock buffer and a
+    segment copy drives a segment and a clock buffer, as in the lane, because
+    the segment's fine loads sit on its output. Fine codes stepped inside one
+    run read 40% short of static codes, so every code here is static.
     """
     stop = FINE_START_S + 0.9e-9 * slowness
     lines = [deck_top(f"fine tables at {condition.vdd:g} V {condition.temp:g} C", corner, condition)]
@@ -335,6 +337,7 @@ def fine_deck(corner, condition, slowness=1.0):
             f"xline{code} lin{code} lout{code} {line} vdd 0 dcdl",
             f"xlbuf{code} lout{code} lck{code} vdd 0 clkbuf",
             f"xseg{code} qin{code} qout{code} {segment} vdd 0 dcdl_q",
+            f"xqload{code} qout{code} qnext{code} {line_rails(0, 0, deck.DCDL_Q_COARSE)} vdd 0 dcdl_q",
             f"xqbuf{code} qout{code} qck{code} vdd 0 clkbuf",
         ]
     probes = " ".join(f"v(lin{code}) v(lout{code}) v(qin{code}) v(qout{code})" for code in FINE_CODES)
@@ -375,23 +378,29 @@ CHECK_SEGMENT = (1, 15)
 CHECK_START_S = 0.5e-9
 
 
-def check_deck(corner, condition):
-    """One line and one segment at combined codes, to hold the tables to."""
-    stop = CHECK_START_S + 2.8e-9
+def check_deck(corner, condition, slowness=1.0):
+    """One line and one segment at combined codes, to hold the tables to.
+
+    The segment is driven by another segment, as the front deck's are.
+    """
+    stop = CHECK_START_S + 1.3e-9 * slowness
     line = line_rails(*CHECK_LINE, deck.DCDL_COARSE)
     segment = line_rails(*CHECK_SEGMENT, deck.DCDL_Q_COARSE)
+    first = line_rails(0, 0, deck.DCDL_Q_COARSE)
     return "\n".join([
         deck_top(f"combined line codes at {condition.vdd:g} V {condition.temp:g} C", corner, condition),
-        clock_source("ck", "ck", CHECK_START_S, 1.25e-9, 2),
+        clock_source("ck", "ck", CHECK_START_S, 2 * TCK_S, 1),
         f"xline ck line_out {line} vdd 0 dcdl",
         "xbuf_line line_out line_ck vdd 0 clkbuf",
-        f"xseg ck seg_out {segment} vdd 0 dcdl_q",
-        f"xseg_load seg_out load_out {line_rails(0, 0, deck.DCDL_Q_COARSE)} vdd 0 dcdl_q",
+        f"xseg_in ck seg_in {first} vdd 0 dcdl_q",
+        "xbuf_in seg_in in_ck vdd 0 clkbuf",
+        f"xseg seg_in seg_out {segment} vdd 0 dcdl_q",
+        f"xseg_load seg_out load_out {first} vdd 0 dcdl_q",
         "xbuf_seg seg_out seg_ck vdd 0 clkbuf",
         TRAN_OPTIONS,
         ".control",
         f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_STEP}",
-        "write check.raw v(ck) v(line_out) v(seg_out)",
+        "write check.raw v(ck) v(line_out) v(seg_in) v(seg_out)",
         ".endc",
         ".end",
     ])
@@ -400,15 +409,14 @@ def check_deck(corner, condition):
 def check_result(raw, vdd, path="check.raw"):
     time = vector(raw, "time", path)
     half = vdd / 2
-    clock = crossings_s(time, vector(raw, "v(ck)", path), half, "rise")
-    clock = clock[clock > CHECK_START_S - 0.1e-9]
-    if len(clock) < 2:
-        raise SimulationError(f"{path}: the check clock has {len(clock)} rising edges")
-    # The first edge through the line starts from uic and is not used.
-    out_line = crossings_s(time, vector(raw, "v(line_out)", path), half, "rise")
-    out_segment = crossings_s(time, vector(raw, "v(seg_out)", path), half, "rise")
-    return {"check_dcdl_s": first_after(out_line, clock[1], "line_out") - clock[1],
-            "check_dcdl_q_s": first_after(out_segment, clock[1], "seg_out") - clock[1]}
+
+    def rising(name):
+        return crossings_s(time, vector(raw, f"v({name})", path), half, "rise")
+
+    clock = first_after(rising("ck"), 0.0, "ck")
+    entry = first_after(rising("seg_in"), clock, "seg_in")
+    return {"check_dcdl_s": first_after(rising("line_out"), clock, "line_out") - clock,
+            "check_dcdl_q_s": first_after(rising("seg_out"), entry, "seg_out") - entry}
 
 
 # -----------------------------------------------------------------------------
@@ -778,8 +786,21 @@ def drift(nominal, low, hot):
 # -----------------------------------------------------------------------------
 
 def run(text, folder, name, expect=()):
-    log, cpu_s = run_deck(text, folder, name, list(expect))
-    return log, cpu_s
+    """Run a deck; when source stepping finds no operating point, run it again with gmin stepping."""
+    before = children_cpu_s()
+    try:
+        log, _ = run_deck(text, folder, name, list(expect))
+    except SimulationError:
+        log = (Path(folder) / f"{name}.log").read_text(errors="replace")
+        if "operating point could not be simulated" not in log or "gminsteps=0" not in text:
+            raise
+        log, _ = run_deck(text.replace(" gminsteps=0", ""), folder, f"{name}_gmin", list(expect))
+    return log, children_cpu_s() - before
+
+
+def children_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def fit_corner(corner, folder, process=""):
@@ -822,7 +843,8 @@ def fit_corner(corner, folder, process=""):
     _, fit.cpu_s["fine_nominal"] = run(fine_deck(corner, condition, slowness), work, "fine_nominal", ["fine.raw"])
     for key, value in fine_result(load_raw(work / "fine.raw"), condition.vdd, work / "fine.raw").items():
         fit.put(key, value, "fine_nominal")
-    _, fit.cpu_s["check_nominal"] = run(check_deck(corner, condition), work, "check_nominal", ["check.raw"])
+    _, fit.cpu_s["check_nominal"] = run(check_deck(corner, condition, slowness), work, "check_nominal",
+                                        ["check.raw"])
     for key, value in check_result(load_raw(work / "check.raw"), condition.vdd, work / "check.raw").items():
         fit.put(key, value, "check_nominal")
     for line, fine, (coarse_code, fine_code) in (("dcdl", "dcdl_fine_s", CHECK_LINE),
