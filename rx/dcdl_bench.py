@@ -2,25 +2,6 @@
 # dcdl_bench.py                Stage 1 delay line over its codes
 # =============================================================================
 
-"""Delay of every dcdl code from a coarse sweep, a fine profile and checks.
-
-Every rising edge of one transient runs at its own code. The fine code moves
-in the output tail while the tail is idle, and the coarse code moves while
-no edge is near the turn cell, so one strobe period measures one code.
-
-The 512 delays are built as delay(coarse, fine) = A(coarse) + B(fine), with
-A the measured delay at fine 0 of every coarse code and B the measured fine
-profile of one reference coarse code. This holds because the fine loads sit
-on ret0 and on the tail's first inverter output, which only the return gate
-of cell 0 drives. For coarse codes of 1 and up that gate switches from its
-ret1 input, which the return gate of cell 1 drives from the same kind of
-input, so the edge that reaches the loaded nodes has one shape whichever cell
-turned it, and a coarse code only shifts it in time. Coarse 0 turns at cell 0
-itself (the bend input) and the first cells see the turn's own slope, so
-those codes are checked directly, as are the top fine codes of many coarse
-codes. The largest difference between a direct code and the sum is printed.
-"""
-
 import json
 import sys
 from dataclasses import dataclass
@@ -69,12 +50,12 @@ def sweep_codes():
 
     A code that appears twice in a row is measured on its second edge. The
     first edge after the start, and after each change from an even to an odd
-    coarse code, runs slower by up to 2 ps at the typical corner, because
-    the new turn cell has not yet seen a falling edge. A change from an odd
-    code lets a falling edge through before the next rising one, so it needs
-    no spare edge. The run starts with every fine load on, so that each load
-    is later switched at the phase it was left in and no floating capacitor
-    shares charge with the tail.
+    coarse code, came out up to 2 ps slower than in a static run at tt. A
+    change from an odd code lets a falling edge through at the new code
+    before the next rising one, and that rising edge agreed with the static
+    run, so it needs no spare edge. The run starts with every fine load on,
+    so that each load is later switched at the phase it was left in and no
+    floating capacitor shares charge with the tail.
     """
     codes = [(0, FINE - 1), (0, FINE - 1), (0, 0)]
     for coarse in range(1, COARSE):
@@ -343,9 +324,17 @@ def edge_delays(time, source, line_out, vdd, count):
 def delay_table(measured):
     """512 delays from {(coarse, fine): delay}, and the check differences.
 
-    A(coarse) is the delay at fine 0 of each coarse code, and B(fine) the fine
-    profile of the reference coarse code. A code that was measured keeps its
-    own delay. Every measured code that neither A nor B uses is a check.
+    delay(coarse, fine) = A(coarse) + B(fine), with A the delay at fine 0 of
+    each coarse code and B the fine profile of the reference coarse code.
+    The fine loads sit on ret0 and on the tail's first inverter output, which
+    only the return gate of cell 0 drives. For coarse codes of 1 and up that
+    gate switches from ret1, which the return gate of cell 1 drives from the
+    same kind of input, so the edge that reaches the loaded nodes has one
+    shape whichever cell turned it, and a coarse code only moves it in time.
+    Coarse 0 turns at cell 0 itself (the bend input), and the first cells and
+    the last one see the turn's own slope or the end of the line, so those
+    codes are among the checks. A code that was measured keeps its own delay,
+    and every measured code that neither A nor B uses is a check.
     """
     missing = [(coarse, 0) for coarse in range(COARSE) if (coarse, 0) not in measured]
     missing += [(REFERENCE_COARSE, fine) for fine in range(FINE) if (REFERENCE_COARSE, fine) not in measured]
