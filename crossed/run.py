@@ -21,9 +21,18 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ["dcdl_q", "dcdl", "deser", "sampler", "offset", "pd2", "dqs_gate", "dqs_rx", "clkbuf"]
 CORNERS = ["ss_cold", "ff_hot_low", "tt_wcs", "tt_bcs"]
 
-# The crossings of process with supply and temperature run ahead of the
-# typical ones, which differ from tt only in the kit's passives.
+# The crossings of process with supply and temperature run first, longest
+# first. The typical ones differ from tt only in the kit's passives, and run
+# after them shortest first, so a deadline stops the fewest runs.
 FIRST_CORNERS = ["ss_cold", "ff_hot_low"]
+
+
+def run_order(points):
+    def key(point):
+        bench, corner = point
+        cost = BENCHES.index(bench) if bench in BENCHES else len(BENCHES)
+        return (0, cost) if corner in FIRST_CORNERS else (1, -cost)
+    return sorted(points, key=key)
 
 POINT = re.compile(r"^(?P<bench>\w[\w-]*) (?P<corner>\w+): (?P<text>.*)$")
 FIGURES = re.compile(r"^\w+=\S+(?:, \w+=\S+)*$")
@@ -329,7 +338,7 @@ def main(argv=None):
 
     out = (ROOT / options.out).resolve()
     points = [(bench, corner) for bench in options.bench.split(",") for corner in options.corner.split(",")]
-    order = sorted(points, key=lambda point: point[1] not in FIRST_CORNERS)
+    order = run_order(points)
     root = ROOT
     if not options.table_only:
         out.mkdir(parents=True, exist_ok=True)

@@ -158,3 +158,9 @@ def test_includes_add_up(tmp_path):
     config = run.load_config("top.toml", tmp_path)
     assert config["name"] == "rx"
     assert [corner["name"] for corner in config["corner"]] == ["tt", "ss_cold"]
+
+
+def test_run_order():
+    points = [(bench, corner) for bench in ["clkbuf", "dcdl_q", "deser"] for corner in ["ss_cold", "tt_wcs"]]
+    assert run.run_order(points) == [("dcdl_q", "ss_cold"), ("deser", "ss_cold"), ("clkbuf", "ss_cold"),
+                                     ("clkbuf", "tt_wcs"), ("deser", "tt_wcs"), ("dcdl_q", "tt_wcs")]
