@@ -184,3 +184,18 @@ def test_fine_table_that_falls_fails():
     delays[3] = delays[2] - 5e-12
     with pytest.raises(SimulationError):
         fits.fine_result(fine_raw(delays), 1.2)
+
+
+def test_check_times_the_segment_from_its_driver():
+    time = np.arange(0, 2e-9, 1e-12)
+    raw = {"time": time,
+           "v(ck)": np.where(time > 0.5e-9, 1.2, 0.0),
+           "v(line_out)": np.where(time > 1.3e-9, 1.2, 0.0),
+           "v(seg_in)": np.where(time > 0.75e-9, 1.2, 0.0),
+           "v(seg_out)": np.where(time > 1.1e-9, 1.2, 0.0)}
+    result = fits.check_result(raw, 1.2)
+    assert result["check_dcdl_s"] == pytest.approx(800e-12, abs=2e-12)
+    assert result["check_dcdl_q_s"] == pytest.approx(350e-12, abs=2e-12)
+    del raw["v(seg_in)"]
+    with pytest.raises(SimulationError):
+        fits.check_result(raw, 1.2)

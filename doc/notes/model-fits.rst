@@ -4,13 +4,17 @@ Lane model and its block fits
 1. Design
 ---------
 
-The model (rx/model.py) predicts the eye at the preamp output and the
-sampling instants of both slicers from figures that short transistor benches
-(rx/fits.py) fit at the sign-off corner. Every bench reads the cells through
-the sign-off netlist, so a resized line or gate changes the model on its next
-run. ``python -m rx.model`` runs the fits, prints each figure with the deck
-that made it, and prints the model's eyes. It exits non-zero when a run fails
-or an output is missing, truncated or garbled.
+The model (rx/model.py) predicts the eye at the preamp output, the sampling
+instants of both slicers and the decisions of both phase detectors from
+figures that short transistor benches (rx/fits.py) fit at the sign-off
+corner. Every bench reads the cells through the sign-off netlist, so a
+resized line or gate changes the model on its next run.
+``python -m rx.model`` runs the fits, prints each figure with the deck that
+made it, and prints the model's eyes and its own lock codes. It exits
+non-zero when a run fails or an output is missing, truncated or garbled.
+``python -m rx.model --fit FIT --lane RUN --plot PNG`` draws the model's
+statistical eye beside the eye of a transistor lane run
+(doc/plots/model_eye_tt.png).
 
 The pulse response at the pad is the inverse transform of the driver (40 ohm,
 150 ps linear edges, 200 fF), the channel's S21 from scikit-rf and the pad
@@ -20,14 +24,54 @@ peak-distortion eye, the statistical eye and the PD decisions follow the
 equations of the plan. Each block delay drifts as
 D = D_0 (1 + alpha_V (V - 1.2 V) + alpha_T (T - 27 C)), with D_0 and both
 coefficients fitted at the corner's process from runs at 1.2 V 27 C,
-1.14 V 27 C and 1.2 V 105 C.
+1.14 V 27 C and 1.2 V 105 C. A line's code adds its fine table to its coarse
+table and takes the drift of its coarse cell.
 
-2. Benches
+2. Interface for testbenches
+----------------------------
+
+``Plant(fit, gbps, vddq, faults, duty_error_s, pd1_offset_v)`` holds one
+corner. ``plant_from_file(path)`` builds it from a fit file such as
+tests/cases/model_fit_tt.json. Times are in seconds and voltages in volts.
+The methods below are what a logic bench needs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method
+     - Result
+   * - ``strobe_delays(codes, vdd, temp)``
+     - per DQ, even and odd sampling instants less the eye centre, wrapped
+       to half a UI, positive when late
+   * - ``sampling_instants(codes, vdd, temp)``
+     - absolute even and odd instants after the rising source edge
+   * - ``pd1_vote(codes, vdd, temp)``
+     - 1 when PD1 samples the strobe high
+   * - ``pd2_vote(codes, vdd, temp)``
+     - 1 when the end of segment d leads the next dqs_edge by more than t_p2
+   * - ``eye(vref_code)``
+     - centre and width of the peak-distortion eye at the preamp output
+   * - ``statistical_eye(vref_code, residual_offset_v)``
+     - centre and width at 1e-12
+   * - ``slicer_decision(dq, phase, trim_code)``
+     - decision with the calibration switch closed (1 while the trimmed
+       offset is below zero), or on a bit stream when ``bits`` is given
+   * - ``decide(bits, dq, phase, codes, vdd, temp)``
+     - one decision per bit at that phase's sampling instant
+   * - ``lock(n1, vdd, temp)``
+     - codes at both PD transitions, as training on the model finds them
+
+``Codes`` carries dcdl, dcdl_q (base), split, vref, the sixteen trim codes
+and the PD1 trim. ``DqFault`` carries one DQ's skew from DQS at the source
+and the raw offsets of its two slicers referred to the pad. An offset beyond
+the trim reach never flips ``slicer_decision``.
+
+3. Benches
 ----------
 
 The benches are written by rx/fits.py into the run folder. Each starts from
-its operating point, runs one ngspice at a time with num_threads=1, and steps
-nothing that it does not check.
+its operating point, runs one ngspice at a time with num_threads=1, and fails
+when an edge it measures is missing or a table does not rise with its code.
 
 .. list-table::
    :header-rows: 1
@@ -37,8 +81,8 @@ nothing that it does not check.
      - Figures
    * - front
      - all three
-     - pad-to-gate delay of dqs_rx and dqs_gate (rx_gate), dcdl_q delay at
-       coarse 0 to 3 with a segment before and after each
+     - pad-to-gate delay of dqs_rx and dqs_gate, dcdl_q delay at coarse 0
+       to 3, each segment driven and loaded by segments
    * - line
      - all three
      - dcdl coarse table from one pass through all 32 cells, clkbuf delay
@@ -47,14 +91,14 @@ nothing that it does not check.
      - PD2 decision instant t_p2 by bisection to 0.6 ps
    * - fine
      - nominal
-     - fine tables of dcdl and dcdl_q, one fine code a clock edge
+     - fine tables of dcdl and dcdl_q from static codes 0, 5, 10 and 15
    * - check
      - nominal
-     - dcdl at code 5/11 and dcdl_q at code 2/7, to hold the tables to
+     - dcdl at code 4/15 and dcdl_q at code 1/15, run directly
    * - preamp
      - nominal
-     - ladder ends, pad high level (termination), small-signal gain and pole,
-       output noise from a .noise run
+     - ladder ends, pad high level (termination), small-signal gain and
+       pole, output noise from a .noise run
    * - sampler
      - all three, plus a wide run and a trimmed run at nominal
      - preamp gain and pole from the transient with both slicers clocked,
@@ -64,56 +108,155 @@ The coarse table comes from one run at the last coarse cell. For code c the
 edge passes c forward gates, turns in cell c and comes back through c return
 gates, so the forward arrival at cell c, the turn of the last cell (for the
 same edge polarity) and the return from cell c add up to the delay at code c.
-The check deck holds this to a direct run.
 
 The sampler deck places a data transition near every slicer clock edge and
-steps its offset from the clock by a few ps from edge to edge. Each slicer
-sees rising and falling transitions in turn, so an instant and an offset
-follow from its decisions. The preamp output is taken from the same run, with
-the kickback of both slicers in it.
+steps its offset from the clock from edge to edge. Each slicer sees rising
+and falling transitions in turn, so an instant and an offset follow from its
+decisions, and the run fails unless the decisions of both edge polarities
+bracket the instant. The preamp output is taken from the same run, with the
+kickback of both slicers in it. The runs at low supply and hot are placed by
+the clock buffer's drift.
 
-3. Figures at the typical corner
---------------------------------
+4. Figures
+----------
 
-The table below gives the figures of the run made at tt from the schematic
-netlist of the last lane sign-off run (development run, model).
+The table below gives the fitted figures at the three corners. They come from
+``python -m rx.model`` run by ``signoff sim`` at each corner on the schematic
+netlist of the cells as they stand with this note (model). The fit files are
+tests/cases/model_fit_tt.json, model_fit_ss.json and model_fit_ff.json.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
-   * - preamp gain, pole (transient fit)
-     - 1.91, 1.99 GHz
-   * - preamp gain, pole (small signal, slicers idle)
-     - 2.09, 3.02 GHz
-   * - preamp output noise
-     - 0.85 mV rms
-   * - slicer sampling instant t_s after its clock
-     - 168 ps
-   * - slicer aperture
-     - 57 ps
-   * - dqs_rx and dqs_gate, pad to gated
-     - 434 ps
-   * - clkbuf
-     - 129 ps
-   * - dcdl at coarse 0 and 31
-     - 242 ps and 3,733 ps
-   * - PD2 decision instant t_p2
-     - 20 ps
-   * - peak-distortion eye at the preamp output, Vref code 26
-     - 553 ps (transistor lane 571 ps, 3.1% below)
-   * - statistical eye width at 1e-12
-     - 538 ps
-   * - CPU of the fits
-     - 206 s
+     - tt
+     - ss
+     - ff
+   * - preamp gain, transient fit
+     - 1.91
+     - 1.81
+     - 2.03
+   * - preamp pole, transient fit (GHz)
+     - 1.99
+     - 1.85
+     - 2.21
+   * - preamp gain, small signal
+     - 2.09
+     - 2.03
+     - 2.20
+   * - preamp pole, small signal (GHz)
+     - 3.02
+     - 2.80
+     - 3.27
+   * - preamp output noise (mV rms)
+     - 0.85
+     - 0.85
+     - 0.86
+   * - pad termination (ohm)
+     - 61.3
+     - 66.4
+     - 56.9
+   * - slicer sampling instant t_s (ps)
+     - 168
+     - 212
+     - 136
+   * - slicer aperture (ps)
+     - 57
+     - 71
+     - 46
+   * - trim step at the preamp output (mV)
+     - 6.0
+     - 7.0
+     - 8.6
+   * - dqs_rx and dqs_gate, pad to gated (ps)
+     - 403
+     - 457
+     - 357
+   * - clkbuf (ps)
+     - 131
+     - 159
+     - 107
+   * - PD2 decision instant t_p2 (ps)
+     - 20
+     - 29
+     - 17
+   * - dcdl at codes 0, 16 and 496 (ps)
+     - 241, 370, 3,723
+     - 298, 453, 4,584
+     - 195, 300, 3,022
+   * - dcdl fine range (ps)
+     - 105
+     - 129
+     - 84
+   * - dcdl_q at codes 0, 16, 32 and 48 (ps)
+     - 180, 288, 393, 511
+     - 222, 356, 485, 631
+     - 143, 231, 318, 413
+   * - dcdl_q fine range (ps)
+     - 71
+     - 82
+     - 59
+   * - alpha_V of dcdl, cell 16 (1/V)
+     - -2.03
+     - -2.36
+     - -1.75
+   * - alpha_T of dcdl, cell 16 (1/K)
+     - 0.344e-3
+     - 0.336e-3
+     - 0.428e-3
+   * - alpha_V of t_s (1/V)
+     - -2.01
+     - -1.49
+     - -1.53
+   * - table less direct run, dcdl 4/15 (ps)
+     - 15.2
+     - 16.7
+     - 14.2
+   * - table less direct run, dcdl_q 1/15 (ps)
+     - 0.5
+     - 0.5
+     - -0.3
+   * - CPU of the fits (s)
+     - 175
+     - 235
+     - 199
+   * - peak-distortion eye, Vref at the pad mid-level (ps)
+     - 553
+     - 554
+     - 562
+   * - peak-distortion eye, widest Vref (ps)
+     - 564
+     - 559
+     - 562
+   * - statistical eye at 1e-12, widest Vref (ps)
+     - 539
+     - 534
+     - 537
+   * - model lock, dcdl code (N1 = 2)
+     - 53
+     - 23
+     - 91
+   * - model lock, dcdl_q base code
+     - 23
+     - 16
+     - 32
+   * - even instant from the eye centre at the model lock (ps)
+     - -4.5
+     - 35.7
+     - -2.6
+   * - odd instant from the eye centre at the model lock (ps)
+     - 11.1
+     - 122.2
+     - 8.5
 
-The statistical eye is an estimate under exactly its assumptions: the
-.noise figure of the preamp as Gaussian noise, 2 ps rms random jitter and a
-residual slicer offset of half a trim step each way. It leaves out the
+The peak-distortion eye at tt is 3% narrower than the transistor lane's
+571 ps (last lane sign-off run, tt, Vref code 26), and at ff 3% narrower than
+its 579 ps. The statistical eye is an estimate under exactly its assumptions:
+the .noise figure of the preamp as Gaussian noise, 2 ps rms random jitter and
+a residual slicer offset of half a trim step each way. It leaves out the
 slicer's own noise.
 
-4. Limits of the fits
+5. Limits of the fits
 ---------------------
 
 The aperture cannot be read from the decisions, because the preamp's pole
@@ -122,12 +265,11 @@ instead as the rise of the integrating nodes' common mode from 5% to 30% of
 the supply after the clock, which ends where the latch PMOS turn on.
 
 The sampler vernier resolves the sampling instant to about +-10 ps and the
-offset to about +-30 mV at the preamp output, so the fitted schematic offset
-(-25 mV) is not distinguishable from zero and the trim step (7.9 mV a code at
-the preamp output, from codes +-16) carries the same uncertainty. The offset
-bench gives the trim figures that sign-off holds.
+offset to about +-30 mV at the preamp output. The fitted schematic offset is
+therefore not distinguishable from zero, and the trim step (from codes +-10)
+carries the same uncertainty. The offset bench gives the trim figures that
+sign-off holds.
 
-The dcdl_q table puts the gate's output in front of the measured segments,
-which loads it as the line does in the lane. The coarse-0 segment of the
-first run was driven by the gate itself and read 280 ps; a driving segment now
-stands in front of it.
+The coarse table of dcdl reads 14 to 19 ps long at code 4/15 against the
+direct run (2 to 3%), growing with the code. The table of dcdl_q meets its
+direct run within 1 ps at tt and ff.
