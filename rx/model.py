@@ -265,10 +265,12 @@ class Plant:
     the next dqs_edge.
     """
 
-    def __init__(self, fit, gbps=1.6, vddq=0.6, faults=None, duty_error_s=0.0, pd1_offset_v=0.0,
+    def __init__(self, fit, gbps=None, vddq=None, faults=None, duty_error_s=0.0, pd1_offset_v=0.0,
                  network=None):
         self.fit = fit
         values = fit.values
+        gbps = gbps if gbps is not None else values.get("gbps", 1.6)
+        vddq = vddq if vddq is not None else values.get("vddq", 0.6)
         self.ui_s = 1e-9 / gbps
         self.samples_per_ui = int(round(self.ui_s / STEP_S))
         self.vddq = vddq
@@ -577,7 +579,7 @@ def main():
         if not (arguments.fit and arguments.lane):
             raise ValueError("--plot needs --fit and --lane")
         fit = Fit.from_json(Path(arguments.fit).read_text())
-        plant = Plant(fit, gbps=fit.values.get("gbps", 1.6), vddq=fit.values.get("vddq", 0.6))
+        plant = Plant(fit)
         plot_eyes(plant, mid_vref_code(plant, fit), arguments.lane, arguments.plot)
         return 0
 

@@ -270,6 +270,6 @@ therefore not distinguishable from zero, and the trim step (from codes +-10)
 carries the same uncertainty. The offset bench gives the trim figures that
 sign-off holds.
 
-The coarse table of dcdl reads 14 to 19 ps long at code 4/15 against the
+The coarse table of dcdl reads 14 to 17 ps long at code 4/15 against the
 direct run (2 to 3%), growing with the code. The table of dcdl_q meets its
-direct run within 1 ps at tt and ff.
+direct run within 1 ps at every corner.

@@ -13,7 +13,7 @@ lands on code 23, inside coarse cell 1, and both instants sit within 12 ps of
 the centre. At ff the gap between codes 15 and 16 is 29 ps.
 
 The cause is that the fine loads of the segment, now on its output, cover
-about 60% of its coarse step at every corner. The fine range of dcdl falls
+about two thirds of its coarse step at every corner. The fine range of dcdl falls
 short in the same way (129 ps against a 156 ps step at ss, 84 against 106 at
 ff), although its coarse table reads 2 to 3% long in the model. The fix
 belongs to the cells: a fine range of at least one coarse step at every
