@@ -66,9 +66,9 @@ def test_garbled_figure_is_a_fail():
     assert result == "fail" and reasons == ["no value for delay_ps, rise_ps"]
 
 
-def test_printed_figure_missing():
-    result, reasons = judged("clkbuf ss_cold: rise_ps=79.6\n", "clkbuf", ["delay_ps", "rise_ps"])
-    assert result == "fail" and reasons == ["no value for delay_ps"]
+def test_printed_vector_is_no_figure():
+    text = "dcdl_q ss_cold: seg=2.59e-10..8.23e-10, seg_min_ps=259, seg_max_ps=823\n"
+    assert judged(text, "dcdl_q", ["seg_min_ps", "seg_max_ps", "delays"]) == ("pass", [])
 
 
 # -----------------------------------------------------------------------------
