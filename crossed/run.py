@@ -233,7 +233,7 @@ def provenance(root, commit):
     return {"commit": head.stdout.strip(), "root": str(root), "uncommitted": dirty.splitlines()}
 
 
-def run_all(order, root, config_path, out, jobs, stop_at, origin):
+def run_all(points, root, config_path, out, jobs, stop_at, origin):
     logs = out / "logs"
     logs.mkdir(parents=True, exist_ok=True)
     waiting, running = list(points), {}
@@ -340,6 +340,11 @@ def main(argv=None):
     out = (ROOT / options.out).resolve()
     points = [(bench, corner) for bench in options.bench.split(",") for corner in options.corner.split(",")]
     order = run_order(points)
+    names = [bench["name"] for bench in load_config(options.config, ROOT).get("bench", [])]
+    unknown = [bench for bench, _ in points if names.count(bench) != 1]
+    if unknown:
+        sys.exit(f"run.py: {', '.join(sorted(set(unknown)))} must be exactly one bench of {options.config}")
+
     root = ROOT
     if not options.table_only:
         out.mkdir(parents=True, exist_ok=True)
