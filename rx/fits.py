@@ -38,7 +38,7 @@ TRAN_STEP    = "20p"
 SLOWNESS = {"tt": 1.0, "ff": 0.85, "ss": 1.45}
 
 OFFSET_LIMIT_V = 0.2
-FIT_GRID_S  = 1e-12
+FIT_GRID_S     = 1e-12
 
 
 @dataclass
