@@ -852,6 +852,16 @@ def fit_corner(corner, folder, process=""):
         table = fit.values[f"{line}_coarse_s"][coarse_code] + fit.values[fine][fine_code]
         fit.put(f"check_{line}_error_s", table - fit.values[f"check_{line}_s"], "check_nominal")
 
+    # The pass through every cell times each turn as the last cell's, which
+    # read 15 to 17 ps long against direct runs at cells 1 to 24 (tt), the
+    # same at every cell. Cells 1 to 30 take the check's difference off.
+    offset = fit.values["check_dcdl_error_s"]
+    table = list(fit.values["dcdl_coarse_s"])
+    table[1:deck.DCDL_COARSE - 1] = [delay - offset for delay in table[1:deck.DCDL_COARSE - 1]]
+    if np.any(np.diff(table) <= 0):
+        raise SimulationError("the dcdl coarse table does not rise with the code after the turn correction")
+    fit.put("dcdl_coarse_s", table, "line_nominal, check_nominal")
+
     # ladder, termination, small signal and noise
     log, fit.cpu_s["preamp_nominal"] = run(preamp_deck(corner, condition), work, "preamp_nominal")
     preamp = preamp_result(log, corner.vddq)
