@@ -26,9 +26,14 @@ cwin   in   0    3f
 * -----------------------------------------------------------------------------
 
 * All fifteen bits move together, 0 to 15 and back, from an inverter pair with
-* real edges. Coarse cell 4 is selected by a tie to vdd. The steps land while
-* a rising edge is in the output tail.
-vstep  step 0    pwl(0 0 3.88n 0 3.93n {vdd} 6.38n {vdd} 6.43n 0)
+* real edges. Coarse cell 4 is selected by a tie to vdd. The code moves every
+* 1.35 ns, 100 ps later in each strobe period than the one before, so the
+* nine steps cover 0.4 to 1.2 ns after a rising input edge and some of them
+* land while a rising edge is in the output tail at every corner.
+vstep  step 0    pwl(0 0
++ 0.60n 0      0.65n {vdd}  1.95n {vdd}  2.00n 0      3.30n 0      3.35n {vdd}
++ 4.65n {vdd}  4.70n 0      6.00n 0      6.05n {vdd}  7.35n {vdd}  7.40n 0
++ 8.70n 0      8.75n {vdd}  10.05n {vdd} 10.10n 0     11.40n 0     11.45n {vdd})
 xmp1   stepb step vdd vdd sg13_lv_pmos  w=0.84u  l=0.13u
 xmn1   stepb step 0   0   sg13_lv_nmos  w=0.55u  l=0.13u
 xmp2   fctl stepb vdd vdd sg13_lv_pmos  w=4.48u  l=0.13u
@@ -56,7 +61,7 @@ cwe    edge 0    5f
 
 .control
 set num_threads=1
-tran 2p 15n
+tran 5p 15n
 let vhalf = v(vdd)[0] / 2
 
 * rising crossings of vdd/2 on each side
@@ -67,6 +72,7 @@ let rise_in = above_in[1,count-1] - above_in[0,count-2]
 let rise_out = above_out[1,count-1] - above_out[0,count-2]
 let edges_in = mean(rise_in gt 0.5) * (count - 1)
 let edges_out = mean(rise_out gt 0.5) * (count - 1)
-print edges_in edges_out
+let edges_lost = edges_in - edges_out
+print edges_in edges_out edges_lost
 .endc
 .end

@@ -1,0 +1,59 @@
+Delay-line step at the coarse boundary
+======================================
+
+A step of the delay line from fine position 15 of one coarse code to fine
+position 0 of the next is the coarse step less the fine range. The first
+full run of the dcdl bench at tt, on the first-cut cell, gave a smallest
+step of -0.55 ps, at the boundary after an even coarse code. In static runs
+of a six-cell line with the lane's loads, the coarse step at tt was 109.6 ps
+after an even code and 113.3 ps after an odd one, against a fine range of
+109.3 ps, so the line was not monotonic at tt. At ss the fine range was
+151.1 ps against steps of 158.0 and 159.2 ps.
+
+Two causes add up. A coarse step adds one forward gate, whose output rises
+for one parity of the code and falls for the other, and the forward gate's
+rise was slower than its fall, so the steps alternated by 3.7 ps at tt. The
+fine range was also sized for 100% of the coarse step at tt, while it falls
+about 3% further behind the step at ss than at tt and ff (the loads on the
+falling tail node track the coarse step least well).
+
+The forward gate's PMOS was widened from 0.35 to 0.36 um, which brings the
+alternation at tt under 2 ps, and the fine loads were cut from 0.12 to
+0.115 um on ret0 and from 0.28 to 0.27 um on the tail's first inverter
+output. The table below gives the dcdl bench figures of the resized cell
+(schematic, ``signoff sim build/dev-dcdl.toml dcdl`` at each corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean coarse step (ps)
+     - Fine range (ps)
+     - Boundary steps (ps)
+     - Largest step (ps)
+   * - tt
+     - 111.2
+     - 106.9
+     - 2.85 to 5.77
+     - 8.42
+   * - ss
+     - 158.8
+     - 148.0
+     - 9.15 to 12.22
+     - 12.22
+   * - ff
+     - 79.9
+     - 77.4
+     - 1.68 to 3.22
+     - 5.77
+
+Every step is positive and within the 15 ps row at every corner. The plan's
+budget of 10 ps at ss is not met at the coarse boundary. A fine range large
+enough for it at ss would leave under 1.5 ps of boundary step at tt, within
+the spread of the coarse steps (about 1 ps at tt and 1.5 ps at ss from one
+cell to the next), because the fine range is 96% of the coarse step at tt,
+97% at ff and 93% at ss. The largest step inside a coarse code at ss is
+11.3 ps, on a load on ret0, because those loads add 11.1 to 11.3 ps each at
+ss against 7.9 to 8.6 ps for those on the inverter output. Making the two
+equal would move more of the range onto the inverter output, whose loads
+track the coarse step least well, and widen the boundary step at ss again.
