@@ -3,6 +3,8 @@
 # =============================================================================
 
 import importlib.util
+import subprocess
+import time
 from pathlib import Path
 
 import pytest
@@ -164,3 +166,16 @@ def test_run_order():
     points = [(bench, corner) for bench in ["clkbuf", "dcdl_q", "deser"] for corner in ["ss_cold", "tt_wcs"]]
     assert run.run_order(points) == [("dcdl_q", "ss_cold"), ("deser", "ss_cold"), ("clkbuf", "ss_cold"),
                                      ("clkbuf", "tt_wcs"), ("deser", "tt_wcs"), ("dcdl_q", "tt_wcs")]
+
+
+# The second sleep leaves the process group, as ngspice does under signoff.
+def test_stop_ends_the_whole_tree():
+    process = subprocess.Popen(["bash", "-c", "setsid sleep 60 & sleep 60 & wait"], start_new_session=True)
+    time.sleep(0.5)
+    children = run.descendants(process.pid)
+    assert len(children) == 2
+    run.stop(process)
+    time.sleep(0.2)
+    alive = [pid for pid in children if Path(f"/proc/{pid}").exists()
+             and Path(f"/proc/{pid}/stat").read_text().split()[2] != "Z"]
+    assert process.returncode is not None and alive == []
