@@ -295,11 +295,21 @@ Training ends with one of the status codes in the table.
 After training the loop runs while TRACK is set and FREEZE is clear. A vote
 counts for a stage only if its tag equals that stage's update count, which
 changes in the cycle that the decoded code reaches the analog block, so a
-vote taken before the last update is dropped. Fresh votes go to stage 1 and
-stage 2 in turn. An update is one fine step, or two after four agreeing votes
-of that stage. Stage 2 moves one segment an update in the order a, b, c, d, so
-the four segments differ by at most one step apart from the split (a and c at
-base plus split, b and d at base minus split).
+vote taken before the last update is dropped. With both stages enabled a vote
+is used only when it is fresh for both, and it then updates both. PD1 sees
+only the stage 1 code and PD2 compares two edges of the same dqs_edge, so the
+two loops do not disturb each other. A stage 1 update is one fine step, or two
+after four agreeing votes. A stage 2 update is always one fine step of one
+segment.
+
+Stage 2 gives its updates to segment d while d stays within one step of the
+levels of a, b and c. A vote that would take d further moves one of a, b and c
+instead, in the order a, b, c, and leaves d where it is. The bang-bang dither
+of stage 2 therefore sits on d, which moves neither clk_e nor clk_o, and the
+jump of a dcdl_q coarse boundary (fine range shorter than the coarse step) is
+taken up by d rather than toggling a tap. Segments a to c differ by at most
+one step, and d by at most two, apart from the split (a and c at base plus
+split, b and d at base minus split).
 
 Fine codes change at once. A position that crosses into the next coarse cell
 holds the fine code at its end and waits for a gap, and the loop moves that
@@ -352,7 +362,8 @@ Offsets 0x080 to 0x0fc are reserved for the margin scan and read as zero.
      - STAGE2
      - rw
      - [5:0] base (0). [12:8] split, two's complement (0). [17:16] segments
-       above base, read only
+       of a to c above base, read only. [22:20] segment d from base, two's
+       complement, read only
    * - 0x018
      - VREF
      - rw

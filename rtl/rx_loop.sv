@@ -6,7 +6,8 @@
 
 module rx_loop #(
   parameter int TAG_BITS      = 3,
-  parameter int CYCLES_PER_US = 100
+  parameter int CYCLES_PER_US = 100,
+  parameter int CARRY_CYCLES  = 20
 ) (
   input  logic                clk,
   input  logic                rst_n,
@@ -42,6 +43,7 @@ module rx_loop #(
   output logic [8:0]          stage1_position,
   output logic [5:0]          stage2_base,
   output logic [1:0]          stage2_turn,
+  output logic signed [2:0]   stage2_last,
   output logic [TAG_BITS-1:0] stage1_count,
   output logic [TAG_BITS-1:0] stage2_count,
 
@@ -65,7 +67,8 @@ module rx_loop #(
   logic [WAIT_BITS-1:0] idle_wait;
   logic [WAIT_BITS-1:0] carry_wait;
 
-  logic                 turn;
+  logic [1:0]           recent1;
+  logic [1:0]           recent2;
   logic                 use1;
   logic                 use2;
   logic                 unanimous1;
@@ -73,11 +76,8 @@ module rx_loop #(
   logic                 want_up1;
   logic                 want_up2;
   logic [2:0]           run1;
-  logic [2:0]           run2;
   logic                 last_up1;
-  logic                 last_up2;
   logic                 double1;
-  logic                 double2;
 
   logic [TAG_BITS-1:0]  count1_binary;
   logic [TAG_BITS-1:0]  count2_binary;
@@ -91,18 +91,24 @@ module rx_loop #(
   logic [3:0]           next_fine1;
   logic                 carry1;
 
-  logic [5:0]           base_up1;
-  logic [1:0]           turn_up1;
-  logic [5:0]           base_up2;
-  logic [1:0]           turn_up2;
-  logic [5:0]           base_down1;
-  logic [1:0]           turn_down1;
-  logic [5:0]           base_down2;
-  logic [1:0]           turn_down2;
+  logic [5:0]           last_level;
+  logic [5:0]           group_low;
+  logic [5:0]           group_high;
+  logic [5:0]           base_up;
+  logic [1:0]           turn_up;
+  logic [5:0]           base_down;
+  logic [1:0]           turn_down;
   logic [5:0]           segment_position [4];
   logic [7:0]           next_segment_coarse;
   logic [15:0]          next_segment_fine;
   logic                 carry2;
+  logic                 carry_group;
+  logic                 carry_last;
+  logic [1:0]           last_up_cell;
+  logic [1:0]           last_down_cell;
+  logic                 last_up_ok;
+  logic                 last_down_ok;
+  logic                 move2;
 
   // -------------------------------------------------------------------------
   // Read path idle and gap
@@ -126,11 +132,17 @@ module rx_loop #(
   // Vote selection
   // -------------------------------------------------------------------------
 
-  assign stage1_fresh = vote_valid && stage1_tag == stage1_count;
-  assign stage2_fresh = vote_valid && stage2_tag == stage2_count;
+  // A stage's count follows its position by two cycles (decoder, then Gray
+  // count), so a vote in those cycles still carries the old count and is
+  // dropped as stale. In a stream a vote comes every cycle.
+  assign stage1_fresh = vote_valid && stage1_tag == stage1_count && recent1 == '0;
+  assign stage2_fresh = vote_valid && stage2_tag == stage2_count && recent2 == '0;
 
-  assign use1 = stage1_enable && (!stage2_enable || !turn) && stage1_fresh;
-  assign use2 = stage2_enable && (!stage1_enable ||  turn) && stage2_fresh;
+  // A vote moves both stages, and only when it is fresh for each enabled
+  // stage. PD2 compares two edges of the same dqs_edge, so a stage 1 update
+  // inside its window could still upset one PD2 sample.
+  assign use1 = stage1_enable && stage1_fresh && (!stage2_enable || stage2_fresh);
+  assign use2 = stage2_enable && stage2_fresh && (!stage1_enable || stage1_fresh);
 
   // PD1 reads high behind a rising crossing, so a high vote is late there,
   // and early where the lock point is a falling crossing.
@@ -139,29 +151,16 @@ module rx_loop #(
   assign want_up1   = (pd1_ones == 2'd2) == falling;
   assign want_up2   = pd2_ones == 2'd2;
   assign double1    = want_up1 == last_up1 && run1 >= 3'd4;
-  assign double2    = want_up2 == last_up2 && run2 >= 3'd4;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      turn     <= 1'b0;
       run1     <= '0;
-      run2     <= '0;
       last_up1 <= 1'b0;
-      last_up2 <= 1'b0;
-    end else begin
-      if (use1 || use2) turn <= ~turn;
-      if (stage1_load || !stage1_enable) begin
-        run1 <= '0;
-      end else if (use1 && unanimous1) begin
-        run1     <= (want_up1 != last_up1) ? 3'd1 : (run1 == 3'd4) ? run1 : run1 + 1'b1;
-        last_up1 <= want_up1;
-      end
-      if (stage2_load || !stage2_enable) begin
-        run2 <= '0;
-      end else if (use2 && unanimous2) begin
-        run2     <= (want_up2 != last_up2) ? 3'd1 : (run2 == 3'd4) ? run2 : run2 + 1'b1;
-        last_up2 <= want_up2;
-      end
+    end else if (stage1_load || !stage1_enable) begin
+      run1 <= '0;
+    end else if (use1 && unanimous1) begin
+      run1     <= (want_up1 != last_up1) ? 3'd1 : (run1 == 3'd4) ? run1 : run1 + 1'b1;
+      last_up1 <= want_up1;
     end
   end
 
@@ -214,6 +213,7 @@ module rx_loop #(
       dcdl_coarse     <= '0;
       dcdl_fine       <= '0;
       count1_binary   <= '0;
+      recent1         <= '0;
       stage1_moved    <= 1'b0;
       stage1_up       <= 1'b0;
     end else begin
@@ -221,6 +221,7 @@ module rx_loop #(
       dcdl_coarse     <= next_coarse1;
       dcdl_fine       <= next_fine1;
       if ({next_coarse1, next_fine1} != {dcdl_coarse, dcdl_fine}) count1_binary <= count1_binary + 1'b1;
+      recent1      <= {recent1[0], next_position1 != stage1_position};
       stage1_moved <= !stage1_load && next_position1 != stage1_position;
       stage1_up    <= next_position1 > stage1_position;
     end
@@ -230,31 +231,36 @@ module rx_loop #(
   // Stage 2
   // -------------------------------------------------------------------------
 
-  // Segments a to d move one at a time, a first. Those below stage2_turn sit
-  // one step above the base, so the four differ by at most one step apart
-  // from the split (a and c at base + split, b and d at base - split).
-  function automatic logic [7:0] step_up(input logic [5:0] base, input logic [1:0] position);
-    if (position != 2'd3)  return {base, position + 2'd1};
+  // Segment d takes the updates while it stays within one step of the
+  // levels of a to c, and a to c follow it one at a time, a first. The bang-bang
+  // dither then sits on d, which moves neither tap, and a step across a
+  // coarse boundary of dcdl_q is absorbed by d instead of toggling a tap.
+  // Those of a to c below stage2_turn sit one step above the base, and the
+  // split adds to a and c and takes from b and d.
+  function automatic logic [7:0] group_step_up(input logic [5:0] base, input logic [1:0] position);
+    if (position != 2'd2)   return {base, position + 2'd1};
     else if (base != 6'd63) return {base + 6'd1, 2'd0};
     else                    return {base, position};
   endfunction
 
-  function automatic logic [7:0] step_down(input logic [5:0] base, input logic [1:0] position);
+  function automatic logic [7:0] group_step_down(input logic [5:0] base, input logic [1:0] position);
     if (position != 2'd0)  return {base, position - 2'd1};
-    else if (base != 6'd0) return {base - 6'd1, 2'd3};
+    else if (base != 6'd0) return {base - 6'd1, 2'd2};
     else                   return {base, position};
   endfunction
 
-  assign {base_up1, turn_up1}     = step_up(stage2_base, stage2_turn);
-  assign {base_up2, turn_up2}     = step_up(base_up1, turn_up1);
-  assign {base_down1, turn_down1} = step_down(stage2_base, stage2_turn);
-  assign {base_down2, turn_down2} = step_down(base_down1, turn_down1);
+  assign {base_up, turn_up}     = group_step_up(stage2_base, stage2_turn);
+  assign {base_down, turn_down} = group_step_down(stage2_base, stage2_turn);
+  assign group_low              = stage2_base;
+  assign group_high             = stage2_base + 6'(stage2_turn != 2'd0);
+  assign stage2_last            = 3'(signed'({1'b0, last_level}) - signed'({1'b0, stage2_base}));
 
   always_comb begin
     for (int k = 0; k < 4; k++) begin
       logic signed [8:0] position;
       position = 9'(signed'({3'b000, stage2_base})) + ((k % 2 == 0) ? 9'(split) : -9'(split))
-               + 9'(signed'({8'd0, 2'(k) < stage2_turn}));
+               + ((k == 3) ? 9'(signed'({3'b000, last_level})) - 9'(signed'({3'b000, stage2_base}))
+                           : 9'(signed'({8'd0, 2'(k) < stage2_turn})));
       if (position < 9'sd0)  position = 9'sd0;
       if (position > 9'sd63) position = 9'sd63;
       segment_position[k] = position[5:0];
@@ -262,11 +268,15 @@ module rx_loop #(
   end
 
   always_comb begin
-    carry2 = 1'b0;
+    carry_group = 1'b0;
+    carry_last  = 1'b0;
     for (int k = 0; k < 4; k++) begin
       logic signed [7:0] offset;
       offset = 8'(signed'({2'b00, segment_position[k]})) - 8'(signed'({2'b00, segment_coarse[2*k +: 2], 4'b0000}));
-      if (segment_position[k][5:4] != segment_coarse[2*k +: 2]) carry2 = 1'b1;
+      if (segment_position[k][5:4] != segment_coarse[2*k +: 2]) begin
+        if (k == 3) carry_last  = 1'b1;
+        else        carry_group = 1'b1;
+      end
       if (gap) begin
         next_segment_coarse[2*k +: 2] = segment_position[k][5:4];
         next_segment_fine[4*k +: 4]   = segment_position[k][3:0];
@@ -277,29 +287,46 @@ module rx_loop #(
     end
   end
 
+  assign carry2 = carry_group || carry_last;
+
+  // While d waits for a coarse change it may only step back into its cell,
+  // and a to c take the votes meanwhile. a to c wait for their own carry.
+  assign last_up_cell   = 2'((segment_position[3] + 6'd1) >> 4);
+  assign last_down_cell = 2'((segment_position[3] - 6'd1) >> 4);
+  assign last_up_ok   = last_level <= group_high && last_level != 6'd63 && segment_position[3] != 6'd63
+                     && (!carry_last || last_up_cell == segment_coarse[7:6]);
+  assign last_down_ok = last_level >= group_low && last_level != 6'd0 && segment_position[3] != 6'd0
+                     && (!carry_last || last_down_cell == segment_coarse[7:6]);
+  assign move2        = use2 && unanimous2 && ((want_up2 ? last_up_ok : last_down_ok) || !carry_group);
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       stage2_base    <= '0;
       stage2_turn    <= '0;
+      last_level     <= '0;
       segment_coarse <= '0;
       segment_fine   <= '0;
       count2_binary  <= '0;
+      recent2        <= '0;
       stage2_moved   <= 1'b0;
       stage2_up      <= 1'b0;
     end else begin
       stage2_moved <= 1'b0;
+      recent2      <= {recent2[0], stage2_load || move2};
       if (stage2_load) begin
         stage2_base <= stage2_value;
         stage2_turn <= '0;
-      end else if (use2 && unanimous2 && !carry2) begin
+        last_level  <= stage2_value;
+      end else if (move2) begin
         stage2_moved <= 1'b1;
         stage2_up    <= want_up2;
-        case ({want_up2, double2})
-          2'b11:   {stage2_base, stage2_turn} <= {base_up2, turn_up2};
-          2'b10:   {stage2_base, stage2_turn} <= {base_up1, turn_up1};
-          2'b01:   {stage2_base, stage2_turn} <= {base_down2, turn_down2};
-          default: {stage2_base, stage2_turn} <= {base_down1, turn_down1};
-        endcase
+        if (want_up2) begin
+          if (last_up_ok) last_level <= last_level + 6'd1;
+          else            {stage2_base, stage2_turn} <= {base_up, turn_up};
+        end else begin
+          if (last_down_ok) last_level <= last_level - 6'd1;
+          else              {stage2_base, stage2_turn} <= {base_down, turn_down};
+        end
       end
       segment_coarse <= next_segment_coarse;
       segment_fine   <= next_segment_fine;
@@ -339,11 +366,13 @@ module rx_loop #(
       else if (idle_wait != WAIT_BITS'(CYCLES_PER_US)) idle_wait <= idle_wait + 1'b1;
 
       if (!carry_pending || gap)                        carry_wait <= '0;
-      else if (carry_wait != WAIT_BITS'(CYCLES_PER_US)) carry_wait <= carry_wait + 1'b1;
+      else if (carry_wait != WAIT_BITS'(CARRY_CYCLES)) carry_wait <= carry_wait + 1'b1;
     end
   end
 
   assign keepalive_request = requests_enable && idle_wait == WAIT_BITS'(CYCLES_PER_US);
-  assign gap_request       = requests_enable && carry_wait == WAIT_BITS'(CYCLES_PER_US);
+  // A stream leaves no gap of its own, and every stage waits while its carry
+  // is pending, so the gap is asked for after 200 ns rather than after 1 us.
+  assign gap_request       = requests_enable && carry_wait == WAIT_BITS'(CARRY_CYCLES);
 
 endmodule

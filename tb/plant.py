@@ -179,29 +179,38 @@ class Plant:
         jitter = self.random.gauss(0.0, analog.jitter_s)
         return int(analog.level_v(window, error_s + jitter) + noise > analog.threshold_v(codes.vref, offset))
 
-    def stream(self, dq, data, codes, even_s, odd_s):
-        """Bits that rx_deser2 receives, in time order, from the first group on.
+    def lead(self, dq, codes, even_s):
+        """Bits ahead of bit 0 in the deserialiser's first group.
 
-        The clk_e sample nearest bit n of the burst sets n, and the
-        deserialiser's first group holds 8 - n bits ahead of bit 0.
+        The clk_e sample nearest bit n of the burst sets n, and the first
+        group holds 8 - n bits ahead of bit 0.
         """
+        centre = self.analog.eye_centre_s(codes.vref) + self.lane.skew_s[dq]
+        index = math.floor((even_s - centre) / self.analog.ui_s + 0.5)
+        if index > GROUP_BITS:
+            raise AssertionError(f"DQ {dq} samples bit 0 {index} UI after its strobe edge, beyond the preamble")
+        return GROUP_BITS - index
+
+    def errors(self, dq, codes, even_s, odd_s):
+        """Sampling error of each phase from the nearest eye centre."""
         unit = self.analog.ui_s
         centre = self.analog.eye_centre_s(codes.vref) + self.lane.skew_s[dq]
-        errors = []
-        indices = []
+        result = []
         for phase, instant in enumerate((even_s, odd_s)):
-            index = math.floor((instant - centre) / unit + 0.5)
-            indices.append(index)
-            errors.append(instant - centre - index * unit)
-            self.samples.append((dq, phase, errors[-1]))
-        lead = GROUP_BITS - indices[0]
-        if lead < 0:
-            raise AssertionError(f"DQ {dq} samples bit 0 {indices[0]} UI after its strobe edge, beyond the preamble")
+            offset = instant - centre
+            result.append(offset - math.floor(offset / unit + 0.5) * unit)
+            self.samples.append((dq, phase, result[-1]))
+        return result
 
-        sent = [0] * lead + list(data)
+    def decisions(self, dq, sent, first, last, codes, errors, lead):
+        """Slicer decisions of positions first to last - 1 of the sent bits."""
         memory = self.analog.memory
         out = []
-        for position, bit in enumerate(sent):
+        for position in range(first, last):
+            if position >= len(sent):
+                out.append(self.random.getrandbits(1))
+                continue
+            bit = sent[position]
             window = [sent[position + 1] if position + 1 < len(sent) else 0]
             window += [sent[position - k] if position - k >= 0 else 0 for k in range(memory - 1)]
             decision = self.slicer_bit(dq, position % 2, codes, window, errors[position % 2])
@@ -218,11 +227,12 @@ class Plant:
     # ------------------------------------------------------------------
 
     async def burst(self, count=1):
-        """Send `count` seamless BL16 bursts through the strobe domain."""
+        """Send `count` seamless BL16 bursts through the strobe domain.
+
+        Fine codes may change while the gate is open, so the PD levels and
+        sampling instants follow the codes on the pins group by group.
+        """
         dut = self.dut
-        time_ns = self.now_ns()
-        vdd = self.conditions.vdd(time_ns)
-        temp = self.conditions.temp(time_ns)
         codes = read_codes(dut)
         coarse = codes.coarse
         if not self.lane.strobe:
@@ -230,24 +240,32 @@ class Plant:
             return
 
         self.pattern_mode = int(self.dut.step.value) == GATE_STEP
-        pd1, pd2, even_s, odd_s = self.decide(codes, vdd, temp)
-        if (codes.cal_en >> DQ_COUNT) & 1:
-            pd1 = self.slicer_bit(DQ_COUNT, 0, codes, None, 0.0)
         data = self.burst_data(count)
-        streams = [self.stream(dq, data[dq], codes, even_s, odd_s) for dq in range(DQ_COUNT)]
-        groups = -(-max(len(stream) for stream in streams) // GROUP_BITS)
-        for dq in range(DQ_COUNT):
-            streams[dq] += [self.random.getrandbits(1) for _ in range(groups * GROUP_BITS - len(streams[dq]))]
+        _, _, even_s, _ = self.decide(codes, self.conditions.vdd(self.now_ns()), self.conditions.temp(self.now_ns()))
+        leads = [self.lead(dq, codes, even_s) for dq in range(DQ_COUNT)]
+        sent = [[0] * leads[dq] + list(data[dq]) for dq in range(DQ_COUNT)]
+        groups = -(-max(len(bits) for bits in sent) // GROUP_BITS)
 
-        dut.pd1.value = pd1
-        dut.pd2.value = pd2
         dut.gate_open.value = 1
-        await Timer(WCLK_NS / 2, "ns")
         for group in range(groups):
+            time_ns = self.now_ns()
+            vdd = self.conditions.vdd(time_ns)
+            temp = self.conditions.temp(time_ns)
+            codes = read_codes(dut)
+            pd1, pd2, even_s, odd_s = self.decide(codes, vdd, temp)
+            if (codes.cal_en >> DQ_COUNT) & 1:
+                pd1 = self.slicer_bit(DQ_COUNT, 0, codes, None, 0.0)
+            dut.pd1.value = pd1
+            dut.pd2.value = pd2
+            if group == 0:
+                await Timer(WCLK_NS / 2, "ns")
+
             even = 0
             odd = 0
             for dq in range(DQ_COUNT):
-                chunk = streams[dq][GROUP_BITS * group:GROUP_BITS * (group + 1)]
+                errors = self.errors(dq, codes, even_s, odd_s)
+                chunk = self.decisions(dq, sent[dq], GROUP_BITS * group, GROUP_BITS * (group + 1), codes, errors,
+                                       leads[dq])
                 for bit in range(4):
                     even |= chunk[2 * bit] << (4 * dq + bit)
                     odd |= chunk[2 * bit + 1] << (4 * dq + bit)

@@ -237,17 +237,24 @@ module rx_top_smoke;
         fail("a coarse select changed while the gate was open");
       // the decoded selects follow the loop's codes one cycle later
       if (!dut.train.busy && !dut.carry_pending && !last_carry) begin
-        int low, high;
+        int low, high, last;
         low  = 1000;
         high = -1000;
+        last = 0;
         for (int k = 0; k < 4; k++) begin
           int position;
           position = 16 * one_hot_index(64'(segment_sel[4*k +: 4])) + ones(segment_fine[15*k +: 15])
                    - ((k % 2 == 0) ? 1 : -1) * int'(dut.split);
-          if (position < low)  low  = position;
-          if (position > high) high = position;
+          if (k == 3) begin
+            last = position;
+          end else begin
+            if (position < low)  low  = position;
+            if (position > high) high = position;
+          end
         end
-        if (high - low > 1) fail($sformatf("segments differ by %0d steps apart from the split", high - low));
+        if (high - low > 1) fail($sformatf("segments a to c differ by %0d steps apart from the split", high - low));
+        if (last < low - 2 || last > high + 2)
+          fail($sformatf("segment d lies %0d steps from a to c apart from the split", last < low ? last - low : last - high));
       end
     end
     last_dcdl_sel    <= dcdl_sel;

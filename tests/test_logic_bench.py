@@ -93,3 +93,39 @@ def test_garbled_figures_fail(tmp_path, text):
 def test_missing_figures_fail(tmp_path):
     with pytest.raises(BenchError):
         read_figures(tmp_path / "absent.txt")
+
+
+# -----------------------------------------------------------------------------
+# Plant sampling errors
+# -----------------------------------------------------------------------------
+
+def ideal_plant():
+    from plant import IdealAnalog, Lane, Plant
+    return Plant(dut=None, analog=IdealAnalog(), lane=Lane(skew_s=(0.0, 40e-12) + (0.0,) * 6))
+
+
+class VrefCodes:
+    vref = 26
+
+
+def test_errors_signed_and_wrapped():
+    plant = ideal_plant()
+    unit = 625e-12
+    even, odd = plant.errors(0, VrefCodes, 312.5e-12 + 2 * unit + 10e-12, 312.5e-12 + 3 * unit - 20e-12)
+    assert even == pytest.approx(10e-12, abs=1e-15)
+    assert odd == pytest.approx(-20e-12, abs=1e-15)
+    assert plant.samples == [(0, 0, even), (0, 1, odd)]
+
+
+def test_errors_follow_skew():
+    plant = ideal_plant()
+    even, _ = plant.errors(1, VrefCodes, 312.5e-12 + 625e-12, 0.0)
+    assert even == pytest.approx(-40e-12, abs=1e-15)
+
+
+def test_lead_counts_bits_ahead():
+    plant = ideal_plant()
+    assert plant.lead(0, VrefCodes, 312.5e-12 + 2 * 625e-12 + 100e-12) == 6
+    assert plant.lead(0, VrefCodes, 312.5e-12 + 5 * 625e-12 - 100e-12) == 3
+    with pytest.raises(AssertionError):
+        plant.lead(0, VrefCodes, 312.5e-12 + 9 * 625e-12)
