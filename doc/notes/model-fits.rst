@@ -181,9 +181,9 @@ tests/cases/model_fit_tt.json, model_fit_ss.json and model_fit_ff.json.
      - 29
      - 17
    * - dcdl at codes 0, 16 and 496 (ps)
-     - 241, 370, 3,723
-     - 298, 453, 4,584
-     - 195, 300, 3,022
+     - 241, 354, 3,723
+     - 298, 437, 4,584
+     - 195, 286, 3,022
    * - dcdl fine range (ps)
      - 105
      - 129
@@ -208,7 +208,7 @@ tests/cases/model_fit_tt.json, model_fit_ss.json and model_fit_ff.json.
      - -2.01
      - -1.49
      - -1.53
-   * - table less direct run, dcdl 4/15 (ps)
+   * - turn offset taken off dcdl cells 1 to 30 (ps)
      - 15.2
      - 16.7
      - 14.2
@@ -217,9 +217,9 @@ tests/cases/model_fit_tt.json, model_fit_ss.json and model_fit_ff.json.
      - 0.5
      - -0.3
    * - CPU of the fits (s)
-     - 175
-     - 235
-     - 199
+     - 174
+     - 216
+     - 206
    * - peak-distortion eye, Vref at the pad mid-level (ps)
      - 553
      - 554
@@ -233,21 +233,21 @@ tests/cases/model_fit_tt.json, model_fit_ss.json and model_fit_ff.json.
      - 534
      - 537
    * - model lock, dcdl code (N1 = 2)
-     - 53
-     - 23
-     - 91
+     - 56
+     - 25
+     - 93
    * - model lock, dcdl_q base code
      - 23
      - 16
      - 32
    * - even instant from the eye centre at the model lock (ps)
-     - -4.5
-     - 35.7
-     - -2.6
+     - 0.6
+     - 35.5
+     - -5.3
    * - odd instant from the eye centre at the model lock (ps)
-     - 11.1
-     - 122.2
-     - 8.5
+     - 16.3
+     - 122.1
+     - 5.8
 
 The peak-distortion eye at tt is 3% narrower than the transistor lane's
 571 ps (last lane sign-off run, tt, Vref code 26), and at ff 3% narrower than
@@ -270,6 +270,12 @@ therefore not distinguishable from zero, and the trim step (from codes +-10)
 carries the same uncertainty. The offset bench gives the trim figures that
 sign-off holds.
 
-The coarse table of dcdl reads 14 to 17 ps long at code 4/15 against the
-direct run (2 to 3%), growing with the code. The table of dcdl_q meets its
-direct run within 1 ps at every corner.
+The pass through every cell times each turn as the last cell's. Against
+direct runs of the whole line at tt, that read 16 to 17 ps long at codes 16,
+192 and 384 alike, and 4 ps long at code 0. The fit therefore takes the
+difference at the check code (4/15, 14 to 17 ps over the corners) off coarse
+cells 1 to 30, which leaves the tt table within 2 ps of those three direct
+runs. The check is then a calibration for dcdl and no longer a test of it.
+The last cell keeps its own direct figure, so the step into it reads about
+16 ps longer than the others. The table of dcdl_q meets its direct run within
+1 ps at every corner.
