@@ -67,29 +67,29 @@ xmc    vss    cap   vss  vss  sg13_lv_pmos  w={wc}    l=0.5u
 * loads on the first inverter output (falling). The stronger inverter needs
 * the larger capacitor for the same step. The fine range falls about 3%
 * further behind the coarse step at ss than at tt and ff, so the loads are
-* sized for a range of about 96% of the step at tt, which keeps the coarse
-* boundary step above 2 ps at tt and ff and near 10 ps at ss.
+* sized for a range of about 95% of the step at tt, which keeps the coarse
+* boundary step above 0 at tt and ff and below 15 ps at ss.
 .subckt dcdl_tail ret out fine14 fine13 fine12 fine11 fine10 fine9 fine8
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vdd vss
 
 xinv1  mid    ret   vdd  vss  dcdl_inv   wn=0.6u   wp=0.9u
 xinv2  out    mid   vdd  vss  dcdl_inv   wn=2u     wp=3u
 
-xf0    ret    fine0   vdd  vss  dcdl_fine  wc=0.115u
-xf1    mid    fine1   vdd  vss  dcdl_fine  wc=0.27u
-xf2    ret    fine2   vdd  vss  dcdl_fine  wc=0.115u
-xf3    mid    fine3   vdd  vss  dcdl_fine  wc=0.27u
-xf4    ret    fine4   vdd  vss  dcdl_fine  wc=0.115u
-xf5    mid    fine5   vdd  vss  dcdl_fine  wc=0.27u
-xf6    ret    fine6   vdd  vss  dcdl_fine  wc=0.115u
-xf7    mid    fine7   vdd  vss  dcdl_fine  wc=0.27u
-xf8    ret    fine8   vdd  vss  dcdl_fine  wc=0.115u
-xf9    mid    fine9   vdd  vss  dcdl_fine  wc=0.27u
-xf10   ret    fine10  vdd  vss  dcdl_fine  wc=0.115u
-xf11   mid    fine11  vdd  vss  dcdl_fine  wc=0.27u
-xf12   ret    fine12  vdd  vss  dcdl_fine  wc=0.115u
-xf13   mid    fine13  vdd  vss  dcdl_fine  wc=0.27u
-xf14   ret    fine14  vdd  vss  dcdl_fine  wc=0.115u
+xf0    ret    fine0   vdd  vss  dcdl_fine  wc=0.113u
+xf1    mid    fine1   vdd  vss  dcdl_fine  wc=0.265u
+xf2    ret    fine2   vdd  vss  dcdl_fine  wc=0.113u
+xf3    mid    fine3   vdd  vss  dcdl_fine  wc=0.265u
+xf4    ret    fine4   vdd  vss  dcdl_fine  wc=0.113u
+xf5    mid    fine5   vdd  vss  dcdl_fine  wc=0.265u
+xf6    ret    fine6   vdd  vss  dcdl_fine  wc=0.113u
+xf7    mid    fine7   vdd  vss  dcdl_fine  wc=0.265u
+xf8    ret    fine8   vdd  vss  dcdl_fine  wc=0.113u
+xf9    mid    fine9   vdd  vss  dcdl_fine  wc=0.265u
+xf10   ret    fine10  vdd  vss  dcdl_fine  wc=0.113u
+xf11   mid    fine11  vdd  vss  dcdl_fine  wc=0.265u
+xf12   ret    fine12  vdd  vss  dcdl_fine  wc=0.113u
+xf13   mid    fine13  vdd  vss  dcdl_fine  wc=0.265u
+xf14   ret    fine14  vdd  vss  dcdl_fine  wc=0.113u
 
 * estimated wire load
 cwr    ret    vss   1f
