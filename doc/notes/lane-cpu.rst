@@ -98,7 +98,7 @@ Phase      Before                              Now                              
 =========  ==================================  ===============================================  =====
 reference  one operating point                 one operating point                                0.8
 trims      8 runs, bisection                   2 runs, steps out from zero, then bisection        8.4
-stage 1    15 runs of 14.5 to 20 ns            5 runs of 10.2 to 10.6 ns                        119.5
+stage 1    14 runs of 14.5 to 18 ns            5 runs of 10.2 to 10.6 ns                        119.5
 stage 2    8 runs of 11.25 ns                  3 runs of 8.75 ns                                 51.3
 total      859 CPU s, two decks at a time                                                       180.1
 =========  ==================================  ===============================================  =====
@@ -115,6 +115,11 @@ runs, 1.6 ns longer, gave the same delays to 1 fs. Averaging strobe edges 2
 to 4 instead of 2 to 6 moves a stage 1 delay by 0.2 ps or less, and the
 stage 2 delay is the same on every edge to 0.1 ps, so the shorter runs move
 no lock point.
+
+The same searches trained the lane at ff in 9 stage 1 and 5 stage 2 runs
+(384 CPU s, against 1,021 s in the last sign-off run) and at ss in 8 and 4
+runs (303 CPU s). With the current dcdl_q, stage 2 now finds a lock point at
+ss (code 9, 1,259 ps).
 
 6. Full lane at tt
 ------------------
@@ -149,3 +154,29 @@ switch at the typical codes: the 28 dcdl coarse cells beyond the turn (504),
 the 63 open switches of the reference ladder and PD1's idle odd slicer (49).
 They cost the same for each iteration as the devices that do switch, and they
 are the next step toward the aim.
+
+The same bench was then run at ff and ss (run folders
+``build/signoff/lane-work-ff`` and ``build/signoff/lane-work-ss``, schematic).
+Both were error-free over 272 bits, and ss reached its transistor run for the
+first time. The table below gives their cost and the figures that differ
+most from tt.
+
+=====================================  ===================  ===================
+Figure                                 ff                   ss
+=====================================  ===================  ===================
+transistor run, CPU s a bit            4.25                 3.94
+time points accepted, rejected         12,210, 509          12,179, 10
+Newton iterations, a time point        51,332, 4.20         43,682, 3.59
+training runs, CPU s                   384                  303
+energy, pJ/bit                         4.23                 2.87
+eye width at the preamp, ps            579                  554
+even and odd sampling instant, ps      +48.2, +48.3         +108.9, +143.4
+PD1 and PD2 fraction of ones           1, 1                 1, 0
+codes: N1, dcdl, dcdl_q, tap, trims    2, 130, 39, 23, +1   2, 15, 9, 29, +1 0
+=====================================  ===================  ===================
+
+At ff both sampling instants lie 48 ps after the eye centre, against +10 and
+-7 ps in the last sign-off run with the standard-cell gate. At ss they lie 109
+and 143 ps after it, the four dcdl_q segments at code 9 take 9 ps more than
+one period, and PD2 read zero at every edge. The bit errors stay at zero at
+both corners because the eye is 554 ps wide or more.
