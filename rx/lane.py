@@ -6,6 +6,7 @@ import json
 import shutil
 import sys
 from dataclasses import asdict, dataclass, field
+from os import environ
 from time import process_time
 
 import numpy as np
@@ -840,6 +841,40 @@ def calibrate(corner, folder):
     return codes, slicer_delay_s, cpu
 
 
+def width_error_pct(model_ps, transistor_ps):
+    """Model eye width against the transistor eye, in percent of the latter."""
+    for name, value in (("model", model_ps), ("transistor", transistor_ps)):
+        if not np.isfinite(value) or value <= 0:
+            raise SimulationError(f"the {name} eye width is {value!r}, not a positive width")
+    return abs(model_ps - transistor_ps) / transistor_ps * 100
+
+
+def model_figures(corner, folder, codes, transistor_width_ps):
+    """The model's eye and sampling instants at the lane's corner and codes.
+
+    The model is fitted here from its own block runs at the corner, so the
+    comparison reads no other bench's results.
+    """
+    from rx.fits import fit_corner
+    from rx.model import Codes as ModelCodes, Plant, channel_network
+
+    fit = fit_corner(corner, folder / "fits", environ.get("SIGNOFF_PROCESS", ""))
+    (folder / "model_fit.json").write_text(fit.to_json())
+    plant = Plant(fit, gbps=corner.gbps, vddq=corner.vddq, network=channel_network(str(folder / "channel")))
+    _, width = plant.eye(codes.vref_select)
+    if not width > 0:
+        raise SimulationError(f"the model's eye is closed at Vref code {codes.vref_select}")
+    model_codes = ModelCodes(dcdl=codes.dcdl, dcdl_q=codes.dcdl_q, vref=codes.vref_select)
+    even, odd = plant.strobe_delays(model_codes, corner.vdd, corner.temp)[0]
+    figures = {
+        "model_eye_width_ps": width * 1e12,
+        "eye_width_error_pct": width_error_pct(width * 1e12, transistor_width_ps),
+        "model_sample_even_ps": even * 1e12,
+        "model_sample_odd_ps": odd * 1e12,
+    }
+    return figures, sum(fit.cpu_s.values())
+
+
 def main():
     corner = corner_from_environment()
     folder = corner.folder
@@ -860,6 +895,8 @@ def main():
     figures = {"errors": errors, "bits": bits, "words": len(words)}
     figures.update(lane_figures(raw, corner, stream, codes, folder, slicer_delay_s))
     figures["slicer_delay_ps"] = slicer_delay_s * 1e12
+    model, cpu["model_fits"] = model_figures(corner, folder, codes, figures["eye_width_ps"])
+    figures.update(model)
     simulated_bits = sum(len(burst.bits) for burst in stream.bursts)
     figures["cpu_s_per_bit"] = cpu["lane"] / simulated_bits
     figures["cpu_s_calibration"] = sum(cpu.values()) - cpu["lane"]

@@ -467,3 +467,21 @@ def test_lane_stops_eight_ui_after_the_last_postamble():
     assert lane_stop_s(stream) < stream.stop_s
     # the last word was flagged 2.5 ns after the postamble in the tt lane
     assert lane_stop_s(stream) > stream.bursts[-1].end_s + 4e-9
+
+
+# -----------------------------------------------------------------------------
+# Model against transistors
+# -----------------------------------------------------------------------------
+
+def test_width_error_known_answer():
+    from rx.lane import width_error_pct
+    assert width_error_pct(553.0, 571.0) == pytest.approx(3.152, abs=1e-3)
+    assert width_error_pct(1142.0, 571.0) == pytest.approx(100.0)
+    assert width_error_pct(285.5, 571.0) == pytest.approx(50.0)
+
+
+def test_width_error_bad_input_fails():
+    from rx.lane import width_error_pct
+    for model, transistor in ((float("nan"), 571.0), (553.0, 0.0), (-1.0, 571.0), (553.0, float("inf"))):
+        with pytest.raises(SimulationError):
+            width_error_pct(model, transistor)
