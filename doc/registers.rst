@@ -97,7 +97,7 @@ samplers or segments is packed with sampler or segment ``k`` at bits
    * - gap_request
      - out
      - 1
-     - a coarse carry has waited 1 us for a gap
+     - a coarse carry has waited 200 ns for a gap
    * - read_data, read_valid
      - out
      - 128, 1
@@ -312,10 +312,12 @@ one step, and d by at most two, apart from the split (a and c at base plus
 split, b and d at base minus split).
 
 Fine codes change at once. A position that crosses into the next coarse cell
-holds the fine code at its end and waits for a gap, and the loop moves that
-stage no further meanwhile. ``keepalive_request`` rises after 1 us (100 cycles)
-with ``gate_arm`` and the gate low, and ``gap_request`` after a carry has
-waited 1 us.
+holds the fine code at its end and waits for a gap. Stage 1 moves no further
+meanwhile. In stage 2, segment d waiting for its carry may only step back into
+its cell, and a to c take the votes meanwhile only while they stay within
+their cells. a to c waiting for a carry leave the votes to d. ``keepalive_request`` rises after 1 us (100 cycles) with
+``gate_arm`` and the gate low, and ``gap_request`` after a carry has waited
+200 ns (20 cycles), because a read stream leaves no gap of its own.
 
 6. Register Map
 ===============

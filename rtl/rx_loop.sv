@@ -108,6 +108,12 @@ module rx_loop #(
   logic [1:0]           last_down_cell;
   logic                 last_up_ok;
   logic                 last_down_ok;
+  logic [1:0]           group_up_index;
+  logic [1:0]           group_down_index;
+  logic [1:0]           group_up_cell;
+  logic [1:0]           group_down_cell;
+  logic                 group_up_ok;
+  logic                 group_down_ok;
   logic                 move2;
 
   // -------------------------------------------------------------------------
@@ -290,14 +296,24 @@ module rx_loop #(
   assign carry2 = carry_group || carry_last;
 
   // While d waits for a coarse change it may only step back into its cell,
-  // and a to c take the votes meanwhile. a to c wait for their own carry.
+  // and a to c take the votes meanwhile, but only within their cells. A
+  // segment of a to c crossing the fine-to-coarse gap of dcdl_q would move a
+  // tap by the whole gap. a to c wait for their own carry.
   assign last_up_cell   = 2'((segment_position[3] + 6'd1) >> 4);
   assign last_down_cell = 2'((segment_position[3] - 6'd1) >> 4);
   assign last_up_ok   = last_level <= group_high && last_level != 6'd63 && segment_position[3] != 6'd63
                      && (!carry_last || last_up_cell == segment_coarse[7:6]);
   assign last_down_ok = last_level >= group_low && last_level != 6'd0 && segment_position[3] != 6'd0
                      && (!carry_last || last_down_cell == segment_coarse[7:6]);
-  assign move2        = use2 && unanimous2 && ((want_up2 ? last_up_ok : last_down_ok) || !carry_group);
+  assign group_up_index   = stage2_turn;
+  assign group_down_index = (stage2_turn == 2'd0) ? 2'd2 : stage2_turn - 2'd1;
+  assign group_up_cell    = 2'((segment_position[group_up_index] + 6'd1) >> 4);
+  assign group_down_cell  = 2'((segment_position[group_down_index] - 6'd1) >> 4);
+  assign group_up_ok      = !carry_group
+                         && (!carry_last || group_up_cell == segment_coarse[2*group_up_index +: 2]);
+  assign group_down_ok    = !carry_group
+                         && (!carry_last || group_down_cell == segment_coarse[2*group_down_index +: 2]);
+  assign move2            = use2 && unanimous2 && (want_up2 ? last_up_ok || group_up_ok : last_down_ok || group_down_ok);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
