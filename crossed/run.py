@@ -17,26 +17,28 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# longest first, so the delay lines do not finish last
+# longest first by default, so the delay lines do not finish last
 BENCHES = ["dcdl_q", "dcdl", "deser", "sampler", "offset", "pd2", "dqs_gate", "dqs_rx", "clkbuf"]
 CORNERS = ["ss_cold", "ff_hot_low", "tt_wcs", "tt_bcs"]
 
-# The crossings of process with supply and temperature run first, longest
-# first. The typical ones differ from tt only in the kit's passives, and run
-# after them shortest first, so a deadline stops the fewest runs.
+# The crossings of process with supply and temperature run first, in the order
+# of the benches given. The typical ones differ from tt only in the kit's
+# passives, and run after them in reverse order, so a deadline stops the
+# fewest runs.
 FIRST_CORNERS = ["ss_cold", "ff_hot_low"]
-
-
-def run_order(points):
-    def key(point):
-        bench, corner = point
-        cost = BENCHES.index(bench) if bench in BENCHES else len(BENCHES)
-        return (0, cost) if corner in FIRST_CORNERS else (1, -cost)
-    return sorted(points, key=key)
 
 POINT = re.compile(r"^(?P<bench>\w[\w-]*) (?P<corner>\w+): (?P<text>.*)$")
 FIGURES = re.compile(r"^\w+=\S+(?:, \w+=\S+)*$")
 ROW = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+): (?P<text>.*)$")
+
+
+def run_order(points):
+    benches = list(dict.fromkeys(bench for bench, _ in points))
+
+    def key(point):
+        bench, corner = point
+        return (0, benches.index(bench)) if corner in FIRST_CORNERS else (1, -benches.index(bench))
+    return sorted(points, key=key)
 
 
 # -----------------------------------------------------------------------------
@@ -216,12 +218,16 @@ def stop(process):
 def snapshot(commit, folder):
     """The committed tree of one commit, with its own Icarus images for d_cosim."""
     tree = folder / "tree"
+    full = subprocess.run(["git", "rev-parse", commit], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    if (tree / ".commit").exists() and (tree / ".commit").read_text() == full:
+        return tree
     shutil.rmtree(tree, ignore_errors=True)
     tree.mkdir(parents=True)
     archive = subprocess.run(["git", "archive", commit], cwd=ROOT, capture_output=True, check=True).stdout
     subprocess.run(["tar", "-x", "-C", tree], input=archive, check=True)
     (tree / ".venv").symlink_to(ROOT / ".venv")
     subprocess.run(["make", "--no-print-directory", "rtl"], cwd=tree, check=True)
+    (tree / ".commit").write_text(full)
     return tree
 
 

@@ -163,7 +163,7 @@ def test_includes_add_up(tmp_path):
 
 
 def test_run_order():
-    points = [(bench, corner) for bench in ["clkbuf", "dcdl_q", "deser"] for corner in ["ss_cold", "tt_wcs"]]
+    points = [(bench, corner) for bench in ["dcdl_q", "deser", "clkbuf"] for corner in ["tt_wcs", "ss_cold"]]
     assert run.run_order(points) == [("dcdl_q", "ss_cold"), ("deser", "ss_cold"), ("clkbuf", "ss_cold"),
                                      ("clkbuf", "tt_wcs"), ("deser", "tt_wcs"), ("dcdl_q", "tt_wcs")]
 
