@@ -79,6 +79,7 @@ let half = $vhalfs
 let delays = vector(64)
 let sel_seen = vector(64)
 let fine_seen = vector(64)
+let codes_run = 0
 let code = 0
 while code < 64
   alterparam code = $&code
@@ -93,6 +94,7 @@ while code < 64
   let sel_seen[code] = {$run}.sel_now
   let fine_seen[code] = {$run}.fine_now
   destroy $run
+  let codes_run = codes_run + 1
   let code = code + 1
 end
 
@@ -105,12 +107,15 @@ let seg_min_ps = delays[0]
 let seg_max_ps = delays[63]
 let step_max_ps = vecmax(steps)
 let step_least_ps = vecmin(steps)
-let codes_run = length(delays)
 print seg_min_ps seg_max_ps step_max_ps step_least_ps codes_run
 print delays
 
-* The code bits seen by the runs must have moved, and the delay must rise
-* from the first code to the last, or the deck fails.
+* Every code must have run, the code bits seen by the runs must have moved,
+* and the delay must rise from the first code to the last, or the deck fails.
+if codes_run < 64
+  echo "error: not every code was run"
+  quit 1
+end
 let sel_moved = sel_seen[63] - sel_seen[0]
 let fine_moved = fine_seen[15] - fine_seen[0]
 if sel_moved < half
