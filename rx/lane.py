@@ -28,11 +28,13 @@ PREAMBLE_EDGES = 2
 # the slip drops it together with the preamble bits.
 FIRST_SAMPLED_EDGE = -1
 
-# Trapezoidal integration with a 20 ps ceiling and a looser truncation check,
-# on KLU. Every deck starts from uic after an idle lead-in, because the
-# operating point of the whole lane took longer than 7 ns of its transient.
+# Trapezoidal integration with a looser truncation check, on KLU. The 5 ps
+# ceiling keeps the lock-point delays within 0.3 ps of a run at ngspice's
+# default tolerances, where a 20 ps ceiling moved them by 4 to 5 ps. Every deck
+# starts from uic after an idle lead-in, because the operating point of the
+# whole lane took longer than 7 ns of its transient.
 TRAN_OPTIONS = ".option method=trap trtol=40 reltol=5e-3 klu"
-TRAN_STEP    = "20p"
+TRAN_STEP    = "5p"
 
 # The lane deck holds XSPICE bridges, and ngspice then cuts trtol to 1 unless
 # xtrtol is set, which took 1.6 times the iterations. The run stops
