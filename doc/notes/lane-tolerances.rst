@@ -78,3 +78,12 @@ with a 5 ps ceiling. At ss and code 0 it gave 265.32 ps, against 265.30 ps
 with a 2 ps ceiling, so its figures are not limited by the step. The lane's
 own transistor deck uses ``LANE_OPTIONS`` and was not part of this
 comparison.
+
+The calibration decks now run with the 5 ps ceiling. The lane's transistor
+deck keeps its 20 ps ceiling, because a 5 ps ceiling would take it well past
+its CPU budget. On a 32-bit deck it moved dqs_edge by 5.5 ps and the end of
+segment d by 10.5 ps against a tight reference run (trtol 1, reltol 1e-3,
+5 ps ceiling), as measured for doc/notes/lane-cpu.rst. That shifts the
+sampling instants that the lane prints by a few picoseconds, and it is listed
+in signoff/pending (lane_tolerance) until a run at the tighter ceiling fits
+the budget.
