@@ -119,6 +119,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--case", action="append", help="run these cases alone")
     parser.add_argument("--require-pass", action="store_true", help="exit non-zero when a case fails")
+    parser.add_argument("--trace", metavar="CASE", help="run one model case with vote and code traces")
     arguments = parser.parse_args(argv)
 
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
@@ -128,8 +129,13 @@ def main(argv=None):
         if stale.exists():
             stale.unlink()
 
+    if arguments.trace:
+        arguments.case = [arguments.trace]
     try:
-        results = run(folder, "test_logic", testcase=arguments.case)
+        if arguments.trace:
+            results = run(folder, "trace_loop", testcase=arguments.case, extra_env={"TRACE_CASE": arguments.trace})
+        else:
+            results = run(folder, "test_logic", testcase=arguments.case)
         cases = case_results(results, arguments.case)
         unknown = unknown_count(unknown_file) if not arguments.case or "reset_with_unknown_inputs" in arguments.case else None
     except (BenchError, RuntimeError, SystemExit) as error:
