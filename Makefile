@@ -27,6 +27,7 @@ venv: .venv/stamp
 
 include rtl/rtl.mk
 include rtl/lint.mk
+include flow/flow.mk
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
