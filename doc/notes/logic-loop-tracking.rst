@@ -46,15 +46,17 @@ tap. While d waits for a carry, a to c take the votes only within their cells.
 Segment a sets clk_e and d sets clk_o (clk_o is the locked end less d), so
 when the quarter period lies inside the gap each of them, and the sum of a to
 c, is still up to the whole gap from where it should be. That residue is the
-cell's. The logic cannot remove it without knowing the size of the gap.
+cell's (see the note on the dcdl_q gap at ss), and the logic cannot remove it
+without knowing the size of the gap.
 
 The table gives the worst sampling error of any DQ and phase (ps) from the
-model cases at tt. Before is the logic and plant as they were, on the previous
-fit. After is the present logic on the present fit
-(``tests/cases/model_fit_tt.json``, from the sign-off netlist at tt). The last
-column runs the present logic on a copy of the present fit whose dcdl_q fine
-loads are spread evenly over one coarse step. It is a check of the logic alone
-and not a cell. The lane has seeded skews of up to 15 ps each way on every DQ.
+model cases at tt. Before is the logic and plant as they were, on the fit of
+that time (77 ps fine range). After is the present logic on the present fit
+(``tests/cases/model_fit_tt.json``, regenerated from the present cells). The
+last column runs the present logic on a copy of the present fit whose dcdl_q
+fine loads are spread evenly over one coarse step. It is a check of the logic
+alone and not a cell. The lane has seeded skews of up to 15 ps each way on
+every DQ.
 
 .. list-table::
    :header-rows: 1
@@ -66,30 +68,33 @@ and not a cell. The lane has seeded skews of up to 15 ps each way on every DQ.
      - Gap-free dcdl_q
    * - tracking_settled_grid (40)
      - 73.5
-     - 57.0
-     - 25.6
+     - 56.6
+     - 33.6
    * - tracking_ramp_bursty (40)
      - 60.5
-     - 63.1
-     - 31.6
+     - 63.7
+     - 33.3
    * - tracking_ramp_stream (40)
      - 102
-     - 72.2
-     - 39.5
+     - 71.1
+     - 45.9
    * - stream_dither, peak to peak (15)
      - 23.7
-     - 7.1
-     - 7.2
+     - 7.0
+     - 7.0
    * - centring_with_duty_error_and_skew, mean (one fine step)
      - -0.8
-     - -2.8
-     - -1.9
+     - -3.0
+     - -3.2
 
 The figures come from the logic bench on the model, not from the schematic
-(runs in ``build/work-loop/base``, ``logic`` and ``nogap8``). Both the stream
-dither and centring pass on the present fit. The three tracking cases stay
-failed at tt until the dcdl_q fine range covers its coarse step, as the
-delay-line budget already asks (a boundary step of 10 ps or less). Even then
-the stream ramp leaves little margin, because the seeded DQ skews take about
-15 ps of the 40 ps, and clk_o sits about 10 ps later than clk_e, because PD2
-locks the line to two UI plus its own decision instant.
+(runs in ``build/work-loop/base``, ``final`` and ``nogap9``). Both the stream
+dither and centring pass on the present fit, and the dither is one step of
+each stage. The three tracking cases stay failed at tt until the dcdl_q fine
+range covers its coarse step, as the delay-line budget already asks (a
+boundary step of 10 ps or less). The stream ramp also misses by 5.9 ps with a
+gap-free dcdl_q. Of its 45.9 ps the seeded DQ skews take about 15 ps, and clk_o
+sits 5 to 10 ps later than clk_e because PD2 locks the line to two UI plus its
+own decision instant. The rest is lag at the coarse boundaries of dcdl, where
+stage 1 waits up to 200 ns for a requested gap plus the rest of a 16-burst
+series. That part has not been traced to the end.
