@@ -95,6 +95,6 @@ range covers its coarse step, as the delay-line budget already asks (a
 boundary step of 10 ps or less). The stream ramp also misses by 5.9 ps with a
 gap-free dcdl_q. Of its 45.9 ps the seeded DQ skews take about 15 ps, and clk_o
 sits 5 to 10 ps later than clk_e because PD2 locks the line to two UI plus its
-own decision instant. The rest is lag at the coarse boundaries of dcdl, where
-stage 1 waits up to 200 ns for a requested gap plus the rest of a 16-burst
-series. That part has not been traced to the end.
+own decision instant. The rest is most likely lag at the coarse boundaries of
+dcdl, where stage 1 waits up to 200 ns for a requested gap plus the rest of a
+16-burst series, but that part has not been traced.
