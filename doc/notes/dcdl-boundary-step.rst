@@ -20,8 +20,11 @@ falling tail node track the coarse step least well).
 The forward gate's PMOS was widened from 0.35 to 0.36 um, which brings the
 alternation at tt under 2 ps, and the fine loads were cut from 0.12 to
 0.115 um on ret0 and from 0.28 to 0.27 um on the tail's first inverter
-output. The table below gives the dcdl bench figures of the resized cell
-(schematic, ``signoff sim build/dev-dcdl.toml dcdl`` at each corner).
+output. The stage 2 segment was then rebuilt with a shorter fixed path, and
+its input raised the fine range at tt by 1.3% in the dcdl bench, which left
+a smallest step of 1.37 ps at tt. The loads were cut once more, to 0.113 um
+and 0.265 um. The table below gives the dcdl bench figures of that cell
+(schematic, ``signoff sim signoff/rx.toml dcdl`` at each corner).
 
 .. list-table::
    :header-rows: 1
@@ -33,27 +36,27 @@ output. The table below gives the dcdl bench figures of the resized cell
      - Largest step (ps)
    * - tt
      - 111.2
-     - 106.9
-     - 2.85 to 5.77
-     - 8.42
+     - 107.4
+     - 2.31 to 5.43
+     - 8.33
    * - ss
      - 158.8
-     - 148.0
-     - 9.15 to 12.22
-     - 12.22
+     - 147.1
+     - 10.28 to 13.35
+     - 13.35
    * - ff
      - 79.9
-     - 77.4
-     - 1.68 to 3.22
+     - 76.8
+     - 2.37 to 3.86
      - 5.77
 
 Every step is positive and within the 15 ps row at every corner. The plan's
-budget of 10 ps at ss is not met at the coarse boundary. A fine range large
-enough for it at ss would leave under 1.5 ps of boundary step at tt, within
-the spread of the coarse steps (about 1 ps at tt and 1.5 ps at ss from one
-cell to the next), because the fine range is 96% of the coarse step at tt,
-97% at ff and 93% at ss. The largest step inside a coarse code at ss is
-11.3 ps, on a load on ret0, because those loads add 11.1 to 11.3 ps each at
-ss against 7.9 to 8.6 ps for those on the inverter output. Making the two
+budget of 10 ps at ss is not met at the coarse boundary. It would need 2.3%
+more fine range, which would bring the smallest boundary step at tt to about
+0, because the fine range is 97% of the mean coarse step at tt, 96% at ff
+and 93% at ss, and the coarse steps spread by about 1 ps at tt and 1.5 ps at
+ss from one cell to the next. The largest step inside a coarse code at ss is
+11.2 ps, on a load on ret0, because those loads add 11.0 to 11.2 ps each at
+ss against 7.9 to 8.5 ps for those on the inverter output. Making the two
 equal would move more of the range onto the inverter output, whose loads
 track the coarse step least well, and widen the boundary step at ss again.

@@ -69,35 +69,36 @@ The table below gives the largest check disagreement of each run.
      - Largest check disagreement (ps)
      - CPU (s)
    * - tt
-     - 8.42
-     - 2.85
-     - 3,555.5
-     - 0.41
-     - 564
+     - 8.33
+     - 2.31
+     - 3,555.8
+     - 0.43
+     - 533
    * - ss
-     - 12.22
-     - 7.89
-     - 5,072.7
-     - 0.88
-     - 560
+     - 13.35
+     - 7.84
+     - 5,071.6
+     - 0.85
+     - 451
    * - ff
      - 5.77
-     - 1.68
-     - 2,553.2
-     - 0.51
-     - 493
+     - 2.37
+     - 2,552.6
+     - 0.53
+     - 459
 
-The figures are from ``signoff sim build/dev-dcdl.toml dcdl --corner X`` on
-the schematic of the resized cell, with 64 codes measured directly. The
-largest disagreement is at coarse code 1 at ss, and the checks of the odd
-codes from 5 to 31 lie within 0.52 ps at every corner.
+The figures are from ``signoff sim signoff/rx.toml dcdl --corner X`` on the
+schematic of the resized cell, with 64 codes measured directly. The largest
+disagreement is at coarse code 1 at ss, and the checks of the odd codes from
+5 to 31 lie within 0.53 ps at every corner.
 
 3. Run time
 -----------
 
-A run costs about 5 CPU s for each simulated nanosecond, because the bench
-holds 824 PSP devices (655 in the line, 151 in the dcdl_q load) and the step
-ceiling of 10 ps sets the number of time points (about 12,500 in the sweep).
+A run costs about 4 to 5 CPU s for each simulated nanosecond, because the
+bench holds 820 PSP devices (655 in the line, 147 in the dcdl_q load) and
+the step ceiling of 10 ps sets the number of time points (about 12,500 in
+the sweep).
 The static probe at the top code simulates 9.2 ns and the sweep of 82 strobe
 periods about 107 ns. The CPU figure printed is that of both ngspice runs and the
 script. A bench that ran every code on a static deck took about 65 CPU

@@ -17,7 +17,7 @@ capacitors. The ratio of fine range to coarse step then moved by less than 2%
 over tt, ss and ff in the same short-line run.
 
 In the whole line with the lane's loads, the dcdl bench measured the fine
-range at 96% of the mean coarse step at tt, 97% at ff and 93% at ss (resized
-cell, schematic), so the spread over the corners is about 3%, not the 2% of
-the short-line run. The boundary-step note gives the sizing that allows
+range at 97% of the mean coarse step at tt, 96% at ff and 93% at ss
+(resized cell, schematic), so the spread over the corners is about 3%, not
+the 2% of the short-line run. The boundary-step note gives the sizing that allows
 for it.
