@@ -13,6 +13,7 @@ period than the one before, so the steps cover 0.4 to 1.2 ns after a rising
 input edge and some of them land inside a rising edge in the tail at every
 corner. With the resized cell it counted 10 output edges for 10 input edges
 at ss and at ff (``signoff sim build/dev-dcdl.toml dcdl_edge``, schematic).
-Reruns of the same decks that recorded the tail showed two steps at ff and
-three at ss falling between the mid-supply crossings of ret0 and of the
-output on a rising edge.
+Reruns of the same decks that recorded the tail, with the fine loads 2%
+wider than in the final cell, showed two steps at ff and three at ss falling
+between the mid-supply crossings of ret0 and of the output on a rising
+edge.
