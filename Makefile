@@ -28,6 +28,7 @@ venv: .venv/stamp
 include rtl/rtl.mk
 include rtl/lint.mk
 include flow/flow.mk
+include crossed/crossed.mk
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

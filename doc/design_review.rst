@@ -30,9 +30,9 @@ schematic at the typical corner unless a corner is named.
      - Four equal segments locked over a whole strobe period, rising edge to
        rising edge, with slicers clocked from rising edges at UI/2 and 3UI/2.
      - The lane prints ``sample_even_ps`` and ``sample_odd_ps`` against the
-       eye centre at every corner. The tracking figure of the model is not
-       built.
-     - lane: yes. model: no
+       eye centre at every corner, and the model bench reports the tracking
+       figure of either phase (row tracking, still missed, see RV-14).
+     - yes
    * - DR-2
      - Bit 0 of a burst was never sampled, and the word alignment moved with
        N1.
@@ -40,9 +40,11 @@ schematic at the typical corner unless a corner is named.
      - A 2 tCK toggling preamble, the gate open from the first preamble edge,
        and a bit slip in rx_deser2 set from N1.
      - The lane sends a BL16 burst, a gap and a 256-bit burst and compares
-       both at the predicted slip. The logic-bench case with N1 of 1 and 2 is
-       not built.
-     - lane: yes. logic: no
+       both at the predicted slip. The logic-bench case bit_zero_alignment
+       trains the slip at N1 of 2, 3 and 4 and compares isolated and
+       seamless bursts and bursts at the shortest gap, and
+       lock_points_n1_and_polarity trains rising and falling lock points.
+     - yes
    * - DR-3
      - The gate could not be closed from the word clock, and the last bits of
        a burst were stranded when ``open`` reset the divider.
@@ -52,32 +54,35 @@ schematic at the typical corner unless a corner is named.
        clk_e, and the read logic resets it one word cycle after the gate
        closes.
      - The lane's BL16 burst is isolated and must deliver its 16 bits. The
-       dqs_gate bench counts 11 edges for an isolated read. The logic-bench
-       sweep of strobe phase and gap is not built.
-     - lane, dqs_gate: yes. logic: no
+       dqs_gate bench counts 11 edges for an isolated read. The divider is
+       now cleared by the gate's closing (RV-10). A logic-bench sweep of the
+       strobe phase across a word-clock period is not built.
+     - partly
    * - DR-4
      - A coarse select changed while the line input was high could add or
        drop an edge and slip the divider.
      - serious
      - Fine codes change at any time, coarse codes only while the gate is
        closed.
-     - The dcdl_edge bench steps all 15 fine loads at once near a passing
-       edge and counts output edges (10 of 10 at tt, not yet timed onto a
-       rising edge). The logic assertion is not built.
-     - dcdl_edge: yes. logic: no
+     - The dcdl_edge bench makes nine fine-code steps, 100 ps later in each
+       strobe period, so that some land inside a rising edge in the tail, and
+       counts 10 of 10 output edges at ss and ff. Every model case of the
+       logic bench fails if a coarse select changes while a burst is in
+       flight. That check found the sequencer loading a coarse code two
+       cycles after the arm, so read_arm now closes the gap at once.
+     - yes
    * - DR-5
      - The coarse step was half its real size, so eight fine positions gave
        14 to 21 ps against the 15 ps row.
      - serious
      - 15 thermometer fine loads (16 positions) and, after the second review
        below, 32 coarse cells.
-     - The dcdl bench over every code at tt, ss and ff (rows fine_step,
-       monotonic, range). Its first cut ran only codes 0 to 31 at tt (fine
-       steps 6.9 to 8.5 ps, a boundary step of -4.2 ps). The bench now steps
-       the fine code inside one transient per coarse code and still needs
-       about 65 CPU minutes a corner, so no full run has finished and the rows
-       stay pending.
-     - partly
+     - The dcdl bench (``rx/dcdl_bench.py``) in sign-off at tt, ss and ff
+       gives a largest step of 8.33, 13.35 and 5.77 ps, a least step of
+       2.31, 7.84 and 2.37 ps and a range of 3,556, 5,072 and 2,553 ps
+       (schematic), so rows fine_step, monotonic and range are met. The
+       plan's 10 ps at ss is missed at the coarse boundaries.
+     - yes
    * - DR-6
      - With 31 single-ended trim steps behind a gain of 1.8 to 2.5 the range
        at the highest gain fell below the 45 mV row, and the last steps
@@ -85,33 +90,37 @@ schematic at the typical corner unless a corner is named.
      - serious
      - A differential trim that moves unit capacitors from one integrating
        node to the other, sized for 60 mV at the highest gain.
-     - The offset bench prints the preamp gain and the pad-referred offset at
-       all 64 codes of both slicers. Nominal run at tt: gain 2.07, range
-       -99.8 to +92.8 mV (even) and -98.9 to +95.7 mV (odd), largest step
-       5.08 mV against the 4 mV of the plan, residual 2.7 mV. Mismatch, ss and
-       ff are not run yet.
-     - tt only
+     - The one-run offset bench in sign-off gives a trim range of 92.4,
+       73.2 and 87.2 mV at tt, ss and ff and a worst residual of 3.70 mV over
+       the 30-sample mismatch run at tt (schematic). It no longer prints the
+       offset at all 64 codes, so the largest step is not measured.
+     - partly
    * - DR-7
      - Strobe centring by the split alone could not reach the eye edges.
      - serious
      - Centring and the margin scan step dcdl open-loop across half a UI each
        side of the lock point; the split takes the offset, limited to 8 steps.
-     - Logic-bench case with a strobe duty error and a DQ to DQS skew.
-     - no
+     - Logic-bench case centring_with_duty_error_and_skew (24 ps duty error,
+       every DQ 40 ps late) lands -3.0 ps from the model's eye centre, within
+       one fine step. The margin scan is not built.
+     - yes
    * - DR-8
      - Two bang-bang loops with sampling latency dithered by three steps, and
        idle gaps fed stale samples.
      - serious
      - One vote per burst for each PD, marked fresh by a toggle, with the two
        stages updated in alternate bursts.
-     - Logic closed around the model for 100 us at each corner.
-     - no
+     - Logic-bench case stream_dither and the model bench at each corner: a
+       100% read stream for 20 us gives 7.0 ps peak to peak at tt (one step of
+       each stage). The 100 us run is not made.
+     - partly
    * - DR-9
      - Drift during a 1 us idle gap was not tracked.
      - serious
      - A keep-alive read after 1 us of idle.
-     - Model tracking figure over a 60 mV ramp with 25% read bursts.
-     - no
+     - Logic-bench case tracking_ramp_bursty and the model bench at each
+       corner: 63.7 ps at tt, missed (see RV-14).
+     - yes
    * - DR-10
      - The CPU budget was undercounted.
      - minor
@@ -119,7 +128,8 @@ schematic at the typical corner unless a corner is named.
      - The lane prints ``cpu_s_per_bit``. The first transistor lane ran at
        about 45 CPU s per simulated ns, and 19 s/ns after the changes of the
        note on lane CPU time, against about 1.6 s/ns estimated. With the
-       hand-written deserialiser it takes 8.8 CPU s a bit in sign-off.
+       hand-written deserialiser and gate and the lane's own truncation
+       check it takes 4.4 CPU s a bit at tt.
      - yes
    * - DR-11
      - Budget arithmetic errors in the half-eye margin, loop slew and range.
@@ -154,32 +164,31 @@ part is not built.
        and closes.
      - The dqs_gate bench passes 11, 19 and 11 edges for an isolated read,
        two seamless reads and a following isolated read, at tt, ss and ff,
-       with no gated pulse shorter than 600 ps.
+       with no gated pulse shorter than 600 ps. The gate is now hand-written
+       (155 devices in place of 344).
      - yes
    * - SR-2
      - An isolated BL16 read has too few strobe edges to deliver its last bits
        when N1 = 1, and rx_deser2 gets no wclk edge after its second group.
      - serious
-     - wclk rises from the last clk_o edge of each group, and rx_deser2 writes
-       a word on the edge of its second group. The divider's release passes
-       two clk_e flip-flops, so at N1 = 2 the first group starts with bit 0
-       and the 16 bits fill exactly two groups. N1 = 1 still needs a third,
-       partial group.
-     - The deser bench delivers the isolated BL16 word and four words of a
-       longer burst with no error at tt, ss and ff. The lane delivers the
-       isolated BL16 word at tt and ff. The flush of a partial group is not
-       built and is listed.
-     - lane, deser: yes. flush: no
+     - The first group is loaded on the third clk_o edge and every burst has
+       3 + 8n edges, so the postamble edge loads the last group and an
+       isolated BL16 read fills exactly three groups for N1 of 0 to 8, with a
+       slip of 8 - N1. No flush of a partial group is needed.
+     - The deser decks deliver an isolated read, a seamless pair and another
+       isolated read at N1 of 2, 3 and 4 at tt, ss and ff with no wrong bit.
+       The lane delivers the isolated BL16 word at every corner, at N1 = 2.
+     - yes
    * - SR-3
      - A calibration switch that ties a driven pad to Vref leaves up to 14 mV
        across the switch, which the trim cancels as offset.
      - serious
      - A break-before-make changeover disconnects the pad from the preamp
        input before Vref is connected.
-     - The offset bench searches through cal_en with the pad driven to
-       0.36 V and measures the residual from the pad with cal_en low (2.7 mV
-       at tt, nominal). The lane's trim search also runs through cal_en with
-       the pad driven.
+     - The offset bench searches through cal_en with the pad toggling and
+       measures the residual from the pad with cal_en low (worst 3.70 mV over
+       30 mismatch samples at tt). The lane's trim search also runs through
+       cal_en with the pad driven.
      - yes
    * - SR-4
      - In a seamless read stream a due coarse carry waits for a gap that never
@@ -187,18 +196,20 @@ part is not built.
      - serious
      - The sequencer requests a read gap when a carry is pending, and the
        tracking figure includes a 100% read stream.
-     - Logic and model, not built.
-     - no
+     - The loop raises gap_request after a carry has waited 200 ns, and the
+       logic-bench case tracking_ramp_stream runs the ramp under a 100% read
+       stream: 71.1 ps at tt, missed (see RV-14).
+     - yes
    * - SR-5
      - A 950 ps line cannot step 312 ps each side of a lock point that lies
        162 ps from its end, so centring moves the split by a false 31 ps.
      - serious
      - dcdl has 32 coarse cells for at least 1,250 ps at ff, and the logic
        flags a passing window that reaches the end of the line.
-     - The dcdl bench prints the range at ff. Stage 1 training measured
-       750 to 4,318 ps from the pad edge to the PD1 clock over the line at tt,
-       a range of 3,570 ps. The logic flag is not built.
-     - dcdl: partly. logic: no
+     - The dcdl bench gives a range of 2,553 ps at ff. The sequencer flags a
+       window that touches code 0 or 511, but no logic-bench case drives a
+       window to the end of the line yet.
+     - partly
 
 3. Review of the first lane
 ===========================
@@ -224,95 +235,168 @@ at the typical corner.
      - The lane cost 12.2 CPU s a simulated bit, so three corners and the
        stretch run could not fit CI.
      - serious
-     - Hand-written flip-flops, fewer static devices and lane codes from the
-       logic on the model. The deserialiser now uses single-phase
-       flip-flops (296 devices in place of 736). The gate is still built from
-       standard cells, and the codes still come from block runs.
-     - The lane prints ``cpu_s_per_bit``, 8.8 s at tt in the sign-off run
-       of this landing against 5 (12.2 s before). The CPU of each phase and
-       the run statistics are not printed yet.
+     - Hand-written flip-flops and latches in the deserialiser (264 devices)
+       and the gate (155), the lane's own truncation check (ngspice had cut
+       trtol to 1 in a deck with XSPICE bridges), KLU, and shorter training
+       searches. The codes still come from block runs, not from the logic on
+       the model.
+     - The lane prints ``cpu_s_per_bit``, the CPU of each phase and its run
+       statistics: 4.4 s a bit at tt, 4.2 at ff and 3.9 at ss, 3.9
+       iterations a time point at tt.
      - partly
    * - RV-2
      - Four dcdl_q segments take 1,430 ps at ss and 1,009 ps at tt at their
        lowest code, so stage 2 has no lock point at ss or at 2.0 Gb/s.
      - serious
-     - A short fixed path in the segment. Not built.
-     - The dcdl_q bench and the lane at ss and at 2.0 Gb/s, which stop in
-       training.
-     - no
+     - Cell 0 returns straight onto the fine-loaded output, so the fixed path
+       is two gates.
+     - benches/dcdl_q.sp: 187.8 ps at tt and 265.3 ps at ss at the lowest
+       code, 424.0 ps at ff at the highest, monotonic over all 64 codes.
+       Stage 2 locks at ss (code 9) and at 2.0 Gb/s at tt (code 14), and the
+       lane runs error-free at ss.
+     - yes
    * - RV-3
      - benches/dcdl.sp never moved its fine code, so it could not fail.
      - serious
-     - A bench that counts the codes it ran and checks that the delay rises.
-       Not built.
-     - Rows fine_step, monotonic and range, listed as pending.
-     - no
+     - ``rx/dcdl_bench.py`` measures the coarse part at every coarse code and
+       the fine profile, argues the decomposition from the circuit, checks
+       17 codes directly, and fails unless every pulse passes and the delay
+       rises.
+     - Rows fine_step, monotonic and range in sign-off at every corner, met
+       (see DR-5).
+     - yes
    * - RV-4
      - Loose transient tolerances are unproven for timing.
      - serious
-     - Compare the stage 1 and dcdl_q decks at default and lane tolerances.
-     - Not run.
-     - no
+     - The 20 ps step ceiling moved the lock-point delays by 4 to 5 ps, so
+       the calibration decks now run with a 5 ps ceiling (within 0.3 ps of
+       the defaults). The lane's own deck keeps 20 ps and is listed.
+     - doc/notes/lane-tolerances.rst.
+     - yes
    * - RV-5
      - The lane script runs two ngspice processes on the one core that
        sign-off gives a bench.
      - minor
-     - One ngspice at a time. Not changed yet.
+     - One ngspice at a time in every bench.
      - None beyond the sign-off time.
-     - no
+     - not needed
    * - RV-6
      - One offset run takes 9 CPU minutes, so its 30-sample run cannot enter
        sign-off.
      - serious
-     - The trim search inside one ngspice run. Not built.
-     - Row offset_residual, listed as pending.
-     - no
+     - The trim search and the pad bisections in one stopped transient, 42 to
+       44 CPU s a sample.
+     - Row offset_residual with its 30 samples at tt (worst 3.70 mV) and
+       trim_range at every corner, met.
+     - yes
    * - RV-7
      - A hand-written gate and deserialiser that passed their benches lived
        on a branch and were lost.
      - minor
-     - Trial cells are kept on main beside the cells in use. The
-       deserialiser was rebuilt on main.
+     - Trial cells are kept on main beside the cells in use (the
+       standard-cell gate stays as cells/dqs_gate_stdcell.sp).
      - None.
      - not needed
    * - RV-8
      - N1 = 1 lies below the line's floor, and N1 = 2 leaves no room for
        centring at ss.
      - serious
-     - N1 from 2 to 4 chosen by training. The deserialiser's first group
-       starts for N1 = 2, and the lane stops with an error at a larger N1,
-       because bits 0 and 1 would be lost.
-     - The lane prints N1; the headroom is not printed yet.
+     - N1 from 2 to 4 chosen by training as the first crossing with half a
+       UI plus HEADROOM codes on both sides, with a slip of 8 - N1.
+     - The deser decks at N1 of 2, 3 and 4, and the logic-bench cases
+       bit_zero_alignment and lock_points_n1_and_polarity. The lane prints
+       N1 but has run at N1 = 2 only, and the headroom is not printed.
      - partly
    * - RV-9
      - In a back-to-back read stream every vote is stale.
      - serious
-     - Votes carry their stage's update count. Logic not built.
-     - Model tracking with a 100% read stream.
-     - no
+     - Votes carry their stage's update count, and a vote is fresh only if
+       its stage has not moved in the two cycles before it.
+     - Logic-bench case stream_dither (7.0 ps peak to peak at tt) and
+       tracking_ramp_stream (see RV-14).
+     - yes
    * - RV-10
      - A short gap lets the divider reset from the word clock land inside
        the next burst.
      - serious
-     - The gate's closing resets the divider in the strobe domain. In this
-       lane the divider's release is a read-logic window from the bench.
-     - Two bursts at the shortest gap, not run.
-     - no
+     - The gate's closing holds the divider cleared once the burst's last
+       edge has arrived, and the next opening releases it.
+     - The deser decks carry two bursts at the stated shortest gap of
+       5.625 ns (4.5 tCK) and deliver every bit at every corner and N1.
+     - yes
    * - RV-11
      - The plan named no change that brings the lane to 5 s a bit.
      - serious
-     - Levers named: device count and iterations a step.
-     - The lane prints its CPU a bit; the run statistics are not printed yet.
-     - partly
+     - Device count and iterations a step, as in RV-1.
+     - The lane prints its CPU a bit and its run statistics.
+     - yes
    * - RV-12
      - Vref still settles when the first burst arrives.
      - minor
-     - A lead-in of five time constants. Not changed yet.
-     - The lane's lead-in.
-     - no
+     - vref and the inner node of its MIM capacitor start at the tap
+       voltage, and the Vref search waits at least two word cycles (20 ns)
+       after each step.
+     - The lane prints vref's shortfall at the first preamble (1.7 mV at tt).
+     - yes
    * - RV-13
      - Slicer kickback shows at the preamp output.
      - minor
-     - The model's aperture and offset fits with both slicers clocked.
-     - Model eye agreement, not built.
+     - The model's preamp and slicer fits run with both slicers clocked
+       (transient gain 1.91 against 2.09 small signal at tt).
+     - Row eye_agreement, which the lane now prints. The datasheet statement
+       of the kickback is not written.
+     - partly
+
+4. Review of this landing
+=========================
+
+The work of this landing changed the loop filter and found the faults below.
+Each has its test or run, or stays listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Run exists
+   * - RV-14
+     - The dcdl_q fine range (71 ps at tt) is shorter than its coarse step
+       (108 ps), so near a quarter period that falls in the gap clk_e and
+       clk_o sit up to 37 ps off, and the tracked sampling point misses
+       40 ps at every corner in the model.
+     - serious
+     - Not fixed. The segment's fine range must cover its coarse step at
+       every corner. The loop now lets segment d take the stage 2 dither, so
+       the taps cross a coarse boundary only when they must.
+     - Row tracking and the logic-bench tracking cases, listed as missed.
+     - yes
+   * - RV-15
+     - With stages updated in alternate votes, each got about 3.8 updates a
+       microsecond at 25% reads, against 3.3 to 3.6 that the 60 mV ramp
+       needs, and a vote taken within two cycles of an update was still
+       counted as fresh.
+     - serious
+     - Both stages update on any vote fresh for both, stage 2 never
+       double-steps, and the carry-gap request comes after 200 ns. This
+       departs from the plan's alternate updates and 1 us request.
+     - Logic-bench cases stream_dither and the tracking cases.
+     - yes
+   * - RV-16
+     - A coarse change from code c to c+1 while fwd(c) is high (every odd c
+       with the gate closed) puts a runt of 0.45 V at ss on ret(c).
+     - minor
+     - None yet. No output edge followed in a static run.
+     - A decoder order that drops the old select first is not run; listed.
      - no
+   * - RV-17
+     - The rx_top flow of the kit's ORFS takes over 100 CPU minutes and
+       misses setup by 0.10 ns at the slow corner on the PRBS error count.
+     - serious
+     - Not fixed. The count can be registered a cycle later.
+     - ``make flow``; rows setup_slack, hold_slack and route_violations are
+       listed.
+     - partly
