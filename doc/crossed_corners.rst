@@ -1,0 +1,318 @@
+=========================================
+Read Receiver Blocks at Crossed Corners
+=========================================
+
+1. Corners
+==========
+
+The locked sign-off corners pair slow devices with the low supply and the hot
+end, and fast devices with the high supply and the cold end, each with its own
+passive corner. The receiver must work at any process and passive corner from
+1.14 to 1.26 V and from -40 to 105 C, so the block benches are also run at
+four crossings that the locked corners leave out. They are listed below. The
+passive corner sets the kit's res, cap and hbt libraries together.
+
+==========  =======  ======  ===========  ========
+Name        Devices  Supply  Temperature  Passives
+==========  =======  ======  ===========  ========
+ss_cold     ss       1.14 V  -40 C        wcs
+ff_hot_low  ff       1.14 V  105 C        bcs
+tt_wcs      tt       1.20 V  27 C         wcs
+tt_bcs      tt       1.20 V  27 C         bcs
+==========  =======  ======  ===========  ========
+
+VDDQ follows the supply (0.57 V at 1.14 V, 0.6 V at 1.2 V) and the rate is
+1.6 Gb/s at every crossing.
+
+2. Runs
+=======
+
+The crossings are the four [[corner]] entries of ``crossed/crossed.toml``,
+which includes ``signoff/rx.toml`` and adds the block benches that the
+receiver configuration does not list. ``signoff validate`` accepts the added
+corners, and ``signoff sim`` runs a bench at any of them by name. The file is
+kept outside ``signoff/``, so CI never runs it.
+
+``make crossed`` (``crossed/crossed.mk``) runs each block's shortest bench
+once at each crossing, with ``--samples 0`` and at most two runs at a time,
+in ``build/crossed/BENCH-CORNER``. It writes the printed figures and the
+result of every run to ``build/crossed/table.md``. ``CROSSED_COMMIT=REV`` runs
+the committed tree of one commit, exported to ``build/crossed/tree``, in
+place of the working tree. The benches are listed below.
+
+========  ==========================
+Block     Bench
+========  ==========================
+dqs_rx    ``benches/dqs_rx.sp``
+dqs_gate  ``benches/dqs_gate.sp``
+dcdl      ``rx/dcdl_bench.py``
+dcdl_q    ``benches/dcdl_q.sp``
+clkbuf    ``benches/clkbuf.sp``
+pd2       ``benches/pd2.sp``
+deser     ``benches/deser.sp``
+sampler   ``benches/sampler.sp``
+offset    ``benches/offset.sp``
+========  ==========================
+
+A run passes when the bench ran to its end with a value for every figure it
+prints, when every row of the specification on its figures is met, and when
+its own checks hold. The rows on these benches are residual offset, trim
+range, fine step, monotonicity and range. The residual offset row is judged
+on the nominal run, because its 30-sample mismatch run is left out. The
+checks are given in the table below.
+
+========  ==============================================================
+Bench     Check
+========  ==============================================================
+dqs_rx    idle output below half the supply
+dqs_gate  11, 19 and 11 gated edges in the three reads, no pulse under
+          400 ps
+dcdl_q    four segments at the lowest code within one strobe period
+          (1,250 ps), and at the highest code beyond it
+deser     four words, none wrong or missing
+sampler   no wrong decision in either slicer
+========  ==============================================================
+
+A run fails when a figure misses, and it is an error when the bench gave no
+figures (an ngspice error, a bench's own error exit or a time-out). Only
+errors and stopped runs make ``make crossed`` fail.
+
+Every figure below comes from the schematic. The runs were made on
+21 December 2026 between 04:04 and 04:45 UTC, each on the tree of one commit
+exported with ``CROSSED_COMMIT``. Commit b0b2e3b served dqs_rx, dqs_gate,
+clkbuf, pd2, deser, sampler and offset, and commit 927d201 served dcdl and
+dcdl_q. No bench, cell, script or RTL file that these runs use differs
+between the two commits, and 927d201 holds the cells as committed at 04:25.
+
+3. Results
+==========
+
+3.1 Strobe receiver
+-------------------
+
+The dqs_rx bench drives both strobe legs at pad level (0 to 360 mV, 150 ps
+edges, 40 ohm and 200 fF a leg) into the receiver, loaded by the strobe gate.
+Its figures at each crossing are given below.
+
+==================================  ========  ==========  =======  =======
+Figure                               ss_cold  ff_hot_low   tt_wcs   tt_bcs
+==================================  ========  ==========  =======  =======
+delay, pad crossing to output (ps)     212.9       190.3    189.5    185.3
+duty cycle at the gate input (%)       52.10       50.59    50.87    50.76
+output with the strobe idle (V)     0.000326      0.0252  0.00445  0.00558
+supply current (uA)                    389.6       515.3    490.9    514.7
+result                                  pass        pass     pass     pass
+==================================  ========  ==========  =======  =======
+
+3.2 Strobe gate
+---------------
+
+The dqs_gate bench passes an isolated read, a seamless pair and a second
+isolated read with len = 10 through dqs_rx into the gate. The table below
+gives the gated edges of each read and the gate's timing.
+
+=================================  =======  ==========  ======  ======
+Figure                             ss_cold  ff_hot_low  tt_wcs  tt_bcs
+=================================  =======  ==========  ======  ======
+gated edges, first isolated read        11          11      11      11
+gated edges, seamless pair              19          19      19      19
+gated edges, second isolated read       11          11      11      11
+shortest gated pulse (ps)            659.2       635.8   641.3   639.9
+pulses under 400 ps                      0           0       0       0
+arm to open (ps)                     493.6       327.9   365.1   365.4
+last gated fall to open fall (ps)    57.06       31.31   35.93   35.40
+supply current (uA)                  72.98       78.77   79.35   79.31
+result                                pass        pass    pass    pass
+=================================  =======  ==========  ======  ======
+
+3.3 Delay line, stage 1
+-----------------------
+
+The dcdl bench measures the coarse codes at fine code 0 and the fine profile
+of one coarse code, builds all 512 delays from them, and checks many codes
+directly. The range and the steps are held to the rows of the specification
+(range at least 700 ps, every step above 0 and at most 15 ps), as the table
+below shows.
+
+========================================  =======  ==========  ======  =======
+Figure                                    ss_cold  ff_hot_low  tt_wcs   tt_bcs
+========================================  =======  ==========  ======  =======
+range, first to last code (ps)                          3,252   3,556
+largest step (ps)                                        8.20    8.33
+smallest step (ps)                                       3.64    2.31
+largest coarse boundary step (ps)                        8.20    5.43
+smallest coarse boundary step (ps)                       3.64    2.31
+delay at the first code (ps)                            220.4   243.5
+delay at the last code (ps)                             3,472   3,799
+largest direct code against the sum (ps)                0.575   0.426
+codes in the table                                        512     512
+result                                      error        pass    pass  not run
+========================================  =======  ==========  ======  =======
+
+3.4 Delay line, stage 2 segment
+-------------------------------
+
+The dcdl_q bench steps one segment through its 64 codes, between two equal
+segments and with a clkbuf on its tap. Stage 2 has a lock point only when
+four segments at code 0 fit in one strobe period (1,250 ps) and four at
+code 63 reach past it. The figures are given below.
+
+=============================  =======  ==========  =======  =======
+Figure                         ss_cold  ff_hot_low   tt_wcs   tt_bcs
+=============================  =======  ==========  =======  =======
+segment delay at code 0 (ps)     259.0       166.1
+segment delay at code 63 (ps)    823.2       538.2
+largest step (ps)                28.89       14.40
+smallest step (ps)                7.80        5.53
+codes run                           64          64
+result                            pass        pass  not run  not run
+=============================  =======  ==========  =======  =======
+
+3.5 Clock buffer
+----------------
+
+The clkbuf bench drives the buffer through 200 ohm with 60 ps edges into the
+even slicer of a dq_sampler. Its figures are given below.
+
+=========================  =======  ==========  ======  ======
+Figure                     ss_cold  ff_hot_low  tt_wcs  tt_bcs
+=========================  =======  ==========  ======  ======
+rising delay (ps)            134.3       98.73   103.7   103.7
+falling delay (ps)           144.6       100.5   112.0   112.0
+rise time, 10 to 90% (ps)    79.60       65.43   65.77   65.77
+supply current (uA)          231.1       254.0   250.6   250.6
+result                        pass        pass    pass    pass
+=========================  =======  ==========  ======  ======
+
+3.6 Stage 2 phase detector
+--------------------------
+
+The pd2 bench measures clock to q with d well ahead of the clock, and finds
+the decision instant of a rising and of a falling d edge by bisection of its
+skew to the clock. A positive instant means that a d edge up to that much
+after the clock edge is still taken. The figures are given below.
+
+================================  =======  ==========  ======  ======
+Figure                            ss_cold  ff_hot_low  tt_wcs  tt_bcs
+================================  =======  ==========  ======  ======
+clock to q (ps)                     334.3       215.6   236.6   236.6
+decision instant, rising d (ps)     19.56       14.72   16.23   16.23
+decision instant, falling d (ps)    48.41       34.89   39.14   39.14
+supply current (uA)                 42.52       46.16   45.26   45.26
+result                               pass        pass    pass    pass
+================================  =======  ==========  ======  ======
+
+3.7 Deserialiser
+----------------
+
+The deser bench runs deser with rx_deser2 in d_cosim at N1 = 2 over three
+reads at the shortest gap, and compares every word. The figures are given
+below.
+
+============================================  =======  ==========  ======  ======
+Figure                                        ss_cold  ff_hot_low  tt_wcs  tt_bcs
+============================================  =======  ==========  ======  ======
+words delivered                                     4           4       4       4
+wrong words                                         0           0       0       0
+missing words                                       0           0       0       0
+last word of a read to the next opening (ps)    1,894       2,059   2,026   2,026
+supply current (uA)                             116.3       124.8   126.1   126.1
+energy (pJ/bit)                                0.0829      0.0889  0.0946  0.0946
+result                                           pass        pass    pass    pass
+============================================  =======  ==========  ======  ======
+
+3.8 Data sampler
+----------------
+
+The sampler bench drives a PRBS7 pattern from the pad through dq_pad into
+the preamplifier and both slicers, and measures the preamplifier's gain and
+bandwidth in an AC run. The figures are given below.
+
+===================================  =======  ==========  ======  ======
+Figure                               ss_cold  ff_hot_low  tt_wcs  tt_bcs
+===================================  =======  ==========  ======  ======
+preamplifier gain                       1.97        2.03    2.07    2.08
+preamplifier bandwidth (GHz)            2.76        3.23    2.85    3.37
+preamplifier output common mode (V)    0.153       0.279   0.211   0.245
+bits compared                             36          36      36      36
+wrong decisions, even slicer               0           0       0       0
+wrong decisions, odd slicer                0           0       0       0
+preamplifier current (mA)              0.276       0.705    0.43   0.578
+sampler current (mA)                    1.07        1.32    1.23    1.29
+clock input capacitance (fF)           14.36       15.63   15.06   15.07
+result                                  pass        pass    pass    pass
+===================================  =======  ==========  ======  ======
+
+3.9 Offset and trim
+-------------------
+
+The offset bench calibrates both slicers through cal_en, then finds the trip
+points at the calibrated code, at code 0 and at both extreme codes, all
+referred to the pad. The figures are given below.
+
+==================================  =======  ==========  ======  ======
+Figure                              ss_cold  ff_hot_low  tt_wcs  tt_bcs
+==================================  =======  ==========  ======  ======
+calibrated code, even                    -1          -1       0       0
+calibrated code, odd                      0          -1       0       0
+offset at code 0, even (mV)           -1.77       0.418   0.265   0.302
+offset at code 0, odd (mV)           0.0718       0.434   0.796   0.322
+worst residual after trim (mV)        0.692        3.21   0.731   0.332
+trim range, smaller direction (mV)    65.08       89.52   95.86   87.43
+result                                 pass        pass    pass    pass
+==================================  =======  ==========  ======  ======
+
+4. Failures and margins
+=======================
+
+Every bench ran to its end and met its rows and checks at every crossing
+that was run, except the stage 1 delay line at ss_cold.
+
+The dcdl bench gave no figure at ss_cold. The operating point of its first
+deck did not converge (every node at NaN, "timestep too small" after 405 s of
+run time), so the range, fine-step and monotonicity rows are not measured
+there, and ``make crossed`` fails on this run. A node of the line with no DC
+path other than device leakage is the cause, as the note on the delay-line
+operating point at ss_cold describes. The bench met all three rows at
+ff_hot_low.
+
+The figures nearest to a row of the specification, or to the strobe period
+that stage 2 must span, are given below.
+
+=======================================  ==========  =========  ============
+Figure                                   Crossing    Value      Limit
+=======================================  ==========  =========  ============
+offset trim range                        ss_cold     65.1 mV    45 mV min
+worst residual offset, nominal run       ff_hot_low  3.21 mV    10 mV max
+dcdl largest step                        ff_hot_low  8.20 ps    15 ps max
+dcdl smallest step                       ff_hot_low  3.64 ps    above 0
+dcdl range                               ff_hot_low  3,252 ps   700 ps min
+four dcdl_q segments at code 0           ss_cold     1,036 ps   1,250 ps max
+four dcdl_q segments at code 63          ff_hot_low  2,153 ps   1,250 ps min
+=======================================  ==========  =========  ============
+
+At ss_cold the largest dcdl_q step is 28.9 ps, at the coarse boundaries
+between codes 47 and 48 and between codes 31 and 32 (28.8 ps), where the fine
+loads fall short of one coarse step. No row holds this step, and stage 2 still
+has a lock point. The strobe and clock blocks are slowest at ss_cold, where
+clkbuf takes 134.3 ps, pd2 334.3 ps from clock to q, dqs_rx 212.9 ps and the
+gate 493.6 ps from arm to open.
+
+The two typical crossings differ only in benches that hold the kit's passive
+devices (dq_pad, vref_ladder, dq_sampler and the bias resistor of dqs_rx).
+The largest differences are in the sampler, with a preamplifier bandwidth of
+2.85 GHz at tt_wcs against 3.37 GHz at tt_bcs and a current of 0.43 against
+0.578 mA, and in the trim range (95.9 against 87.4 mV). clkbuf, pd2 and deser
+give the same figures at both.
+
+5. Runs not made
+================
+
+dcdl at tt_bcs and dcdl_q at tt_wcs and tt_bcs were not run on the cells of
+commit 927d201. A dcdl run takes 7 to 9 minutes of CPU and a dcdl_q run 10 to
+18, and the runs had to end by 04:49. Neither bench holds a device of the
+kit's resistor, capacitor or HBT libraries, so both typical crossings
+simulate the netlist of the typical corner. On the line of commit 81d0906,
+dcdl gave the same figures at tt_wcs and tt_bcs.
+
+The 30-sample mismatch run of the offset bench was not run at any crossing.
