@@ -10,7 +10,9 @@ only the requirements and the plan. Each finding below was shown with a failing
 case and the plan was changed. The table gives the failing case, its severity,
 the fix, and the test or run that covers it. The last column says whether that
 run exists in the project yet. Figures quoted in the runs are from the
-schematic at the typical corner unless a corner is named.
+schematic in the sign-off run of commit 3fe671a unless another run is named
+(delay-line, offset and lane figures on transistors, tracking, dither and
+centring figures from the model).
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +131,7 @@ schematic at the typical corner unless a corner is named.
        about 45 CPU s per simulated ns, and 19 s/ns after the changes of the
        note on lane CPU time, against about 1.6 s/ns estimated. With the
        hand-written deserialiser and gate and the lane's own truncation
-       check it takes 4.4 CPU s a bit at tt.
+       check it takes 4.8 CPU s a bit at tt in the sign-off run of 3fe671a.
      - yes
    * - DR-11
      - Budget arithmetic errors in the half-eye margin, loop slew and range.
@@ -175,8 +177,10 @@ part is not built.
        3 + 8n edges, so the postamble edge loads the last group and an
        isolated BL16 read fills exactly three groups for N1 of 0 to 8, with a
        slip of 8 - N1. No flush of a partial group is needed.
-     - The deser decks deliver an isolated read, a seamless pair and another
-       isolated read at N1 of 2, 3 and 4 at tt, ss and ff with no wrong bit.
+     - The deser decks (benches/deser.sp, deser_n3.sp and deser_n4.sp, run
+       through ``signoff sim``) deliver an isolated read, a seamless pair and
+       another isolated read at N1 of 2, 3 and 4 at tt, ss and ff with no
+       wrong bit.
        The lane delivers the isolated BL16 word at every corner, at N1 = 2.
      - yes
    * - SR-3
@@ -218,8 +222,9 @@ The first transistor lane at tt was reviewed by reading its netlists, benches,
 lane script and sign-off files, and by running it from a clean clone. Its
 waveforms were read afterwards (RV-12 and RV-13). The revised plan was then
 reviewed once more with the measured figures (RV-8 to RV-11). The table gives
-the state of each finding in this landing. Its figures are from the schematic
-at the typical corner.
+the state of each finding in this landing. Its figures come from the
+schematic in the sign-off run of commit 3fe671a unless a bench run is named,
+and tracking, dither and centring figures come from the model.
 
 .. list-table::
    :header-rows: 1
@@ -241,7 +246,7 @@ at the typical corner.
        searches. The codes still come from block runs, not from the logic on
        the model.
      - The lane prints ``cpu_s_per_bit``, the CPU of each phase and its run
-       statistics: 4.4 s a bit at tt, 4.2 at ff and 3.9 at ss, 3.9
+       statistics: 4.8 s a bit at tt, 4.5 at ss and 5.2 at ff, 3.8
        iterations a time point at tt.
      - partly
    * - RV-2
@@ -250,8 +255,9 @@ at the typical corner.
      - serious
      - Cell 0 returns straight onto the fine-loaded output, so the fixed path
        is two gates.
-     - benches/dcdl_q.sp: 187.8 ps at tt and 265.3 ps at ss at the lowest
-       code, 424.0 ps at ff at the highest, monotonic over all 64 codes.
+     - benches/dcdl_q.sp, run once at each corner through ``signoff sim``:
+       187.8 ps at tt and 265.3 ps at ss at the lowest code, 424.0 ps at ff
+       at the highest, monotonic over all 64 codes.
        Stage 2 locks at ss (code 9) and at 2.0 Gb/s at tt (code 14), and the
        lane runs error-free at ss.
      - yes
