@@ -129,13 +129,17 @@ module rx_train #(
   logic              last_direction;
   logic              moved_once;
 
+  typedef struct packed {
+    logic [8:0] run_start;
+    logic [9:0] run_length;
+    logic [8:0] best_start;
+    logic [9:0] best_length;
+  } runs_t;
+
   logic [8:0]        lock_code;
   logic [8:0]        point;
   logic [8:0]        point_last;
-  logic [8:0]        run_start;
-  logic [9:0]        run_length;
-  logic [8:0]        best_start;
-  logic [9:0]        best_length;
+  runs_t             runs;
   logic [5:0]        vref_start;
 
   logic              word_match;
@@ -152,6 +156,21 @@ module rx_train #(
   // Helpers
   // -------------------------------------------------------------------------
 
+  // longest error-free run, centring and Vref alike
+  function automatic runs_t next_runs(input runs_t current, input logic pass, input logic [8:0] code);
+    next_runs = current;
+    if (pass) begin
+      if (current.run_length == '0) next_runs.run_start = code;
+      next_runs.run_length = current.run_length + 1'b1;
+      if (current.run_length + 1'b1 > current.best_length) begin
+        next_runs.best_length = current.run_length + 1'b1;
+        next_runs.best_start  = (current.run_length == '0) ? code : current.run_start;
+      end
+    end else begin
+      next_runs.run_length = '0;
+    end
+  endfunction
+
   always_comb begin
     word_match = 1'b1;
     for (int d = 0; d < DQ_COUNT; d++)
@@ -166,8 +185,9 @@ module rx_train #(
   assign high_room    = 11'(last_crossing) + 11'(low_room);
   assign room         = {1'b0, last_crossing} >= low_room && high_room <= 11'(LAST_CODE);
 
-  assign best_end      = 9'(10'(best_start) + best_length - 10'd1);
-  assign centre_offset = 11'(signed'({2'b00, best_start})) + 11'(signed'({1'b0, (best_length - 10'd1) >> 1}))
+  assign best_end      = 9'(10'(runs.best_start) + runs.best_length - 10'd1);
+  assign centre_offset = 11'(signed'({2'b00, runs.best_start}))
+                       + 11'(signed'({1'b0, (runs.best_length - 10'd1) >> 1}))
                        - 11'(signed'({2'b00, lock_code}));
   assign next_slip     = (SLIP_BITS + 1)'(slip) + 1'b1;
 
@@ -238,10 +258,7 @@ module rx_train #(
       lock_code      <= '0;
       point          <= '0;
       point_last     <= '0;
-      run_start      <= '0;
-      run_length     <= '0;
-      best_start     <= '0;
-      best_length    <= '0;
+      runs           <= '0;
       vref_start     <= '0;
     end else begin
       offset_start <= 1'b0;
@@ -479,15 +496,15 @@ module rx_train #(
               step  <= STEP_VREF;
               timer <= '0;
             end else begin
-              stage1_enable <= 1'b0;
-              stage2_enable <= 1'b0;
-              lock_code     <= stage1_position;
-              point         <= (stage1_position > 9'(half_ui)) ? stage1_position - 9'(half_ui) : 9'd0;
-              point_last    <= (11'(stage1_position) + 11'(half_ui) > 11'(LAST_CODE)) ? LAST_CODE
-                                                                                    : stage1_position + 9'(half_ui);
-              run_length    <= '0;
-              best_length   <= '0;
-              phase         <= PHASE_SETTLE;
+              stage1_enable    <= 1'b0;
+              stage2_enable    <= 1'b0;
+              lock_code        <= stage1_position;
+              point            <= (stage1_position > 9'(half_ui)) ? stage1_position - 9'(half_ui) : 9'd0;
+              point_last       <= (11'(stage1_position) + 11'(half_ui) > 11'(LAST_CODE)) ? LAST_CODE
+                                                                                       : stage1_position + 9'(half_ui);
+              runs.run_length  <= '0;
+              runs.best_length <= '0;
+              phase            <= PHASE_SETTLE;
             end
           end
 
@@ -529,16 +546,7 @@ module rx_train #(
           end
 
           PHASE_DECIDE: begin
-            if (error_total == '0) begin
-              if (run_length == '0) run_start <= point;
-              run_length <= run_length + 1'b1;
-              if (run_length + 1'b1 > best_length) begin
-                best_length <= run_length + 1'b1;
-                best_start  <= (run_length == '0) ? point : run_start;
-              end
-            end else begin
-              run_length <= '0;
-            end
+            runs <= next_runs(runs, error_total == '0, point);
             if (point >= point_last) begin
               phase <= PHASE_FINISH;
             end else begin
@@ -552,13 +560,13 @@ module rx_train #(
           default: begin
             stage1_load  <= 1'b1;
             stage1_value <= lock_code;
-            if (best_length == '0) begin
+            if (runs.best_length == '0) begin
               status <= STATUS_NO_WINDOW;
               step   <= STEP_IDLE;
             end else begin
-              window_low    <= best_start;
+              window_low    <= runs.best_start;
               window_high   <= best_end;
-              window_at_end <= best_start == 9'd0 || best_end == LAST_CODE;
+              window_at_end <= runs.best_start == 9'd0 || best_end == LAST_CODE;
               split_limited <= centre_offset > 11'sd8 || centre_offset < -11'sd8;
               split         <= (centre_offset > 11'sd8) ? 5'sd8 : (centre_offset < -11'sd8) ? -5'sd8
                              : 5'(centre_offset);
@@ -577,12 +585,12 @@ module rx_train #(
             if (!steps[4]) begin
               phase <= PHASE_FINISH;
             end else begin
-              stage1_enable <= 1'b1;
-              stage2_enable <= 1'b1;
-              vref_start    <= vref_code;
-              run_length    <= '0;
-              best_length   <= '0;
-              phase         <= PHASE_ENTER_WAIT;
+              stage1_enable    <= 1'b1;
+              stage2_enable    <= 1'b1;
+              vref_start       <= vref_code;
+              runs.run_length  <= '0;
+              runs.best_length <= '0;
+              phase            <= PHASE_ENTER_WAIT;
             end
           end
 
@@ -631,16 +639,7 @@ module rx_train #(
           end
 
           PHASE_DECIDE: begin
-            if (error_total == '0) begin
-              if (run_length == '0) run_start <= point;
-              run_length <= run_length + 1'b1;
-              if (run_length + 1'b1 > best_length) begin
-                best_length <= run_length + 1'b1;
-                best_start  <= (run_length == '0) ? point : run_start;
-              end
-            end else begin
-              run_length <= '0;
-            end
+            runs <= next_runs(runs, error_total == '0, point);
             if (point == 9'd63) begin
               phase <= PHASE_FINISH;
             end else begin
@@ -653,14 +652,14 @@ module rx_train #(
             if (!steps[4]) begin
               status <= STATUS_DONE;
               step   <= STEP_IDLE;
-            end else if (best_length == '0) begin
+            end else if (runs.best_length == '0) begin
               vref_code <= vref_start;
               status    <= STATUS_NO_VREF;
               step      <= STEP_IDLE;
             end else begin
-              vref_low  <= best_start[5:0];
+              vref_low  <= runs.best_start[5:0];
               vref_high <= best_end[5:0];
-              vref_code <= 6'(best_start + 9'((best_length - 10'd1) >> 1));
+              vref_code <= 6'(runs.best_start + 9'((runs.best_length - 10'd1) >> 1));
               status    <= STATUS_DONE;
               step      <= STEP_IDLE;
             end
