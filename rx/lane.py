@@ -3,6 +3,7 @@
 # =============================================================================
 
 import json
+import resource
 import shutil
 import sys
 from dataclasses import asdict, dataclass, field
@@ -12,29 +13,17 @@ from time import process_time
 import numpy as np
 
 from rx import deck, measure
+from rx.fits import (NARROW_COUNT, NARROW_SPAN_S, NOMINAL_T, NOMINAL_V, WIDE_CENTRE_S, WIDE_COUNT, WIDE_SPAN_S,
+                     Condition, fit_corner, load_raw, sampler_deck, sampler_result, vernier_plan)
+from rx.fits import run as run_block
+from rx.model import Codes as ModelCodes, Plant, channel_network
 from rx.plots import plot_eye
 from rx.rawfile import read_raw
 from rx.vcd import bus_values, read_vcd
-from rx.spice import SimulationError, corner_from_environment, run_deck, run_statistics
+from rx.spice import SimulationError, corner_from_environment, printed_values, run_deck, run_statistics
 from rx.stimulus import build_stream
 
 SEED = 0x7F
-GATE_COUNT = 10
-PREAMBLE_EDGES = 2
-
-# The deserialiser loads its first group on the third gated rising edge, with
-# the decisions of the four edges before it. The first two of them never came
-# (edges -1 and 0), so the first register bit counts as sampled on edge -1 and
-# the slip drops it together with the preamble bits.
-FIRST_SAMPLED_EDGE = -1
-
-# Trapezoidal integration with a looser truncation check, on KLU. The 5 ps
-# ceiling keeps the lock-point delays within 0.3 ps of a run at ngspice's
-# default tolerances, where a 20 ps ceiling moved them by 4 to 5 ps. Every deck
-# starts from uic after an idle lead-in, because the operating point of the
-# whole lane took longer than 7 ns of its transient.
-TRAN_OPTIONS = ".option method=trap trtol=40 reltol=5e-3 klu"
-TRAN_STEP    = "5p"
 
 # The lane deck holds XSPICE bridges, and ngspice then cuts trtol to 1 unless
 # xtrtol is set, which took 1.6 times the iterations. The run stops
@@ -44,22 +33,6 @@ LANE_XTRTOL  = 7
 LANE_STEP    = "20p"
 LANE_TAIL_UI = 8
 
-# Strobe edges of a stage 1 run. Its margin covers the driver and channel,
-# which put each pad edge about 0.43 ns after its source edge.
-FRONT_FIRST       = 2
-FRONT_EDGES       = 5
-STROBE_EDGE_V     = 0.05
-FIRST_ALLOWANCE_S = 1.5e-9
-FRONT_MARGIN_S    = 0.6e-9
-
-# search steps, and first guesses from the typical corner
-SECANT_RUNS           = 4
-WINDOW_UI             = 0.45
-BRACKET_UI            = 0.05
-SLICER_GUESS_UI       = 0.3
-SLOPE_GUESS_S         = 7e-12
-QUARTER_SLOPE_GUESS_S = 28e-12
-
 
 @dataclass
 class Codes:
@@ -68,11 +41,11 @@ class Codes:
     trim_even: int = 0
     trim_odd: int = 0
     trim_pd1: int = 0
-    n1: int = 2
+    n1: int = 0
+    falling: bool = False
     dcdl: int = 0
-    dcdl_q: int = 0
-    split: int = 0
-    gate_count: int = GATE_COUNT
+    segments: tuple = (0, 0, 0, 0)
+    gate_count: int = 0
     slip: int = 0
     how: dict = field(default_factory=dict)
 
@@ -108,6 +81,7 @@ def data_sampler(codes):
     return f"* data sampler\nxsamp pad_dq vref clk_e clk_o 0 {even} {odd} q_even q_odd vdd_dq 0 dq_sampler"
 
 
+
 def strobe_front(codes):
     """Strobe receiver, gate, stage 1 line and PD1."""
     count = deck.rails(deck.binary(codes.gate_count, 4), "vdd_stb")
@@ -130,15 +104,15 @@ def strobe_front(codes):
 
 def strobe_quarter(codes):
     """Stage 2: four segments, sampling taps and PD2."""
-    base = codes.dcdl_q
-    long_code = deck.line_code(base + codes.split, deck.DCDL_Q_COARSE, "vdd_stb")
-    short_code = deck.line_code(base - codes.split, deck.DCDL_Q_COARSE, "vdd_stb")
+    if len(codes.segments) != 4:
+        raise ValueError(f"stage 2 takes four segment codes, not {len(codes.segments)}")
+    a, b, c, d = (deck.line_code(code, deck.DCDL_Q_COARSE, "vdd_stb") for code in codes.segments)
     return "\n".join([
         "* stage 2 segments",
-        f"xseg_a dqs_edge tap_a {long_code} vdd_stb 0 dcdl_q",
-        f"xseg_b tap_a    tap_b {short_code} vdd_stb 0 dcdl_q",
-        f"xseg_c tap_b    tap_c {long_code} vdd_stb 0 dcdl_q",
-        f"xseg_d tap_c    tap_d {short_code} vdd_stb 0 dcdl_q",
+        f"xseg_a dqs_edge tap_a {a} vdd_stb 0 dcdl_q",
+        f"xseg_b tap_a    tap_b {b} vdd_stb 0 dcdl_q",
+        f"xseg_c tap_b    tap_c {c} vdd_stb 0 dcdl_q",
+        f"xseg_d tap_c    tap_d {d} vdd_stb 0 dcdl_q",
         "",
         "* sampling taps; b and d carry equal buffers so every segment sees one load",
         "xbuf_e tap_a clk_e   vdd_stb 0 clkbuf",
@@ -177,433 +151,225 @@ def header(title, corner):
 
 
 # -----------------------------------------------------------------------------
-# Calibration: stage 1
+# Codes from rx_top trained on the model
 # -----------------------------------------------------------------------------
 
-def strobe_front_deck(corner, stream, codes, raw_name="front.raw", allowance_s=FIRST_ALLOWANCE_S):
-    """The run stops once the PD1 clock edge of strobe edge FRONT_EDGES can
-    have passed, allowance_s being the longest pad-to-clock delay expected."""
-    burst = stream.bursts[0]
-    stop = burst.dqs_rise_s[FRONT_EDGES] + allowance_s + FRONT_MARGIN_S
-    return "\n".join([
-        header("stage 1 lock point of the strobe path", corner),
-        supplies(),
-        deck.far_end(stream, pins=("dqs_t", "dqs_c")),
-        pads(("dqs_t", "dqs_c")),
-        read_logic([(burst.arm_rise_s, stop)], "arm", "arm", corner),
-        strobe_front(codes),
-        TRAN_OPTIONS,
-        ".control",
-        f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_STEP} uic",
-        f"write {raw_name} v(pad_dqs_t) v(pad_dqs_c) v(clk_pd1) v(q_pd1) v(gated) v(xpd1.pre_p) v(xpd1.pre_n)",
-        ".endc",
-        ".end",
-    ])
+TRAINING_MODULE = "lane_training"
+TRAINING_CASE   = "train_byte_lane"
+TRAINING_FILE   = "training.json"
+STATUS_DONE     = 2
+LANE_N1         = (2, 3, 4)
+REGISTERS       = ("STATUS", "CAL_FAIL", "STAGE1", "STAGE2", "VREF", "SLIP", "TRIM_DQ", "TRIM_PD1")
+PINS            = ("dcdl", "segments", "vref", "trim_even", "trim_odd", "trim_pd1", "gate_count", "cal_en")
+
+# CAL_FAIL bits of DQ 0 (even, odd) and of PD1's even slicer
+LANE_CAL_FAIL = (1 << 0) | (1 << 1) | (1 << 16)
 
 
-class ShortRun(SimulationError):
-    """A stage 1 run that stopped before its last PD1 clock edge."""
+def field_value(value, low, width, signed=False):
+    raw = (value >> low) & ((1 << width) - 1)
+    return raw - (1 << width) if signed and raw >> (width - 1) else raw
 
 
-def strobe_edges(time, differential):
-    """Rising zero crossings of a strobe that idles at zero.
+def codes_from_registers(registers):
+    """Lane codes of DQ 0 from the register values, as rx_top drives its pins.
 
-    An idle strobe has both legs low, so its differential wanders about zero.
-    An edge counts where the differential rises through +STROBE_EDGE_V, and its
-    time is the last zero crossing before that.
+    N1 is one more than the crossing count from the line floor, because the
+    crossing N1 = 1 lies below the floor at every corner. The segments follow
+    rx_loop: a and c at base plus split, b and d at base less split, the first
+    turn of a to c one step up, and d at its own level from the base.
     """
-    marks = measure.crossings_s(time, differential, STROBE_EDGE_V, "rise")
-    zeros = measure.crossings_s(time, differential, 0.0, "rise")
-    edges = []
-    for mark in marks:
-        before = zeros[zeros <= mark]
-        edges.append(before[-1] if len(before) and mark - before[-1] < 1e-9 else mark)
-    return np.array(edges)
+    status = registers["STATUS"]
+    if field_value(status, 0, 4) != STATUS_DONE:
+        raise SimulationError(f"training ended with status {field_value(status, 0, 4)}, not done")
+    if field_value(status, 7, 1):
+        raise SimulationError("training is still busy")
+    if field_value(status, 14, 1):
+        raise SimulationError("a coarse carry is pending, so the pins do not hold the register codes")
+    if registers["CAL_FAIL"] & LANE_CAL_FAIL:
+        raise SimulationError(f"CAL_FAIL reads {registers['CAL_FAIL']:#x}: a slicer of DQ 0 or PD1 is beyond trim reach")
+
+    n1 = field_value(status, 8, 3) + 1
+    falling = bool(field_value(status, 11, 1))
+    if n1 not in LANE_N1:
+        raise SimulationError(f"the logic locked at N1 = {n1}, and the lane deck frames N1 of 2 to 4 only")
+    if falling != (n1 % 2 == 1):
+        raise SimulationError(f"the logic locked at N1 = {n1} on a {'falling' if falling else 'rising'} "
+                              f"crossing, where even N1 is a rising crossing and odd N1 a falling one")
+
+    stage1 = registers["STAGE1"]
+    dcdl = 16 * field_value(stage1, 16, 5) + field_value(stage1, 24, 4)
+    if dcdl != field_value(stage1, 0, 9):
+        raise SimulationError(f"stage 1 position {field_value(stage1, 0, 9)} differs from its code {dcdl}")
+
+    stage2 = registers["STAGE2"]
+    base = field_value(stage2, 0, 6)
+    split = field_value(stage2, 8, 5, signed=True)
+    turn = field_value(stage2, 16, 2)
+    last = field_value(stage2, 20, 3, signed=True)
+    segments = [base + split + (turn > 0), base - split + (turn > 1), base + split + (turn > 2), base - split + last]
+    segments = tuple(min(max(code, 0), 63) for code in segments)
+
+    slip = field_value(registers["SLIP"], 0, 4)
+    if slip != 8 - n1:
+        raise SimulationError(f"the logic trained slip {slip} at N1 = {n1}, where the deserialiser drops 8 - N1 bits")
+    return {
+        "vref_select": field_value(registers["VREF"], 0, 6),
+        "trim_even": field_value(registers["TRIM_DQ"], 0, 6, signed=True),
+        "trim_odd": field_value(registers["TRIM_DQ"], 8, 6, signed=True),
+        "trim_pd1": field_value(registers["TRIM_PD1"], 0, 6, signed=True),
+        "n1": n1,
+        "falling": falling,
+        "dcdl": dcdl,
+        "segments": segments,
+        "gate_count": field_value(registers["SLIP"], 16, 4),
+        "slip": slip,
+    }
 
 
-def front_result(raw, corner, stream, n1):
-    """Lock-point delay, PD1 preamp delay and PD1 decisions of a stage 1 run."""
-    time = raw["time"]
-    pad = raw["v(pad_dqs_t)"] - raw["v(pad_dqs_c)"]
-    preamp = raw["v(xpd1.pre_p)"] - raw["v(xpd1.pre_n)"]
-    sources = strobe_edges(time, pad)
-    preamp_rise = strobe_edges(time, preamp)
-    clock_rise = measure.crossings_s(time, raw["v(clk_pd1)"], corner.vdd / 2, "rise")
+def read_training(path):
+    """Status, cycles, registers and pins that the training case wrote."""
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise SimulationError(f"the training wrote no {path.name}") from None
+    except json.JSONDecodeError as error:
+        raise SimulationError(f"{path.name} cannot be read: {error}") from None
+    if not isinstance(data, dict):
+        raise SimulationError(f"{path.name} holds no record")
+    for name in ("status", "cycles", "registers", "pins"):
+        if name not in data:
+            raise SimulationError(f"{path.name} has no {name}")
+    registers, pins = data["registers"], data["pins"]
+    for name in REGISTERS:
+        value = registers.get(name)
+        if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value < 1 << 32:
+            raise SimulationError(f"{path.name} holds {value!r} for register {name}")
+    for name in PINS:
+        if name not in pins:
+            raise SimulationError(f"{path.name} has no pin value {name}")
+    if not isinstance(data["cycles"], (int, float)) or not data["cycles"] > 0:
+        raise SimulationError(f"{path.name} holds {data['cycles']!r} word cycles")
+    if data["status"] != STATUS_DONE:
+        raise SimulationError(f"training ended with status {data['status']}, not done")
+    return data
 
-    # Edges from the start-up settling come before the first strobe edge.
-    if len(sources):
-        clock_rise = clock_rise[clock_rise > sources[0]]
-    if min(len(sources), len(clock_rise)) < FRONT_EDGES + 1:
-        raise ShortRun(f"stage 1 run passed {len(clock_rise)} clock edges of {len(sources)}")
-    used = range(FRONT_FIRST, FRONT_EDGES)
 
-    # PD1 clock behind its own source edge, and the preamp's own delay
-    delay_s = float(np.mean([clock_rise[k] - sources[k] for k in used]))
-    preamp_s = float(np.median([preamp_rise[preamp_rise > t][0] - t for t in sources[FRONT_FIRST:FRONT_EDGES]]))
-
-    # PD1 decisions, read just before the next clock edge
-    decisions = held_values(time, raw["v(q_pd1)"], [clock_rise[k + 1] for k in used], corner.vdd, 0.1 * corner.ui_s)
-    late_value = 1 if n1 % 2 == 0 else 0
-    late = sum(1 for value in decisions if value == late_value) > len(decisions) / 2
-    return delay_s, preamp_s, late, decisions
+def check_pins(found, pins):
+    """The register codes against the pins that the logic drives."""
+    driven = {"vref_select": pins["vref"], "trim_even": pins["trim_even"], "trim_odd": pins["trim_odd"],
+              "trim_pd1": pins["trim_pd1"], "dcdl": pins["dcdl"], "segments": tuple(pins["segments"]),
+              "gate_count": pins["gate_count"]}
+    wrong = [f"{name} {found[name]} against {value}" for name, value in driven.items() if found[name] != value]
+    if pins["cal_en"]:
+        wrong.append(f"cal_en is {pins['cal_en']:#x}")
+    if wrong:
+        raise SimulationError("the registers differ from the pins: " + ", ".join(wrong))
 
 
-def lock_stage1(corner, stream, codes, folder):
-    """N1 and the dcdl code at PD1's transition.
+def pad_offsets_v(fit):
+    """Slicer offsets of the corner's sampler run, referred to the pad."""
+    values = fit.values
+    return tuple(values[f"slicer_{phase}_offset_v"] / values["preamp_gain"] for phase in ("even", "odd"))
 
-    The slicer samples later than its clock edge, so the search aims the PD1
-    clock SLICER_GUESS_UI ahead of the lock crossing. A secant on the measured
-    delay gets there, steps that double from BRACKET_UI find a code on each
-    side of PD1's transition, and a bisection ends on the first late code.
-    Only decisions within WINDOW_UI of the aim count, because PD1's decision
-    is monotonic in the code over less than one UI.
-    """
-    ui = corner.ui_s
-    last = deck.DCDL_COARSE * (deck.FINE_LOADS + 1) - 1
-    cpu = {"s": 0.0}
-    raws = {}
-    state = {"n1": 2}
 
-    def expected_delay(code):
-        known = sorted(raws)
-        if not known:
-            return FIRST_ALLOWANCE_S
-        if len(known) == 1:
-            return result(known[0])[0] + 1.5 * SLOPE_GUESS_S * abs(code - known[0])
-        nearest = sorted(known, key=lambda c: abs(c - code))[:2]
-        (c0, d0), (c1, d1) = [(c, result(c)[0]) for c in sorted(nearest)]
-        return d0 + (d1 - d0) / (c1 - c0) * (code - c0)
+def train_on_model(corner, fit_path, offsets_v, folder):
+    """Full training of rx_top on the model at the corner; (codes, cycles, CPU seconds)."""
+    sys.path.insert(0, str(deck.ROOT / "tb"))
+    import run as logic
 
-    def probe(code):
-        if code not in raws:
-            allowance = 1.1 * expected_delay(code) + 0.1e-9
-            for attempt in range(3):
-                name = f"front_{code}"
-                trial = Codes(**{**asdict(codes), "dcdl": code})
-                log, cpu_s = run_deck(strobe_front_deck(corner, stream, trial, f"{name}.raw", allowance),
-                                      folder, name, [f"{name}.raw"])
-                cpu["s"] += cpu_s
-                raw = read_raw(folder / f"{name}.raw")
-                try:
-                    front_result(raw, corner, stream, state["n1"])
-                except ShortRun:
-                    if attempt == 2:
-                        raise
-                    allowance += 4 * ui
-                    continue
-                raws[code] = raw
-                break
-        return result(code)
+    output = folder / TRAINING_FILE
+    output.unlink(missing_ok=True)
+    env = {"LOGIC_MODEL_FIT": str(fit_path), "LOGIC_MODEL_GBPS": f"{corner.gbps:g}",
+           "LOGIC_MODEL_VDDQ": f"{corner.vddq:g}", "LANE_VDD": f"{corner.vdd:g}", "LANE_TEMP": f"{corner.temp:g}",
+           "LANE_SLICER_OFFSETS_V": ",".join(f"{value:.6e}" for value in offsets_v),
+           "LANE_TRAINING_FILE": str(output), "LANE_CHANNEL_DIR": str(folder / "channel")}
+    before = children_cpu_s()
+    try:
+        results = logic.run(folder, TRAINING_MODULE, testcase=[TRAINING_CASE], extra_env=env)
+        cases = logic.case_results(results, [TRAINING_CASE])
+    except (logic.BenchError, RuntimeError, SystemExit) as error:
+        raise SimulationError(f"logic training: {error}") from None
+    cpu_s = children_cpu_s() - before
+    data = read_training(output)
+    failed = [message for _, passed, message in cases if not passed]
+    if failed:
+        raise SimulationError(f"logic training failed: {failed[0]}")
+    found = codes_from_registers(data["registers"])
+    check_pins(found, data["pins"])
+    return found, data["cycles"], cpu_s
 
-    def result(code):
-        return front_result(raws[code], corner, stream, state["n1"])
 
-    def slope_near(code):
-        others = [c for c in raws if c != code]
-        if not others:
-            return SLOPE_GUESS_S
-        other = min(others, key=lambda c: abs(c - code))
-        slope = (result(code)[0] - result(other)[0]) / (code - other)
-        if slope <= 0:
-            raise SimulationError(f"dcdl delay falls from code {min(code, other)} to {max(code, other)}")
-        return slope
-
-    # N1 from the shortest delay
-    shortest, preamp_s, _, _ = probe(0)
-    choices = [n1 for n1 in (2, 1) if shortest + WINDOW_UI * ui < n1 * ui + preamp_s]
-    if not choices:
-        raise SimulationError(f"no lock point in the line, which starts at {shortest * 1e12:.0f} ps")
-    state["n1"] = n1 = choices[0]
-    target = n1 * ui + preamp_s
-    aim = target - SLICER_GUESS_UI * ui
-
-    # secant on the delay toward the aim
-    code = 0
-    for _ in range(SECANT_RUNS):
-        guess = int(np.clip(round(code + (aim - result(code)[0]) / slope_near(code)), 0, last))
-        if guess == code or guess in raws:
-            break
-        code = guess
-        probe(code)
-        if abs(result(code)[0] - aim) < BRACKET_UI * ui:
-            break
-
-    # codes on both sides of PD1's transition, by doubling steps
-    def inside(c):
-        return abs(result(c)[0] - aim) < WINDOW_UI * ui
-
-    step = max(1, int(round(BRACKET_UI * ui / slope_near(code))))
-    while True:
-        window = sorted(c for c in raws if inside(c))
-        early = [c for c in window if not result(c)[2]]
-        late = [c for c in window if result(c)[2]]
-        if early and late:
-            if max(early) > min(late):
-                raise SimulationError(f"PD1 is late at code {min(late)} but early at code {max(early)}")
-            break
-        if not window:
-            raise SimulationError(f"no stage 1 run came within {WINDOW_UI} UI of {aim * 1e12:.0f} ps")
-        # Steps stop at the window's edge, where a run is still counted.
-        start = min(late) if late else max(early)
-        edge = aim - WINDOW_UI * ui if late else aim + WINDOW_UI * ui
-        room = int(0.9 * abs(edge - result(start)[0]) / slope_near(start))
-        trial = int(np.clip(start + (-1 if late else 1) * min(step, room), 0, last))
-        if trial == start or trial in raws:
-            raise SimulationError(f"PD1 does not change its decision within {WINDOW_UI} UI of "
-                                  f"{aim * 1e12:.0f} ps or inside the line")
-        probe(trial)
-        step *= 2
-    early_code, late_code = max(early), min(late)
-    bracket = (early_code, late_code)
-
-    # bisection to adjacent codes
-    while late_code - early_code > 1:
-        middle = (early_code + late_code) // 2
-        if probe(middle)[2]:
-            late_code = middle
-        else:
-            early_code = middle
-    delay, _, _, decisions = result(late_code)
-    how = (f"{len(raws)} runs of the strobe front end: secant on the pad-to-PD1-clock delay toward "
-           f"{aim * 1e12:.0f} ps ({SLICER_GUESS_UI} UI ahead of N1 = {n1} plus the {preamp_s * 1e12:.0f} ps "
-           f"PD1 preamp); PD1 early at code {bracket[0]} and late at {bracket[1]}, then changes its decision "
-           f"between codes {early_code} and {late_code} (delay {delay * 1e12:.0f} ps, decisions {decisions}); "
-           f"line starts at {shortest * 1e12:.0f} ps")
-    return n1, late_code, target - delay, cpu["s"], how
+def children_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 # -----------------------------------------------------------------------------
-# Calibration: stage 2
+# Block runs at the corner
 # -----------------------------------------------------------------------------
 
-def quarter_deck(corner, codes, raw_name="quarter.raw", cycles=6):
-    period = 2 * corner.ui_s
-    stop = (cycles + 1) * period
-    clock = f"pulse(0 {{vdd}} {period / 2:.4e} 60p 60p {period / 2 - 60e-12:.4e} {period:.4e})"
+def tap_deck(corner, select):
+    taps = deck.rails(deck.one_hot(select, deck.VREF_TAPS), "vdd_dq")
     return "\n".join([
-        header("stage 2 segment delay", corner),
+        header("reference tap", corner),
         supplies(),
-        "* strobe edge through a kit buffer, as dcdl's output stage drives it",
-        f"vclk clk_src 0 {clock}",
-        "rclk clk_src clk_in 200",
-        "xdrive clk_in dqs_edge vdd_log 0 clkbuf",
-        strobe_quarter(codes),
-        TRAN_OPTIONS,
-        ".control",
-        f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_STEP} uic",
-        f"write {raw_name} v(dqs_edge) v(tap_d) v(q_pd2)",
-        ".endc",
-        ".end",
-    ])
-
-
-def quarter_result(raw, corner):
-    time = raw["time"]
-    start = measure.crossings_s(time, raw["v(dqs_edge)"], corner.vdd / 2, "rise")
-    end = measure.crossings_s(time, raw["v(tap_d)"], corner.vdd / 2, "rise")
-
-    # Edges from the start-up settling come before the first strobe edge.
-    if len(start):
-        end = end[end > start[0]]
-    if len(start) < 6 or len(end) < 4:
-        raise SimulationError("stage 2 run passed too few edges")
-    delays = [end[k] - start[k] for k in range(2, min(len(end), len(start)) - 1)]
-    return float(np.median(delays))
-
-
-def lock_stage2(corner, codes, folder):
-    """dcdl_q base code whose four segments come nearest one strobe period.
-
-    The first guess comes from the lowest code and QUARTER_SLOPE_GUESS_S,
-    later ones from the runs on each side of the period.
-    """
-    cpu_s = 0.0
-    cache = {}
-    period = 2 * corner.ui_s
-
-    def probe(code):
-        nonlocal cpu_s
-        if code not in cache:
-            name = f"quarter_{code}"
-            trial = Codes(**{**asdict(codes), "dcdl_q": code, "split": 0})
-            log, cpu = run_deck(quarter_deck(corner, trial, f"{name}.raw"), folder, name, [f"{name}.raw"])
-            cpu_s += cpu
-            cache[code] = quarter_result(read_raw(folder / f"{name}.raw"), corner)
-        return cache[code]
-
-    last = deck.DCDL_Q_COARSE * (deck.FINE_LOADS + 1) - 1
-    if probe(0) >= period:
-        raise SimulationError(f"four segments at the lowest code take {probe(0) * 1e12:.0f} ps")
-
-    # extrapolation until a code reaches the period, then interpolation
-    low, high = 0, None
-    while high is None or high - low > 1:
-        if high is None:
-            known = sorted(cache)
-            slope = QUARTER_SLOPE_GUESS_S
-            if len(known) > 1:
-                slope = (probe(known[-1]) - probe(known[-2])) / (known[-1] - known[-2])
-            if slope <= 0:
-                raise SimulationError(f"segment delay falls from code {known[-2]} to {known[-1]}")
-            guess = int(np.clip(round(low + (period - probe(low)) / slope), low + 1, last))
-        else:
-            guess = low + (period - probe(low)) / (probe(high) - probe(low)) * (high - low)
-            guess = int(np.clip(round(guess), low + 1, high - 1))
-        if probe(guess) < period:
-            low = guess
-            if low == last:
-                raise SimulationError(f"four segments at the highest code take {probe(last) * 1e12:.0f} ps")
-        else:
-            high = guess
-    best = min((low, high), key=lambda code: abs(probe(code) - period))
-    how = (f"interpolation over {len(cache)} runs of the four segments: code {best} gives "
-           f"{probe(best) * 1e12:.1f} ps against the {period * 1e12:.0f} ps period")
-    return best, cpu_s, how
-
-
-# -----------------------------------------------------------------------------
-# Calibration: reference and trims
-# -----------------------------------------------------------------------------
-
-def reference_deck(corner):
-    low = deck.rails(deck.one_hot(0, deck.VREF_TAPS), "vdd_dq")
-    high = deck.rails(deck.one_hot(deck.VREF_TAPS - 1, deck.VREF_TAPS), "vdd_dq")
-    return "\n".join([
-        header("pad high level and reference ladder span", corner),
-        supplies(),
-        "* driver held high",
-        "vsrc_dq src_dq 0 {vddq}",
-        "xdrv_dq src_dq far_dq 0 dram_driver",
-        "xch_dq far_dq pad_dq channel",
-        pads(("dq",)),
-        f"xlow  {low}  vref_low  vdd_dq 0 vref_ladder",
-        f"xhigh {high} vref_high vdd_dq 0 vref_ladder",
+        f"xvref {taps} vref vdd_dq 0 vref_ladder",
         ".control",
         "op",
-        "print v(pad_dq) v(vref_low) v(vref_high)",
+        "let vref_v = v(vref)",
+        "print vref_v",
         ".endc",
         ".end",
     ])
 
 
-def choose_reference(corner, folder):
-    log, cpu_s = run_deck(reference_deck(corner), folder, "reference")
-    values = {}
-    for name in ("pad_dq", "vref_low", "vref_high"):
-        found = [line.split("=")[-1] for line in log.splitlines() if line.strip().startswith(f"v({name})")]
-        if not found:
-            raise SimulationError(f"reference run printed no v({name})")
-        values[name] = float(found[-1])
-    target = values["pad_dq"] / 2
-    step = (values["vref_high"] - values["vref_low"]) / (deck.VREF_TAPS - 1)
-    select = int(round((target - values["vref_low"]) / step))
-    if not 0 <= select < deck.VREF_TAPS:
-        raise SimulationError(f"pad mid-level {target:.3f} V lies outside the ladder")
-    volts = values["vref_low"] + select * step
-    how = (f"pad high level {values['pad_dq'] * 1e3:.1f} mV from an operating point of driver, "
-           f"channel and pad; ladder {values['vref_low'] * 1e3:.1f} to {values['vref_high'] * 1e3:.1f} mV; "
-           f"tap {select} ({volts * 1e3:.1f} mV) is nearest the mid-level {target * 1e3:.1f} mV")
-    return select, volts, cpu_s, how
+def tap_voltage(corner, select, folder):
+    log, cpu_s = run_deck(tap_deck(corner, select), folder, "tap")
+    values = printed_values(log)
+    if "vref_v" not in values:
+        raise SimulationError("the reference run printed no vref_v")
+    if not 0 < values["vref_v"] < corner.vddq:
+        raise SimulationError(f"tap {select} sits at {values['vref_v']} V, outside 0 to VDDQ")
+    return values["vref_v"], cpu_s
 
 
-def trim_deck(corner, codes, raw_name="trim.raw", cycles=6):
-    period = 2 * corner.ui_s
-    stop = (cycles + 1) * period
-    even = deck.rails(deck.signed(codes.trim_even, deck.TRIM_BITS), "vdd_dq")
-    odd = deck.rails(deck.signed(codes.trim_odd, deck.TRIM_BITS), "vdd_dq")
-    clock = f"pulse(0 {{vdd}} {{delay}} 60p 60p {period / 2 - 60e-12:.4e} {period:.4e})"
-    return "\n".join([
-        header("sampler offset with the calibration switch closed", corner),
-        supplies(),
-        "* pad driven low; cal_en ties the preamp input to vref",
-        "vsrc_dq src_dq 0 0",
-        "xdrv_dq src_dq far_dq 0 dram_driver",
-        "xch_dq far_dq pad_dq channel",
-        "xpad_dq pad_dq vdd_dq vdd_dq 0 dq_pad",
-        reference(codes),
-        "* sampling clocks through their buffers",
-        "vclk_e ce_src 0 " + clock.replace("{delay}", f"{period / 2:.4e}"),
-        "vclk_o co_src 0 " + clock.replace("{delay}", f"{period:.4e}"),
-        "rclk_e ce_src ce_in 200",
-        "rclk_o co_src co_in 200",
-        "xbuf_e ce_in clk_e vdd_stb 0 clkbuf",
-        "xbuf_o co_in clk_o vdd_stb 0 clkbuf",
-        f"xsamp pad_dq vref clk_e clk_o vdd_dq {even} {odd} q_even q_odd vdd_dq 0 dq_sampler",
-        TRAN_OPTIONS,
-        ".control",
-        f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_STEP} uic",
-        f"write {raw_name} v(clk_e) v(clk_o) v(q_even) v(q_odd)",
-        ".endc",
-        ".end",
-    ])
+def transition_offset(result, plan):
+    """Vernier offset at which each slicer turns from the old bit to the new one, mean of both."""
+    offsets = np.array(plan.offsets_s)
+    rises = np.array(plan.rises)
+    estimates = []
+    for phase, start in (("even", 0), ("odd", 1)):
+        decisions = np.array(result[phase]["decisions"], dtype=bool)
+        own = offsets[start::2][:len(decisions)]
+        new_bit = decisions == rises[start::2][:len(decisions)]
+        changes = np.flatnonzero(np.diff(new_bit.astype(int)))
+        if len(changes) != 1:
+            raise SimulationError(f"the {phase} slicer turns {len(changes)} times over the wide vernier")
+        estimates.append(0.5 * (own[changes[0]] + own[changes[0] + 1]))
+    return float(np.mean(estimates))
 
 
-def slicer_decisions(raw, corner, clock, output):
-    time = raw["time"]
-    edges = measure.crossings_s(time, raw[f"v({clock})"], corner.vdd / 2, "rise")
-    if len(edges) < 4:
-        raise SimulationError(f"trim run passed {len(edges)} edges of {clock}")
-    reads = [edge + 0.9 * 2 * corner.ui_s for edge in edges[1:-1]]
-    reads = [t for t in reads if t < time[-1]]
-    return [int(np.interp(t, time, raw[f"v({output})"]) > corner.vdd / 2) for t in reads]
+def slicer_instant(corner, fit, folder):
+    """Clock edge to sampling instant of the slicers on transistors at the corner.
 
-
-def choose_trims(corner, codes, folder):
-    """Trim codes of both slicers at the decision boundary with inputs shorted.
-
-    A positive code biases a slicer's decision low, so each search starts at
-    zero, steps outward by doubling until the decision flips, and bisects.
-    Each slicer ends on the lowest code that decides zero.
+    At 1.2 V and 27 C the fits' own sampler run is at the corner. Elsewhere a
+    wide vernier finds the transition and a narrow one the instant.
     """
-    cpu_s = 0.0
-    cache = {}
-
-    def probe(even, odd):
-        nonlocal cpu_s
-        if (even, odd) not in cache:
-            trial = Codes(**{**asdict(codes), "trim_even": even, "trim_odd": odd})
-            name = f"trim_{even}_{odd}"
-            log, cpu = run_deck(trim_deck(corner, trial, f"{name}.raw"), folder, name, [f"{name}.raw"])
-            cpu_s += cpu
-            raw = read_raw(folder / f"{name}.raw")
-            ones_even = measure.ones_fraction(slicer_decisions(raw, corner, "clk_e", "q_even"))
-            ones_odd = measure.ones_fraction(slicer_decisions(raw, corner, "clk_o", "q_odd"))
-            cache[(even, odd)] = (ones_even, ones_odd)
-        return cache[(even, odd)]
-
-    def update(brackets, trial):
-        ones = probe(*trial)
-        for side, bracket in enumerate(brackets):
-            if bracket[0] is None or bracket[1] is None or bracket[1] - bracket[0] > 1:
-                bracket[0 if ones[side] > 0.5 else 1] = trial[side]
-
-    # [highest code that decides one, lowest code that decides zero]
-    low_code, high_code = -(1 << (deck.TRIM_BITS - 1)), (1 << (deck.TRIM_BITS - 1)) - 1
-    brackets = [[None, None], [None, None]]
-    update(brackets, (0, 0))
-
-    step = 1
-    while any(None in bracket for bracket in brackets):
-        trial = []
-        for side, (below, above) in enumerate(brackets):
-            if above is None and below == high_code or below is None and above == low_code:
-                raise SimulationError(f"slicer {('even', 'odd')[side]} does not flip over the trim range")
-            if above is None:
-                trial.append(min(below + step, high_code))
-            elif below is None:
-                trial.append(max(above - step, low_code))
-            else:
-                trial.append(above)
-        update(brackets, tuple(trial))
-        step *= 2
-
-    while any(above - below > 1 for below, above in brackets):
-        update(brackets, tuple((below + above) // 2 if above - below > 1 else above
-                               for below, above in brackets))
-    (even_below, even), (odd_below, odd) = brackets
-    how = (f"{len(cache)} runs with cal_en high and the pad driven low, stepping out from zero and "
-           f"bisecting: even slicer flips between {even_below} and {even}, odd between {odd_below} and {odd}")
-    return even, odd, cpu_s, how
+    if (corner.vdd, corner.temp) == (NOMINAL_V, NOMINAL_T):
+        return fit.values["slicer_instant_s"], "sampler_nominal of the corner's fits (fits/nominal)", 0.0
+    condition = Condition("corner", corner.vdd, corner.temp)
+    tap = int(fit.values["vref_tap_fit"])
+    wide = vernier_plan(WIDE_CENTRE_S, WIDE_SPAN_S, WIDE_COUNT)
+    _, wide_cpu = run_block(sampler_deck(corner, condition, wide, tap), folder, "sampler_wide", ["sampler.raw"])
+    coarse = sampler_result(load_raw(folder / "sampler.raw"), corner, corner.vdd, wide, fit=False)
+    narrow = vernier_plan(transition_offset(coarse, wide), NARROW_SPAN_S, NARROW_COUNT)
+    _, narrow_cpu = run_block(sampler_deck(corner, condition, narrow, tap), folder, "sampler_narrow",
+                              ["sampler.raw"])
+    result = sampler_result(load_raw(folder / "sampler.raw"), corner, corner.vdd, narrow)
+    instant = float(np.mean([result[phase]["instant_s"] for phase in ("even", "odd")]))
+    how = f"sampler_narrow at {corner.vdd:g} V and {corner.temp:g} C (slicer/), mean of both slicers"
+    return instant, how, wide_cpu + narrow_cpu
 
 
 # -----------------------------------------------------------------------------
@@ -727,20 +493,6 @@ def burst_errors(stream, words):
     return errors, bits
 
 
-def predicted_slip(n1):
-    """Leading stream bits that rx_deser2 drops so that bit 0 lands in word bit 0.
-
-    Gated edge k comes from the source rising edge 2 (k - 1 - PREAMBLE_EDGES)
-    UI from the first data bit, and its even tap samples N1 UI later.
-    """
-    first_bit = n1 + 2 * (FIRST_SAMPLED_EDGE - 1 - PREAMBLE_EDGES)
-    if first_bit > 0:
-        raise SimulationError(f"with N1 = {n1} the deserialiser misses data bits 0 to {first_bit - 1}")
-
-    # rx_deser2 holds three groups, so a slip beyond one group loses the last bits
-    if -first_bit > 8:
-        raise SimulationError(f"with N1 = {n1} the slip of {-first_bit} bits is beyond rx_deser2's 8")
-    return -first_bit
 
 
 def held_values(time, values, clock_edges, vdd, before_s):
@@ -792,7 +544,7 @@ def lane_figures(raw, corner, stream, codes, folder, slicer_delay_s):
     plot_eye(time, preamp, ui, steady_start, steady_stop, preamp_centre, folder / "eye.png", window["title"])
 
     # Sampling instants against the preamp eye centre. A slicer samples
-    # slicer_delay_s after its clock edge, as stage 1 training measured on PD1.
+    # slicer_delay_s after its clock edge, as the sampler vernier measured it.
     for phase, clock in (("even", "v(clk_e)"), ("odd", "v(clk_o)")):
         edges = measure.crossings_s(time, raw[clock], corner.vdd / 2, "rise") + slicer_delay_s
         edges = [t for t in edges if steady_start < t < steady_stop]
@@ -813,35 +565,8 @@ def lane_figures(raw, corner, stream, codes, folder, slicer_delay_s):
 
 
 # -----------------------------------------------------------------------------
-# Main
+# Model against transistors
 # -----------------------------------------------------------------------------
-
-def calibrate(corner, folder):
-    """Codes from block runs at this corner, the slicer delay and the CPU of each phase."""
-    cpu = {}
-    codes = Codes()
-
-    # reference and trims
-    codes.vref_select, codes.vref_v, cpu["reference"], codes.how["vref_select"] = choose_reference(
-        corner, folder / "reference")
-    codes.trim_even, codes.trim_odd, cpu["trims"], codes.how["trims"] = choose_trims(corner, codes, folder / "trims")
-    codes.trim_pd1 = codes.trim_even
-    codes.how["trim_pd1"] = "PD1 is the same cell as the data sampler and takes the even slicer's code"
-
-    # strobe path, stage 1 then stage 2
-    training = build_stream(seed=SEED, gbps=corner.gbps, vddq=corner.vddq, burst_bits=(16,), lead_s=2e-9)
-    codes.n1, codes.dcdl, slicer_delay_s, cpu["stage1"], codes.how["dcdl"] = lock_stage1(
-        corner, training, codes, folder / "stage1")
-    codes.dcdl_q, cpu["stage2"], codes.how["dcdl_q"] = lock_stage2(corner, codes, folder / "stage2")
-    codes.slip = predicted_slip(codes.n1)
-    codes.how["slip"] = (f"predicted: with N1 = {codes.n1} the first register bit was sampled on gated "
-                         f"edge {FIRST_SAMPLED_EDGE}, which is data bit {-codes.slip}, so bit 0 is stream "
-                         f"bit {codes.slip}")
-    codes.how["gate_count"] = "preamble of 2 rising edges plus BL/2 of BL16"
-    codes.how["split"] = "no static skew is trained in this lane"
-    (folder / "codes.json").write_text(json.dumps(asdict(codes), indent=1))
-    return codes, slicer_delay_s, cpu
-
 
 def width_error_pct(model_ps, transistor_ps):
     """Model eye width against the transistor eye, in percent of the latter."""
@@ -851,37 +576,85 @@ def width_error_pct(model_ps, transistor_ps):
     return abs(model_ps - transistor_ps) / transistor_ps * 100
 
 
-def model_figures(corner, folder, codes, transistor_width_ps):
-    """The model's eye and sampling instants at the lane's corner and codes.
 
-    The model is fitted here from its own block runs at the corner, so the
-    comparison reads no other bench's results.
-    """
-    from rx.fits import fit_corner
-    from rx.model import Codes as ModelCodes, Plant, channel_network
 
-    fit = fit_corner(corner, folder / "fits", environ.get("SIGNOFF_PROCESS", ""))
-    (folder / "model_fit.json").write_text(fit.to_json())
-    plant = Plant(fit, gbps=corner.gbps, vddq=corner.vddq, network=channel_network(str(folder / "channel")))
+def model_instants(plant, codes, vdd, temp):
+    """The model's sampling instants from the eye centre at the lane's codes, (even, odd)."""
+    edge = plant.dqs_edge_s(ModelCodes(dcdl=codes.dcdl), vdd, temp)
+    a, b, c, _ = (plant.segment.delay(code, vdd, temp) for code in codes.segments)
+    buffered = plant.clkbuf.at(vdd, temp) + plant.instant.at(vdd, temp)
+    centre, _ = plant.eye(codes.vref_select)
+    return tuple(plant.wrap(instant - centre) for instant in (edge + a + buffered, edge + a + b + c + buffered))
+
+
+def headroom_ps(line, code, vdd, temp):
+    """Line delay below and above the lock code, (low, high)."""
+    delay = line.delay(code, vdd, temp)
+    return ((delay - line.delay(0, vdd, temp)) * 1e12, (line.delay(line.codes - 1, vdd, temp) - delay) * 1e12)
+
+
+def model_figures(plant, corner, codes, transistor_width_ps):
+    """The model's eye, sampling instants and line headroom at the lane's corner and codes."""
     _, width = plant.eye(codes.vref_select)
     if not width > 0:
         raise SimulationError(f"the model's eye is closed at Vref code {codes.vref_select}")
-    model_codes = ModelCodes(dcdl=codes.dcdl, dcdl_q=codes.dcdl_q, vref=codes.vref_select)
-    even, odd = plant.strobe_delays(model_codes, corner.vdd, corner.temp)[0]
-    figures = {
+    even, odd = model_instants(plant, codes, corner.vdd, corner.temp)
+    low, high = headroom_ps(plant.line, codes.dcdl, corner.vdd, corner.temp)
+    return {
         "model_eye_width_ps": width * 1e12,
         "eye_width_error_pct": width_error_pct(width * 1e12, transistor_width_ps),
         "model_sample_even_ps": even * 1e12,
         "model_sample_odd_ps": odd * 1e12,
+        "headroom_low_ps": low,
+        "headroom_high_ps": high,
     }
-    return figures, sum(fit.cpu_s.values())
+
+
+# -----------------------------------------------------------------------------
+# Main
+# -----------------------------------------------------------------------------
+
+def trained_codes(corner, fit, fit_path, folder):
+    """Codes of DQ 0 from rx_top trained on the model, with their tap voltage."""
+    cpu = {}
+    offsets = pad_offsets_v(fit)
+    found, cycles, cpu["logic"] = train_on_model(corner, fit_path, offsets, folder / "logic")
+    codes = Codes(**found)
+    codes.vref_v, cpu["reference"] = tap_voltage(corner, codes.vref_select, folder / "reference")
+
+    trained = (f"trained by rx_top on the model fitted at {corner.name}, {cycles:.0f} word cycles "
+               f"({cycles / 100:.1f} us), read from the registers")
+    for name in ("vref_select", "trim_even", "trim_odd", "trim_pd1", "dcdl", "segments", "gate_count", "slip"):
+        codes.how[name] = trained
+    codes.how["n1"] = f"{trained}: STATUS crossing count from the line floor plus one, and its polarity"
+    codes.how["vref_v"] = f"operating point of the ladder at tap {codes.vref_select} (reference/)"
+    ranges = [[limit / fit.values["preamp_gain"] * 1e3 for limit in fit.values[f"slicer_{phase}_offset_range_v"]]
+              for phase in ("even", "odd")]
+    codes.how["offsets"] = (f"even and odd slicers of DQ 0 and PD1 in the model lane at {offsets[0] * 1e3:.2f} and "
+                            f"{offsets[1] * 1e3:.2f} mV at the pad, the middles of the sampler_nominal ranges "
+                            f"{ranges[0][0]:.1f} to {ranges[0][1]:.1f} and {ranges[1][0]:.1f} to {ranges[1][1]:.1f} mV")
+    return codes, cycles, cpu
 
 
 def main():
     corner = corner_from_environment()
     folder = corner.folder
+    folder.mkdir(parents=True, exist_ok=True)
     stream = build_stream(seed=SEED, gbps=corner.gbps, vddq=corner.vddq)
-    codes, slicer_delay_s, cpu = calibrate(corner, folder)
+    cpu = {}
+
+    # block fits and the slicer instant at the corner
+    fit = fit_corner(corner, folder / "fits", environ.get("SIGNOFF_PROCESS", ""))
+    fit_path = folder / "model_fit.json"
+    fit_path.write_text(fit.to_json())
+    cpu["fits"] = sum(fit.cpu_s.values())
+    slicer_delay_s, slicer_how, cpu["slicer"] = slicer_instant(corner, fit, folder / "slicer")
+
+    # the logic on the model
+    codes, cycles, training_cpu = trained_codes(corner, fit, fit_path, folder)
+    cpu.update(training_cpu)
+    codes.how["slicer_delay_s"] = f"{slicer_delay_s * 1e12:.1f} ps from {slicer_how}"
+    (folder / "codes.json").write_text(json.dumps(asdict(codes), indent=1))
 
     # the whole lane
     lane_folder = folder / "lane"
@@ -897,18 +670,25 @@ def main():
     figures = {"errors": errors, "bits": bits, "words": len(words)}
     figures.update(lane_figures(raw, corner, stream, codes, folder, slicer_delay_s))
     figures["slicer_delay_ps"] = slicer_delay_s * 1e12
-    model, cpu["model_fits"] = model_figures(corner, folder, codes, figures["eye_width_ps"])
-    figures.update(model)
+
+    # the model at the same codes
+    plant = Plant(fit, gbps=corner.gbps, vddq=corner.vddq, network=channel_network(str(folder / "channel")))
+    figures.update(model_figures(plant, corner, codes, figures["eye_width_ps"]))
+
     simulated_bits = sum(len(burst.bits) for burst in stream.bursts)
     figures["cpu_s_per_bit"] = cpu["lane"] / simulated_bits
     figures["cpu_s_calibration"] = sum(cpu.values()) - cpu["lane"]
     figures.update({f"cpu_s_{phase}": seconds for phase, seconds in cpu.items()})
     figures["cpu_s_script"] = process_time()
     figures.update({f"lane_{key}": value for key, value in statistics.items()})
-    figures.update({"n1": codes.n1, "dcdl_code": codes.dcdl, "dcdl_q_code": codes.dcdl_q,
-                    "vref_code": codes.vref_select, "slip": codes.slip})
-    (folder / "figures.json").write_text(json.dumps(figures, indent=1))
+    figures.update({"n1": codes.n1, "falling": int(codes.falling), "training_cycles": cycles,
+                    "dcdl_code": codes.dcdl, "vref_code": codes.vref_select, "slip": codes.slip,
+                    "gate_count": codes.gate_count, "trim_even": codes.trim_even, "trim_odd": codes.trim_odd,
+                    "trim_pd1": codes.trim_pd1})
+    figures.update({f"segment_{name}_code": code for name, code in zip("abcd", codes.segments)})
+    (folder / "figures.json").write_text(json.dumps({**figures, "slicer_delay_from": slicer_how}, indent=1))
 
+    print(f"# slicer_delay_ps from {slicer_how}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
@@ -917,6 +697,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SimulationError, ValueError, OSError) as failure:
+    except (SimulationError, ValueError, OSError, KeyError) as failure:
         print(f"lane: {failure}", file=sys.stderr)
         sys.exit(1)

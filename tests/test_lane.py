@@ -138,34 +138,6 @@ def test_burst_errors_never_realigns():
 
 
 # =============================================================================
-# Bit slip
-# =============================================================================
-
-def test_slip_drops_the_preamble_bits_of_the_first_group():
-    from rx.lane import predicted_slip
-    assert predicted_slip(2) == 6
-
-
-def test_slip_shrinks_by_one_bit_for_each_later_lock_point():
-    from rx.lane import predicted_slip
-    assert predicted_slip(3) == 5
-    assert predicted_slip(4) == 4
-
-
-def test_slip_past_the_first_group_raises():
-    from rx.lane import predicted_slip
-    with pytest.raises(SimulationError):
-        predicted_slip(9)
-
-
-def test_slip_beyond_the_word_window_raises():
-    from rx.lane import predicted_slip
-    assert predicted_slip(0) == 8
-    with pytest.raises(SimulationError):
-        predicted_slip(-1)
-
-
-# =============================================================================
 # Phase detector reads
 # =============================================================================
 
@@ -176,41 +148,6 @@ def test_held_values_reads_before_each_edge():
     assert held_values(time, values, edges, 1.2, 0.1e-9) == [0, 0, 1, 1]
     # a swapped waveform gives the swapped answer
     assert held_values(time, 1.2 - values, edges, 1.2, 0.1e-9) == [1, 1, 0, 0]
-
-
-# =============================================================================
-# Strobe edges
-# =============================================================================
-
-def strobe(time, rises, ui=625e-12, swing=0.3, edge=150e-12):
-    """Differential strobe idling at zero, high then low for one UI from each rise."""
-    points = [(0.0, 0.0)]
-    for rise in rises:
-        points += [(rise - edge / 2, points[-1][1]), (rise + edge / 2, swing),
-                   (rise + ui - edge / 2, swing), (rise + ui + edge / 2, -swing)]
-    end = rises[-1] + 2 * ui
-    points += [(end - edge / 2, -swing), (end + edge / 2, 0.0), (time[-1], 0.0)]
-    times, values = zip(*points)
-    return np.interp(time, times, values)
-
-
-def test_strobe_edges_ignore_idle_wander():
-    from rx.lane import strobe_edges
-    time = np.linspace(0, 12e-9, 24001)
-    rises = [2e-9 + k * 1.25e-9 for k in range(6)]
-    wander = 0.01 * np.sin(2 * np.pi * time / 0.37e-9)
-    edges = strobe_edges(time, strobe(time, rises) + wander)
-    assert len(edges) == len(rises)
-    # edges after the first cross zero from below, near each listed rise
-    assert np.allclose(edges[1:], rises[1:], atol=15e-12)
-
-
-def test_strobe_edges_of_an_inverted_strobe_fall_half_a_period_later():
-    from rx.lane import strobe_edges
-    time = np.linspace(0, 12e-9, 24001)
-    rises = [2e-9 + k * 1.25e-9 for k in range(6)]
-    edges = strobe_edges(time, -strobe(time, rises))
-    assert np.allclose(edges, [r + 625e-12 for r in rises], atol=15e-12)
 
 
 # =============================================================================
@@ -243,60 +180,6 @@ def test_missing_output_raises(tmp_path):
     deck = "quiet\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
     with pytest.raises(SimulationError):
         run_deck(deck, tmp_path, "quiet", ["never.raw"])
-
-
-# =============================================================================
-# Stage 1 run result
-# =============================================================================
-
-def stage1_raw(delay_s, spurious=True):
-    from rx.lane import FRONT_EDGES
-    time = np.linspace(0, 25e-9, 50001)
-    rises = [2e-9 + k * 1.25e-9 for k in range(FRONT_EDGES + 4)]
-    pad = strobe(time, rises)
-    clock_rises = [r + delay_s for r in rises]
-    clock = np.zeros_like(time)
-    for rise in clock_rises:
-        clock += 1.2 * ((time >= rise) & (time < rise + 625e-12))
-    if spurious:
-        clock += 1.2 * ((time > 0.1e-9) & (time < 0.3e-9))
-    # PD1 reads the strobe level at its clock edge and holds it
-    held = np.zeros_like(time)
-    for rise in clock_rises:
-        held[time >= rise] = 1.2 if np.interp(rise, time, pad) > 0 else 0.0
-    return {"time": time, "v(pad_dqs_t)": pad / 2, "v(pad_dqs_c)": -pad / 2,
-            "v(xpd1.pre_p)": pad, "v(xpd1.pre_n)": 0 * pad, "v(clk_pd1)": clock, "v(q_pd1)": held}
-
-
-def test_front_result_delay_and_decision():
-    from rx.lane import front_result
-    corner = SimpleNamespace(vdd=1.2, ui_s=625e-12)
-    late = front_result(stage1_raw(1300e-12), corner, None, 2)
-    early = front_result(stage1_raw(1200e-12), corner, None, 2)
-    assert late[0] == pytest.approx(1300e-12, abs=5e-12)
-    assert early[0] == pytest.approx(1200e-12, abs=5e-12)
-    # N1 = 2 locks to a rising crossing: a sample after it is late
-    assert late[2] is True and early[2] is False
-    # N1 = 1 locks to a falling crossing, where the same samples swap meaning
-    assert front_result(stage1_raw(1200e-12), corner, None, 1)[2] is True
-
-
-def test_front_result_ignores_start_up_edges():
-    from rx.lane import front_result
-    corner = SimpleNamespace(vdd=1.2, ui_s=625e-12)
-    clean = front_result(stage1_raw(3000e-12, spurious=False), corner, None, 2)
-    noisy = front_result(stage1_raw(3000e-12, spurious=True), corner, None, 2)
-    assert noisy[0] == pytest.approx(clean[0], abs=1e-12)
-    assert noisy[0] == pytest.approx(3000e-12, abs=5e-12)
-
-
-def test_front_result_too_few_edges_raises():
-    from rx.lane import front_result
-    corner = SimpleNamespace(vdd=1.2, ui_s=625e-12)
-    raw = stage1_raw(1300e-12)
-    raw["v(clk_pd1)"] = np.zeros_like(raw["time"])
-    with pytest.raises(SimulationError):
-        front_result(raw, corner, None, 2)
 
 
 # =============================================================================
@@ -344,112 +227,6 @@ def test_vref_shortfall_of_a_settling_tap():
     assert vref_shortfall_mv(time, 0.18 + 0 * time, 5e-9, 30e-9, 50e-9) == pytest.approx(0, abs=1e-9)
     with pytest.raises(SimulationError):
         vref_shortfall_mv(time, vref, 60e-9, 30e-9, 50e-9)
-
-
-# =============================================================================
-# Calibration searches on stand-in blocks
-# =============================================================================
-
-def stand_in_runs(monkeypatch, result):
-    """Block runs replaced by result(deck_name), with the runs counted."""
-    import rx.lane as lane
-    runs = []
-
-    def run_deck(text, folder, name, expect=()):
-        runs.append(name)
-        return "", 1.0
-
-    monkeypatch.setattr(lane, "run_deck", run_deck)
-    monkeypatch.setattr(lane, "read_raw", lambda path: path.stem)
-    return runs
-
-
-def test_trims_step_out_and_bisect(monkeypatch, tmp_path):
-    import rx.lane as lane
-    # even decides zero from code 5 up, odd from code -7 up
-    thresholds = {"q_even": 5, "q_odd": -7}
-    runs = stand_in_runs(monkeypatch, None)
-
-    def decisions(raw, corner, clock, output):
-        even, odd = (int(text) for text in raw.split("_")[1:])
-        code = even if output == "q_even" else odd
-        return [0 if code >= thresholds[output] else 1] * 4
-
-    monkeypatch.setattr(lane, "slicer_decisions", decisions)
-    monkeypatch.setattr(lane, "trim_deck", lambda corner, codes, raw_name: "")
-    even, odd, cpu_s, how = lane.choose_trims(SimpleNamespace(), lane.Codes(), tmp_path)
-    assert (even, odd) == (5, -7)
-    assert len(runs) == cpu_s <= 8
-
-    thresholds["q_odd"] = 40
-    with pytest.raises(SimulationError):
-        lane.choose_trims(SimpleNamespace(), lane.Codes(), tmp_path)
-
-
-def stage1_stand_in(monkeypatch, slicer_ui, slope_s=7.04e-12):
-    """A line of slope_s a code from 750 ps and a slicer that samples slicer_ui late."""
-    import rx.lane as lane
-    ui = 625e-12
-    preamp_s = 75e-12
-    runs = stand_in_runs(monkeypatch, None)
-
-    def delay(code):
-        # fine steps a little short of a sixteenth of a coarse step
-        coarse, fine = divmod(code, 16)
-        return 750e-12 + slope_s * (16 * coarse + 0.9 * fine)
-
-    def front_result(raw, corner, stream, n1):
-        code = int(raw.split("_")[1])
-        # PD1 reads the strobe at its clock plus its sampling delay; the strobe
-        # is high for one UI after each rise, and rises 2 UI apart
-        phase = ((delay(code) + slicer_ui * ui - preamp_s) / ui) % 2
-        late = phase < 1 if n1 % 2 == 0 else phase >= 1
-        return delay(code), preamp_s, late, [int(late)] * 3
-
-    monkeypatch.setattr(lane, "front_result", front_result)
-    monkeypatch.setattr(lane, "strobe_front_deck", lambda *args: "")
-    corner = SimpleNamespace(ui_s=ui)
-    return lane, corner, runs, delay
-
-
-@pytest.mark.parametrize("slicer_ui", [0.29, 0.05, 0.42])
-def test_stage1_ends_on_the_first_late_code(monkeypatch, tmp_path, slicer_ui):
-    lane, corner, runs, delay = stage1_stand_in(monkeypatch, slicer_ui)
-    n1, code, slicer_s, cpu_s, how = lane.lock_stage1(corner, None, lane.Codes(), tmp_path)
-    target = 2 * 625e-12 + 75e-12
-    assert n1 == 2
-    assert delay(code) + slicer_ui * 625e-12 >= target > delay(code - 1) + slicer_ui * 625e-12
-    assert slicer_s == pytest.approx(target - delay(code))
-    assert len(runs) <= 10
-
-
-def test_stage1_with_a_steeper_line(monkeypatch, tmp_path):
-    lane, corner, runs, delay = stage1_stand_in(monkeypatch, 0.3, slope_s=11e-12)
-    n1, code, slicer_s, cpu_s, how = lane.lock_stage1(corner, None, lane.Codes(), tmp_path)
-    assert delay(code) + 0.3 * 625e-12 >= 1325e-12 > delay(code - 1) + 0.3 * 625e-12
-    assert len(runs) <= 10
-
-
-def test_stage1_slicer_outside_the_window_raises(monkeypatch, tmp_path):
-    lane, corner, runs, delay = stage1_stand_in(monkeypatch, 0.9)
-    with pytest.raises(SimulationError):
-        lane.lock_stage1(corner, None, lane.Codes(), tmp_path)
-
-
-def test_stage2_interpolates_to_the_period(monkeypatch, tmp_path):
-    import rx.lane as lane
-    runs = stand_in_runs(monkeypatch, None)
-    monkeypatch.setattr(lane, "quarter_deck", lambda *args: "")
-
-    def quarter(raw, corner):
-        code = int(raw.split("_")[1])
-        return 1007e-12 + 28.4e-12 * code + 0.05e-12 * code ** 2
-
-    monkeypatch.setattr(lane, "quarter_result", quarter)
-    code, cpu_s, how = lane.lock_stage2(SimpleNamespace(ui_s=625e-12), lane.Codes(), tmp_path)
-    assert quarter(f"q_{code - 1}", None) < 1250e-12 <= quarter(f"q_{code + 1}", None)
-    assert abs(quarter(f"q_{code}", None) - 1250e-12) <= 14.2e-12
-    assert len(runs) <= 4
 
 
 def test_reference_starts_vref_and_its_capacitor_at_the_tap():
