@@ -238,7 +238,13 @@ cycles (20 ns), more than five time constants of the ladder tap. A slicer whose
 offset is beyond trim reach is left at the limit nearest its offset and flagged
 in CAL_FAIL, and training goes on. A passing strobe window that touches code 0
 or 511 of the line sets a flag, and so does a window centre more than 8 steps
-from the lock code, which is then limited to 8.
+from the lock code, which is then limited to 8. Neither flag stops training.
+
+The lock step checks the room at the boundary of a coarse cell, and the tracked
+lock code lies within 8 codes of that boundary. The centring sweep of a trained
+lock therefore stays at least HEADROOM - 8 codes, less the dither of stage 1,
+clear of both ends of the line. A window at the line's end is expected only with
+a HEADROOM below about 10 codes or after stage 1 has moved from its lock point.
 
 Training ends with one of the status codes in the table.
 

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # cases whose figures the model bench reports
 CASES = ("full_training", "tracking_settled_grid", "tracking_ramp_bursty", "tracking_ramp_stream", "stream_dither")
 TRACKING = ("tracking_grid_ps", "tracking_bursty_ps", "tracking_stream_ps")
+LOCK     = ("n1", "headroom_low_ps", "headroom_high_ps")
 
 
 def read_figures(path):
@@ -40,6 +41,14 @@ def worst_tracking(figures):
     return max(figures[name] for name in TRACKING)
 
 
+def lock_figures(figures):
+    """N1 and the headroom on both sides of the stage 1 lock code, from full training."""
+    missing = [name for name in LOCK if name not in figures]
+    if missing:
+        raise run.BenchError(f"full training recorded no {', '.join(missing)}")
+    return tuple(figures[name] for name in LOCK)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model"))
     folder.mkdir(parents=True, exist_ok=True)
@@ -64,6 +73,7 @@ def main():
         cases = run.case_results(results, CASES)
         figures = read_figures(figures_file)
         tracking = worst_tracking(figures)
+        lock_figures(figures)
         if "training_time_us" not in figures:
             raise run.BenchError("full training recorded no training time")
     except (run.BenchError, RuntimeError, SystemExit) as error:

@@ -9,6 +9,8 @@ from dataclasses import dataclass, field
 import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
+from rx.fits import NOMINAL_T, NOMINAL_V
+from rx.model import Codes as ModelCodes
 from rx.prbs import prbs7
 
 DQ_COUNT   = 8
@@ -283,6 +285,25 @@ class Plant:
                 self.coarse_change_log.append((self.now_ns(), coarse, read_codes(dut).coarse, group, groups))
         self.bursts += count
         self.sent_bits += BL * count * DQ_COUNT
+
+
+# -----------------------------------------------------------------------------
+# Lock point on the model
+# -----------------------------------------------------------------------------
+
+def headroom_ps(line, code, vdd=NOMINAL_V, temp=NOMINAL_T):
+    """Line delay below and above a code, in ps."""
+    low_s = line.delay(code, vdd, temp) - line.delay(0, vdd, temp)
+    high_s = line.delay(line.codes - 1, vdd, temp) - line.delay(code, vdd, temp)
+    return low_s * 1e12, high_s * 1e12
+
+
+def lock_n1(model, code, extra_s=0.0, vdd=NOMINAL_V, temp=NOMINAL_T):
+    """UIs from the strobe's rising crossing at the pad to PD1's sampling
+    instant at a stage 1 code, rounded as rx.model's lock counts them."""
+    instant = (model.dqs_edge_s(ModelCodes(dcdl=code), vdd, temp) + extra_s
+               + model.clkbuf.at(vdd, temp) + model.instant.at(vdd, temp))
+    return round((instant - model._pad_strobe_s()) / model.ui_s)
 
 
 # -----------------------------------------------------------------------------

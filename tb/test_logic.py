@@ -12,7 +12,7 @@ from cocotb.triggers import ClockCycles, RisingEdge, Timer
 from cocotb.types import LogicArray
 
 from analog import ModelAnalog
-from plant import DQ_COUNT, IdealAnalog, Plant, Lane, Conditions, collect_words, read_codes
+from plant import DQ_COUNT, IdealAnalog, Plant, Lane, Conditions, collect_words, headroom_ps, lock_n1, read_codes
 
 ROOT      = Path(__file__).resolve().parent.parent
 
@@ -39,12 +39,19 @@ PRBS_BITS_LO = 0x054
 PRBS_BITS_HI = 0x058
 PRBS_LOCKED  = 0x05C
 DQ_ERRORS    = 0x060
+WINDOW       = 0x070
+VREF_WINDOW  = 0x074
 REQUESTS     = 0x078
 
 # status codes and steps
 STATUS_DONE      = 2
 STATUS_GATE_TIME = 5
 STEP_BITS        = {"offset": 1, "lock": 2, "gate": 4, "centre": 8, "vref": 16}
+
+# STATUS and TRAIN_CONFIG fields
+SPLIT_LIMITED  = 1 << 12
+WINDOW_AT_END  = 1 << 13
+CONFIG_RESET   = (2 << 12) | (2 << 8) | 24
 
 # CONTROL fields
 TRACK          = 1 << 8
@@ -175,7 +182,7 @@ async def registers_reset_and_access(dut):
     apb = Apb(dut)
 
     resets = {CONTROL: CONTROL_RESET, OVERRIDE: 0, VREF: 26, SLIP: 10 << 16,
-              TRAIN_CONFIG: (2 << 12) | (2 << 8) | 24, PATTERN: 0x50C1, PRBS_SEED: 0x7F,
+              TRAIN_CONFIG: CONFIG_RESET, PATTERN: 0x50C1, PRBS_SEED: 0x7F,
               PRBS_ERRORS: 0, PRBS_BITS_LO: 0, PRBS_BITS_HI: 0, PRBS_LOCKED: 0, CAL_FAIL: 0, STATUS: 0}
     for address, expected in resets.items():
         value = await apb.read(address)
@@ -451,6 +458,24 @@ def assert_no_open_coarse_change(plant):
                                             f"open: {plant.coarse_change_log[:3]}")
 
 
+def signed5(value):
+    return value - 32 if value & 16 else value
+
+
+async def lock_figures(apb, plant, status):
+    """N1 and the line's headroom on both sides of the trained stage 1 code."""
+    code = (await apb.read(STAGE1)) & 0x1FF
+    model = plant.analog.plant
+    n1 = lock_n1(model, code, plant.lane.strobe_delay_s)
+    falling = (status >> 11) & 1
+    assert n1 % 2 == falling, f"stage 1 locked at code {code}, N1 = {n1}, with the falling bit {falling}"
+    low_ps, high_ps = headroom_ps(model.line, code)
+    record("n1", n1)
+    record("headroom_low_ps", low_ps)
+    record("headroom_high_ps", high_ps)
+    return n1, low_ps, high_ps
+
+
 @cocotb.test()
 async def full_training(dut):
     lane = model_lane(seed=11)
@@ -459,6 +484,15 @@ async def full_training(dut):
     record("training_time_us", cycles / 100.0)
     failed = await apb.read(CAL_FAIL)
     assert failed == 0, f"calibration flagged slicers {failed:#x} inside trim reach"
+
+    n1, low_ps, high_ps = await lock_figures(apb, plant, status)
+    half_ui_ps = plant.analog.ui_s / 2 * 1e12
+    assert 2 <= n1 <= 4, f"stage 1 locked at N1 = {n1}"
+    assert min(low_ps, high_ps) > half_ui_ps, \
+        f"the lock leaves {low_ps:.0f} ps below and {high_ps:.0f} ps above it, less than half a UI"
+    window = await apb.read(WINDOW)
+    assert not status & WINDOW_AT_END and 0 < window & 0x1FF and window >> 16 < 511, \
+        f"strobe window {window & 0x1FF} to {window >> 16} flagged {(status >> 13) & 1} away from the line's ends"
 
     since = len(plant.samples)
     errors, bits = await error_free_reads(dut, apb, plant)
@@ -487,25 +521,29 @@ async def offset_beyond_trim_reach(dut):
 
 @cocotb.test()
 async def lock_points_n1_and_polarity(dut):
-    """The strobe's trace made longer by 0 to 1.5 UI moves the first crossing
-    with room to N1 of 2, 3 and 4, rising and falling."""
+    """The strobe's path made 0.5 UI shorter to 1.5 UI longer moves the first
+    crossing with room to N1 of 2, 3 and 4, rising and falling."""
     misses = []
     seen = set()
-    for extra_ui in (0.0, 0.5, 1.0, 1.5):
+    for extra_ui in (-0.5, 0.0, 0.5, 1.0, 1.5):
         lane = model_lane(seed=13, strobe_delay_s=extra_ui * 625e-12)
-        apb, plant, status, cycles = await trained_lane(dut, lane, clock=extra_ui == 0.0)
+        apb, plant, status, cycles = await trained_lane(dut, lane, clock=extra_ui == -0.5)
         if status & 0xF != STATUS_DONE:
             misses.append(f"extra {extra_ui} UI: status {status & 0xF}")
             continue
         falling = (status >> 11) & 1
+        code = (await apb.read(STAGE1)) & 0x1FF
+        n1 = lock_n1(plant.analog.plant, code, lane.strobe_delay_s)
+        seen.add((n1, falling))
+        if n1 % 2 != falling:
+            misses.append(f"extra {extra_ui} UI: N1 = {n1} at code {code} with the falling bit {falling}")
         errors, bits = await error_free_reads(dut, apb, plant, bursts=12)
-        seen.add(((status >> 8) & 7, falling))
         if errors or not bits:
-            misses.append(f"extra {extra_ui} UI, crossing {(status >> 8) & 7}, falling {falling}: "
+            misses.append(f"extra {extra_ui} UI, N1 = {n1}, crossing {(status >> 8) & 7}: "
                           f"{errors} errors in {bits} bits")
         assert_no_open_coarse_change(plant)
-    if len({falling for _, falling in seen}) < 2:
-        misses.append(f"lock points seen {sorted(seen)} hold only one polarity")
+    if {n1 for n1, _ in seen} != {2, 3, 4}:
+        misses.append(f"lock points seen (N1, falling) {sorted(seen)}, not N1 of 2, 3 and 4")
     assert not misses, "; ".join(misses)
 
 
@@ -626,6 +664,51 @@ async def centring_with_duty_error_and_skew(dut):
     record("centring_offset_ps", centre)
     assert abs(centre) <= max(step_ps, 1.0), f"mean sampling error {centre:.1f} ps after centring, fine step {step_ps:.1f} ps"
     assert errors == 0, f"{errors} PRBS errors after centring"
+
+
+@cocotb.test()
+async def centring_window_at_line_end(dut):
+    """HEADROOM 0 at 1.26 V and -40 C, where the lock step measures a UI of
+    96 codes, and 245 ps more strobe path put the lock below code 48, so the
+    centring sweep starts at code 0. DQs 150 ps early move the window onto it."""
+    fast = Conditions(vdd=lambda time_ns: 1.26, temp=lambda time_ns: -40.0)
+    lane = model_lane(seed=26, skew_span_s=5e-12, strobe_delay_s=245e-12)
+    lane.skew_s = tuple(skew - 150e-12 for skew in lane.skew_s)
+    await start(dut)
+    apb = Apb(dut)
+    plant = Plant(dut, analog=ModelAnalog(model_plant()), lane=lane, conditions=fast)
+    plant.idle()
+    await apb.write(TRAIN_CONFIG, CONFIG_RESET & ~0xFF)
+    status, cycles = await train(dut, apb, plant)
+    assert status & 0xF == STATUS_DONE, f"training ended with status {status & 0xF}"
+
+    # window and flags as trained
+    lock = int(dut.train.lock_code.value)
+    ui_codes = (status >> 16) & 0x1FF
+    window = await apb.read(WINDOW)
+    first, last = window & 0x1FF, window >> 16
+    offset = first + (last - first) // 2 - lock
+    split = signed5(((await apb.read(STAGE2)) >> 8) & 0x1F)
+    record("line_end_lock_code", lock)
+    record("line_end_split", split)
+    record("line_end_window_high", last)
+    assert lock < ui_codes // 2, f"lock code {lock} with a UI of {ui_codes} codes leaves the sweep inside the line"
+    assert first == 0 and status & WINDOW_AT_END, \
+        f"window {first} to {last} around lock code {lock}, line-end flag {(status >> 13) & 1}"
+    assert bool(status & SPLIT_LIMITED) == (abs(offset) > 8) and split == max(-8, min(8, offset)), \
+        (f"window centre {offset:+d} codes from lock code {lock} gives split {split} and limited flag "
+         f"{(status >> 12) & 1}")
+
+    # Vref search and reads after the flag
+    vref_window = await apb.read(VREF_WINDOW)
+    vref_low, vref_high = vref_window & 0x3F, (vref_window >> 8) & 0x3F
+    vref = (await apb.read(VREF)) & 0x3F
+    assert vref_low <= vref <= vref_high, f"Vref code {vref} outside the Vref window {vref_low} to {vref_high}"
+    since = len(plant.samples)
+    errors, bits = await error_free_reads(dut, apb, plant, bursts=12)
+    record("line_end_worst_ps", worst_sample_ps(plant, since))
+    assert bits > 0 and errors == 0, f"{errors} PRBS errors in {bits} bits after training"
+    assert_no_open_coarse_change(plant)
 
 
 @cocotb.test()
