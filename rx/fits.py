@@ -153,30 +153,30 @@ def vector(raw, name, path="raw file"):
 
 
 # -----------------------------------------------------------------------------
-# Strobe path: receiver and gate with the segments, then the line
+# Strobe path as the lane holds it, segments alone, then the line
 # -----------------------------------------------------------------------------
 
 STROBE_START_S = 0.3e-9
 LINE_START_S   = 0.3e-9
 TCK_S          = 1.25e-9
 
+# The receiver's first edge after the preamble state read 40 to 60 ps slower
+# than the edges that follow it, so the path deck times its third edge.
+PATH_EDGES = 3
+PATH_LINE  = (4, 15)
 
-def front_deck(corner, condition, slowness=1.0):
-    """Receiver and gate driving a chain of segments, four of them at coarse 0 to 3.
+SAMPLER_DQ_V   = 0.23
+SAMPLER_VREF_V = 0.18
 
-    The gate drives a segment here, whose first cell is the line's own, so it
-    sees the load it has in the lane.
-    """
-    start = STROBE_START_S
-    true_steps = [(start, 1), (start + TCK_S / 2, 0)]
-    complement_steps = [(start, 0), (start + TCK_S / 2, 1)]
-    stop = start + 3.8e-9 * slowness
-    segment_codes = [line_rails(coarse, 0, deck.DCDL_Q_COARSE) for coarse in range(4)]
-    probes = "v(pad_t) v(pad_c) v(gated) v(seg_in) " + " ".join(f"v(tap{segment})" for segment in range(4))
+
+def strobe_sources(corner, start_s, edges):
+    """Strobe from the bench DRAM through the channels into the pads, from the preamble state."""
+    true_steps, complement_steps = [], []
+    for edge in range(edges):
+        rise = start_s + edge * TCK_S
+        true_steps += [(rise, 1), (rise + TCK_S / 2, 0)]
+        complement_steps += [(rise, 0), (rise + TCK_S / 2, 1)]
     return "\n".join([
-        deck_top(f"strobe receiver, gate and segments at {condition.vdd:g} V {condition.temp:g} C",
-                 corner, condition),
-        "* strobe from the bench DRAM through the channels, starting from the preamble state",
         pwl_text("vsrc_t", "src_t", ramps(true_steps, 0, corner.vddq)),
         pwl_text("vsrc_c", "src_c", ramps(complement_steps, 0, corner.vddq, initial=1)),
         "xdrv_t src_t far_t 0 dram_driver",
@@ -185,6 +185,123 @@ def front_deck(corner, condition, slowness=1.0):
         "xch_c far_c pad_c channel",
         "xpad_t pad_t vdd vdd 0 dq_pad",
         "xpad_c pad_c vdd vdd 0 dq_pad",
+    ])
+
+
+def path_deck(corner, condition, slowness=1.0):
+    """Receiver, gate, line and four segments with every load the lane puts on them.
+
+    The line sits at PATH_LINE and the segments at coarse 0 to 3 with no fine
+    load, segment a after the line and d into PD2. PD1, the data sampler and
+    the deserialiser load the clock buffers.
+    """
+    start = STROBE_START_S
+    stop = start + (PATH_EDGES - 1) * TCK_S + 3.8e-9 * slowness
+    segments = [line_rails(coarse, 0, deck.DCDL_Q_COARSE) for coarse in range(4)]
+    zero = deck.rails([0] * deck.TRIM_BITS, "vdd")
+    evens = " ".join(f"d_even{bit}" for bit in (3, 2, 1, 0))
+    odds = " ".join(f"d_odd{bit}" for bit in (3, 2, 1, 0))
+    probes = "v(pad_t) v(pad_c) v(gated) v(edge) v(tap_a) v(tap_b) v(tap_c) v(tap_d) v(clk_pd1) v(clk_e) v(clk_o)"
+    return "\n".join([
+        deck_top(f"strobe path at {condition.vdd:g} V {condition.temp:g} C", corner, condition),
+        strobe_sources(corner, start, PATH_EDGES),
+        "",
+        "* receiver and gate, armed from the start, and the line",
+        "xrx pad_t pad_c rx_out vdd 0 dqs_rx",
+        "varm arm_src 0 {vdd}",
+        "rarm arm_src arm 200",
+        f"xgate rx_out arm {deck.rails(deck.binary(GATE_COUNT, 4), 'vdd')} gated gate_open vdd 0 dqs_gate",
+        f"xline gated edge {line_rails(*PATH_LINE, deck.DCDL_COARSE)} vdd 0 dcdl",
+        "xbuf_pd1 edge clk_pd1 vdd 0 clkbuf",
+        f"xpd1 pad_t pad_c clk_pd1 0 0 {zero} {zero} q_pd1 q_pd1_odd vdd 0 dq_sampler",
+        "",
+        "* stage 2",
+        f"xseg_a edge  tap_a {segments[0]} vdd 0 dcdl_q",
+        f"xseg_b tap_a tap_b {segments[1]} vdd 0 dcdl_q",
+        f"xseg_c tap_b tap_c {segments[2]} vdd 0 dcdl_q",
+        f"xseg_d tap_c tap_d {segments[3]} vdd 0 dcdl_q",
+        "xbuf_e tap_a clk_e vdd 0 clkbuf",
+        "xbuf_b tap_b clk_b vdd 0 clkbuf",
+        "xbuf_o tap_c clk_o vdd 0 clkbuf",
+        "xbuf_d tap_d clk_d vdd 0 clkbuf",
+        "xpd2 tap_d edge q_pd2 vdd 0 pd2",
+        "",
+        "* data sampler on a static input, and the deserialiser",
+        f"vdq_in dq_in 0 {SAMPLER_DQ_V}",
+        f"vvref vref 0 {SAMPLER_VREF_V}",
+        f"xsamp dq_in vref clk_e clk_o 0 {zero} {zero} q_even q_odd vdd 0 dq_sampler",
+        f"xdeser q_even q_odd clk_e clk_o gate_open {evens} {odds} wclk vdd 0 deser",
+        TRAN_OPTIONS,
+        ".control",
+        f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_STEP}",
+        f"write path.raw {probes}",
+        ".endc",
+        ".end",
+    ])
+
+
+def follow(inputs, outputs, name):
+    """Each input edge's output edge: the outputs after the first input, in order.
+
+    A stage may be longer than the strobe period (the line at high codes), so
+    edges are paired by count rather than by nearness.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    later = outputs[outputs > inputs[0]]
+    if len(later) < len(inputs):
+        raise SimulationError(f"{name} has {len(later)} rising edges for {len(inputs)} input edges")
+    paired = later[:len(inputs)]
+    if np.any(paired <= inputs):
+        raise SimulationError(f"{name} rises before its input")
+    if len(inputs) > 1 and np.any(np.diff(paired) <= 0):
+        raise SimulationError(f"{name} edges are out of order")
+    return paired
+
+
+PATH_CHAIN = [("gated", "pad"), ("edge", "gated"), ("clk_pd1", "edge"), ("tap_a", "edge"), ("tap_b", "tap_a"),
+              ("tap_c", "tap_b"), ("tap_d", "tap_c"), ("clk_e", "tap_a"), ("clk_o", "tap_c")]
+
+
+def path_result(raw, vdd, path="path.raw"):
+    """Stage delays of the last strobe edge of the path deck."""
+    time = vector(raw, "time", path)
+    pad = vector(raw, "v(pad_t)", path) - vector(raw, "v(pad_c)", path)
+    rising = crossings_s(time, pad, 0.0, "rise")
+    rising = rising[rising > STROBE_START_S]
+    if len(rising) != PATH_EDGES:
+        raise SimulationError(f"{path}: the strobe at the pads crosses upward {len(rising)} times "
+                              f"for {PATH_EDGES} edges")
+    times = {"pad": rising}
+    for node, start in PATH_CHAIN:
+        edges = crossings_s(time, vector(raw, f"v({node})", path), vdd / 2, "rise")
+        times[node] = follow(times[start], edges, node)
+    last = {node: float(values[-1]) for node, values in times.items()}
+    return {
+        "rx_gate_s": last["gated"] - last["pad"],
+        "path_dcdl_s": last["edge"] - last["gated"],
+        "clkbuf_s": last["clk_pd1"] - last["edge"],
+        "path_segments_s": [last["tap_a"] - last["edge"], last["tap_b"] - last["tap_a"],
+                            last["tap_c"] - last["tap_b"], last["tap_d"] - last["tap_c"]],
+        "tap_clkbuf_s": 0.5 * ((last["clk_e"] - last["tap_a"]) + (last["clk_o"] - last["tap_c"])),
+        "rx_gate_first_s": float(times["gated"][0] - times["pad"][0]),
+    }
+
+
+def front_deck(corner, condition, slowness=1.0):
+    """Receiver and gate driving a chain of segments, four of them at coarse 0 to 3.
+
+    Each measured segment is driven by a segment at fine code 0 and loads a
+    segment and a clock buffer, which is how the segment table is defined.
+    """
+    start = STROBE_START_S
+    stop = start + 3.8e-9 * slowness
+    first = line_rails(0, 0, deck.DCDL_Q_COARSE)
+    codes = [line_rails(coarse, 0, deck.DCDL_Q_COARSE) for coarse in range(4)]
+    probes = "v(pad_t) v(pad_c) v(gated) v(seg_in) v(tap0) v(tap1) v(tap2) v(tap3) v(ck0)"
+    return "\n".join([
+        deck_top(f"strobe receiver, gate and segments at {condition.vdd:g} V {condition.temp:g} C",
+                 corner, condition),
+        strobe_sources(corner, start, 1),
         "",
         "* receiver and gate, armed from the start",
         "xrx pad_t pad_c rx_out vdd 0 dqs_rx",
@@ -192,19 +309,19 @@ def front_deck(corner, condition, slowness=1.0):
         "rarm arm_src arm 200",
         f"xgate rx_out arm {deck.rails(deck.binary(GATE_COUNT, 4), 'vdd')} gated gate_open vdd 0 dqs_gate",
         "",
-        "* The first segment only drives the measured ones, so that every measured",
-        "* segment has a segment before and after it, as in the lane.",
-        f"xseg_in gated seg_in {segment_codes[0]} vdd 0 dcdl_q",
+        "* segments",
+        f"xseg_in gated seg_in {first} vdd 0 dcdl_q",
         "xbuf_in seg_in ck_in vdd 0 clkbuf",
-        f"xseg0 seg_in tap0 {segment_codes[0]} vdd 0 dcdl_q",
-        f"xseg1 tap0 tap1 {segment_codes[1]} vdd 0 dcdl_q",
-        f"xseg2 tap1 tap2 {segment_codes[2]} vdd 0 dcdl_q",
-        f"xseg3 tap2 tap3 {segment_codes[3]} vdd 0 dcdl_q",
+        f"xseg0 seg_in tap0 {codes[0]} vdd 0 dcdl_q",
+        f"xseg1 tap0 tap1 {codes[1]} vdd 0 dcdl_q",
+        f"xseg2 tap1 tap2 {codes[2]} vdd 0 dcdl_q",
+        f"xseg3 tap2 tap3 {codes[3]} vdd 0 dcdl_q",
+        f"xseg_out tap3 seg_out {first} vdd 0 dcdl_q",
         "xbuf0 tap0 ck0 vdd 0 clkbuf",
         "xbuf1 tap1 ck1 vdd 0 clkbuf",
         "xbuf2 tap2 ck2 vdd 0 clkbuf",
         "xbuf3 tap3 ck3 vdd 0 clkbuf",
-        "xpd2 tap3 gated q_pd2 vdd 0 pd2",
+        "xbuf_out seg_out ck_out vdd 0 clkbuf",
         TRAN_OPTIONS,
         ".control",
         f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_STEP}",
@@ -215,7 +332,7 @@ def front_deck(corner, condition, slowness=1.0):
 
 
 def front_result(raw, vdd, path="front.raw"):
-    """Receiver-and-gate delay and the four segment delays of the rising strobe edge."""
+    """Receiver and gate, the four segments and a tap's clock buffer, for the rising strobe edge."""
     time = vector(raw, "time", path)
     pad = vector(raw, "v(pad_t)", path) - vector(raw, "v(pad_c)", path)
     rising = crossings_s(time, pad, 0.0, "rise")
@@ -223,18 +340,22 @@ def front_result(raw, vdd, path="front.raw"):
     if len(rising) != 1:
         raise SimulationError(f"{path}: the strobe at the pads crosses upward {len(rising)} times")
     t_pad = float(rising[0])
-    gated = crossings_s(time, vector(raw, "v(gated)", path), vdd / 2, "rise")
-    t_gated = first_after(gated, t_pad, "gated")
-    result = {"rx_gate_s": t_gated - t_pad}
-    entry = crossings_s(time, vector(raw, "v(seg_in)", path), vdd / 2, "rise")
-    segments, before = [], first_after(entry, t_gated, "seg_in")
+
+    def rise(name, after):
+        return first_after(crossings_s(time, vector(raw, f"v({name})", path), vdd / 2, "rise"), after, name)
+
+    t_gated = rise("gated", t_pad)
+    before = rise("seg_in", t_gated)
+    segments = []
     for segment in range(4):
-        taps = crossings_s(time, vector(raw, f"v(tap{segment})", path), vdd / 2, "rise")
-        t_tap = first_after(taps, before, f"tap{segment}")
+        t_tap = rise(f"tap{segment}", before)
         segments.append(t_tap - before)
         before = t_tap
-    result["dcdl_q_coarse_s"] = segments
-    return result
+    if np.any(np.diff(segments) <= 0):
+        raise SimulationError(f"{path}: the segment delay does not rise with the coarse code")
+    t_tap0 = rise("tap0", t_gated)
+    return {"rx_gate_s": t_gated - t_pad, "dcdl_q_coarse_s": segments,
+            "tap_clkbuf_s": rise("ck0", t_tap0) - t_tap0}
 
 
 def line_deck(corner, condition, slowness=1.0):
@@ -340,7 +461,8 @@ def fine_deck(corner, condition, slowness=1.0):
             f"xqload{code} qout{code} qnext{code} {line_rails(0, 0, deck.DCDL_Q_COARSE)} vdd 0 dcdl_q",
             f"xqbuf{code} qout{code} qck{code} vdd 0 clkbuf",
         ]
-    probes = " ".join(f"v(lin{code}) v(lout{code}) v(qin{code}) v(qout{code})" for code in FINE_CODES)
+    probes = " ".join(f"v(lin{code}) v(lout{code}) v(qin{code}) v(qout{code}) v(qnext{code}) v(qck{code})"
+                      for code in FINE_CODES)
     lines += [
         TRAN_OPTIONS,
         ".control",
@@ -368,12 +490,24 @@ def fine_result(raw, vdd, path="fine.raw"):
         if np.any(np.diff(steps) <= 0):
             raise SimulationError(f"{path}: {name} does not rise with the fine code")
         result[name] = list(np.interp(np.arange(deck.FINE_LOADS + 1), FINE_CODES, steps))
+
+    # A tap's fine loads slow its edge, which lengthens the next segment and
+    # its clock buffer beyond their figures from a tap at fine code 0.
+    for name, load in (("dcdl_q_drive_fine_s", "qnext"), ("tap_clkbuf_fine_s", "qck")):
+        delays = []
+        for code in FINE_CODES:
+            tap = first_after(crossings_s(time, vector(raw, f"v(qout{code})", path), half, "rise"), 0.0,
+                              f"qout{code}")
+            out = crossings_s(time, vector(raw, f"v({load}{code})", path), half, "rise")
+            delays.append(first_after(out, tap, f"{load}{code}") - tap)
+        steps = np.array(delays) - delays[0]
+        result[name] = list(np.interp(np.arange(deck.FINE_LOADS + 1), FINE_CODES, steps))
     return result
 
 
 # Full fine codes on a coarse cell, where a fine table that falls short of the
 # coarse step would show most.
-CHECK_LINE    = (4, 15)
+CHECK_LINE    = PATH_LINE
 CHECK_SEGMENT = (1, 15)
 CHECK_START_S = 0.5e-9
 
@@ -830,12 +964,31 @@ def fit_corner(corner, folder, process=""):
         by_condition[tag] = strobe
 
     nominal, low, hot = (by_condition[tag] for tag in ("nominal", "low", "hot"))
-    for key in ("rx_gate_s", "clkbuf_s", "pd2_instant_s", "dcdl_coarse_s", "dcdl_q_coarse_s"):
-        deck_name = {"rx_gate_s": "front", "dcdl_q_coarse_s": "front", "pd2_instant_s": "pd2"}.get(key, "line")
+
+    # The whole path as the lane holds it, at nominal. Its figures replace
+    # those of the block decks, whose ratios still give the drift.
+    work = folder / "nominal"
+    _, fit.cpu_s["path_nominal"] = run(path_deck(corner, conditions()[0], slowness), work, "path_nominal",
+                                       ["path.raw"])
+    path = path_result(load_raw(work / "path.raw"), NOMINAL_V, work / "path.raw")
+    for key in ("rx_gate_s", "clkbuf_s", "tap_clkbuf_s", "pd2_instant_s", "dcdl_coarse_s", "dcdl_q_coarse_s"):
+        deck_name = {"dcdl_coarse_s": "line", "pd2_instant_s": "pd2", "clkbuf_s": "line"}.get(key, "front")
         alpha_v, alpha_t = drift(nominal[key], low[key], hot[key])
-        fit.put(key, nominal[key], f"{deck_name}_nominal")
+        value, source = nominal[key], f"{deck_name}_nominal"
+        if key in ("rx_gate_s", "clkbuf_s", "tap_clkbuf_s"):
+            value, source = path[key], "path_nominal"
+        fit.put(key, value, source)
         fit.put(key.replace("_s", "_alpha_v"), alpha_v.tolist(), f"{deck_name}_nominal, {deck_name}_low")
         fit.put(key.replace("_s", "_alpha_t"), alpha_t.tolist(), f"{deck_name}_nominal, {deck_name}_hot")
+
+    # Segment a is driven by the line and d loads PD2, where the table's
+    # segments are driven and loaded by segments.
+    placed = path["path_segments_s"]
+    coarse = nominal["dcdl_q_coarse_s"]
+    fit.put("rx_gate_first_s", path["rx_gate_first_s"], "path_nominal")
+    fit.put("dcdl_q_first_s", placed[0] - coarse[0], "path_nominal, front_nominal")
+    fit.put("dcdl_q_last_s", placed[3] - coarse[3], "path_nominal, front_nominal")
+    fit.put("dcdl_q_middle_error_s", [placed[1] - coarse[1], placed[2] - coarse[2]], "path_nominal, front_nominal")
 
     # fine tables and combined codes at nominal
     condition = conditions()[0]
@@ -860,7 +1013,14 @@ def fit_corner(corner, folder, process=""):
     table[1:deck.DCDL_COARSE - 1] = [delay - offset for delay in table[1:deck.DCDL_COARSE - 1]]
     if np.any(np.diff(table) <= 0):
         raise SimulationError("the dcdl coarse table does not rise with the code after the turn correction")
-    fit.put("dcdl_coarse_s", table, "line_nominal, check_nominal")
+
+    # The line deck drives the line from a source and loads it with one clock
+    # buffer. The path deck's line, behind the gate and loaded as in the lane,
+    # moves every code by the same amount.
+    drive = path["path_dcdl_s"] - fit.values["check_dcdl_s"]
+    fit.put("dcdl_drive_s", drive, "path_nominal, check_nominal")
+    table = [delay + drive for delay in table]
+    fit.put("dcdl_coarse_s", table, "line_nominal, check_nominal, path_nominal")
 
     # ladder, termination, small signal and noise
     log, fit.cpu_s["preamp_nominal"] = run(preamp_deck(corner, condition), work, "preamp_nominal")

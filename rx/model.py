@@ -285,6 +285,14 @@ class Plant:
         self.instant = Drift.from_fit(values, "slicer_instant")
         self.line = Line(Drift.from_fit(values, "dcdl_coarse"), np.asarray(values["dcdl_fine_s"]))
         self.segment = Line(Drift.from_fit(values, "dcdl_q_coarse"), np.asarray(values["dcdl_q_fine_s"]))
+
+        # Fits made before the path deck have no tap terms, and read as before.
+        fine_zero = np.zeros(deck.FINE_LOADS + 1)
+        self.tap_clkbuf = Drift.from_fit(values, "tap_clkbuf") if "tap_clkbuf_s" in values else self.clkbuf
+        self.tap_clkbuf_fine_s = np.asarray(values.get("tap_clkbuf_fine_s", fine_zero), float)
+        self.drive_fine_s = np.asarray(values.get("dcdl_q_drive_fine_s", fine_zero), float)
+        self.first_segment_s = values.get("dcdl_q_first_s", 0.0)
+        self.last_segment_s = values.get("dcdl_q_last_s", 0.0)
         self.gain = values["preamp_gain"]
         self.pole_hz = values["preamp_pole_hz"]
         self.aperture_s = values["slicer_aperture_s"]
@@ -379,12 +387,39 @@ class Plant:
         """dqs_edge after the rising source edge at time 0."""
         return self.front.at(vdd, temp) + self.line.delay(codes.dcdl, vdd, temp) + self._pad_strobe_s()
 
+    def segment_delays(self, segments, vdd, temp):
+        """Delays of segments a to d at their codes, in their places in stage 2.
+
+        Each segment's table figure is taken with a segment at fine code 0
+        before it and a segment after it. Here a follows the line, d drives
+        PD2, and the fine loads of each tap slow the segment after it.
+        """
+        delays = [self.segment.delay(code, vdd, temp) for code in segments]
+        scale = self.segment.coarse.factor(vdd, temp)[0]
+        fines = [code % (deck.FINE_LOADS + 1) for code in segments]
+        delays[0] += self.first_segment_s * scale
+        for place in range(1, 4):
+            delays[place] += self.drive_fine_s[fines[place - 1]] * scale
+        delays[3] += self.last_segment_s * scale
+        return delays
+
+    def tap_clock_s(self, code, vdd, temp):
+        """Clock buffer delay from a tap whose segment is at this code."""
+        fine = int(code) % (deck.FINE_LOADS + 1)
+        return float(self.tap_clkbuf.at(vdd, temp) + self.tap_clkbuf_fine_s[fine]
+                     * self.clkbuf.factor(vdd, temp))
+
+    def tap_instants(self, dcdl, segments, vdd, temp):
+        """Absolute sampling instants (even, odd) after the rising source edge for four segment codes."""
+        edge = self.dqs_edge_s(Codes(dcdl=dcdl), vdd, temp)
+        a, b, c, _ = self.segment_delays(segments, vdd, temp)
+        slicer = self.instant.at(vdd, temp)
+        return (edge + a + self.tap_clock_s(segments[0], vdd, temp) + slicer,
+                edge + a + b + c + self.tap_clock_s(segments[2], vdd, temp) + slicer)
+
     def sampling_instants(self, codes, vdd, temp):
         """Absolute sampling instants (even, odd) after the rising source edge."""
-        edge = self.dqs_edge_s(codes, vdd, temp)
-        a, b, c, _ = (self.segment.delay(code, vdd, temp) for code in self._segments(codes))
-        buffered = self.clkbuf.at(vdd, temp) + self.instant.at(vdd, temp)
-        return edge + a + buffered, edge + a + b + c + buffered
+        return self.tap_instants(codes.dcdl, self._segments(codes), vdd, temp)
 
     def strobe_delays(self, codes, vdd, temp):
         """Per DQ, (even, odd) sampling instants less the eye centre, wrapped to +-UI/2."""
@@ -404,7 +439,7 @@ class Plant:
         return int(self.strobe_level(instant) > threshold)
 
     def pd2_vote(self, codes, vdd, temp):
-        line = sum(self.segment.delay(code, vdd, temp) for code in self._segments(codes))
+        line = sum(self.segment_delays(self._segments(codes), vdd, temp))
         lead = 2 * self.ui_s - line
         return int(lead > -self.pd2_instant.at(vdd, temp))
 

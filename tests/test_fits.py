@@ -160,13 +160,18 @@ def test_slicer_fit_outside_its_search_fails():
         fits.fit_slicer(grid, y, clocks, decisions, np.arange(0, 250e-12, 1e-12), 20e-12)
 
 
-def fine_raw(delays_s, vdd=1.2):
+def fine_raw(delays_s, vdd=1.2, next_s=None, clock_s=None):
     time = np.arange(0, 2e-9, 1e-12)
     raw = {"time": time}
+    next_s = next_s or [250e-12] * len(fits.FINE_CODES)
+    clock_s = clock_s or [150e-12] * len(fits.FINE_CODES)
     for prefix, out in (("lin", "lout"), ("qin", "qout")):
         for code, delay in zip(fits.FINE_CODES, delays_s):
             raw[f"v({prefix}{code})"] = np.where(time > 0.3e-9, vdd, 0.0)
             raw[f"v({out}{code})"] = np.where(time > 0.3e-9 + delay, vdd, 0.0)
+    for code, delay, after, clock in zip(fits.FINE_CODES, delays_s, next_s, clock_s):
+        raw[f"v(qnext{code})"] = np.where(time > 0.3e-9 + delay + after, vdd, 0.0)
+        raw[f"v(qck{code})"] = np.where(time > 0.3e-9 + delay + clock, vdd, 0.0)
     return raw
 
 
@@ -199,3 +204,103 @@ def test_check_times_the_segment_from_its_driver():
     del raw["v(seg_in)"]
     with pytest.raises(SimulationError):
         fits.check_result(raw, 1.2)
+
+
+def test_fine_tables_of_the_tap_loads():
+    delays = [200e-12 + 7e-12 * code for code in fits.FINE_CODES]
+    after = [250e-12 + 1e-12 * code for code in fits.FINE_CODES]
+    clock = [150e-12 + 3e-12 * code for code in fits.FINE_CODES]
+    result = fits.fine_result(fine_raw(delays, next_s=after, clock_s=clock), 1.2)
+    assert result["dcdl_q_drive_fine_s"][10] == pytest.approx(10e-12, abs=1.5e-12)
+    assert result["tap_clkbuf_fine_s"][10] == pytest.approx(30e-12, abs=1.5e-12)
+    assert result["tap_clkbuf_fine_s"][0] == pytest.approx(0, abs=1e-15)
+    raw = fine_raw(delays)
+    del raw["v(qck5)"]
+    with pytest.raises(SimulationError):
+        fits.fine_result(raw, 1.2)
+
+
+# -----------------------------------------------------------------------------
+# Strobe path
+# -----------------------------------------------------------------------------
+
+PATH_DELAYS_S = {"gated": ("pad", 345e-12), "edge": ("gated", 900e-12), "clk_pd1": ("edge", 138e-12),
+                 "tap_a": ("edge", 170e-12), "tap_b": ("tap_a", 290e-12), "tap_c": ("tap_b", 395e-12),
+                 "tap_d": ("tap_c", 520e-12), "clk_e": ("tap_a", 165e-12), "clk_o": ("tap_c", 175e-12)}
+
+
+def pulses(time, rises, high=1.2, width_s=500e-12):
+    level = np.zeros_like(time)
+    for rise in rises:
+        level += high * (np.clip((time - rise) / 20e-12 + 0.5, 0, 1)
+                         - np.clip((time - rise - width_s) / 20e-12 + 0.5, 0, 1))
+    return level
+
+
+def path_raw(first_gate_s=400e-12):
+    time = np.arange(0, 8e-9, 1e-12)
+    pads = np.array([fits.STROBE_START_S + 0.43e-9 + edge * fits.TCK_S for edge in range(fits.PATH_EDGES)])
+    nodes = {"pad": pads}
+    for node, (start, delay) in PATH_DELAYS_S.items():
+        nodes[node] = nodes[start] + delay
+    nodes["gated"] = nodes["gated"] + np.array([first_gate_s - 345e-12] + [0.0] * (fits.PATH_EDGES - 1))
+    for node in ("edge", "clk_pd1", "tap_a", "tap_b", "tap_c", "tap_d", "clk_e", "clk_o"):
+        start, delay = PATH_DELAYS_S[node]
+        nodes[node] = nodes[start] + delay
+    raw = {"time": time, "v(pad_t)": pulses(time, pads, high=0.3, width_s=625e-12)}
+    raw["v(pad_c)"] = 0.3 - raw["v(pad_t)"]
+    for node, rises in nodes.items():
+        if node != "pad":
+            raw[f"v({node})"] = pulses(time, rises)
+    return raw
+
+
+def test_path_deck_times_its_last_edge():
+    result = fits.path_result(path_raw(), 1.2)
+    assert result["rx_gate_s"] == pytest.approx(345e-12, abs=1.5e-12)
+    assert result["rx_gate_first_s"] == pytest.approx(400e-12, abs=1.5e-12)
+    assert result["path_dcdl_s"] == pytest.approx(900e-12, abs=1.5e-12)
+    assert result["clkbuf_s"] == pytest.approx(138e-12, abs=1.5e-12)
+    assert result["path_segments_s"] == pytest.approx([170e-12, 290e-12, 395e-12, 520e-12], abs=1.5e-12)
+    assert result["tap_clkbuf_s"] == pytest.approx(170e-12, abs=1.5e-12)
+
+
+def test_path_deck_with_a_missing_edge_fails():
+    raw = path_raw()
+    time = raw["time"]
+    raw["v(clk_o)"] = np.where(time < 5e-9, raw["v(clk_o)"], 0.0)
+    with pytest.raises(SimulationError):
+        fits.path_result(raw, 1.2)
+    raw = path_raw()
+    del raw["v(tap_b)"]
+    with pytest.raises(SimulationError):
+        fits.path_result(raw, 1.2)
+
+
+def front_raw(segments_s=(180e-12, 290e-12, 395e-12, 510e-12)):
+    time = np.arange(0, 4e-9, 1e-12)
+    raw = {"time": time}
+    pad = fits.STROBE_START_S + 0.43e-9
+    raw["v(pad_t)"] = pulses(time, [pad], high=0.3, width_s=625e-12)
+    raw["v(pad_c)"] = 0.3 - raw["v(pad_t)"]
+    edges = np.cumsum([pad, 375e-12, 190e-12, *segments_s])
+    for node, edge in zip(["gated", "seg_in", "tap0", "tap1", "tap2", "tap3"], edges[1:]):
+        raw[f"v({node})"] = pulses(time, [edge])
+    raw["v(ck0)"] = pulses(time, [edges[3] + 160e-12])
+    return raw
+
+
+def test_front_deck_gives_receiver_segments_and_tap_buffer():
+    result = fits.front_result(front_raw(), 1.2)
+    assert result["rx_gate_s"] == pytest.approx(375e-12, abs=1.5e-12)
+    assert result["dcdl_q_coarse_s"] == pytest.approx([180e-12, 290e-12, 395e-12, 510e-12], abs=1.5e-12)
+    assert result["tap_clkbuf_s"] == pytest.approx(160e-12, abs=1.5e-12)
+
+
+def test_front_deck_with_swapped_segments_fails():
+    with pytest.raises(SimulationError):
+        fits.front_result(front_raw((180e-12, 395e-12, 290e-12, 510e-12)), 1.2)
+    raw = front_raw()
+    del raw["v(ck0)"]
+    with pytest.raises(SimulationError):
+        fits.front_result(raw, 1.2)

@@ -253,3 +253,34 @@ def test_lock_sits_on_both_pd_transitions(plant):
     assert plant.pd1_vote(model.Codes(dcdl=codes.dcdl - 1), 1.2, 27) == 0
     assert plant.pd2_vote(codes, 1.2, 27) == 0
     assert plant.pd2_vote(model.Codes(dcdl_q=codes.dcdl_q - 1), 1.2, 27) == 1
+
+
+def test_segments_take_their_places_in_stage_two(plant):
+    # a fit without the path deck's terms reads the table alone
+    plain = [plant.segment.delay(code, 1.2, 27) for code in (21, 21, 21, 21)]
+    if "tap_clkbuf_s" not in plant.fit.values:
+        assert plant.segment_delays([21, 21, 21, 21], 1.2, 27) == pytest.approx(plain, abs=1e-15)
+
+    placed = model.Plant.__new__(model.Plant)
+    placed.segment, placed.clkbuf = plant.segment, plant.clkbuf
+    placed.tap_clkbuf = plant.clkbuf
+    placed.first_segment_s, placed.last_segment_s = -12e-12, 15e-12
+    placed.drive_fine_s = np.arange(16) * 1e-12
+    placed.tap_clkbuf_fine_s = np.arange(16) * 3e-12
+    a, b, c, d = placed.segment_delays([21, 40, 24, 56], 1.2, 27)
+    assert a == pytest.approx(plant.segment.delay(21, 1.2, 27) - 12e-12)
+    assert b == pytest.approx(plant.segment.delay(40, 1.2, 27) + 5e-12)
+    assert c == pytest.approx(plant.segment.delay(24, 1.2, 27) + 8e-12)
+    assert d == pytest.approx(plant.segment.delay(56, 1.2, 27) + 8e-12 + 15e-12)
+    assert placed.tap_clock_s(24, 1.2, 27) == pytest.approx(plant.clkbuf.at(1.2, 27) + 24e-12)
+    assert placed.tap_clock_s(9, 1.2, 27) - placed.tap_clock_s(5, 1.2, 27) == pytest.approx(12e-12)
+
+
+def test_instants_use_the_tap_clock_of_their_own_segment(plant):
+    even, odd = plant.tap_instants(60, [9, 40, 24, 56], 1.2, 27)
+    edge = plant.dqs_edge_s(model.Codes(dcdl=60), 1.2, 27)
+    a, b, c, _ = plant.segment_delays([9, 40, 24, 56], 1.2, 27)
+    slicer = plant.instant.at(1.2, 27)
+    assert even == pytest.approx(edge + a + plant.tap_clock_s(9, 1.2, 27) + slicer)
+    assert odd == pytest.approx(edge + a + b + c + plant.tap_clock_s(24, 1.2, 27) + slicer)
+    assert odd - even > 600e-12
