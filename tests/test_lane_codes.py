@@ -5,6 +5,7 @@
 import json
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from rx import deck
@@ -197,3 +198,22 @@ def test_headroom_either_side_of_the_lock_code():
     assert (low, high_side) == (pytest.approx(200.0), pytest.approx(822.0))
     low, high_side = headroom_ps(line, 411, 1.2, 27.0)
     assert (low, high_side) == (pytest.approx(822.0), pytest.approx(200.0))
+
+
+def test_slicer_instant_from_the_fits_at_nominal_and_its_own_vernier_elsewhere(monkeypatch, tmp_path):
+    import rx.lane as lane
+    fit = SimpleNamespace(values={"slicer_instant_s": 168e-12, "vref_tap_fit": 26})
+    corner = SimpleNamespace(vdd=1.2, temp=27.0)
+    assert lane.slicer_instant(corner, fit, tmp_path)[:1] == (168e-12,)
+
+    plans = []
+    monkeypatch.setattr(lane, "sampler_deck", lambda corner, condition, plan, tap: plans.append(plan) or "")
+    monkeypatch.setattr(lane, "run_block", lambda text, folder, name, expect: ("", 2.0))
+    monkeypatch.setattr(lane, "load_raw", lambda path: None)
+    monkeypatch.setattr(lane, "transition_offset", lambda result, plan: 150e-12)
+    monkeypatch.setattr(lane, "sampler_result", lambda raw, corner, vdd, plan, fit=True:
+                        {"even": {"instant_s": 190e-12}, "odd": {"instant_s": 200e-12}})
+    instant, how, cpu_s = lane.slicer_instant(SimpleNamespace(vdd=1.14, temp=105.0), fit, tmp_path)
+    assert instant == pytest.approx(195e-12) and cpu_s == 4.0
+    assert len(plans) == 2 and np.mean(plans[1].offsets_s) == pytest.approx(150e-12)
+    assert "1.14 V" in how
