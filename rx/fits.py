@@ -160,10 +160,12 @@ STROBE_START_S = 0.3e-9
 LINE_START_S   = 0.3e-9
 TCK_S          = 1.25e-9
 
-# The receiver's first edge after the preamble state read 40 to 60 ps slower
-# than the edges that follow it, so the path deck times its third edge.
-PATH_EDGES = 3
-PATH_LINE  = (4, 15)
+# The path deck runs the lane's own read burst from an idle strobe and times
+# its third rising edge. A strobe that toggles from the preamble state at the
+# operating point settled 10 ps slower in the receiver and gate (tt).
+PATH_EDGES  = 3
+PATH_LEAD_S = 0.6e-9
+PATH_LINE   = (4, 15)
 
 SAMPLER_DQ_V   = 0.23
 SAMPLER_VREF_V = 0.18
@@ -195,8 +197,8 @@ def path_deck(corner, condition, slowness=1.0):
     load, segment a after the line and d into PD2. PD1, the data sampler and
     the deserialiser load the clock buffers.
     """
-    start = STROBE_START_S
-    stop = start + (PATH_EDGES - 1) * TCK_S + 3.8e-9 * slowness
+    stream = path_stream(corner)
+    stop = path_rises(stream)[-1] + 3.6e-9 * slowness
     segments = [line_rails(coarse, 0, deck.DCDL_Q_COARSE) for coarse in range(4)]
     zero = deck.rails([0] * deck.TRIM_BITS, "vdd")
     evens = " ".join(f"d_even{bit}" for bit in (3, 2, 1, 0))
@@ -204,7 +206,15 @@ def path_deck(corner, condition, slowness=1.0):
     probes = "v(pad_t) v(pad_c) v(gated) v(edge) v(tap_a) v(tap_b) v(tap_c) v(tap_d) v(clk_pd1) v(clk_e) v(clk_o)"
     return "\n".join([
         deck_top(f"strobe path at {condition.vdd:g} V {condition.temp:g} C", corner, condition),
-        strobe_sources(corner, start, PATH_EDGES),
+        "* read burst from the bench DRAM through the channels",
+        pwl_text("vsrc_t", "src_t", stream.dqs_t),
+        pwl_text("vsrc_c", "src_c", stream.dqs_c),
+        "xdrv_t src_t far_t 0 dram_driver",
+        "xdrv_c src_c far_c 0 dram_driver",
+        "xch_t far_t pad_t channel",
+        "xch_c far_c pad_c channel",
+        "xpad_t pad_t vdd vdd 0 dq_pad",
+        "xpad_c pad_c vdd vdd 0 dq_pad",
         "",
         "* receiver and gate, armed from the start, and the line",
         "xrx pad_t pad_c rx_out vdd 0 dqs_rx",
@@ -240,6 +250,28 @@ def path_deck(corner, condition, slowness=1.0):
     ])
 
 
+def path_stream(corner):
+    from rx.stimulus import build_stream
+    return build_stream(seed=0x7F, gbps=corner.gbps, vddq=corner.vddq, burst_bits=(16,), lead_s=PATH_LEAD_S)
+
+
+def path_rises(stream):
+    return stream.bursts[0].dqs_rise_s[:PATH_EDGES]
+
+
+def pad_edges(time, differential, sources):
+    """First rising zero crossing of the pad strobe after each source edge and before the next."""
+    rising = crossings_s(time, differential, 0.0, "rise")
+    edges = []
+    for index, source in enumerate(sources):
+        limit = sources[index + 1] if index + 1 < len(sources) else source + 1e-9
+        inside = rising[(rising > source) & (rising < limit)]
+        if not len(inside):
+            raise SimulationError(f"the pad strobe does not rise after source edge {index}")
+        edges.append(inside[0])
+    return np.array(edges)
+
+
 def follow(inputs, outputs, name):
     """Each input edge's output edge: the outputs after the first input, in order.
 
@@ -262,16 +294,11 @@ PATH_CHAIN = [("gated", "pad"), ("edge", "gated"), ("clk_pd1", "edge"), ("tap_a"
               ("tap_c", "tap_b"), ("tap_d", "tap_c"), ("clk_e", "tap_a"), ("clk_o", "tap_c")]
 
 
-def path_result(raw, vdd, path="path.raw"):
-    """Stage delays of the last strobe edge of the path deck."""
+def path_result(raw, vdd, sources, path="path.raw"):
+    """Stage delays of the last of the source edges, after the earlier ones."""
     time = vector(raw, "time", path)
     pad = vector(raw, "v(pad_t)", path) - vector(raw, "v(pad_c)", path)
-    rising = crossings_s(time, pad, 0.0, "rise")
-    rising = rising[rising > STROBE_START_S]
-    if len(rising) != PATH_EDGES:
-        raise SimulationError(f"{path}: the strobe at the pads crosses upward {len(rising)} times "
-                              f"for {PATH_EDGES} edges")
-    times = {"pad": rising}
+    times = {"pad": pad_edges(time, pad, sources)}
     for node, start in PATH_CHAIN:
         edges = crossings_s(time, vector(raw, f"v({node})", path), vdd / 2, "rise")
         times[node] = follow(times[start], edges, node)
@@ -970,7 +997,7 @@ def fit_corner(corner, folder, process=""):
     work = folder / "nominal"
     _, fit.cpu_s["path_nominal"] = run(path_deck(corner, conditions()[0], slowness), work, "path_nominal",
                                        ["path.raw"])
-    path = path_result(load_raw(work / "path.raw"), NOMINAL_V, work / "path.raw")
+    path = path_result(load_raw(work / "path.raw"), NOMINAL_V, path_rises(path_stream(corner)), work / "path.raw")
     for key in ("rx_gate_s", "clkbuf_s", "tap_clkbuf_s", "pd2_instant_s", "dcdl_coarse_s", "dcdl_q_coarse_s"):
         deck_name = {"dcdl_coarse_s": "line", "pd2_instant_s": "pd2", "clkbuf_s": "line"}.get(key, "front")
         alpha_v, alpha_t = drift(nominal[key], low[key], hot[key])

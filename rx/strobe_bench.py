@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from rx import deck
-from rx.fits import Fit, fit_corner, follow, run
+from rx.fits import Fit, fit_corner, follow, pad_edges, run
 from rx.lane import header, pads, strobe_front, supplies
 from rx.measure import crossings_s
 from rx.model import EDGE_S as MODEL_EDGE_S
@@ -172,19 +172,6 @@ def strobe_deck(corner, stream, codes, slowness=1.0, raw_name="strobe.raw"):
 # Node times
 # -----------------------------------------------------------------------------
 
-def pad_edges(time, differential, sources):
-    """First rising zero crossing of the pad strobe after each source edge."""
-    rising = crossings_s(time, differential, 0.0, "rise")
-    edges = []
-    for index, source in enumerate(sources):
-        limit = sources[index + 1] if index + 1 < len(sources) else source + 1e-9
-        inside = rising[(rising > source) & (rising < limit)]
-        if not len(inside):
-            raise SimulationError(f"the pad strobe does not rise after source edge {index}")
-        edges.append(inside[0])
-    return np.array(edges)
-
-
 def vector(raw, name, path):
     if name not in raw:
         raise SimulationError(f"{path} holds no {name}")
@@ -291,9 +278,11 @@ def run_codes(corner, codes, folder, slowness):
         raw = read_raw(path)
     except (RawFileError, FileNotFoundError) as failure:
         raise SimulationError(f"{path}: {failure}") from None
-    sources = stream.bursts[0].dqs_rise_s[FIRST_EDGE:LAST_EDGE + 1]
+    # Edges are paired from the first one, because a line longer than the
+    # strobe period still holds the edge before when the next one enters it.
+    sources = stream.bursts[0].dqs_rise_s[:LAST_EDGE + 1]
     times = node_times(raw, sources, corner.vdd, path)
-    delays, spreads = stage_delays(times)
+    delays, spreads = stage_delays({node: values[FIRST_EDGE:] for node, values in times.items()})
     return delays, spreads, cpu_s
 
 

@@ -255,8 +255,11 @@ def path_raw(first_gate_s=400e-12):
     return raw
 
 
+SOURCES_S = [fits.STROBE_START_S + edge * fits.TCK_S for edge in range(fits.PATH_EDGES)]
+
+
 def test_path_deck_times_its_last_edge():
-    result = fits.path_result(path_raw(), 1.2)
+    result = fits.path_result(path_raw(), 1.2, SOURCES_S)
     assert result["rx_gate_s"] == pytest.approx(345e-12, abs=1.5e-12)
     assert result["rx_gate_first_s"] == pytest.approx(400e-12, abs=1.5e-12)
     assert result["path_dcdl_s"] == pytest.approx(900e-12, abs=1.5e-12)
@@ -270,11 +273,13 @@ def test_path_deck_with_a_missing_edge_fails():
     time = raw["time"]
     raw["v(clk_o)"] = np.where(time < 5e-9, raw["v(clk_o)"], 0.0)
     with pytest.raises(SimulationError):
-        fits.path_result(raw, 1.2)
+        fits.path_result(raw, 1.2, SOURCES_S)
     raw = path_raw()
     del raw["v(tap_b)"]
     with pytest.raises(SimulationError):
-        fits.path_result(raw, 1.2)
+        fits.path_result(raw, 1.2, SOURCES_S)
+    with pytest.raises(SimulationError):
+        fits.path_result(path_raw(), 1.2, [source + 0.6e-9 for source in SOURCES_S])
 
 
 def front_raw(segments_s=(180e-12, 290e-12, 395e-12, 510e-12)):
