@@ -107,7 +107,17 @@ let seg_min_ps = delays[0]
 let seg_max_ps = delays[63]
 let step_max_ps = vecmax(steps)
 let step_least_ps = vecmin(steps)
+
+* fine 15 of one coarse cell to fine 0 of the next
+let boundary_steps = vector(3)
+let boundary_steps[0] = delays[16] - delays[15]
+let boundary_steps[1] = delays[32] - delays[31]
+let boundary_steps[2] = delays[48] - delays[47]
+let boundary_step_max_ps = vecmax(boundary_steps)
+let boundary_step_least_ps = vecmin(boundary_steps)
+
 print seg_min_ps seg_max_ps step_max_ps step_least_ps codes_run
+print boundary_step_max_ps boundary_step_least_ps
 print delays
 
 * Every code must have run, the code bits seen by the runs must have moved,

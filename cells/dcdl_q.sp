@@ -46,16 +46,22 @@ cwr    rout   vss   0.5f
 * Fine load
 * -----------------------------------------------------------------------------
 
-* The switch is a transmission gate 0.55 um wide, so its resistance stays
-* small against the edge at ss. A narrower gate let the fine range fall about
-* 6% further behind the coarse step at ss than at ff. The capacitor is a PMOS
-* with its n-well at vss (depletion over the lower half of the swing), whose
-* value rises slightly at ss and keeps the fine range in step with the gates.
+* The capacitor is a PMOS with its n-well at vss (depletion over the lower
+* half of the swing), whose value rises slightly at ss and keeps the fine
+* range in step with the gates.
 .subckt dcdl_q_fine node en vdd vss
 xinv   enb    en    vdd  vss  dcdl_q_inv
+
+* 0.55 um keeps the switch resistance small against the edge at ss
 xmsn   node   en    cap  vss  sg13_lv_nmos  w=0.55u  l=0.13u
 xmsp   node   enb   cap  vdd  sg13_lv_pmos  w=0.55u  l=0.13u
-xmc    vss    cap   vss  vss  sg13_lv_pmos  w=0.65u  l=0.3u
+
+* 0.77 um sets the 15 loads to one coarse step with the segment driven by another
+xmc    vss    cap   vss  vss  sg13_lv_pmos  w=0.77u  l=0.3u
+
+* The capacitor node is held at vss while the switch is off. Otherwise only
+* leakage sets it, which leaves the operating point in doubt at ss and -40 C.
+xmh    cap    enb   vss  vss  sg13_lv_nmos  w=0.15u  l=0.13u
 .ends dcdl_q_fine
 
 * -----------------------------------------------------------------------------
@@ -70,11 +76,13 @@ xmc    vss    cap   vss  vss  sg13_lv_pmos  w=0.65u  l=0.3u
 + fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vdd vss
 
 * coarse cells, cell 0 nearest the ports
-* Cell 0's return gate drives the output, the next segment and a clkbuf. Its
-* turn gate is sized to it, and its forward gate is widened to take out of the
-* first coarse step the time the large turn gate saves at code 0.
+* Cell 0's return gate drives the output, the next segment and a clkbuf, and
+* its turn gate is sized to it. The forward gate is left at 1 um, so the first
+* coarse step is about 4% longer than the others. The fine range at coarse
+* position 0 is larger by about as much, because there the turn gate of cell 0
+* takes the slower edge of a loaded previous segment.
 xc0   in     fwd1   ret1   out    sel0   vdd     selb0   vdd vss dcdl_q_cell
-+ wfn=1.2u  wfp=1.2u  wbn=1u  wbp=0.8u  wrn=1.5u  wrp=1.5u
++ wfn=1u    wfp=1u    wbn=1u  wbp=0.8u  wrn=1.5u  wrp=1.5u
 xc1   fwd1   fwd2   ret2   ret1   sel1   selb0   selb1   vdd vss dcdl_q_cell
 xc2   fwd2   fwd3   ret3   ret2   sel2   selb1   selb2   vdd vss dcdl_q_cell
 xc3   fwd3   fwd4   vdd    ret3   sel3   selb2   selb3   vdd vss dcdl_q_cell
