@@ -1,5 +1,5 @@
 # =============================================================================
-# test_run.py                  Tests of the crossed-corner table
+# test_crossed.py              Tests of the crossed-corner table
 # =============================================================================
 
 import importlib.util
@@ -9,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-spec = importlib.util.spec_from_file_location("crossed_run", Path(__file__).with_name("run.py"))
+RUN_PY = Path(__file__).resolve().parent.parent / "crossed" / "run.py"
+spec = importlib.util.spec_from_file_location("crossed_run", RUN_PY)
 run = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(run)
 
