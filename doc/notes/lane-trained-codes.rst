@@ -1,0 +1,147 @@
+Lane codes from the logic trained on the model
+==============================================
+
+1. Design
+---------
+
+The lane bench (``rx/lane.py``) first runs the block fits of ``rx.fits`` at
+its own corner and writes ``model_fit.json`` into its run folder. It then
+trains ``rx_top`` in Icarus through cocotb (case ``train_byte_lane`` of
+``tb/lane_training.py``) on a plant built from that fit, held at the corner's
+supply and temperature. DQ 0 of that plant is the transistor lane's DQ. It has
+no skew, and its two slicers and PD1 take the slicer offsets of the fit's
+``sampler_nominal`` run, because the transistor lane has no mismatch. DQs 1 to
+7 keep skews and offsets drawn from seed 31. Training runs all five steps.
+The case then reads the registers and decodes the analog control pins, and
+writes both to ``logic/training.json``.
+
+The lane maps the registers of DQ 0 to its codes, checks them against the
+pins, writes ``codes.json`` with the source of every code and runs the whole
+transistor deck with them. The block searches that the lane used to run on
+transistors (reference tap, trims, stage 1 and stage 2) are gone. The ladder
+tap is still run at an operating point, only to start vref at its voltage.
+
+2. Register mapping
+-------------------
+
+The table below gives the register fields that set each code of the deck and
+the pins they reach. Codes of a delay line are 16 coarse + fine, with a
+one-hot select ``sel<coarse>`` and thermometer loads ``fine0`` to
+``fine<fine - 1>`` high, as ``rx_decode`` drives them. Trims are two's
+complement on ``te5`` to ``te0`` and ``to5`` to ``to0``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Code
+     - Register field
+     - Deck pins
+   * - Vref tap
+     - VREF [5:0]
+     - vref_ladder ``sel<code>``
+   * - DQ 0 trims
+     - TRIM 0 [5:0] even, [13:8] odd
+     - xsamp ``te``, ``to``
+   * - PD1 trim
+     - TRIM 8 [5:0]
+     - xpd1 ``te``, its odd slicer at 0
+   * - stage 1
+     - STAGE1 [20:16] coarse, [27:24] fine, equal to [8:0]
+     - xdcdl ``sel``, ``fine``
+   * - segments a to d
+     - STAGE2 base B [5:0], split S [12:8], turn T [17:16], d from base L
+       [22:20]: a = B + S + (T > 0), b = B - S + (T > 1), c = B + S + (T > 2),
+       d = B - S + L
+     - xseg_a to xseg_d ``sel``, ``fine``
+   * - gate count
+     - SLIP [19:16]
+     - xgate ``len3`` to ``len0``
+   * - bit slip
+     - SLIP [3:0]
+     - rx_deser2 ``slip3`` to ``slip0``
+   * - N1, polarity
+     - STATUS [10:8] + 1, [11]
+     - none, printed
+
+N1 is the crossing count from the line floor plus one, because N1 = 1 lies
+below the floor of the line. The lane exits non-zero when the training file
+or the cocotb results are missing or unreadable, a register is missing, the
+status is not done, a carry is pending, CAL_FAIL flags DQ 0 or PD1, N1 lies
+outside 2 to 4, the polarity disagrees with N1 (odd N1 is a falling
+crossing), the slip is not 8 - N1, or a code differs from the pins.
+
+The slicer's sampling instant after its clock edge, which places the
+transistor sampling instants, is the mean of both slicers in the fits'
+``sampler_nominal`` run when the corner is at 1.2 V and 27 C. At any other
+supply or temperature the lane runs its own wide and narrow sampler verniers
+at the corner (``slicer/``).
+
+3. Results at tt
+----------------
+
+The lane ran once at tt (``signoff sim signoff/rx.toml lane --corner tt``,
+run folder ``build/h2-lane-tt``), schematic, at both rates of the sign-off.
+The logic trained in 6,360 word cycles at 1.6 Gb/s and 5,300 at 2.0 Gb/s. The
+table below gives the codes and figures of both runs. Sampling instants are
+from the preamp eye centre, and headroom is the model's line delay below and
+above the stage 1 code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - 1.6 Gb/s
+     - 2.0 Gb/s
+   * - N1, polarity
+     - 3, falling
+     - 3, falling
+   * - stage 1, segments a to d
+     - 144, 24 21 23 21
+     - 91, 16 10 15 9
+   * - Vref tap, trims even, odd, PD1
+     - 24, +5 +4 +5
+     - 23, +4 -1 +4
+   * - errors, bits
+     - 0, 272
+     - 0, 272
+   * - sampling even, odd (transistors)
+     - +10.2, +22.9 ps
+     - -1.9, +40.0 ps
+   * - sampling even, odd (model)
+     - -5.2, +0.9 ps
+     - +19.3, -4.0 ps
+   * - PD1, PD2 ones fraction
+     - 1.00, 0.00
+     - 0.00, 0.00
+   * - headroom low, high
+     - 1,007, 2,580 ps
+     - 635, 2,952 ps
+   * - CPU fits, logic, transistor run
+     - 188, 38, 1,162 s
+     - 189, 29, 1,065 s
+
+The lane is error-free at both rates, with the sampling instants within
+41 ps of the eye centre.
+
+4. Phase detectors off their transitions
+----------------------------------------
+
+Neither phase detector is at its transition on transistors at the trained
+codes. The transistor deck has no noise and static codes, so each reads all
+ones or all zeros. PD1 reads the strobe high at 1.6 Gb/s (ahead of its
+falling lock crossing) and low at 2.0 Gb/s (behind it). Measured from
+``lane.raw``, the four segments take about 1,300 ps against the 1,250 ps
+period at 1.6 Gb/s and 1,041 ps against 1,000 ps at 2.0 Gb/s, more than the
+20 ps by which d may trail and still read short, so PD2 reads them long at
+both rates. Both come from the model's strobe path differing from the
+transistors' at a given code, and the codes will sit at the transitions only
+once the strobe-path fits agree with the transistors.
+
+The fit's slicer offsets are the middles of wide ranges, -30.4 to +3.4 mV
+(even) and -30.4 to +6.0 mV (odd) at the pad at 1.6 Gb/s. The same odd slicer
+came out at -12.2 mV in the 1.6 Gb/s fit and at +4.7 mV in the 2.0 Gb/s fit,
+so the trims handed to the deck (+5 and +4) differ from the +1 that the
+former calibration runs with the calibration switch closed found on
+transistors (``doc/notes/lane-cpu.rst``).
