@@ -492,7 +492,7 @@ async def full_training(dut):
         f"the lock leaves {low_ps:.0f} ps below and {high_ps:.0f} ps above it, less than half a UI"
     window = await apb.read(WINDOW)
     assert not status & WINDOW_AT_END and 0 < window & 0x1FF and window >> 16 < 511, \
-        f"strobe window {window & 0x1FF} to {window >> 16} flagged {(status >> 13) & 1} away from the line's ends"
+        f"strobe window {window & 0x1FF} to {window >> 16} with the line-end flag {(status >> 13) & 1}"
 
     since = len(plant.samples)
     errors, bits = await error_free_reads(dut, apb, plant)
@@ -670,7 +670,8 @@ async def centring_with_duty_error_and_skew(dut):
 async def centring_window_at_line_end(dut):
     """HEADROOM 0 at 1.26 V and -40 C, where the lock step measures a UI of
     96 codes, and 245 ps more strobe path put the lock below code 48, so the
-    centring sweep starts at code 0. DQs 150 ps early move the window onto it."""
+    centring sweep starts at code 0. DQs 150 ps early move the window onto it
+    and its centre more than 8 codes below the lock."""
     fast = Conditions(vdd=lambda time_ns: 1.26, temp=lambda time_ns: -40.0)
     lane = model_lane(seed=26, skew_span_s=5e-12, strobe_delay_s=245e-12)
     lane.skew_s = tuple(skew - 150e-12 for skew in lane.skew_s)
@@ -693,6 +694,7 @@ async def centring_window_at_line_end(dut):
     record("line_end_split", split)
     record("line_end_window_high", last)
     assert lock < ui_codes // 2, f"lock code {lock} with a UI of {ui_codes} codes leaves the sweep inside the line"
+    assert offset < -8, f"window {first} to {last} centred {offset:+d} codes from lock code {lock}, within the split"
     assert first == 0 and status & WINDOW_AT_END, \
         f"window {first} to {last} around lock code {lock}, line-end flag {(status >> 13) & 1}"
     assert bool(status & SPLIT_LIMITED) == (abs(offset) > 8) and split == max(-8, min(8, offset)), \
