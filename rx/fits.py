@@ -161,9 +161,12 @@ LINE_START_S   = 0.3e-9
 TCK_S          = 1.25e-9
 
 # The path deck runs the lane's own read burst from an idle strobe and times
-# its third rising edge. A strobe that toggles from the preamble state at the
-# operating point settled 10 ps slower in the receiver and gate (tt).
-PATH_EDGES  = 3
+# its second rising edge, the first one to come after a strobe edge. A strobe
+# that toggled from the preamble state at the operating point settled 10 ps
+# slower in the receiver and gate (tt). Its 10 ps step ceiling keeps the line
+# within 1 ps of a run at 5 ps, where 20 ps read 4.5 ps long.
+PATH_STEP   = "10p"
+PATH_EDGES  = 2
 PATH_LEAD_S = 0.6e-9
 PATH_LINE   = (4, 15)
 
@@ -198,7 +201,7 @@ def path_deck(corner, condition, slowness=1.0):
     the deserialiser load the clock buffers.
     """
     stream = path_stream(corner)
-    stop = path_rises(stream)[-1] + 3.6e-9 * slowness
+    stop = path_rises(stream)[-1] + 3.3e-9 * slowness
     segments = [line_rails(coarse, 0, deck.DCDL_Q_COARSE) for coarse in range(4)]
     zero = deck.rails([0] * deck.TRIM_BITS, "vdd")
     evens = " ".join(f"d_even{bit}" for bit in (3, 2, 1, 0))
@@ -243,7 +246,7 @@ def path_deck(corner, condition, slowness=1.0):
         f"xdeser q_even q_odd clk_e clk_o gate_open {evens} {odds} wclk vdd 0 deser",
         TRAN_OPTIONS,
         ".control",
-        f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_STEP}",
+        f"tran {PATH_STEP} {stop:.4e} 0 {PATH_STEP}",
         f"write path.raw {probes}",
         ".endc",
         ".end",
@@ -487,9 +490,13 @@ def fine_deck(corner, condition, slowness=1.0):
             f"xseg{code} qin{code} qout{code} {segment} vdd 0 dcdl_q",
             f"xqload{code} qout{code} qnext{code} {line_rails(0, 0, deck.DCDL_Q_COARSE)} vdd 0 dcdl_q",
             f"xqbuf{code} qout{code} qck{code} vdd 0 clkbuf",
+            clock_source(f"u{code}", f"uin{code}", FINE_START_S, 2 * TCK_S, 1),
+            f"xsegu{code} uin{code} uout{code} {segment} vdd 0 dcdl_q",
+            f"xuload{code} uout{code} unext{code} {line_rails(1, 0, deck.DCDL_Q_COARSE)} vdd 0 dcdl_q",
+            f"xubuf{code} uout{code} uck{code} vdd 0 clkbuf",
         ]
     probes = " ".join(f"v(lin{code}) v(lout{code}) v(qin{code}) v(qout{code}) v(qnext{code}) v(qck{code})"
-                      for code in FINE_CODES)
+                      f" v(uout{code}) v(unext{code})" for code in FINE_CODES)
     lines += [
         TRAN_OPTIONS,
         ".control",
@@ -518,17 +525,22 @@ def fine_result(raw, vdd, path="fine.raw"):
             raise SimulationError(f"{path}: {name} does not rise with the fine code")
         result[name] = list(np.interp(np.arange(deck.FINE_LOADS + 1), FINE_CODES, steps))
 
-    # A tap's fine loads slow its edge, which lengthens the next segment and
-    # its clock buffer beyond their figures from a tap at fine code 0.
-    for name, load in (("dcdl_q_drive_fine_s", "qnext"), ("tap_clkbuf_fine_s", "qck")):
+    # A tap's fine loads slow its edge, which lengthens its clock buffer and
+    # the next segment beyond their figures from a tap at fine code 0. A next
+    # segment at coarse 0 takes the edge in its turn gate and one at a higher
+    # coarse code in its forward gate, which reads about half as much.
+    def load_steps(tap_node, load_node):
         delays = []
         for code in FINE_CODES:
-            tap = first_after(crossings_s(time, vector(raw, f"v(qout{code})", path), half, "rise"), 0.0,
-                              f"qout{code}")
-            out = crossings_s(time, vector(raw, f"v({load}{code})", path), half, "rise")
-            delays.append(first_after(out, tap, f"{load}{code}") - tap)
+            tap = first_after(crossings_s(time, vector(raw, f"v({tap_node}{code})", path), half, "rise"), 0.0,
+                              f"{tap_node}{code}")
+            out = crossings_s(time, vector(raw, f"v({load_node}{code})", path), half, "rise")
+            delays.append(first_after(out, tap, f"{load_node}{code}") - tap)
         steps = np.array(delays) - delays[0]
-        result[name] = list(np.interp(np.arange(deck.FINE_LOADS + 1), FINE_CODES, steps))
+        return list(np.interp(np.arange(deck.FINE_LOADS + 1), FINE_CODES, steps))
+
+    result["tap_clkbuf_fine_s"] = load_steps("qout", "qck")
+    result["dcdl_q_drive_fine_s"] = [load_steps("qout", "qnext"), load_steps("uout", "unext")]
     return result
 
 
@@ -1016,6 +1028,10 @@ def fit_corner(corner, folder, process=""):
     fit.put("dcdl_q_first_s", placed[0] - coarse[0], "path_nominal, front_nominal")
     fit.put("dcdl_q_last_s", placed[3] - coarse[3], "path_nominal, front_nominal")
     fit.put("dcdl_q_middle_error_s", [placed[1] - coarse[1], placed[2] - coarse[2]], "path_nominal, front_nominal")
+    table = [coarse[0], placed[1], placed[2], coarse[3]]
+    if np.any(np.diff(table) <= 0):
+        raise SimulationError("the dcdl_q coarse table does not rise with the code after the path deck")
+    fit.put("dcdl_q_coarse_s", table, "front_nominal, path_nominal")
 
     # fine tables and combined codes at nominal
     condition = conditions()[0]

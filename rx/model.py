@@ -290,7 +290,7 @@ class Plant:
         fine_zero = np.zeros(deck.FINE_LOADS + 1)
         self.tap_clkbuf = Drift.from_fit(values, "tap_clkbuf") if "tap_clkbuf_s" in values else self.clkbuf
         self.tap_clkbuf_fine_s = np.asarray(values.get("tap_clkbuf_fine_s", fine_zero), float)
-        self.drive_fine_s = np.asarray(values.get("dcdl_q_drive_fine_s", fine_zero), float)
+        self.drive_fine_s = np.asarray(values.get("dcdl_q_drive_fine_s", [fine_zero, fine_zero]), float)
         self.first_segment_s = values.get("dcdl_q_first_s", 0.0)
         self.last_segment_s = values.get("dcdl_q_last_s", 0.0)
         self.gain = values["preamp_gain"]
@@ -392,14 +392,16 @@ class Plant:
 
         Each segment's table figure is taken with a segment at fine code 0
         before it and a segment after it. Here a follows the line, d drives
-        PD2, and the fine loads of each tap slow the segment after it.
+        PD2, and the fine loads of each tap slow the segment after it, by one
+        table for a segment at coarse 0 and another above it.
         """
         delays = [self.segment.delay(code, vdd, temp) for code in segments]
         scale = self.segment.coarse.factor(vdd, temp)[0]
         fines = [code % (deck.FINE_LOADS + 1) for code in segments]
         delays[0] += self.first_segment_s * scale
         for place in range(1, 4):
-            delays[place] += self.drive_fine_s[fines[place - 1]] * scale
+            row = 0 if segments[place] <= deck.FINE_LOADS else 1
+            delays[place] += self.drive_fine_s[row][fines[place - 1]] * scale
         delays[3] += self.last_segment_s * scale
         return delays
 

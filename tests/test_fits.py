@@ -172,6 +172,8 @@ def fine_raw(delays_s, vdd=1.2, next_s=None, clock_s=None):
     for code, delay, after, clock in zip(fits.FINE_CODES, delays_s, next_s, clock_s):
         raw[f"v(qnext{code})"] = np.where(time > 0.3e-9 + delay + after, vdd, 0.0)
         raw[f"v(qck{code})"] = np.where(time > 0.3e-9 + delay + clock, vdd, 0.0)
+        raw[f"v(uout{code})"] = raw[f"v(qout{code})"]
+        raw[f"v(unext{code})"] = np.where(time > 0.3e-9 + delay + 250e-12 + (after - 250e-12) / 2, vdd, 0.0)
     return raw
 
 
@@ -211,7 +213,8 @@ def test_fine_tables_of_the_tap_loads():
     after = [250e-12 + 1e-12 * code for code in fits.FINE_CODES]
     clock = [150e-12 + 3e-12 * code for code in fits.FINE_CODES]
     result = fits.fine_result(fine_raw(delays, next_s=after, clock_s=clock), 1.2)
-    assert result["dcdl_q_drive_fine_s"][10] == pytest.approx(10e-12, abs=1.5e-12)
+    assert result["dcdl_q_drive_fine_s"][0][10] == pytest.approx(10e-12, abs=1.5e-12)
+    assert result["dcdl_q_drive_fine_s"][1][10] == pytest.approx(5e-12, abs=1.5e-12)
     assert result["tap_clkbuf_fine_s"][10] == pytest.approx(30e-12, abs=1.5e-12)
     assert result["tap_clkbuf_fine_s"][0] == pytest.approx(0, abs=1e-15)
     raw = fine_raw(delays)
@@ -271,7 +274,7 @@ def test_path_deck_times_its_last_edge():
 def test_path_deck_with_a_missing_edge_fails():
     raw = path_raw()
     time = raw["time"]
-    raw["v(clk_o)"] = np.where(time < 5e-9, raw["v(clk_o)"], 0.0)
+    raw["v(clk_o)"] = np.where(time < 4e-9, raw["v(clk_o)"], 0.0)
     with pytest.raises(SimulationError):
         fits.path_result(raw, 1.2, SOURCES_S)
     raw = path_raw()

@@ -265,13 +265,17 @@ def test_segments_take_their_places_in_stage_two(plant):
     placed.segment, placed.clkbuf = plant.segment, plant.clkbuf
     placed.tap_clkbuf = plant.clkbuf
     placed.first_segment_s, placed.last_segment_s = -12e-12, 15e-12
-    placed.drive_fine_s = np.arange(16) * 1e-12
+    placed.drive_fine_s = np.array([np.arange(16) * 2e-12, np.arange(16) * 1e-12])
     placed.tap_clkbuf_fine_s = np.arange(16) * 3e-12
     a, b, c, d = placed.segment_delays([21, 40, 24, 56], 1.2, 27)
     assert a == pytest.approx(plant.segment.delay(21, 1.2, 27) - 12e-12)
     assert b == pytest.approx(plant.segment.delay(40, 1.2, 27) + 5e-12)
     assert c == pytest.approx(plant.segment.delay(24, 1.2, 27) + 8e-12)
     assert d == pytest.approx(plant.segment.delay(56, 1.2, 27) + 8e-12 + 15e-12)
+
+    # a segment at coarse 0 takes the other drive table
+    _, b, _, _ = placed.segment_delays([21, 9, 24, 56], 1.2, 27)
+    assert b == pytest.approx(plant.segment.delay(9, 1.2, 27) + 10e-12)
     assert placed.tap_clock_s(24, 1.2, 27) == pytest.approx(plant.clkbuf.at(1.2, 27) + 24e-12)
     assert placed.tap_clock_s(9, 1.2, 27) - placed.tap_clock_s(5, 1.2, 27) == pytest.approx(12e-12)
 
