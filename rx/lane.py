@@ -43,6 +43,7 @@ class Codes:
     trim_pd1: int = 0
     n1: int = 0
     falling: bool = False
+    crossing: int = 0
     dcdl: int = 0
     segments: tuple = (0, 0, 0, 0)
     gate_count: int = 0
@@ -174,8 +175,10 @@ def field_value(value, low, width, signed=False):
 def codes_from_registers(registers):
     """Lane codes of DQ 0 from the register values, as rx_top drives its pins.
 
-    N1 is one more than the crossing count from the line floor, because the
-    crossing N1 = 1 lies below the floor at every corner. The segments follow
+    N1 comes from the trained slip, because the deserialiser drops 8 - N1
+    bits, and must agree with the lock polarity. The crossing count from the
+    line floor does not give N1, since the floor lies between 1 and 2 UI at
+    tt and beyond 2 UI at ss. The segments follow
     rx_loop: a and c at base plus split, b and d at base less split, the first
     turn of a to c one step up, and d at its own level from the base.
     """
@@ -189,13 +192,15 @@ def codes_from_registers(registers):
     if registers["CAL_FAIL"] & LANE_CAL_FAIL:
         raise SimulationError(f"CAL_FAIL reads {registers['CAL_FAIL']:#x}: a slicer of DQ 0 or PD1 is beyond trim reach")
 
-    n1 = field_value(status, 8, 3) + 1
+    slip = field_value(registers["SLIP"], 0, 4)
+    n1 = 8 - slip
     falling = bool(field_value(status, 11, 1))
     if n1 not in LANE_N1:
-        raise SimulationError(f"the logic locked at N1 = {n1}, and the lane deck frames N1 of 2 to 4 only")
+        raise SimulationError(f"the logic trained slip {slip}, which is N1 = {n1}, and the lane deck frames "
+                              f"N1 of 2 to 4 only")
     if falling != (n1 % 2 == 1):
-        raise SimulationError(f"the logic locked at N1 = {n1} on a {'falling' if falling else 'rising'} "
-                              f"crossing, where even N1 is a rising crossing and odd N1 a falling one")
+        raise SimulationError(f"the logic locked on a {'falling' if falling else 'rising'} crossing with slip "
+                              f"{slip} (N1 = {n1}), where even N1 is a rising crossing and odd N1 a falling one")
 
     stage1 = registers["STAGE1"]
     dcdl = 16 * field_value(stage1, 16, 5) + field_value(stage1, 24, 4)
@@ -210,9 +215,6 @@ def codes_from_registers(registers):
     segments = [base + split + (turn > 0), base - split + (turn > 1), base + split + (turn > 2), base - split + last]
     segments = tuple(min(max(code, 0), 63) for code in segments)
 
-    slip = field_value(registers["SLIP"], 0, 4)
-    if slip != 8 - n1:
-        raise SimulationError(f"the logic trained slip {slip} at N1 = {n1}, where the deserialiser drops 8 - N1 bits")
     return {
         "vref_select": field_value(registers["VREF"], 0, 6),
         "trim_even": field_value(registers["TRIM_DQ"], 0, 6, signed=True),
@@ -220,6 +222,7 @@ def codes_from_registers(registers):
         "trim_pd1": field_value(registers["TRIM_PD1"], 0, 6, signed=True),
         "n1": n1,
         "falling": falling,
+        "crossing": field_value(status, 8, 3),
         "dcdl": dcdl,
         "segments": segments,
         "gate_count": field_value(registers["SLIP"], 16, 4),
@@ -626,7 +629,8 @@ def trained_codes(corner, fit, fit_path, folder):
                f"({cycles / 100:.1f} us), read from the registers")
     for name in ("vref_select", "trim_even", "trim_odd", "trim_pd1", "dcdl", "segments", "gate_count", "slip"):
         codes.how[name] = trained
-    codes.how["n1"] = f"{trained}: STATUS crossing count from the line floor plus one, and its polarity"
+    codes.how["n1"] = f"{trained}: 8 less the slip, with the polarity of STATUS"
+    codes.how["crossing"] = f"{trained}: STATUS crossing count from the line floor"
     codes.how["vref_v"] = f"operating point of the ladder at tap {codes.vref_select} (reference/)"
     ranges = [[limit / fit.values["preamp_gain"] * 1e3 for limit in fit.values[f"slicer_{phase}_offset_range_v"]]
               for phase in ("even", "odd")]
@@ -681,7 +685,8 @@ def main():
     figures.update({f"cpu_s_{phase}": seconds for phase, seconds in cpu.items()})
     figures["cpu_s_script"] = process_time()
     figures.update({f"lane_{key}": value for key, value in statistics.items()})
-    figures.update({"n1": codes.n1, "falling": int(codes.falling), "training_cycles": cycles,
+    figures.update({"n1": codes.n1, "falling": int(codes.falling), "lock_crossing": codes.crossing,
+                    "training_cycles": cycles,
                     "dcdl_code": codes.dcdl, "vref_code": codes.vref_select, "slip": codes.slip,
                     "gate_count": codes.gate_count, "trim_even": codes.trim_even, "trim_odd": codes.trim_odd,
                     "trim_pd1": codes.trim_pd1})

@@ -32,7 +32,7 @@ def registers(**changes):
 def test_trained_registers_known_answer():
     found = codes_from_registers(TRAINED)
     assert found == {"vref_select": 24, "trim_even": 0, "trim_odd": 1, "trim_pd1": 0, "n1": 3, "falling": True,
-                     "dcdl": 144, "segments": (24, 21, 23, 21), "gate_count": 10, "slip": 5}
+                     "crossing": 2, "dcdl": 144, "segments": (24, 21, 23, 21), "gate_count": 10, "slip": 5}
 
 
 def test_segments_with_negative_split_full_turn_and_low_d():
@@ -49,11 +49,13 @@ def test_signed_trims_of_dq0_and_pd1():
     assert (found["trim_even"], found["trim_odd"], found["trim_pd1"]) == (-32, 31, -2)
 
 
-def test_rising_lock_at_n1_of_two_and_four():
-    rising_one = registers(STATUS=(0x600A02 & ~(0xF << 8)) | (1 << 8), SLIP=0xA0006)
-    assert codes_from_registers(rising_one)["n1"] == 2
-    rising_three = registers(STATUS=(0x600A02 & ~(0xF << 8)) | (3 << 8), SLIP=0xA0004)
-    assert codes_from_registers(rising_three)["n1"] == 4
+def test_n1_from_the_slip_whatever_the_crossing_count():
+    rising = 0x600A02 & ~(1 << 11)
+    assert codes_from_registers(registers(STATUS=rising, SLIP=0xA0006))["n1"] == 2
+    assert codes_from_registers(registers(STATUS=rising, SLIP=0xA0004))["n1"] == 4
+    # the first crossing above the floor at ss, falling, slip 5
+    first = codes_from_registers(registers(STATUS=(0x600A02 & ~(7 << 8)) | (1 << 8)))
+    assert (first["n1"], first["crossing"], first["falling"]) == (3, 1, True)
 
 
 @pytest.mark.parametrize("changes, words", [
@@ -61,8 +63,9 @@ def test_rising_lock_at_n1_of_two_and_four():
     ({"STATUS": 0x600A82}, "busy"),
     ({"STATUS": 0x600A02 | (1 << 14)}, "carry"),
     ({"STATUS": 0x600202}, "rising"),
-    ({"STATUS": (0x600A02 & ~(0xF << 8)) | (0xC << 8), "SLIP": 0xA0003}, "N1 = 5"),
+    ({"SLIP": 0xA0003}, "N1 = 5"),
     ({"SLIP": 0xA0006}, "slip 6"),
+    ({"SLIP": 0xA0007, "STATUS": 0x600202}, "N1 = 1"),
     ({"CAL_FAIL": 1 << 16}, "CAL_FAIL"),
     ({"STAGE1": 0x80090091}, "position"),
 ])
