@@ -61,15 +61,18 @@ complement on ``te5`` to ``te0`` and ``to5`` to ``to0``.
      - SLIP [3:0]
      - rx_deser2 ``slip3`` to ``slip0``
    * - N1, polarity
-     - STATUS [10:8] + 1, [11]
+     - 8 - SLIP [3:0], STATUS [11]
      - none, printed
 
-N1 is the crossing count from the line floor plus one, because N1 = 1 lies
-below the floor of the line. The lane exits non-zero when the training file
-or the cocotb results are missing or unreadable, a register is missing, the
-status is not done, a carry is pending, CAL_FAIL flags DQ 0 or PD1, N1 lies
-outside 2 to 4, the polarity disagrees with N1 (odd N1 is a falling
-crossing), the slip is not 8 - N1, or a code differs from the pins.
+N1 is taken from the trained slip, because the deserialiser drops 8 - N1
+bits. The crossing count in STATUS [10:8] counts from the line floor, which
+lies between 1 and 2 UI after the strobe crossing at tt and beyond 2 UI at
+ss, so it gives N1 only with the floor known. At N1 = 3 the count was 2 at tt
+and 1 at ss. The lane exits non-zero when the training file or the cocotb
+results are missing or unreadable, a register is missing, the status is not
+done, a carry is pending, CAL_FAIL flags DQ 0 or PD1, N1 lies outside 2 to
+4, the polarity disagrees with N1 (odd N1 is a falling crossing), or a code
+differs from the pins.
 
 The slicer's sampling instant after its clock edge, which places the
 transistor sampling instants, is the mean of both slicers in the fits'
