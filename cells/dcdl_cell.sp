@@ -52,11 +52,15 @@ cwr    rout   vss   0.5f
 * Transmission gate onto an accumulation-mode PMOS capacitor. The capacitor's
 * n-well is tied to vss so that its value stays flat over the whole swing, and
 * the full-swing gate keeps the added delay in step with the coarse gates.
-.subckt dcdl_fine node en vdd vss wc=0.16u
+.subckt dcdl_fine node en vdd vss wc=0.16u lc=0.5u
 xinv   enb    en    vdd  vss  dcdl_inv   wn=0.15u  wp=0.22u
-xmsn   node   en    cap  vss  sg13_lv_nmos  w=0.15u  l=0.13u
-xmsp   node   enb   cap  vdd  sg13_lv_pmos  w=0.15u  l=0.13u
-xmc    vss    cap   vss  vss  sg13_lv_pmos  w={wc}    l=0.5u
+xmsn   node   en    cap  vss  sg13_lv_nmos  w=0.15u   l=0.13u
+xmsp   node   enb   cap  vdd  sg13_lv_pmos  w=0.15u   l=0.13u
+xmc    vss    cap   vss  vss  sg13_lv_pmos  w={wc}    l={lc}
+
+* The hold device keeps cap at vss while the load is off. A floating cap has
+* only leakage to set it, and the operating point then fails at ss and -40 C.
+xmh    cap    enb   vss  vss  sg13_lv_nmos  w=0.15u   l=0.13u
 .ends dcdl_fine
 
 * -----------------------------------------------------------------------------
@@ -68,28 +72,30 @@ xmc    vss    cap   vss  vss  sg13_lv_pmos  w={wc}    l=0.5u
 * the larger capacitor for the same step. The fine range falls about 3%
 * further behind the coarse step at ss than at tt and ff, so the loads are
 * sized for a range of about 95% of the step at tt, which keeps the coarse
-* boundary step above 0 at tt and ff and below 15 ps at ss.
+* boundary step above 0 at tt and ff and below 15 ps at ss. The hold device
+* adds a fixed junction to every load, so the capacitors on ret are shortened
+* and those on mid narrowed to keep each load's step.
 .subckt dcdl_tail ret out fine14 fine13 fine12 fine11 fine10 fine9 fine8
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vdd vss
 
 xinv1  mid    ret   vdd  vss  dcdl_inv   wn=0.6u   wp=0.9u
 xinv2  out    mid   vdd  vss  dcdl_inv   wn=2u     wp=3u
 
-xf0    ret    fine0   vdd  vss  dcdl_fine  wc=0.113u
-xf1    mid    fine1   vdd  vss  dcdl_fine  wc=0.265u
-xf2    ret    fine2   vdd  vss  dcdl_fine  wc=0.113u
-xf3    mid    fine3   vdd  vss  dcdl_fine  wc=0.265u
-xf4    ret    fine4   vdd  vss  dcdl_fine  wc=0.113u
-xf5    mid    fine5   vdd  vss  dcdl_fine  wc=0.265u
-xf6    ret    fine6   vdd  vss  dcdl_fine  wc=0.113u
-xf7    mid    fine7   vdd  vss  dcdl_fine  wc=0.265u
-xf8    ret    fine8   vdd  vss  dcdl_fine  wc=0.113u
-xf9    mid    fine9   vdd  vss  dcdl_fine  wc=0.265u
-xf10   ret    fine10  vdd  vss  dcdl_fine  wc=0.113u
-xf11   mid    fine11  vdd  vss  dcdl_fine  wc=0.265u
-xf12   ret    fine12  vdd  vss  dcdl_fine  wc=0.113u
-xf13   mid    fine13  vdd  vss  dcdl_fine  wc=0.265u
-xf14   ret    fine14  vdd  vss  dcdl_fine  wc=0.113u
+xf0    ret    fine0   vdd  vss  dcdl_fine  wc=0.113u  lc=0.19u
+xf1    mid    fine1   vdd  vss  dcdl_fine  wc=0.227u  lc=0.5u
+xf2    ret    fine2   vdd  vss  dcdl_fine  wc=0.113u  lc=0.19u
+xf3    mid    fine3   vdd  vss  dcdl_fine  wc=0.227u  lc=0.5u
+xf4    ret    fine4   vdd  vss  dcdl_fine  wc=0.113u  lc=0.19u
+xf5    mid    fine5   vdd  vss  dcdl_fine  wc=0.227u  lc=0.5u
+xf6    ret    fine6   vdd  vss  dcdl_fine  wc=0.113u  lc=0.19u
+xf7    mid    fine7   vdd  vss  dcdl_fine  wc=0.227u  lc=0.5u
+xf8    ret    fine8   vdd  vss  dcdl_fine  wc=0.113u  lc=0.19u
+xf9    mid    fine9   vdd  vss  dcdl_fine  wc=0.227u  lc=0.5u
+xf10   ret    fine10  vdd  vss  dcdl_fine  wc=0.113u  lc=0.19u
+xf11   mid    fine11  vdd  vss  dcdl_fine  wc=0.227u  lc=0.5u
+xf12   ret    fine12  vdd  vss  dcdl_fine  wc=0.113u  lc=0.19u
+xf13   mid    fine13  vdd  vss  dcdl_fine  wc=0.227u  lc=0.5u
+xf14   ret    fine14  vdd  vss  dcdl_fine  wc=0.113u  lc=0.19u
 
 * estimated wire load
 cwr    ret    vss   1f
