@@ -40,6 +40,11 @@ SETTLE_GATES = 2
 # the delay must rise by at least this part of the estimate over the codes
 LEAST_RISE = 0.5
 
+# At -40 C a NAND stack node with both inputs low leaks less than the default
+# pivtol of 1e-13 S, and Sparse then reorders with fill-in at each step. That
+# made the deck seven times slower at ss_cold, so smaller pivots are accepted.
+PIVOT_OPTION = ".option pivtol=1e-20"
+
 
 # -----------------------------------------------------------------------------
 # Codes to measure
@@ -271,6 +276,8 @@ def line_deck(corner, title, strobe, sources, stop_s, probes):
         f".include {corner.netlist}",
         f".include {stdcells}",
         "vdd vdd 0 {vdd}",
+        "",
+        PIVOT_OPTION,
         "",
         "* strobe through the gate's output AND, as in the lane",
         deck.pwl_source("vstb", "stb", strobe),

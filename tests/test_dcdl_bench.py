@@ -2,11 +2,13 @@
 # test_dcdl_bench.py           Delay-line bench measurements
 # =============================================================================
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from rx import dcdl_bench as bench
-from rx.spice import SimulationError
+from rx.spice import Corner, SimulationError
 
 PERIOD = 1.25e-9
 VDD = 1.2
@@ -220,3 +222,12 @@ def test_probe_timing_fails_on_a_missing_edge():
     waves = {name: np.zeros_like(time) for name in forward + returning + ["v(edge)"]}
     with pytest.raises(SimulationError):
         bench.probe_timing(time, waves, VDD, 1.55e-9, 2.175e-9)
+
+
+def test_deck_accepts_small_pivots():
+    corner = Corner(name="ss_cold", vdd=1.14, temp=-40, vddq=0.57, gbps=1.6,
+                    header=Path("header.spice"), netlist=Path("cells.spice"), folder=Path("."))
+    lines = bench.line_deck(corner, "title", [(0.0, 0.0)], "", 1e-9, ["v(in)"]).splitlines()
+    assert lines[0] == "title"
+    assert lines.index(bench.PIVOT_OPTION) < lines.index(".control")
+    assert bench.PIVOT_OPTION == ".option pivtol=1e-20"
