@@ -80,10 +80,26 @@ def plain(value):
     return float(value)
 
 
-def conditions():
+def conditions(corner=None):
+    """Nominal, a supply point ("low") and a temperature point ("hot").
+
+    At a corner away from 1.2 V the supply point is the corner's own supply,
+    and at a corner away from 27 C the temperature point is the corner's own
+    supply and temperature, so the drift is exact at the corner. Delays moved
+    from 1.2 V 27 C to 1.14 V 105 C by separate supply and temperature
+    coefficients read 2% long at ss.
+    """
+    low_v, hot_v, hot_t = LOW_V, NOMINAL_V, HOT_T
+    if corner is not None:
+        if abs(corner.vdd - NOMINAL_V) > 1e-9:
+            low_v = hot_v = corner.vdd
+        if abs(corner.temp - NOMINAL_T) > 1e-9:
+            hot_t = corner.temp
+        else:
+            hot_v = NOMINAL_V
     return [Condition("nominal", NOMINAL_V, NOMINAL_T),
-            Condition("low", LOW_V, NOMINAL_T),
-            Condition("hot", NOMINAL_V, HOT_T)]
+            Condition("low", low_v, NOMINAL_T),
+            Condition("hot", hot_v, hot_t)]
 
 
 # -----------------------------------------------------------------------------
@@ -944,14 +960,22 @@ def sampler_result(raw, corner, vdd, plan, path="sampler.raw", fit=True):
 # Drift
 # -----------------------------------------------------------------------------
 
-def drift(nominal, low, hot):
-    """alpha_V and alpha_T of D = D_0 (1 + alpha_V (V - V_0) + alpha_T (T - T_0))."""
+def drift(nominal, low, hot, points=None):
+    """alpha_V and alpha_T of D = D_0 (1 + alpha_V (V - V_0) + alpha_T (T - T_0)).
+
+    The model meets the delays at both drift points exactly, which are the
+    conditions of conditions() when points is None.
+    """
     nominal, low, hot = (np.asarray(value, dtype=float) for value in (nominal, low, hot))
     if np.any(nominal <= 0):
         raise SimulationError("a nominal delay is not positive")
-    alpha_v = (low / nominal - 1) / (LOW_V - NOMINAL_V)
-    alpha_t = (hot / nominal - 1) / (HOT_T - NOMINAL_T)
-    return alpha_v, alpha_t
+    points = points if points is not None else conditions()[1:]
+    matrix = np.array([[point.vdd - NOMINAL_V, point.temp - NOMINAL_T] for point in points])
+    if abs(np.linalg.det(matrix)) < 1e-9:
+        raise SimulationError("the drift points do not separate supply from temperature")
+    ratios = np.stack([low / nominal - 1, hot / nominal - 1])
+    solved = np.linalg.solve(matrix, ratios.reshape(2, -1)).reshape((2,) + nominal.shape)
+    return solved[0], solved[1]
 
 
 # -----------------------------------------------------------------------------
@@ -984,7 +1008,8 @@ def fit_corner(corner, folder, process=""):
     slowness = SLOWNESS.get(corner.name, max(SLOWNESS.values()))
     by_condition = {}
 
-    for condition in conditions():
+    points = conditions(corner)
+    for condition in points:
         work = folder / condition.name
         tag = condition.name
 
@@ -1012,7 +1037,7 @@ def fit_corner(corner, folder, process=""):
     path = path_result(load_raw(work / "path.raw"), NOMINAL_V, path_rises(path_stream(corner)), work / "path.raw")
     for key in ("rx_gate_s", "clkbuf_s", "tap_clkbuf_s", "pd2_instant_s", "dcdl_coarse_s", "dcdl_q_coarse_s"):
         deck_name = {"dcdl_coarse_s": "line", "pd2_instant_s": "pd2", "clkbuf_s": "line"}.get(key, "front")
-        alpha_v, alpha_t = drift(nominal[key], low[key], hot[key])
+        alpha_v, alpha_t = drift(nominal[key], low[key], hot[key], points[1:])
         value, source = nominal[key], f"{deck_name}_nominal"
         if key in ("rx_gate_s", "clkbuf_s", "tap_clkbuf_s"):
             value, source = path[key], "path_nominal"
@@ -1080,7 +1105,7 @@ def fit_corner(corner, folder, process=""):
     centre = _transition_offset(coarse, wide)
     samplers = {}
     runs = [(conditions()[0], "nominal", 0, 0), (conditions()[0], "trim", TRIM_PROBE, -TRIM_PROBE)]
-    runs += [(condition, condition.name, 0, 0) for condition in conditions()[1:]]
+    runs += [(condition, condition.name, 0, 0) for condition in points[1:]]
     for condition, tag, trim_even, trim_odd in runs:
         work = folder / condition.name
         span = TRIM_SPAN_S if trim_even else NARROW_SPAN_S
@@ -1114,7 +1139,7 @@ def fit_corner(corner, folder, process=""):
         for phase in ("even", "odd"):
             fit.put(f"slicer_{phase}_instant_range_{tag}_s", samplers[tag][phase]["instant_range_s"],
                     f"sampler_{tag}")
-    alpha_v, alpha_t = drift(*instants)
+    alpha_v, alpha_t = drift(*instants, points[1:])
     fit.put("slicer_instant_s", instants[0], "sampler_nominal")
     fit.put("slicer_instant_alpha_v", float(alpha_v), "sampler_nominal, sampler_low")
     fit.put("slicer_instant_alpha_t", float(alpha_t), "sampler_nominal, sampler_hot")

@@ -10,6 +10,7 @@ import pytest
 
 from rx import channel, fits, model
 from rx.prbs import prbs7
+from rx.spice import Corner
 
 UI_PS = 625
 TAU_PS = 62.5
@@ -136,6 +137,35 @@ def test_drift_fit_recovers_both_coefficients():
     assert swapped_t != pytest.approx(alpha_t)
 
 
+def corner(name, vdd, temp):
+    return Corner(name, vdd, temp, 0.6, 1.6, Path("header"), Path("netlist"), Path("run"))
+
+
+def test_drift_points_move_to_the_corner():
+    assert [(c.vdd, c.temp) for c in fits.conditions(corner("tt", 1.2, 27.0))] == \
+        [(1.2, 27.0), (1.14, 27.0), (1.2, 105.0)]
+    assert [(c.vdd, c.temp) for c in fits.conditions(corner("ss", 1.14, 105.0))][1:] == [(1.14, 27.0), (1.14, 105.0)]
+    assert [(c.vdd, c.temp) for c in fits.conditions(corner("ff", 1.26, -40.0))][1:] == [(1.26, 27.0), (1.26, -40.0)]
+
+
+def test_drift_is_exact_at_a_corner_point():
+    points = fits.conditions(corner("ff", 1.26, -40.0))[1:]
+    nominal = np.array([100e-12, 300e-12])
+    supply = nominal * (1 + np.array([-1.0, -2.0]) * 0.06)
+    cold = nominal * (1 - 0.09 - 0.02)
+    alpha_v, alpha_t = fits.drift(nominal, supply, cold, points)
+    assert alpha_v == pytest.approx([-1.0, -2.0])
+    drift = model.Drift(nominal, alpha_v, alpha_t)
+    assert drift.at(1.26, -40.0) == pytest.approx(cold)
+    assert drift.at(1.26, 27.0) == pytest.approx(supply)
+
+    # the same delays read against the default points give other coefficients
+    other_v, _ = fits.drift(nominal, supply, cold)
+    assert other_v != pytest.approx(alpha_v)
+    with pytest.raises(fits.SimulationError):
+        fits.drift(nominal, supply, cold, [points[0], points[0]])
+
+
 def test_drift_applies_both_terms():
     drift = model.Drift(np.array([100e-12, 200e-12]), np.array([-0.5, -0.5]), np.array([2e-3, 2e-3]))
     assert drift.at(1.14, 105.0) == pytest.approx([100e-12 * (1 + 0.03 + 0.156), 200e-12 * (1 + 0.03 + 0.156)])
@@ -186,7 +216,8 @@ def test_pd2_reads_high_while_the_segments_are_short(plant):
     change = first_change(votes)
     assert votes[0] == 1 and votes[-1] == 0
     lock = 2 * plant.ui_s + plant.pd2_instant.at(1.2, 27)
-    assert 4 * plant.segment.delay(change - 1, 1.2, 27) < lock < 4 * plant.segment.delay(change, 1.2, 27)
+    four = [sum(plant.segment_delays([code] * 4, 1.2, 27)) for code in (change - 1, change)]
+    assert four[0] < lock < four[1]
 
 
 def test_split_moves_both_taps_one_way(plant):
