@@ -278,16 +278,27 @@ def path_rises(stream):
     return stream.bursts[0].dqs_rise_s[:PATH_EDGES]
 
 
+PAD_MARK_V = 0.05
+
+
 def pad_edges(time, differential, sources):
-    """First rising zero crossing of the pad strobe after each source edge and before the next."""
-    rising = crossings_s(time, differential, 0.0, "rise")
+    """Rising zero crossing of the pad strobe after each source edge and before the next.
+
+    An idle strobe has both legs low and its differential wanders about zero,
+    so the first edge of a burst may have no clean zero crossing. An edge is
+    found where the differential rises through PAD_MARK_V and is timed at the
+    last zero crossing before that, or at the mark when there is none.
+    """
+    marks = crossings_s(time, differential, PAD_MARK_V, "rise")
+    zeros = crossings_s(time, differential, 0.0, "rise")
     edges = []
     for index, source in enumerate(sources):
         limit = sources[index + 1] if index + 1 < len(sources) else source + 1e-9
-        inside = rising[(rising > source) & (rising < limit)]
+        inside = marks[(marks > source) & (marks < limit)]
         if not len(inside):
             raise SimulationError(f"the pad strobe does not rise after source edge {index}")
-        edges.append(inside[0])
+        before = zeros[(zeros > source) & (zeros <= inside[0])]
+        edges.append(before[-1] if len(before) else inside[0])
     return np.array(edges)
 
 

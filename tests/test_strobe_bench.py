@@ -111,3 +111,13 @@ def test_code_sets_parse_and_check_their_range():
     for text in ("65", "65:21,22", "65:64", "512:0", "x:1"):
         with pytest.raises(ValueError):
             strobe_bench.parse_codes(text)
+
+
+def test_first_edge_from_an_idle_strobe_is_found():
+    raw = path_raw()
+    time = raw["time"]
+    idle = time < SOURCES_S[0] + 0.3e-9
+    raw["v(pad_dqs_c)"] = np.where(idle, raw["v(pad_dqs_t)"] - 0.01, raw["v(pad_dqs_c)"])
+    times = strobe_bench.node_times(raw, SOURCES_S, VDD)
+    assert times["pad"][1:] - np.array(SOURCES_S[1:]) == pytest.approx([430e-12] * 4, abs=1.5e-12)
+    assert SOURCES_S[0] < times["pad"][0] < SOURCES_S[0] + 0.6e-9
