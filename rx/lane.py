@@ -16,7 +16,7 @@ from rx import deck, measure
 from rx.fits import (NARROW_COUNT, NARROW_SPAN_S, NOMINAL_T, NOMINAL_V, WIDE_CENTRE_S, WIDE_COUNT, WIDE_SPAN_S,
                      Condition, fit_corner, load_raw, sampler_deck, sampler_result, vernier_plan)
 from rx.fits import run as run_block
-from rx.model import Codes as ModelCodes, Plant, channel_network
+from rx.model import Plant, channel_network
 from rx.plots import plot_eye
 from rx.rawfile import read_raw
 from rx.vcd import bus_values, read_vcd
@@ -583,11 +583,9 @@ def width_error_pct(model_ps, transistor_ps):
 
 def model_instants(plant, codes, vdd, temp):
     """The model's sampling instants from the eye centre at the lane's codes, (even, odd)."""
-    edge = plant.dqs_edge_s(ModelCodes(dcdl=codes.dcdl), vdd, temp)
-    a, b, c, _ = (plant.segment.delay(code, vdd, temp) for code in codes.segments)
-    buffered = plant.clkbuf.at(vdd, temp) + plant.instant.at(vdd, temp)
     centre, _ = plant.eye(codes.vref_select)
-    return tuple(plant.wrap(instant - centre) for instant in (edge + a + buffered, edge + a + b + c + buffered))
+    instants = plant.tap_instants(codes.dcdl, list(codes.segments), vdd, temp)
+    return tuple(plant.wrap(instant - centre) for instant in instants)
 
 
 def headroom_ps(line, code, vdd, temp):

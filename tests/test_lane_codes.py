@@ -220,3 +220,13 @@ def test_slicer_instant_from_the_fits_at_nominal_and_its_own_vernier_elsewhere(m
     assert instant == pytest.approx(195e-12) and cpu_s == 4.0
     assert len(plans) == 2 and np.mean(plans[1].offsets_s) == pytest.approx(150e-12)
     assert "1.14 V" in how
+
+
+def test_model_instants_from_the_eye_centre_wrapped():
+    from rx.lane import model_instants
+    ui = 625e-12
+    plant = SimpleNamespace(eye=lambda code: (300e-12, 540e-12),
+                            tap_instants=lambda dcdl, segments, vdd, temp: (3 * ui + 310e-12, 4 * ui + 280e-12),
+                            wrap=lambda time_s: (time_s + ui / 2) % ui - ui / 2)
+    even, odd = model_instants(plant, Codes(vref_select=24, dcdl=144, segments=(24, 21, 23, 21)), 1.2, 27.0)
+    assert (even, odd) == (pytest.approx(10e-12), pytest.approx(-20e-12))
