@@ -70,32 +70,33 @@ xmh    cap    enb   vss  vss  sg13_lv_nmos  w=0.15u   l=0.13u
 * Even loads sit on the return node (rising for a rising output edge), odd
 * loads on the first inverter output (falling). The stronger inverter needs
 * the larger capacitor for the same step. The fine range falls about 3%
-* further behind the coarse step at ss than at tt and ff, so the loads are
-* sized for a range of about 95% of the step at tt, which keeps the coarse
-* boundary step above 0 at tt and ff and below 15 ps at ss. The hold device
-* adds a fixed junction to every load, so the capacitors on ret are shortened
-* and those on mid narrowed to keep each load's step.
+* further behind the coarse step at ss than at tt and ff, and about 5% at ss
+* and -40 C. The loads are sized for a range just under the smallest coarse
+* step at tt, which keeps the coarse boundary step above 0 at tt and ff and
+* below 15 ps at ss, hot or cold. The hold device adds a fixed junction to
+* every load, which the shorter capacitors on ret and the narrower ones on mid
+* allow for.
 .subckt dcdl_tail ret out fine14 fine13 fine12 fine11 fine10 fine9 fine8
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vdd vss
 
 xinv1  mid    ret   vdd  vss  dcdl_inv   wn=0.6u   wp=0.9u
 xinv2  out    mid   vdd  vss  dcdl_inv   wn=2u     wp=3u
 
-xf0    ret    fine0   vdd  vss  dcdl_fine  wc=0.113u  lc=0.19u
+xf0    ret    fine0   vdd  vss  dcdl_fine  wc=0.113u  lc=0.23u
 xf1    mid    fine1   vdd  vss  dcdl_fine  wc=0.227u  lc=0.5u
-xf2    ret    fine2   vdd  vss  dcdl_fine  wc=0.113u  lc=0.19u
+xf2    ret    fine2   vdd  vss  dcdl_fine  wc=0.113u  lc=0.23u
 xf3    mid    fine3   vdd  vss  dcdl_fine  wc=0.227u  lc=0.5u
-xf4    ret    fine4   vdd  vss  dcdl_fine  wc=0.113u  lc=0.19u
+xf4    ret    fine4   vdd  vss  dcdl_fine  wc=0.113u  lc=0.23u
 xf5    mid    fine5   vdd  vss  dcdl_fine  wc=0.227u  lc=0.5u
-xf6    ret    fine6   vdd  vss  dcdl_fine  wc=0.113u  lc=0.19u
+xf6    ret    fine6   vdd  vss  dcdl_fine  wc=0.113u  lc=0.23u
 xf7    mid    fine7   vdd  vss  dcdl_fine  wc=0.227u  lc=0.5u
-xf8    ret    fine8   vdd  vss  dcdl_fine  wc=0.113u  lc=0.19u
+xf8    ret    fine8   vdd  vss  dcdl_fine  wc=0.113u  lc=0.23u
 xf9    mid    fine9   vdd  vss  dcdl_fine  wc=0.227u  lc=0.5u
-xf10   ret    fine10  vdd  vss  dcdl_fine  wc=0.113u  lc=0.19u
+xf10   ret    fine10  vdd  vss  dcdl_fine  wc=0.113u  lc=0.23u
 xf11   mid    fine11  vdd  vss  dcdl_fine  wc=0.227u  lc=0.5u
-xf12   ret    fine12  vdd  vss  dcdl_fine  wc=0.113u  lc=0.19u
+xf12   ret    fine12  vdd  vss  dcdl_fine  wc=0.113u  lc=0.23u
 xf13   mid    fine13  vdd  vss  dcdl_fine  wc=0.227u  lc=0.5u
-xf14   ret    fine14  vdd  vss  dcdl_fine  wc=0.113u  lc=0.19u
+xf14   ret    fine14  vdd  vss  dcdl_fine  wc=0.113u  lc=0.23u
 
 * estimated wire load
 cwr    ret    vss   1f
