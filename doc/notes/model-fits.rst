@@ -23,9 +23,15 @@ pole, and the slicer averages the preamp output over its aperture. The
 peak-distortion eye, the statistical eye and the PD decisions follow the
 equations of the plan. Each block delay drifts as
 D = D_0 (1 + alpha_V (V - 1.2 V) + alpha_T (T - 27 C)), with D_0 and both
-coefficients fitted at the corner's process from runs at 1.2 V 27 C,
-1.14 V 27 C and 1.2 V 105 C. A line's code adds its fine table to its coarse
-table and takes the drift of its coarse cell.
+coefficients fitted at the corner's process from runs at 1.2 V 27 C and two
+drift points. At tt these are 1.14 V 27 C and 1.2 V 105 C. At a corner of
+another supply or temperature they are the corner's supply at 27 C and the
+corner's own supply and temperature (1.14 V 27 C and 1.14 V 105 C at ss,
+1.26 V 27 C and 1.26 V -40 C at ff), so the model meets the corner exactly.
+A line's code adds its fine table to its coarse table and takes the drift of
+its coarse cell. The strobe path terms that depend on the place of a segment
+and on the fine code of a tap are described in
+doc/notes/model-strobe-path.rst.
 
 2. Interface for testbenches
 ----------------------------
@@ -79,19 +85,26 @@ when an edge it measures is missing or a table does not rise with its code.
    * - Deck
      - Conditions
      - Figures
+   * - path
+     - nominal
+     - the lane's strobe path from the DRAM driver to clk_e, clk_o, clk_pd1
+       and tap d with every lane load: receiver and gate, dcdl at 4/15,
+       PD1 buffer, tap buffer, segments a to d in their places
    * - front
      - all three
-     - pad-to-gate delay of dqs_rx and dqs_gate, dcdl_q delay at coarse 0
-       to 3, each segment driven and loaded by segments
+     - drift of the receiver and gate, dcdl_q delay at coarse 0 to 3 with
+       each segment driven and loaded by segments, drift of a tap buffer
    * - line
      - all three
-     - dcdl coarse table from one pass through all 32 cells, clkbuf delay
+     - dcdl coarse table from one pass through all 32 cells, drift of the
+       PD1 buffer
    * - pd2
      - all three
      - PD2 decision instant t_p2 by bisection to 0.6 ps
    * - fine
      - nominal
-     - fine tables of dcdl and dcdl_q from static codes 0, 5, 10 and 15
+     - fine tables of dcdl and dcdl_q from static codes 0, 5, 10 and 15, and
+       the tap buffer and next segment (at coarse 0 and 1) behind each code
    * - check
      - nominal
      - dcdl at code 4/15 and dcdl_q at code 1/15, run directly
@@ -120,7 +133,8 @@ the clock buffer's drift.
 4. Figures
 ----------
 
-The table below gives the fitted figures at the three corners. They come from
+The table below gives the fitted figures at the three corners before the
+path deck and the corner drift points were added. They come from
 ``python -m rx.model`` run by ``signoff sim`` at each corner on the schematic
 netlist of the cells as they stand with this note (model). The fit files are
 tests/cases/model_fit_tt.json, model_fit_ss.json and model_fit_ff.json.
