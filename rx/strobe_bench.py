@@ -5,16 +5,16 @@
 import argparse
 import json
 import sys
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
 
 from rx import deck
-from rx.fits import Fit, fit_corner, follow, pad_edges, run
+from rx.fits import SLOWNESS, Fit, fit_corner, follow, pad_edges, run
 from rx.lane import header, pads, strobe_front, supplies
 from rx.measure import crossings_s
-from rx.model import EDGE_S as MODEL_EDGE_S
+from rx.model import EDGE_S as MODEL_EDGE_S, Plant, channel_network
 from rx.rawfile import RawFileError, read_raw
 from rx.spice import SimulationError, corner_from_environment
 from rx.stimulus import build_stream
@@ -287,9 +287,6 @@ def run_codes(corner, codes, folder, slowness):
 
 
 def main():
-    from rx.fits import SLOWNESS
-    from rx.model import Plant, channel_network
-
     parser = argparse.ArgumentParser(description="Strobe path node times on transistors against the model")
     parser.add_argument("--codes", nargs="+", default=DEFAULT_CODES,
                         help="code sets as dcdl:segment or dcdl:a,b,c,d")
