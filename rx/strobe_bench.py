@@ -261,6 +261,19 @@ def compare(bench, model):
     return rows
 
 
+def check_moves(results):
+    """Fail unless every stepped code moved its stage the same way, over (codes, delays) pairs."""
+    places = [("line", lambda codes: codes.dcdl)]
+    places += [(f"segment_{name}", lambda codes, index=index: codes.segments[index])
+               for index, name in enumerate("abcd")]
+    for stage, code_of in places:
+        for first, first_delays in results:
+            for second, second_delays in results:
+                if code_of(first) < code_of(second) and not first_delays[stage] < second_delays[stage]:
+                    raise SimulationError(f"{stage} does not lengthen from code {code_of(first)} to "
+                                          f"{code_of(second)}")
+
+
 # -----------------------------------------------------------------------------
 # Command
 # -----------------------------------------------------------------------------
@@ -311,6 +324,7 @@ def main():
         plant = Plant(fit, gbps=corner.gbps, vddq=corner.vddq, network=channel_network(str(folder / "channel")))
 
     report = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "code_sets": []}
+    results = []
     for codes in code_sets:
         delays, spreads, cpu_s = run_codes(corner, codes, folder, slowness)
         entry = {"codes": asdict(codes), "bench_s": delays, "spread_s": spreads, "cpu_s": cpu_s}
@@ -328,7 +342,9 @@ def main():
             for name, value in delays.items():
                 print(f"{name:<22}{value * 1e12:>10.1f}")
         report["code_sets"].append(entry)
+        results.append((codes, delays))
     (folder / "strobe.json").write_text(json.dumps(report, indent=1))
+    check_moves(results)
     return 0
 
 

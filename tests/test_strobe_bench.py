@@ -121,3 +121,16 @@ def test_first_edge_from_an_idle_strobe_is_found():
     times = strobe_bench.node_times(raw, SOURCES_S, VDD)
     assert times["pad"][1:] - np.array(SOURCES_S[1:]) == pytest.approx([430e-12] * 4, abs=1.5e-12)
     assert SOURCES_S[0] < times["pad"][0] < SOURCES_S[0] + 0.6e-9
+
+
+def test_codes_that_do_not_move_their_stage_fail():
+    delays, _ = strobe_bench.stage_delays(strobe_bench.node_times(path_raw(), SOURCES_S, VDD))
+    longer = dict(delays, line=delays["line"] + 400e-12, segment_b=delays["segment_b"] + 100e-12)
+    low = strobe_bench.parse_codes("65:21")
+    high = strobe_bench.parse_codes("132:21,40,21,21")
+    strobe_bench.check_moves([(low, delays), (high, longer)])
+    strobe_bench.check_moves([(high, longer), (low, delays)])
+    with pytest.raises(SimulationError):
+        strobe_bench.check_moves([(low, longer), (high, delays)])
+    with pytest.raises(SimulationError):
+        strobe_bench.check_moves([(low, delays), (high, dict(longer, segment_b=delays["segment_b"]))])
