@@ -32,7 +32,8 @@ crossing and every logic node at half the supply. Edges are paired by count
 from the first source edge, so a line longer than the strobe period is still
 timed on its own edge. Source edges 2 to 6 are used, and their stage delays
 differ by less than 1 ps. The bench fails when a node has fewer edges than
-its input or an edge comes before its input. The same run fits the model at
+its input or an edge comes before its input, and when a code that is higher
+in one code set than in another does not lengthen its stage. The same run fits the model at
 the corner (rx.fits.fit_corner) on the same netlist, so both sides always
 see one tree state.
 
