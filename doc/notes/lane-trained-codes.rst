@@ -164,9 +164,9 @@ code at the corner's supply and temperature.
      - 189, 29, 1,065 s
 
 The lane is error-free at every corner, at N1 = 3 at tt and ss and N1 = 2 at
-ff. Plant.tap_instants, which adds the tap clock buffers and the places of the
-segments, gives +33.1 and +55.6 ps on the ff run's fit, within 5 ps of the
-transistors. The 2.0 Gb/s point at ss stopped in the fits (the even slicer
+ff. The lane now takes the model instants from Plant.tap_instants, which adds
+the tap clock buffers and the places of the segments. On the ff run's fit it
+gives +33.1 and +55.6 ps, within 5 ps of the transistors. The 2.0 Gb/s point at ss stopped in the fits (the even slicer
 changed twice over the wide vernier) and was not run again.
 
 4. Phase detectors off their transitions
