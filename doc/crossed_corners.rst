@@ -84,6 +84,13 @@ clkbuf, pd2, deser, sampler and offset, and commit 927d201 served dcdl and
 dcdl_q. No bench, cell, script or RTL file that these runs use differs
 between the two commits, and 927d201 holds the cells as committed at 04:25.
 
+The dcdl run at ss_cold was made later, from 09:01 to 09:11 UTC on the tree
+of commit b928063 (run ``build/h4-crossed/dcdl-ss_cold``). Its fine loads hold
+their capacitor nodes at vss while off, and its ret0 capacitors are resized,
+as the note on the delay-line operating point at ss_cold describes. The dcdl
+figures at ff_hot_low and tt_wcs come from the line of 927d201, before that
+change.
+
 3. Results
 ==========
 
@@ -137,16 +144,16 @@ below shows.
 ========================================  =======  ==========  ======  =======
 Figure                                    ss_cold  ff_hot_low  tt_wcs   tt_bcs
 ========================================  =======  ==========  ======  =======
-range, first to last code (ps)                          3,252   3,556
-largest step (ps)                                        8.20    8.33
-smallest step (ps)                                       3.64    2.31
-largest coarse boundary step (ps)                        8.20    5.43
-smallest coarse boundary step (ps)                       3.64    2.31
-delay at the first code (ps)                            220.4   243.5
-delay at the last code (ps)                             3,472   3,799
-largest direct code against the sum (ps)                0.575   0.426
-codes in the table                                        512     512
-result                                      error        pass    pass  not run
+range, first to last code (ps)              4,988       3,252   3,556
+largest step (ps)                           13.61        8.20    8.33
+smallest step (ps)                           7.09        3.64    2.31
+largest coarse boundary step (ps)           13.61        8.20    5.43
+smallest coarse boundary step (ps)           9.74        3.64    2.31
+delay at the first code (ps)                335.1       220.4   243.5
+delay at the last code (ps)                 5,324       3,472   3,799
+largest direct code against the sum (ps)     1.67       0.575   0.426
+codes in the table                            512         512     512
+result                                       pass        pass    pass  not run
 ========================================  =======  ==========  ======  =======
 
 3.4 Delay line, stage 2 segment
@@ -266,15 +273,15 @@ result                                 pass        pass    pass    pass
 =======================
 
 Every bench ran to its end and met its rows and checks at every crossing
-that was run, except the stage 1 delay line at ss_cold.
+that was run.
 
-The dcdl bench gave no figure at ss_cold. The operating point of its first
-deck did not converge (every node at NaN, "timestep too small" after 405 s of
-run time), so the range, fine-step and monotonicity rows are not measured
-there, and ``make crossed`` fails on this run. A node of the line with no DC
-path other than device leakage is the cause, as the note on the delay-line
-operating point at ss_cold describes. The bench met all three rows at
-ff_hot_low.
+On the line of 927d201 the dcdl bench gave no figure at ss_cold, because the
+operating point of its first deck did not converge. The capacitor nodes of
+the fine loads floated while the loads were off. With the nodes held at vss
+the bench ran at ss_cold in 550 s of CPU and met all three rows. Its largest
+step, 13.6 ps at a coarse boundary, is the closest of any dcdl figure to its
+row. At ss_cold the fine range is 92% of the mean coarse step, against 97%
+at tt, so the boundary steps are widest there.
 
 The figures nearest to a row of the specification, or to the strobe period
 that stage 2 must span, are given below.
@@ -284,7 +291,7 @@ Figure                                   Crossing    Value      Limit
 =======================================  ==========  =========  ============
 offset trim range                        ss_cold     65.1 mV    45 mV min
 worst residual offset, nominal run       ff_hot_low  3.21 mV    10 mV max
-dcdl largest step                        ff_hot_low  8.20 ps    15 ps max
+dcdl largest step                        ss_cold     13.6 ps    15 ps max
 dcdl smallest step                       ff_hot_low  3.64 ps    above 0
 dcdl range                               ff_hot_low  3,252 ps   700 ps min
 four dcdl_q segments at code 0           ss_cold     1,036 ps   1,250 ps max
@@ -309,7 +316,8 @@ give the same figures at both.
 ================
 
 dcdl at tt_bcs and dcdl_q at tt_wcs and tt_bcs were not run on the cells of
-commit 927d201. A dcdl run takes 7 to 9 minutes of CPU and a dcdl_q run 10 to
+commit 927d201, and dcdl at ff_hot_low and tt_wcs was not rerun on the line
+of b928063. A dcdl run takes 7 to 9 minutes of CPU and a dcdl_q run 10 to
 18, and the runs had to end by 04:49. Neither bench holds a device of the
 kit's resistor, capacitor or HBT libraries, so both typical crossings
 simulate the netlist of the typical corner. On the line of commit 81d0906,

@@ -60,3 +60,9 @@ ss from one cell to the next. The largest step inside a coarse code at ss is
 ss against 7.9 to 8.5 ps for those on the inverter output. Making the two
 equal would move more of the range onto the inverter output, whose loads
 track the coarse step least well, and widen the boundary step at ss again.
+
+The fine load later gained a hold device on its capacitor node, whose
+junction adds to every load. The capacitors became 0.113 by 0.23 um on ret0
+and 0.227 by 0.5 um on the inverter output, and the smallest boundary step at
+tt fell to 1.37 ps while the largest at ss fell to 10.88 ps. The note on the
+delay-line operating point at ss_cold gives the figures of that cell.

@@ -92,6 +92,10 @@ schematic of the resized cell, with 64 codes measured directly. The largest
 disagreement is at coarse code 1 at ss, and the checks of the odd codes from
 5 to 31 lie within 0.53 ps at every corner.
 
+On the line with hold devices in its fine loads, the largest check
+disagreement at ss rose to 2.43 ps, as the note on the delay-line operating
+point at ss_cold describes.
+
 3. Run time
 -----------
 
