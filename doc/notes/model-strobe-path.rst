@@ -98,35 +98,61 @@ give the model's pad stage from the middle of the ramp.
 4. Results before the change
 ----------------------------
 
-The table below compares the model fitted by the previous rx/fits.py with the
-strobe path bench in the same run (model and schematic, runs
-build/h3-strobe-tt-1 and build/h3-strobe-ss-1 on the tree of e83b0bb). Each
-entry gives bench, model and model less bench in ps. At ss the first bench
-version paired dcdl 132 with the strobe edge before its own, and the line
-and the sums are given with that period (1,250 ps) added back.
+The tables below compare the model fitted by the previous rx/fits.py and
+rx/model.py (as of e83b0bb) with the strobe path bench in the same run
+(model and schematic). The runs are build/h3-strobe-tt-1 and
+build/h3-strobe-ss-1 on the tree of e83b0bb, and build/h3-strobe-ff-old on
+the cells of build/h3-strobe-ff-4, with dcdl_q's fine loads on the inputs of
+cell 0's return gate. At ss the first bench version paired dcdl 132 with the
+strobe edge before its own, so the line and the sums of that column are
+given with the period (1,250 ps) added back. Each entry gives bench, model
+and model less bench in ps.
 
-==================  =====================  =====================  =====================  =====================
-Stage               tt, 65 / 21            tt, 132 / 9 40 24 56   ss, 65 / 21            ss, 132 / 9 40 24 56
-==================  =====================  =====================  =====================  =====================
-pad                 426.1  424.5  -1.6     426.1  424.5  -1.6     427.1  424.5  -2.6     427.2  424.5  -2.7
-dqs_rx and gate     345.5  403.1  +57.6    345.6  403.1  +57.5    446.9  519.3  +72.4    446.9  519.3  +72.4
-line                715.3  693.3  -22.0    1180.7 1161.5 -19.2    1017.5 995.3  -22.2    1683.8 1668.9 -14.9
-segment a           298.1  310.8  +12.8    209.4  221.5  +12.1    416.6  443.0  +26.4    287.1  312.4  +25.3
-segment b           313.5  310.8  -2.7     442.8  430.6  -12.3    442.1  443.0  +0.9     624.8  615.9  -8.9
-segment c           313.5  310.8  -2.7     332.0  325.1  -6.9     442.2  443.0  +0.8     466.5  462.2  -4.3
-segment d           328.0  310.8  -17.2    560.5  548.4  -12.1    464.5  443.0  -21.5    768.9  784.1  +15.2
-clkbuf to clk_e     182.9  130.8  -52.1    198.1  130.8  -67.2    256.7  182.5  -74.2    278.2  182.5  -95.7
-clkbuf to clk_o     180.3  130.8  -49.5    191.2  130.8  -60.4    253.2  182.5  -70.7    268.8  182.5  -86.3
-clkbuf to clk_pd1   138.2  130.8  -7.4     136.8  130.8  -6.0     189.8  182.5  -7.4     188.4  182.5  -5.9
-source to clk_e     1967.9 1962.5 -5.4     2359.9 2341.5 -18.4    2564.8 2564.5 -0.3     3123.1 3107.5 -15.6
-source to clk_o     2592.3 2584.2 -8.1     3127.9 3097.1 -30.8    3445.6 3450.5 +4.9     4205.0 4185.6 -19.4
-four segments       1253.1 1243.4 -9.7     1544.8 1525.6 -19.2    1765.3 1772.0 +6.6     2147.3 2174.5 +27.2
-==================  =====================  =====================  =====================  =====================
+The first table is at dcdl 65 with all four segments at 21.
+
+==================  ======================  ======================  ======================
+Stage               tt                      ss                      ff
+==================  ======================  ======================  ======================
+pad                 426.1  424.5  -1.6      427.1  424.5  -2.6      425.3  424.5  -0.8
+dqs_rx and gate     345.5  403.1  +57.6     446.9  519.3  +72.4     274.2  317.0  +42.8
+line                715.3  693.3  -22.0     1017.5  995.3  -22.2    511.8  490.2  -21.6
+segment a           298.1  310.8  +12.8     416.6  443.0  +26.4     219.4  214.9  -4.5
+segment b           313.5  310.8  -2.7      442.1  443.0  +0.9      217.9  214.9  -3.0
+segment c           313.5  310.8  -2.7      442.2  443.0  +0.8      217.9  214.9  -3.0
+segment d           328.0  310.8  -17.2     464.5  443.0  -21.5     230.3  214.9  -15.4
+clkbuf to clk_e     182.9  130.8  -52.1     256.7  182.5  -74.2     103.9  94.6  -9.3
+clkbuf to clk_o     180.3  130.8  -49.5     253.2  182.5  -70.7     102.0  94.6  -7.4
+clkbuf to clk_pd1   138.2  130.8  -7.4      189.8  182.5  -7.4      100.5  94.6  -5.9
+source to clk_e     1967.9  1962.5  -5.4    2564.8  2564.5  -0.3    1534.6  1541.2  +6.6
+source to clk_o     2592.3  2584.2  -8.1    3445.6  3450.5  +4.9    1968.4  1970.9  +2.5
+four segments       1253.1  1243.4  -9.7    1765.3  1772.0  +6.6    885.4  859.4  -26.0
+==================  ======================  ======================  ======================
+
+The second table is at dcdl 132 with segments a to d at 9, 40, 24 and 56.
+
+==================  ======================  ======================  ======================
+Stage               tt                      ss                      ff
+==================  ======================  ======================  ======================
+pad                 426.1  424.5  -1.6      427.2  424.5  -2.7      425.3  424.5  -0.8
+dqs_rx and gate     345.6  403.1  +57.5     446.9  519.3  +72.4     274.1  317.0  +42.9
+line                1180.7  1161.5  -19.2   1683.8  1668.9  -14.9   845.2  816.2  -29.0
+segment a           209.4  221.5  +12.1     287.1  312.4  +25.3     167.4  160.2  -7.2
+segment b           442.8  430.6  -12.3     624.8  615.9  -8.9      310.0  300.2  -9.8
+segment c           332.0  325.1  -6.9      466.5  462.2  -4.3      233.3  228.2  -5.1
+segment d           560.5  548.4  -12.1     768.9  784.1  +15.2     393.9  383.8  -10.1
+clkbuf to clk_e     198.1  130.8  -67.2     278.2  182.5  -95.7     105.7  94.6  -11.1
+clkbuf to clk_o     191.2  130.8  -60.4     268.8  182.5  -86.3     103.0  94.6  -8.4
+clkbuf to clk_pd1   136.8  130.8  -6.0      188.4  182.5  -5.9      99.7  94.6  -5.1
+source to clk_e     2359.9  2341.5  -18.4   3123.1  3107.5  -15.5   1817.8  1812.6  -5.2
+source to clk_o     3127.9  3097.1  -30.8   4205.0  4185.6  -19.4   2358.4  2341.0  -17.5
+four segments       1544.8  1525.6  -19.2   2147.3  2174.5  +27.2   1104.6  1072.4  -32.2
+==================  ======================  ======================  ======================
 
 Single stages were out by up to 96 ps, but the largest errors had opposite
-signs (the receiver and gate too slow, the tap clock buffers too fast), so
-the sums from the source to clk_e and clk_o were within 31 ps. A ff run with
-the previous fits was not made.
+signs (the receiver and gate too slow, the tap clock buffers too fast at tt
+and ss, the line too fast), so the sums from the source to clk_e and clk_o
+were within 31 ps. With dcdl_q's fine loads moved off its output (ff), the
+tap buffers were 7 to 9 ps fast and the sums within 7 ps at dcdl 65.
 
 5. Cause and fix
 ----------------
@@ -294,7 +320,7 @@ Corner  Fits (s)    Path deck   Fits
 ======  ==========  ==========  ==========
 tt      386         143         198
 ss      422         174         229
-ff      368         110         FF_BEFORE
+ff      368         110         241
 ======  ==========  ==========  ==========
 
 The figures before come from build/h3-strobe-tt-1, build/h3-strobe-ss-1 and
