@@ -33,9 +33,9 @@ from the first source edge, so a line longer than the strobe period is still
 timed on its own edge. Source edges 2 to 6 are used, and their stage delays
 differ by less than 1 ps. The bench fails when a node has fewer edges than
 its input or an edge comes before its input, and when a code that is higher
-in one code set than in another does not lengthen its stage. The same run fits the model at
-the corner (rx.fits.fit_corner) on the same netlist, so both sides always
-see one tree state.
+in one code set than in another does not lengthen its stage. The same run
+fits the model at the corner (rx.fits.fit_corner) on the same netlist, so
+both sides always see one tree state.
 
 The bench was run by ``signoff sim`` at tt, ss and ff with a development
 configuration that adds it as a command bench beside signoff/rx.toml (not
@@ -83,8 +83,9 @@ against the preamp eye centre from the terms in the table below.
      - centre of the peak-distortion eye of the model's preamp pulse
    * - supply and temperature
      - the corner's own, in the transient
-     - every delay fitted at 1.2 V and 27 C and moved by its alpha_V and
-       alpha_T to the corner
+     - every delay fitted at 1.2 V and 27 C and moved to the corner by its
+       alpha_V and alpha_T, now from drift points at the corner's own supply
+       and temperature
    * - step ceiling
      - 20 ps in the lane deck, 5 ps in the training decks
      - 20 ps in the block decks, 10 ps in the path deck
@@ -157,7 +158,7 @@ tap buffers were 7 to 9 ps fast and the sums within 7 ps at dcdl 65.
 5. Cause and fix
 ----------------
 
-Five fit decks did not hold the lane's drive, loads or stimulus.
+The fits differed from the lane in six ways.
 
 - The receiver and gate were timed on the first strobe edge after the
   preamble state at the operating point, with the gate driving a segment
@@ -166,8 +167,8 @@ Five fit decks did not hold the lane's drive, loads or stimulus.
   read 376 ps, the third 355 ps, and the third edge of the lane's own burst
   from an idle strobe 345 ps (build/h3-dev, tree of e83b0bb).
 - The clock buffer was fitted behind dcdl, whose output edge is fast. A tap
-  is the segment's return gate with the fine loads on it, and its slower
-  edge adds 22 ps to the buffer at fine code 0 and about 3.5 ps for each
+  of the dcdl_q of the tt and ss runs is the segment's return gate with the
+  fine loads on it, and its slower edge adds 22 ps to the buffer at fine code 0 and about 3.5 ps for each
   fine load (tt). The model used the same figure for clk_e, clk_o and PD1.
 - Segment a is driven by dcdl and reads 10 ps faster than a segment driven by
   a segment. Segment d drives PD2 instead of a segment and reads 19 ps
