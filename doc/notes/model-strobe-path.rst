@@ -292,6 +292,30 @@ code set the sums are within 12.6 ps. The line reads 6 to 14 ps long, most
 at ff and at the higher code, and segment d at ss (section 7) is the largest
 single error.
 
+The tt run was repeated on the cells of d8739d9, where dcdl_q holds its fine
+loads on the inputs of cell 0's return gate (build/h3-strobe-tt-4, model and
+schematic). The table below gives its figures in the same form.
+
+==================  =====================  =====================
+Stage               dcdl 65 / 21            dcdl 132 / 9 40 24 56
+==================  =====================  =====================
+pad                 426.1  424.5  -1.6     426.1  424.5  -1.6
+dqs_rx and gate     345.5  344.2  -1.3     345.6  344.2  -1.4
+line                715.2  722.4  +7.2     1180.5  1190.9  +10.4
+segment a           302.1  300.2  -1.9     227.3  225.7  -1.6
+segment b           299.7  298.6  -1.1     427.1  423.0  -4.2
+segment c           299.7  298.6  -1.1     319.8  317.4  -2.4
+segment d           316.2  318.1  +1.9     547.4  547.5  +0.0
+clkbuf to clk_e     141.4  141.1  -0.3     143.7  141.9  -1.8
+clkbuf to clk_o     138.9  141.1  +2.2     140.2  141.7  +1.5
+clkbuf to clk_pd1   137.0  137.5  +0.5     135.3  137.5  +2.1
+source to clk_e     1930.4  1932.3  +2.0   2323.2  2327.2  +4.0
+source to clk_o     2527.2  2529.5  +2.3   3066.6  3067.4  +0.8
+four segments       1217.7  1215.5  -2.2   1521.7  1513.6  -8.2
+==================  =====================  =====================
+
+Every stage is within 10.4 ps and the sums to clk_e and clk_o within 4.0 ps.
+
 7. Limits
 ---------
 
@@ -323,6 +347,10 @@ tt      386         143         198
 ss      422         174         229
 ff      368         110         241
 ======  ==========  ==========  ==========
+
+On the cells of d8739d9 the fits took 441 s at tt (build/h3-strobe-tt-4), of
+which 135 s in the path deck and 80 s in the fine deck. That is over the
+five minutes a corner that the model bench allows for its fits.
 
 The figures before come from build/h3-strobe-tt-1, build/h3-strobe-ss-1 and
 build/h3-strobe-ff-old. The path deck with a 20 ps ceiling and three edges
