@@ -43,16 +43,12 @@ class ModelAnalog:
 
     def pd2_level(self, segments, vdd, temp):
         plant = self.plant
-        line = sum(plant.segment.delay(code, vdd, temp) for code in segments)
+        line = sum(plant.segment_delays(segments, vdd, temp))
         lead = 2 * self.ui_s - line + plant.pd2_instant.at(vdd, temp)
         return int(lead % (2 * self.ui_s) < self.ui_s + plant.duty_error_s)
 
     def instants(self, codes, vdd, temp):
-        plant = self.plant
-        edge = plant.dqs_edge_s(ModelCodes(dcdl=codes.stage1), vdd, temp)
-        a, b, c, _ = (plant.segment.delay(code, vdd, temp) for code in codes.segments)
-        buffered = plant.clkbuf.at(vdd, temp) + plant.instant.at(vdd, temp)
-        return edge + a + buffered, edge + a + b + c + buffered
+        return self.plant.tap_instants(codes.stage1, codes.segments, vdd, temp)
 
     def taps(self, error_s):
         """h(t + k UI) for k = -1 (the next bit) up to memory - 2 (older bits)."""
