@@ -146,6 +146,10 @@ and ``build/h6-stream-ss57-trial2``.
   still holds its own step. At tt a then follows at 68.30 us instead of
   68.75 us.
 
+With both changes together the stream ramp at tt also gives 39.4 ps, with
+the same split of +2 (``build/h6-stream-trial4``). With the wider sweep alone
+centring_window_at_line_end still passes (``build/h6-lineend-trial``).
+
 The group step rule meets the stream ramp at tt with only 0.6 ps of margin,
 and it does not move the ss figure, where no carry holds the group. A rule
 that let d move only inside the levels of a to c (tried on top of it,
@@ -160,8 +164,7 @@ today.
 5. Limits
 ---------
 
-The trials were run one case at a time. The wider sweep and the group step
-rule were not run together, the other logic-bench cases were not rerun on
-them, and lint was not run on the trial copies. The stream_dither miss at ss
+The trials were run one case at a time. Only the cases named above were
+run on them, and lint was not run on the trial copies. The stream_dither miss at ss
 (31.1 ps with three segment steps in ``build/final-model-ss``) and the ff
 corner were not traced.
