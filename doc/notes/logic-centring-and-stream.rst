@@ -161,10 +161,54 @@ boundary step is no larger than a fine step would cut b's step at tt from
 to a split step (7.25 against 6.2 ps at tt), which the logic does not know
 today.
 
-5. Limits
+5. Both changes on the full benches
+-----------------------------------
+
+Both changes were run in ``rtl/`` on the tree of 0b37ab5, with
+``window_at_end`` also set when the window reaches the first or last code of
+the sweep, which is the line end only when the sweep is clamped there. The
+full logic bench, the model bench, lint and ``make logic-smoke`` ran on that
+logic. Lint is clean and the smoke test passes. The runs of one change alone
+and the PRBS fault ran on copies of the same tree. The fault fails its case
+as it must (``PRBS_ERRORS 8, injected 36``, ``build/h7-fault/out``). The
+product files keep the present logic because of the miss below, and the
+change is kept as ``build/h7-fixes.diff``.
+
+The full logic bench (``build/h7-logic``) gives 13 passes out of 14 cases
+and no unknown outputs. Centring gives -5.0 ps and the stream ramp 39.4 ps,
+as in the trials, and full training and the line-end case pass with the new
+flag. ``tracking_ramp_bursty`` now misses at 42.1 ps against 40 ps. On the
+model bench at tt (``build/h7-model-tt``, fits from the schematic) the same
+case sets the tracking row, which misses at 42.1 ps. The stream ramp gives
+39.4 ps, the settled grid 29.1 ps and training takes 63.6 us.
+
+The table below gives the bursty ramp on the logic bench with each change
+alone and with both.
+
+=====================  ==========  ===================================
+Logic                  Worst (ps)  Run
+=====================  ==========  ===================================
+Present                37.7        ``build/h7-bursty-base/out``
+Wider sweep            44.2        ``build/h7-bursty-sweep/out``
+Group step rule        37.7        ``build/h7-bursty-group/out``
+Both                   42.1        ``build/h7-logic``
+=====================  ==========  ===================================
+
+The wider sweep alone causes the miss. In the traces
+(``build/h7-bursty-base/trace`` and ``build/h7-bursty-sweep/trace``) the
+split rises from +2 to +3, and at the end of training (1.2 V, 27 C) the DQs
+sample from -2.9 to +16.4 ps on the present logic and from +3.3 to +22.6 ps
+with the wider sweep. Both worst samples come at the end of the ramp
+(1.14 V, 105 C) with every DQ late, from +17.6 to +37.7 ps and from +24.1 to
++44.2 ps. The extra split step therefore adds its 6.2 ps to the drift of
+the ramp. Why the whole window puts the split one step later on this lane
+was not traced.
+
+6. Limits
 ---------
 
 The trials were run one case at a time. Only the cases named above were
-run on them, and lint was not run on the trial copies. The stream_dither miss at ss
+run on them, and lint was not run on the trial copies. The changes were not
+run at ss or ff. The stream_dither miss at ss
 (31.1 ps with three segment steps in ``build/final-model-ss``) and the ff
 corner were not traced.
