@@ -6,7 +6,7 @@ PYTHON  ?= .venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv test pytest signoff lane model-case plots clean
+.PHONY: all venv test pytest signoff lane model-case plots training-plot clean
 
 all: venv rtl
 
@@ -58,6 +58,11 @@ model-case: all
 
 plots: all
 	$(PYTHON) -m rx.channel --plot doc/plots/channel_loss.png
+
+# Codes against time of full training on the model case at tt.
+training-plot: all
+	SIGNOFF_DIR=build/training-trace $(PYTHON) tb/run.py --trace full_training --require-pass
+	$(PYTHON) tb/plot_training.py build/training-trace/full_training.trace doc/plots/training_tt.png
 
 clean:
 	rm -rf build

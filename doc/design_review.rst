@@ -10,7 +10,7 @@ only the requirements and the plan. Each finding below was shown with a failing
 case and the plan was changed. The table gives the failing case, its severity,
 the fix, and the test or run that covers it. The last column says whether that
 run exists in the project yet. Figures quoted in the runs are from the
-schematic in the sign-off run of commit 3fe671a unless another run is named
+schematic in the sign-off run of commit 441c524 unless another run is named
 (delay-line, offset and lane figures on transistors, tracking, dither and
 centring figures from the model).
 
@@ -32,8 +32,10 @@ centring figures from the model).
      - Four equal segments locked over a whole strobe period, rising edge to
        rising edge, with slicers clocked from rising edges at UI/2 and 3UI/2.
      - The lane prints ``sample_even_ps`` and ``sample_odd_ps`` against the
-       eye centre at every corner, and the model bench reports the tracking
-       figure of either phase (row tracking, still missed, see RV-14).
+       eye centre at every corner (+4 and +6 ps at tt, +1 and -1 ps at ss,
+       +5 and +13 ps at ff at the codes trained on the model), and the model
+       bench reports the tracking figure of either phase (row tracking,
+       missed at tt and ss, see RV-18).
      - yes
    * - DR-2
      - Bit 0 of a burst was never sampled, and the word alignment moved with
@@ -80,10 +82,11 @@ centring figures from the model).
      - 15 thermometer fine loads (16 positions) and, after the second review
        below, 32 coarse cells.
      - The dcdl bench (``rx/dcdl_bench.py``) in sign-off at tt, ss and ff
-       gives a largest step of 8.33, 13.35 and 5.77 ps, a least step of
-       2.31, 7.84 and 2.37 ps and a range of 3,556, 5,072 and 2,553 ps
-       (schematic), so rows fine_step, monotonic and range are met. The
-       plan's 10 ps at ss is missed at the coarse boundaries.
+       gives a largest step of 8.53, 14.29 and 5.83 ps, a least step of
+       1.37, 6.28 and 2.46 ps and a range of 3,557, 5,076 and 2,553 ps
+       (schematic, fine loads with hold devices), so rows fine_step,
+       monotonic and range are met. The plan's 10 ps at ss is missed at the
+       coarse boundaries.
      - yes
    * - DR-6
      - With 31 single-ended trim steps behind a gain of 1.8 to 2.5 the range
@@ -113,15 +116,16 @@ centring figures from the model).
      - One vote per burst for each PD, marked fresh by a toggle, with the two
        stages updated in alternate bursts.
      - Logic-bench case stream_dither and the model bench at each corner: a
-       100% read stream for 20 us gives 7.0 ps peak to peak at tt (one step of
-       each stage). The 100 us run is not made.
+       100% read stream for 20 us gives 7.2 ps peak to peak at tt and 5.7 ps
+       at ff (one step of each stage), but 31.1 ps at ss with three segment
+       steps. The 100 us run is not made.
      - partly
    * - DR-9
      - Drift during a 1 us idle gap was not tracked.
      - serious
      - A keep-alive read after 1 us of idle.
      - Logic-bench case tracking_ramp_bursty and the model bench at each
-       corner: 63.7 ps at tt, missed (see RV-14).
+       corner: 37.7, 35.9 and 29.7 ps at tt, ss and ff, met.
      - yes
    * - DR-10
      - The CPU budget was undercounted.
@@ -181,7 +185,8 @@ part is not built.
        through ``signoff sim``) deliver an isolated read, a seamless pair and
        another isolated read at N1 of 2, 3 and 4 at tt, ss and ff with no
        wrong bit.
-       The lane delivers the isolated BL16 word at every corner, at N1 = 2.
+       The lane delivers the isolated BL16 word at every corner, at the N1
+       that the logic trains (2 at tt and ff, 3 at ss).
      - yes
    * - SR-3
      - A calibration switch that ties a driven pad to Vref leaves up to 14 mV
@@ -202,7 +207,8 @@ part is not built.
        tracking figure includes a 100% read stream.
      - The loop raises gap_request after a carry has waited 200 ns, and the
        logic-bench case tracking_ramp_stream runs the ramp under a 100% read
-       stream: 71.1 ps at tt, missed (see RV-14).
+       stream: 44.4, 46.5 and 34.3 ps at tt, ss and ff, missed at tt and ss
+       (doc/notes/logic-centring-and-stream.rst).
      - yes
    * - SR-5
      - A 950 ps line cannot step 312 ps each side of a lock point that lies
@@ -210,10 +216,13 @@ part is not built.
      - serious
      - dcdl has 32 coarse cells for at least 1,250 ps at ff, and the logic
        flags a passing window that reaches the end of the line.
-     - The dcdl bench gives a range of 2,553 ps at ff. The sequencer flags a
-       window that touches code 0 or 511, but no logic-bench case drives a
-       window to the end of the line yet.
-     - partly
+     - The dcdl bench gives a range of 2,553 ps at ff. The logic-bench case
+       centring_window_at_line_end trains with HEADROOM 0 at 1.26 V and
+       -40 C, and the window from code 0 to 60 sets the line-end and
+       split-limited flags while training ends done. The end at code 511 is
+       not driven, because a lock at N1 of 4 or less lies near code 240 or
+       below at tt.
+     - yes
 
 3. Review of the first lane
 ===========================
@@ -243,11 +252,11 @@ and tracking, dither and centring figures come from the model.
      - Hand-written flip-flops and latches in the deserialiser (264 devices)
        and the gate (155), the lane's own truncation check (ngspice had cut
        trtol to 1 in a deck with XSPICE bridges), KLU, and shorter training
-       searches. The codes still come from block runs, not from the logic on
-       the model.
+       searches. The codes now come from rx_top trained on the model at the
+       corner, which takes 32 to 39 CPU s.
      - The lane prints ``cpu_s_per_bit``, the CPU of each phase and its run
-       statistics: 4.8 s a bit at tt, 4.5 at ss and 5.2 at ff, 3.8
-       iterations a time point at tt.
+       statistics: 4.8 s a bit at tt, 4.4 at ss and 5.4 at ff, so ff misses
+       the plan's 5 s, which is listed.
      - partly
    * - RV-2
      - Four dcdl_q segments take 1,430 ps at ss and 1,009 ps at tt at their
@@ -310,16 +319,20 @@ and tracking, dither and centring figures come from the model.
      - N1 from 2 to 4 chosen by training as the first crossing with half a
        UI plus HEADROOM codes on both sides, with a slip of 8 - N1.
      - The deser decks at N1 of 2, 3 and 4, and the logic-bench cases
-       bit_zero_alignment and lock_points_n1_and_polarity. The lane prints
-       N1 but has run at N1 = 2 only, and the headroom is not printed.
+       bit_zero_alignment and lock_points_n1_and_polarity (N1 of exactly 2,
+       3 and 4 on the model). The lane runs at the N1 that the logic trains
+       on the model (3 at tt and ss, 2 at ff in the runs of
+       doc/notes/lane-trained-codes.rst), and the lane and model benches
+       print the headroom below and above the lock code. The lane has not
+       run at N1 = 4.
      - partly
    * - RV-9
      - In a back-to-back read stream every vote is stale.
      - serious
      - Votes carry their stage's update count, and a vote is fresh only if
        its stage has not moved in the two cycles before it.
-     - Logic-bench case stream_dither (7.0 ps peak to peak at tt) and
-       tracking_ramp_stream (see RV-14).
+     - Logic-bench case stream_dither (7.2 ps peak to peak at tt) and
+       tracking_ramp_stream (see SR-4).
      - yes
    * - RV-10
      - A short gap lets the divider reset from the word clock land inside
@@ -375,10 +388,14 @@ Each has its test or run, or stays listed in signoff/pending.
        clk_o sit up to 37 ps off, and the tracked sampling point misses
        40 ps at every corner in the model.
      - serious
-     - Not fixed. The segment's fine range must cover its coarse step at
-       every corner. The loop now lets segment d take the stage 2 dither, so
-       the taps cross a coarse boundary only when they must.
-     - Row tracking and the logic-bench tracking cases, listed as missed.
+     - The fine loads of each bit sit on both inputs of cell 0's return
+       gate, so the segment output keeps one edge rate, and the fine range is
+       97 to 108% of the coarse step at tt, ss and ff. The loop lets segment
+       d take the stage 2 dither, so the taps cross a coarse boundary only
+       when they must.
+     - benches/dcdl_q.sp at tt, ss and ff gives boundary steps of -5.6 to
+       4.2 ps (doc/notes/dcdl-q-fine-range.rst). Tracking on the model is
+       given under RV-18.
      - yes
    * - RV-15
      - With stages updated in alternate votes, each got about 3.8 updates a
@@ -406,3 +423,36 @@ Each has its test or run, or stays listed in signoff/pending.
      - ``make flow``; rows setup_slack, hold_slack and route_violations are
        listed.
      - partly
+   * - RV-18
+     - The model's strobe path was fitted in decks with other drive, loads
+       and stimulus than the lane's. The tap clock buffers were 50 to 96 ps
+       short at tt and ss and the receiver and gate 43 to 72 ps long, which
+       cancelled to within 31 ps in the sums but not stage by stage.
+     - serious
+     - A path deck with the lane's strobe path, segment delays taken in
+       their places, tap clock buffers that follow the tap's fine code, and
+       drift points at the corner's own supply and temperature. The logic
+       bench's plant takes the same instants.
+     - rx/strobe_bench.py puts every stage within 10.4 ps of the schematic at
+       tt, ss and ff (doc/notes/model-strobe-path.rst). On this model the
+       stream ramp misses 40 ps at tt and ss, and centring with duty error
+       and skew lands 22.6 ps early at tt (logic bench), both listed.
+     - partly
+   * - RV-19
+     - The capacitor node of an idle fine load in dcdl and dcdl_q had only
+       leakage as its DC path, so the dcdl bench found no operating point at
+       ss with 1.14 V and -40 C.
+     - serious
+     - A 0.15 um NMOS holds each capacitor at vss while its load is off, and
+       the dcdl bench's decks accept smaller pivots.
+     - The dcdl bench meets its rows at ss_cold (13.61 ps largest step,
+       7.09 ps least, 4,988 ps range, doc/crossed_corners.rst).
+     - yes
+   * - RV-20
+     - The lane read N1 from the lock-crossing count in STATUS, which gave 2
+       at tt and 1 at ss for the same N1 of 3.
+     - minor
+     - The lane takes N1 as 8 less the trained slip, checks it against the
+       lock polarity, and prints the crossing count beside it.
+     - tests/test_lane_codes.py and the lane runs at tt, ss and ff.
+     - yes

@@ -23,55 +23,58 @@ segments whose taps at UI/2 and 3UI/2 clock the even and odd slicers.
 ## Results
 
 The tables give the figures of a whole `signoff run signoff/rx.toml` from a
-clean clone of commit 3fe671a on 8 cores, which ended SIGNOFF OPEN after 51
-minutes of specification check (53 minutes for the whole CI run). Lane,
-offset and delay-line figures come from transistors (schematic, with junction
-areas and estimated wire loads, no block drawn yet). Tracking and training
-figures come from the model, whose parameters each bench fits from its own
-block runs at the corner. Every row not met is listed in `signoff/pending`.
+clean clone of commit 441c524 on 8 cores, which ended SIGNOFF OPEN after 44
+minutes of specification check. Lane, offset and delay-line figures come from
+transistors (schematic, with junction areas and estimated wire loads, no
+block drawn yet). Tracking and training figures come from the model, whose
+parameters each bench fits from its own block runs at the corner. Every row
+not met is listed in `signoff/pending`.
 
 The lane carries PRBS7 from the bench DRAM driver through the channel and the
-pads to the words of rx_deser2, with the codes that its own block runs found
-at each corner.
+pads to the words of rx_deser2. Its codes are the ones that rx_top found for
+DQ 0 when trained on the model fitted at the same corner.
 
 | Figure | tt | ss | ff | tt, 2.0 Gb/s | Limit |
 |---|---|---|---|---|---|
 | PRBS7 errors, pad to word (BL16 burst and 256-bit burst) | 0 | 0 | 0 | 0 | 0 |
 | PRBS7 bits compared | 272 | 272 | 272 | 272 | 254 or more |
-| energy, one DQ path and the strobe path, pJ/bit | 3.44 | 2.87 | 4.24 | 3.23 | 7 at tt |
-| eye width at the preamp output, transistors | 570 ps | 554 ps | 579 ps | 427 ps |  |
-| eye width at the preamp output, model | 553 ps | 502 ps | 544 ps | 414 ps |  |
-| model against transistors | 3.0% | 9.5% | 6.1% | 3.0% | 20% |
-| even sampling instant from the preamp eye centre, transistors | +67 ps | +111 ps | +64 ps | +95 ps |  |
-| odd sampling instant from the preamp eye centre, transistors | +69 ps | +145 ps | +72 ps | +130 ps |  |
-| the same two instants from the model at the lane's codes | +51, +48 ps | +79, +79 ps | +3, -15 ps | +46, +38 ps |  |
-| codes: N1, dcdl, dcdl_q, reference tap, slip | 2, 65, 21, 26, 6 | 2, 15, 9, 29, 6 | 2, 132, 40, 23, 6 | 2, 29, 14, 26, 6 |  |
-| CPU of the transistor run | 4.8 s a bit | 4.5 s a bit | 5.2 s a bit | 4.0 s a bit | 5 (plan) |
-| CPU of the training runs and of the model fits | 808 s, 207 s | 1,058 s, 236 s | 1,229 s, 222 s | 985 s, 226 s |  |
+| energy, one DQ path and the strobe path, pJ/bit | 3.40 | 2.85 | 4.19 | 3.18 | 7 at tt |
+| eye width at the preamp output, transistors | 560 ps | 513 ps | 578 ps | 407 ps |  |
+| eye width at the preamp output, model | 548 ps | 543 ps | 544 ps | 398 ps |  |
+| model against transistors | 2.1% | 5.7% | 5.9% | 2.3% | 20% |
+| even and odd sampling instants from the preamp eye centre, transistors | +4, +6 ps | +1, -1 ps | +5, +13 ps | -6, -9 ps |  |
+| the same two instants from the model at the trained codes | -1, -4 ps | -1, -6 ps | 0, 0 ps | +4, +4 ps |  |
+| trained codes: N1, dcdl, segments a to d, reference tap, slip | 2, 58, 25 21 25 21, 24, 6 | 3, 73, 9 9 8 9, 24, 5 | 2, 125, 42 41 41 41, 23, 6 | 3, 96, 15 12 14 13, 23, 5 |  |
+| line delay below and above the lock code, model | 406, 3,182 ps | 720, 4,381 ps | 634, 1,960 ps | 670, 2,918 ps |  |
+| CPU of the transistor run | 4.8 s a bit | 4.4 s a bit | 5.4 s a bit | 4.5 s a bit | 5 (plan) |
+| CPU of the model fits and of the logic training | 451 s, 39 s | 488 s, 32 s | 450 s, 36 s | 424 s, 38 s |  |
 
-Every burst arrives whole, including the isolated BL16 read. The sampling
-instants that the lane's own training leaves are 64 to 145 ps late, which
-the error count does not show. The model bench trains and tracks the logic
-on the model, and the other benches measure the blocks.
+Every burst arrives whole, including the isolated BL16 read. PD1 and PD2
+read constant values in the noiseless transistor run, so their ones
+fractions do not show how close each stage sits to its transition. The model
+bench trains and tracks the logic on the model, and the other benches
+measure the blocks.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| full read training at 100 MHz, model | 63.6 us | 57.2 us | 72.6 us | 500 us |
-| tracked sampling point from the eye centre, model, worst | 71.1 ps | 63.1 ps | 44.9 ps | 40 ps |
-| of which settled grid, bursty ramp, stream ramp | 56.6, 63.7, 71.1 ps | 54.9, 50.2, 63.1 ps | 31.2, 41.1, 44.9 ps |  |
-| loop dither in a 100% read stream, peak to peak, model | 7.0 ps | 8.6 ps | 24.7 ps |  |
+| full read training at 100 MHz, model | 58.3 us | 57.2 us | 69.4 us | 500 us |
+| tracked sampling point from the eye centre, model, worst | 44.4 ps | 46.5 ps | 34.3 ps | 40 ps |
+| of which settled grid, bursty ramp, stream ramp | 29.1, 37.7, 44.4 ps | 26.7, 35.9, 46.5 ps | 32.0, 29.7, 34.3 ps |  |
+| loop dither in a 100% read stream, peak to peak, model | 7.2 ps | 31.1 ps | 5.7 ps |  |
+| lock point N1 and line delay below and above it, model | 2, 406, 3,182 ps | 3, 859, 3,558 ps | 2, 549, 2,362 ps |  |
 | offset trim range at the pad | 92.4 mV | 73.2 mV | 87.2 mV | 45 mV |
 | residual offset at the pad, worst of 30 mismatch samples | 3.70 mV |  |  | 10 mV |
-| delay-line largest step | 8.33 ps | 13.35 ps | 5.77 ps | 15 ps |
-| delay-line least step | 2.31 ps | 7.84 ps | 2.37 ps | above 0 |
-| delay-line range | 3,556 ps | 5,072 ps | 2,553 ps | 700 ps |
+| delay-line largest step | 8.53 ps | 14.29 ps | 5.83 ps | 15 ps |
+| delay-line least step | 1.37 ps | 6.28 ps | 2.46 ps | above 0 |
+| delay-line range | 3,557 ps | 5,076 ps | 2,553 ps | 700 ps |
 
-The logic bench ran 13 cases with no unknown output after reset. Three cases,
-the tracking ones, miss their 40 ps limit for the cause given in
-`signoff/pending` (the dcdl_q fine range is shorter than its coarse step). A
-simulated PRBS run proves no low error rate, and ngspice's devices are silent
-in transient, so the error count above is a count over the bits simulated,
-not a rate.
+The logic bench ran 14 cases with no unknown output after reset. Two miss at
+tt on the model of the present cells, the ramp under a 100% read stream
+(44.4 ps) and centring with a duty error and skew (-22.6 ps against one fine
+step), for the causes given in `signoff/pending` and
+doc/notes/logic-centring-and-stream.rst. A simulated PRBS run proves no low
+error rate, and ngspice's devices are silent in transient, so the error
+count above is a count over the bits simulated, not a rate.
 
 The first plot below is the eye at the preamp output over the 256-bit burst
 of that run at tt, which the lane bench writes (`rx/plots.py`) into its run
@@ -82,6 +85,14 @@ names its runs).
 ![Eye at the preamp output](doc/plots/eye_tt.png)
 
 ![Model eye beside the transistor eye](doc/plots/model_eye_tt.png)
+
+The third plot gives the stage 1 code and the four segment codes against
+time while rx_top trains on the model case at tt (`make training-plot`, which
+generates it from the trace of full_training). Stage 1 locks first, then
+stage 2, then centring sweeps stage 1 half a UI each side of the lock and
+hands the offset to the split, which moves a and c against b and d.
+
+![Training trace on the model](doc/plots/training_tt.png)
 
 ## Use
 
@@ -101,16 +112,21 @@ Other targets are listed below.
 |---|---|
 | `make lane` | the lane at the typical corner and 1.6 Gb/s alone, through `signoff sim` |
 | `make model-case` | the model bench at tt, and its fit copied to `tests/cases/model_fit_tt.json` for the logic bench |
+| `make training-plot` | the trace of full training on the model case at tt, drawn as `doc/plots/training_tt.png` |
 | `make lint` | Verilator `-Wall` and Yosys `read_slang` on every module and on `rx_top` |
 | `make logic-smoke` | a self-checking Icarus run of `rx_top` on its own small lane model |
 | `make flow` | the kit's ORFS flow of `rx_top` (takes over 100 CPU minutes, not in sign-off) |
 | `make crossed` | each block's shortest bench at the crossed corners, results in `doc/crossed_corners.rst` |
 
-The lane script simulates the blocks at the corner to find its codes
-(reference tap, trims, N1, both line codes and the bit slip), writes them with
-how each was found to `codes.json` in its run folder, runs the whole
-transistor deck, and then fits the model at the same corner to compare the
-eyes. The model bench fits the model from block runs at its corner and trains
+The lane script fits the model from block runs at its corner, trains rx_top
+on it at eight DQs (Icarus through cocotb), and reads DQ 0's codes from the
+registers (reference tap, trims, N1, the stage 1 code, four segment codes,
+gate count and bit slip). It writes them with how each was found to
+`codes.json` in its run folder and runs the whole transistor deck with them.
+`rx/strobe_bench.py` times every stage of the strobe path on transistors
+against the model at the same codes. It reads its corner from `signoff sim`
+and needs a configuration that names it as a command bench, which
+`signoff/rx.toml` does not yet do. The model bench fits the model from block runs at its corner and trains
 and tracks the real logic (Icarus through cocotb) on it at eight DQs. The
 logic bench runs the same logic around the model's typical parameters in
 `tests/cases/`.
