@@ -23,8 +23,11 @@ segments whose taps at UI/2 and 3UI/2 clock the even and odd slicers.
 ## Results
 
 The tables give the figures of a whole `signoff run signoff/rx.toml` from a
-clean clone of commit 441c524 on 8 cores, which ended SIGNOFF OPEN after 44
-minutes of specification check. Lane, offset and delay-line figures come from
+clean clone of commit 441c524 on 8 cores. Its specification check took 44
+minutes with every failing row listed. The run then ended SIGNOFF FAIL
+after 68 minutes in all, in the faults check, because the dcdl_q fault
+cannot be judged while tracking misses without it. That fault is now on the
+pending list. Lane, offset and delay-line figures come from
 transistors (schematic, with junction areas and estimated wire loads, no
 block drawn yet). Tracking and training figures come from the model, whose
 parameters each bench fits from its own block runs at the corner. Every row
