@@ -190,6 +190,17 @@ SAMPLER_DQ_V   = 0.23
 SAMPLER_VREF_V = 0.18
 
 
+# bench DRAM drivers, channels and pads of the strobe pair
+STROBE_PADS = (
+    "xdrv_t src_t far_t 0 dram_driver",
+    "xdrv_c src_c far_c 0 dram_driver",
+    "xch_t far_t pad_t channel",
+    "xch_c far_c pad_c channel",
+    "xpad_t pad_t vdd vdd 0 dq_pad",
+    "xpad_c pad_c vdd vdd 0 dq_pad",
+)
+
+
 def strobe_sources(corner, start_s, edges):
     """Strobe from the bench DRAM through the channels into the pads, from the preamble state."""
     true_steps, complement_steps = [], []
@@ -200,12 +211,7 @@ def strobe_sources(corner, start_s, edges):
     return "\n".join([
         pwl_text("vsrc_t", "src_t", ramps(true_steps, 0, corner.vddq)),
         pwl_text("vsrc_c", "src_c", ramps(complement_steps, 0, corner.vddq, initial=1)),
-        "xdrv_t src_t far_t 0 dram_driver",
-        "xdrv_c src_c far_c 0 dram_driver",
-        "xch_t far_t pad_t channel",
-        "xch_c far_c pad_c channel",
-        "xpad_t pad_t vdd vdd 0 dq_pad",
-        "xpad_c pad_c vdd vdd 0 dq_pad",
+        *STROBE_PADS,
     ])
 
 
@@ -228,12 +234,7 @@ def path_deck(corner, condition, slowness=1.0):
         "* read burst from the bench DRAM through the channels",
         pwl_text("vsrc_t", "src_t", stream.dqs_t),
         pwl_text("vsrc_c", "src_c", stream.dqs_c),
-        "xdrv_t src_t far_t 0 dram_driver",
-        "xdrv_c src_c far_c 0 dram_driver",
-        "xch_t far_t pad_t channel",
-        "xch_c far_c pad_c channel",
-        "xpad_t pad_t vdd vdd 0 dq_pad",
-        "xpad_c pad_c vdd vdd 0 dq_pad",
+        *STROBE_PADS,
         "",
         "* receiver and gate, armed from the start, and the line",
         "xrx pad_t pad_c rx_out vdd 0 dqs_rx",
