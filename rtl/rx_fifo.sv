@@ -22,6 +22,15 @@ module rx_fifo #(
   output logic             out_valid
 );
 
+  // Depth
+  // A BL16 burst gives one 16-bit word per DQ, and seamless bursts give one
+  // every 10 ns at 1.6 Gb/s, the rate at which the 100 MHz word clock reads.
+  // A word is read at most 30 ns after its commit (two synchroniser stages
+  // and the read edge), and a slot is written again four words, or 40 ns,
+  // later. Three slots would be overwritten as the last read samples them,
+  // so four is the smallest depth, and the width is one word of every DQ.
+  // At 2.0 Gb/s the words come faster than the word clock reads them, so a
+  // long seamless stream would overrun any depth.
   localparam int DEPTH = 1 << DEPTH_BITS;
 
   logic [WIDTH-1:0]    memory [DEPTH];

@@ -30,20 +30,25 @@ module rx_offset_cal #(
   output logic [2*SAMPLERS-1:0]     failed
 );
 
-  localparam int SLICERS = 2 * SAMPLERS;
-  localparam int DATA    = 2 * (SAMPLERS - 1);
+  // PD1's odd slicer runs on its even slicer's code and tally, so only the
+  // even one is searched and its result stands for both.
+  localparam int DATA     = 2 * (SAMPLERS - 1);
+  localparam int SEARCHED = DATA + 1;
 
   typedef enum logic [1:0] {IDLE, SETTLE, OBSERVE, DECIDE} state_t;
 
-  state_t             state;
-  logic [3:0]         step;
-  logic [4:0]         words_seen;
-  logic [4:0]         votes_seen;
-  logic signed [5:0]  low   [SLICERS];
-  logic signed [5:0]  high  [SLICERS];
-  logic signed [5:0]  trial [SLICERS];
-  logic signed [7:0]  tally [SLICERS];
-  logic               reads_high [SLICERS];
+  state_t               state;
+  logic [3:0]           step;
+  logic [4:0]           words_seen;
+  logic [4:0]           votes_seen;
+  logic signed [5:0]    low   [SEARCHED];
+  logic signed [5:0]    high  [SEARCHED];
+  logic signed [5:0]    trial [SEARCHED];
+  logic                 reads_high [SEARCHED];
+  logic [SEARCHED-1:0]  searched_failed;
+
+  // 7 bits hold 15 observations of -4 to +4
+  logic signed [6:0]    tally [SEARCHED];
 
   // -------------------------------------------------------------------------
   // Trial codes
@@ -53,25 +58,28 @@ module rx_offset_cal #(
   // of reach shows before the bisection. A positive code raises the
   // threshold, so a slicer that reads high wants a higher code.
   always_comb begin
-    for (int k = 0; k < SLICERS; k++) begin
+    for (int k = 0; k < SEARCHED; k++) begin
       case (step)
         4'd0:    trial[k] = -6'sd32;
         4'd1:    trial[k] = 6'sd31;
         default: trial[k] = 6'((7'(low[k]) + 7'(high[k])) >>> 1);
       endcase
-      reads_high[k] = tally[k] > 8'sd0;
+      reads_high[k] = tally[k] > 7'sd0;
     end
   end
 
   // outputs in sampler order, PD1 last with its odd slicer on the even code
   always_comb begin
-    for (int s = 0; s < SAMPLERS; s++) begin
+    for (int s = 0; s < SAMPLERS - 1; s++) begin
       trim_even[6*s +: 6] = busy ? trial[2*s]     : (failed[2*s]     ? low[2*s]     : high[2*s]);
       trim_odd[6*s +: 6]  = busy ? trial[2*s + 1] : (failed[2*s + 1] ? low[2*s + 1] : high[2*s + 1]);
     end
-    trim_odd[6*(SAMPLERS-1) +: 6] = trim_even[6*(SAMPLERS-1) +: 6];
+    trim_even[6*(SAMPLERS-1) +: 6] = busy ? trial[DATA] : (failed[DATA] ? low[DATA] : high[DATA]);
+    trim_odd[6*(SAMPLERS-1) +: 6]  = trim_even[6*(SAMPLERS-1) +: 6];
     cal_en = {SAMPLERS{busy}};
   end
+
+  assign failed = {searched_failed[DATA], searched_failed};
 
   // -------------------------------------------------------------------------
   // Sequence
@@ -82,13 +90,13 @@ module rx_offset_cal #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state      <= IDLE;
-      step       <= '0;
-      done       <= 1'b0;
-      failed     <= '0;
-      words_seen <= '0;
-      votes_seen <= '0;
-      for (int k = 0; k < SLICERS; k++) begin
+      state           <= IDLE;
+      step            <= '0;
+      done            <= 1'b0;
+      searched_failed <= '0;
+      words_seen      <= '0;
+      votes_seen      <= '0;
+      for (int k = 0; k < SEARCHED; k++) begin
         low[k]   <= -6'sd32;
         high[k]  <= 6'sd31;
         tally[k] <= '0;
@@ -98,10 +106,10 @@ module rx_offset_cal #(
       if (cancel) state <= IDLE;
       else case (state)
         IDLE: if (start) begin
-          state  <= SETTLE;
-          step   <= '0;
-          failed <= '0;
-          for (int k = 0; k < SLICERS; k++) begin
+          state           <= SETTLE;
+          step            <= '0;
+          searched_failed <= '0;
+          for (int k = 0; k < SEARCHED; k++) begin
             low[k]  <= -6'sd32;
             high[k] <= 6'sd31;
           end
@@ -111,7 +119,7 @@ module rx_offset_cal #(
         SETTLE: begin
           words_seen <= '0;
           votes_seen <= '0;
-          for (int k = 0; k < SLICERS; k++) tally[k] <= '0;
+          for (int k = 0; k < SEARCHED; k++) tally[k] <= '0;
           if (gap) state <= OBSERVE;
         end
 
@@ -119,29 +127,32 @@ module rx_offset_cal #(
           if (word_valid && words_seen < 5'(bursts)) begin
             words_seen <= words_seen + 1'b1;
             for (int k = 0; k < DATA; k++)
-              tally[k] <= tally[k] + 8'(signed'({4'b0000, word_ones[4*k +: 4]})) - 8'sd4;
+              tally[k] <= tally[k] + 7'(signed'({3'b000, word_ones[4*k +: 4]})) - 7'sd4;
           end
           if (vote_valid && votes_seen < 5'(bursts)) begin
             votes_seen <= votes_seen + 1'b1;
-            tally[DATA]     <= tally[DATA] + 8'(signed'({6'b000000, vote_ones})) - 8'sd1;
-            tally[DATA + 1] <= tally[DATA] + 8'(signed'({6'b000000, vote_ones})) - 8'sd1;
+            tally[DATA] <= tally[DATA] + 7'(signed'({5'b00000, vote_ones})) - 7'sd1;
           end
           if (words_seen >= 5'(bursts) && votes_seen >= 5'(bursts)) state <= DECIDE;
         end
 
+        // The six halvings take 63 codes down to 1, so a searching slicer
+        // spans 3 codes or more before step 7 and 1 or 2 at step 7, where
+        // equal low bits mean 2. A failed slicer spans none. This stands in
+        // for a compare of high - low against 1.
         default: begin
-          for (int k = 0; k < SLICERS; k++) begin
+          for (int k = 0; k < SEARCHED; k++) begin
             case (step)
-              4'd0:    if (!reads_high[k]) failed[k] <= 1'b1;
-              4'd1:    if (reads_high[k])  failed[k] <= 1'b1;
-              default: if (7'(high[k]) - 7'(low[k]) > 7'sd1) begin
+              4'd0:    if (!reads_high[k]) searched_failed[k] <= 1'b1;
+              4'd1:    if (reads_high[k])  searched_failed[k] <= 1'b1;
+              default: if (!searched_failed[k] && (step != 4'd7 || low[k][0] == high[k][0])) begin
                 if (reads_high[k]) low[k]  <= trial[k];
                 else               high[k] <= trial[k];
               end
             endcase
             // a slicer out of reach stays at the limit that comes nearest
             if (step == 4'd0 && !reads_high[k]) high[k] <= -6'sd32;
-            if (step == 4'd1 && reads_high[k] && !failed[k]) low[k] <= 6'sd31;
+            if (step == 4'd1 && reads_high[k] && !searched_failed[k]) low[k] <= 6'sd31;
           end
           if (step == 4'd7) begin
             state <= IDLE;

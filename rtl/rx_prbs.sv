@@ -59,6 +59,9 @@ module rx_prbs #(
   logic [6:0]                checker_state [DQ_COUNT];
   logic [DQ_COUNT*5-1:0]     mismatches;
   logic [7:0]                mismatch_total;
+  logic [DQ_COUNT*17-1:0]    dq_sums;
+  logic [32:0]               error_sum;
+  logic [43:0]               checked_words;
 
   // -------------------------------------------------------------------------
   // Generator
@@ -104,34 +107,40 @@ module rx_prbs #(
   // Counters
   // -------------------------------------------------------------------------
 
+  // The saturating counters test the carry out of one add, so no second
+  // compare stands in the path from the word to the count. A DQ that is not
+  // locked adds a count of zero.
+  always_comb begin
+    for (int d = 0; d < DQ_COUNT; d++)
+      dq_sums[17*d +: 17] = {1'b0, dq_errors[16*d +: 16]} + 17'(mismatches[5*d +: 5]);
+    error_sum = {1'b0, errors} + 33'(mismatch_total);
+  end
+
+  // Every count of checked bits is a multiple of 16, so its four low bits
+  // are not stored.
+  assign bits = {checked_words, 4'd0};
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      checked     <= 1'b0;
-      word_errors <= '0;
-      errors      <= '0;
-      bits        <= '0;
-      dq_errors   <= '0;
+      checked       <= 1'b0;
+      word_errors   <= '0;
+      errors        <= '0;
+      checked_words <= '0;
+      dq_errors     <= '0;
     end else if (clear) begin
-      checked     <= 1'b0;
-      word_errors <= '0;
-      errors      <= '0;
-      bits        <= '0;
-      dq_errors   <= '0;
+      checked       <= 1'b0;
+      word_errors   <= '0;
+      errors        <= '0;
+      checked_words <= '0;
+      dq_errors     <= '0;
     end else begin
       checked     <= enable && word_valid && (locked != '0);
       word_errors <= mismatch_total;
       if (enable && word_valid) begin
-        for (int d = 0; d < DQ_COUNT; d++) begin
-          if (locked[d]) begin
-            if (dq_errors[16*d +: 16] <= 16'hffff - 16'(mismatches[5*d +: 5]))
-              dq_errors[16*d +: 16] <= dq_errors[16*d +: 16] + 16'(mismatches[5*d +: 5]);
-            else
-              dq_errors[16*d +: 16] <= 16'hffff;
-          end
-        end
-        if (errors <= 32'hffff_ffff - 32'(mismatch_total)) errors <= errors + 32'(mismatch_total);
-        else                                                errors <= 32'hffff_ffff;
-        bits <= bits + 48'(16 * ones(16'(locked)));
+        for (int d = 0; d < DQ_COUNT; d++)
+          dq_errors[16*d +: 16] <= dq_sums[17*d +: 16] | {16{dq_sums[17*d + 16]}};
+        errors        <= error_sum[31:0] | {32{error_sum[32]}};
+        checked_words <= checked_words + 44'(ones(16'(locked)));
       end
     end
   end
