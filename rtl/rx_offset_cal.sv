@@ -46,6 +46,8 @@ module rx_offset_cal #(
   logic signed [5:0]    trial [SEARCHED];
   logic                 reads_high [SEARCHED];
   logic [SEARCHED-1:0]  searched_failed;
+  logic [5:0]           trial_keep;
+  logic [5:0]           trial_set;
 
   // 7 bits hold 15 observations of -4 to +4
   logic signed [6:0]    tally [SEARCHED];
@@ -57,12 +59,26 @@ module rx_offset_cal #(
   // Step 0 tries the lowest code and step 1 the highest, so an offset out
   // of reach shows before the bisection. A positive code raises the
   // threshold, so a slicer that reads high wants a higher code.
+  //
+  // Steps 2 to 7 test bits 5 to 0 in turn. On every path of the search the
+  // midpoint (low + high) / 2, rounded down, is the high code with the
+  // tested bit cleared and the bits below it set (step 2 gives -1), so it
+  // needs no adder. A failed slicer has low equal to high.
   always_comb begin
+    case (step)
+      4'd2:    {trial_keep, trial_set} = {6'b000000, 6'b111111};
+      4'd3:    {trial_keep, trial_set} = {6'b100000, 6'b001111};
+      4'd4:    {trial_keep, trial_set} = {6'b110000, 6'b000111};
+      4'd5:    {trial_keep, trial_set} = {6'b111000, 6'b000011};
+      4'd6:    {trial_keep, trial_set} = {6'b111100, 6'b000001};
+      default: {trial_keep, trial_set} = {6'b111110, 6'b000000};
+    endcase
+
     for (int k = 0; k < SEARCHED; k++) begin
       case (step)
         4'd0:    trial[k] = -6'sd32;
         4'd1:    trial[k] = 6'sd31;
-        default: trial[k] = 6'((7'(low[k]) + 7'(high[k])) >>> 1);
+        default: trial[k] = searched_failed[k] ? high[k] : (high[k] & trial_keep) | trial_set;
       endcase
       reads_high[k] = tally[k] > 7'sd0;
     end
