@@ -18,3 +18,7 @@ with the 5% late derate.
 Registering the eight mismatch counts and adding them one cycle later removes
 the adders from the compare path. The figures come from ORFS's own global
 routing report, before detailed routing and extraction.
+
+The counters now saturate on the carry out of one add instead, which takes
+the compares out of the path without a register stage and leaves every
+count on its former cycle (``logic-size.rst``, section 4).
