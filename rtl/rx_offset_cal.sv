@@ -41,9 +41,9 @@ module rx_offset_cal #(
   logic [3:0]           step;
   logic [4:0]           words_seen;
   logic [4:0]           votes_seen;
-  logic signed [5:0]    low   [SEARCHED];
   logic signed [5:0]    high  [SEARCHED];
   logic signed [5:0]    trial [SEARCHED];
+  logic [SEARCHED-1:0]  low_odd;
   logic                 reads_high [SEARCHED];
   logic [SEARCHED-1:0]  searched_failed;
   logic [5:0]           trial_keep;
@@ -63,7 +63,8 @@ module rx_offset_cal #(
   // Steps 2 to 7 test bits 5 to 0 in turn. On every path of the search the
   // midpoint (low + high) / 2, rounded down, is the high code with the
   // tested bit cleared and the bits below it set (step 2 gives -1), so it
-  // needs no adder. A failed slicer has low equal to high.
+  // needs no adder. A failed slicer has low equal to high, so it keeps the
+  // high code, and of the low code only its parity is kept.
   always_comb begin
     case (step)
       4'd2:    {trial_keep, trial_set} = {6'b000000, 6'b111111};
@@ -85,12 +86,14 @@ module rx_offset_cal #(
   end
 
   // outputs in sampler order, PD1 last with its odd slicer on the even code
+  // A failed slicer ends with low equal to high, so the high code is the
+  // result of every slicer.
   always_comb begin
     for (int s = 0; s < SAMPLERS - 1; s++) begin
-      trim_even[6*s +: 6] = busy ? trial[2*s]     : (failed[2*s]     ? low[2*s]     : high[2*s]);
-      trim_odd[6*s +: 6]  = busy ? trial[2*s + 1] : (failed[2*s + 1] ? low[2*s + 1] : high[2*s + 1]);
+      trim_even[6*s +: 6] = busy ? trial[2*s]     : high[2*s];
+      trim_odd[6*s +: 6]  = busy ? trial[2*s + 1] : high[2*s + 1];
     end
-    trim_even[6*(SAMPLERS-1) +: 6] = busy ? trial[DATA] : (failed[DATA] ? low[DATA] : high[DATA]);
+    trim_even[6*(SAMPLERS-1) +: 6] = busy ? trial[DATA] : high[DATA];
     trim_odd[6*(SAMPLERS-1) +: 6]  = trim_even[6*(SAMPLERS-1) +: 6];
     cal_en = {SAMPLERS{busy}};
   end
@@ -110,10 +113,10 @@ module rx_offset_cal #(
       step            <= '0;
       done            <= 1'b0;
       searched_failed <= '0;
+      low_odd         <= '0;
       words_seen      <= '0;
       votes_seen      <= '0;
       for (int k = 0; k < SEARCHED; k++) begin
-        low[k]   <= -6'sd32;
         high[k]  <= 6'sd31;
         tally[k] <= '0;
       end
@@ -125,10 +128,8 @@ module rx_offset_cal #(
           state           <= SETTLE;
           step            <= '0;
           searched_failed <= '0;
-          for (int k = 0; k < SEARCHED; k++) begin
-            low[k]  <= -6'sd32;
-            high[k] <= 6'sd31;
-          end
+          low_odd         <= '0;
+          for (int k = 0; k < SEARCHED; k++) high[k] <= 6'sd31;
         end
 
         // new trials, counted only from bursts after a gap
@@ -154,21 +155,21 @@ module rx_offset_cal #(
 
         // The six halvings take 63 codes down to 1, so a searching slicer
         // spans 3 codes or more before step 7 and 1 or 2 at step 7, where
-        // equal low bits mean 2. A failed slicer spans none. This stands in
-        // for a compare of high - low against 1.
+        // low and high codes of equal parity mean 2. A failed slicer spans
+        // none. This stands in for a compare of high - low against 1.
         default: begin
           for (int k = 0; k < SEARCHED; k++) begin
             case (step)
               4'd0:    if (!reads_high[k]) searched_failed[k] <= 1'b1;
               4'd1:    if (reads_high[k])  searched_failed[k] <= 1'b1;
-              default: if (!searched_failed[k] && (step != 4'd7 || low[k][0] == high[k][0])) begin
-                if (reads_high[k]) low[k]  <= trial[k];
+              default: if (!searched_failed[k] && (step != 4'd7 || low_odd[k] == high[k][0])) begin
+                if (reads_high[k]) low_odd[k] <= trial[k][0];
                 else               high[k] <= trial[k];
               end
             endcase
             // a slicer out of reach stays at the limit that comes nearest
             if (step == 4'd0 && !reads_high[k]) high[k] <= -6'sd32;
-            if (step == 4'd1 && reads_high[k] && !searched_failed[k]) low[k] <= 6'sd31;
+            if (step == 4'd1 && reads_high[k] && !searched_failed[k]) low_odd[k] <= 1'b1;
           end
           if (step == 4'd7) begin
             state <= IDLE;
