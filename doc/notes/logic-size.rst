@@ -13,15 +13,15 @@ smaller, the offset search (``rx_offset_cal``) and the PRBS counters
 (``rx_prbs``). No register, status, count or code changes at any cycle.
 Every figure below comes from synthesis or from the logic bench on the
 model, and none from a schematic or a layout. The tree before the changes
-is ea9b0fd and the tree after them is 5e04833.
+is ea9b0fd and the tree after them is ca8d65b.
 
 2. Synthesis
 ------------
 
 The total comes from the flow's own synthesis step (ORFS target ``synth``,
 Yosys with ``read_slang`` and the ``abc_speed`` script on the kit's typical
-Liberty, flattened), run from the work tree as below. It takes 70 CPU
-seconds.
+Liberty, flattened), run from the work tree as below. It takes 62 to 70
+CPU seconds.
 
 .. code-block:: sh
 
@@ -41,38 +41,38 @@ the flow's buffering. Its totals are therefore lower than the flow's.
      abc -liberty $LIB; opt_clean; stat -liberty $LIB"
 
 The 18,792 cells of ``flow-cpu.rst`` came from the sources of f7ca4f7, and
-ea9b0fd gives 19,168. The flow's synthesis gives the totals below (``synth_stat.txt`` in
-``build/synth-ea9b0fd`` and ``build/synth-5e04833``).
+ea9b0fd gives 19,168. The flow's synthesis gives the totals below
+(``synth_stat.txt`` in ``build/synth-ea9b0fd`` and ``build/synth-ca8d65b``).
 
 =====================  ===========  ===========
-Item                   ea9b0fd      5e04833
+Item                   ea9b0fd      ca8d65b
 =====================  ===========  ===========
-Cells                  19,168       18,088
-Flip-flops             2,552        2,535
-Buffers                2,756        2,552
-Cell area              295,713 um2  284,635 um2
+Cells                  19,168       17,656
+Flip-flops             2,552        2,450
+Buffers                2,756        2,489
+Cell area              295,713 um2  277,633 um2
 =====================  ===========  ===========
 
 The hierarchical synthesis gives the groups below (``build/groups-ea9b0fd.log``
-and ``build/groups-5e04833.log``). Groups whose source did not change moved
-by up to 31 cells, which is the scatter of the mapping.
+and ``build/groups-ca8d65b.log``). Groups whose source did not change moved
+by up to 21 cells, which is the scatter of the mapping.
 
 ========================  ==========  ==========  ==========  ==========
 Group                     Cells       Cells       Flip-flops  Flip-flops
-                          ea9b0fd     5e04833     ea9b0fd     5e04833
+                          ea9b0fd     ca8d65b     ea9b0fd     ca8d65b
 ========================  ==========  ==========  ==========  ==========
-rx_offset_cal             3,270       2,471       374         357
+rx_offset_cal             3,270       2,155       374         272
 rx_prbs                   2,532       2,419       277         277
-rx_train                  1,923       1,892       241         241
+rx_train                  1,923       1,902       241         241
 rx_fifo, data (128 bits)  1,592       1,592       661         661
 rx_deser2, eight          1,543       1,543       288         288
 rx_regs                   1,175       1,158       231         231
-rx_loop                   1,040       1,017       97          97
-rx_top, own logic         776         767         120         120
+rx_loop                   1,040       1,032       97          97
+rx_top, own logic         776         770         120         120
 rx_decode                 456         456         187         187
 rx_fifo, vote (10 bits)   177         177         71          71
 rx_pd_vote                49          49          20          20
-Total                     14,533      13,541      2,567       2,550
+Total                     14,533      13,253      2,567       2,465
 ========================  ==========  ==========  ==========  ==========
 
 The flow's area script (``ABC_AREA=1``) was tried once on ea9b0fd
@@ -84,7 +84,7 @@ cells than the speed script, so it is no way to a smaller netlist.
 
 The search of ``rx_offset_cal`` tries the lowest and the highest code in
 steps 0 and 1 and then halves the range from -32 to 31 in steps 2 to 7.
-Four changes take out logic without changing a code or a flag.
+Five changes take out logic without changing a code or a flag.
 
 - PD1's odd slicer runs on the even slicer's code, and its tally was loaded
   from the even slicer's tally, so its low, high and failed values equalled
@@ -92,7 +92,7 @@ Four changes take out logic without changing a code or a flag.
   of ``CAL_FAIL`` repeats bit 16 as before.
 - A tally sums at most 15 observations (``bursts`` is 1 to 15) of -4 to +4,
   so it needs 7 bits instead of 8.
-- Each halving narrows 63 codes to 1 in six steps, so a slicer still
+- The six halvings narrow 63 codes to 1, so a slicer still
   searching spans 3 codes or more before step 7 and 1 or 2 at step 7. The
   compare of high - low against 1 is replaced by "not failed, and either
   not step 7 or low and high of equal parity".
@@ -100,12 +100,17 @@ Four changes take out logic without changing a code or a flag.
   equals the high code with the tested bit cleared and every bit below it
   set (step 2 gives -1). A failed slicer has low equal to high and keeps
   it. The 7-bit adder of each slicer is replaced by this masking.
+- Once the trial comes from the high code, the low code is needed only for
+  its parity at step 7. A failed slicer ends with low equal to high, so the
+  result that was low or high by the failed flag is always the high code.
+  Each slicer now keeps one bit of its low code instead of six.
 
-The last two rules were checked against the former expressions on all 256
-sequences of the eight decisions, failed slicers included, with no
-difference. The former and present ``rx_offset_cal`` and ``rx_prbs`` were
-also run side by side in Icarus for 40,000 cycles of random starts,
-cancels, observations and PRBS words. The 90 searches in that run ended on
+The last three rules were checked against the former search on all 256
+sequences of the eight decisions, failed slicers included. The trial code,
+the result and the failed flag agreed after every step. The former and
+present ``rx_offset_cal`` and ``rx_prbs`` were also run side by side in
+Icarus for 40,000 cycles of random starts, cancels, observations and PRBS
+words. The 90 searches in that run ended on
 63 different codes, and no output differed on any cycle.
 
 4. PRBS counters
@@ -130,18 +135,16 @@ without wires or a clock tree, so they compare the two trees and are not
 the routed figures.
 
 ============================  ==========  ==========
-Endpoint group                ea9b0fd     5e04833
+Endpoint group                ea9b0fd     ca8d65b
 ============================  ==========  ==========
-``prbs.errors``               8.27 ns     8.06 ns
-``prbs.dq_errors``            6.62 ns     6.42 ns
-``prbs.word_errors``          6.58 ns     6.76 ns
+``prbs.errors``               8.27 ns     8.08 ns
+``prbs.dq_errors``            6.62 ns     6.46 ns
+``prbs.word_errors``          6.58 ns     6.59 ns
 ============================  ==========  ==========
 
 The path into ``prbs.errors`` stays the worst path of the word clock in both
-netlists, and it gains 0.21 ns, more than the 0.10 ns that it missed after
-global routing (``flow-prbs-count-path.rst``). No stage is added. The
-source of ``word_errors`` did not change, so its 0.18 ns is the scatter of
-the mapping.
+netlists, and it gains 0.19 ns, more than the 0.10 ns that it missed after
+global routing (``flow-prbs-count-path.rst``). No stage is added.
 
 5. Read FIFO
 ------------
@@ -173,7 +176,7 @@ and every case line are identical in every run below, including every
 training, tracking and centring figure.
 
 =====================================  ===================  ===================
-Item                                   ea9b0fd              5e04833
+Item                                   ea9b0fd              ca8d65b
 =====================================  ===================  ===================
 Cases                                  14                   14
 Passed                                 12                   12
@@ -181,18 +184,17 @@ centring_with_duty_error_and_skew      -22.6 ps, missed     -22.6 ps, missed
 tracking_ramp_stream                   44.4 ps, missed      44.4 ps, missed
 Unknown outputs after reset            0                    0
 training_time_us                       58.3                 58.3
-CPU, user and system                   142 to 154 s         141 to 170 s
-Runs                                   4                    3
+CPU, user and system                   132 to 177 s         123 to 157 s
+Runs                                   6                    3
 =====================================  ===================  ===================
 
 The runs of ea9b0fd are in ``build/signoff/logic-before``,
-``logic-ea9b0fd``, ``logic-ea9b0fd-2`` and ``logic-ea9b0fd-3``, and those of
-5e04833 in ``logic-5e04833``, ``logic-5e04833-2`` and ``logic-5e04833-3``.
-The two trees ran in turn on a machine shared with other simulations, and
-the CPU time of one tree scattered by up to 20% from run to run, so the
-trees do not differ beyond that scatter. Both stay near a quarter of the
-plan's 10 CPU minutes. One more run of 5e04833 beside its own synthesis
-(``logic-after3``) took 199 s with the same results.
+``logic-ea9b0fd`` and ``logic-ea9b0fd-2`` to ``-5``, and those of ca8d65b
+in ``logic-ca8d65b``, ``logic-ca8d65b-4`` and ``-5``. Runs with the same
+number ran one after the other. The machine was shared with other
+simulations, and the CPU time of one tree scattered by a third from run to
+run, so the two trees do not differ beyond that scatter. Both stay near a
+quarter of the plan's 10 CPU minutes.
 
 Full training of the lane's own byte (``tb/lane_training.py``, offsets of
 4 and -3 mV, model cases of tt, ss and ff) gave identical registers, pins
@@ -203,12 +205,12 @@ still fails its case with ``PRBS_ERRORS 8, injected 36``.
 7. Flow budget
 --------------
 
-The changes remove 1,080 of the 19,168 cells of the flow's synthesis
-(5.6%). The flow reached global routing only after 20 CPU minutes at
+The changes remove 1,512 of the 19,168 cells of the flow's synthesis
+(7.9%). The flow reached global routing only after 20 CPU minutes at
 18,792 cells (``flow-cpu.rst``), so this cut alone does not bring it within
 30 CPU minutes. No further logic that does no work was found in the groups
-left. The FIFO is at its smallest depth, the PRBS path at its smallest widths,
-the eight ``rx_deser2`` stages are the lane's own cosimulated block, and
-the decoders drive the analog selects from flip-flops on purpose. A cut
+left. The FIFO is at its smallest depth, the PRBS path at its smallest
+widths, the eight ``rx_deser2`` stages are the lane's own cosimulated block,
+and the decoders drive the analog selects from flip-flops on purpose. A cut
 large enough for the budget must remove function (a serial offset search
 or fewer counters, for example) or change the flow's settings.
