@@ -28,9 +28,15 @@ CLOCK_EDGE_S = 60e-12
 SOURCE_OHM   = 200
 
 # Trapezoidal integration with a 20 ps ceiling, as in the lane decks. The
-# operating point goes straight to source stepping, because gmin stepping took
-# four times as many iterations on the strobe decks.
-TRAN_OPTIONS = ".option method=trap trtol=40 reltol=5e-3 gminsteps=0"
+# operating point of most decks goes straight to source stepping, because
+# gmin stepping took more iterations there, and the plain Newton start that
+# comes first never converged on them. The path and fine decks take dynamic
+# gmin stepping instead: on the path deck source stepping failed after about
+# 1,800 iterations and left the transient op to finish, where gmin stepping
+# converged in about 600 (tt).
+TRAN_OPTIONS = ".option method=trap trtol=40 reltol=5e-3 noopiter gminsteps=0"
+GMIN_OPTIONS = ".option method=trap trtol=40 reltol=5e-3 noopiter"
+PD2_OPTIONS  = ".option method=trap trtol=40 reltol=5e-3 gminsteps=0"
 TRAN_STEP    = "20p"
 
 # Stop times cover the slowest condition of each corner with some margin; a
@@ -169,6 +175,91 @@ def vector(raw, name, path="raw file"):
 
 
 # -----------------------------------------------------------------------------
+# Lines cut short after their turn
+# -----------------------------------------------------------------------------
+
+def subckt_lines(netlist_text, name):
+    """Lines of one .subckt block with continuations joined, or None when it is absent."""
+    joined = []
+    for raw in netlist_text.splitlines():
+        if raw.startswith("+") and joined:
+            joined[-1] += " " + raw[1:].strip()
+        else:
+            joined.append(raw.strip())
+    inside = None
+    for line in joined:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            inside = [line]
+        elif inside is not None:
+            inside.append(line)
+            if words[0].lower() == ".ends":
+                return inside
+    return None
+
+
+def short_line(netlist_text, line, coarse):
+    """A copy of a delay line without the coarse cells past coarse + 1, as (name, subckt text).
+
+    The forward gate of the selected cell is held by its select, so every
+    cell past coarse + 1 has static inputs only. Cell coarse + 1 stays as the
+    load and return input of the turning cell. Each static cell past it
+    inverts its return input (its turn gate is off), and the last cell's is
+    tied high, so the cut cell's return input is tied to the level the cells
+    removed would hold. A line without numbered coarse cells (an extracted
+    netlist) is kept whole, with no text to add.
+    """
+    block = subckt_lines(netlist_text, line)
+    if block is None:
+        raise SimulationError(f"the netlist holds no subckt {line}")
+    cells = {}
+    for index, text in enumerate(block[1:-1], start=1):
+        words = text.split()
+        model = [word for word in words if "=" not in word][-1]
+        match = re.fullmatch(r"xc(\d+)", words[0], re.I)
+        if match and model.endswith("_cell"):
+            cells[int(match.group(1))] = index
+    last = coarse + 1
+    if sorted(cells) != list(range(len(cells))) or last >= len(cells) - 1:
+        return line, ""
+    if not {"vdd", "vss"} <= set(block[0].split()[2:]):
+        return line, ""
+    model = [word for word in block[cells[0]].split() if "=" not in word][-1]
+    ports = (subckt_lines(netlist_text, model) or [""])[0].split()[2:]
+    if "rin" not in ports:
+        return line, ""
+    rin = ports.index("rin") + 1
+    if block[cells[len(cells) - 1]].split()[rin] != "vdd":
+        return line, ""
+    held = "vdd" if (len(cells) - 1 - last) % 2 == 0 else "vss"
+    cut = {cells[number] for number in cells if number > last}
+    name = f"{line}_to{last}"
+    kept = [f".subckt {name} " + " ".join(block[0].split()[2:])]
+    for index, text in enumerate(block[1:-1], start=1):
+        if index in cut:
+            continue
+        if index == cells[last]:
+            words = text.split()
+            words[rin] = held
+            text = " ".join(words)
+        kept.append(text)
+    kept.append(f".ends {name}")
+    return name, "\n".join(kept)
+
+
+def cut_lines(corner, wanted):
+    """Cut copies of each (line, coarse) in wanted, as their names and the text that defines them."""
+    netlist = Path(corner.netlist).read_text()
+    names, texts = {}, []
+    for line, coarse in sorted(set(wanted)):
+        names[(line, coarse)], text = short_line(netlist, line, coarse)
+        if text:
+            texts.append(text)
+    return names, "\n".join(texts)
+
+# -----------------------------------------------------------------------------
 # Strobe path as the lane holds it, segments alone, then the line
 # -----------------------------------------------------------------------------
 
@@ -225,12 +316,14 @@ def path_deck(corner, condition, slowness=1.0):
     stream = path_stream(corner)
     stop = path_rises(stream)[-1] + 3.3e-9 * slowness
     segments = [line_rails(coarse, 0, deck.DCDL_Q_COARSE) for coarse in range(4)]
+    cut, cut_text = cut_lines(corner, [("dcdl", PATH_LINE[0])] + [("dcdl_q", coarse) for coarse in range(4)])
     zero = deck.rails([0] * deck.TRIM_BITS, "vdd")
     evens = " ".join(f"d_even{bit}" for bit in (3, 2, 1, 0))
     odds = " ".join(f"d_odd{bit}" for bit in (3, 2, 1, 0))
     probes = "v(pad_t) v(pad_c) v(gated) v(edge) v(tap_a) v(tap_b) v(tap_c) v(tap_d) v(clk_pd1) v(clk_e) v(clk_o)"
     return "\n".join([
         deck_top(f"strobe path at {condition.vdd:g} V {condition.temp:g} C", corner, condition),
+        cut_text,
         "* read burst from the bench DRAM through the channels",
         pwl_text("vsrc_t", "src_t", stream.dqs_t),
         pwl_text("vsrc_c", "src_c", stream.dqs_c),
@@ -241,15 +334,15 @@ def path_deck(corner, condition, slowness=1.0):
         "varm arm_src 0 {vdd}",
         "rarm arm_src arm 200",
         f"xgate rx_out arm {deck.rails(deck.binary(GATE_COUNT, 4), 'vdd')} gated gate_open vdd 0 dqs_gate",
-        f"xline gated edge {line_rails(*PATH_LINE, deck.DCDL_COARSE)} vdd 0 dcdl",
+        f"xline gated edge {line_rails(*PATH_LINE, deck.DCDL_COARSE)} vdd 0 {cut['dcdl', PATH_LINE[0]]}",
         "xbuf_pd1 edge clk_pd1 vdd 0 clkbuf",
         f"xpd1 pad_t pad_c clk_pd1 0 0 {zero} {zero} q_pd1 q_pd1_odd vdd 0 dq_sampler",
         "",
         "* stage 2",
-        f"xseg_a edge  tap_a {segments[0]} vdd 0 dcdl_q",
-        f"xseg_b tap_a tap_b {segments[1]} vdd 0 dcdl_q",
-        f"xseg_c tap_b tap_c {segments[2]} vdd 0 dcdl_q",
-        f"xseg_d tap_c tap_d {segments[3]} vdd 0 dcdl_q",
+        f"xseg_a edge  tap_a {segments[0]} vdd 0 {cut['dcdl_q', 0]}",
+        f"xseg_b tap_a tap_b {segments[1]} vdd 0 {cut['dcdl_q', 1]}",
+        f"xseg_c tap_b tap_c {segments[2]} vdd 0 {cut['dcdl_q', 2]}",
+        f"xseg_d tap_c tap_d {segments[3]} vdd 0 {cut['dcdl_q', 3]}",
         "xbuf_e tap_a clk_e vdd 0 clkbuf",
         "xbuf_b tap_b clk_b vdd 0 clkbuf",
         "xbuf_o tap_c clk_o vdd 0 clkbuf",
@@ -261,7 +354,7 @@ def path_deck(corner, condition, slowness=1.0):
         f"vvref vref 0 {SAMPLER_VREF_V}",
         f"xsamp dq_in vref clk_e clk_o 0 {zero} {zero} q_even q_odd vdd 0 dq_sampler",
         f"xdeser q_even q_odd clk_e clk_o gate_open {evens} {odds} wclk vdd 0 deser",
-        TRAN_OPTIONS,
+        GMIN_OPTIONS,
         ".control",
         f"tran {PATH_STEP} {stop:.4e} 0 {PATH_STEP}",
         f"write path.raw {probes}",
@@ -345,20 +438,23 @@ def path_result(raw, vdd, sources, path="path.raw"):
     }
 
 
-def front_deck(corner, condition, slowness=1.0):
+def front_deck(corner, points, slowness=1.0):
     """Receiver and gate driving a chain of segments, four of them at coarse 0 to 3.
 
     Each measured segment is driven by a segment at fine code 0 and loads a
     segment and a clock buffer, which is how the segment table is defined.
+    The deck runs every condition of points in turn and writes
+    front_<name>.raw for each.
     """
     start = STROBE_START_S
     stop = start + 3.8e-9 * slowness
     first = line_rails(0, 0, deck.DCDL_Q_COARSE)
     codes = [line_rails(coarse, 0, deck.DCDL_Q_COARSE) for coarse in range(4)]
-    probes = "v(pad_t) v(pad_c) v(gated) v(seg_in) v(tap0) v(tap1) v(tap2) v(tap3) v(ck0)"
+    cut, cut_text = cut_lines(corner, [("dcdl_q", coarse) for coarse in range(4)])
+    probes = "v(vdd) v(pad_t) v(pad_c) v(gated) v(seg_in) v(tap0) v(tap1) v(tap2) v(tap3) v(ck0)"
     return "\n".join([
-        deck_top(f"strobe receiver, gate and segments at {condition.vdd:g} V {condition.temp:g} C",
-                 corner, condition),
+        deck_top("strobe receiver, gate and segments", corner, points[0]),
+        cut_text,
         strobe_sources(corner, start, 1),
         "",
         "* receiver and gate, armed from the start",
@@ -368,13 +464,13 @@ def front_deck(corner, condition, slowness=1.0):
         f"xgate rx_out arm {deck.rails(deck.binary(GATE_COUNT, 4), 'vdd')} gated gate_open vdd 0 dqs_gate",
         "",
         "* segments",
-        f"xseg_in gated seg_in {first} vdd 0 dcdl_q",
+        f"xseg_in gated seg_in {first} vdd 0 {cut['dcdl_q', 0]}",
         "xbuf_in seg_in ck_in vdd 0 clkbuf",
-        f"xseg0 seg_in tap0 {codes[0]} vdd 0 dcdl_q",
-        f"xseg1 tap0 tap1 {codes[1]} vdd 0 dcdl_q",
-        f"xseg2 tap1 tap2 {codes[2]} vdd 0 dcdl_q",
-        f"xseg3 tap2 tap3 {codes[3]} vdd 0 dcdl_q",
-        f"xseg_out tap3 seg_out {first} vdd 0 dcdl_q",
+        f"xseg0 seg_in tap0 {codes[0]} vdd 0 {cut['dcdl_q', 0]}",
+        f"xseg1 tap0 tap1 {codes[1]} vdd 0 {cut['dcdl_q', 1]}",
+        f"xseg2 tap1 tap2 {codes[2]} vdd 0 {cut['dcdl_q', 2]}",
+        f"xseg3 tap2 tap3 {codes[3]} vdd 0 {cut['dcdl_q', 3]}",
+        f"xseg_out tap3 seg_out {first} vdd 0 {cut['dcdl_q', 0]}",
         "xbuf0 tap0 ck0 vdd 0 clkbuf",
         "xbuf1 tap1 ck1 vdd 0 clkbuf",
         "xbuf2 tap2 ck2 vdd 0 clkbuf",
@@ -382,11 +478,43 @@ def front_deck(corner, condition, slowness=1.0):
         "xbuf_out seg_out ck_out vdd 0 clkbuf",
         TRAN_OPTIONS,
         ".control",
-        f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_STEP}",
-        f"write front.raw {probes}",
+        *condition_runs(points, ["vsup", "varm"], f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_STEP}", "front", probes),
         ".endc",
         ".end",
     ])
+
+
+# The supply and temperature move between runs inside one ngspice, which
+# reads and expands the kit and the cells once. Each run starts from its own
+# operating point, found again by source stepping from zero.
+def condition_runs(points, supplies, analysis, name, probes):
+    """Control lines that run the analysis at each condition and write <name>_<condition>.raw."""
+    lines = []
+    for index, condition in enumerate(points):
+        if index:
+            lines += [f"alter {source} dc={condition.vdd:g}" for source in supplies]
+            lines.append(f"option temp={condition.temp:g}")
+        lines += [analysis, f"write {name}_{condition.name}.raw {probes}"]
+    return lines
+
+
+def analysis_temperatures(log):
+    """Temperatures in C of the analyses a log reports, in order."""
+    return [float(value) for value in re.findall(r"^Doing analysis at TEMP = ([-+0-9.eE]+)", log, re.M)]
+
+
+def check_conditions(log, raws, points):
+    """Fail unless every run of a deck with several conditions ran at its own supply and temperature."""
+    temperatures = analysis_temperatures(log)
+    if len(temperatures) != len(points):
+        raise SimulationError(f"the log reports {len(temperatures)} analyses for {len(points)} conditions")
+    for condition, temperature, raw in zip(points, temperatures, raws):
+        if abs(temperature - condition.temp) > 1e-6:
+            raise SimulationError(f"the {condition.name} run ran at {temperature:g} C, not {condition.temp:g} C")
+        supply = vector(raw, "v(vdd)", f"{condition.name} run")
+        if np.max(np.abs(supply - condition.vdd)) > 1e-6:
+            raise SimulationError(f"the {condition.name} run held vdd at {np.mean(supply):g} V, "
+                                  f"not {condition.vdd:g} V")
 
 
 def front_result(raw, vdd, path="front.raw"):
@@ -505,7 +633,8 @@ def fine_deck(corner, condition, slowness=1.0):
     run read 40% short of static codes, so every code here is static.
     """
     stop = FINE_START_S + 0.9e-9 * slowness
-    lines = [deck_top(f"fine tables at {condition.vdd:g} V {condition.temp:g} C", corner, condition)]
+    cut, cut_text = cut_lines(corner, [("dcdl", 0), ("dcdl_q", 0), ("dcdl_q", 1)])
+    lines = [deck_top(f"fine tables at {condition.vdd:g} V {condition.temp:g} C", corner, condition), cut_text]
     for code in FINE_CODES:
         line = line_rails(0, code, deck.DCDL_COARSE)
         segment = line_rails(0, code, deck.DCDL_Q_COARSE)
@@ -513,20 +642,20 @@ def fine_deck(corner, condition, slowness=1.0):
             f"* fine code {code}",
             clock_source(f"l{code}", f"lin{code}", FINE_START_S, 2 * TCK_S, 1),
             clock_source(f"q{code}", f"qin{code}", FINE_START_S, 2 * TCK_S, 1),
-            f"xline{code} lin{code} lout{code} {line} vdd 0 dcdl",
+            f"xline{code} lin{code} lout{code} {line} vdd 0 {cut['dcdl', 0]}",
             f"xlbuf{code} lout{code} lck{code} vdd 0 clkbuf",
-            f"xseg{code} qin{code} qout{code} {segment} vdd 0 dcdl_q",
-            f"xqload{code} qout{code} qnext{code} {line_rails(0, 0, deck.DCDL_Q_COARSE)} vdd 0 dcdl_q",
+            f"xseg{code} qin{code} qout{code} {segment} vdd 0 {cut['dcdl_q', 0]}",
+            f"xqload{code} qout{code} qnext{code} {line_rails(0, 0, deck.DCDL_Q_COARSE)} vdd 0 {cut['dcdl_q', 0]}",
             f"xqbuf{code} qout{code} qck{code} vdd 0 clkbuf",
             clock_source(f"u{code}", f"uin{code}", FINE_START_S, 2 * TCK_S, 1),
-            f"xsegu{code} uin{code} uout{code} {segment} vdd 0 dcdl_q",
-            f"xuload{code} uout{code} unext{code} {line_rails(1, 0, deck.DCDL_Q_COARSE)} vdd 0 dcdl_q",
+            f"xsegu{code} uin{code} uout{code} {segment} vdd 0 {cut['dcdl_q', 0]}",
+            f"xuload{code} uout{code} unext{code} {line_rails(1, 0, deck.DCDL_Q_COARSE)} vdd 0 {cut['dcdl_q', 1]}",
             f"xubuf{code} uout{code} uck{code} vdd 0 clkbuf",
         ]
     probes = " ".join(f"v(lin{code}) v(lout{code}) v(qin{code}) v(qout{code}) v(qnext{code}) v(qck{code})"
                       f" v(uout{code}) v(unext{code})" for code in FINE_CODES)
     lines += [
-        TRAN_OPTIONS,
+        GMIN_OPTIONS,
         ".control",
         f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_STEP}",
         f"write fine.raw {probes}",
@@ -588,15 +717,17 @@ def check_deck(corner, condition, slowness=1.0):
     line = line_rails(*CHECK_LINE, deck.DCDL_COARSE)
     segment = line_rails(*CHECK_SEGMENT, deck.DCDL_Q_COARSE)
     first = line_rails(0, 0, deck.DCDL_Q_COARSE)
+    cut, cut_text = cut_lines(corner, [("dcdl", CHECK_LINE[0]), ("dcdl_q", 0), ("dcdl_q", CHECK_SEGMENT[0])])
     return "\n".join([
         deck_top(f"combined line codes at {condition.vdd:g} V {condition.temp:g} C", corner, condition),
+        cut_text,
         clock_source("ck", "ck", CHECK_START_S, 2 * TCK_S, 1),
-        f"xline ck line_out {line} vdd 0 dcdl",
+        f"xline ck line_out {line} vdd 0 {cut['dcdl', CHECK_LINE[0]]}",
         "xbuf_line line_out line_ck vdd 0 clkbuf",
-        f"xseg_in ck seg_in {first} vdd 0 dcdl_q",
+        f"xseg_in ck seg_in {first} vdd 0 {cut['dcdl_q', 0]}",
         "xbuf_in seg_in in_ck vdd 0 clkbuf",
-        f"xseg seg_in seg_out {segment} vdd 0 dcdl_q",
-        f"xseg_load seg_out load_out {first} vdd 0 dcdl_q",
+        f"xseg seg_in seg_out {segment} vdd 0 {cut['dcdl_q', CHECK_SEGMENT[0]]}",
+        f"xseg_load seg_out load_out {first} vdd 0 {cut['dcdl_q', 0]}",
         "xbuf_seg seg_out seg_ck vdd 0 clkbuf",
         TRAN_OPTIONS,
         ".control",
@@ -638,7 +769,7 @@ def pd2_deck(corner, condition):
     return "\n".join([
         deck_top(f"PD2 decision instant at {condition.vdd:g} V {condition.temp:g} C", corner, condition),
         ".param skew = 0",
-        TRAN_OPTIONS,
+        PD2_OPTIONS,
         "vclk clk_src 0 pulse(0 {vdd} 0.97n 60p 60p 565p 1.25n)",
         "vd d_src 0 pulse(0 {vdd} {0.97n + skew} 60p 60p 500p 100n)",
         "rclk clk_src clk 200",
@@ -1020,15 +1151,20 @@ def fit_corner(corner, folder, process=""):
     slowness = SLOWNESS.get(corner.name, max(SLOWNESS.values()))
     by_condition = {}
 
+    # receiver, gate and segments at every condition in one run
     points = conditions(corner)
-    for condition in points:
+    work = folder / "nominal"
+    raws = [f"front_{condition.name}.raw" for condition in points]
+    log, fit.cpu_s["front"] = run(front_deck(corner, points, slowness), work, "front", raws)
+    fronts = [load_raw(work / raw) for raw in raws]
+    check_conditions(log, fronts, points)
+
+    for condition, front in zip(points, fronts):
         work = folder / condition.name
         tag = condition.name
+        strobe = front_result(front, condition.vdd, folder / "nominal" / f"front_{tag}.raw")
 
-        # receiver, gate and segments, then the line
-        name = f"front_{tag}"
-        _, fit.cpu_s[name] = run(front_deck(corner, condition, slowness), work, name, ["front.raw"])
-        strobe = front_result(load_raw(work / "front.raw"), condition.vdd, work / "front.raw")
+        # the line
         name = f"line_{tag}"
         _, fit.cpu_s[name] = run(line_deck(corner, condition, slowness), work, name, ["line.raw"])
         strobe.update(line_result(load_raw(work / "line.raw"), condition.vdd, work / "line.raw"))
