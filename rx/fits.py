@@ -267,6 +267,13 @@ STROBE_START_S = 0.3e-9
 LINE_START_S   = 0.3e-9
 TCK_S          = 1.25e-9
 
+# A run that stops later than the edges it times repeats the same steps up to
+# them, so these spans cut only the tail. Tap 3 of the front deck rose 2.5 ns
+# after the strobe edge at tt 1.14 V and 2.0 ns times the ss slowness at ss,
+# and the check deck's segment 0.8 ns after its clock.
+FRONT_SPAN_S = 3.1e-9
+CHECK_SPAN_S = 1.0e-9
+
 # The path deck runs the lane's own read burst from an idle strobe and times
 # its second rising edge, the first one to come after a strobe edge. A strobe
 # that toggled from the preamble state at the operating point settled 10 ps
@@ -447,7 +454,7 @@ def front_deck(corner, points, slowness=1.0):
     front_<name>.raw for each.
     """
     start = STROBE_START_S
-    stop = start + 3.8e-9 * slowness
+    stop = start + FRONT_SPAN_S * slowness
     first = line_rails(0, 0, deck.DCDL_Q_COARSE)
     codes = [line_rails(coarse, 0, deck.DCDL_Q_COARSE) for coarse in range(4)]
     cut, cut_text = cut_lines(corner, [("dcdl_q", coarse) for coarse in range(4)])
@@ -713,7 +720,7 @@ def check_deck(corner, condition, slowness=1.0):
 
     The segment is driven by another segment, as the front deck's are.
     """
-    stop = CHECK_START_S + 1.3e-9 * slowness
+    stop = CHECK_START_S + CHECK_SPAN_S * slowness
     line = line_rails(*CHECK_LINE, deck.DCDL_COARSE)
     segment = line_rails(*CHECK_SEGMENT, deck.DCDL_Q_COARSE)
     first = line_rails(0, 0, deck.DCDL_Q_COARSE)
@@ -757,6 +764,13 @@ def check_result(raw, vdd, path="check.raw"):
 
 PD2_STEPS = 9
 
+# Both edges come 0.27 ns after the operating point, a whole number of 5 ps
+# steps earlier than the 0.97 ns they once had, so the steps fall on the
+# edges as before and the idle start is not simulated.
+PD2_EDGE_S = 0.27e-9
+PD2_READ_S = PD2_EDGE_S + 0.53e-9
+PD2_STOP_S = PD2_EDGE_S + 0.63e-9
+
 
 def pd2_deck(corner, condition):
     """Bisection on the d-to-clk skew at which PD2 changes its decision."""
@@ -764,14 +778,14 @@ def pd2_deck(corner, condition):
     measures = [
         f"meas tran t_clk when v(clk)={half:g} rise=1",
         f"meas tran t_d when v(d)={half:g} rise=1",
-        "meas tran q_read find v(q) at=1.5n",
+        f"meas tran q_read find v(q) at={PD2_READ_S:.3e}",
     ]
     return "\n".join([
         deck_top(f"PD2 decision instant at {condition.vdd:g} V {condition.temp:g} C", corner, condition),
         ".param skew = 0",
         PD2_OPTIONS,
-        "vclk clk_src 0 pulse(0 {vdd} 0.97n 60p 60p 565p 1.25n)",
-        "vd d_src 0 pulse(0 {vdd} {0.97n + skew} 60p 60p 500p 100n)",
+        f"vclk clk_src 0 pulse(0 {{vdd}} {PD2_EDGE_S:.3e} 60p 60p 565p 1.25n)",
+        f"vd d_src 0 pulse(0 {{vdd}} {{{PD2_EDGE_S:.3e} + skew}} 60p 60p 500p 100n)",
         "rclk clk_src clk 200",
         "rd d_src d 200",
         "xpd d clk q vdd 0 pd2",
@@ -782,8 +796,8 @@ def pd2_deck(corner, condition):
         "  let middle = 0.5 * (early + late)",
         "  alterparam skew = $&middle",
         "  reset",
-        "  tran 5p 1.6n",
-        "  meas tran q_read find v(q) at=1.5n",
+        f"  tran 5p {PD2_STOP_S:.3e}",
+        f"  meas tran q_read find v(q) at={PD2_READ_S:.3e}",
         "  let high = q_read gt " + f"{half:g}",
         "  if high",
         "    let early = const.middle",
@@ -795,7 +809,7 @@ def pd2_deck(corner, condition):
         "print early late",
         "alterparam skew = $&early",
         "reset",
-        "tran 5p 1.6n",
+        f"tran 5p {PD2_STOP_S:.3e}",
         *measures,
         "let pd2_skew_s = t_d - t_clk",
         "print pd2_skew_s q_read",
