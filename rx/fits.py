@@ -40,8 +40,10 @@ PD2_OPTIONS  = ".option method=trap trtol=40 reltol=5e-3 gminsteps=0"
 TRAN_STEP    = "20p"
 
 # Stop times cover the slowest condition of each corner with some margin; a
-# run that stops short fails on a missing edge.
-SLOWNESS = {"tt": 1.0, "ff": 0.85, "ss": 1.45}
+# run that stops short fails on a missing edge. The line deck sets the ss
+# figure: its last edge came 1.20 times its tt span after the input at
+# 1.14 V 105 C.
+SLOWNESS = {"tt": 1.0, "ff": 0.85, "ss": 1.3}
 
 OFFSET_LIMIT_V = 0.2
 FIT_GRID_S     = 1e-12

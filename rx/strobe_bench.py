@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from rx import deck
-from rx.fits import SLOWNESS, Fit, fit_corner, follow, pad_edges, run
+from rx.fits import Fit, fit_corner, follow, pad_edges, run
 from rx.lane import header, pads, strobe_front, supplies
 from rx.measure import crossings_s
 from rx.model import EDGE_S as MODEL_EDGE_S, Plant, channel_network
@@ -24,7 +24,12 @@ GATE_COUNT = 10
 # Calibration-deck options of the lane, started from the operating point with
 # the strobe idle. gminsteps=0 goes straight to source stepping, as in the fits.
 TRAN_OPTIONS = ".option method=trap trtol=40 reltol=5e-3 klu gminsteps=0"
+
 TRAN_STEP    = "5p"
+
+# Stop times scale with the corner from code-based tt estimates, which need
+# more room at ss than the fit decks' measured spans.
+SLOWNESS = {"tt": 1.0, "ff": 0.85, "ss": 1.45}
 
 # Source edges of the 16-bit training burst that are measured. Edges 0 and 1
 # are the preamble, whose first pad edge starts from the idle level.
