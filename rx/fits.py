@@ -33,11 +33,21 @@ SOURCE_OHM   = 200
 # comes first never converged on them. The path and fine decks take dynamic
 # gmin stepping instead: on the path deck source stepping failed after about
 # 1,800 iterations and left the transient op to finish, where gmin stepping
-# converged in about 600 (tt).
+# converged in about 600 (tt). OP_FALLBACKS gives the next options to try.
 TRAN_OPTIONS = ".option method=trap trtol=40 reltol=5e-3 noopiter gminsteps=0"
 GMIN_OPTIONS = ".option method=trap trtol=40 reltol=5e-3 noopiter"
-PD2_OPTIONS  = ".option method=trap trtol=40 reltol=5e-3 gminsteps=0"
+NEWTON_OPTIONS = ".option method=trap trtol=40 reltol=5e-3 gminsteps=0"
 TRAN_STEP    = "20p"
+
+# Options to try next when a deck finds no operating point. The plain Newton
+# start, then source stepping and the transient op left from it found the path
+# deck's at every corner where the other orders failed (gmin stepping at ss,
+# source stepping without the Newton start at ss).
+OP_FALLBACKS = {
+    TRAN_OPTIONS:   NEWTON_OPTIONS,
+    GMIN_OPTIONS:   NEWTON_OPTIONS,
+    NEWTON_OPTIONS: ".option method=trap trtol=40 reltol=5e-3",
+}
 
 # Stop times cover the slowest condition of each corner with some margin; a
 # run that stops short fails on a missing edge. The line deck sets the ss
@@ -496,12 +506,17 @@ def front_deck(corner, points, slowness=1.0):
 # The supply and temperature move between runs inside one ngspice, which
 # reads and expands the kit and the cells once. Each run starts from its own
 # operating point, found again by source stepping from zero.
-def condition_runs(points, supplies, analysis, name, probes):
-    """Control lines that run the analysis at each condition and write <name>_<condition>.raw."""
+def condition_runs(points, supplies, analysis, name, probes, moves=None):
+    """Control lines that run the analysis at each condition and write <name>_<condition>.raw.
+
+    supplies are DC sources set to each condition's vdd, and moves(condition)
+    gives any other lines that a condition needs.
+    """
     lines = []
     for index, condition in enumerate(points):
         if index:
             lines += [f"alter {source} dc={condition.vdd:g}" for source in supplies]
+            lines += moves(condition) if moves else []
             lines.append(f"option temp={condition.temp:g}")
         lines += [analysis, f"write {name}_{condition.name}.raw {probes}"]
     return lines
@@ -512,8 +527,12 @@ def analysis_temperatures(log):
     return [float(value) for value in re.findall(r"^Doing analysis at TEMP = ([-+0-9.eE]+)", log, re.M)]
 
 
-def check_conditions(log, raws, points):
-    """Fail unless every run of a deck with several conditions ran at its own supply and temperature."""
+def check_conditions(log, raws, points, inputs=()):
+    """Fail unless every run of a deck with several conditions ran at its own supply and temperature.
+
+    Each node of inputs (a source stepped with the supply) must reach the
+    condition's supply too.
+    """
     temperatures = analysis_temperatures(log)
     if len(temperatures) != len(points):
         raise SimulationError(f"the log reports {len(temperatures)} analyses for {len(points)} conditions")
@@ -524,6 +543,11 @@ def check_conditions(log, raws, points):
         if np.max(np.abs(supply - condition.vdd)) > 1e-6:
             raise SimulationError(f"the {condition.name} run held vdd at {np.mean(supply):g} V, "
                                   f"not {condition.vdd:g} V")
+        for node in inputs:
+            high = np.max(vector(raw, f"v({node})", f"{condition.name} run"))
+            if abs(high - condition.vdd) > 1e-6:
+                raise SimulationError(f"{node} of the {condition.name} run rose to {high:g} V, "
+                                      f"not {condition.vdd:g} V")
 
 
 def front_result(raw, vdd, path="front.raw"):
@@ -553,26 +577,30 @@ def front_result(raw, vdd, path="front.raw"):
             "tap_clkbuf_s": rise("ck0", t_tap0) - t_tap0}
 
 
-def line_deck(corner, condition, slowness=1.0):
-    """The line at its last coarse cell, one rising and one falling edge."""
-    probes = ["v(in)", "v(edge)", "v(clk_pd1)"]
+def line_pulse(vdd_text):
+    high = TCK_S / 2 - CLOCK_EDGE_S
+    return (f"0 {vdd_text} {LINE_START_S - CLOCK_EDGE_S / 2:.4e} {CLOCK_EDGE_S:.0e} {CLOCK_EDGE_S:.0e} "
+            f"{high:.4e} 1e-08")
+
+
+def line_deck(corner, points, slowness=1.0):
+    """The line at its last coarse cell, one rising and one falling edge, at every condition of points."""
+    probes = ["v(vdd)", "v(in_src)", "v(in)", "v(edge)", "v(clk_pd1)"]
     probes += [f"v(xline.fwd{cell})" for cell in range(1, deck.DCDL_COARSE)]
     probes += [f"v(xline.ret{cell})" for cell in range(deck.DCDL_COARSE)]
-    high = TCK_S / 2 - CLOCK_EDGE_S
     stop_s = LINE_START_S + TCK_S / 2 + 4.4e-9 * slowness
+    runs = condition_runs(points, ["vsup"], f"tran {TRAN_STEP} {stop_s:.4e} 0 {TRAN_STEP}", "line",
+                          " ".join(probes), lambda point: [f"alter @vin[pulse] = [ {line_pulse(f'{point.vdd:g}')} ]"])
     return "\n".join([
-        deck_top(f"strobe line over its coarse cells at {condition.vdd:g} V {condition.temp:g} C",
-                 corner, condition),
-        f"vin in_src 0 pulse(0 {{vdd}} {LINE_START_S - CLOCK_EDGE_S / 2:.4e} {CLOCK_EDGE_S:.0e} "
-        f"{CLOCK_EDGE_S:.0e} {high:.4e} 10n)",
+        deck_top("strobe line over its coarse cells", corner, points[0]),
+        f"vin in_src 0 pulse({line_pulse('{vdd}')})",
         f"rin in_src in {SOURCE_OHM}",
         f"xline in edge {line_rails(deck.DCDL_COARSE - 1, 0, deck.DCDL_COARSE)} vdd 0 dcdl",
         "xbuf_pd1 edge clk_pd1 vdd 0 clkbuf",
         "xpd2 0 edge q_pd2 vdd 0 pd2",
         TRAN_OPTIONS,
         ".control",
-        f"tran {TRAN_STEP} {stop_s:.4e} 0 {TRAN_STEP}",
-        f"write line.raw {' '.join(probes)}",
+        *runs,
         ".endc",
         ".end",
     ])
@@ -785,7 +813,7 @@ def pd2_deck(corner, condition):
     return "\n".join([
         deck_top(f"PD2 decision instant at {condition.vdd:g} V {condition.temp:g} C", corner, condition),
         ".param skew = 0",
-        PD2_OPTIONS,
+        NEWTON_OPTIONS,
         f"vclk clk_src 0 pulse(0 {{vdd}} {PD2_EDGE_S:.3e} 60p 60p 565p 1.25n)",
         f"vd d_src 0 pulse(0 {{vdd}} {{{PD2_EDGE_S:.3e} + skew}} 60p 60p 500p 100n)",
         "rclk clk_src clk 200",
@@ -1142,16 +1170,22 @@ def drift(nominal, low, hot, points=None):
 # -----------------------------------------------------------------------------
 
 def run(text, folder, name, expect=()):
-    """Run a deck; when source stepping finds no operating point, run it again with gmin stepping."""
+    """Run a deck, and again with the next options of OP_FALLBACKS while no operating point is found."""
     before = children_cpu_s()
-    try:
-        log, _ = run_deck(text, folder, name, list(expect))
-    except SimulationError:
-        log = (Path(folder) / f"{name}.log").read_text(errors="replace")
-        if "operating point could not be simulated" not in log or "gminsteps=0" not in text:
-            raise
-        log, _ = run_deck(text.replace(" gminsteps=0", ""), folder, f"{name}_gmin", list(expect))
-    return log, children_cpu_s() - before
+    attempt, tries = text, 0
+    while True:
+        label = name if not tries else f"{name}_retry{tries}"
+        try:
+            log, _ = run_deck(attempt, folder, label, list(expect))
+            return log, children_cpu_s() - before
+        except SimulationError:
+            log = (Path(folder) / f"{label}.log").read_text(errors="replace")
+            options = next((line for line in attempt.splitlines() if line.startswith(".option method=")), "")
+            following = OP_FALLBACKS.get(options, options.replace(" gminsteps=0", ""))
+            if "operating point could not be simulated" not in log or following == options:
+                raise
+            attempt = attempt.replace(options, following)
+            tries += 1
 
 
 def children_cpu_s():
@@ -1175,15 +1209,17 @@ def fit_corner(corner, folder, process=""):
     fronts = [load_raw(work / raw) for raw in raws]
     check_conditions(log, fronts, points)
 
-    for condition, front in zip(points, fronts):
+    # the line at every condition in one run
+    raws = [f"line_{condition.name}.raw" for condition in points]
+    log, fit.cpu_s["line"] = run(line_deck(corner, points, slowness), work, "line", raws)
+    lines = [load_raw(work / raw) for raw in raws]
+    check_conditions(log, lines, points, ["in_src"])
+
+    for condition, front, line in zip(points, fronts, lines):
         work = folder / condition.name
         tag = condition.name
         strobe = front_result(front, condition.vdd, folder / "nominal" / f"front_{tag}.raw")
-
-        # the line
-        name = f"line_{tag}"
-        _, fit.cpu_s[name] = run(line_deck(corner, condition, slowness), work, name, ["line.raw"])
-        strobe.update(line_result(load_raw(work / "line.raw"), condition.vdd, work / "line.raw"))
+        strobe.update(line_result(line, condition.vdd, folder / "nominal" / f"line_{tag}.raw"))
 
         # PD2
         name = f"pd2_{tag}"

@@ -403,3 +403,58 @@ def test_a_supply_or_temperature_that_did_not_move_fails():
         fits.check_conditions(cold, [supply_raw(point.vdd) for point in POINTS], POINTS)
     with pytest.raises(SimulationError):
         fits.check_conditions(log.split("\n", 1)[1], [supply_raw(point.vdd) for point in POINTS], POINTS)
+
+
+def test_a_stepped_input_that_kept_its_level_fails():
+    log = "".join(f"Doing analysis at TEMP = {point.temp:f} and TNOM = 27\n" for point in POINTS)
+    raws = [dict(supply_raw(point.vdd), **{"v(in_src)": np.array([0.0, point.vdd])}) for point in POINTS]
+    fits.check_conditions(log, raws, POINTS, ["in_src"])
+    raws[1]["v(in_src)"] = np.array([0.0, 1.2])
+    with pytest.raises(SimulationError):
+        fits.check_conditions(log, raws, POINTS, ["in_src"])
+
+
+def test_line_deck_moves_its_input_with_the_supply():
+    runs = fits.condition_runs(POINTS, ["vsup"], "tran 20p 5n", "line", "v(in)",
+                               lambda point: [f"alter @vin[pulse] = [ {fits.line_pulse(f'{point.vdd:g}')} ]"])
+    assert runs[2:5] == ["alter vsup dc=1.14", f"alter @vin[pulse] = [ {fits.line_pulse('1.14')} ]", "option temp=27"]
+    assert fits.line_pulse("1.14").split()[:2] == ["0", "1.14"]
+
+
+# -----------------------------------------------------------------------------
+# Operating point fallbacks
+# -----------------------------------------------------------------------------
+
+def test_a_deck_without_an_operating_point_runs_again_with_the_next_options(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run_deck(text, folder, name, expect):
+        decks.append(text)
+        if len(decks) < 3:
+            (tmp_path / f"{name}.log").write_text("Error: The operating point could not be simulated successfully.\n")
+            raise SimulationError(name)
+        return "done", 0.0
+
+    monkeypatch.setattr(fits, "run_deck", fake_run_deck)
+    log, _ = fits.run(f"title\n{fits.GMIN_OPTIONS}\n.end", tmp_path, "path")
+    assert log == "done"
+    assert [text.splitlines()[1] for text in decks] == [
+        fits.GMIN_OPTIONS, fits.NEWTON_OPTIONS, ".option method=trap trtol=40 reltol=5e-3"]
+
+
+def test_a_deck_that_fails_for_another_reason_or_on_its_last_options_raises(tmp_path, monkeypatch):
+    def fake_run_deck(text, folder, name, expect):
+        (tmp_path / f"{name}.log").write_text("Error: The operating point could not be simulated successfully.\n")
+        raise SimulationError(name)
+
+    monkeypatch.setattr(fits, "run_deck", fake_run_deck)
+    with pytest.raises(SimulationError):
+        fits.run(f"title\n{fits.TRAN_OPTIONS}\n.end", tmp_path, "front")
+
+    def broken(text, folder, name, expect):
+        (tmp_path / f"{name}.log").write_text("Error: unknown subckt\n")
+        raise SimulationError(name)
+
+    monkeypatch.setattr(fits, "run_deck", broken)
+    with pytest.raises(SimulationError):
+        fits.run(f"title\n{fits.TRAN_OPTIONS}\n.end", tmp_path, "front")
