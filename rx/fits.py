@@ -281,8 +281,8 @@ TCK_S          = 1.25e-9
 
 # A run that stops later than the edges it times repeats the same steps up to
 # them, so these spans cut only the tail. Tap 3 of the front deck rose 2.5 ns
-# after the strobe edge at tt 1.14 V and 2.0 ns times the ss slowness at ss,
-# and the check deck's segment 0.8 ns after its clock.
+# after the strobe edge at tt 1.14 V and 2.3 ns times the ss slowness at ss,
+# and the check deck's segment 0.8 ns after its clock at tt.
 FRONT_SPAN_S = 3.1e-9
 CHECK_SPAN_S = 1.0e-9
 
@@ -457,22 +457,21 @@ def path_result(raw, vdd, sources, path="path.raw"):
     }
 
 
-def front_deck(corner, points, slowness=1.0):
+def front_deck(corner, condition, slowness=1.0):
     """Receiver and gate driving a chain of segments, four of them at coarse 0 to 3.
 
     Each measured segment is driven by a segment at fine code 0 and loads a
     segment and a clock buffer, which is how the segment table is defined.
-    The deck runs every condition of points in turn and writes
-    front_<name>.raw for each.
     """
     start = STROBE_START_S
     stop = start + FRONT_SPAN_S * slowness
     first = line_rails(0, 0, deck.DCDL_Q_COARSE)
     codes = [line_rails(coarse, 0, deck.DCDL_Q_COARSE) for coarse in range(4)]
     cut, cut_text = cut_lines(corner, [("dcdl_q", coarse) for coarse in range(4)])
-    probes = "v(vdd) v(pad_t) v(pad_c) v(gated) v(seg_in) v(tap0) v(tap1) v(tap2) v(tap3) v(ck0)"
+    probes = "v(pad_t) v(pad_c) v(gated) v(seg_in) v(tap0) v(tap1) v(tap2) v(tap3) v(ck0)"
     return "\n".join([
-        deck_top("strobe receiver, gate and segments", corner, points[0]),
+        deck_top(f"strobe receiver, gate and segments at {condition.vdd:g} V {condition.temp:g} C",
+                 corner, condition),
         cut_text,
         strobe_sources(corner, start, 1),
         "",
@@ -497,57 +496,11 @@ def front_deck(corner, points, slowness=1.0):
         "xbuf_out seg_out ck_out vdd 0 clkbuf",
         TRAN_OPTIONS,
         ".control",
-        *condition_runs(points, ["vsup", "varm"], f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_STEP}", "front", probes),
+        f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_STEP}",
+        f"write front.raw {probes}",
         ".endc",
         ".end",
     ])
-
-
-# The supply and temperature move between runs inside one ngspice, which
-# reads and expands the kit and the cells once. Each run starts from its own
-# operating point, found again by source stepping from zero.
-def condition_runs(points, supplies, analysis, name, probes, moves=None):
-    """Control lines that run the analysis at each condition and write <name>_<condition>.raw.
-
-    supplies are DC sources set to each condition's vdd, and moves(condition)
-    gives any other lines that a condition needs.
-    """
-    lines = []
-    for index, condition in enumerate(points):
-        if index:
-            lines += [f"alter {source} dc={condition.vdd:g}" for source in supplies]
-            lines += moves(condition) if moves else []
-            lines.append(f"option temp={condition.temp:g}")
-        lines += [analysis, f"write {name}_{condition.name}.raw {probes}"]
-    return lines
-
-
-def analysis_temperatures(log):
-    """Temperatures in C of the analyses a log reports, in order."""
-    return [float(value) for value in re.findall(r"^Doing analysis at TEMP = ([-+0-9.eE]+)", log, re.M)]
-
-
-def check_conditions(log, raws, points, inputs=()):
-    """Fail unless every run of a deck with several conditions ran at its own supply and temperature.
-
-    Each node of inputs (a source stepped with the supply) must reach the
-    condition's supply too.
-    """
-    temperatures = analysis_temperatures(log)
-    if len(temperatures) != len(points):
-        raise SimulationError(f"the log reports {len(temperatures)} analyses for {len(points)} conditions")
-    for condition, temperature, raw in zip(points, temperatures, raws):
-        if abs(temperature - condition.temp) > 1e-6:
-            raise SimulationError(f"the {condition.name} run ran at {temperature:g} C, not {condition.temp:g} C")
-        supply = vector(raw, "v(vdd)", f"{condition.name} run")
-        if np.max(np.abs(supply - condition.vdd)) > 1e-6:
-            raise SimulationError(f"the {condition.name} run held vdd at {np.mean(supply):g} V, "
-                                  f"not {condition.vdd:g} V")
-        for node in inputs:
-            high = np.max(vector(raw, f"v({node})", f"{condition.name} run"))
-            if abs(high - condition.vdd) > 1e-6:
-                raise SimulationError(f"{node} of the {condition.name} run rose to {high:g} V, "
-                                      f"not {condition.vdd:g} V")
 
 
 def front_result(raw, vdd, path="front.raw"):
@@ -577,30 +530,26 @@ def front_result(raw, vdd, path="front.raw"):
             "tap_clkbuf_s": rise("ck0", t_tap0) - t_tap0}
 
 
-def line_pulse(vdd_text):
-    high = TCK_S / 2 - CLOCK_EDGE_S
-    return (f"0 {vdd_text} {LINE_START_S - CLOCK_EDGE_S / 2:.4e} {CLOCK_EDGE_S:.0e} {CLOCK_EDGE_S:.0e} "
-            f"{high:.4e} 1e-08")
-
-
-def line_deck(corner, points, slowness=1.0):
-    """The line at its last coarse cell, one rising and one falling edge, at every condition of points."""
-    probes = ["v(vdd)", "v(in_src)", "v(in)", "v(edge)", "v(clk_pd1)"]
+def line_deck(corner, condition, slowness=1.0):
+    """The line at its last coarse cell, one rising and one falling edge."""
+    probes = ["v(in)", "v(edge)", "v(clk_pd1)"]
     probes += [f"v(xline.fwd{cell})" for cell in range(1, deck.DCDL_COARSE)]
     probes += [f"v(xline.ret{cell})" for cell in range(deck.DCDL_COARSE)]
+    high = TCK_S / 2 - CLOCK_EDGE_S
     stop_s = LINE_START_S + TCK_S / 2 + 4.4e-9 * slowness
-    runs = condition_runs(points, ["vsup"], f"tran {TRAN_STEP} {stop_s:.4e} 0 {TRAN_STEP}", "line",
-                          " ".join(probes), lambda point: [f"alter @vin[pulse] = [ {line_pulse(f'{point.vdd:g}')} ]"])
     return "\n".join([
-        deck_top("strobe line over its coarse cells", corner, points[0]),
-        f"vin in_src 0 pulse({line_pulse('{vdd}')})",
+        deck_top(f"strobe line over its coarse cells at {condition.vdd:g} V {condition.temp:g} C",
+                 corner, condition),
+        f"vin in_src 0 pulse(0 {{vdd}} {LINE_START_S - CLOCK_EDGE_S / 2:.4e} {CLOCK_EDGE_S:.0e} "
+        f"{CLOCK_EDGE_S:.0e} {high:.4e} 10n)",
         f"rin in_src in {SOURCE_OHM}",
         f"xline in edge {line_rails(deck.DCDL_COARSE - 1, 0, deck.DCDL_COARSE)} vdd 0 dcdl",
         "xbuf_pd1 edge clk_pd1 vdd 0 clkbuf",
         "xpd2 0 edge q_pd2 vdd 0 pd2",
         TRAN_OPTIONS,
         ".control",
-        *runs,
+        f"tran {TRAN_STEP} {stop_s:.4e} 0 {TRAN_STEP}",
+        f"write line.raw {' '.join(probes)}",
         ".endc",
         ".end",
     ])
@@ -1201,25 +1150,18 @@ def fit_corner(corner, folder, process=""):
     slowness = SLOWNESS.get(corner.name, max(SLOWNESS.values()))
     by_condition = {}
 
-    # receiver, gate and segments at every condition in one run
     points = conditions(corner)
-    work = folder / "nominal"
-    raws = [f"front_{condition.name}.raw" for condition in points]
-    log, fit.cpu_s["front"] = run(front_deck(corner, points, slowness), work, "front", raws)
-    fronts = [load_raw(work / raw) for raw in raws]
-    check_conditions(log, fronts, points)
-
-    # the line at every condition in one run
-    raws = [f"line_{condition.name}.raw" for condition in points]
-    log, fit.cpu_s["line"] = run(line_deck(corner, points, slowness), work, "line", raws)
-    lines = [load_raw(work / raw) for raw in raws]
-    check_conditions(log, lines, points, ["in_src"])
-
-    for condition, front, line in zip(points, fronts, lines):
+    for condition in points:
         work = folder / condition.name
         tag = condition.name
-        strobe = front_result(front, condition.vdd, folder / "nominal" / f"front_{tag}.raw")
-        strobe.update(line_result(line, condition.vdd, folder / "nominal" / f"line_{tag}.raw"))
+
+        # receiver, gate and segments, then the line
+        name = f"front_{tag}"
+        _, fit.cpu_s[name] = run(front_deck(corner, condition, slowness), work, name, ["front.raw"])
+        strobe = front_result(load_raw(work / "front.raw"), condition.vdd, work / "front.raw")
+        name = f"line_{tag}"
+        _, fit.cpu_s[name] = run(line_deck(corner, condition, slowness), work, name, ["line.raw"])
+        strobe.update(line_result(load_raw(work / "line.raw"), condition.vdd, work / "line.raw"))
 
         # PD2
         name = f"pd2_{tag}"

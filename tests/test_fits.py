@@ -365,63 +365,6 @@ def test_cut_of_a_missing_line_fails():
 
 
 # -----------------------------------------------------------------------------
-# Several conditions in one run
-# -----------------------------------------------------------------------------
-
-POINTS = [fits.Condition("nominal", 1.2, 27.0), fits.Condition("low", 1.14, 27.0), fits.Condition("hot", 1.2, 105.0)]
-
-
-def supply_raw(vdd):
-    return {"time": np.array([0.0, 1e-9]), "v(vdd)": np.array([vdd, vdd])}
-
-
-def test_condition_runs_move_supply_and_temperature_before_each_later_run():
-    lines = fits.condition_runs(POINTS, ["vsup", "varm"], "tran 20p 4n", "front", "v(a)")
-    assert lines[:2] == ["tran 20p 4n", "write front_nominal.raw v(a)"]
-    assert lines[2:5] == ["alter vsup dc=1.14", "alter varm dc=1.14", "option temp=27"]
-    assert lines[-3:] == ["option temp=105", "tran 20p 4n", "write front_hot.raw v(a)"]
-
-
-def test_analysis_temperatures_in_order():
-    log = ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nnoise\n"
-           "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n")
-    assert fits.analysis_temperatures(log) == [27.0, -40.0]
-
-
-def test_conditions_that_moved_pass():
-    log = "".join(f"Doing analysis at TEMP = {point.temp:f} and TNOM = 27\n" for point in POINTS)
-    fits.check_conditions(log, [supply_raw(point.vdd) for point in POINTS], POINTS)
-
-
-def test_a_supply_or_temperature_that_did_not_move_fails():
-    log = "".join(f"Doing analysis at TEMP = {point.temp:f} and TNOM = 27\n" for point in POINTS)
-    stuck = [supply_raw(1.2) for _ in POINTS]
-    with pytest.raises(SimulationError):
-        fits.check_conditions(log, stuck, POINTS)
-    cold = log.replace("TEMP = 105", "TEMP = 27")
-    with pytest.raises(SimulationError):
-        fits.check_conditions(cold, [supply_raw(point.vdd) for point in POINTS], POINTS)
-    with pytest.raises(SimulationError):
-        fits.check_conditions(log.split("\n", 1)[1], [supply_raw(point.vdd) for point in POINTS], POINTS)
-
-
-def test_a_stepped_input_that_kept_its_level_fails():
-    log = "".join(f"Doing analysis at TEMP = {point.temp:f} and TNOM = 27\n" for point in POINTS)
-    raws = [dict(supply_raw(point.vdd), **{"v(in_src)": np.array([0.0, point.vdd])}) for point in POINTS]
-    fits.check_conditions(log, raws, POINTS, ["in_src"])
-    raws[1]["v(in_src)"] = np.array([0.0, 1.2])
-    with pytest.raises(SimulationError):
-        fits.check_conditions(log, raws, POINTS, ["in_src"])
-
-
-def test_line_deck_moves_its_input_with_the_supply():
-    runs = fits.condition_runs(POINTS, ["vsup"], "tran 20p 5n", "line", "v(in)",
-                               lambda point: [f"alter @vin[pulse] = [ {fits.line_pulse(f'{point.vdd:g}')} ]"])
-    assert runs[2:5] == ["alter vsup dc=1.14", f"alter @vin[pulse] = [ {fits.line_pulse('1.14')} ]", "option temp=27"]
-    assert fits.line_pulse("1.14").split()[:2] == ["0", "1.14"]
-
-
-# -----------------------------------------------------------------------------
 # Operating point fallbacks
 # -----------------------------------------------------------------------------
 
