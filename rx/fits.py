@@ -34,10 +34,10 @@ SOURCE_OHM   = 200
 # gmin stepping instead: on the path deck source stepping failed after about
 # 1,800 iterations and left the transient op to finish, where gmin stepping
 # converged in about 600 (tt). OP_FALLBACKS gives the next options to try.
-TRAN_OPTIONS = ".option method=trap trtol=40 reltol=5e-3 noopiter gminsteps=0"
-GMIN_OPTIONS = ".option method=trap trtol=40 reltol=5e-3 noopiter"
+TRAN_OPTIONS   = ".option method=trap trtol=40 reltol=5e-3 noopiter gminsteps=0"
+GMIN_OPTIONS   = ".option method=trap trtol=40 reltol=5e-3 noopiter"
 NEWTON_OPTIONS = ".option method=trap trtol=40 reltol=5e-3 gminsteps=0"
-TRAN_STEP    = "20p"
+TRAN_STEP      = "20p"
 
 # Options to try next when a deck finds no operating point. The plain Newton
 # start, then source stepping and the transient op left from it found the path
@@ -270,6 +270,7 @@ def cut_lines(corner, wanted):
         if text:
             texts.append(text)
     return names, "\n".join(texts)
+
 
 # -----------------------------------------------------------------------------
 # Strobe path as the lane holds it, segments alone, then the line

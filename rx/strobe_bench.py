@@ -24,7 +24,6 @@ GATE_COUNT = 10
 # Calibration-deck options of the lane, started from the operating point with
 # the strobe idle. gminsteps=0 goes straight to source stepping, as in the fits.
 TRAN_OPTIONS = ".option method=trap trtol=40 reltol=5e-3 klu gminsteps=0"
-
 TRAN_STEP    = "5p"
 
 # Stop times scale with the corner from code-based tt estimates, which need
