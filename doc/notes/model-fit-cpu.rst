@@ -106,7 +106,7 @@ and 98 and dcdl_q 24, 15 and 35 at tt, ss and ff).
 Deck              Figure                            Largest change
 ================  ================================  ======================
 path              tap_clkbuf_s                      0.028 ps (ff)
-path              rx_gate_first_s                   159 ps (tt), section 4
+path              rx_gate_first_s                   159 ps (tt), see below
 front             dcdl_q_coarse_s                   0.003 ps (ff)
 front             rx_gate_alpha_v                   0.031% (ss)
 line              dcdl_coarse_s                     0.011 ps (ss)
@@ -134,8 +134,8 @@ circuit.
 5. Options measured and not taken
 ---------------------------------
 
-The options below were run on the tt decks of ea9b0fd (build/exp,
-schematic) and left out.
+The options below were run at tt on the decks of ea9b0fd (build/exp,
+schematic) unless a row names another run, and were left out.
 
 .. list-table::
    :header-rows: 1
@@ -155,17 +155,15 @@ schematic) and left out.
        which the log check must treat as errors
    * - front and line decks with their three conditions in one ngspice
        (supply and input altered, ``option temp``)
-     - 8 s less at tt, but the 1.14 V 27 C run at ss started its operating
-       point from the 1.2 V run and moved the line table by 0.48 ps and the
-       segments by 0.42 ps, which moved alpha_T of both lines at ss by 4 and
-       7.5% (build/signoff/new3-ss, c3c189b); run alone with the same
-       options it gave the figures of ea9b0fd to 0.001 ps
+     - 8 s less at tt, but at ss the 1.14 V 27 C run, which followed the
+       1.2 V run in the same ngspice, moved the line table by 0.48 ps and the
+       segments by 0.42 ps, and with them alpha_T of dcdl and dcdl_q by 4
+       and 7.5% (build/signoff/new3-ss, c3c189b); the same run alone gave
+       the figures of ea9b0fd to 0.001 ps
    * - conditions in one ngspice for the PD2 and sampler decks
      - PD2 steps its skew with ``alterparam`` and ``reset``, which reads the
        deck again, and each sampler condition has its own PWL input, whose
        alter ngspice ignores
-   * - removing the load segments' fine loads in the fine deck
-     - these switch with their segment, so the cut is not exact
 
 6. Model bench logic cases
 --------------------------
