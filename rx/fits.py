@@ -28,14 +28,32 @@ CLOCK_EDGE_S = 60e-12
 SOURCE_OHM   = 200
 
 # Trapezoidal integration with a 20 ps ceiling, as in the lane decks. The
-# operating point goes straight to source stepping, because gmin stepping took
-# four times as many iterations on the strobe decks.
-TRAN_OPTIONS = ".option method=trap trtol=40 reltol=5e-3 gminsteps=0"
-TRAN_STEP    = "20p"
+# operating point of most decks goes straight to source stepping, because
+# gmin stepping took more iterations there, and the plain Newton start that
+# comes first never converged on them. The path and fine decks take dynamic
+# gmin stepping instead: on the path deck source stepping failed after about
+# 1,800 iterations and left the transient op to finish, where gmin stepping
+# converged in about 600 (tt). OP_FALLBACKS gives the next options to try.
+TRAN_OPTIONS   = ".option method=trap trtol=40 reltol=5e-3 noopiter gminsteps=0"
+GMIN_OPTIONS   = ".option method=trap trtol=40 reltol=5e-3 noopiter"
+NEWTON_OPTIONS = ".option method=trap trtol=40 reltol=5e-3 gminsteps=0"
+TRAN_STEP      = "20p"
+
+# Options to try next when a deck finds no operating point. The plain Newton
+# start, then source stepping and the transient op left from it found the path
+# deck's at every corner where the other orders failed (gmin stepping at ss,
+# source stepping without the Newton start at ss).
+OP_FALLBACKS = {
+    TRAN_OPTIONS:   NEWTON_OPTIONS,
+    GMIN_OPTIONS:   NEWTON_OPTIONS,
+    NEWTON_OPTIONS: ".option method=trap trtol=40 reltol=5e-3",
+}
 
 # Stop times cover the slowest condition of each corner with some margin; a
-# run that stops short fails on a missing edge.
-SLOWNESS = {"tt": 1.0, "ff": 0.85, "ss": 1.45}
+# run that stops short fails on a missing edge. The line deck sets the ss
+# figure: its last edge came 1.20 times its tt span after the input at
+# 1.14 V 105 C.
+SLOWNESS = {"tt": 1.0, "ff": 0.85, "ss": 1.3}
 
 OFFSET_LIMIT_V = 0.2
 FIT_GRID_S     = 1e-12
@@ -169,12 +187,105 @@ def vector(raw, name, path="raw file"):
 
 
 # -----------------------------------------------------------------------------
+# Lines cut short after their turn
+# -----------------------------------------------------------------------------
+
+def subckt_lines(netlist_text, name):
+    """Lines of one .subckt block with continuations joined, or None when it is absent."""
+    joined = []
+    for raw in netlist_text.splitlines():
+        if raw.startswith("+") and joined:
+            joined[-1] += " " + raw[1:].strip()
+        else:
+            joined.append(raw.strip())
+    inside = None
+    for line in joined:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            inside = [line]
+        elif inside is not None:
+            inside.append(line)
+            if words[0].lower() == ".ends":
+                return inside
+    return None
+
+
+def short_line(netlist_text, line, coarse):
+    """A copy of a delay line without the coarse cells past coarse + 1, as (name, subckt text).
+
+    The forward gate of the selected cell is held by its select, so every
+    cell past coarse + 1 has static inputs only. Cell coarse + 1 stays as the
+    load and return input of the turning cell. Each static cell past it
+    inverts its return input (its turn gate is off), and the last cell's is
+    tied high, so the cut cell's return input is tied to the level the cells
+    removed would hold. A line without numbered coarse cells (an extracted
+    netlist) is kept whole, with no text to add.
+    """
+    block = subckt_lines(netlist_text, line)
+    if block is None:
+        raise SimulationError(f"the netlist holds no subckt {line}")
+    cells = {}
+    for index, text in enumerate(block[1:-1], start=1):
+        words = text.split()
+        model = [word for word in words if "=" not in word][-1]
+        match = re.fullmatch(r"xc(\d+)", words[0], re.I)
+        if match and model.endswith("_cell"):
+            cells[int(match.group(1))] = index
+    last = coarse + 1
+    if sorted(cells) != list(range(len(cells))) or last >= len(cells) - 1:
+        return line, ""
+    if not {"vdd", "vss"} <= set(block[0].split()[2:]):
+        return line, ""
+    model = [word for word in block[cells[0]].split() if "=" not in word][-1]
+    ports = (subckt_lines(netlist_text, model) or [""])[0].split()[2:]
+    if "rin" not in ports:
+        return line, ""
+    rin = ports.index("rin") + 1
+    if block[cells[len(cells) - 1]].split()[rin] != "vdd":
+        return line, ""
+    held = "vdd" if (len(cells) - 1 - last) % 2 == 0 else "vss"
+    cut = {cells[number] for number in cells if number > last}
+    name = f"{line}_to{last}"
+    kept = [f".subckt {name} " + " ".join(block[0].split()[2:])]
+    for index, text in enumerate(block[1:-1], start=1):
+        if index in cut:
+            continue
+        if index == cells[last]:
+            words = text.split()
+            words[rin] = held
+            text = " ".join(words)
+        kept.append(text)
+    kept.append(f".ends {name}")
+    return name, "\n".join(kept)
+
+
+def cut_lines(corner, wanted):
+    """Cut copies of each (line, coarse) in wanted, as their names and the text that defines them."""
+    netlist = Path(corner.netlist).read_text()
+    names, texts = {}, []
+    for line, coarse in sorted(set(wanted)):
+        names[(line, coarse)], text = short_line(netlist, line, coarse)
+        if text:
+            texts.append(text)
+    return names, "\n".join(texts)
+
+
+# -----------------------------------------------------------------------------
 # Strobe path as the lane holds it, segments alone, then the line
 # -----------------------------------------------------------------------------
 
 STROBE_START_S = 0.3e-9
 LINE_START_S   = 0.3e-9
 TCK_S          = 1.25e-9
+
+# A run that stops later than the edges it times repeats the same steps up to
+# them, so these spans cut only the tail. Tap 3 of the front deck rose 2.5 ns
+# after the strobe edge at tt 1.14 V and 2.3 ns times the ss slowness at ss,
+# and the check deck's segment 0.8 ns after its clock at tt.
+FRONT_SPAN_S = 3.1e-9
+CHECK_SPAN_S = 1.0e-9
 
 # The path deck runs the lane's own read burst from an idle strobe and times
 # its second rising edge, the first one to come after a strobe edge. A strobe
@@ -225,12 +336,14 @@ def path_deck(corner, condition, slowness=1.0):
     stream = path_stream(corner)
     stop = path_rises(stream)[-1] + 3.3e-9 * slowness
     segments = [line_rails(coarse, 0, deck.DCDL_Q_COARSE) for coarse in range(4)]
+    cut, cut_text = cut_lines(corner, [("dcdl", PATH_LINE[0])] + [("dcdl_q", coarse) for coarse in range(4)])
     zero = deck.rails([0] * deck.TRIM_BITS, "vdd")
     evens = " ".join(f"d_even{bit}" for bit in (3, 2, 1, 0))
     odds = " ".join(f"d_odd{bit}" for bit in (3, 2, 1, 0))
     probes = "v(pad_t) v(pad_c) v(gated) v(edge) v(tap_a) v(tap_b) v(tap_c) v(tap_d) v(clk_pd1) v(clk_e) v(clk_o)"
     return "\n".join([
         deck_top(f"strobe path at {condition.vdd:g} V {condition.temp:g} C", corner, condition),
+        cut_text,
         "* read burst from the bench DRAM through the channels",
         pwl_text("vsrc_t", "src_t", stream.dqs_t),
         pwl_text("vsrc_c", "src_c", stream.dqs_c),
@@ -241,15 +354,15 @@ def path_deck(corner, condition, slowness=1.0):
         "varm arm_src 0 {vdd}",
         "rarm arm_src arm 200",
         f"xgate rx_out arm {deck.rails(deck.binary(GATE_COUNT, 4), 'vdd')} gated gate_open vdd 0 dqs_gate",
-        f"xline gated edge {line_rails(*PATH_LINE, deck.DCDL_COARSE)} vdd 0 dcdl",
+        f"xline gated edge {line_rails(*PATH_LINE, deck.DCDL_COARSE)} vdd 0 {cut['dcdl', PATH_LINE[0]]}",
         "xbuf_pd1 edge clk_pd1 vdd 0 clkbuf",
         f"xpd1 pad_t pad_c clk_pd1 0 0 {zero} {zero} q_pd1 q_pd1_odd vdd 0 dq_sampler",
         "",
         "* stage 2",
-        f"xseg_a edge  tap_a {segments[0]} vdd 0 dcdl_q",
-        f"xseg_b tap_a tap_b {segments[1]} vdd 0 dcdl_q",
-        f"xseg_c tap_b tap_c {segments[2]} vdd 0 dcdl_q",
-        f"xseg_d tap_c tap_d {segments[3]} vdd 0 dcdl_q",
+        f"xseg_a edge  tap_a {segments[0]} vdd 0 {cut['dcdl_q', 0]}",
+        f"xseg_b tap_a tap_b {segments[1]} vdd 0 {cut['dcdl_q', 1]}",
+        f"xseg_c tap_b tap_c {segments[2]} vdd 0 {cut['dcdl_q', 2]}",
+        f"xseg_d tap_c tap_d {segments[3]} vdd 0 {cut['dcdl_q', 3]}",
         "xbuf_e tap_a clk_e vdd 0 clkbuf",
         "xbuf_b tap_b clk_b vdd 0 clkbuf",
         "xbuf_o tap_c clk_o vdd 0 clkbuf",
@@ -261,7 +374,7 @@ def path_deck(corner, condition, slowness=1.0):
         f"vvref vref 0 {SAMPLER_VREF_V}",
         f"xsamp dq_in vref clk_e clk_o 0 {zero} {zero} q_even q_odd vdd 0 dq_sampler",
         f"xdeser q_even q_odd clk_e clk_o gate_open {evens} {odds} wclk vdd 0 deser",
-        TRAN_OPTIONS,
+        GMIN_OPTIONS,
         ".control",
         f"tran {PATH_STEP} {stop:.4e} 0 {PATH_STEP}",
         f"write path.raw {probes}",
@@ -352,13 +465,15 @@ def front_deck(corner, condition, slowness=1.0):
     segment and a clock buffer, which is how the segment table is defined.
     """
     start = STROBE_START_S
-    stop = start + 3.8e-9 * slowness
+    stop = start + FRONT_SPAN_S * slowness
     first = line_rails(0, 0, deck.DCDL_Q_COARSE)
     codes = [line_rails(coarse, 0, deck.DCDL_Q_COARSE) for coarse in range(4)]
+    cut, cut_text = cut_lines(corner, [("dcdl_q", coarse) for coarse in range(4)])
     probes = "v(pad_t) v(pad_c) v(gated) v(seg_in) v(tap0) v(tap1) v(tap2) v(tap3) v(ck0)"
     return "\n".join([
         deck_top(f"strobe receiver, gate and segments at {condition.vdd:g} V {condition.temp:g} C",
                  corner, condition),
+        cut_text,
         strobe_sources(corner, start, 1),
         "",
         "* receiver and gate, armed from the start",
@@ -368,13 +483,13 @@ def front_deck(corner, condition, slowness=1.0):
         f"xgate rx_out arm {deck.rails(deck.binary(GATE_COUNT, 4), 'vdd')} gated gate_open vdd 0 dqs_gate",
         "",
         "* segments",
-        f"xseg_in gated seg_in {first} vdd 0 dcdl_q",
+        f"xseg_in gated seg_in {first} vdd 0 {cut['dcdl_q', 0]}",
         "xbuf_in seg_in ck_in vdd 0 clkbuf",
-        f"xseg0 seg_in tap0 {codes[0]} vdd 0 dcdl_q",
-        f"xseg1 tap0 tap1 {codes[1]} vdd 0 dcdl_q",
-        f"xseg2 tap1 tap2 {codes[2]} vdd 0 dcdl_q",
-        f"xseg3 tap2 tap3 {codes[3]} vdd 0 dcdl_q",
-        f"xseg_out tap3 seg_out {first} vdd 0 dcdl_q",
+        f"xseg0 seg_in tap0 {codes[0]} vdd 0 {cut['dcdl_q', 0]}",
+        f"xseg1 tap0 tap1 {codes[1]} vdd 0 {cut['dcdl_q', 1]}",
+        f"xseg2 tap1 tap2 {codes[2]} vdd 0 {cut['dcdl_q', 2]}",
+        f"xseg3 tap2 tap3 {codes[3]} vdd 0 {cut['dcdl_q', 3]}",
+        f"xseg_out tap3 seg_out {first} vdd 0 {cut['dcdl_q', 0]}",
         "xbuf0 tap0 ck0 vdd 0 clkbuf",
         "xbuf1 tap1 ck1 vdd 0 clkbuf",
         "xbuf2 tap2 ck2 vdd 0 clkbuf",
@@ -505,7 +620,8 @@ def fine_deck(corner, condition, slowness=1.0):
     run read 40% short of static codes, so every code here is static.
     """
     stop = FINE_START_S + 0.9e-9 * slowness
-    lines = [deck_top(f"fine tables at {condition.vdd:g} V {condition.temp:g} C", corner, condition)]
+    cut, cut_text = cut_lines(corner, [("dcdl", 0), ("dcdl_q", 0), ("dcdl_q", 1)])
+    lines = [deck_top(f"fine tables at {condition.vdd:g} V {condition.temp:g} C", corner, condition), cut_text]
     for code in FINE_CODES:
         line = line_rails(0, code, deck.DCDL_COARSE)
         segment = line_rails(0, code, deck.DCDL_Q_COARSE)
@@ -513,20 +629,20 @@ def fine_deck(corner, condition, slowness=1.0):
             f"* fine code {code}",
             clock_source(f"l{code}", f"lin{code}", FINE_START_S, 2 * TCK_S, 1),
             clock_source(f"q{code}", f"qin{code}", FINE_START_S, 2 * TCK_S, 1),
-            f"xline{code} lin{code} lout{code} {line} vdd 0 dcdl",
+            f"xline{code} lin{code} lout{code} {line} vdd 0 {cut['dcdl', 0]}",
             f"xlbuf{code} lout{code} lck{code} vdd 0 clkbuf",
-            f"xseg{code} qin{code} qout{code} {segment} vdd 0 dcdl_q",
-            f"xqload{code} qout{code} qnext{code} {line_rails(0, 0, deck.DCDL_Q_COARSE)} vdd 0 dcdl_q",
+            f"xseg{code} qin{code} qout{code} {segment} vdd 0 {cut['dcdl_q', 0]}",
+            f"xqload{code} qout{code} qnext{code} {line_rails(0, 0, deck.DCDL_Q_COARSE)} vdd 0 {cut['dcdl_q', 0]}",
             f"xqbuf{code} qout{code} qck{code} vdd 0 clkbuf",
             clock_source(f"u{code}", f"uin{code}", FINE_START_S, 2 * TCK_S, 1),
-            f"xsegu{code} uin{code} uout{code} {segment} vdd 0 dcdl_q",
-            f"xuload{code} uout{code} unext{code} {line_rails(1, 0, deck.DCDL_Q_COARSE)} vdd 0 dcdl_q",
+            f"xsegu{code} uin{code} uout{code} {segment} vdd 0 {cut['dcdl_q', 0]}",
+            f"xuload{code} uout{code} unext{code} {line_rails(1, 0, deck.DCDL_Q_COARSE)} vdd 0 {cut['dcdl_q', 1]}",
             f"xubuf{code} uout{code} uck{code} vdd 0 clkbuf",
         ]
     probes = " ".join(f"v(lin{code}) v(lout{code}) v(qin{code}) v(qout{code}) v(qnext{code}) v(qck{code})"
                       f" v(uout{code}) v(unext{code})" for code in FINE_CODES)
     lines += [
-        TRAN_OPTIONS,
+        GMIN_OPTIONS,
         ".control",
         f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_STEP}",
         f"write fine.raw {probes}",
@@ -584,19 +700,21 @@ def check_deck(corner, condition, slowness=1.0):
 
     The segment is driven by another segment, as the front deck's are.
     """
-    stop = CHECK_START_S + 1.3e-9 * slowness
+    stop = CHECK_START_S + CHECK_SPAN_S * slowness
     line = line_rails(*CHECK_LINE, deck.DCDL_COARSE)
     segment = line_rails(*CHECK_SEGMENT, deck.DCDL_Q_COARSE)
     first = line_rails(0, 0, deck.DCDL_Q_COARSE)
+    cut, cut_text = cut_lines(corner, [("dcdl", CHECK_LINE[0]), ("dcdl_q", 0), ("dcdl_q", CHECK_SEGMENT[0])])
     return "\n".join([
         deck_top(f"combined line codes at {condition.vdd:g} V {condition.temp:g} C", corner, condition),
+        cut_text,
         clock_source("ck", "ck", CHECK_START_S, 2 * TCK_S, 1),
-        f"xline ck line_out {line} vdd 0 dcdl",
+        f"xline ck line_out {line} vdd 0 {cut['dcdl', CHECK_LINE[0]]}",
         "xbuf_line line_out line_ck vdd 0 clkbuf",
-        f"xseg_in ck seg_in {first} vdd 0 dcdl_q",
+        f"xseg_in ck seg_in {first} vdd 0 {cut['dcdl_q', 0]}",
         "xbuf_in seg_in in_ck vdd 0 clkbuf",
-        f"xseg seg_in seg_out {segment} vdd 0 dcdl_q",
-        f"xseg_load seg_out load_out {first} vdd 0 dcdl_q",
+        f"xseg seg_in seg_out {segment} vdd 0 {cut['dcdl_q', CHECK_SEGMENT[0]]}",
+        f"xseg_load seg_out load_out {first} vdd 0 {cut['dcdl_q', 0]}",
         "xbuf_seg seg_out seg_ck vdd 0 clkbuf",
         TRAN_OPTIONS,
         ".control",
@@ -626,6 +744,13 @@ def check_result(raw, vdd, path="check.raw"):
 
 PD2_STEPS = 9
 
+# Both edges come 0.27 ns after the operating point, a whole number of 5 ps
+# steps earlier than the 0.97 ns they once had, so the steps fall on the
+# edges as before and the idle start is not simulated.
+PD2_EDGE_S = 0.27e-9
+PD2_READ_S = PD2_EDGE_S + 0.53e-9
+PD2_STOP_S = PD2_EDGE_S + 0.63e-9
+
 
 def pd2_deck(corner, condition):
     """Bisection on the d-to-clk skew at which PD2 changes its decision."""
@@ -633,14 +758,14 @@ def pd2_deck(corner, condition):
     measures = [
         f"meas tran t_clk when v(clk)={half:g} rise=1",
         f"meas tran t_d when v(d)={half:g} rise=1",
-        "meas tran q_read find v(q) at=1.5n",
+        f"meas tran q_read find v(q) at={PD2_READ_S:.3e}",
     ]
     return "\n".join([
         deck_top(f"PD2 decision instant at {condition.vdd:g} V {condition.temp:g} C", corner, condition),
         ".param skew = 0",
-        TRAN_OPTIONS,
-        "vclk clk_src 0 pulse(0 {vdd} 0.97n 60p 60p 565p 1.25n)",
-        "vd d_src 0 pulse(0 {vdd} {0.97n + skew} 60p 60p 500p 100n)",
+        NEWTON_OPTIONS,
+        f"vclk clk_src 0 pulse(0 {{vdd}} {PD2_EDGE_S:.3e} 60p 60p 565p 1.25n)",
+        f"vd d_src 0 pulse(0 {{vdd}} {{{PD2_EDGE_S:.3e} + skew}} 60p 60p 500p 100n)",
         "rclk clk_src clk 200",
         "rd d_src d 200",
         "xpd d clk q vdd 0 pd2",
@@ -651,8 +776,8 @@ def pd2_deck(corner, condition):
         "  let middle = 0.5 * (early + late)",
         "  alterparam skew = $&middle",
         "  reset",
-        "  tran 5p 1.6n",
-        "  meas tran q_read find v(q) at=1.5n",
+        f"  tran 5p {PD2_STOP_S:.3e}",
+        f"  meas tran q_read find v(q) at={PD2_READ_S:.3e}",
         "  let high = q_read gt " + f"{half:g}",
         "  if high",
         "    let early = const.middle",
@@ -664,7 +789,7 @@ def pd2_deck(corner, condition):
         "print early late",
         "alterparam skew = $&early",
         "reset",
-        "tran 5p 1.6n",
+        f"tran 5p {PD2_STOP_S:.3e}",
         *measures,
         "let pd2_skew_s = t_d - t_clk",
         "print pd2_skew_s q_read",
@@ -995,16 +1120,22 @@ def drift(nominal, low, hot, points=None):
 # -----------------------------------------------------------------------------
 
 def run(text, folder, name, expect=()):
-    """Run a deck; when source stepping finds no operating point, run it again with gmin stepping."""
+    """Run a deck, and again with the next options of OP_FALLBACKS while no operating point is found."""
     before = children_cpu_s()
-    try:
-        log, _ = run_deck(text, folder, name, list(expect))
-    except SimulationError:
-        log = (Path(folder) / f"{name}.log").read_text(errors="replace")
-        if "operating point could not be simulated" not in log or "gminsteps=0" not in text:
-            raise
-        log, _ = run_deck(text.replace(" gminsteps=0", ""), folder, f"{name}_gmin", list(expect))
-    return log, children_cpu_s() - before
+    attempt, tries = text, 0
+    while True:
+        label = name if not tries else f"{name}_retry{tries}"
+        try:
+            log, _ = run_deck(attempt, folder, label, list(expect))
+            return log, children_cpu_s() - before
+        except SimulationError:
+            log = (Path(folder) / f"{label}.log").read_text(errors="replace")
+            options = next((line for line in attempt.splitlines() if line.startswith(".option method=")), "")
+            following = OP_FALLBACKS.get(options, options.replace(" gminsteps=0", ""))
+            if "operating point could not be simulated" not in log or following == options:
+                raise
+            attempt = attempt.replace(options, following)
+            tries += 1
 
 
 def children_cpu_s():
