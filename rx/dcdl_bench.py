@@ -3,6 +3,7 @@
 # =============================================================================
 
 import json
+import re
 import sys
 from dataclasses import dataclass
 from time import process_time
@@ -11,7 +12,7 @@ import numpy as np
 
 from rx import deck, measure
 from rx.rawfile import read_raw
-from rx.spice import SimulationError, corner_from_environment, kit_root, run_deck
+from rx.spice import SimulationError, corner_from_environment, kit_root, run_deck, run_statistics
 
 COARSE = deck.DCDL_COARSE
 FINE = deck.FINE_LOADS + 1
@@ -40,10 +41,26 @@ SETTLE_GATES = 2
 # the delay must rise by at least this part of the estimate over the codes
 LEAST_RISE = 0.5
 
+# coarse codes of each sweep deck, each on a line cut after the cells it uses
+SWEEP_DECKS = [(0, 3), (4, 15), (16, 31)]
+
+# A code measured again at the start of the next deck must agree this well.
+# The cut alone moved no delay by 0.01 ps in a trial at tt, while a deck's
+# start on the whole line moved its delays by about 0.5 ps.
+CUT_TOLERANCE_S = 1e-12
+
+# run past the last input edge until its falling output edge is in
+STOP_SCALE = 1.1
+STOP_MARGIN_S = 100e-12
+
 # At -40 C a NAND stack node with both inputs low leaks less than the default
 # pivtol of 1e-13 S, and Sparse then reorders with fill-in at each step. That
 # made the deck seven times slower at ss_cold, so smaller pivots are accepted.
 PIVOT_OPTION = ".option pivtol=1e-20"
+
+# Current and voltage tolerances a hundred times the defaults save about 7% of
+# the Newton iterations and moved no delay by more than 0.03 ps at tt.
+TOLERANCE_OPTION = ".option abstol=1e-10 vntol=1e-4"
 
 
 # -----------------------------------------------------------------------------
@@ -83,6 +100,22 @@ def check_sequence(codes):
     for (coarse, _), (following, _) in zip(codes, codes[1:]):
         if following not in (coarse, coarse + 1):
             raise ValueError(f"coarse code steps from {coarse} to {following}")
+
+
+def deck_codes(first, last):
+    """Run order of the deck over coarse codes first..last, cut from the sweep.
+
+    A deck after the first starts with two edges at fine 0 of the coarse
+    code before it, which must be odd. The first is its start edge and the
+    second measures that code once more, on the longer line, as a check of
+    the cut. The change from an odd code then needs no spare edge.
+    """
+    if first and first % 2:
+        raise ValueError(f"a deck must start at an even coarse code, not {first}")
+    codes = [code for code in sweep_codes()[:-1] if first <= code[0] <= last]
+    if first:
+        codes = [(first - 1, 0), (first - 1, 0)] + codes
+    return codes + [codes[-1]]
 
 
 # -----------------------------------------------------------------------------
@@ -262,29 +295,101 @@ def static_sources(coarse, fine):
 
 
 # -----------------------------------------------------------------------------
+# Line cut after the cells a deck uses
+# -----------------------------------------------------------------------------
+
+def line_cells(last):
+    """Cells a deck over coarse codes up to last keeps."""
+    return min(COARSE, last + 2)
+
+
+def subckt_lines(netlist, name):
+    """Lines of one subcircuit of a netlist, continuation lines joined."""
+    lines = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    start = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name]]
+    if len(start) != 1:
+        raise SimulationError(f"the netlist holds {len(start)} subcircuits {name}")
+    end = next((index for index in range(start[0], len(lines)) if lines[index].lower().startswith(".ends")), None)
+    if end is None:
+        raise SimulationError(f"subcircuit {name} has no .ends")
+    return lines[start[0]:end + 1]
+
+
+def short_line(netlist, cells):
+    """The product's dcdl with only its first cells, as subcircuit dcdl_short.
+
+    With the turn at coarse code c, cell c + 1 holds ret(c + 1) high, and
+    every cell past it has both inputs of its turn gate high, so its bend
+    output stays high, its forward gate inverts a static level and its
+    return gate inverts ret of the next cell. Those cells never switch, and
+    their levels alternate down to ret31, which inverts vdd. A deck that
+    turns at most at cells - 2 keeps cells 0 to cells - 1 and ties
+    ret(cells) to the level the rest of the line would hold there (high
+    for an even index). Every kept node then sees the same levels as on the
+    whole line, and only the gate load of the first dropped cell on the
+    static fwd(cells) is missing.
+    """
+    if not 2 <= cells < COARSE:
+        raise ValueError(f"a short line keeps 2 to {COARSE - 1} cells, not {cells}")
+    lines = subckt_lines(netlist, "dcdl")
+    kept = []
+    found = set()
+    for line in lines:
+        match = re.match(r"xc(\d+)\s", line, re.IGNORECASE)
+        if match:
+            cell = int(match.group(1))
+            found.add(cell)
+            if cell >= cells:
+                continue
+            if cell == cells - 1:
+                tie = "vdd" if cells % 2 == 0 else "vss"
+                line, count = re.subn(rf"(?<=\s)ret{cells}(?=\s)", tie, line)
+                if count != 1:
+                    raise SimulationError(f"cell {cell} of dcdl does not take ret{cells}")
+        kept.append(line)
+    if found != set(range(COARSE)):
+        raise SimulationError(f"dcdl holds cells {sorted(found)}, not 0 to {COARSE - 1}")
+    kept[0] = re.sub(r"^\.subckt\s+dcdl\b", ".subckt dcdl_short", kept[0], flags=re.IGNORECASE)
+    kept[-1] = ".ends dcdl_short"
+    return "\n".join(kept)
+
+
+# -----------------------------------------------------------------------------
 # Deck
 # -----------------------------------------------------------------------------
 
-def line_deck(corner, title, strobe, sources, stop_s, probes):
+def line_deck(corner, title, strobe, sources, stop_s, probes, cells=COARSE):
     ports = " ".join(f"sel{bit}" for bit in reversed(range(COARSE)))
     ports += " " + " ".join(f"fine{bit}" for bit in reversed(range(FINE - 1)))
     load = deck.line_code(LOAD_CODE, deck.DCDL_Q_COARSE, "vdd")
     stdcells = kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    line = "dcdl"
+    short = []
+    if cells < COARSE:
+        line = "dcdl_short"
+        short = ["", f"* first {cells} cells of the line", short_line(corner.netlist.read_text(), cells)]
     return "\n".join([
         title,
         f".include {corner.header}",
         f".include {corner.netlist}",
         f".include {stdcells}",
         "vdd vdd 0 {vdd}",
+        *short,
         "",
         PIVOT_OPTION,
+        TOLERANCE_OPTION,
         "",
         "* strobe through the gate's output AND, as in the lane",
         deck.pwl_source("vstb", "stb", strobe),
         "xdrive in stb vdd vdd 0 sg13g2_and2_2",
         "",
         "* line under test",
-        f"xdut in edge {ports} vdd 0 dcdl",
+        f"xdut in edge {ports} vdd 0 {line}",
         sources,
         "",
         "* dqs_edge loads of the lane: PD1 clock buffer and stage 2 segment a",
@@ -294,6 +399,7 @@ def line_deck(corner, title, strobe, sources, stop_s, probes):
         "",
         ".control",
         f"tran {TRAN_STEP} {stop_s:.5e}",
+        "rusage traniter tranpoints accept rejected",
         "write line.raw " + " ".join(probes),
         ".endc",
         ".end",
@@ -301,8 +407,12 @@ def line_deck(corner, title, strobe, sources, stop_s, probes):
 
 
 def run_line(text, folder, name):
-    log, cpu_s = run_deck(text, folder, name, ["line.raw"])
-    return read_raw(folder / "line.raw"), cpu_s
+    """Waves, CPU seconds and transient statistics of one deck."""
+    raw = f"{name}.raw"
+    log, cpu_s = run_deck(text.replace("write line.raw", f"write {raw}"), folder, name, [raw])
+    usage = run_statistics(log)
+    usage["cpu_s"] = cpu_s
+    return read_raw(folder / raw), usage
 
 
 # -----------------------------------------------------------------------------
@@ -402,23 +512,49 @@ def probe_run(corner, folder, period_s):
     stop_s = falls[-1] + PROBE_LENGTH_S
     text = line_deck(corner, "dcdl arrivals along the line at the top code", strobe,
                      static_sources(COARSE - 1, 0), stop_s, forward + returning + ["v(edge)"])
-    raw, cpu_s = run_line(text, folder, "probe")
-    return probe_timing(raw["time"], raw, corner.vdd, rises[-1], falls[-1]), cpu_s
+    raw, usage = run_line(text, folder, "probe")
+    return probe_timing(raw["time"], raw, corner.vdd, rises[-1], falls[-1]), usage
 
 
-def sweep_run(corner, folder, period_s, timing, codes):
+def stop_time_s(codes, timing, period_s):
+    """End of a deck, once the last pulse has left the line."""
+    last = edge_times(len(codes), period_s)[1][-1]
+    return last + STOP_SCALE * timing.delay_estimate_s(*codes[-1]) + STOP_MARGIN_S
+
+
+def sweep_run(corner, folder, period_s, timing, codes, name="sweep", cells=COARSE):
     check_sequence(codes)
     strobe = strobe_points(len(codes), period_s, corner.vdd)
-    last = edge_times(len(codes), period_s)[1][-1]
-    stop_s = last + 1.2 * timing.delay_estimate_s(*codes[-1]) + period_s / 2
     text = line_deck(corner, "dcdl delay of one code a strobe period", strobe,
-                     code_sources(codes, timing, period_s, corner.vdd), stop_s, ["v(in)", "v(edge)"])
-    raw, cpu_s = run_line(text, folder, "sweep")
+                     code_sources(codes, timing, period_s, corner.vdd), stop_time_s(codes, timing, period_s),
+                     ["v(in)", "v(edge)"], cells)
+    raw, usage = run_line(text, folder, name)
     delays = edge_delays(raw["time"], raw["v(in)"], raw["v(edge)"], corner.vdd, len(codes))
     measured = {}
     for code, delay in zip(codes[:-1], delays[:-1]):
         measured[code] = float(delay)
-    return measured, cpu_s
+    return measured, usage
+
+
+def merge_decks(results):
+    """Delays of every deck in one table, and the repeats as cut checks.
+
+    A code that an earlier deck measured keeps that delay. The later deck's
+    delay of it must agree within CUT_TOLERANCE_S.
+    """
+    measured, cut_checks = {}, {}
+    for deck_measured in results:
+        for code, delay in deck_measured.items():
+            if code in measured:
+                cut_checks[code] = delay - measured[code]
+            else:
+                measured[code] = delay
+    if len(cut_checks) < len(results) - 1:
+        raise ValueError(f"{len(results)} decks repeat only {len(cut_checks)} codes")
+    worst = max((abs(value) for value in cut_checks.values()), default=0.0)
+    if worst > CUT_TOLERANCE_S:
+        raise SimulationError(f"a code measured on two line lengths differs by {worst * 1e12:.2f} ps")
+    return measured, cut_checks
 
 
 def main():
@@ -427,20 +563,32 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     period_s = corner.tck_s
 
-    timing, probe_cpu_s = probe_run(corner, folder, period_s)
-    codes = sweep_codes()
-    measured, sweep_cpu_s = sweep_run(corner, folder, period_s, timing, codes)
+    timing, probe_usage = probe_run(corner, folder, period_s)
+    runs = {"probe": probe_usage}
+    results = []
+    for first, last in SWEEP_DECKS:
+        name = f"sweep{first}"
+        deck_measured, runs[name] = sweep_run(corner, folder, period_s, timing, deck_codes(first, last),
+                                              name, line_cells(last))
+        runs[name]["cells"] = line_cells(last)
+        results.append(deck_measured)
+    measured, cut_checks = merge_decks(results)
+
     delays, checks = delay_table(measured)
     estimate_rise_s = timing.delay_estimate_s(COARSE - 1, FINE - 1) - timing.delay_estimate_s(0, 0)
     values = figures(delays, checks, estimate_rise_s)
+    values["cut_check_ps"] = max(abs(value) for value in cut_checks.values()) * 1e12
     values["codes"] = len(delays)
     values["codes_measured"] = len(measured)
-    values["cpu_s"] = probe_cpu_s + sweep_cpu_s + process_time()
+    values["iterations"] = sum(usage["iterations"] for usage in runs.values())
+    values["cpu_s"] = sum(usage["cpu_s"] for usage in runs.values()) + process_time()
 
     (folder / "delays.json").write_text(json.dumps({
         "delays_ps": [round(value * 1e12, 3) for value in delays],
         "measured_ps": {f"{coarse},{fine}": round(value * 1e12, 3) for (coarse, fine), value in measured.items()},
         "checks_ps": {f"{coarse},{fine}": round(value * 1e12, 3) for (coarse, fine), value in checks.items()},
+        "cut_checks_ps": {f"{coarse},{fine}": round(value * 1e12, 3) for (coarse, fine), value in cut_checks.items()},
+        "runs": runs,
     }, indent=1))
     for name, value in values.items():
         print(f"{name} = {value:.6g}")

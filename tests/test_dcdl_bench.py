@@ -59,6 +59,27 @@ def test_sweep_covers_coarse_part_profile_and_checks():
     assert codes[0] == codes[1] and codes[-1] == codes[-2]
 
 
+def test_decks_cover_the_sweep_and_repeat_one_code_at_each_cut():
+    measured = set()
+    for index, (first, last) in enumerate(bench.SWEEP_DECKS):
+        codes = bench.deck_codes(first, last)
+        bench.check_sequence(codes)
+        assert max(coarse for coarse, _ in codes) <= bench.line_cells(last) - 2 or last == bench.COARSE - 1
+        assert codes[-1] == codes[-2]
+        if index:
+            assert codes[0] == codes[1] == (first - 1, 0)
+            assert (first - 1, 0) in measured
+        measured |= set(codes[:-1])
+    assert measured == set(bench.sweep_codes()[:-1])
+    assert bench.line_cells(bench.SWEEP_DECKS[0][1]) == 5
+    assert bench.line_cells(bench.COARSE - 1) == bench.COARSE
+
+
+def test_deck_at_an_odd_coarse_code_is_refused():
+    with pytest.raises(ValueError):
+        bench.deck_codes(5, 9)
+
+
 def test_sequence_with_a_coarse_jump_is_refused():
     with pytest.raises(ValueError):
         bench.check_sequence([(0, 0), (2, 0)])
@@ -230,4 +251,80 @@ def test_deck_accepts_small_pivots():
     lines = bench.line_deck(corner, "title", [(0.0, 0.0)], "", 1e-9, ["v(in)"]).splitlines()
     assert lines[0] == "title"
     assert lines.index(bench.PIVOT_OPTION) < lines.index(".control")
+    assert lines.index(bench.TOLERANCE_OPTION) < lines.index(".control")
     assert bench.PIVOT_OPTION == ".option pivtol=1e-20"
+    assert "xdut in edge" in "\n".join(lines) and "dcdl_short" not in "\n".join(lines)
+
+
+# -----------------------------------------------------------------------------
+# Short line and decks
+# -----------------------------------------------------------------------------
+
+def line_netlist(cells=bench.COARSE):
+    ports = " ".join(f"sel{bit}" for bit in reversed(range(bench.COARSE)))
+    lines = ["* dcdl", f".subckt dcdl in out {ports}", "+ fine0 vdd vss", "xsel a b dcdl_inv"]
+    for cell in range(cells):
+        before = "in" if cell == 0 else f"fwd{cell}"
+        rin = "vdd" if cell == bench.COARSE - 1 else f"ret{cell + 1}"
+        lines.append(f"xc{cell} {before} fwd{cell + 1} {rin} ret{cell} sel{cell} vdd selb{cell} vdd vss dcdl_cell")
+    lines += ["xtail ret0 out fine0 vdd vss dcdl_tail", ".ends dcdl", ".subckt other a", ".ends other"]
+    return "\n".join(lines)
+
+
+def test_short_line_keeps_the_first_cells_and_ties_the_next_return():
+    text = bench.short_line(line_netlist(), 6)
+    lines = text.splitlines()
+    assert lines[0].startswith(".subckt dcdl_short in out sel31") and lines[0].endswith("fine0 vdd vss")
+    assert lines[-1] == ".ends dcdl_short"
+    assert "xc5 fwd5 fwd6 vdd ret5 " in text and "xc6 " not in text and "ret6" not in text
+    assert "xtail ret0 out" in text and "other" not in text
+
+    odd = bench.short_line(line_netlist(), 5)
+    assert "xc4 fwd4 fwd5 vss ret4 " in odd and "xc5 " not in odd
+
+
+def test_short_line_refuses_a_line_it_cannot_cut():
+    with pytest.raises(SimulationError):
+        bench.short_line(line_netlist(cells=20), 6)
+    with pytest.raises(SimulationError):
+        bench.short_line(line_netlist().replace("xc5 fwd5 fwd6 ret6", "xc5 fwd5 fwd6 ret7"), 6)
+    with pytest.raises(SimulationError):
+        bench.short_line(".subckt other a\n.ends other", 6)
+    with pytest.raises(ValueError):
+        bench.short_line(line_netlist(), bench.COARSE)
+
+
+def test_merge_keeps_the_first_delay_and_checks_the_repeat():
+    first = {(2, 0): 400e-12, (3, 0): 510e-12}
+    second = {(3, 0): 510.3e-12, (4, 0): 620e-12}
+    measured, cuts = bench.merge_decks([first, second])
+    assert measured == {(2, 0): 400e-12, (3, 0): 510e-12, (4, 0): 620e-12}
+    assert cuts[(3, 0)] == pytest.approx(0.3e-12)
+
+    measured, cuts = bench.merge_decks([second, first])
+    assert measured[(3, 0)] == 510.3e-12 and cuts[(3, 0)] == pytest.approx(-0.3e-12)
+
+
+def test_merge_fails_on_a_cut_that_moves_the_delay_or_no_repeat():
+    with pytest.raises(SimulationError):
+        bench.merge_decks([{(3, 0): 510e-12}, {(3, 0): 512e-12}])
+    with pytest.raises(ValueError):
+        bench.merge_decks([{(3, 0): 510e-12}, {(4, 0): 620e-12}])
+
+
+def test_stop_time_covers_the_last_pulse():
+    codes = [(0, 0), (0, 0), (1, 0)]
+    last_fall = bench.edge_times(3, PERIOD)[1][-1]
+    stop = bench.stop_time_s(codes, TIMING, PERIOD)
+    assert stop == pytest.approx(last_fall + 1.1 * TIMING.delay_estimate_s(1, 0) + 100e-12)
+    assert stop - last_fall > TIMING.delay_estimate_s(1, 0)
+
+
+def test_deck_on_a_short_line_defines_and_uses_it(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(line_netlist())
+    corner = Corner(name="tt", vdd=1.2, temp=27, vddq=0.6, gbps=1.6,
+                    header=tmp_path / "header.spice", netlist=netlist, folder=tmp_path)
+    text = bench.line_deck(corner, "title", [(0.0, 0.0)], "", 1e-9, ["v(in)"], cells=5)
+    assert ".subckt dcdl_short" in text and "xc4 fwd4 fwd5 vss ret4" in text
+    assert [line for line in text.splitlines() if line.startswith("xdut")][0].endswith("vdd 0 dcdl_short")
