@@ -113,7 +113,7 @@ def main(argv=None):
     limits = read_limits()
     if args.corner not in limits.corners:
         raise ValueError(f"no corner {args.corner} in {LIMITS}")
-    corner = corner_for(limits.corners[args.corner], args.out)
+    corner = corner_for(limits.corners[args.corner], args.out.resolve())
 
     last = static_delay(corner, BOUNDARY_COARSE, bench.FINE - 1)
     first = static_delay(corner, BOUNDARY_COARSE + 1, 0)
