@@ -45,8 +45,9 @@ LEAST_RISE = 0.5
 SWEEP_DECKS = [(0, 3), (4, 15), (16, 31)]
 
 # A code measured again at the start of the next deck must agree this well.
-# The cut alone moved no delay by 0.01 ps in a trial at tt, while a deck's
-# start on the whole line moved its delays by about 0.5 ps.
+# The cut alone moved no delay by 0.01 ps in a trial at tt. The repeat also
+# lacks the history of cells that were once the turn cell, which moved it by
+# up to 0.56 ps.
 CUT_TOLERANCE_S = 1e-12
 
 # run past the last input edge until its falling output edge is in
@@ -325,14 +326,15 @@ def short_line(netlist, cells):
 
     With the turn at coarse code c, cell c + 1 holds ret(c + 1) high, and
     every cell past it has both inputs of its turn gate high, so its bend
-    output stays high, its forward gate inverts a static level and its
-    return gate inverts ret of the next cell. Those cells never switch, and
-    their levels alternate down to ret31, which inverts vdd. A deck that
-    turns at most at cells - 2 keeps cells 0 to cells - 1 and ties
-    ret(cells) to the level the rest of the line would hold there (high
-    for an even index). Every kept node then sees the same levels as on the
-    whole line, and only the gate load of the first dropped cell on the
-    static fwd(cells) is missing.
+    output stays high and its return gate inverts ret of the next cell.
+    Those return levels alternate down to ret31, which inverts vdd, and
+    never move. The forward outputs past the turn invert once at each
+    coarse change, in the idle time after the break, in a wave that runs
+    away from the turn. A deck that turns at most at cells - 2 keeps cells
+    0 to cells - 1 and ties ret(cells) to the level the rest of the line
+    holds there (high for an even index). Every kept node then sees the
+    levels it sees on the whole line, and only the gate load of the first
+    dropped cell on fwd(cells) is missing.
     """
     if not 2 <= cells < COARSE:
         raise ValueError(f"a short line keeps 2 to {COARSE - 1} cells, not {cells}")

@@ -5,7 +5,7 @@ The dcdl bench (``python -m rx.dcdl_bench``, a command bench) drives the
 line through the kit's ``sg13g2_and2_2`` (the output AND of the gate in the
 lane) with 50 ps strobe edges at 800 MHz, and loads dqs_edge as the lane
 does, with PD1's clkbuf and segment a of stage 2 (dcdl_q at code 8, its tap
-loaded by a clkbuf). One transient runs one code on each rising edge, so a
+loaded by a clkbuf). Each transient runs one code on each rising edge, so a
 code costs one strobe period. It prints the largest and the smallest step
 between adjacent codes, the range from code 0 to code 511, the number of
 codes measured directly and the largest disagreement between a direct code
@@ -99,14 +99,14 @@ point at ss_cold describes.
 3. Run time
 -----------
 
-A run costs about 4 to 5 CPU s for each simulated nanosecond, because the
-bench holds 820 PSP devices (655 in the line, 147 in the dcdl_q load) and
-the step ceiling of 10 ps sets the number of time points (about 12,500 in
-the sweep).
-The static probe at the top code simulates 9.2 ns and the sweep of 82 strobe
-periods about 107 ns. The CPU figure printed is that of both ngspice runs and the
-script. A bench that ran every code on a static deck took about 65 CPU
-minutes a corner.
+The sweep runs as three decks over coarse codes 0 to 3, 4 to 15 and 16 to
+31, each on the product's line cut after the cells its codes use, behind the
+static probe at the top code. The step ceiling of 10 ps sets the number of
+time points, and each cell of the line costs about 0.25 ms of CPU in every
+Newton iteration at tt. The CPU figure printed is that of every ngspice run
+and the script, about 220 to 245 s a corner. The note on the bench's run time
+gives the decks, the argument for the cut and the CPU of each deck. A bench
+that ran every code on a static deck took about 65 CPU minutes a corner.
 
 4. The deck it replaces
 -----------------------
