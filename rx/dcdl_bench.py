@@ -3,7 +3,6 @@
 # =============================================================================
 
 import json
-import re
 import sys
 from dataclasses import dataclass
 from time import process_time
@@ -11,6 +10,7 @@ from time import process_time
 import numpy as np
 
 from rx import deck, measure
+from rx.lines import cut_line
 from rx.rawfile import read_raw
 from rx.spice import SimulationError, corner_from_environment, kit_root, run_deck, run_statistics
 
@@ -300,65 +300,15 @@ def static_sources(coarse, fine):
 # -----------------------------------------------------------------------------
 
 def line_cells(last):
-    """Cells a deck over coarse codes up to last keeps."""
-    return min(COARSE, last + 2)
+    """Cells a deck over coarse codes up to last keeps.
 
-
-def subckt_lines(netlist, name):
-    """Lines of one subcircuit of a netlist, continuation lines joined."""
-    lines = []
-    for line in netlist.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    start = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name]]
-    if len(start) != 1:
-        raise SimulationError(f"the netlist holds {len(start)} subcircuits {name}")
-    end = next((index for index in range(start[0], len(lines)) if lines[index].lower().startswith(".ends")), None)
-    if end is None:
-        raise SimulationError(f"subcircuit {name} has no .ends")
-    return lines[start[0]:end + 1]
-
-
-def short_line(netlist, cells):
-    """The product's dcdl with only its first cells, as subcircuit dcdl_short.
-
-    With the turn at coarse code c, cell c + 1 holds ret(c + 1) high, and
-    every cell past it has both inputs of its turn gate high, so its bend
-    output stays high and its return gate inverts ret of the next cell.
-    Those return levels alternate down to ret31, which inverts vdd, and
-    never move. The forward outputs past the turn invert once at each
-    coarse change, in the idle time after the break, in a wave that runs
-    away from the turn. A deck that turns at most at cells - 2 keeps cells
-    0 to cells - 1 and ties ret(cells) to the level the rest of the line
-    holds there (high for an even index). Every kept node then sees the
-    levels it sees on the whole line, and only the gate load of the first
-    dropped cell on fwd(cells) is missing.
+    The forward outputs past the turn invert once at each coarse change, in
+    the idle time after the break, in a wave that runs away from the turn.
+    Every kept node sees the levels it sees on the whole line, and only the
+    gate load of the first dropped cell on its forward input is missing,
+    which the repeated code at each cut measures.
     """
-    if not 2 <= cells < COARSE:
-        raise ValueError(f"a short line keeps 2 to {COARSE - 1} cells, not {cells}")
-    lines = subckt_lines(netlist, "dcdl")
-    kept = []
-    found = set()
-    for line in lines:
-        match = re.match(r"xc(\d+)\s", line, re.IGNORECASE)
-        if match:
-            cell = int(match.group(1))
-            found.add(cell)
-            if cell >= cells:
-                continue
-            if cell == cells - 1:
-                tie = "vdd" if cells % 2 == 0 else "vss"
-                line, count = re.subn(rf"(?<=\s)ret{cells}(?=\s)", tie, line)
-                if count != 1:
-                    raise SimulationError(f"cell {cell} of dcdl does not take ret{cells}")
-        kept.append(line)
-    if found != set(range(COARSE)):
-        raise SimulationError(f"dcdl holds cells {sorted(found)}, not 0 to {COARSE - 1}")
-    kept[0] = re.sub(r"^\.subckt\s+dcdl\b", ".subckt dcdl_short", kept[0], flags=re.IGNORECASE)
-    kept[-1] = ".ends dcdl_short"
-    return "\n".join(kept)
+    return min(COARSE, last + 2)
 
 
 # -----------------------------------------------------------------------------
@@ -370,11 +320,10 @@ def line_deck(corner, title, strobe, sources, stop_s, probes, cells=COARSE):
     ports += " " + " ".join(f"fine{bit}" for bit in reversed(range(FINE - 1)))
     load = deck.line_code(LOAD_CODE, deck.DCDL_Q_COARSE, "vdd")
     stdcells = kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    line = "dcdl"
-    short = []
+    line, short = "dcdl", []
     if cells < COARSE:
-        line = "dcdl_short"
-        short = ["", f"* first {cells} cells of the line", short_line(corner.netlist.read_text(), cells)]
+        cut, line, _ = cut_line(corner.netlist.read_text(), "dcdl", COARSE, cells)
+        short = ["", f"* first {cells} cells of the line", cut]
     return "\n".join([
         title,
         f".include {corner.header}",

@@ -12,6 +12,7 @@ import numpy as np
 from scipy.signal import lfilter
 
 from rx import deck
+from rx.lines import cut_line
 from rx.measure import crossings_s
 from rx.rawfile import RawFileError, read_raw
 from rx.spice import SimulationError, printed_values, run_deck
@@ -190,83 +191,15 @@ def vector(raw, name, path="raw file"):
 # Lines cut short after their turn
 # -----------------------------------------------------------------------------
 
-def subckt_lines(netlist_text, name):
-    """Lines of one .subckt block with continuations joined, or None when it is absent."""
-    joined = []
-    for raw in netlist_text.splitlines():
-        if raw.startswith("+") and joined:
-            joined[-1] += " " + raw[1:].strip()
-        else:
-            joined.append(raw.strip())
-    inside = None
-    for line in joined:
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
-            inside = [line]
-        elif inside is not None:
-            inside.append(line)
-            if words[0].lower() == ".ends":
-                return inside
-    return None
-
-
-def short_line(netlist_text, line, coarse):
-    """A copy of a delay line without the coarse cells past coarse + 1, as (name, subckt text).
-
-    The forward gate of the selected cell is held by its select, so every
-    cell past coarse + 1 has static inputs only. Cell coarse + 1 stays as the
-    load and return input of the turning cell. Each static cell past it
-    inverts its return input (its turn gate is off), and the last cell's is
-    tied high, so the cut cell's return input is tied to the level the cells
-    removed would hold. A line without numbered coarse cells (an extracted
-    netlist) is kept whole, with no text to add.
-    """
-    block = subckt_lines(netlist_text, line)
-    if block is None:
-        raise SimulationError(f"the netlist holds no subckt {line}")
-    cells = {}
-    for index, text in enumerate(block[1:-1], start=1):
-        words = text.split()
-        model = [word for word in words if "=" not in word][-1]
-        match = re.fullmatch(r"xc(\d+)", words[0], re.I)
-        if match and model.endswith("_cell"):
-            cells[int(match.group(1))] = index
-    last = coarse + 1
-    if sorted(cells) != list(range(len(cells))) or last >= len(cells) - 1:
-        return line, ""
-    if not {"vdd", "vss"} <= set(block[0].split()[2:]):
-        return line, ""
-    model = [word for word in block[cells[0]].split() if "=" not in word][-1]
-    ports = (subckt_lines(netlist_text, model) or [""])[0].split()[2:]
-    if "rin" not in ports:
-        return line, ""
-    rin = ports.index("rin") + 1
-    if block[cells[len(cells) - 1]].split()[rin] != "vdd":
-        return line, ""
-    held = "vdd" if (len(cells) - 1 - last) % 2 == 0 else "vss"
-    cut = {cells[number] for number in cells if number > last}
-    name = f"{line}_to{last}"
-    kept = [f".subckt {name} " + " ".join(block[0].split()[2:])]
-    for index, text in enumerate(block[1:-1], start=1):
-        if index in cut:
-            continue
-        if index == cells[last]:
-            words = text.split()
-            words[rin] = held
-            text = " ".join(words)
-        kept.append(text)
-    kept.append(f".ends {name}")
-    return name, "\n".join(kept)
+LINE_CELLS = {"dcdl": deck.DCDL_COARSE, "dcdl_q": deck.DCDL_Q_COARSE}
 
 
 def cut_lines(corner, wanted):
-    """Cut copies of each (line, coarse) in wanted, as their names and the text that defines them."""
+    """Copies of each (line, coarse) in wanted cut after the turn's neighbour, as their names and text."""
     netlist = Path(corner.netlist).read_text()
     names, texts = {}, []
     for line, coarse in sorted(set(wanted)):
-        names[(line, coarse)], text = short_line(netlist, line, coarse)
+        text, names[(line, coarse)], _ = cut_line(netlist, line, LINE_CELLS[line], coarse + 2)
         if text:
             texts.append(text)
     return names, "\n".join(texts)

@@ -253,7 +253,7 @@ def test_deck_accepts_small_pivots():
     assert lines.index(bench.PIVOT_OPTION) < lines.index(".control")
     assert lines.index(bench.TOLERANCE_OPTION) < lines.index(".control")
     assert bench.PIVOT_OPTION == ".option pivtol=1e-20"
-    assert "xdut in edge" in "\n".join(lines) and "dcdl_short" not in "\n".join(lines)
+    assert "xdut in edge" in "\n".join(lines) and "dcdl_cut" not in "\n".join(lines)
 
 
 # -----------------------------------------------------------------------------
@@ -269,29 +269,6 @@ def line_netlist(cells=bench.COARSE):
         lines.append(f"xc{cell} {before} fwd{cell + 1} {rin} ret{cell} sel{cell} vdd selb{cell} vdd vss dcdl_cell")
     lines += ["xtail ret0 out fine0 vdd vss dcdl_tail", ".ends dcdl", ".subckt other a", ".ends other"]
     return "\n".join(lines)
-
-
-def test_short_line_keeps_the_first_cells_and_ties_the_next_return():
-    text = bench.short_line(line_netlist(), 6)
-    lines = text.splitlines()
-    assert lines[0].startswith(".subckt dcdl_short in out sel31") and lines[0].endswith("fine0 vdd vss")
-    assert lines[-1] == ".ends dcdl_short"
-    assert "xc5 fwd5 fwd6 vdd ret5 " in text and "xc6 " not in text and "ret6" not in text
-    assert "xtail ret0 out" in text and "other" not in text
-
-    odd = bench.short_line(line_netlist(), 5)
-    assert "xc4 fwd4 fwd5 vss ret4 " in odd and "xc5 " not in odd
-
-
-def test_short_line_refuses_a_line_it_cannot_cut():
-    with pytest.raises(SimulationError):
-        bench.short_line(line_netlist(cells=20), 6)
-    with pytest.raises(SimulationError):
-        bench.short_line(line_netlist().replace("xc5 fwd5 fwd6 ret6", "xc5 fwd5 fwd6 ret7"), 6)
-    with pytest.raises(SimulationError):
-        bench.short_line(".subckt other a\n.ends other", 6)
-    with pytest.raises(ValueError):
-        bench.short_line(line_netlist(), bench.COARSE)
 
 
 def test_merge_keeps_the_first_delay_and_checks_the_repeat():
@@ -326,5 +303,5 @@ def test_deck_on_a_short_line_defines_and_uses_it(tmp_path):
     corner = Corner(name="tt", vdd=1.2, temp=27, vddq=0.6, gbps=1.6,
                     header=tmp_path / "header.spice", netlist=netlist, folder=tmp_path)
     text = bench.line_deck(corner, "title", [(0.0, 0.0)], "", 1e-9, ["v(in)"], cells=5)
-    assert ".subckt dcdl_short" in text and "xc4 fwd4 fwd5 vss ret4" in text
-    assert [line for line in text.splitlines() if line.startswith("xdut")][0].endswith("vdd 0 dcdl_short")
+    assert ".subckt dcdl_cut5" in text and "xc4 fwd4 fwd5 vss ret4" in text
+    assert [line for line in text.splitlines() if line.startswith("xdut")][0].endswith("vdd 0 dcdl_cut5")

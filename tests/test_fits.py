@@ -315,56 +315,6 @@ def test_front_deck_with_swapped_segments_fails():
 
 
 # -----------------------------------------------------------------------------
-# Lines cut short after their turn
-# -----------------------------------------------------------------------------
-
-LINE_NETLIST = """.subckt toy_cell in fwd rin rout sel selb_prev selb vdd vss
-xfwd fwd in selb vdd vss toy_nand
-.ends toy_cell
-.subckt toy in out sel3 sel2 sel1 sel0 vdd vss
-xc0 in   fwd1 ret1 ret0 sel0 vdd   selb0 vdd vss toy_cell
-xc1 fwd1 fwd2 ret2 ret1 sel1 selb0 selb1 vdd vss toy_cell w=1u
-xc2 fwd2 fwd3 ret3 ret2 sel2 selb1 selb2 vdd vss
-+ toy_cell
-xc3 fwd3 fwd4 vdd  ret3 sel3 selb2 selb3 vdd vss toy_cell
-xtail ret0 out vdd vss toy_tail
-.ends toy
-"""
-
-
-def test_cut_line_keeps_the_cell_past_the_turn_with_its_return_high():
-    name, text = fits.short_line(LINE_NETLIST, "toy", 0)
-    lines = text.splitlines()
-    assert name == "toy_to1"
-    assert lines[0] == ".subckt toy_to1 in out sel3 sel2 sel1 sel0 vdd vss"
-    assert [line.split()[0] for line in lines[1:-1]] == ["xc0", "xc1", "xtail"]
-    assert lines[2].split()[3] == "vdd"
-    assert lines[2].endswith("toy_cell w=1u")
-    assert lines[-1] == ".ends toy_to1"
-
-
-def test_cut_line_ties_the_return_input_to_the_level_of_the_cells_removed():
-    name, text = fits.short_line(LINE_NETLIST, "toy", 1)
-    assert name == "toy_to2"
-    assert "xc2 fwd2 fwd3 vss ret2 sel2 selb1 selb2 vdd vss toy_cell" in text
-    assert "xc3" not in text
-
-
-def test_line_with_nothing_to_cut_or_no_cells_stays_whole():
-    assert fits.short_line(LINE_NETLIST, "toy", 2) == ("toy", "")
-    assert fits.short_line(LINE_NETLIST, "toy", 3) == ("toy", "")
-    flat = LINE_NETLIST.replace("xc", "xm")
-    assert fits.short_line(flat, "toy", 0) == ("toy", "")
-    open_end = LINE_NETLIST.replace("fwd4 vdd  ret3", "fwd4 ret4 ret3")
-    assert fits.short_line(open_end, "toy", 0) == ("toy", "")
-
-
-def test_cut_of_a_missing_line_fails():
-    with pytest.raises(SimulationError):
-        fits.short_line(LINE_NETLIST, "dcdl", 0)
-
-
-# -----------------------------------------------------------------------------
 # Operating point fallbacks
 # -----------------------------------------------------------------------------
 
