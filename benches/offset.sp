@@ -14,6 +14,7 @@ sampler offset after calibration and trim range, referred to the pad
 * The clock buffers delay the slicer edges by 85 ps (ff) to 140 ps (ss), so
 * the UIs on the pad are centred 120 ps after the source edges.
 .param period = 1.25n  first = 0.4n  skew = 120p
+.param sel_delay = {first + skew + period/4 - 60p}  sel_edge = 120p  sel_flat = {period/2 - 120p}
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -29,13 +30,18 @@ vvddq   vddq   0      {vddq}
 * The control section sets the even and odd drive levels while the transient
 * is stopped. sel picks the level for each UI with 120 ps edges, so every
 * level holds for one UI centred on the sampling edge of its slicer.
+* sel is the trapezoid of a pulse source written as an expression, because a
+* pulse source sets a breakpoint at each corner and every breakpoint costs
+* about four short steps. Its edges lie between the sampling edges.
 vlevel_e lev_e_s 0    dc {vddq}
 rlevel_e lev_e_s lev_e 1k
 clevel_e lev_e  0     50f
 vlevel_o lev_o_s 0    dc 0
 rlevel_o lev_o_s lev_o 1k
 clevel_o lev_o  0     50f
-vsel    sel    0      pulse(0 1 {first + skew + period/4 - 60p} 120p 120p {period/2 - 120p} {period})
+bsel    sel    0      v = u(time - sel_delay)*min(1, max(0, min(
++ (time - sel_delay - period*floor((time - sel_delay)/period))/sel_edge,
++ (2*sel_edge + sel_flat - time + sel_delay + period*floor((time - sel_delay)/period))/sel_edge)))
 bdrv    drv    0      v = v(lev_e) + (v(lev_o) - v(lev_e))*v(sel)
 rdrv    drv    pad    40
 cdrv    pad    0      200f
@@ -139,14 +145,17 @@ save v(pad) v(vref) v(vdd) v(vddq) v(cal) v(q_even) v(q_odd)
 * code -32 and code +31. The transient stops 150 ps after each slicer goes
 * into reset, reads its decision and sets its next level, and stops again for
 * a new code. Brackets are in pad volts, about vref for the first two and
-* about the code 0 trip point for the extremes.
+* 32 mV to 160 mV from the code 0 trip point for the extremes.
 let period = 1.25e-9
 let first = 0.4e-9
 let clock_delay = 0.12e-9
 let read_delay = 0.15e-9
 let code_delay = 0.375e-9
-compose half_bracket values 0.032 0.064 0.128 0.128
-compose bisections   values 8     8     9     9
+compose half_bracket values 0.016 0.032 0.064 0.064
+compose bisections   values 7     7     8     8
+let centre_shift = vector(4)*0
+let centre_shift[2] = -0.096
+let centre_shift[3] = 0.096
 let item_code = vector(4)*0
 let item_code[2] = -32
 let item_code[3] = 31
@@ -191,7 +200,7 @@ while running gt 0
   delete all
   stop when time > $stop_at
   if started eq 0
-    tran 20p 100n
+    tran 20p 100n 0 40p
     let started = 1
     let supply = v(vdd)[0]
     let half_supply = supply/2
@@ -279,7 +288,7 @@ while running gt 0
         let k = p - 1
         let centre = vref_start
         if k ge 2
-          let centre = trip[4*side + 1] + (2*k - 5)*half_bracket[k]
+          let centre = trip[4*side + 1] + centre_shift[k]
         end
         let lo[side] = (centre - half_bracket[k])/pad_per_drive
         let hi[side] = (centre + half_bracket[k])/pad_per_drive
