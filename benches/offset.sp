@@ -145,17 +145,15 @@ save v(pad) v(vref) v(vdd) v(vddq) v(cal) v(q_even) v(q_odd)
 * code -32 and code +31. The transient stops 150 ps after each slicer goes
 * into reset, reads its decision and sets its next level, and stops again for
 * a new code. Brackets are in pad volts, about vref for the first two and
-* 32 mV to 160 mV from the code 0 trip point for the extremes.
+* 32 mV to 160 mV beyond the code 0 trip point for the extremes, on the same
+* 0.5 mV grid as a bracket that starts at the code 0 trip point.
 let period = 1.25e-9
 let first = 0.4e-9
 let clock_delay = 0.12e-9
 let read_delay = 0.15e-9
 let code_delay = 0.375e-9
-compose half_bracket values 0.016 0.032 0.064 0.064
-compose bisections   values 7     7     8     8
-let centre_shift = vector(4)*0
-let centre_shift[2] = -0.096
-let centre_shift[3] = 0.096
+compose half_bracket values 0.032 0.064 0.064 0.064
+compose bisections   values 8     8     8     8
 let item_code = vector(4)*0
 let item_code[2] = -32
 let item_code[3] = 31
@@ -200,7 +198,8 @@ while running gt 0
   delete all
   stop when time > $stop_at
   if started eq 0
-    tran 20p 100n 0 40p
+    * A 40 ps step ceiling moved the trim range at ff by 2.3 mV.
+    tran 20p 100n 0 30p
     let started = 1
     let supply = v(vdd)[0]
     let half_supply = supply/2
@@ -288,7 +287,7 @@ while running gt 0
         let k = p - 1
         let centre = vref_start
         if k ge 2
-          let centre = trip[4*side + 1] + centre_shift[k]
+          let centre = trip[4*side + 1] + (2*k - 5)*0.096
         end
         let lo[side] = (centre - half_bracket[k])/pad_per_drive
         let hi[side] = (centre + half_bracket[k])/pad_per_drive
