@@ -128,7 +128,7 @@ xdo3    q_odd  0      do3    vdd  0  deser_ff
 cwqe    q_even 0      10f
 cwqo    q_odd  0      10f
 
-.option method=trap reltol=1e-3 trtol=40
+.option method=trap reltol=1e-3 trtol=40 abstol=1e-9 vntol=1e-5
 
 .control
 set num_threads=1
@@ -145,8 +145,9 @@ save v(pad) v(vref) v(vdd) v(vddq) v(cal) v(q_even) v(q_odd)
 * code -32 and code +31. The transient stops 150 ps after each slicer goes
 * into reset, reads its decision and sets its next level, and stops again for
 * a new code. Brackets are in pad volts, about vref for the first two and
-* 32 mV to 160 mV beyond the code 0 trip point for the extremes, on the same
-* 0.5 mV grid as a bracket that starts at the code 0 trip point.
+* from the code 0 trip point to 128 mV beyond it for the extremes. A bracket
+* centred 96 mV out put the first decision after the step to an extreme code
+* next to its trip point, and that decision read about 2 mV off (tt, sample 9).
 let period = 1.25e-9
 let first = 0.4e-9
 let clock_delay = 0.12e-9
@@ -287,7 +288,7 @@ while running gt 0
         let k = p - 1
         let centre = vref_start
         if k ge 2
-          let centre = trip[4*side + 1] + (2*k - 5)*0.096
+          let centre = trip[4*side + 1] + (2*k - 5)*half_bracket[k]
         end
         let lo[side] = (centre - half_bracket[k])/pad_per_drive
         let hi[side] = (centre + half_bracket[k])/pad_per_drive
