@@ -18,7 +18,8 @@ point at the calibrated code less vref, both taken at the sampling edge, and
 the trim range is the smaller shift from code 0 to either extreme code. Both
 slicers decide in every cycle, as in the lane, so the kickback of each onto
 the shared preamplifier outputs is part of the other's trip points. A run
-takes 41 clock cycles.
+takes 39 clock cycles after the first, and its cost and the changes that
+brought it there are in offset-bench-cpu.rst.
 
 The earlier bench ran a separate transient, with its own operating point, for
 every search step and took 9 CPU minutes a run, so its 30-sample mismatch run
@@ -43,8 +44,9 @@ ff      -1 / -1        -0.03 / -0.02 mV  3.22 mV   87.2 mV
 The 30-sample mismatch run at tt gave residuals of 0.54 mV to 3.70 mV, the
 worst at sample 9, with offsets at code 0 from -12.5 mV to 9.4 mV and trim
 ranges from 88.9 mV to 96.0 mV (schematic, ``signoff sim signoff/rx.toml
-offset --corner tt``). A run takes 42 to 44 CPU s at tt, the kit's models
-included.
+offset --corner tt``). A run took 42 to 44 CPU s at tt, the kit's models
+included. These figures come from the bench before the changes of
+offset-bench-cpu.rst, which gives the present bench's figures beside them.
 
 2. Checks
 ---------
