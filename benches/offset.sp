@@ -128,11 +128,20 @@ xdo3    q_odd  0      do3    vdd  0  deser_ff
 cwqe    q_even 0      10f
 cwqo    q_odd  0      10f
 
+* -----------------------------------------------------------------------------
+* Read clock
+* -----------------------------------------------------------------------------
+
+* Time in ns for the read stops. A stop on time sets a breakpoint, after which
+* the step restarts at about 2 ps, so every read stops on this node instead.
+bclock  clock_ns 0     v = time*1e9
+rclock  clock_ns 0     1meg
+
 .option method=trap reltol=1e-3 trtol=40 abstol=1e-9 vntol=1e-5
 
 .control
 set num_threads=1
-save v(pad) v(vref) v(vdd) v(vddq) v(cal) v(q_even) v(q_odd)
+save v(pad) v(vref) v(vdd) v(vddq) v(cal) v(q_even) v(q_odd) v(clock_ns)
 + v(te5) v(te4) v(te3) v(te2) v(te1) v(te0) v(to5) v(to4) v(to3) v(to2) v(to1) v(to0)
 
 * -----------------------------------------------------------------------------
@@ -195,12 +204,14 @@ let started = 0
 while running gt 0
   let t_edge = first + cycle*period + side*period/2
   let t_stop = t_edge + period/2 + clock_delay + read_delay
-  set stop_at = "$&t_stop"
+  let t_stop_ns = t_stop*1e9
+  set stop_at = "$&t_stop_ns"
   delete all
-  stop when time > $stop_at
+  stop when v(clock_ns) > $stop_at
   if started eq 0
-    * A 40 ps step ceiling moved the trim range at ff by 2.3 mV.
-    tran 20p 100n 0 30p
+    * A 30 ps step ceiling turned the calibrated code of one mismatch sample,
+    * and 40 ps moved the trim range at ff by 2.3 mV.
+    tran 20p 100n
     let started = 1
     let supply = v(vdd)[0]
     let half_supply = supply/2
@@ -326,9 +337,9 @@ while running gt 0
     end
   end
 
-  * A new code waits 375 ps into the reset of its slicer. A bank switched off
-  * while its node is still high keeps its bottom plate near -0.5 V and
-  * spoils the next decision (ss, 105 C).
+  * A new code waits 375 ps into the reset of its slicer, on a timed stop. A
+  * bank switched off while its node is still high keeps its bottom plate near
+  * -0.5 V and spoils the next decision (ss, 105 C).
   if code_now[side] ne code_set[side]
     let t_code = t_edge + period/2 + clock_delay + code_delay
     set code_at = "$&t_code"

@@ -95,7 +95,7 @@ The nominal runs gave the following worst residuals and trim ranges
 Corner  Residual before    Residual after     Residual, ref.  Range before     Range after      Range, ref.
 ======  =================  =================  ==============  ===============  ===============  ==============
 tt      0.547 mV           0.584 mV           0.576 mV        92.36 mV         91.88 mV         91.87 mV
-ss      0.635 mV           0.629 mV                           73.24 mV         73.14 mV
+ss      0.635 mV           0.629 mV           0.637 mV        73.24 mV         73.14 mV         73.24 mV
 ff      3.224 mV           3.245 mV           2.983 mV        87.20 mV         86.99 mV         85.89 mV
 ======  =================  =================  ==============  ===============  ===============  ==============
 
@@ -143,19 +143,32 @@ a sample whose last decisions fall this close to the trip point.
 
 The trim range of sample 9 came out at 96.02 mV in the old bench, 94.54 mV
 with the 30 ps ceiling and the old brackets and in the reference run, and
-94.29 mV in the new bench. The old figure is the outlier. The extreme codes
-are the most sensitive to the time step, because one integrating node then
-carries about 130 fF more than the other and the decision is set by a race
-between two unequal nodes. At ff
-the old bench sits 1.3 mV above its reference, the new one 1.1 mV, and
-with a 40 ps ceiling the range fell 1.0 mV below it.
+94.29 mV in the new bench, so the old figure is the outlier. Reference runs of
+samples 1 and 5 gave 91.92 mV and 91.92 mV, where the new bench reads 0.51 mV
+low in sample 1 and the old one 0.45 mV high in sample 5. The trim range
+therefore carries about 0.5 mV of scatter from the time step in either bench.
+The extreme codes are the most sensitive to the time step, because one
+integrating node then carries about 130 fF more than the other and the
+decision is set by a race between two unequal nodes. At ff the old bench sits
+1.3 mV above its reference, the new one 1.1 mV, and with a 40 ps ceiling the
+range fell 1.0 mV below it.
+
+The calibrated codes are the figures most exposed to the time step, because a
+last approximation step that falls near the trip point decides between two
+codes a trim step apart. The reference run at ss agrees with the old bench on
+every figure within 0.02 mV, including the odd slicer's code 0, and the new
+bench keeps that code. Stopping the transient for each read without a
+breakpoint (section 5) turned it into code -1 and the residual into 3.22 mV.
 
 5. Settings measured and not taken
 ----------------------------------
 
 The following settings were measured on the nominal tt run, and at ff or ss
 where noted, against the old bench (13,746 iterations at tt) and were not
-taken.
+taken. Each read stop (``stop when time``) lands on a breakpoint, after which
+the step restarts at about 2 ps, so the reads cost about eight time points a
+cycle. A stop on a voltage that follows time avoids that and saves 10 % of the
+iterations, but it moved a calibrated code.
 
 ==========================================  =================  ===============================================
 Setting                                     Iterations at tt   Result
@@ -168,6 +181,7 @@ Clock sources without breakpoints, 30 ps    8,609              Trim range 1.0 mV
 KLU                                         unchanged          Factor time unchanged (1,308 equations)
 Calibrated code +/-16 mV, code 0 +/-32 mV   two cycles fewer   Residual 0.7 mV off at ff, code 0 offsets
                                                                1.4 mV and 1.9 mV off at ss
+Reads stopped on a voltage, no breakpoint   8,638              Odd code -1 at ss, residual 3.22 mV
 ==========================================  =================  ===============================================
 
 About 63 of the 225 PSP devices never switch in the bench (the ladder's tap
