@@ -154,16 +154,16 @@ save v(pad) v(vref) v(vdd) v(vddq) v(cal) v(q_even) v(q_odd) v(clock_ns)
 * code -32 and code +31. The transient stops 150 ps after each slicer goes
 * into reset, reads its decision and sets its next level, and stops again for
 * a new code. Brackets are in pad volts, about vref for the first two and
-* from the code 0 trip point to 128 mV beyond it for the extremes. A bracket
-* centred 96 mV out put the first decision after the step to an extreme code
-* next to its trip point, and that decision read about 2 mV off (tt, sample 9).
+* from the code 0 trip point to 256 mV beyond it for the extremes. The trip
+* point at an extreme code depends on the decisions that led to it by up to
+* 2 mV, so the extremes keep this bracket and its nine decisions.
 let period = 1.25e-9
 let first = 0.4e-9
 let clock_delay = 0.12e-9
 let read_delay = 0.15e-9
 let code_delay = 0.375e-9
-compose half_bracket values 0.032 0.064 0.064 0.064
-compose bisections   values 8     8     8     8
+compose half_bracket values 0.032 0.064 0.128 0.128
+compose bisections   values 8     8     9     9
 let item_code = vector(4)*0
 let item_code[2] = -32
 let item_code[3] = 31
