@@ -300,8 +300,8 @@ and tracking, dither and centring figures come from the model.
        sign-off.
      - serious
      - The trim search and the pad bisections in one stopped transient, 42 to
-       44 CPU s a sample. The step and bracket changes of
-       doc/notes/offset-bench-cpu.rst cut its iterations by a third.
+       44 CPU s a sample. The solver changes of
+       doc/notes/offset-bench-cpu.rst cut its iterations by a fifth.
      - Row offset_residual with its 30 samples at tt (worst 3.70 mV) and
        trim_range at every corner, met.
      - yes

@@ -18,8 +18,7 @@ point at the calibrated code less vref, both taken at the sampling edge, and
 the trim range is the smaller shift from code 0 to either extreme code. Both
 slicers decide in every cycle, as in the lane, so the kickback of each onto
 the shared preamplifier outputs is part of the other's trip points. A run
-takes 39 clock cycles after the first, and its cost and the changes that
-brought it there are in offset-bench-cpu.rst.
+takes 41 clock cycles, and its cost is given in offset-bench-cpu.rst.
 
 The earlier bench ran a separate transient, with its own operating point, for
 every search step and took 9 CPU minutes a run, so its 30-sample mismatch run
