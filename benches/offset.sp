@@ -151,9 +151,9 @@ save v(pad) v(vref) v(vdd) v(vddq) v(cal) v(q_even) v(q_odd) v(clock_ns)
 * Each slicer runs its own sequence, one decision a clock cycle: a successive
 * approximation of its trim with cal_en high and the pad toggling, then four
 * bisections of the pad level with cal_en low, at the calibrated code, code 0,
-* code -32 and code +31. The transient stops 150 ps after each slicer goes
-* into reset, reads its decision and sets its next level, and stops again for
-* a new code. Brackets are in pad volts, about vref for the first two and
+* code -32 and code +31. The transient stops at the first time point 150 ps
+* after each slicer goes into reset, reads its decision and sets its next
+* level, and stops again for a new code. Brackets are in pad volts, about vref for the first two and
 * from the code 0 trip point to 256 mV beyond it for the extremes. The trip
 * point at an extreme code depends on the decisions that led to it by up to
 * 2 mV, so the extremes keep this bracket and its nine decisions.
