@@ -14,6 +14,7 @@ sampler offset after calibration and trim range, referred to the pad
 * The clock buffers delay the slicer edges by 85 ps (ff) to 140 ps (ss), so
 * the UIs on the pad are centred 120 ps after the source edges.
 .param period = 1.25n  first = 0.4n  skew = 120p
+.param sel_delay = {first + skew + period/4 - 60p}  sel_edge = 120p  sel_flat = {period/2 - 120p}
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -29,13 +30,18 @@ vvddq   vddq   0      {vddq}
 * The control section sets the even and odd drive levels while the transient
 * is stopped. sel picks the level for each UI with 120 ps edges, so every
 * level holds for one UI centred on the sampling edge of its slicer.
+* sel is the trapezoid of a pulse source written as an expression, because a
+* pulse source sets a breakpoint at each corner and every breakpoint costs
+* about four short steps. Its edges lie between the sampling edges.
 vlevel_e lev_e_s 0    dc {vddq}
 rlevel_e lev_e_s lev_e 1k
 clevel_e lev_e  0     50f
 vlevel_o lev_o_s 0    dc 0
 rlevel_o lev_o_s lev_o 1k
 clevel_o lev_o  0     50f
-vsel    sel    0      pulse(0 1 {first + skew + period/4 - 60p} 120p 120p {period/2 - 120p} {period})
+bsel    sel    0      v = u(time - sel_delay)*min(1, max(0, min(
++ (time - sel_delay - period*floor((time - sel_delay)/period))/sel_edge,
++ (2*sel_edge + sel_flat - time + sel_delay + period*floor((time - sel_delay)/period))/sel_edge)))
 bdrv    drv    0      v = v(lev_e) + (v(lev_o) - v(lev_e))*v(sel)
 rdrv    drv    pad    40
 cdrv    pad    0      200f
@@ -122,11 +128,20 @@ xdo3    q_odd  0      do3    vdd  0  deser_ff
 cwqe    q_even 0      10f
 cwqo    q_odd  0      10f
 
-.option method=trap reltol=1e-3 trtol=40
+* -----------------------------------------------------------------------------
+* Read clock
+* -----------------------------------------------------------------------------
+
+* Time in ns for the read stops. A stop on time sets a breakpoint, after which
+* the step restarts at about 2 ps, so every read stops on this node instead.
+bclock  clock_ns 0     v = time*1e9
+rclock  clock_ns 0     1meg
+
+.option method=trap reltol=1e-3 trtol=40 abstol=1e-9 vntol=1e-5
 
 .control
 set num_threads=1
-save v(pad) v(vref) v(vdd) v(vddq) v(cal) v(q_even) v(q_odd)
+save v(pad) v(vref) v(vdd) v(vddq) v(cal) v(q_even) v(q_odd) v(clock_ns)
 + v(te5) v(te4) v(te3) v(te2) v(te1) v(te0) v(to5) v(to4) v(to3) v(to2) v(to1) v(to0)
 
 * -----------------------------------------------------------------------------
@@ -136,10 +151,12 @@ save v(pad) v(vref) v(vdd) v(vddq) v(cal) v(q_even) v(q_odd)
 * Each slicer runs its own sequence, one decision a clock cycle: a successive
 * approximation of its trim with cal_en high and the pad toggling, then four
 * bisections of the pad level with cal_en low, at the calibrated code, code 0,
-* code -32 and code +31. The transient stops 150 ps after each slicer goes
-* into reset, reads its decision and sets its next level, and stops again for
-* a new code. Brackets are in pad volts, about vref for the first two and
-* about the code 0 trip point for the extremes.
+* code -32 and code +31. The transient stops at the first time point 150 ps
+* after each slicer goes into reset, reads its decision and sets its next
+* level, and stops again for a new code. Brackets are in pad volts, about vref for the first two and
+* from the code 0 trip point to 256 mV beyond it for the extremes. The trip
+* point at an extreme code depends on the decisions that led to it by up to
+* 2 mV, so the extremes keep this bracket and its nine decisions.
 let period = 1.25e-9
 let first = 0.4e-9
 let clock_delay = 0.12e-9
@@ -187,10 +204,13 @@ let started = 0
 while running gt 0
   let t_edge = first + cycle*period + side*period/2
   let t_stop = t_edge + period/2 + clock_delay + read_delay
-  set stop_at = "$&t_stop"
+  let t_stop_ns = t_stop*1e9
+  set stop_at = "$&t_stop_ns"
   delete all
-  stop when time > $stop_at
+  stop when v(clock_ns) > $stop_at
   if started eq 0
+    * A 30 ps step ceiling turned the calibrated code of one mismatch sample,
+    * and 40 ps moved the trim range at ff by 2.3 mV.
     tran 20p 100n
     let started = 1
     let supply = v(vdd)[0]
@@ -317,9 +337,9 @@ while running gt 0
     end
   end
 
-  * A new code waits 375 ps into the reset of its slicer. A bank switched off
-  * while its node is still high keeps its bottom plate near -0.5 V and
-  * spoils the next decision (ss, 105 C).
+  * A new code waits 375 ps into the reset of its slicer, on a timed stop. A
+  * bank switched off while its node is still high keeps its bottom plate near
+  * -0.5 V and spoils the next decision (ss, 105 C).
   if code_now[side] ne code_set[side]
     let t_code = t_edge + period/2 + clock_delay + code_delay
     set code_at = "$&t_code"
