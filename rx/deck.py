@@ -71,6 +71,23 @@ def pwl_source(name, node, points):
     return "\n".join(lines)
 
 
+def pwl_expression(name, node, points):
+    """The same waveform as pwl_source from a B source, which sets no breakpoints."""
+    lines = [f"{name} {node} 0 v=pwl(time,"]
+    row = []
+    for time_s, volts in points:
+        row.append(f"{time_s:.5e}, {volts:.5f}")
+        if len(row) == 6:
+            lines.append("+ " + ", ".join(row) + ",")
+            row = []
+    if row:
+        lines.append("+ " + ", ".join(row))
+    else:
+        lines[-1] = lines[-1].rstrip(",")
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
 def logic_pwl(windows, vdd, edge_s=100e-12):
     """Logic-level PWL that is high inside each (rise, fall) window."""
     points = [(0.0, 0.0)]
@@ -83,11 +100,14 @@ def logic_pwl(windows, vdd, edge_s=100e-12):
 # Far end and channel
 # -----------------------------------------------------------------------------
 
-def far_end(stream, pins=("dq", "dqs_t", "dqs_c")):
+def far_end(stream, pins=("dq", "dqs_t", "dqs_c"), breakpoints=True):
     """Bench DRAM drivers and channels up to the pad nets pad_<pin>."""
     lines = ["* bench DRAM drivers and channels"]
     for pin in pins:
-        lines.append(pwl_source(f"vsrc_{pin}", f"src_{pin}", getattr(stream, pin)))
+        if breakpoints:
+            lines.append(pwl_source(f"vsrc_{pin}", f"src_{pin}", getattr(stream, pin)))
+        else:
+            lines.append(pwl_expression(f"bsrc_{pin}", f"src_{pin}", getattr(stream, pin)))
         lines.append(f"xdrv_{pin} src_{pin} far_{pin} 0 dram_driver")
         lines.append(f"xch_{pin} far_{pin} pad_{pin} channel")
     return "\n".join(lines)

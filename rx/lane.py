@@ -3,6 +3,7 @@
 # =============================================================================
 
 import json
+import re
 import resource
 import shutil
 import sys
@@ -21,14 +22,14 @@ from rx.plots import plot_eye
 from rx.rawfile import read_raw
 from rx.vcd import bus_values, read_vcd
 from rx.spice import SimulationError, corner_from_environment, printed_values, run_deck, run_statistics
-from rx.stimulus import build_stream
+from rx.stimulus import MIN_GAP_S, build_stream
 
 SEED = 0x7F
 
 # The lane deck holds XSPICE bridges, and ngspice then cuts trtol to 1 unless
 # xtrtol is set, which took 1.6 times the iterations. The run stops
 # LANE_TAIL_UI after the last postamble, once the last word has been flagged.
-LANE_OPTIONS = ".option method=trap reltol=5e-3 abstol=1e-10 vntol=1e-4 klu"
+LANE_OPTIONS = ".option method=trap reltol=1e-2 abstol=1e-9 vntol=1e-3 klu"
 LANE_XTRTOL  = 7
 LANE_STEP    = "20p"
 LANE_TAIL_UI = 8
@@ -83,7 +84,7 @@ def data_sampler(codes):
 
 
 
-def strobe_front(codes):
+def strobe_front(codes, line_cell="dcdl"):
     """Strobe receiver, gate, stage 1 line and PD1."""
     count = deck.rails(deck.binary(codes.gate_count, 4), "vdd_stb")
     line = deck.line_code(codes.dcdl, deck.DCDL_COARSE, "vdd_stb")
@@ -95,7 +96,7 @@ def strobe_front(codes):
         f"xgate dqs_rx_out arm {count} gated gate_open vdd_stb 0 dqs_gate",
         "* the gate has no reset and starts closed",
         ".ic v(gate_open)=0",
-        f"xdcdl gated dqs_edge {line} vdd_stb 0 dcdl",
+        f"xdcdl gated dqs_edge {line} vdd_stb 0 {line_cell}",
         "",
         "* PD1 clocked through a sampling-clock buffer; its odd slicer idles",
         "xbuf_pd1 dqs_edge clk_pd1 vdd_stb 0 clkbuf",
@@ -103,17 +104,18 @@ def strobe_front(codes):
     ])
 
 
-def strobe_quarter(codes):
+def strobe_quarter(codes, segment_cells=("dcdl_q",) * 4):
     """Stage 2: four segments, sampling taps and PD2."""
     if len(codes.segments) != 4:
         raise ValueError(f"stage 2 takes four segment codes, not {len(codes.segments)}")
     a, b, c, d = (deck.line_code(code, deck.DCDL_Q_COARSE, "vdd_stb") for code in codes.segments)
+    cell_a, cell_b, cell_c, cell_d = segment_cells
     return "\n".join([
         "* stage 2 segments",
-        f"xseg_a dqs_edge tap_a {a} vdd_stb 0 dcdl_q",
-        f"xseg_b tap_a    tap_b {b} vdd_stb 0 dcdl_q",
-        f"xseg_c tap_b    tap_c {c} vdd_stb 0 dcdl_q",
-        f"xseg_d tap_c    tap_d {d} vdd_stb 0 dcdl_q",
+        f"xseg_a dqs_edge tap_a {a} vdd_stb 0 {cell_a}",
+        f"xseg_b tap_a    tap_b {b} vdd_stb 0 {cell_b}",
+        f"xseg_c tap_b    tap_c {c} vdd_stb 0 {cell_c}",
+        f"xseg_d tap_c    tap_d {d} vdd_stb 0 {cell_d}",
         "",
         "* sampling taps; b and d carry equal buffers so every segment sees one load",
         "xbuf_e tap_a clk_e   vdd_stb 0 clkbuf",
@@ -121,6 +123,111 @@ def strobe_quarter(codes):
         "xbuf_o tap_c clk_o   vdd_stb 0 clkbuf",
         "xbuf_d tap_d clk_d   vdd_stb 0 clkbuf",
         "xpd2   tap_d dqs_edge q_pd2 vdd_stb 0 pd2",
+    ])
+
+
+# -----------------------------------------------------------------------------
+# Delay lines cut after the turn
+# -----------------------------------------------------------------------------
+
+# With one cell selected, the forward output of the turn cell t is held high
+# by its low select, so cell t + 1 sees a constant input. Its turn gate is on
+# and its bend output low, so its return output is held high whatever its
+# return input does, and every cell beyond has a constant input and a closed
+# turn gate, so its return gate is an inverter of the next return node. No
+# cell beyond t sees a switching node. Cell t + 1 stays as the real load on
+# the forward and return nodes of the turn cell, and its return input, which
+# the removed chain held, is tied to the level that chain settles to: the
+# last cell's return input is vdd and each cell inverts it once more.
+
+def _statements(lines):
+    """Netlist lines grouped with their continuation lines."""
+    groups = []
+    for line in lines:
+        if line.startswith("+") and groups:
+            groups[-1].append(line)
+        else:
+            groups.append([line])
+    return groups
+
+
+def cut_line(netlist, name, code, cells):
+    """A copy of delay line name with the cells beyond the turn's neighbour left out.
+
+    Returns (subcircuit text, its name, cells left out). The cut needs the
+    coarse cells xc0 to xc<cells - 1> with nodes (in, fwd, rin, ...) as in
+    the schematic. A line of another form, such as a flat extracted one, is
+    returned whole under its own name.
+    """
+    turn = code // (deck.FINE_LOADS + 1)
+    last = turn + 1
+    if last >= cells - 1:
+        return "", name, 0
+    lines = netlist.splitlines()
+    begin = next((index for index, line in enumerate(lines)
+                  if line.lower().split()[:2] == [".subckt", name]), None)
+    if begin is None:
+        raise SimulationError(f"the netlist has no subcircuit {name}")
+    end = next((index for index in range(begin, len(lines)) if lines[index].lower().split()[:1] == [".ends"]), None)
+    if end is None:
+        raise SimulationError(f"subcircuit {name} has no .ends")
+    groups = _statements(lines[begin:end + 1])
+    ports = " ".join(groups[0]).replace("+", " ").split()
+    found = {}
+    for group in groups:
+        match = re.fullmatch(r"xc(\d+)", group[0].split()[0]) if group[0].split() else None
+        if match:
+            found[int(match.group(1))] = group
+    if sorted(found) != list(range(cells)) or not {"vdd", "vss"} <= set(ports):
+        return "", name, 0
+
+    kept_name = f"{name}_cut{last}"
+    tied = "vdd" if (cells - last - 1) % 2 == 0 else "vss"
+    text = []
+    for group in groups:
+        words = group[0].split()
+        match = re.fullmatch(r"xc(\d+)", words[0]) if words else None
+        if match and int(match.group(1)) > last:
+            continue
+        if match and int(match.group(1)) == last:
+            if words[2:4] != [f"fwd{last + 1}", f"ret{last + 1}"]:
+                raise SimulationError(f"cell {last} of {name} does not return through ret{last + 1}")
+            words[3] = tied
+            group = [" ".join(words)] + group[1:]
+        if [word.lower() for word in words[:2]] in ([".subckt", name], [".ends", name]):
+            group = [group[0].replace(name, kept_name, 1)] + group[1:]
+        text.extend(group)
+    return "\n".join(text), kept_name, cells - last - 1
+
+
+def cut_lines(netlist, codes):
+    """Cut copies of the stage 1 line and each segment at the lane's codes, and the cells left out."""
+    subcircuits = {}
+    line, line_cell, cut = cut_line(netlist, "dcdl", codes.dcdl, deck.DCDL_COARSE)
+    subcircuits[line_cell] = line
+    segment_cells = []
+    for code in codes.segments:
+        segment, segment_cell, segment_cut = cut_line(netlist, "dcdl_q", code, deck.DCDL_Q_COARSE)
+        subcircuits[segment_cell] = segment
+        segment_cells.append(segment_cell)
+        cut += segment_cut
+    return "\n".join(text for text in subcircuits.values() if text), line_cell, tuple(segment_cells), cut
+
+
+def edge_marks(stream):
+    """Breakpoints at the start of every strobe edge, from a source on a resistor alone.
+
+    The pins are driven by B sources, which set no breakpoints, so ngspice
+    skips the short steps it takes after every PWL corner. Without any
+    breakpoint the channels' 20 ps steps moved every strobe edge by 1.2 ps,
+    and one at the start of each edge keeps that within 0.5 ps.
+    """
+    starts = [time_s for time_s, _ in stream.dqs_t[1:-1:2]]
+    points = [(0.0, 0.0)] + [(time_s, float(index % 2)) for index, time_s in enumerate(starts, 1)]
+    return "\n".join([
+        "* breakpoints at the start of every strobe edge",
+        deck.pwl_source("vmark", "mark", points),
+        "rmark mark 0 1k",
     ])
 
 
@@ -427,15 +534,18 @@ def lane_deck(corner, stream, codes, folder):
         "v(q_pd1) v(q_pd2) v(q_even) v(q_odd) v(gate_open) v(wclk)",
         "i(vdq) i(vstb)",
     ])
+    lines, line_cell, segment_cells, _ = cut_lines(corner.netlist.read_text(), codes)
     return "\n".join([
         header("read lane, pad to word", corner),
+        lines,
         supplies(),
-        deck.far_end(stream),
+        deck.far_end(stream, breakpoints=False),
+        edge_marks(stream),
         pads(),
         reference(codes),
         data_sampler(codes),
-        strobe_front(codes),
-        strobe_quarter(codes),
+        strobe_front(codes, line_cell),
+        strobe_quarter(codes, segment_cells),
         "* read logic: arm and the deserialiser run window",
         read_logic([(b.arm_rise_s, b.arm_fall_s) for b in stream.bursts], "arm", "arm", corner),
         read_logic([(b.run_rise_s, b.run_fall_s) for b in stream.bursts], "run", "run", corner),
@@ -642,7 +752,7 @@ def main():
     corner = corner_from_environment()
     folder = corner.folder
     folder.mkdir(parents=True, exist_ok=True)
-    stream = build_stream(seed=SEED, gbps=corner.gbps, vddq=corner.vddq)
+    stream = build_stream(seed=SEED, gbps=corner.gbps, vddq=corner.vddq, gap_s=MIN_GAP_S)
     cpu = {}
 
     # block fits and the slicer instant at the corner
@@ -683,6 +793,7 @@ def main():
     figures.update({f"cpu_s_{phase}": seconds for phase, seconds in cpu.items()})
     figures["cpu_s_script"] = process_time()
     figures.update({f"lane_{key}": value for key, value in statistics.items()})
+    figures["lane_line_cells_cut"] = cut_lines(corner.netlist.read_text(), codes)[3]
     figures.update({"n1": codes.n1, "falling": int(codes.falling), "lock_crossing": codes.crossing,
                     "training_cycles": cycles,
                     "dcdl_code": codes.dcdl, "vref_code": codes.vref_select, "slip": codes.slip,

@@ -13,7 +13,8 @@ BURST_UNIT_BITS = 16
 WORD_BITS       = 16
 PREAMBLE_TCK    = 2
 POSTAMBLE_UI    = 3
-MIN_GAP_S       = 20e-9
+MIN_GAP_S       = 14e-9
+GAP_S           = 20e-9
 EDGE_S          = 150e-12
 
 
@@ -65,7 +66,7 @@ def _ramps(transitions, vddq, edge_s, stop_s):
     return points
 
 
-def build_stream(seed=0x7F, gbps=1.6, vddq=0.6, burst_bits=(16, 256), gap_s=MIN_GAP_S,
+def build_stream(seed=0x7F, gbps=1.6, vddq=0.6, burst_bits=(16, 256), gap_s=GAP_S,
                  lead_s=5e-9, edge_s=EDGE_S):
     """DQ, DQS_t and DQS_c for a row of seamless bursts separated by idle gaps."""
     if gbps <= 0 or vddq <= 0:
@@ -76,7 +77,7 @@ def build_stream(seed=0x7F, gbps=1.6, vddq=0.6, burst_bits=(16, 256), gap_s=MIN_
     if not burst_bits or any(n <= 0 or n % BURST_UNIT_BITS for n in burst_bits):
         raise ValueError("every burst must be a positive multiple of 16 bits")
     if gap_s < MIN_GAP_S - 1e-15:
-        raise ValueError("the idle gap between bursts must be at least 20 ns")
+        raise ValueError(f"the idle gap between bursts must be at least {MIN_GAP_S * 1e9:g} ns")
     if lead_s < 4 * edge_s:
         raise ValueError("the lead-in idle time is too short")
 

@@ -115,7 +115,17 @@ def test_arm_and_run_windows(stream):
         assert burst.run_fall_s == pytest.approx(burst.end_s + 10e-9)
         previous_fall = burst.run_fall_s
     gap = stream.bursts[1].preamble_s - stream.bursts[0].end_s
-    assert gap >= 20e-9
+    assert gap == pytest.approx(20e-9)
+
+
+def test_shortest_gap_leaves_the_arm_inside_its_window():
+    short = stimulus.build_stream(gap_s=stimulus.MIN_GAP_S)
+    first, second = short.bursts
+    assert second.preamble_s - first.end_s == pytest.approx(14e-9)
+    # arm rises from 3 ns after the postamble until 1 ns before the preamble
+    assert first.end_s + 3e-9 < second.arm_rise_s < second.preamble_s - 1e-9
+    assert first.run_fall_s < second.run_rise_s
+    assert short.stop_s == pytest.approx(stimulus.build_stream().stop_s - 6e-9)
 
 
 def test_unit_interval_follows_gbps():
