@@ -66,11 +66,9 @@ it moved no stage 1 delay by more than 1 fs. The looser abstol and vntol save
 3 % of the iterations with no edge moving by more than 0.1 ps. The bridges
 and the co-simulated rx_deser2 add no time points.
 
-The lane runs trap with xtrtol 7, reltol 5e-3, abstol 1e-10, vntol 1e-4, KLU
-and a 20 ps ceiling. The training runs add KLU to their trap, trtol 40,
-reltol 5e-3 and 20 ps ceiling. The setting with abstol 1e-9 and vntol 1e-3
-saves another 4 % of the iterations, but it was measured after the full run
-of section 6 and is not in use.
+The lane ran trap with xtrtol 7, reltol 5e-3, abstol 1e-10, vntol 1e-4, KLU
+and a 20 ps ceiling until the changes of section 7. The training runs add
+KLU to their trap, trtol 40, reltol 5e-3 and 20 ps ceiling.
 
 4. Reference start
 ------------------
@@ -180,3 +178,157 @@ At ff both sampling instants lie 48 ps after the eye centre, against +10 and
 and 143 ps after it, the four dcdl_q segments at code 9 take 9 ps more than
 one period, and PD2 read zero at every edge. The bit errors stay at zero at
 both corners because the eye is 554 ps wide or more.
+
+7. Shorter transistor run
+-------------------------
+
+The transistor run now simulates 1,785 PSP devices instead of 2,343, drives
+the three pins from sources that set no breakpoints, marks the start of every
+strobe edge with a breakpoint, runs with reltol 1e-2, abstol 1e-9 and vntol
+1e-3, and leaves the logic's shortest idle gap of 14 ns between the two
+bursts. The stimulus is otherwise unchanged (BL16 burst, gap, 256-bit PRBS7
+burst, 272 bits), every block is on kit transistors and loaded by its next
+stage, and the xtrtol of 7 and the 20 ps step ceiling stay. At tt it brought
+the run from 4.01 to 2.14 CPU s a bit.
+
+7.1 Delay lines cut after the turn
+..................................
+
+In the stage 1 line and in each stage 2 segment, every cell beyond the turn
+cell's neighbour holds constant levels. The turn cell's low select holds its
+forward output high, so the neighbour's turn gate is on, its bend output is
+low and its return output is held high. Each cell beyond has a constant input
+and a closed turn gate, so its return gate only inverts the next cell's return
+node, and the chain settles to vdd or vss by the parity of its length. The
+lane deck therefore carries copies of ``dcdl`` and ``dcdl_q`` (``cut_line``
+in ``rx/lane.py``) that keep the cells up to the neighbour, with the
+neighbour's return input tied to the level that the removed chain holds. The
+neighbour stays as the real load on the forward and return nodes of the turn
+cell, and every fine load stays. A line whose netlist holds no coarse cells
+``xc0`` to ``xc<n-1>`` (a flat extracted one) is simulated whole. The lane
+prints the number of cells cut (``lane_line_cells_cut``). At the tt codes
+(stage 1 code 58, segments 25, 21, 25, 21) the cut leaves out 27 stage 1 cells
+and one cell of each segment, 558 devices.
+
+The cut was checked on a short deck (one 32-bit burst, 34 ns, the tt codes of
+run ``build/signoff/lane-base``) against the same deck with the whole lines,
+both with the settings of section 3. After the start from ``uic`` (the first
+2 ns), no rising edge of dqs_edge, tap_d, clk_e, clk_o, clk_pd1 or wclk moved
+by more than 0.1 ps, as the table below gives. The lines' start from ``uic``
+differs in the first 0.3 ns, before any strobe edge.
+
+============  =====  ====================  =====================
+Node          Edges  Mean shift, ps        Largest shift, ps
+============  =====  ====================  =====================
+dqs_edge         19  +0.004                +0.007
+tap_d            19  +0.017                +0.078
+clk_e            19  +0.010                +0.081
+clk_o            19  +0.014                +0.071
+clk_pd1          19  +0.009                +0.097
+wclk              5  +0.001                +0.001
+============  =====  ====================  =====================
+
+7.2 Solver settings and breakpoints
+...................................
+
+A PWL source sets a breakpoint at every corner, and ngspice cuts the step
+after each breakpoint to a tenth of the last step and then doubles it back to
+the ceiling. With two corners on every strobe edge, this added about 7 time
+points a unit interval to the 31 that the ceiling sets. The pins are now
+driven by B sources with the same points (``pwl_expression`` in
+``rx/deck.py``), which set no breakpoints. Without any breakpoint, the
+channel's LC ladder was integrated over 20 ps steps only and every strobe
+edge arrived 1.2 ps later, which moved both sampling instants by 1.1 ps. A
+separate PWL source on a resistor (``edge_marks``) now puts one breakpoint at
+the start of every strobe edge, and the steps after it keep that shift below
+0.5 ps.
+
+The table below gives each setting on the short deck of section 7.1 (run
+folders ``build/dev/s32-*``, schematic, the lane deck of commit 521257c with
+its lines, sources and options set as the table says). Edge shifts are against the whole-line run and the sampling
+instants against the preamp eye centre. Every run was error-free, the energy
+moved by less than 0.02 % and the eye width by 0.4 ps or less. CPU figures
+carry 10 to 20 % of scatter from the load on the machine, so the iterations
+are the better measure.
+
+==========================================  ======  ========  ==========  =========  =====  ============  ==============
+Settings                                    Points  Rejected  Iterations  Per point  CPU s  tap_d, ps     Even, odd, ps
+==========================================  ======  ========  ==========  =========  =====  ============  ==============
+whole lines, section 3 settings              2,012         5       7,355       3.66    190  reference     +7.84, +9.22
+cut lines                                    2,013         7       7,365       3.66    142  +0.02         +7.85, +9.23
+cut, abstol 1e-9, vntol 1e-3                 2,013         7       7,011       3.48    132  +0.05         +7.88, +9.29
+cut, the same and reltol 1e-2                1,989         2       6,773       3.41    119  +0.49         +8.13, +9.32
+cut, B sources                               1,781         6       6,738       3.78    124  +1.54         +8.93, +10.39
+cut, abstol and vntol, B sources, marks      1,885         6       6,670       3.54     97  +0.48         +8.15, +9.78
+cut, all four settings (in use)              1,869         2       6,452       3.45    101  +0.52         +8.17, +9.75
+now in use and ``bypass=1``                  1,869         2       6,453       3.45    109  +0.52         +8.17, +9.75
+==========================================  ======  ========  ==========  =========  =====  ============  ==============
+
+The tap_d column gives the mean shift of its rising edges. The settings now
+in use move the sampling instants by +0.3 and +0.5 ps on this deck.
+``.option bypass`` changes nothing, because ngspice evaluates every OSDI
+instance at every iteration, and every edge of that run matched the run
+before it to 1 fs.
+
+7.3 Idle gap
+............
+
+Between the bursts, from 5 ns after the first postamble to the next preamble
+at the pads, nothing switches but the 20 ps ceiling still sets the step. The
+old 20 ns gap took 768 time points of 12,196 and the 5.5 ns lead-in 334. The
+logic needs a gap of 14 ns, so ``MIN_GAP_S`` in ``rx/stimulus.py`` is now 14
+ns and the lane uses it, which removes 6 ns (about 300 time points). The arm
+then rises 12 ns after the first postamble and 2 ns before the next
+preamble, inside its window. Other benches keep the 20 ns default
+(``GAP_S``).
+
+7.4 Full lane at tt
+...................
+
+The whole lane bench was run at tt at 1.6 Gb/s on the schematic before the
+changes (commit ea9b0fd, run folder ``build/signoff/lane-base``) and after
+them (commit 521257c, ``build/signoff/lane-cut``). Both trained the same
+codes (N1 2, stage 1 code 58, segments 25, 21, 25, 21, tap 24, slip 6). The
+table below compares their figures, all from the transistor run except
+where it says model.
+
+=====================================  ==================  ==================
+Figure                                 Before              After
+=====================================  ==================  ==================
+errors, bits, words                    0, 272, 17          0, 272, 17
+transistor run, CPU s a bit            4.01                2.14
+transistor run, CPU s                  1,092               583
+PSP devices in the deck                2,343               1,785
+time points accepted, rejected         12,196, 5           10,982, 2
+Newton iterations, a time point        46,972, 3.85        40,415, 3.68
+energy, pJ/bit (DQ, strobe)            3.405 (1.076, 2.329)  3.405 (1.076, 2.329)
+eye width, preamp and pad, ps          559.58, 572.46      559.69, 572.36
+even and odd sampling instant, ps      +4.31, +5.69        +4.69, +6.26
+PD1 and PD2 fraction of ones           1, 0                1, 0
+vref short at the first preamble, mV   1.41                1.42
+model fits and training, CPU s         291                 300
+=====================================  ==================  ==================
+
+Over the 142 strobe edges of both bursts, the rising edges of dqs_edge moved
+by -0.14 ps on average and those of clk_e and clk_o by +0.4 and +0.6 ps,
+with single edges up to 1.4 ps apart from the 20 ps steps. The energy moved
+by 0.003 % and the eye width by 0.02 %.
+
+7.5 Not done
+............
+
+Some devices still never switch at the trained codes, but removing them is
+not exact, so they stay:
+
+- PD1's idle odd slicer (about 45 devices) holds its internal nodes through
+  its reset devices, but its input pair loads the preamp and its tail node
+  follows the input.
+- The 63 open switches of the reference ladder hang their junctions and
+  leakage on vref.
+- The enable inverters and hold devices of the fine loads hold static nodes
+  that couple to the switching nodes through the load switches.
+- The select decode of the cells that stay drives the inputs of switching
+  gates.
+
+The 5 ns lead-in was kept, because the arm, the word reset and the
+reference's start need it.
