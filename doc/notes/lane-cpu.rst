@@ -289,25 +289,25 @@ The whole lane bench was run at tt at 1.6 Gb/s on the schematic before the
 changes (commit ea9b0fd, run folder ``build/signoff/lane-base``) and after
 them (commit 521257c, ``build/signoff/lane-cut``). Both trained the same
 codes (N1 2, stage 1 code 58, segments 25, 21, 25, 21, tap 24, slip 6). The
-table below compares their figures, all from the transistor run except
-where it says model.
+table below compares their figures, which come from the transistor run
+except the last row.
 
-=====================================  ==================  ==================
-Figure                                 Before              After
-=====================================  ==================  ==================
-errors, bits, words                    0, 272, 17          0, 272, 17
-transistor run, CPU s a bit            4.01                2.14
-transistor run, CPU s                  1,092               583
-PSP devices in the deck                2,343               1,785
-time points accepted, rejected         12,196, 5           10,982, 2
-Newton iterations, a time point        46,972, 3.85        40,415, 3.68
-energy, pJ/bit (DQ, strobe)            3.405 (1.076, 2.329)  3.405 (1.076, 2.329)
-eye width, preamp and pad, ps          559.58, 572.46      559.69, 572.36
-even and odd sampling instant, ps      +4.31, +5.69        +4.69, +6.26
-PD1 and PD2 fraction of ones           1, 0                1, 0
-vref short at the first preamble, mV   1.41                1.42
-model fits and training, CPU s         291                 300
-=====================================  ==================  ==================
+=====================================  ======================  ======================
+Figure                                 Before                  After
+=====================================  ======================  ======================
+errors, bits, words                    0, 272, 17              0, 272, 17
+transistor run, CPU s a bit            4.01                    2.14
+transistor run, CPU s                  1,092                   583
+PSP devices in the deck                2,343                   1,785
+time points accepted, rejected         12,196, 5               10,982, 2
+Newton iterations, a time point        46,972, 3.85            40,415, 3.68
+energy, pJ/bit (DQ, strobe)            3.405 (1.076, 2.329)    3.405 (1.076, 2.329)
+eye width, preamp and pad, ps          559.58, 572.46          559.69, 572.36
+even and odd sampling instant, ps      +4.31, +5.69            +4.69, +6.26
+PD1 and PD2 fraction of ones           1, 0                    1, 0
+vref short at the first preamble, mV   1.41                    1.42
+model fits and training, CPU s         291                     300
+=====================================  ======================  ======================
 
 Over the 142 strobe edges of both bursts, the rising edges of dqs_edge moved
 by -0.14 ps on average and those of clk_e and clk_o by +0.4 and +0.6 ps,
