@@ -7,7 +7,7 @@ import re
 import pytest
 
 from rx import deck
-from rx.lane import Codes, cut_line, cut_lines
+from rx.lane import Codes, cut_line, cut_lines, edge_marks
 from rx.spice import SimulationError
 from rx.stimulus import build_stream
 
@@ -137,3 +137,14 @@ def test_far_end_without_breakpoints_uses_expression_sources():
     assert plain.count("pwl(") == smooth.count("v=pwl(time,") == 3
     assert "vsrc_dq src_dq 0 pwl(" in plain and "bsrc_dq src_dq 0 v=pwl(time," in smooth
     assert "vsrc_" not in smooth
+
+
+def test_marks_fall_at_the_start_of_every_strobe_edge():
+    stream = build_stream(burst_bits=(16,))
+    text = edge_marks(stream)
+    body = text.split("pwl(", 1)[1].split(")", 1)[0].replace("\n+", " ").split()
+    times = [float(word) for word in body[0::2]][1:]
+    burst = stream.bursts[0]
+    edges = sorted(rise + offset * stream.ui_s for rise in burst.dqs_rise_s for offset in (0, 1))
+    assert times == pytest.approx([edge - stream.edge_s / 2 for edge in edges], abs=1e-14)
+    assert "rmark mark 0 1k" in text
