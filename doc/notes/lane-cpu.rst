@@ -314,7 +314,39 @@ by -0.14 ps on average and those of clk_e and clk_o by +0.4 and +0.6 ps,
 with single edges up to 1.4 ps apart from the 20 ps steps. The energy moved
 by 0.003 % and the eye width by 0.02 %.
 
-7.5 Not done
+7.5 Slow and fast corners
+.........................
+
+The whole lane bench was then run at ss and ff at 1.6 Gb/s with the same
+code (run folders ``build/signoff/lane-cut-ss`` and
+``build/signoff/lane-cut-ff``, lane deck of commit 521257c, schematic). At ff
+the transistor deck of the old settings (whole lines, PWL sources, section 3
+tolerances, 20 ns gap) was also run at the ff run's codes
+(``build/dev/ff-full-old``), so the two ff columns below differ only by the
+changes of this section. The table below gives the figures.
+
+=====================================  ====================  ====================  ====================
+Figure                                 ss                    ff, old deck          ff
+=====================================  ====================  ====================  ====================
+errors, bits, words                    0, 272, 17            0, 272, 17            0, 272, 17
+transistor run, CPU s a bit            1.94                  3.25                  2.09
+transistor run, CPU s                  527                   884                   570
+time points accepted, rejected         10,984, 1             10,556, 114           10,981, 3
+Newton iterations, a time point        37,890, 3.45          45,935, 4.35          44,284, 4.03
+delay-line cells cut                   34                    0                     23
+energy, pJ/bit                         2.845                 4.188                 4.189
+eye width at the preamp, ps            513.6                 577.9                 578.2
+even and odd sampling instant, ps      +1.9, +0.3            +7.25, +15.15         +7.59, +15.90
+PD1 and PD2 fraction of ones           0, 0                  1, 0                  1, 0
+codes: N1, dcdl, segments a to d       3, 73, 9 9 8 9        2, 125, 42 41 41 41   2, 125, 42 41 41 41
+=====================================  ====================  ====================  ====================
+
+At ff the changes moved the sampling instants by +0.3 and +0.8 ps, the eye
+width by 0.05 % and the energy by 0.03 %. The last sign-off run (commit
+441c524, the same netlist) took 4.4 CPU s a bit at ss and 5.4 at ff. No
+transistor run at 2.0 Gb/s was made after the changes.
+
+7.6 Not done
 ............
 
 Some devices still never switch at the trained codes, but removing them is
