@@ -318,7 +318,7 @@ by 0.003 % and the eye width by 0.02 %.
 .........................
 
 The whole lane bench was then run at ss and ff at 1.6 Gb/s with the same
-code (run folders ``build/signoff/lane-cut-ss`` and
+lane code (run folders ``build/signoff/lane-cut-ss`` and
 ``build/signoff/lane-cut-ff``, lane deck of commit 521257c, schematic). At ff
 the transistor deck of the old settings (whole lines, PWL sources, section 3
 tolerances, 20 ns gap) was also run at the ff run's codes
@@ -336,7 +336,7 @@ Newton iterations, a time point        37,890, 3.45          45,935, 4.35       
 delay-line cells cut                   34                    0                     23
 energy, pJ/bit                         2.845                 4.188                 4.189
 eye width at the preamp, ps            513.6                 577.9                 578.2
-even and odd sampling instant, ps      +1.9, +0.3            +7.25, +15.15         +7.59, +15.90
+even and odd sampling instant, ps      +1.88, +0.31          +7.25, +15.15         +7.59, +15.90
 PD1 and PD2 fraction of ones           0, 0                  1, 0                  1, 0
 codes: N1, dcdl, segments a to d       3, 73, 9 9 8 9        2, 125, 42 41 41 41   2, 125, 42 41 41 41
 =====================================  ====================  ====================  ====================
