@@ -352,7 +352,7 @@ transistor run at 2.0 Gb/s was made after the changes.
 Some devices still never switch at the trained codes, but removing them is
 not exact, so they stay:
 
-- PD1's idle odd slicer (about 45 devices) holds its internal nodes through
+- PD1's idle odd slicer (49 devices) holds its internal nodes through
   its reset devices, but its input pair loads the preamp and its tail node
   follows the input.
 - The 63 open switches of the reference ladder hang their junctions and
@@ -362,5 +362,6 @@ not exact, so they stay:
 - The select decode of the cells that stay drives the inputs of switching
   gates.
 
-The 5 ns lead-in was kept, because the arm, the word reset and the
-reference's start need it.
+The 5 ns lead-in (334 time points) was not shortened. The word reset, the
+first arm and the settling after the start from ``uic`` fall inside it, and
+no run tried a shorter one.
