@@ -3,7 +3,6 @@
 # =============================================================================
 
 import json
-import re
 import resource
 import shutil
 import sys
@@ -17,6 +16,7 @@ from rx import deck, measure
 from rx.fits import (NARROW_COUNT, NARROW_SPAN_S, NOMINAL_T, NOMINAL_V, WIDE_CENTRE_S, WIDE_COUNT, WIDE_SPAN_S,
                      Condition, fit_corner, load_raw, sampler_deck, sampler_result, vernier_plan)
 from rx.fits import run as run_block
+from rx.lines import cut_line
 from rx.model import Plant, channel_network
 from rx.plots import plot_eye
 from rx.rawfile import read_raw
@@ -130,90 +130,21 @@ def strobe_quarter(codes, segment_cells=("dcdl_q",) * 4):
 # Delay lines cut after the turn
 # -----------------------------------------------------------------------------
 
-# With one cell selected, the forward output of the turn cell t is held high
-# by its low select, so cell t + 1 sees a constant input. Its turn gate is on
-# and its bend output low, so its return output is held high whatever its
-# return input does, and every cell beyond has a constant input and a closed
-# turn gate, so its return gate is an inverter of the next return node. No
-# cell beyond t sees a switching node. Cell t + 1 stays as the real load on
-# the forward and return nodes of the turn cell, and its return input, which
-# the removed chain held, is tied to the level that chain settles to. The
-# last cell's return input is vdd, and each cell before it inverts that once
-# more. Against the whole lines at the tt codes, no strobe edge moved by more
-# than 0.1 ps.
-
-def _statements(lines):
-    """Netlist lines grouped with their continuation lines."""
-    groups = []
-    for line in lines:
-        if line.startswith("+") and groups:
-            groups[-1].append(line)
-        else:
-            groups.append([line])
-    return groups
-
-
-def cut_line(netlist, name, code, cells):
-    """A copy of delay line name with the cells beyond the turn's neighbour left out.
-
-    Returns (subcircuit text, its name, cells left out). The cut needs the
-    coarse cells xc0 to xc<cells - 1> with nodes (in, fwd, rin, ...) as in
-    the schematic. A line of another form, such as a flat extracted one, is
-    returned whole under its own name.
-    """
-    turn = code // (deck.FINE_LOADS + 1)
-    last = turn + 1
-    if last >= cells - 1:
-        return "", name, 0
-    lines = netlist.splitlines()
-    begin = next((index for index, line in enumerate(lines)
-                  if line.lower().split()[:2] == [".subckt", name]), None)
-    if begin is None:
-        raise SimulationError(f"the netlist has no subcircuit {name}")
-    end = next((index for index in range(begin, len(lines)) if lines[index].lower().split()[:1] == [".ends"]), None)
-    if end is None:
-        raise SimulationError(f"subcircuit {name} has no .ends")
-    groups = _statements(lines[begin:end + 1])
-    ports = " ".join(groups[0]).replace("+", " ").split()
-    found = {}
-    for group in groups:
-        match = re.fullmatch(r"xc(\d+)", group[0].split()[0]) if group[0].split() else None
-        if match:
-            found[int(match.group(1))] = group
-    if sorted(found) != list(range(cells)) or not {"vdd", "vss"} <= set(ports):
-        return "", name, 0
-
-    kept_name = f"{name}_cut{last}"
-    tied = "vdd" if (cells - last - 1) % 2 == 0 else "vss"
-    text = []
-    for group in groups:
-        words = group[0].split()
-        match = re.fullmatch(r"xc(\d+)", words[0]) if words else None
-        if match and int(match.group(1)) > last:
-            continue
-        if match and int(match.group(1)) == last:
-            if words[2:4] != [f"fwd{last + 1}", f"ret{last + 1}"]:
-                raise SimulationError(f"cell {last} of {name} does not return through ret{last + 1}")
-            words[3] = tied
-            group = [" ".join(words)] + group[1:]
-        if [word.lower() for word in words[:2]] in ([".subckt", name], [".ends", name]):
-            group = [group[0].replace(name, kept_name, 1)] + group[1:]
-        text.extend(group)
-    return "\n".join(text), kept_name, cells - last - 1
-
+# The cells beyond the turn's neighbour hold constant levels at fixed codes
+# (rx/lines.py). Against the whole lines at the tt codes, no strobe edge moved
+# by more than 0.1 ps.
 
 def cut_lines(netlist, codes):
-    """Cut copies of the stage 1 line and each segment at the lane's codes, and the cells left out."""
-    subcircuits = {}
-    line, line_cell, cut = cut_line(netlist, "dcdl", codes.dcdl, deck.DCDL_COARSE)
-    subcircuits[line_cell] = line
-    segment_cells = []
-    for code in codes.segments:
-        segment, segment_cell, segment_cut = cut_line(netlist, "dcdl_q", code, deck.DCDL_Q_COARSE)
-        subcircuits[segment_cell] = segment
-        segment_cells.append(segment_cell)
-        cut += segment_cut
-    return "\n".join(text for text in subcircuits.values() if text), line_cell, tuple(segment_cells), cut
+    """Copies of the stage 1 line and each segment cut after the turn's neighbour, and the cells left out."""
+    subcircuits, names, dropped = {}, [], 0
+    lines = [("dcdl", deck.DCDL_COARSE, codes.dcdl)]
+    lines += [("dcdl_q", deck.DCDL_Q_COARSE, code) for code in codes.segments]
+    for line, cells, code in lines:
+        text, name, cut = cut_line(netlist, line, cells, code // (deck.FINE_LOADS + 1) + 2)
+        subcircuits[name] = text
+        names.append(name)
+        dropped += cut
+    return "\n".join(text for text in subcircuits.values() if text), names[0], tuple(names[1:]), dropped
 
 
 def edge_marks(stream):
