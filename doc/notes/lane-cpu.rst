@@ -343,8 +343,14 @@ codes: N1, dcdl, segments a to d       3, 73, 9 9 8 9        2, 125, 42 41 41 41
 
 At ff the changes moved the sampling instants by +0.3 and +0.8 ps, the eye
 width by 0.05 % and the energy by 0.03 %. The last sign-off run (commit
-441c524, the same netlist) took 4.4 CPU s a bit at ss and 5.4 at ff. No
-transistor run at 2.0 Gb/s was made after the changes.
+441c524, the same netlist) took 4.4 CPU s a bit at ss and 5.4 at ff.
+
+At tt and 2.0 Gb/s (``build/signoff/lane-cut-2g0``, lane deck of commit
+521257c, schematic) the lane was error-free over 272 bits at 1.65 CPU s a bit
+(450 s, 9,216 time points, 33,984 iterations), against 4.5 in the last
+sign-off run. It trained the codes of that run (N1 3, stage 1 code 96,
+segments 15, 12, 14, 13, 32 cells cut) and gave 3.18 pJ/bit, a 407.4 ps eye
+at the preamp and sampling instants of -4.97 and -9.08 ps.
 
 7.6 Not done
 ............
