@@ -201,7 +201,7 @@ low and its return output is held high. Each cell beyond has a constant input
 and a closed turn gate, so its return gate only inverts the next cell's return
 node, and the chain settles to vdd or vss by the parity of its length. The
 lane deck therefore carries copies of ``dcdl`` and ``dcdl_q`` (``cut_line``
-in ``rx/lane.py``) that keep the cells up to the neighbour, with the
+in ``rx/lines.py``) that keep the cells up to the neighbour, with the
 neighbour's return input tied to the level that the removed chain holds. The
 neighbour stays as the real load on the forward and return nodes of the turn
 cell, and every fine load stays. A line whose netlist holds no coarse cells

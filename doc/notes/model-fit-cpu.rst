@@ -24,7 +24,7 @@ The fits now differ from ea9b0fd in the ways listed below. Each was checked
 against the decks of ea9b0fd at tt before it was kept, and section 4 gives
 what moved at the three corners.
 
-- Delay lines are cut after the cell past their turn (``short_line``). The
+- Delay lines are cut after the cell past their turn (``cut_line`` in ``rx/lines.py``). The
   forward gate of the selected cell is held high by its select, so every cell
   beyond the next one has static inputs. That next cell stays, as the load
   and return input of the turning cell, and its own return input is tied to
