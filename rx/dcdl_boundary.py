@@ -37,16 +37,17 @@ STEP_ROW = "fine_step"
 @dataclass
 class Limits:
     corners: dict
-    max_step_ps: float
+    row_max: float
 
 
-def read_limits(path=LIMITS):
+def read_limits(path=LIMITS, row=STEP_ROW):
+    """Corners and the max of one row of the locked limits."""
     data = tomllib.loads(Path(path).read_text())
     corners = {entry["name"]: entry for entry in data.get("corner", [])}
-    rows = [row for row in data.get("spec", []) if row.get("name") == STEP_ROW]
+    rows = [entry for entry in data.get("spec", []) if entry.get("name") == row]
     if len(rows) != 1 or "max" not in rows[0]:
-        raise ValueError(f"{path} has no single {STEP_ROW} row with a max")
-    return Limits(corners=corners, max_step_ps=float(rows[0]["max"]))
+        raise ValueError(f"{path} has no single {row} row with a max")
+    return Limits(corners=corners, row_max=float(rows[0]["max"]))
 
 
 def header_text(entry):
@@ -68,12 +69,12 @@ def header_text(entry):
     return "\n".join(lines) + "\n"
 
 
-def corner_for(entry, folder):
+def corner_for(entry, folder, cells=LINE_CELLS):
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(header_text(entry))
     netlist = folder / "cells.spice"
-    netlist.write_text("\n".join((ROOT / name).read_text() for name in LINE_CELLS))
+    netlist.write_text("\n".join((ROOT / name).read_text() for name in cells))
     params = entry.get("params", {})
     return Corner(name=entry["name"], vdd=float(entry["vdd"]), temp=float(entry["temp"]),
                   vddq=float(params["vddq"]), gbps=float(params["gbps"]),
@@ -119,9 +120,9 @@ def main(argv=None):
     first = static_delay(corner, BOUNDARY_COARSE + 1, 0)
     step = boundary_step_ps(last, first)
     print(f"boundary_step_ps = {step:.4g}")
-    if not 0 < step <= limits.max_step_ps:
+    if not 0 < step <= limits.row_max:
         print(f"dcdl: step from code {BOUNDARY_COARSE},{bench.FINE - 1} to {BOUNDARY_COARSE + 1},0 is "
-              f"{step:.2f} ps at {args.corner}, outside 0 to {limits.max_step_ps:g} ps of {STEP_ROW}")
+              f"{step:.2f} ps at {args.corner}, outside 0 to {limits.row_max:g} ps of {STEP_ROW}")
         return 1
     return 0
 

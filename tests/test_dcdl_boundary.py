@@ -28,9 +28,9 @@ def test_limits_give_the_corners_and_the_step_row(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text(LIMITS)
     limits = boundary.read_limits(path)
-    assert limits.max_step_ps == 12
+    assert limits.row_max == 12
     assert limits.corners["tt"]["vdd"] == 1.2
-    assert boundary.read_limits().max_step_ps == 15
+    assert boundary.read_limits().row_max == 15
 
 
 def test_limits_without_the_step_row_are_refused(tmp_path):
