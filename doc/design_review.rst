@@ -10,7 +10,7 @@ only the requirements and the plan. Each finding below was shown with a failing
 case and the plan was changed. The table gives the failing case, its severity,
 the fix, and the test or run that covers it. The last column says whether that
 run exists in the project yet. Figures quoted in the runs are from the
-schematic in the sign-off run of commit 441c524 unless another run is named
+schematic in the clean-clone CI run of commit 0fef209 unless another run is named
 (delay-line, offset and lane figures on transistors, tracking, dither and
 centring figures from the model).
 
@@ -32,8 +32,8 @@ centring figures from the model).
      - Four equal segments locked over a whole strobe period, rising edge to
        rising edge, with slicers clocked from rising edges at UI/2 and 3UI/2.
      - The lane prints ``sample_even_ps`` and ``sample_odd_ps`` against the
-       eye centre at every corner (+4 and +6 ps at tt, +1 and -1 ps at ss,
-       +5 and +13 ps at ff at the codes trained on the model), and the model
+       eye centre at every corner (+5 and +6 ps at tt, +2 and 0 ps at ss,
+       +8 and +16 ps at ff at the codes trained on the model), and the model
        bench reports the tracking figure of either phase (row tracking,
        missed at tt and ss, see RV-18).
      - yes
@@ -82,8 +82,8 @@ centring figures from the model).
      - 15 thermometer fine loads (16 positions) and, after the second review
        below, 32 coarse cells.
      - The dcdl bench (``rx/dcdl_bench.py``) in sign-off at tt, ss and ff
-       gives a largest step of 8.53, 14.29 and 5.83 ps, a least step of
-       1.37, 6.28 and 2.46 ps and a range of 3,557, 5,076 and 2,553 ps
+       gives a largest step of 8.50, 14.29 and 5.83 ps, a least step of
+       1.37, 6.27 and 2.44 ps and a range of 3,556, 5,076 and 2,552 ps
        (schematic, fine loads with hold devices), so rows fine_step,
        monotonic and range are met. The plan's 10 ps at ss is missed at the
        coarse boundaries.
@@ -96,7 +96,7 @@ centring figures from the model).
      - A differential trim that moves unit capacitors from one integrating
        node to the other, sized for 60 mV at the highest gain.
      - The one-run offset bench in sign-off gives a trim range of 92.4,
-       73.2 and 87.2 mV at tt, ss and ff and a worst residual of 3.70 mV over
+       73.2 and 87.2 mV at tt, ss and ff and a worst residual of 3.69 mV over
        the 30-sample mismatch run at tt (schematic). It no longer prints the
        offset at all 64 codes, so the largest step is not measured.
      - partly
@@ -195,7 +195,7 @@ part is not built.
      - A break-before-make changeover disconnects the pad from the preamp
        input before Vref is connected.
      - The offset bench searches through cal_en with the pad toggling and
-       measures the residual from the pad with cal_en low (worst 3.70 mV over
+       measures the residual from the pad with cal_en low (worst 3.69 mV over
        30 mismatch samples at tt). The lane's trim search also runs through
        cal_en with the pad driven.
      - yes
@@ -207,7 +207,7 @@ part is not built.
        tracking figure includes a 100% read stream.
      - The loop raises gap_request after a carry has waited 200 ns, and the
        logic-bench case tracking_ramp_stream runs the ramp under a 100% read
-       stream: 44.4, 46.5 and 34.3 ps at tt, ss and ff, missed at tt and ss
+       stream: 44.5, 46.5 and 34.4 ps at tt, ss and ff, missed at tt and ss
        (doc/notes/logic-centring-and-stream.rst).
      - yes
    * - SR-5
@@ -216,7 +216,7 @@ part is not built.
      - serious
      - dcdl has 32 coarse cells for at least 1,250 ps at ff, and the logic
        flags a passing window that reaches the end of the line.
-     - The dcdl bench gives a range of 2,553 ps at ff. The logic-bench case
+     - The dcdl bench gives a range of 2,552 ps at ff. The logic-bench case
        centring_window_at_line_end trains with HEADROOM 0 at 1.26 V and
        -40 C, and the window from code 0 to 60 sets the line-end and
        split-limited flags while training ends done. The end at code 511 is
@@ -255,9 +255,9 @@ and tracking, dither and centring figures come from the model.
        searches. The codes now come from rx_top trained on the model at the
        corner, which takes 32 to 39 CPU s.
      - The lane prints ``cpu_s_per_bit``, the CPU of each phase and its run
-       statistics: 4.8 s a bit at tt, 4.4 at ss and 5.4 at ff, so ff misses
-       the plan's 5 s, which is listed.
-     - partly
+       statistics: 2.0 s a bit at tt, 1.9 at ss and 2.4 at ff, within the
+       plan's 2.5 s after the repairs of RC-9.
+     - yes
    * - RV-2
      - Four dcdl_q segments take 1,430 ps at ss and 1,009 ps at tt at their
        lowest code, so stage 2 has no lock point at ss or at 2.0 Gb/s.
@@ -302,7 +302,7 @@ and tracking, dither and centring figures come from the model.
      - The trim search and the pad bisections in one stopped transient, 42 to
        44 CPU s a sample. The solver changes of
        doc/notes/offset-bench-cpu.rst cut its iterations by a fifth.
-     - Row offset_residual with its 30 samples at tt (worst 3.70 mV) and
+     - Row offset_residual with its 30 samples at tt (worst 3.69 mV) and
        trim_range at every corner, met.
      - yes
    * - RV-7
@@ -456,4 +456,41 @@ Each has its test or run, or stays listed in signoff/pending.
      - The lane takes N1 as 8 less the trained slip, checks it against the
        lock polarity, and prints the crossing count beside it.
      - tests/test_lane_codes.py and the lane runs at tt, ss and ff.
+     - yes
+
+5. Review of the lane trained on the model
+==========================================
+
+The lane trained by the logic on the model was reviewed at every corner, and
+the findings are RC-1 to RC-11 of that review. The table below holds the
+findings acted on so far. The others stay open in signoff/pending or in the
+plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Run exists
+   * - RC-9
+     - A whole .ci/run took 305 CPU minutes from a clean clone, so a
+       two-core machine needs at least 153 minutes against CI's 120. The
+       model's block fits ran in every lane and model bench at 428 to 504
+       CPU s a corner, the lane's transistor run took 4.6 to 5.9 CPU s a
+       bit, and each circuit fault reran a long bench at three corners.
+     - serious
+     - Delay lines cut after the turn's neighbour in the lane, the fits and
+       the dcdl bench (rx/lines.py), fewer breakpoints and looser Newton
+       tolerances where a run showed no figure moving, shorter fit decks, a
+       14 ns gap between the lane's bursts, and both circuit faults aimed at
+       one short run at the corner where they show.
+     - The clean-clone .ci/run of 0fef209 took 98.9 CPU minutes and 25.4
+       minutes of wall time on 8 cores (README). The fits took 135 to 269
+       CPU s a corner, still over the plan's 150 s at ss and in the lanes,
+       and the transistor run 1.7 to 2.4 CPU s a bit
+       (doc/notes/signoff-cpu.rst).
      - yes

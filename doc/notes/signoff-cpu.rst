@@ -1,0 +1,97 @@
+Sign-off CPU time
+=================
+
+1. Budget
+---------
+
+The whole of ``.ci/run`` (the build, the tests and ``signoff run`` on every
+configuration) must take 150 CPU minutes or less of user and system time in
+one clean-clone run, so that a two-core machine finishes within CI's 120
+minutes. The clean-clone run of commit 441c524 took 305 CPU minutes and 76
+minutes of wall time on 8 cores. The clean-clone run of commit 0fef209
+(``time bash .ci/run``, 8 cores, schematic) took 98.0 CPU minutes of user
+time and 0.9 of system time, 98.9 in all, and 25.4 minutes of wall time. Its
+specification check took 1,010 s and its faults check 470 s of wall time,
+and it ended SIGNOFF OPEN.
+
+2. Items
+--------
+
+The table below gives each item of the run of 441c524 that the review of the
+lane named, with its cost then and in the run of 0fef209. Figures of 0fef209
+are the CPU seconds that the benches print (``cpu_s_*`` of the lane,
+``cpu_s`` of the dcdl bench, ``cpu_s`` of each model fit file) unless the
+row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 22 34
+
+   * - Item
+     - 441c524
+     - 0fef209
+     - Cut
+   * - block fits of the model, one corner
+     - 428 to 504 s, seven times a run and three more in a fault
+     - 135, 235 and 168 s in the model benches at tt, ss and ff, and 164,
+       269, 167 and 146 s in the lanes at tt, ss, ff and tt at 2.0 Gb/s,
+       seven times a run
+     - delay lines cut after the turn's neighbour (rx/lines.py), dynamic
+       gmin stepping for the path and fine decks, no plain Newton start,
+       shorter front and check decks (model-fit-cpu.rst)
+   * - lane transistor run, 272 bits
+     - 4.6 to 5.9 s a bit, 1,244 to 1,614 s
+     - 1.98, 1.91, 2.36 and 1.74 s a bit, 539, 519, 643 and 472 s at tt,
+       ss, ff and tt at 2.0 Gb/s
+     - 1,785 PSP devices in place of 2,343 by the same line cut, pin sources
+       without breakpoints and one breakpoint at each strobe edge, looser
+       Newton tolerances, the logic's 14 ns gap between the bursts
+       (lane-cpu.rst, section 7)
+   * - logic training in the lane
+     - 32 to 39 s
+     - 19 to 25 s
+     - none made for it
+   * - dcdl bench, one corner
+     - 628, 562 and 594 s
+     - 226, 210 and 243 s
+     - three sweep decks, each on the line cut after the cells it uses,
+       looser abstol and vntol (dcdl-bench-cpu.rst)
+   * - offset bench, mismatch run
+     - about 45 s a sample, about 30 minutes
+     - 21.8 s a sample on average and 28.1 s at most, 710 s for the 30
+       samples and the three corners (wall time of each run, one ngspice
+       each, so an upper bound on its CPU)
+     - pad select and read stops without breakpoints, looser abstol and
+       vntol (offset-bench-cpu.rst)
+   * - faults check
+     - 27 minutes of wall time, the dcdl fault on three dcdl benches and
+       the dcdl_q fault on three model benches
+     - 470 s of wall time for the three faults
+     - the dcdl fault runs two static decks at ss (rx/dcdl_boundary.py),
+       the dcdl_q fault one model bench at ff (rx/model_row.py)
+
+The faults check runs each command on a clean copy and on the patched copy.
+Before they were entered, the dcdl fault's command took 10.8 CPU s clean and
+12.3 s patched, and the dcdl_q fault's 237 s clean (34.36 ps of tracking) and
+245 s patched (43.17 ps).
+
+3. The run as a whole
+---------------------
+
+The printed figures of 0fef209 add up to 50.6 CPU minutes for the four
+lanes, 11.3 for the dcdl bench, 9.0 for the fits of the three model benches
+and at most 11.8 for the offset bench. The other 16.2 minutes of the 98.9,
+found by difference and not measured item by item, are the logic cases of
+the three model benches, the logic bench (167 CPU s in a separate run at
+ea9b0fd), the faults, the netlists, the build and the tests.
+
+4. Open items
+-------------
+
+The fits still take more than the plan's 150 s a corner in the model
+benches at ss and ff and in three of the four lanes. At ss the operating point of the path deck takes most of
+the deck, because dynamic gmin stepping fails there and source stepping
+needs about 1,800 iterations. The row ``model_fit_cpu`` of signoff/pending
+holds this. The flow of the logic is not in the run yet, and the plan gives
+it about 30 of the 210 CPU minutes of a run with the drawn sampler and the
+flow.

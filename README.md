@@ -22,16 +22,16 @@ segments whose taps at UI/2 and 3UI/2 clock the even and odd slicers.
 
 ## Results
 
-The tables give the figures of a whole `signoff run signoff/rx.toml` from a
-clean clone of commit 441c524 on 8 cores. Its specification check took 44
-minutes with every failing row listed. The run then ended SIGNOFF FAIL
-after 68 minutes in all, in the faults check, because the dcdl_q fault
-cannot be judged while tracking misses without it. That fault is now on the
-pending list. Lane, offset and delay-line figures come from
-transistors (schematic, with junction areas and estimated wire loads, no
-block drawn yet). Tracking and training figures come from the model, whose
-parameters each bench fits from its own block runs at the corner. Every row
-not met is listed in `signoff/pending`.
+The tables give the figures of the whole `.ci/run` from a clean clone of
+commit 0fef209 on 8 cores, which ended SIGNOFF OPEN with every failing row
+listed. It took 25.4 minutes of wall time and 98.9 CPU minutes of user and
+system time (`time bash .ci/run`), of which the specification check took 17
+minutes of wall time and the faults check 8. Lane, offset and delay-line
+figures come from transistors (schematic, with junction areas and estimated
+wire loads, no block drawn yet). Tracking and training figures come from the
+model, whose parameters each bench fits from its own block runs at the
+corner. Every row not met is listed in `signoff/pending`, and
+doc/notes/signoff-cpu.rst gives where the CPU time goes.
 
 The lane carries PRBS7 from the bench DRAM driver through the channel and the
 pads to the words of rx_deser2. Its codes are the ones that rx_top found for
@@ -42,15 +42,15 @@ DQ 0 when trained on the model fitted at the same corner.
 | PRBS7 errors, pad to word (BL16 burst and 256-bit burst) | 0 | 0 | 0 | 0 | 0 |
 | PRBS7 bits compared | 272 | 272 | 272 | 272 | 254 or more |
 | energy, one DQ path and the strobe path, pJ/bit | 3.40 | 2.85 | 4.19 | 3.18 | 7 at tt |
-| eye width at the preamp output, transistors | 560 ps | 513 ps | 578 ps | 407 ps |  |
+| eye width at the preamp output, transistors | 560 ps | 514 ps | 578 ps | 407 ps |  |
 | eye width at the preamp output, model | 548 ps | 543 ps | 544 ps | 398 ps |  |
 | model against transistors | 2.1% | 5.7% | 5.9% | 2.3% | 20% |
-| even and odd sampling instants from the preamp eye centre, transistors | +4, +6 ps | +1, -1 ps | +5, +13 ps | -6, -9 ps |  |
+| even and odd sampling instants from the preamp eye centre, transistors | +5, +6 ps | +2, 0 ps | +8, +16 ps | -5, -9 ps |  |
 | the same two instants from the model at the trained codes | -1, -4 ps | -1, -6 ps | 0, 0 ps | +4, +4 ps |  |
 | trained codes: N1, dcdl, segments a to d, reference tap, slip | 2, 58, 25 21 25 21, 24, 6 | 3, 73, 9 9 8 9, 24, 5 | 2, 125, 42 41 41 41, 23, 6 | 3, 96, 15 12 14 13, 23, 5 |  |
 | line delay below and above the lock code, model | 406, 3,182 ps | 720, 4,381 ps | 634, 1,960 ps | 670, 2,918 ps |  |
-| CPU of the transistor run | 4.8 s a bit | 4.4 s a bit | 5.4 s a bit | 4.5 s a bit | 5 (plan) |
-| CPU of the model fits and of the logic training | 451 s, 39 s | 488 s, 32 s | 450 s, 36 s | 424 s, 38 s |  |
+| CPU of the transistor run | 2.0 s a bit | 1.9 s a bit | 2.4 s a bit | 1.7 s a bit | 2.5 (plan) |
+| CPU of the model fits and of the logic training | 164 s, 21 s | 269 s, 20 s | 167 s, 19 s | 146 s, 25 s |  |
 
 Every burst arrives whole, including the isolated BL16 read. PD1 and PD2
 read constant values in the noiseless transistor run, so their ones
@@ -61,15 +61,15 @@ measure the blocks.
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | full read training at 100 MHz, model | 58.3 us | 57.2 us | 69.4 us | 500 us |
-| tracked sampling point from the eye centre, model, worst | 44.4 ps | 46.5 ps | 34.3 ps | 40 ps |
-| of which settled grid, bursty ramp, stream ramp | 29.1, 37.7, 44.4 ps | 26.7, 35.9, 46.5 ps | 32.0, 29.7, 34.3 ps |  |
+| tracked sampling point from the eye centre, model, worst | 44.5 ps | 46.5 ps | 34.4 ps | 40 ps |
+| of which settled grid, bursty ramp, stream ramp | 29.1, 37.7, 44.5 ps | 26.7, 35.9, 46.5 ps | 32.0, 29.7, 34.4 ps |  |
 | loop dither in a 100% read stream, peak to peak, model | 7.2 ps | 31.1 ps | 5.7 ps |  |
 | lock point N1 and line delay below and above it, model | 2, 406, 3,182 ps | 3, 859, 3,558 ps | 2, 549, 2,362 ps |  |
 | offset trim range at the pad | 92.4 mV | 73.2 mV | 87.2 mV | 45 mV |
-| residual offset at the pad, worst of 30 mismatch samples | 3.70 mV |  |  | 10 mV |
-| delay-line largest step | 8.53 ps | 14.29 ps | 5.83 ps | 15 ps |
-| delay-line least step | 1.37 ps | 6.28 ps | 2.46 ps | above 0 |
-| delay-line range | 3,557 ps | 5,076 ps | 2,553 ps | 700 ps |
+| residual offset at the pad, worst of 30 mismatch samples | 3.69 mV |  |  | 10 mV |
+| delay-line largest step | 8.50 ps | 14.29 ps | 5.83 ps | 15 ps |
+| delay-line least step | 1.37 ps | 6.27 ps | 2.44 ps | above 0 |
+| delay-line range | 3,556 ps | 5,076 ps | 2,552 ps | 700 ps |
 
 The logic bench ran 14 cases with no unknown output after reset. Two miss at
 tt on the model of the present cells, the ramp under a 100% read stream
