@@ -57,35 +57,21 @@ def line_code(code, coarse_cells, high):
 # Sources
 # -----------------------------------------------------------------------------
 
+def continued(items, separator, per_line=6):
+    """Continuation lines of a statement, per_line items on each."""
+    return ["+ " + separator.join(items[start:start + per_line]) for start in range(0, len(items), per_line)]
+
+
 def pwl_source(name, node, points):
-    lines = [f"{name} {node} 0 pwl("]
-    row = []
-    for time_s, volts in points:
-        row.append(f"{time_s:.5e} {volts:.5f}")
-        if len(row) == 6:
-            lines.append("+ " + " ".join(row))
-            row = []
-    if row:
-        lines.append("+ " + " ".join(row))
-    lines.append("+ )")
-    return "\n".join(lines)
+    pairs = [f"{time_s:.5e} {volts:.5f}" for time_s, volts in points]
+    return "\n".join([f"{name} {node} 0 pwl(", *continued(pairs, " "), "+ )"])
 
 
 def pwl_expression(name, node, points):
     """The same waveform as pwl_source from a B source, which sets no breakpoints."""
-    lines = [f"{name} {node} 0 v=pwl(time,"]
-    row = []
-    for time_s, volts in points:
-        row.append(f"{time_s:.5e}, {volts:.5f}")
-        if len(row) == 6:
-            lines.append("+ " + ", ".join(row) + ",")
-            row = []
-    if row:
-        lines.append("+ " + ", ".join(row))
-    else:
-        lines[-1] = lines[-1].rstrip(",")
-    lines.append("+ )")
-    return "\n".join(lines)
+    pairs = [f"{time_s:.5e}, {volts:.5f}" for time_s, volts in points]
+    rows = continued(pairs, ", ")
+    return "\n".join([f"{name} {node} 0 v=pwl(time,", *[row + "," for row in rows[:-1]], *rows[-1:], "+ )"])
 
 
 def logic_pwl(windows, vdd, edge_s=100e-12):
