@@ -31,7 +31,9 @@ figures come from transistors (schematic, with junction areas and estimated
 wire loads, no block drawn yet). Tracking and training figures come from the
 model, whose parameters each bench fits from its own block runs at the
 corner. Every row not met is listed in `signoff/pending`, and
-doc/notes/signoff-cpu.rst gives where the CPU time goes.
+doc/notes/signoff-cpu.rst gives where the CPU time goes. A second clean-clone run of
+commit 7c8c60e, whose decks are the same, gave the same figures in 90.6 CPU
+minutes and 23.0 minutes of wall time.
 
 The lane carries PRBS7 from the bench DRAM driver through the channel and the
 pads to the words of rx_deser2. Its codes are the ones that rx_top found for
