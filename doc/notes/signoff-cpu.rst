@@ -14,8 +14,8 @@ time and 0.9 of system time, 98.9 in all, and 25.4 minutes of wall time. Its
 specification check took 1,010 s and its faults check 470 s of wall time,
 and it ended SIGNOFF OPEN. A second clean-clone run of commit 7c8c60e, whose decks
 are the same, gave the same figures in 90.6 CPU minutes (89.7 user, 0.8
-system) and 23.0 minutes of wall time. The two runs differ by the load that
-other work put on the machine.
+system) and 23.0 minutes of wall time. The same work took 8 % less CPU in
+the second run.
 
 2. Items
 --------
