@@ -18,7 +18,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 # longest first by default, so the delay lines do not finish last
-BENCHES = ["dcdl_q", "dcdl", "deser", "sampler", "offset", "pd2", "dqs_gate", "dqs_rx", "clkbuf"]
+BENCHES = ["dcdl_q", "dcdl", "dcdl_edge", "deser", "sampler", "offset", "pd2", "dqs_gate", "dqs_rx", "clkbuf"]
 CORNERS = ["ss_cold", "ff_hot_low", "tt_wcs", "tt_bcs"]
 
 # The crossings of process with supply and temperature run first, in the order
@@ -70,6 +70,7 @@ CHECKS = {
                  equals("short_pulses", 0)],
     "dqs_rx": [below_half_supply("idle_out_v")],
     "dcdl_q": [("4 x seg_min_ps <= tCK <= 4 x seg_max_ps", stage2_lock)],
+    "dcdl_edge": [equals("edges_in", 10), equals("edges_lost", 0)],
 }
 
 

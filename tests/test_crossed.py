@@ -180,3 +180,19 @@ def test_stop_ends_the_whole_tree():
     alive = [pid for pid in children if Path(f"/proc/{pid}").exists()
              and Path(f"/proc/{pid}/stat").read_text().split()[2] != "Z"]
     assert process.returncode is not None and alive == []
+
+
+@pytest.mark.parametrize("edges_in, edges_out, result", [
+    (10, 10, "pass"),
+    (10, 9, "fail"),         # a step swallowed an edge
+    (10, 11, "fail"),        # a step made a runt edge
+    (9, 9, "fail"),          # the strobe lost a period before the line
+])
+def test_fine_steps_keep_every_edge(edges_in, edges_out, result):
+    text = f"dcdl_edge ss_cold: edges_in={edges_in}, edges_out={edges_out}, edges_lost={edges_in - edges_out}\n"
+    assert judged(text, "dcdl_edge")[0] == result
+
+
+def test_edge_count_without_its_figure():
+    result, reasons = judged("dcdl_edge ss_cold: edges_in=10, edges_out=10\n", "dcdl_edge")
+    assert result == "fail" and "edges_lost = 0 has no value" in reasons[0]
