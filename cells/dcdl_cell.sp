@@ -76,27 +76,33 @@ xmh    cap    enb   vss  vss  sg13_lv_nmos  w=0.15u   l=0.13u
 * below 15 ps at ss, hot or cold. The hold device adds a fixed junction to
 * every load, which the shorter capacitors on ret and the narrower ones on mid
 * allow for.
+*
+* The capacitors on ret sit at the kit's narrowest Activ (0.15 um, Act.a).
+* The switch and hold junctions carry most of each load, so the length sets
+* what is left: at 0.16 um the fine range stays within 0.2 ps of the range
+* that sets the boundary step, at tt, ss and ff. Those on mid keep their area
+* on the 5 nm drawing grid.
 .subckt dcdl_tail ret out fine14 fine13 fine12 fine11 fine10 fine9 fine8
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vdd vss
 
 xinv1  mid    ret   vdd  vss  dcdl_inv   wn=0.6u   wp=0.9u
 xinv2  out    mid   vdd  vss  dcdl_inv   wn=2u     wp=3u
 
-xf0    ret    fine0   vdd  vss  dcdl_fine  wc=0.113u  lc=0.23u
-xf1    mid    fine1   vdd  vss  dcdl_fine  wc=0.227u  lc=0.5u
-xf2    ret    fine2   vdd  vss  dcdl_fine  wc=0.113u  lc=0.23u
-xf3    mid    fine3   vdd  vss  dcdl_fine  wc=0.227u  lc=0.5u
-xf4    ret    fine4   vdd  vss  dcdl_fine  wc=0.113u  lc=0.23u
-xf5    mid    fine5   vdd  vss  dcdl_fine  wc=0.227u  lc=0.5u
-xf6    ret    fine6   vdd  vss  dcdl_fine  wc=0.113u  lc=0.23u
-xf7    mid    fine7   vdd  vss  dcdl_fine  wc=0.227u  lc=0.5u
-xf8    ret    fine8   vdd  vss  dcdl_fine  wc=0.113u  lc=0.23u
-xf9    mid    fine9   vdd  vss  dcdl_fine  wc=0.227u  lc=0.5u
-xf10   ret    fine10  vdd  vss  dcdl_fine  wc=0.113u  lc=0.23u
-xf11   mid    fine11  vdd  vss  dcdl_fine  wc=0.227u  lc=0.5u
-xf12   ret    fine12  vdd  vss  dcdl_fine  wc=0.113u  lc=0.23u
-xf13   mid    fine13  vdd  vss  dcdl_fine  wc=0.227u  lc=0.5u
-xf14   ret    fine14  vdd  vss  dcdl_fine  wc=0.113u  lc=0.23u
+xf0    ret    fine0   vdd  vss  dcdl_fine  wc=0.15u   lc=0.16u
+xf1    mid    fine1   vdd  vss  dcdl_fine  wc=0.225u  lc=0.505u
+xf2    ret    fine2   vdd  vss  dcdl_fine  wc=0.15u   lc=0.16u
+xf3    mid    fine3   vdd  vss  dcdl_fine  wc=0.225u  lc=0.505u
+xf4    ret    fine4   vdd  vss  dcdl_fine  wc=0.15u   lc=0.16u
+xf5    mid    fine5   vdd  vss  dcdl_fine  wc=0.225u  lc=0.505u
+xf6    ret    fine6   vdd  vss  dcdl_fine  wc=0.15u   lc=0.16u
+xf7    mid    fine7   vdd  vss  dcdl_fine  wc=0.225u  lc=0.505u
+xf8    ret    fine8   vdd  vss  dcdl_fine  wc=0.15u   lc=0.16u
+xf9    mid    fine9   vdd  vss  dcdl_fine  wc=0.225u  lc=0.505u
+xf10   ret    fine10  vdd  vss  dcdl_fine  wc=0.15u   lc=0.16u
+xf11   mid    fine11  vdd  vss  dcdl_fine  wc=0.225u  lc=0.505u
+xf12   ret    fine12  vdd  vss  dcdl_fine  wc=0.15u   lc=0.16u
+xf13   mid    fine13  vdd  vss  dcdl_fine  wc=0.225u  lc=0.505u
+xf14   ret    fine14  vdd  vss  dcdl_fine  wc=0.15u   lc=0.16u
 
 * estimated wire load
 cwr    ret    vss   1f
