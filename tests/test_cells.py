@@ -270,6 +270,39 @@ def check_sizes(top, paths):
     return failures
 
 
+def included_cells(paths, root=ROOT):
+    """Cell files that the decks or cells include, followed through their own includes."""
+    found, pending = set(), list(paths)
+    while pending:
+        path = pending.pop()
+        if path.startswith("$"):
+            continue
+        for statement in statements((root / path).read_text()):
+            words = statement.split()
+            if words[0].lower() in (".include", ".inc") and words[1].strip("'\"").startswith("cells/"):
+                name = words[1].strip("'\"")
+                if name not in found:
+                    found.add(name)
+                    pending.append(name)
+    return found
+
+
+def included_failures(paths, root=ROOT):
+    """Size failures of every top subcircuit of cell files that no listed cell names.
+
+    Such a file has no cell to start from, so each subcircuit that nothing
+    in it instantiates is checked at its own defaults.
+    """
+    failures = []
+    for path in sorted(paths):
+        full = str(root / path)
+        library = read_library([full])
+        used = {words[-1].lower() for body in library.values() for words, _ in body["elements"]}
+        for top in sorted(set(library) - used):
+            failures += check_sizes(top, [full])
+    return failures
+
+
 # -----------------------------------------------------------------------------
 # Tests
 # -----------------------------------------------------------------------------
@@ -290,23 +323,18 @@ def test_cell_is_transistors(cell):
 @pytest.mark.parametrize("cell", sorted(cells()))
 def test_cell_devices_have_kit_sizes(cell):
     failures = check_sizes(cell, cell_paths(cell))
-    assert not failures, f"{len(failures)} devices of {cell} cannot be drawn:\n" + "\n".join(failures[:20])
+    assert not failures, f"{len(failures)} findings on devices of {cell}:\n" + "\n".join(failures[:20])
 
 
-def test_deck_includes_are_listed_cells():
-    """Every cell file a bench deck includes is a listed cell's, so its sizes are checked."""
+def test_cells_included_by_decks_have_kit_sizes():
     config = tomllib.loads(CONFIG.read_text())
     listed = {path for cell in cells() for path in cell_paths(cell)}
     decks = [bench["deck"] for bench in config["bench"] if "deck" in bench]
     assert decks, "no bench deck in the configuration"
-    included = set()
-    for deck in decks:
-        for statement in statements((ROOT / deck).read_text()):
-            words = statement.split()
-            if words[0].lower() == ".include" and words[1].startswith("cells/"):
-                included.add(words[1])
+    included = included_cells(decks + sorted(listed))
     assert included, "the bench decks include no cell"
-    assert included <= listed, f"deck cells outside the cell list: {sorted(included - listed)}"
+    failures = included_failures(included - listed)
+    assert not failures, "devices of included cells cannot be drawn:\n" + "\n".join(failures[:20])
 
 
 def test_forbidden_element_is_caught(tmp_path):
@@ -392,6 +420,16 @@ def test_unresolved_value_fails(tmp_path):
 def test_missing_size_and_unknown_device_fail(tmp_path):
     assert "has no w" in sized(tmp_path, SIZED.replace("w=0.15u   l=0.13u", "l=0.13u"))[0]
     assert "not a kit device" in sized(tmp_path, SIZED.replace("diodevdd_2kv", "diode_big"))[0]
+
+
+def test_unlisted_cell_of_a_deck_is_checked(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "extra.sp").write_text(SIZED.replace("wc=0.16u lc=0.5u", "wc=0.12u lc=0.5u"))
+    (tmp_path / "deck.sp").write_text("title\n.include cells/extra.sp\n.end\n")
+    included = included_cells(["deck.sp"], tmp_path)
+    assert included == {"cells/extra.sp"}
+    failures = included_failures(included, tmp_path)
+    assert len(failures) == 1 and "top.xl2.xmc" in failures[0]
 
 
 def test_spice_numbers():
