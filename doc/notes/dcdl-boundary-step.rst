@@ -66,3 +66,7 @@ junction adds to every load. The capacitors became 0.113 by 0.23 um on ret0
 and 0.227 by 0.5 um on the inverter output, and the smallest boundary step at
 tt fell to 1.37 ps while the largest at ss fell to 10.88 ps. The note on the
 delay-line operating point at ss_cold gives the figures of that cell.
+
+The capacitors were then brought to sizes that the kit can draw, 0.15 by
+0.16 um on ret0 and 0.225 by 0.505 um on the inverter output, with the
+figures of doc/notes/dcdl-legal-sizes.rst.
