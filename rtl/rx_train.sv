@@ -92,8 +92,11 @@ module rx_train #(
   localparam logic [16:0] LIMIT_CENTRE = 17'd24000;
   localparam logic [16:0] LIMIT_VREF   = 17'd24000;
 
-  localparam logic [8:0] LAST_CODE = 9'd511;
-  localparam int         SLIPS     = 1 << SLIP_BITS;
+  localparam logic [8:0]        LAST_CODE   = 9'd511;
+  localparam logic [9:0]        SPLIT_REACH = 10'd8;
+  localparam logic signed [5:0] SPLIT_LOW   = -6'sd8;
+  localparam logic signed [5:0] SPLIT_HIGH  = 6'sd8;
+  localparam int                SLIPS       = 1 << SLIP_BITS;
 
   typedef enum logic [2:0] {
     STEP_IDLE, STEP_OFFSET, STEP_LOCK, STEP_GATE, STEP_CENTRE, STEP_VREF
@@ -101,7 +104,8 @@ module rx_train #(
 
   typedef enum logic [3:0] {
     PHASE_ENTER, PHASE_APPLY, PHASE_SETTLE, PHASE_READ, PHASE_DECIDE,
-    PHASE_TRACK1, PHASE_TRACK2, PHASE_SEED, PHASE_ENTER_WAIT, PHASE_FINISH
+    PHASE_TRACK1, PHASE_TRACK2, PHASE_SEED, PHASE_ENTER_WAIT, PHASE_FINISH,
+    PHASE_EDGE_APPLY, PHASE_EDGE_READ, PHASE_EDGE_DECIDE, PHASE_SPLIT
   } phase_t;
 
   typedef enum logic [1:0] {SEARCH_STAGE1, SEARCH_STAGE2, SEARCH_OTHER} search_t;
@@ -137,16 +141,30 @@ module rx_train #(
   } runs_t;
 
   logic [8:0]        lock_code;
+  logic [8:0]        held;
+  logic [9:0]        lock_sum;
   logic [8:0]        point;
+  logic [8:0]        point_first;
   logic [8:0]        point_last;
+  logic [8:0]        probe_high;
+  logic              upper_edge;
+  logic signed [5:0] edge_first;
+  logic signed [5:0] edge_last;
+  logic signed [5:0] edge_low;
+  logic [6:0]        edge_seen;
   runs_t             runs;
   logic [5:0]        vref_start;
 
   logic              word_match;
   logic [SLIP_BITS:0] next_slip;
-  logic signed [10:0] centre_offset;
   logic [8:0]        best_end;
   logic [9:0]        half_ui;
+  logic [9:0]        sweep_half;
+  logic signed [10:0] probe_shift;
+  logic signed [10:0] probe_first;
+  logic signed [10:0] probe_second;
+  logic signed [4:0] edge_middle;
+  logic signed [6:0] edge_sum;
   logic [8:0]        ui_candidate;
   logic [9:0]        low_room;
   logic [10:0]       high_room;
@@ -185,10 +203,22 @@ module rx_train #(
   assign high_room    = 11'(last_crossing) + 11'(low_room);
   assign room         = {1'b0, last_crossing} >= low_room && high_room <= 11'(LAST_CODE);
 
+  // The sweep reaches the split's own reach past half a UI on each side, so
+  // that the whole eye is swept for every split that can be set.
+  assign sweep_half    = half_ui + SPLIT_REACH;
+
   assign best_end      = 9'(10'(runs.best_start) + runs.best_length - 10'd1);
-  assign centre_offset = 11'(signed'({2'b00, runs.best_start}))
-                       + 11'(signed'({1'b0, (runs.best_length - 10'd1) >> 1}))
-                       - 11'(signed'({2'b00, lock_code}));
+
+  // Edge probes, one below and one above the window, placed symmetrically
+  // about the middle of the lock dither (lock_sum in half codes)
+  assign probe_shift  = (11'(signed'({1'b0, lock_sum})) - 11'(signed'({2'b00, runs.best_start}))
+                       - 11'(signed'({2'b00, best_end}))) >>> 1;
+  assign probe_first  = 11'(signed'({2'b00, runs.best_start})) + probe_shift;
+  assign probe_second = 11'(signed'({1'b0, lock_sum})) - probe_first;
+
+  // split bisection, floor for the lower edge and ceiling for the upper one
+  assign edge_sum     = 7'(edge_first) + 7'(edge_last) + 7'(upper_edge);
+  assign edge_middle  = 5'(edge_sum >>> 1);
   assign next_slip     = (SLIP_BITS + 1)'(slip) + 1'b1;
 
   always_comb begin
@@ -256,8 +286,17 @@ module rx_train #(
       last_direction <= 1'b0;
       moved_once     <= 1'b0;
       lock_code      <= '0;
+      held           <= '0;
+      lock_sum       <= '0;
       point          <= '0;
+      point_first    <= '0;
       point_last     <= '0;
+      probe_high     <= '0;
+      upper_edge     <= 1'b0;
+      edge_first     <= '0;
+      edge_last      <= '0;
+      edge_low       <= '0;
+      edge_seen      <= '0;
       runs           <= '0;
       vref_start     <= '0;
     end else begin
@@ -487,21 +526,47 @@ module rx_train #(
         endcase
 
         // ---------------------------------------------------------------
-        // Both loops freeze and stage 1 steps across half a UI each side of
-        // its lock code. The middle of the longest error-free run sets the
-        // split, and stage 1 goes back to the lock code.
+        // The split is cleared and both loops track until stage 1 reverses
+        // twice, and the middle of its last reversal pair is the lock point.
+        // Both loops then freeze and stage 1 steps across half a UI and the
+        // split's reach each side of it for the longest error-free run. Two
+        // probe codes are placed symmetrically about the lock point, near the
+        // run's two ends, and the split is bisected at each for its edge of
+        // the eye. The middle of the two edges sets the split, so the split
+        // is found in its own steps and needs no scaling from stage 1 codes.
         STEP_CENTRE: case (phase)
           PHASE_ENTER: begin
             if (!steps[3]) begin
               step  <= STEP_VREF;
               timer <= '0;
             end else begin
+              split         <= '0;
+              stage1_enable <= 1'b1;
+              stage2_enable <= 1'b1;
+              reversals     <= '0;
+              moved_once    <= 1'b0;
+              phase         <= PHASE_TRACK1;
+            end
+          end
+
+          PHASE_TRACK1: begin
+            if (stage1_moved) begin
+              moved_once     <= 1'b1;
+              last_direction <= stage1_up;
+              held           <= stage1_position;
+              if (moved_once && stage1_up != last_direction) begin
+                reversals <= reversals + 1'b1;
+                lock_sum  <= 10'(held) + 10'(stage1_position);
+              end
+            end
+            if (reversals == 2'd2) begin
               stage1_enable    <= 1'b0;
               stage2_enable    <= 1'b0;
-              lock_code        <= stage1_position;
-              point            <= (stage1_position > 9'(half_ui)) ? stage1_position - 9'(half_ui) : 9'd0;
-              point_last       <= (11'(stage1_position) + 11'(half_ui) > 11'(LAST_CODE)) ? LAST_CODE
-                                                                                       : stage1_position + 9'(half_ui);
+              lock_code        <= lock_sum[9:1];
+              point            <= (10'(lock_sum[9:1]) > sweep_half) ? 9'(10'(lock_sum[9:1]) - sweep_half) : 9'd0;
+              point_first      <= (10'(lock_sum[9:1]) > sweep_half) ? 9'(10'(lock_sum[9:1]) - sweep_half) : 9'd0;
+              point_last       <= (11'(lock_sum[9:1]) + 11'(sweep_half) > 11'(LAST_CODE)) ? LAST_CODE
+                                                                                          : 9'(11'(lock_sum[9:1]) + 11'(sweep_half));
               runs.run_length  <= '0;
               runs.best_length <= '0;
               phase            <= PHASE_SETTLE;
@@ -514,7 +579,7 @@ module rx_train #(
             phase      <= PHASE_SEED;
           end
 
-          // the first word after the clear seeds the checkers at the lock code
+          // the first word after the clear seeds the checkers at the lock point
           PHASE_SEED: begin
             reads <= 1'b1;
             if (word_valid && !prbs_clear) begin
@@ -557,24 +622,80 @@ module rx_train #(
             end
           end
 
-          default: begin
-            stage1_load  <= 1'b1;
-            stage1_value <= lock_code;
+          // the window, then the lower probe over splits -8 to 8 (9 for none)
+          PHASE_FINISH: begin
+            stage1_load <= 1'b1;
             if (runs.best_length == '0) begin
-              status <= STATUS_NO_WINDOW;
-              step   <= STEP_IDLE;
+              stage1_value <= lock_code;
+              status       <= STATUS_NO_WINDOW;
+              step         <= STEP_IDLE;
             end else begin
               window_low    <= runs.best_start;
               window_high   <= best_end;
-              window_at_end <= runs.best_start == 9'd0 || best_end == LAST_CODE;
-              split_limited <= centre_offset > 11'sd8 || centre_offset < -11'sd8;
-              split         <= (centre_offset > 11'sd8) ? 5'sd8 : (centre_offset < -11'sd8) ? -5'sd8
-                             : 5'(centre_offset);
+              window_at_end <= runs.best_start == point_first || best_end == point_last;
+              probe_high    <= (probe_second < 11'sd0) ? 9'd0 : (probe_second > 11'sd511) ? LAST_CODE : probe_second[8:0];
+              stage1_value  <= (probe_first < 11'sd0) ? 9'd0 : (probe_first > 11'sd511) ? LAST_CODE : probe_first[8:0];
+              upper_edge    <= 1'b0;
+              edge_first    <= SPLIT_LOW;
+              edge_last     <= SPLIT_HIGH + 6'sd1;
+              phase         <= PHASE_SPLIT;
+            end
+          end
+
+          // next split to try, or the edge found
+          PHASE_SPLIT: begin
+            if (edge_first != edge_last) begin
+              split <= edge_middle;
+              phase <= PHASE_EDGE_APPLY;
+            end else if (!upper_edge) begin
+              edge_low     <= edge_first;
+              upper_edge   <= 1'b1;
+              edge_first   <= SPLIT_LOW - 6'sd1;
+              edge_last    <= SPLIT_HIGH;
+              stage1_load  <= 1'b1;
+              stage1_value <= probe_high;
+            end else begin
+              stage1_load   <= 1'b1;
+              stage1_value  <= lock_code;
+              split_limited <= edge_low > SPLIT_HIGH || edge_first < SPLIT_LOW;
+              split         <= (edge_low + edge_first < 6'sd0) ? 5'(-((-(edge_low + edge_first)) >>> 1))
+                                                              : 5'((edge_low + edge_first) >>> 1);
               step          <= STEP_VREF;
               phase         <= PHASE_ENTER;
               timer         <= '0;
             end
           end
+
+          PHASE_EDGE_APPLY: begin
+            edge_seen   <= '0;
+            error_total <= '0;
+            if (gap && !carry_pending && !stage1_load) begin
+              reads <= 1'b1;
+              phase <= PHASE_EDGE_READ;
+            end
+          end
+
+          // eight times as many words as a sweep code, so that a rare pattern
+          // near the edge is seen on both sides alike
+          PHASE_EDGE_READ: begin
+            if (checked) begin
+              edge_seen   <= edge_seen + 1'b1;
+              error_total <= (error_total > 16'hff00) ? error_total : error_total + 16'(word_errors);
+            end
+            if (edge_seen >= {bursts, 3'b000}) begin
+              reads <= 1'b0;
+              phase <= PHASE_EDGE_DECIDE;
+            end
+          end
+
+          // lowest passing split below the window, highest above it
+          PHASE_EDGE_DECIDE: begin
+            if ((error_total == '0) != upper_edge) edge_last  <= 6'(split) - 6'(upper_edge);
+            else                                   edge_first <= 6'(split) + 6'(!upper_edge);
+            phase <= PHASE_SPLIT;
+          end
+
+          default: step <= STEP_IDLE;
         endcase
 
         // ---------------------------------------------------------------
