@@ -649,21 +649,19 @@ async def stream_dither(dut):
 
 @cocotb.test()
 async def centring_with_duty_error_and_skew(dut):
-    """A 24 ps strobe duty error and every DQ 40 ps late: centring lands within
-    one fine step of the model's eye centre."""
+    """A 24 ps strobe duty error and every DQ 40 ps late: centring lands each
+    phase within half a split step of the model's eye centre."""
     lane = model_lane(seed=24, offset_sigma_v=0.0, skew_span_s=0.0)
     lane.skew_s = (40e-12,) * DQ_COUNT
     apb, plant, status, cycles = await trained_lane(dut, lane, plant_options={"duty_error_s": 24e-12})
     assert status & 0xF == STATUS_DONE, f"training ended with status {status & 0xF}"
     since = len(plant.samples)
     errors, bits = await error_free_reads(dut, apb, plant, bursts=8)
-    line = plant.analog.plant.line
-    code = read_codes(dut).stage1
-    step_ps = (line.delay(code + 1, 1.2, 27.0) - line.delay(code, 1.2, 27.0)) * 1e12
     centre = sum(error for _, _, error in plant.samples[since:]) / len(plant.samples[since:]) * 1e12
     record("centring_offset_ps", centre)
-    assert abs(centre) <= max(step_ps, 1.0), f"mean sampling error {centre:.1f} ps after centring, fine step {step_ps:.1f} ps"
+    means = await centred_phases(apb, plant, since, "centring")
     assert errors == 0, f"{errors} PRBS errors after centring"
+    assert_within_half_split(means)
 
 
 @cocotb.test()
@@ -711,6 +709,93 @@ async def centring_window_at_line_end(dut):
     record("line_end_worst_ps", worst_sample_ps(plant, since))
     assert bits > 0 and errors == 0, f"{errors} PRBS errors in {bits} bits after training"
     assert_no_open_coarse_change(plant)
+
+
+# -----------------------------------------------------------------------------
+# Centring in split steps
+# -----------------------------------------------------------------------------
+
+def phase_means_ps(plant, since=0):
+    """Mean sampling error of the even and of the odd phase in ps."""
+    means = []
+    for phase in (0, 1):
+        errors = [error for _, which, error in plant.samples[since:] if which == phase]
+        means.append(sum(errors) / len(errors) * 1e12)
+    return means
+
+
+def split_steps_ps(plant, stage1, base):
+    """Mean move of the even and odd sampling instants for one split step,
+    over the split's whole range at this stage 1 code and stage 2 base."""
+    model = plant.analog.plant
+    low = model.tap_instants(stage1, (base - 8, base + 8, base - 8, base + 8), 1.2, 27.0)
+    high = model.tap_instants(stage1, (base + 8, base - 8, base + 8, base - 8), 1.2, 27.0)
+    return [(late - early) / 16 * 1e12 for early, late in zip(low, high)]
+
+
+async def centred_phases(apb, plant, since, name):
+    """Phase means, split steps and split after centring, with their figures."""
+    stage2 = await apb.read(STAGE2)
+    split = signed5((stage2 >> 8) & 0x1F)
+    means = phase_means_ps(plant, since)
+    steps = split_steps_ps(plant, read_codes(plant.dut).stage1, stage2 & 0x3F)
+    record(f"{name}_split", split)
+    record(f"{name}_even_ps", means[0])
+    record(f"{name}_odd_ps", means[1])
+    return list(zip(("even", "odd"), means, steps))
+
+
+def assert_within_half_split(phases):
+    misses = [f"{name} {mean:+.1f} ps" for name, mean, step in phases if abs(mean) > step / 2]
+    steps = ", ".join(f"{step / 2:.1f}" for _, _, step in phases)
+    assert not misses, f"mean sampling error {', '.join(misses)} after centring, half a split step {steps} ps"
+
+
+@cocotb.test()
+async def centring_twice(dut):
+    """Centring alone after full training, on a lane whose DQs are 20 ps late
+    so that the trained split lies well away from 0. The second centring must
+    leave each phase within one split step of where the first left it."""
+    lane = model_lane(seed=28, skew_span_s=5e-12)
+    lane.skew_s = tuple(skew + 20e-12 for skew in lane.skew_s)
+    apb, plant, status, cycles = await trained_lane(dut, lane)
+    assert status & 0xF == STATUS_DONE, f"training ended with status {status & 0xF}"
+    since = len(plant.samples)
+    errors, bits = await error_free_reads(dut, apb, plant, bursts=8)
+    first = await centred_phases(apb, plant, since, "centring_first")
+    assert bits > 0 and errors == 0, f"{errors} PRBS errors in {bits} bits after training"
+
+    status, cycles = await train(dut, apb, plant, steps=STEP_BITS["centre"])
+    assert status & 0xF == STATUS_DONE, f"centring alone ended with status {status & 0xF}"
+    since = len(plant.samples)
+    errors, bits = await error_free_reads(dut, apb, plant, bursts=8)
+    second = await centred_phases(apb, plant, since, "centring_second")
+    assert bits > 0 and errors == 0, f"{errors} PRBS errors in {bits} bits after centring again"
+
+    moves = [(name, after - before, step) for (name, before, step), (_, after, _) in zip(first, second)]
+    record("centring_twice_move_ps", max(abs(move) for _, move, _ in moves))
+    misses = [f"{name} {move:+.1f} ps" for name, move, step in moves if abs(move) > step]
+    assert not misses, (f"the second centring moved {', '.join(misses)}, more than one split step "
+                        f"({', '.join(f'{step:.1f}' for _, _, step in moves)} ps)")
+
+
+@cocotb.test()
+async def centring_split_near_six(dut):
+    """Every DQ 25 ps late and no duty error put the eye centre about six split
+    steps after the lock point. Centring must set a split of 5 to 7 without the
+    limit flag and land each phase within half a split step of the centre."""
+    lane = model_lane(seed=27, offset_sigma_v=0.0, skew_span_s=0.0)
+    lane.skew_s = (25e-12,) * DQ_COUNT
+    apb, plant, status, cycles = await trained_lane(dut, lane)
+    assert status & 0xF == STATUS_DONE, f"training ended with status {status & 0xF}"
+    since = len(plant.samples)
+    errors, bits = await error_free_reads(dut, apb, plant, bursts=8)
+    phases = await centred_phases(apb, plant, since, "centring_six")
+    split = signed5(((await apb.read(STAGE2)) >> 8) & 0x1F)
+    assert bits > 0 and errors == 0, f"{errors} PRBS errors in {bits} bits after centring"
+    assert 5 <= split <= 7 and not status & SPLIT_LIMITED, \
+        f"split {split} with the limited flag {(status >> 12) & 1}, expected 5 to 7"
+    assert_within_half_split(phases)
 
 
 @cocotb.test()
