@@ -220,9 +220,11 @@ budget in word cycles and ends with a time-out at four times that budget.
      - centring
      - 6,000
      - 24,000
-     - both loops frozen, stage 1 stepped one code at a time over half a UI
-       each side of its lock code, BURSTS words a code, split set from the
-       longest error-free run
+     - split cleared, both loops tracking until stage 1 reverses twice, then
+       frozen. Stage 1 stepped one code at a time over half a UI plus 8 codes
+       each side of the lock point, BURSTS words a code. The split bisected
+       at two probe codes for both eye edges, 8 x BURSTS words a split, and
+       set to the middle of the edges
    * - 5
      - Vref
      - 6,000
@@ -236,15 +238,31 @@ crossing. Its count from the line floor and its polarity go to STATUS. A
 falling crossing inverts the sense of PD1. The Vref wait is at least two word
 cycles (20 ns), more than five time constants of the ladder tap. A slicer whose
 offset is beyond trim reach is left at the limit nearest its offset and flagged
-in CAL_FAIL, and training goes on. A passing strobe window that touches code 0
-or 511 of the line sets a flag, and so does a window centre more than 8 steps
-from the lock code, which is then limited to 8. Neither flag stops training.
+in CAL_FAIL, and training goes on.
+
+Centring measures the split in its own steps, because a stage 1 code and a
+split step differ (7.25 and 6.2 ps at tt) and the split steps of dcdl_q are
+not all equal. The lock point is the middle of the last reversal pair of
+stage 1, in half codes. The longest error-free run of the stage 1 sweep, taken
+with the split at 0, places two probe codes, one near each end of the run,
+whose sum is twice the lock point. At the lower probe the lowest split from -8
+to 8 that reads no error is found by bisection, and at the upper probe the
+highest. The split is set to the middle of the two, rounded toward 0. A probe
+reads eight times BURSTS words at each split, so that an edge is judged on
+more than one period of PRBS7 on each DQ.
+
+A passing strobe window that reaches the first or last code of the sweep sets
+the window-at-end flag, whether the sweep ended there or at code 0 or 511 of
+the line. An edge that no split within 8 steps reaches sets the split-limited
+flag, and the split then stops at 8 toward it. Neither flag stops training.
+Centring can run alone after training, and gives the same split within a step
+because it starts from a cleared split.
 
 The lock step checks the room at the boundary of a coarse cell, and the tracked
 lock code lies within 8 codes of that boundary. The centring sweep of a trained
-lock therefore stays at least HEADROOM - 8 codes, less the dither of stage 1,
+lock therefore stays at least HEADROOM - 16 codes, less the dither of stage 1,
 clear of both ends of the line. A window at the line's end is expected only with
-a HEADROOM below about 10 codes or after stage 1 has moved from its lock point.
+a HEADROOM below about 18 codes or after stage 1 has moved from its lock point.
 
 Training ends with one of the status codes in the table.
 
@@ -352,7 +370,7 @@ Offsets 0x080 to 0x0fc are reserved for the margin scan and read as zero.
      - ro
      - [3:0] status code. [6:4] step. [7] busy. [10:8] crossing count from
        the line floor. [11] falling lock point. [12] split limited.
-       [13] window at line end. [14] carry pending. [24:16] UI in dcdl codes
+       [13] window at sweep end. [14] carry pending. [24:16] UI in dcdl codes
    * - 0x008
      - CAL_FAIL
      - ro
