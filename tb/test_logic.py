@@ -720,6 +720,8 @@ def phase_means_ps(plant, since=0):
     means = []
     for phase in (0, 1):
         errors = [error for _, which, error in plant.samples[since:] if which == phase]
+        if not errors:
+            raise AssertionError(f"no sample of the {('even', 'odd')[phase]} phase to average")
         means.append(sum(errors) / len(errors) * 1e12)
     return means
 
