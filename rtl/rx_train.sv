@@ -116,7 +116,7 @@ module rx_train #(
   logic [16:0]       timer;
   logic [16:0]       limit;
   logic [3:0]        wait_count;
-  logic [4:0]        seen;
+  logic [6:0]        seen;
   logic [5:0]        ones_total;
   logic [15:0]       error_total;
   logic              reads;
@@ -151,7 +151,6 @@ module rx_train #(
   logic signed [5:0] edge_first;
   logic signed [5:0] edge_last;
   logic signed [5:0] edge_low;
-  logic [6:0]        edge_seen;
   runs_t             runs;
   logic [5:0]        vref_start;
 
@@ -206,6 +205,7 @@ module rx_train #(
   // The sweep reaches the split's own reach past half a UI on each side, so
   // that the whole eye is swept for every split that can be set.
   assign sweep_half    = half_ui + SPLIT_REACH;
+  assign lock_code     = lock_sum[9:1];
 
   assign best_end      = 9'(10'(runs.best_start) + runs.best_length - 10'd1);
 
@@ -285,7 +285,6 @@ module rx_train #(
       reversals      <= '0;
       last_direction <= 1'b0;
       moved_once     <= 1'b0;
-      lock_code      <= '0;
       held           <= '0;
       lock_sum       <= '0;
       point          <= '0;
@@ -296,7 +295,6 @@ module rx_train #(
       edge_first     <= '0;
       edge_last      <= '0;
       edge_low       <= '0;
-      edge_seen      <= '0;
       runs           <= '0;
       vref_start     <= '0;
     end else begin
@@ -391,7 +389,7 @@ module rx_train #(
               seen       <= seen + 1'b1;
               ones_total <= ones_total + 6'(pd2_ones);
             end
-            if (seen >= 5'(bursts)) begin
+            if (seen >= 7'(bursts)) begin
               reads <= 1'b0;
               level <= ones_total >= 6'(bursts);
               phase <= PHASE_DECIDE;
@@ -408,7 +406,6 @@ module rx_train #(
                 falling      <= last_falling;
                 stage1_load  <= 1'b1;
                 stage1_value <= last_crossing;
-                lock_code    <= last_crossing;
                 reversals    <= '0;
                 moved_once   <= 1'b0;
                 phase        <= PHASE_TRACK1;
@@ -477,7 +474,6 @@ module rx_train #(
               if (moved_once && stage2_up != last_direction) reversals <= reversals + 1'b1;
             end
             if (reversals == 2'd3) begin
-              lock_code <= stage1_position;
               step      <= STEP_GATE;
               phase     <= PHASE_ENTER;
               timer     <= '0;
@@ -562,7 +558,6 @@ module rx_train #(
             if (reversals == 2'd2) begin
               stage1_enable    <= 1'b0;
               stage2_enable    <= 1'b0;
-              lock_code        <= lock_sum[9:1];
               point            <= (10'(lock_sum[9:1]) > sweep_half) ? 9'(10'(lock_sum[9:1]) - sweep_half) : 9'd0;
               point_first      <= (10'(lock_sum[9:1]) > sweep_half) ? 9'(10'(lock_sum[9:1]) - sweep_half) : 9'd0;
               point_last       <= (11'(lock_sum[9:1]) + 11'(sweep_half) > 11'(LAST_CODE)) ? LAST_CODE
@@ -604,7 +599,7 @@ module rx_train #(
               seen        <= seen + 1'b1;
               error_total <= (error_total > 16'hff00) ? error_total : error_total + 16'(word_errors);
             end
-            if (seen >= 5'(bursts)) begin
+            if (seen >= 7'(bursts)) begin
               reads <= 1'b0;
               phase <= PHASE_DECIDE;
             end
@@ -667,7 +662,7 @@ module rx_train #(
           end
 
           PHASE_EDGE_APPLY: begin
-            edge_seen   <= '0;
+            seen        <= '0;
             error_total <= '0;
             if (gap && !carry_pending && !stage1_load) begin
               reads <= 1'b1;
@@ -679,10 +674,10 @@ module rx_train #(
           // near the edge is seen on both sides alike
           PHASE_EDGE_READ: begin
             if (checked) begin
-              edge_seen   <= edge_seen + 1'b1;
+              seen        <= seen + 1'b1;
               error_total <= (error_total > 16'hff00) ? error_total : error_total + 16'(word_errors);
             end
-            if (edge_seen >= {bursts, 3'b000}) begin
+            if (seen >= {bursts, 3'b000}) begin
               reads <= 1'b0;
               phase <= PHASE_EDGE_DECIDE;
             end
@@ -753,7 +748,7 @@ module rx_train #(
               seen        <= seen + 1'b1;
               error_total <= (error_total > 16'hff00) ? error_total : error_total + 16'(word_errors);
             end
-            if (seen >= 5'(bursts)) begin
+            if (seen >= 7'(bursts)) begin
               reads <= 1'b0;
               phase <= PHASE_DECIDE;
             end
