@@ -223,7 +223,7 @@ budget in word cycles and ends with a time-out at four times that budget.
      - split cleared, both loops tracking until stage 1 reverses twice, then
        frozen. Stage 1 stepped one code at a time over half a UI plus 8 codes
        each side of the lock point, BURSTS words a code. The split bisected
-       at two probe codes for both eye edges, 8 x BURSTS words a split, and
+       at two probe codes for both eye edges, 16 words a split, and
        set to the middle of the edges
    * - 5
      - Vref
@@ -247,16 +247,17 @@ stage 1, in half codes. The longest error-free run of the stage 1 sweep, taken
 with the split at 0, places two probe codes, one near each end of the run,
 whose sum is twice the lock point. At the lower probe the lowest split from -8
 to 8 that reads no error is found by bisection, and at the upper probe the
-highest. The split is set to the middle of the two, rounded toward 0. A probe
-reads eight times BURSTS words at each split, so that an edge is judged on
-more than one period of PRBS7 on each DQ.
+highest. The split is set to the middle of the two, rounded toward 0 because a
+smaller split drifts less. A probe reads 16 words at each split, two periods
+of PRBS7 on each DQ, so that a rare pattern near either edge is seen alike.
 
 A passing strobe window that reaches the first or last code of the sweep sets
 the window-at-end flag, whether the sweep ended there or at code 0 or 511 of
 the line. An edge that no split within 8 steps reaches sets the split-limited
-flag, and the split then stops at 8 toward it. Neither flag stops training.
-Centring can run alone after training, and gives the same split within a step
-because it starts from a cleared split.
+flag and counts as 9 steps (or -9), so the split stops at 8 when both edges lie
+beyond reach. Neither flag stops training. Centring can run alone after
+training, and it gives the same split within a step because it starts from a
+cleared split.
 
 The lock step checks the room at the boundary of a coarse cell, and the tracked
 lock code lies within 8 codes of that boundary. The centring sweep of a trained

@@ -96,6 +96,7 @@ module rx_train #(
   localparam logic [9:0]        SPLIT_REACH = 10'd8;
   localparam logic signed [5:0] SPLIT_LOW   = -6'sd8;
   localparam logic signed [5:0] SPLIT_HIGH  = 6'sd8;
+  localparam logic [4:0]        EDGE_WORDS  = 5'd16;
   localparam int                SLIPS       = 1 << SLIP_BITS;
 
   typedef enum logic [2:0] {
@@ -116,7 +117,7 @@ module rx_train #(
   logic [16:0]       timer;
   logic [16:0]       limit;
   logic [3:0]        wait_count;
-  logic [6:0]        seen;
+  logic [4:0]        seen;
   logic [5:0]        ones_total;
   logic [15:0]       error_total;
   logic              reads;
@@ -389,7 +390,7 @@ module rx_train #(
               seen       <= seen + 1'b1;
               ones_total <= ones_total + 6'(pd2_ones);
             end
-            if (seen >= 7'(bursts)) begin
+            if (seen >= 5'(bursts)) begin
               reads <= 1'b0;
               level <= ones_total >= 6'(bursts);
               phase <= PHASE_DECIDE;
@@ -599,7 +600,7 @@ module rx_train #(
               seen        <= seen + 1'b1;
               error_total <= (error_total > 16'hff00) ? error_total : error_total + 16'(word_errors);
             end
-            if (seen >= 7'(bursts)) begin
+            if (seen >= 5'(bursts)) begin
               reads <= 1'b0;
               phase <= PHASE_DECIDE;
             end
@@ -670,14 +671,14 @@ module rx_train #(
             end
           end
 
-          // eight times as many words as a sweep code, so that a rare pattern
-          // near the edge is seen on both sides alike
+          // Two periods of PRBS7 on each DQ, so that a rare pattern near the
+          // edge is seen on both sides alike.
           PHASE_EDGE_READ: begin
             if (checked) begin
               seen        <= seen + 1'b1;
               error_total <= (error_total > 16'hff00) ? error_total : error_total + 16'(word_errors);
             end
-            if (seen >= {bursts, 3'b000}) begin
+            if (seen >= EDGE_WORDS) begin
               reads <= 1'b0;
               phase <= PHASE_EDGE_DECIDE;
             end
@@ -748,7 +749,7 @@ module rx_train #(
               seen        <= seen + 1'b1;
               error_total <= (error_total > 16'hff00) ? error_total : error_total + 16'(word_errors);
             end
-            if (seen >= 7'(bursts)) begin
+            if (seen >= 5'(bursts)) begin
               reads <= 1'b0;
               phase <= PHASE_DECIDE;
             end
