@@ -145,8 +145,9 @@ module rx_train #(
   logic [8:0]        held;
   logic [9:0]        lock_sum;
   logic [8:0]        point;
-  logic [8:0]        point_first;
-  logic [8:0]        point_last;
+  logic [8:0]        sweep_first;
+  logic [8:0]        sweep_last;
+  logic [8:0]        probe_low;
   logic [8:0]        probe_high;
   logic              upper_edge;
   logic signed [5:0] edge_first;
@@ -207,6 +208,9 @@ module rx_train #(
   // that the whole eye is swept for every split that can be set.
   assign sweep_half    = half_ui + SPLIT_REACH;
   assign lock_code     = lock_sum[9:1];
+  assign sweep_first   = (10'(lock_code) > sweep_half) ? 9'(10'(lock_code) - sweep_half) : 9'd0;
+  assign sweep_last    = (11'(lock_code) + 11'(sweep_half) > 11'(LAST_CODE)) ? LAST_CODE
+                                                                          : 9'(11'(lock_code) + 11'(sweep_half));
 
   assign best_end      = 9'(10'(runs.best_start) + runs.best_length - 10'd1);
 
@@ -216,6 +220,8 @@ module rx_train #(
                        - 11'(signed'({2'b00, best_end}))) >>> 1;
   assign probe_first  = 11'(signed'({2'b00, runs.best_start})) + probe_shift;
   assign probe_second = 11'(signed'({1'b0, lock_sum})) - probe_first;
+  assign probe_low    = (probe_first < 11'sd0) ? 9'd0 : (probe_first > 11'sd511) ? LAST_CODE : probe_first[8:0];
+  assign probe_high   = (probe_second < 11'sd0) ? 9'd0 : (probe_second > 11'sd511) ? LAST_CODE : probe_second[8:0];
 
   // split bisection, floor for the lower edge and ceiling for the upper one
   assign edge_sum     = 7'(edge_first) + 7'(edge_last) + 7'(upper_edge);
@@ -289,9 +295,6 @@ module rx_train #(
       held           <= '0;
       lock_sum       <= '0;
       point          <= '0;
-      point_first    <= '0;
-      point_last     <= '0;
-      probe_high     <= '0;
       upper_edge     <= 1'b0;
       edge_first     <= '0;
       edge_last      <= '0;
@@ -547,7 +550,7 @@ module rx_train #(
           end
 
           PHASE_TRACK1: begin
-            if (stage1_moved) begin
+            if (stage1_moved && reversals != 2'd2) begin
               moved_once     <= 1'b1;
               last_direction <= stage1_up;
               held           <= stage1_position;
@@ -559,10 +562,7 @@ module rx_train #(
             if (reversals == 2'd2) begin
               stage1_enable    <= 1'b0;
               stage2_enable    <= 1'b0;
-              point            <= (10'(lock_sum[9:1]) > sweep_half) ? 9'(10'(lock_sum[9:1]) - sweep_half) : 9'd0;
-              point_first      <= (10'(lock_sum[9:1]) > sweep_half) ? 9'(10'(lock_sum[9:1]) - sweep_half) : 9'd0;
-              point_last       <= (11'(lock_sum[9:1]) + 11'(sweep_half) > 11'(LAST_CODE)) ? LAST_CODE
-                                                                                          : 9'(11'(lock_sum[9:1]) + 11'(sweep_half));
+              point            <= sweep_first;
               runs.run_length  <= '0;
               runs.best_length <= '0;
               phase            <= PHASE_SETTLE;
@@ -608,7 +608,7 @@ module rx_train #(
 
           PHASE_DECIDE: begin
             runs <= next_runs(runs, error_total == '0, point);
-            if (point >= point_last) begin
+            if (point >= sweep_last) begin
               phase <= PHASE_FINISH;
             end else begin
               point        <= point + 1'b1;
@@ -628,9 +628,8 @@ module rx_train #(
             end else begin
               window_low    <= runs.best_start;
               window_high   <= best_end;
-              window_at_end <= runs.best_start == point_first || best_end == point_last;
-              probe_high    <= (probe_second < 11'sd0) ? 9'd0 : (probe_second > 11'sd511) ? LAST_CODE : probe_second[8:0];
-              stage1_value  <= (probe_first < 11'sd0) ? 9'd0 : (probe_first > 11'sd511) ? LAST_CODE : probe_first[8:0];
+              window_at_end <= runs.best_start == sweep_first || best_end == sweep_last;
+              stage1_value  <= probe_low;
               upper_edge    <= 1'b0;
               edge_first    <= SPLIT_LOW;
               edge_last     <= SPLIT_HIGH + 6'sd1;
