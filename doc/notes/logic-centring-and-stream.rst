@@ -212,3 +212,6 @@ run on them, and lint was not run on the trial copies. The changes were not
 run at ss or ff. The stream_dither miss at ss
 (31.1 ps with three segment steps in ``build/final-model-ss``) and the ff
 corner were not traced.
+
+Centring was changed afterwards to measure the split in its own steps at both
+edges of the eye, and ``logic-centring-split.rst`` gives its figures.

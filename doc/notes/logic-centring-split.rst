@@ -23,7 +23,7 @@ buffers, and no ratio of a stage 1 code to a split step is needed.
 Every figure below comes from the logic bench on the model case
 ``tests/cases/model_fit_tt.json`` at 1.2 V and 27 C, unless the model bench is
 named, whose fits come from the schematic at tt. The logic before the change
-is that of 5005439 and the logic after it that of this note's commit.
+is that of 5005439.
 
 2. Centring a second time
 -------------------------
@@ -107,8 +107,24 @@ between codes 16 and 15, and the case gives 29.0 ps
 instead of 44.4 ps. The update rule of stage 2 is unchanged, so this figure
 rests on that rounding and not on a tracking fix.
 
+The table below gives the size of ``rx_top`` in the flow's own synthesis,
+run as in ``logic-size.rst`` (``build/synth-base`` and ``build/synth-new``).
+The hierarchical synthesis of that note puts ``rx_train`` at 2,311 cells
+against 1,902.
+
+=====================  ===========  ===========
+Item                   5005439      This change
+=====================  ===========  ===========
+Cells                  17,656       18,039
+Flip-flops             2,450        2,474
+Cell area              277,633 um2  282,152 um2
+=====================  ===========  ===========
+
 Centring now takes 19 us more (full_training 77.4 us against 58.3 us), from
 the wider sweep, the tracking before the freeze and 10 probe reads of 16
 words. The changes were run at tt only, on the logic bench and the model
-bench (``build/signoff/model-tt``, training 77.4 us, tracking 37.3 ps from the
-bursty ramp, stream ramp 29.0 ps).
+bench (``build/signoff/model-tt-final``, training 77.4 us, tracking 37.3 ps from the
+bursty ramp, stream ramp 29.0 ps). The logic bench takes 35 s more of
+simulation (140 s against 105 s, ``build/logic-final3`` and
+``build/logic-base``), 19 s of it in the two new cases, and the logic part of
+the model bench 8 s more a corner.
