@@ -181,6 +181,12 @@ checker and is not counted, and from then on every wrong bit counts once. A
 wrong bit among the last seven of the seed word puts the checker out of step,
 so errors must be injected after it.
 
+An isolated BL16 read fills three groups of eight bits, and a word is complete
+once 16 bits beyond the slip have come, so a slip above 8 never gives a word
+and the gate step stops at 8. A burst that ends without a word is a miss like a
+wrong word, so a DQ that no slip aligns ends with the no-slip status and a
+missing strobe, which gives neither a vote nor a word, with the gate time-out.
+
 4. Training
 ===========
 
@@ -215,7 +221,8 @@ budget in word cycles and ends with a time-out at four times that budget.
      - gate
      - 500
      - 2,000
-     - slip from 0 up until all eight words equal PATTERN
+     - slip from 0 to 8 until all eight words equal PATTERN, one word a
+       slip, and a burst that leaves no word by the next gap is a miss
    * - 4
      - centring
      - 6,000
@@ -287,7 +294,7 @@ Training ends with one of the status codes in the table.
      - no PD2 transition up to base 60
    * - 10
      - no slip
-     - no slip made every DQ match PATTERN
+     - no slip from 0 to 8 made every DQ match PATTERN
    * - 11
      - no strobe window
      - every centring code had errors

@@ -93,7 +93,9 @@ module rx_train #(
   localparam logic [16:0] LIMIT_VREF   = 17'd24000;
 
   localparam logic [8:0] LAST_CODE = 9'd511;
-  localparam int         SLIPS     = 1 << SLIP_BITS;
+
+  // An isolated BL16 read fills three groups, so a slip above 8 gives no word.
+  localparam logic [SLIP_BITS-1:0] LAST_SLIP = SLIP_BITS'(8);
 
   typedef enum logic [2:0] {
     STEP_IDLE, STEP_OFFSET, STEP_LOCK, STEP_GATE, STEP_CENTRE, STEP_VREF
@@ -143,7 +145,6 @@ module rx_train #(
   logic [5:0]        vref_start;
 
   logic              word_match;
-  logic [SLIP_BITS:0] next_slip;
   logic signed [10:0] centre_offset;
   logic [8:0]        best_end;
   logic [9:0]        half_ui;
@@ -189,7 +190,6 @@ module rx_train #(
   assign centre_offset = 11'(signed'({2'b00, runs.best_start}))
                        + 11'(signed'({1'b0, (runs.best_length - 10'd1) >> 1}))
                        - 11'(signed'({2'b00, lock_code}));
-  assign next_slip     = (SLIP_BITS + 1)'(slip) + 1'b1;
 
   always_comb begin
     case (step)
@@ -461,14 +461,27 @@ module rx_train #(
           end
 
           PHASE_SETTLE: if (gap && !carry_pending) begin
+            seen  <= '0;
             reads <= 1'b1;
             phase <= PHASE_READ;
           end
 
-          PHASE_READ: if (word_valid) begin
-            reads <= 1'b0;
-            level <= word_match;
-            phase <= PHASE_DECIDE;
+          // A burst whose vote came but whose word did not by the next gap
+          // is a miss. The FIFO delivers the last word of a burst before the
+          // gap opens, and a missing strobe gives no vote, so it still ends
+          // in the time-out.
+          PHASE_READ: begin
+            if (stage1_fresh || stage2_fresh)
+              seen <= 5'd1;
+            if (word_valid) begin
+              reads <= 1'b0;
+              level <= word_match;
+              phase <= PHASE_DECIDE;
+            end else if (seen != '0 && gap) begin
+              reads <= 1'b0;
+              level <= 1'b0;
+              phase <= PHASE_DECIDE;
+            end
           end
 
           default: begin
@@ -476,11 +489,11 @@ module rx_train #(
               step  <= STEP_CENTRE;
               phase <= PHASE_ENTER;
               timer <= '0;
-            end else if (next_slip == (SLIP_BITS + 1)'(SLIPS)) begin
+            end else if (slip == LAST_SLIP) begin
               status <= STATUS_NO_SLIP;
               step   <= STEP_IDLE;
             end else if (gap) begin
-              slip  <= next_slip[SLIP_BITS-1:0];
+              slip  <= slip + 1'b1;
               phase <= PHASE_SETTLE;
             end
           end

@@ -46,6 +46,7 @@ REQUESTS     = 0x078
 # status codes and steps
 STATUS_DONE      = 2
 STATUS_GATE_TIME = 5
+STATUS_NO_SLIP   = 10
 STEP_BITS        = {"offset": 1, "lock": 2, "gate": 4, "centre": 8, "vref": 16}
 
 # STATUS and TRAIN_CONFIG fields
@@ -344,7 +345,7 @@ async def bit_zero_alignment(dut):
         controller = Controller(dut, plant)
         task = cocotb.start_soon(controller.run())
         await apb.write(CONTROL, (CONTROL_RESET & ~(0x1F << 1) & ~TRACK) | (STEP_BITS["gate"] << 1) | 1)
-        status = await wait_training(dut, apb, 3000)
+        status = await wait_training(dut, apb, 600)
         controller.running = False
         await ClockCycles(dut.clk, 40)
         task.cancel()
@@ -364,6 +365,36 @@ async def bit_zero_alignment(dut):
             wrong = sum(1 for got, sent in zip(words, plant.sent_words) if got != sent)
             misses.append(f"N1 {n1} slip {slip}: {len(words)} words for {len(plant.sent_words)} sent, "
                           f"{wrong} differ")
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def gate_search_without_slip(dut):
+    """DQ 3 one UI late at N1 of 2, and bursts of two groups at N1 of 8 with
+    PATTERN set to a word that the DRAM does not send. Every slip from 0 to 8
+    misses, so the gate step ends with the no-slip status."""
+    misses = []
+    for n1, late_dq, pattern in ((2, 3, None), (8, None, 0x1234)):
+        await start(dut, clock=n1 == 2)
+        apb = Apb(dut)
+        skews = tuple(625e-12 if dq == late_dq else 0.0 for dq in range(DQ_COUNT))
+        plant = Plant(dut, analog=IdealAnalog(n1=n1), lane=Lane(skew_s=skews))
+        plant.idle()
+        if pattern is not None:
+            await apb.write(PATTERN, pattern)
+        controller = Controller(dut, plant)
+        task = cocotb.start_soon(controller.run())
+        begin = cocotb.utils.get_sim_time("ns")
+        await apb.write(CONTROL, (CONTROL_RESET & ~(0x1F << 1) & ~TRACK) | (STEP_BITS["gate"] << 1) | 1)
+        status = await wait_training(dut, apb, 600)
+        cycles = (cocotb.utils.get_sim_time("ns") - begin) / 10.0
+        controller.running = False
+        await ClockCycles(dut.clk, 20)
+        task.cancel()
+        slip = (await apb.read(SLIP)) & 0xF
+        if status & 0xF != STATUS_NO_SLIP or slip != 8:
+            misses.append(f"N1 {n1}: status {status & 0xF} at slip {slip} after {cycles:.0f} cycles "
+                          f"and {controller.reads} reads")
     assert not misses, "; ".join(misses)
 
 
