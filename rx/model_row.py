@@ -48,6 +48,27 @@ def printed_figure(text, name=FIGURE):
     return value
 
 
+def failed_cases(text):
+    """(name, message) of every case that the model bench printed as failed."""
+    return re.findall(r"^# case (\S+)\s+FAIL (.*)$", text, flags=re.M)
+
+
+def verdict(text, corner, limit):
+    """Lines to print and the exit code of the row, from the model bench's output."""
+    # The bench drops the figures of a failed case, so a tracking case that
+    # failed leaves no figure and misses the row.
+    failed = failed_cases(text)
+    if failed and not re.search(rf"^{FIGURE}\s*=", text, flags=re.M):
+        lines = [f"model: case {name} failed at {corner}: {message}" for name, message in failed]
+        return lines + [f"model: no {FIGURE} at {corner}, so the {limit:g} ps of {ROW} is not met"], 1
+
+    tracking = printed_figure(text)
+    lines = [f"{FIGURE} = {tracking:.4g}"]
+    if not 0 <= tracking <= limit:
+        return lines + [f"model: tracking {tracking:.1f} ps at {corner}, over {limit:g} ps of {ROW}"], 1
+    return lines, 0
+
+
 def bench_environment(entry, corner):
     params = entry.get("params", {})
     environment = dict(os.environ)
@@ -79,13 +100,10 @@ def main(argv=None):
     (corner.folder / "model_bench.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SimulationError(f"the model bench ended with code {result.returncode}, see model_bench.log")
-    tracking = printed_figure(result.stdout)
-    print(f"{FIGURE} = {tracking:.4g}")
-    if not 0 <= tracking <= limits.row_max:
-        print(f"model: tracking {tracking:.1f} ps at {args.corner}, over {limits.row_max:g} ps of {ROW}")
-        return 1
-    return 0
 
+    lines, code = verdict(result.stdout, args.corner, limits.row_max)
+    print("\n".join(lines))
+    return code
 
 if __name__ == "__main__":
     try:

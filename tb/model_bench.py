@@ -2,6 +2,7 @@
 # model_bench.py               Model bench: fits, then the logic on the model
 # =============================================================================
 
+import argparse
 import os
 import subprocess
 import sys
@@ -25,12 +26,29 @@ def read_figures(path):
     figures = {}
     for line in path.read_text().splitlines():
         name, separator, value = line.partition("=")
-        if not separator:
+        if not separator or not name.strip().isidentifier():
             raise run.BenchError(f"{path.name} holds a line that is not name = value: {line!r}")
         try:
             figures[name.strip()] = float(value)
         except ValueError as error:
             raise run.BenchError(f"{path.name} holds {value.strip()!r} for {name.strip()}") from error
+    return figures
+
+
+def case_figures(cases, files):
+    """Figures of the cases that passed, each read from its own case's file.
+
+    A failed case's figures are dropped, so that no row takes a value from a
+    case whose checks did not all pass.
+    """
+    figures = {}
+    for name, passed, _ in cases:
+        if not passed:
+            continue
+        for figure, value in read_figures(files[name]).items():
+            if figure in figures:
+                raise run.BenchError(f"{figure} was recorded by two cases")
+            figures[figure] = value
     return figures
 
 
@@ -49,42 +67,77 @@ def lock_figures(figures):
     return tuple(figures[name] for name in LOCK)
 
 
-def main():
+def report(cases, figures):
+    """Lines to print and the reason the bench fails, or None.
+
+    Full training's own figures are required, so a failed training prints no
+    figure. A failed tracking case leaves the tracking row without one.
+    """
+    lines = [f"# case {name:<28} {'pass' if passed else 'FAIL ' + message}" for name, passed, message in cases]
+    try:
+        lock_figures(figures)
+        if "training_time_us" not in figures:
+            raise run.BenchError("full training recorded no training time")
+    except run.BenchError as error:
+        return lines, str(error)
+    lines += [f"{name} = {value:.4g}" for name, value in figures.items()]
+    try:
+        lines.append(f"tracking_error_ps = {worst_tracking(figures):.4g}")
+    except run.BenchError as error:
+        lines.append(f"# {error}, so no tracking_error_ps")
+    return lines, None
+
+
+def logic_on_model(folder, fit, cases=CASES):
+    """Each case alone on the fitted model, so that every figure is known by its case."""
+    env = {"LOGIC_MODEL_FIT": str(fit),
+           "LOGIC_MODEL_GBPS": os.environ.get("SIGNOFF_GBPS", "1.6"),
+           "LOGIC_MODEL_VDDQ": os.environ.get("SIGNOFF_VDDQ", "0.6")}
+    logic = folder / "logic"
+    runner = run.build(logic)
+    results = []
+    files = {}
+    for case in cases:
+        files[case] = folder / f"{case}.{run.FIGURES_FILE}"
+        if files[case].exists():
+            files[case].unlink()
+        outcome = run.simulate(runner, logic, "test_logic", testcase=[case], extra_env=env, figures=files[case], name=case)
+        results += run.case_results(outcome, [case])
+    return results, case_figures(results, files)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Model bench: fits, then the logic on the model")
+    parser.add_argument("--fit", type=Path, help="a model_fit.json to run the logic on, in place of the fits")
+    parser.add_argument("--case", action="append", choices=CASES, help="run these cases alone")
+    arguments = parser.parse_args(argv)
+
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model"))
     folder.mkdir(parents=True, exist_ok=True)
 
     # fits at the corner
-    fitted = subprocess.run([sys.executable, "-m", "rx.model"], cwd=ROOT)
-    fit = folder / "model_fit.json"
-    if fitted.returncode != 0 or not fit.is_file():
-        print(f"model bench: the fits ended with code {fitted.returncode}", file=sys.stderr)
+    fit = arguments.fit
+    if fit is None:
+        fitted = subprocess.run([sys.executable, "-m", "rx.model"], cwd=ROOT)
+        fit = folder / "model_fit.json"
+        if fitted.returncode != 0 or not fit.is_file():
+            print(f"model bench: the fits ended with code {fitted.returncode}", file=sys.stderr)
+            return 1
+    elif not fit.is_file():
+        print(f"model bench: no model fit {fit}", file=sys.stderr)
         return 1
 
     # the logic on the model
-    figures_file = folder / run.FIGURES_FILE
-    if figures_file.exists():
-        figures_file.unlink()
-    env = {"LOGIC_MODEL_FIT": str(fit),
-           "LOGIC_MODEL_GBPS": os.environ.get("SIGNOFF_GBPS", "1.6"),
-           "LOGIC_MODEL_VDDQ": os.environ.get("SIGNOFF_VDDQ", "0.6")}
     try:
-        results = run.run(folder / "logic", "test_logic", testcase=list(CASES), extra_env=env,
-                          figures=figures_file)
-        cases = run.case_results(results, CASES)
-        figures = read_figures(figures_file)
-        tracking = worst_tracking(figures)
-        lock_figures(figures)
-        if "training_time_us" not in figures:
-            raise run.BenchError("full training recorded no training time")
+        cases, figures = logic_on_model(folder, fit.resolve(), tuple(arguments.case or CASES))
     except (run.BenchError, RuntimeError, SystemExit) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
-
-    for name, passed, message in cases:
-        print(f"# case {name:<28} {'pass' if passed else 'FAIL ' + message}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    print(f"tracking_error_ps = {tracking:.4g}")
+    lines, error = report(cases, figures)
+    print("\n".join(lines))
+    if error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

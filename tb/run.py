@@ -80,39 +80,52 @@ def unknown_count(path):
 # Build and run
 # -----------------------------------------------------------------------------
 
-def run(folder, module, testcase=None, extra_env=None, figures=None):
+def build(folder):
+    """Compile the logic for Icarus into folder/sim_build; return the runner that simulates it."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    build = folder / "sim_build"
     runner = get_runner("icarus")
     runner.build(
         sources=SOURCES,
         hdl_toplevel=TOPLEVEL,
         build_args=["-g2012"],
-        build_dir=build,
+        build_dir=folder / "sim_build",
         timescale=("1ns", "1ps"),
         always=True,
         log_file=folder / "build.log",
     )
+    return runner
 
+
+def simulate(runner, folder, module, testcase=None, extra_env=None, figures=None, name=None):
+    """Run cases on the logic that build() compiled into folder; return the results file.
+
+    With `name`, the results and the log are NAME.xml and NAME.log, so that
+    several runs can share one build.
+    """
+    folder = Path(folder).resolve()
     env = {"PYTHONPATH": os.pathsep.join([str(ROOT / "tb"), str(ROOT)]), "LOGIC_BENCH_DIR": str(folder),
            "LOGIC_FIGURES": str(figures or folder / FIGURES_FILE)}
     env.update(extra_env or {})
-    results = folder / "results.xml"
+    results = folder / (f"{name}.xml" if name else "results.xml")
     if results.exists():
         results.unlink()
     runner.test(
         test_module=module,
         hdl_toplevel=TOPLEVEL,
         testcase=testcase,
-        build_dir=build,
+        build_dir=folder / "sim_build",
         test_dir=folder,
         results_xml=str(results),
         extra_env=env,
         seed=1,
-        log_file=folder / "sim.log",
+        log_file=folder / (f"{name}.log" if name else "sim.log"),
     )
     return results
+
+
+def run(folder, module, testcase=None, extra_env=None, figures=None):
+    return simulate(build(folder), folder, module, testcase, extra_env, figures)
 
 
 def main(argv=None):

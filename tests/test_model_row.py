@@ -53,6 +53,38 @@ def test_missing_or_garbled_figure_fails(text):
         model_row.printed_figure(text)
 
 
+def test_failed_cases_are_read():
+    text = ("# case full_training                pass\n"
+            "# case tracking_ramp_bursty         FAIL worst sampling error 44.1 ps over the ramp with 25% reads\n"
+            "# case stream_dither                FAIL sampling instants dither 31.1 ps peak to peak\n")
+    assert model_row.failed_cases(text) == [
+        ("tracking_ramp_bursty", "worst sampling error 44.1 ps over the ramp with 25% reads"),
+        ("stream_dither", "sampling instants dither 31.1 ps peak to peak")]
+
+
+def test_row_within_and_over_its_limit():
+    assert model_row.verdict("tracking_error_ps = 34.4\n", "ff", 40) == (["tracking_error_ps = 34.4"], 0)
+    lines, code = model_row.verdict("tracking_error_ps = 41.2\n", "ff", 40)
+    assert code == 1 and "ps of tracking" in lines[-1]
+
+
+def test_failed_tracking_case_misses_the_row():
+    text = "# case tracking_ramp_bursty         FAIL worst sampling error 44.1 ps\ntraining_time_us = 58.3\n"
+    lines, code = model_row.verdict(text, "ff", 40)
+    assert code == 1
+    assert "tracking_ramp_bursty" in lines[0] and "40 ps of tracking" in lines[-1]
+
+
+def test_failed_other_case_leaves_the_figure_to_judge():
+    text = "# case stream_dither                FAIL dither 31.1 ps\ntracking_error_ps = 34.4\n"
+    assert model_row.verdict(text, "ff", 40) == (["tracking_error_ps = 34.4"], 0)
+
+
+def test_no_figure_and_no_failed_case_fails():
+    with pytest.raises(SimulationError):
+        model_row.verdict("# case full_training                pass\n", "ff", 40)
+
+
 def test_bench_gets_the_corner_and_its_parameters(tmp_path):
     entry = {"name": "ff", "process": "ff", "vdd": 1.26, "temp": -40, "params": {"vddq": 0.63, "gbps": 1.6}}
     corner = model_row.corner_for(entry, tmp_path, ["cells/dq_pad.sp"])
