@@ -89,21 +89,17 @@ def report(cases, figures):
 
 
 def logic_on_model(folder, fit, cases=CASES):
-    """Each case alone on the fitted model, so that every figure is known by its case."""
+    """The cases on the fitted model; each case records its figures in a file of its own."""
     env = {"LOGIC_MODEL_FIT": str(fit),
            "LOGIC_MODEL_GBPS": os.environ.get("SIGNOFF_GBPS", "1.6"),
            "LOGIC_MODEL_VDDQ": os.environ.get("SIGNOFF_VDDQ", "0.6")}
-    logic = folder / "logic"
-    runner = run.build(logic)
-    results = []
-    files = {}
-    for case in cases:
-        files[case] = folder / f"{case}.{run.FIGURES_FILE}"
-        if files[case].exists():
-            files[case].unlink()
-        outcome = run.simulate(runner, logic, "test_logic", testcase=[case], extra_env=env, figures=files[case], name=case)
-        results += run.case_results(outcome, [case])
-    return results, case_figures(results, files)
+    files = {case: run.figures_path(folder, case) for case in cases}
+    for path in files.values():
+        if path.exists():
+            path.unlink()
+    results = run.run(folder / "logic", "test_logic", testcase=list(cases), extra_env=env, figures=folder)
+    outcome = run.case_results(results, cases)
+    return outcome, case_figures(outcome, files)
 
 
 def main(argv=None):

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 TOPLEVEL = "rx_top"
 UNKNOWN_FILE = "unknown_outputs.txt"
-FIGURES_FILE = "figures.txt"
+FIGURES_SUFFIX = ".figures.txt"
 
 
 class BenchError(RuntimeError):
@@ -61,6 +61,11 @@ def case_results(results_xml, selected=None):
     return cases
 
 
+def figures_path(folder, case):
+    """The file in which a case records its figures."""
+    return Path(folder) / f"{case}{FIGURES_SUFFIX}"
+
+
 def unknown_count(path):
     """Return the count of unknown output bits that the reset case wrote."""
     path = Path(path)
@@ -80,52 +85,40 @@ def unknown_count(path):
 # Build and run
 # -----------------------------------------------------------------------------
 
-def build(folder):
-    """Compile the logic for Icarus into folder/sim_build; return the runner that simulates it."""
+def run(folder, module, testcase=None, extra_env=None, figures=None):
+    """Build the logic and run the cases; each case records its figures in the folder `figures`."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    build = folder / "sim_build"
     runner = get_runner("icarus")
     runner.build(
         sources=SOURCES,
         hdl_toplevel=TOPLEVEL,
         build_args=["-g2012"],
-        build_dir=folder / "sim_build",
+        build_dir=build,
         timescale=("1ns", "1ps"),
         always=True,
         log_file=folder / "build.log",
     )
-    return runner
 
-
-def simulate(runner, folder, module, testcase=None, extra_env=None, figures=None, name=None):
-    """Run cases on the logic that build() compiled into folder; return the results file.
-
-    With `name`, the results and the log are NAME.xml and NAME.log, so that
-    several runs can share one build.
-    """
-    folder = Path(folder).resolve()
     env = {"PYTHONPATH": os.pathsep.join([str(ROOT / "tb"), str(ROOT)]), "LOGIC_BENCH_DIR": str(folder),
-           "LOGIC_FIGURES": str(figures or folder / FIGURES_FILE)}
+           "LOGIC_FIGURES_DIR": str(figures or folder)}
     env.update(extra_env or {})
-    results = folder / (f"{name}.xml" if name else "results.xml")
+    results = folder / "results.xml"
     if results.exists():
         results.unlink()
     runner.test(
         test_module=module,
         hdl_toplevel=TOPLEVEL,
         testcase=testcase,
-        build_dir=folder / "sim_build",
+        build_dir=build,
         test_dir=folder,
         results_xml=str(results),
         extra_env=env,
         seed=1,
-        log_file=folder / (f"{name}.log" if name else "sim.log"),
+        log_file=folder / "sim.log",
     )
     return results
-
-
-def run(folder, module, testcase=None, extra_env=None, figures=None):
-    return simulate(build(folder), folder, module, testcase, extra_env, figures)
 
 
 def main(argv=None):
@@ -138,7 +131,7 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     folder.mkdir(parents=True, exist_ok=True)
     unknown_file = folder / UNKNOWN_FILE
-    for stale in (unknown_file, folder / FIGURES_FILE):
+    for stale in (unknown_file, *folder.glob(f"*{FIGURES_SUFFIX}")):
         if stale.exists():
             stale.unlink()
 

@@ -2,6 +2,7 @@
 # test_logic.py                Cases of the logic bench
 # =============================================================================
 
+import inspect
 import os
 import random
 from pathlib import Path
@@ -450,8 +451,22 @@ def sample_summary(plant, since=0):
     return ", ".join(parts)
 
 
+def running_case():
+    """Name of the case whose body is on the call stack."""
+    bodies = {value.func.__code__ for value in globals().values()
+              if inspect.iscoroutinefunction(getattr(value, "func", None))}
+    frame = inspect.currentframe()
+    while frame is not None:
+        if frame.f_code in bodies:
+            return frame.f_code.co_name
+        frame = frame.f_back
+    raise RuntimeError("a figure was recorded outside a case")
+
+
 def record(name, value):
-    with open(os.environ.get("LOGIC_FIGURES", bench_folder() / "figures.txt"), "a") as handle:
+    # Each case writes a file of its own, so that the figures of a failed case can be dropped.
+    folder = Path(os.environ.get("LOGIC_FIGURES_DIR", bench_folder()))
+    with open(folder / f"{running_case()}.figures.txt", "a") as handle:
         handle.write(f"{name} = {value:.6g}\n")
 
 
