@@ -20,15 +20,15 @@ bench before this change printed every line of that file.
 Each case of the logic bench now records its figures in a file of its own,
 named after the case whose body is on the call stack, and the model bench
 reads the files of the cases that passed in the results file and of no
-other. A garbled or missing figures file of a passing
-case, or one figure from two cases, stops the bench. The figures of full
-training are required, so a failed training ends the bench with code 1 and
-no figure. A failed tracking case leaves ``tracking_error_ps`` unprinted, so
-the tracking row has no figure at that corner and fails, and
-``rx/model_row.py`` (the run of the ``dcdl_q_short_fine_caps`` fault) names
-the failed case and misses the row. On the patched copy the bench now exits
-with 1 and prints no ``training_time_us``, which
-``tests/test_model_figures.py`` checks in about 20 CPU s.
+other. A garbled or missing figures file of a passing case, or one figure
+from two cases, stops the bench. The figures of full training are required,
+so a failed training ends the bench with code 1 and no figure. A failed
+tracking case leaves ``tracking_error_ps`` unprinted, so the tracking row has
+no figure at that corner and fails, and ``rx/model_row.py`` (the run of the
+``dcdl_q_short_fine_caps`` fault) names the failed case and misses the row.
+On the patched copy the bench now exits with 1 and prints no
+``training_time_us``, which ``tests/test_model_figures.py`` checks in about
+20 CPU s.
 
 A tracking case that misses its own 40 ps check now leaves the row without a
 figure rather than with a value above the limit. At tt the ramp under a
