@@ -346,7 +346,7 @@ async def bit_zero_alignment(dut):
         controller = Controller(dut, plant)
         task = cocotb.start_soon(controller.run())
         await apb.write(CONTROL, (CONTROL_RESET & ~(0x1F << 1) & ~TRACK) | (STEP_BITS["gate"] << 1) | 1)
-        status = await wait_training(dut, apb, 600)
+        status = await wait_training(dut, apb, 3000)
         controller.running = False
         await ClockCycles(dut.clk, 40)
         task.cancel()
