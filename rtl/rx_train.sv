@@ -145,6 +145,7 @@ module rx_train #(
   logic [5:0]        vref_start;
 
   logic              word_match;
+  logic [SLIP_BITS:0] next_slip;
   logic signed [10:0] centre_offset;
   logic [8:0]        best_end;
   logic [9:0]        half_ui;
@@ -190,6 +191,7 @@ module rx_train #(
   assign centre_offset = 11'(signed'({2'b00, runs.best_start}))
                        + 11'(signed'({1'b0, (runs.best_length - 10'd1) >> 1}))
                        - 11'(signed'({2'b00, lock_code}));
+  assign next_slip     = (SLIP_BITS + 1)'(slip) + 1'b1;
 
   always_comb begin
     case (step)
@@ -489,11 +491,11 @@ module rx_train #(
               step  <= STEP_CENTRE;
               phase <= PHASE_ENTER;
               timer <= '0;
-            end else if (slip == LAST_SLIP) begin
+            end else if (next_slip > (SLIP_BITS + 1)'(LAST_SLIP)) begin
               status <= STATUS_NO_SLIP;
               step   <= STEP_IDLE;
             end else if (gap) begin
-              slip  <= slip + 1'b1;
+              slip  <= next_slip[SLIP_BITS-1:0];
               phase <= PHASE_SETTLE;
             end
           end
