@@ -32,5 +32,16 @@ On the patched copy the bench now exits with 1 and prints no
 
 A tracking case that misses its own 40 ps check now leaves the row without a
 figure rather than with a value above the limit. At tt the ramp under a
-100% read stream misses (44.4 ps in the logic bench), so the model bench at
-tt prints no ``tracking_error_ps`` until that case passes.
+100% read stream misses, so the model bench at tt prints no
+``tracking_error_ps`` until that case passes. In ``signoff sim signoff/rx.toml
+model --corner tt`` at commit 3edadaa (model, schematic fits) the stream
+ramp failed at 44.5 ps, the tracking row had no figure, and the training row
+was met at 58.3 us. The figures of the passing cases were 29.09 ps on the
+settled grid, 37.68 ps on the bursty ramp and 7.246 ps of dither. The
+logic part of that bench took 67.6 CPU s on the same fit, against 66.4 s
+before the change.
+
+The ``dcdl_q_short_fine_caps`` fault is still caught. With its patch,
+``rx.model_row --corner ff`` reported the settled grid (40.3 ps) and both
+ramps (42.5 and 43.2 ps) as failed and no ``tracking_error_ps``, and ended
+with code 1 and "so the 40 ps of tracking is not met".
