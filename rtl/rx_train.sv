@@ -97,7 +97,9 @@ module rx_train #(
   localparam logic signed [5:0] SPLIT_LOW   = -6'sd8;
   localparam logic signed [5:0] SPLIT_HIGH  = 6'sd8;
   localparam logic [4:0]        EDGE_WORDS  = 5'd16;
-  localparam int                SLIPS       = 1 << SLIP_BITS;
+
+  // An isolated BL16 read fills three groups, so a slip above 8 gives no word.
+  localparam logic [SLIP_BITS-1:0] LAST_SLIP = SLIP_BITS'(8);
 
   typedef enum logic [2:0] {
     STEP_IDLE, STEP_OFFSET, STEP_LOCK, STEP_GATE, STEP_CENTRE, STEP_VREF
@@ -500,14 +502,27 @@ module rx_train #(
           end
 
           PHASE_SETTLE: if (gap && !carry_pending) begin
+            seen  <= '0;
             reads <= 1'b1;
             phase <= PHASE_READ;
           end
 
-          PHASE_READ: if (word_valid) begin
-            reads <= 1'b0;
-            level <= word_match;
-            phase <= PHASE_DECIDE;
+          // A burst whose vote came but whose word did not by the next gap
+          // is a miss. The FIFO delivers the last word of a burst before the
+          // gap opens, and a missing strobe gives no vote, so it still ends
+          // in the time-out.
+          PHASE_READ: begin
+            if (stage1_fresh || stage2_fresh)
+              seen <= 5'd1;
+            if (word_valid) begin
+              reads <= 1'b0;
+              level <= word_match;
+              phase <= PHASE_DECIDE;
+            end else if (seen != '0 && gap) begin
+              reads <= 1'b0;
+              level <= 1'b0;
+              phase <= PHASE_DECIDE;
+            end
           end
 
           default: begin
@@ -515,7 +530,7 @@ module rx_train #(
               step  <= STEP_CENTRE;
               phase <= PHASE_ENTER;
               timer <= '0;
-            end else if (next_slip == (SLIP_BITS + 1)'(SLIPS)) begin
+            end else if (next_slip > (SLIP_BITS + 1)'(LAST_SLIP)) begin
               status <= STATUS_NO_SLIP;
               step   <= STEP_IDLE;
             end else if (gap) begin

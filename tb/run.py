@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 TOPLEVEL = "rx_top"
 UNKNOWN_FILE = "unknown_outputs.txt"
-FIGURES_FILE = "figures.txt"
+FIGURES_SUFFIX = ".figures.txt"
 
 
 class BenchError(RuntimeError):
@@ -61,6 +61,11 @@ def case_results(results_xml, selected=None):
     return cases
 
 
+def figures_path(folder, case):
+    """The file in which a case records its figures."""
+    return Path(folder) / f"{case}{FIGURES_SUFFIX}"
+
+
 def unknown_count(path):
     """Return the count of unknown output bits that the reset case wrote."""
     path = Path(path)
@@ -81,6 +86,7 @@ def unknown_count(path):
 # -----------------------------------------------------------------------------
 
 def run(folder, module, testcase=None, extra_env=None, figures=None):
+    """Build the logic and run the cases; each case records its figures in the folder `figures`."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     build = folder / "sim_build"
@@ -96,7 +102,7 @@ def run(folder, module, testcase=None, extra_env=None, figures=None):
     )
 
     env = {"PYTHONPATH": os.pathsep.join([str(ROOT / "tb"), str(ROOT)]), "LOGIC_BENCH_DIR": str(folder),
-           "LOGIC_FIGURES": str(figures or folder / FIGURES_FILE)}
+           "LOGIC_FIGURES_DIR": str(figures or folder)}
     env.update(extra_env or {})
     results = folder / "results.xml"
     if results.exists():
@@ -125,7 +131,7 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     folder.mkdir(parents=True, exist_ok=True)
     unknown_file = folder / UNKNOWN_FILE
-    for stale in (unknown_file, folder / FIGURES_FILE):
+    for stale in (unknown_file, *folder.glob(f"*{FIGURES_SUFFIX}")):
         if stale.exists():
             stale.unlink()
 
