@@ -438,7 +438,8 @@ Offsets 0x080 to 0x0fc are reserved for the margin scan and read as zero.
    * - 0x05c
      - PRBS_LOCKED
      - ro
-     - [7:0] checker seeded, one bit a DQ
+     - [7:0] checker seeded, one bit a DQ (a word ending in seven zeros
+       seeds no checker, so a DQ stuck low stays clear)
    * - 0x060 + 4n
      - DQ_ERRORS n
      - ro

@@ -81,6 +81,8 @@ module rx_prbs #(
 
   // The first word after a clear seeds each DQ's checker and is not counted.
   // The expected sequence then runs on by itself, so one wrong bit counts once.
+  // A seed of seven zeros is refused, because PRBS7 never leaves state 0, so
+  // a DQ stuck low stays unlocked and shows in PRBS_LOCKED.
   always_comb begin
     mismatch_total = '0;
     for (int d = 0; d < DQ_COUNT; d++) begin
@@ -97,7 +99,7 @@ module rx_prbs #(
       locked <= '0;
     end else if (enable && word_valid) begin
       for (int d = 0; d < DQ_COUNT; d++) begin
-        locked[d]        <= 1'b1;
+        locked[d]        <= locked[d] || (last_bits(words[16*d +: 16]) != '0);
         checker_state[d] <= locked[d] ? prbs7_next(checker_state[d]) : last_bits(words[16*d +: 16]);
       end
     end

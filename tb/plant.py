@@ -101,6 +101,7 @@ class Lane:
     strobe: bool = True
     seed: int = 1
     prbs_state: list = field(default_factory=lambda: [0x7F] * DQ_COUNT)
+    stuck_low: tuple = ()
 
 
 # -----------------------------------------------------------------------------
@@ -216,6 +217,8 @@ class Plant:
             window = [sent[position + 1] if position + 1 < len(sent) else 0]
             window += [sent[position - k] if position - k >= 0 else 0 for k in range(memory - 1)]
             decision = self.slicer_bit(dq, position % 2, codes, window, errors[position % 2])
+            if dq in self.lane.stuck_low:
+                decision = 0
             if position >= lead and self.inject[dq] > 0 and not (codes.cal_en >> dq) & 1:
                 decision ^= 1
                 self.inject[dq] -= 1

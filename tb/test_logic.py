@@ -320,6 +320,40 @@ async def prbs_injected_error_counts(dut):
     assert bits == 16 * DQ_COUNT * (bursts - 1), f"{bits} bits checked, expected {16 * DQ_COUNT * (bursts - 1)}"
 
 
+@cocotb.test()
+async def prbs_stuck_dq_stays_unlocked(dut):
+    await start(dut)
+    apb = Apb(dut)
+    stuck = 5
+    plant = Plant(dut, analog=IdealAnalog(n1=2), lane=Lane(stuck_low=(stuck,)))
+    plant.idle()
+
+    await apb.write(CONTROL, (CONTROL_RESET & ~TRACK & ~REQUESTS_ON))
+    await apb.write(SLIP, (10 << 16) | 6)
+    await apb.write(OVERRIDE, 1 << 4)
+    await ClockCycles(dut.clk, 8)
+    await apb.write(CONTROL, (CONTROL_RESET & ~TRACK & ~REQUESTS_ON) | PRBS_CLEAR)
+    await ClockCycles(dut.clk, 8)
+
+    controller = Controller(dut, plant)
+    bursts = 8
+    for _ in range(bursts):
+        dut.read_arm.value = 1
+        await ClockCycles(dut.clk, 2)
+        dut.read_arm.value = 0
+        await plant.burst(1)
+        await ClockCycles(dut.clk, controller.gap_cycles)
+    await ClockCycles(dut.clk, 20)
+
+    locked = await apb.read(PRBS_LOCKED)
+    errors = await apb.read(PRBS_ERRORS)
+    bits = (await apb.read(PRBS_BITS_HI)) << 32 | await apb.read(PRBS_BITS_LO)
+    expected = 0xFF & ~(1 << stuck)
+    assert locked == expected, f"checkers locked {locked:#04x} with DQ {stuck} stuck low, expected {expected:#04x}"
+    assert errors == 0, f"{errors} PRBS errors on the DQs that were not stuck"
+    assert bits == 16 * (DQ_COUNT - 1) * (bursts - 1), f"{bits} bits checked, expected {16 * (DQ_COUNT - 1) * (bursts - 1)}"
+
+
 # -----------------------------------------------------------------------------
 # Bit 0 of every burst in word bit 0
 # -----------------------------------------------------------------------------
@@ -426,6 +460,8 @@ async def error_free_reads(dut, apb, plant, bursts=40):
     await ClockCycles(dut.clk, 20)
     errors = await apb.read(PRBS_ERRORS)
     bits = (await apb.read(PRBS_BITS_HI)) << 32 | await apb.read(PRBS_BITS_LO)
+    locked = await apb.read(PRBS_LOCKED)
+    assert locked == (1 << DQ_COUNT) - 1, f"PRBS checkers locked on {locked:#04x} only after {bursts} reads"
     return errors, bits
 
 

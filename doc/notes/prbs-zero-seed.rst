@@ -16,7 +16,13 @@ every one of the 40 words after training was zero on all eight DQs, and
 the decisions are mixed and the check counts 398 errors.
 
 The Vref sweep itself is not affected, because its checkers are seeded at
-the Vref code in use before the sweep and then run on. The checker in
-``rtl/rx_prbs.sv`` is unchanged so far. A checker that takes no seed of
-seven zeros would stay unlocked on a stuck DQ, which PRBS_LOCKED then shows,
-and ``full_training`` could check that register beside the error count.
+the Vref code in use before the sweep and then run on.
+
+The checker in ``rtl/rx_prbs.sv`` now refuses a seed of seven zeros, so a DQ
+stuck low stays unlocked and PRBS_LOCKED shows it. Every logic-bench case that
+reads error-free words after training also requires all eight checkers to be
+locked. The case ``prbs_stuck_dq_stays_unlocked`` holds DQ 5 at 0 for eight
+reads and expects PRBS_LOCKED = 0xdf, no error and the bits of seven DQs. On
+the checker before the change it failed with PRBS_LOCKED = 0xff, and with the
+change the whole logic bench gave the same results as before (run
+``build/logic-prbs``, 18 cases, one listed miss).
