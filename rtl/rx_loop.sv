@@ -112,9 +112,14 @@ module rx_loop #(
   logic [1:0]           group_down_index;
   logic [1:0]           group_up_cell;
   logic [1:0]           group_down_cell;
+  logic                 group_up_inside;
+  logic                 group_down_inside;
   logic                 group_up_ok;
   logic                 group_down_ok;
   logic                 move2;
+  logic                 group_falling;
+  logic [7:0]           band_low;
+  logic [7:0]           band_high;
 
   // -------------------------------------------------------------------------
   // Read path idle and gap
@@ -237,12 +242,14 @@ module rx_loop #(
   // Stage 2
   // -------------------------------------------------------------------------
 
-  // Segment d takes the updates while it stays within one step of the
-  // levels of a to c, and a to c follow it one at a time, a first. The bang-bang
-  // dither then sits on d, which moves neither tap, and a step across a
-  // coarse boundary of dcdl_q is absorbed by d instead of toggling a tap.
-  // Those of a to c below stage2_turn sit one step above the base, and the
-  // split adds to a and c and takes from b and d.
+  // Segment d holds the bang-bang dither, since it moves neither tap, and
+  // trails the group in a drift. Its band is the group's upper level and the
+  // step above it after a group step down, and the group's lower level and
+  // the step below it after a group step up. A vote that d cannot take inside
+  // its band, or towards it, moves one of a to c, a first upwards and c first
+  // downwards. The taps then lead d in a drift and never trail the locked end
+  // by more than one step. Those of a to c below stage2_turn sit one step
+  // above the base, and the split adds to a and c and takes from b and d.
   function automatic logic [7:0] group_step_up(input logic [5:0] base, input logic [1:0] position);
     if (position != 2'd2)   return {base, position + 2'd1};
     else if (base != 6'd63) return {base + 6'd1, 2'd0};
@@ -260,6 +267,8 @@ module rx_loop #(
   assign group_low              = stage2_base;
   assign group_high             = stage2_base + 6'(stage2_turn != 2'd0);
   assign stage2_last            = 3'(signed'({1'b0, last_level}) - signed'({1'b0, stage2_base}));
+  assign band_low               = group_falling ? 8'(group_high) : 8'(group_low) - 8'd1;
+  assign band_high              = group_falling ? 8'(group_high) + 8'd1 : 8'(group_low);
 
   always_comb begin
     for (int k = 0; k < 4; k++) begin
@@ -295,24 +304,27 @@ module rx_loop #(
 
   assign carry2 = carry_group || carry_last;
 
-  // While d waits for a coarse change it may only step back into its cell,
-  // and a to c take the votes meanwhile, but only within their cells. A
-  // segment of a to c crossing the fine-to-coarse gap of dcdl_q would move a
-  // tap by the whole gap. a to c wait for their own carry.
-  assign last_up_cell   = 2'((segment_position[3] + 6'd1) >> 4);
-  assign last_down_cell = 2'((segment_position[3] - 6'd1) >> 4);
-  assign last_up_ok   = last_level <= group_high && last_level != 6'd63 && segment_position[3] != 6'd63
-                     && (!carry_last || last_up_cell == segment_coarse[7:6]);
-  assign last_down_ok = last_level >= group_low && last_level != 6'd0 && segment_position[3] != 6'd0
-                     && (!carry_last || last_down_cell == segment_coarse[7:6]);
+  // d waiting for a coarse change may only step back into its applied cell.
+  // A step of a to c that stays inside its applied cell may go ahead while
+  // another segment waits for its carry, and a step out of its cell waits
+  // until no carry is pending. The group never leads d by more than two
+  // levels, should d stand at its carry.
+  assign last_up_cell     = 2'((segment_position[3] + 6'd1) >> 4);
+  assign last_down_cell   = 2'((segment_position[3] - 6'd1) >> 4);
+  assign last_up_ok       = 8'(last_level) < band_high && last_level != 6'd63 && segment_position[3] != 6'd63
+                         && (!carry_last || last_up_cell == segment_coarse[7:6]);
+  assign last_down_ok     = 8'(last_level) > band_low && last_level != 6'd0 && segment_position[3] != 6'd0
+                         && (!carry_last || last_down_cell == segment_coarse[7:6]);
   assign group_up_index   = stage2_turn;
   assign group_down_index = (stage2_turn == 2'd0) ? 2'd2 : stage2_turn - 2'd1;
   assign group_up_cell    = 2'((segment_position[group_up_index] + 6'd1) >> 4);
   assign group_down_cell  = 2'((segment_position[group_down_index] - 6'd1) >> 4);
-  assign group_up_ok      = !carry_group
-                         && (!carry_last || group_up_cell == segment_coarse[2*group_up_index +: 2]);
-  assign group_down_ok    = !carry_group
-                         && (!carry_last || group_down_cell == segment_coarse[2*group_down_index +: 2]);
+  assign group_up_inside  = group_up_cell == segment_coarse[2*group_up_index +: 2]
+                         && segment_position[group_up_index][5:4] == segment_coarse[2*group_up_index +: 2];
+  assign group_down_inside = group_down_cell == segment_coarse[2*group_down_index +: 2]
+                          && segment_position[group_down_index][5:4] == segment_coarse[2*group_down_index +: 2];
+  assign group_up_ok      = (group_up_inside || !carry2) && 8'(last_level) + 8'd1 >= 8'(group_low);
+  assign group_down_ok    = (group_down_inside || !carry2) && 8'(last_level) <= 8'(group_high) + 8'd1;
   assign move2            = use2 && unanimous2 && (want_up2 ? last_up_ok || group_up_ok : last_down_ok || group_down_ok);
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -320,6 +332,7 @@ module rx_loop #(
       stage2_base    <= '0;
       stage2_turn    <= '0;
       last_level     <= '0;
+      group_falling  <= 1'b0;
       segment_coarse <= '0;
       segment_fine   <= '0;
       count2_binary  <= '0;
@@ -337,11 +350,19 @@ module rx_loop #(
         stage2_moved <= 1'b1;
         stage2_up    <= want_up2;
         if (want_up2) begin
-          if (last_up_ok) last_level <= last_level + 6'd1;
-          else            {stage2_base, stage2_turn} <= {base_up, turn_up};
+          if (last_up_ok) begin
+            last_level <= last_level + 6'd1;
+          end else begin
+            {stage2_base, stage2_turn} <= {base_up, turn_up};
+            group_falling              <= 1'b0;
+          end
         end else begin
-          if (last_down_ok) last_level <= last_level - 6'd1;
-          else              {stage2_base, stage2_turn} <= {base_down, turn_down};
+          if (last_down_ok) begin
+            last_level <= last_level - 6'd1;
+          end else begin
+            {stage2_base, stage2_turn} <= {base_down, turn_down};
+            group_falling              <= 1'b1;
+          end
         end
       end
       segment_coarse <= next_segment_coarse;
