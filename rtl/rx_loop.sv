@@ -7,7 +7,7 @@
 module rx_loop #(
   parameter int TAG_BITS      = 3,
   parameter int CYCLES_PER_US = 100,
-  parameter int CARRY_CYCLES  = 20
+  parameter int CARRY_CYCLES  = 2
 ) (
   input  logic                clk,
   input  logic                rst_n,
@@ -66,6 +66,9 @@ module rx_loop #(
   logic [2:0]           idle;
   logic [WAIT_BITS-1:0] idle_wait;
   logic [WAIT_BITS-1:0] carry_wait;
+  logic                 cell_end1;
+  logic                 end_served;
+  logic                 stage1_rising;
 
   logic [1:0]           recent1;
   logic [1:0]           recent2;
@@ -92,8 +95,6 @@ module rx_loop #(
   logic                 carry1;
 
   logic [5:0]           last_level;
-  logic [5:0]           group_low;
-  logic [5:0]           group_high;
   logic [5:0]           base_up;
   logic [1:0]           turn_up;
   logic [5:0]           base_down;
@@ -117,9 +118,14 @@ module rx_loop #(
   logic                 group_up_ok;
   logic                 group_down_ok;
   logic                 move2;
+  logic signed [6:0]    last_offset;
+  logic signed [6:0]    leader_offset;
   logic                 group_falling;
-  logic [7:0]           band_low;
-  logic [7:0]           band_high;
+  logic                 falling_up;
+  logic                 falling_down;
+  logic signed [6:0]    lead_last;
+  logic                 group_up_first;
+  logic                 group_down_first;
 
   // -------------------------------------------------------------------------
   // Read path idle and gap
@@ -227,6 +233,7 @@ module rx_loop #(
       recent1         <= '0;
       stage1_moved    <= 1'b0;
       stage1_up       <= 1'b0;
+      stage1_rising   <= 1'b0;
     end else begin
       stage1_position <= next_position1;
       dcdl_coarse     <= next_coarse1;
@@ -235,6 +242,7 @@ module rx_loop #(
       recent1      <= {recent1[0], next_position1 != stage1_position};
       stage1_moved <= !stage1_load && next_position1 != stage1_position;
       stage1_up    <= next_position1 > stage1_position;
+      if (next_position1 != stage1_position) stage1_rising <= next_position1 > stage1_position;
     end
   end
 
@@ -243,39 +251,38 @@ module rx_loop #(
   // -------------------------------------------------------------------------
 
   // Segment d holds the bang-bang dither, since it moves neither tap, and
-  // trails the group in a drift. Its band is the group's upper level and the
-  // step above it after a group step down, and the group's lower level and
-  // the step below it after a group step up. A vote that d cannot take inside
-  // its band, or towards it, moves one of a to c, a first upwards and c first
-  // downwards. The taps then lead d in a drift and never trail the locked end
-  // by more than one step. Those of a to c below stage2_turn sit one step
-  // above the base, and the split adds to a and c and takes from b and d.
-  function automatic logic [7:0] group_step_up(input logic [5:0] base, input logic [1:0] position);
-    if (position != 2'd2)   return {base, position + 2'd1};
-    else if (base != 6'd63) return {base + 6'd1, 2'd0};
-    else                    return {base, position};
+  // stays within one step of the mean level of a to c. A vote in the
+  // direction of the last update goes to a to c while d stays so, because
+  // in a drift d must trail the group. When d led the drift, clk_e and clk_o
+  // trailed it by up to two steps. Other votes go to d, or to the group
+  // where d has reached its limit. a to c move one at a time, a first
+  // upwards and c first downwards. Those of a to c below stage2_turn sit one
+  // step above the base, and the split adds to a and c and takes from b and d.
+  // A group step moves the next leader away from c, or brings c level
+  // with both leaders, or takes the last leader back after a reversal.
+  function automatic logic [8:0] group_step(input logic [5:0] base, input logic [1:0] leaders,
+                                            input logic below, input logic down);
+    if (leaders == 2'd0)                          return {base, 2'd1, down};
+    else if (below != down)                       return {base, leaders - 2'd1, below};
+    else if (leaders == 2'd1)                     return {base, 2'd2, below};
+    else if (down ? base != 6'd0 : base != 6'd63) return {down ? base - 6'd1 : base + 6'd1, 2'd0, below};
+    else                                          return {base, leaders, below};
   endfunction
 
-  function automatic logic [7:0] group_step_down(input logic [5:0] base, input logic [1:0] position);
-    if (position != 2'd0)  return {base, position - 2'd1};
-    else if (base != 6'd0) return {base - 6'd1, 2'd2};
-    else                   return {base, position};
-  endfunction
-
-  assign {base_up, turn_up}     = group_step_up(stage2_base, stage2_turn);
-  assign {base_down, turn_down} = group_step_down(stage2_base, stage2_turn);
-  assign group_low              = stage2_base;
-  assign group_high             = stage2_base + 6'(stage2_turn != 2'd0);
+  assign {base_up, turn_up, falling_up}       = group_step(stage2_base, stage2_turn, group_falling, 1'b0);
+  assign {base_down, turn_down, falling_down} = group_step(stage2_base, stage2_turn, group_falling, 1'b1);
+  assign leader_offset                        = group_falling ? -7'(signed'({1'b0, stage2_turn}))
+                                                              : 7'(signed'({1'b0, stage2_turn}));
   assign stage2_last            = 3'(signed'({1'b0, last_level}) - signed'({1'b0, stage2_base}));
-  assign band_low               = group_falling ? 8'(group_high) : 8'(group_low) - 8'd1;
-  assign band_high              = group_falling ? 8'(group_high) + 8'd1 : 8'(group_low);
+  assign last_offset            = 7'(signed'({1'b0, last_level})) - 7'(signed'({1'b0, stage2_base}));
+  assign lead_last              = (last_offset <<< 1) + last_offset - leader_offset;
 
   always_comb begin
     for (int k = 0; k < 4; k++) begin
       logic signed [8:0] position;
       position = 9'(signed'({3'b000, stage2_base})) + ((k % 2 == 0) ? 9'(split) : -9'(split))
                + ((k == 3) ? 9'(signed'({3'b000, last_level})) - 9'(signed'({3'b000, stage2_base}))
-                           : 9'(signed'({8'd0, 2'(k) < stage2_turn})));
+                           : (2'(k) < stage2_turn) ? (group_falling ? -9'sd1 : 9'sd1) : 9'sd0);
       if (position < 9'sd0)  position = 9'sd0;
       if (position > 9'sd63) position = 9'sd63;
       segment_position[k] = position[5:0];
@@ -307,32 +314,33 @@ module rx_loop #(
   // d waiting for a coarse change may only step back into its applied cell.
   // A step of a to c that stays inside its applied cell may go ahead while
   // another segment waits for its carry, and a step out of its cell waits
-  // until no carry is pending. The group never leads d by more than two
-  // levels, should d stand at its carry.
-  assign last_up_cell     = 2'((segment_position[3] + 6'd1) >> 4);
-  assign last_down_cell   = 2'((segment_position[3] - 6'd1) >> 4);
-  assign last_up_ok       = 8'(last_level) < band_high && last_level != 6'd63 && segment_position[3] != 6'd63
-                         && (!carry_last || last_up_cell == segment_coarse[7:6]);
-  assign last_down_ok     = 8'(last_level) > band_low && last_level != 6'd0 && segment_position[3] != 6'd0
-                         && (!carry_last || last_down_cell == segment_coarse[7:6]);
-  assign group_up_index   = stage2_turn;
-  assign group_down_index = (stage2_turn == 2'd0) ? 2'd2 : stage2_turn - 2'd1;
-  assign group_up_cell    = 2'((segment_position[group_up_index] + 6'd1) >> 4);
-  assign group_down_cell  = 2'((segment_position[group_down_index] - 6'd1) >> 4);
-  assign group_up_inside  = group_up_cell == segment_coarse[2*group_up_index +: 2]
-                         && segment_position[group_up_index][5:4] == segment_coarse[2*group_up_index +: 2];
+  // until no carry is pending.
+  assign last_up_cell      = 2'((segment_position[3] + 6'd1) >> 4);
+  assign last_down_cell    = 2'((segment_position[3] - 6'd1) >> 4);
+  assign last_up_ok        = lead_last <= 7'sd0 && last_level != 6'd63 && segment_position[3] != 6'd63
+                          && (!carry_last || last_up_cell == segment_coarse[7:6]);
+  assign last_down_ok      = lead_last >= 7'sd0 && last_level != 6'd0 && segment_position[3] != 6'd0
+                          && (!carry_last || last_down_cell == segment_coarse[7:6]);
+  assign group_up_index    = (stage2_turn == 2'd0) ? 2'd0 : group_falling ? stage2_turn - 2'd1 : stage2_turn;
+  assign group_down_index  = (stage2_turn == 2'd0) ? 2'd0 : group_falling ? stage2_turn : stage2_turn - 2'd1;
+  assign group_up_cell     = 2'((segment_position[group_up_index] + 6'd1) >> 4);
+  assign group_down_cell   = 2'((segment_position[group_down_index] - 6'd1) >> 4);
+  assign group_up_inside   = group_up_cell == segment_coarse[2*group_up_index +: 2]
+                          && segment_position[group_up_index][5:4] == segment_coarse[2*group_up_index +: 2];
   assign group_down_inside = group_down_cell == segment_coarse[2*group_down_index +: 2]
                           && segment_position[group_down_index][5:4] == segment_coarse[2*group_down_index +: 2];
-  assign group_up_ok      = (group_up_inside || !carry2) && 8'(last_level) + 8'd1 >= 8'(group_low);
-  assign group_down_ok    = (group_down_inside || !carry2) && 8'(last_level) <= 8'(group_high) + 8'd1;
-  assign move2            = use2 && unanimous2 && (want_up2 ? last_up_ok || group_up_ok : last_down_ok || group_down_ok);
+  assign group_up_ok       = lead_last >= -7'sd2 && (group_up_inside || !carry2);
+  assign group_down_ok     = lead_last <= 7'sd2 && (group_down_inside || !carry2);
+  assign group_up_first    = group_up_ok && (stage2_up || !last_up_ok);
+  assign group_down_first  = group_down_ok && (!stage2_up || !last_down_ok);
+  assign move2             = use2 && unanimous2 && (want_up2 ? last_up_ok || group_up_ok : last_down_ok || group_down_ok);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       stage2_base    <= '0;
       stage2_turn    <= '0;
-      last_level     <= '0;
       group_falling  <= 1'b0;
+      last_level     <= '0;
       segment_coarse <= '0;
       segment_fine   <= '0;
       count2_binary  <= '0;
@@ -350,19 +358,11 @@ module rx_loop #(
         stage2_moved <= 1'b1;
         stage2_up    <= want_up2;
         if (want_up2) begin
-          if (last_up_ok) begin
-            last_level <= last_level + 6'd1;
-          end else begin
-            {stage2_base, stage2_turn} <= {base_up, turn_up};
-            group_falling              <= 1'b0;
-          end
+          if (group_up_first) {stage2_base, stage2_turn, group_falling} <= {base_up, turn_up, falling_up};
+          else                last_level <= last_level + 6'd1;
         end else begin
-          if (last_down_ok) begin
-            last_level <= last_level - 6'd1;
-          end else begin
-            {stage2_base, stage2_turn} <= {base_down, turn_down};
-            group_falling              <= 1'b1;
-          end
+          if (group_down_first) {stage2_base, stage2_turn, group_falling} <= {base_down, turn_down, falling_down};
+          else                  last_level <= last_level - 6'd1;
         end
       end
       segment_coarse <= next_segment_coarse;
@@ -394,11 +394,21 @@ module rx_loop #(
   // Keep-alive and carry-gap requests
   // -------------------------------------------------------------------------
 
+  // Stage 1 at the last code of its cell in the direction it last moved
+  // asks for a gap once, before it needs the carry. A controller may finish
+  // a series of seamless bursts before it honours the request, which took up
+  // to 445 ns in a stream when the request waited for the carry itself.
+  assign cell_end1 = !carry1 && (stage1_rising ? dcdl_fine == 4'd15 : dcdl_fine == 4'd0);
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       idle_wait  <= '0;
       carry_wait <= '0;
+      end_served <= 1'b0;
     end else begin
+      if (stage1_moved || stage1_load) end_served <= 1'b0;
+      else if (gap && cell_end1)       end_served <= 1'b1;
+
       if (read_arm || arm || open_sync)               idle_wait <= '0;
       else if (idle_wait != WAIT_BITS'(CYCLES_PER_US)) idle_wait <= idle_wait + 1'b1;
 
@@ -409,7 +419,7 @@ module rx_loop #(
 
   assign keepalive_request = requests_enable && idle_wait == WAIT_BITS'(CYCLES_PER_US);
   // A stream leaves no gap of its own, and every stage waits while its carry
-  // is pending, so the gap is asked for after 200 ns rather than after 1 us.
-  assign gap_request       = requests_enable && carry_wait == WAIT_BITS'(CARRY_CYCLES);
+  // is pending, so the gap is asked for after 20 ns.
+  assign gap_request       = requests_enable && (carry_wait == WAIT_BITS'(CARRY_CYCLES) || cell_end1 && !end_served);
 
 endmodule

@@ -307,6 +307,22 @@ def lock_n1(model, code, extra_s=0.0, vdd=NOMINAL_V, temp=NOMINAL_T):
 
 
 # -----------------------------------------------------------------------------
+# Sampling errors of each phase
+# -----------------------------------------------------------------------------
+
+def phase_errors_ps(samples):
+    """Mean and largest magnitude of the sampling error in ps, even and odd,
+    from (dq, phase, error in s) samples."""
+    figures = {}
+    for phase, name in ((0, "even"), (1, "odd")):
+        errors = [error * 1e12 for _, which, error in samples if which == phase]
+        if not errors:
+            raise AssertionError(f"no {name} sample to measure")
+        figures[name] = (sum(errors) / len(errors), max(abs(error) for error in errors))
+    return figures
+
+
+# -----------------------------------------------------------------------------
 # Words out of the logic
 # -----------------------------------------------------------------------------
 

@@ -12,13 +12,19 @@ from cocotb.triggers import ClockCycles, RisingEdge, Timer
 from cocotb.types import LogicArray
 
 from analog import ModelAnalog
-from plant import DQ_COUNT, IdealAnalog, Plant, Lane, Conditions, collect_words, headroom_ps, lock_n1, read_codes
+from plant import (DQ_COUNT, IdealAnalog, Plant, Lane, Conditions, collect_words, headroom_ps, lock_n1,
+                   phase_errors_ps, read_codes)
 
 ROOT      = Path(__file__).resolve().parent.parent
 
 # settling and measuring time at each grid point
 GRID_SETTLE_NS  = 15000.0
 GRID_MEASURE_NS = 5000.0
+
+# reverse ramp: the turn after the ramp out, then 6 mV and 7.8 C a microsecond
+REVERSE_TURN_NS = 12000.0
+REVERSE_VDD_NS  = 20000.0
+REVERSE_TEMP_NS = 18590.0
 MODEL_FIT = os.environ.get("LOGIC_MODEL_FIT", str(ROOT / "tests" / "cases" / "model_fit_tt.json"))
 
 # register offsets
@@ -424,6 +430,15 @@ def record(name, value):
         handle.write(f"{name} = {value:.6g}\n")
 
 
+def record_phases(prefix, samples):
+    """Mean and worst error of each phase as figures; returns the worst of both."""
+    phases = phase_errors_ps(samples)
+    for name, (mean, worst) in phases.items():
+        record(f"{prefix}_{name}_mean_ps", mean)
+        record(f"{prefix}_{name}_ps", worst)
+    return max(worst for _, worst in phases.values())
+
+
 def model_plant(**options):
     from rx.model import plant_from_file
     options.setdefault("gbps", float(os.environ.get("LOGIC_MODEL_GBPS", "1.6")))
@@ -584,8 +599,8 @@ class Ramp:
         return self.along(self.temp_span, (time_ns - self.start_ns) / self.temp_ns)
 
 
-async def tracked_worst_ps(dut, ramp, stream, seed, settle_ns=0.0, duration_ns=12000.0, clock=True):
-    """Train at 1.2 V and 27 C, then follow the ramp; worst sampling error in ps."""
+async def tracked_samples(dut, ramp, stream, seed, settle_ns=0.0, duration_ns=12000.0, clock=True):
+    """Train at 1.2 V and 27 C, then follow the ramp; the samples taken on it."""
     lane = model_lane(seed=seed)
     apb, plant, status, cycles = await trained_lane(dut, lane, conditions=Conditions(), clock=clock)
     assert status & 0xF == STATUS_DONE, f"training ended with status {status & 0xF}"
@@ -596,13 +611,14 @@ async def tracked_worst_ps(dut, ramp, stream, seed, settle_ns=0.0, duration_ns=1
     await run_traffic(dut, plant, settle_ns + duration_ns, traffic=0.25, stream=stream)
     assert plant.bursts > codes_before, "no read reached the lane while tracking"
     assert_no_open_coarse_change(plant)
-    return worst_sample_ps(plant, since)
+    return plant.samples[since:]
 
 
 @cocotb.test()
 async def tracking_ramp_bursty(dut):
     """60 mV down over 10 us and 27 to 105 C, 25% reads and the keep-alive."""
-    worst = await tracked_worst_ps(dut, Ramp(0, vdd=(1.2, 1.14), temp=(27.0, 105.0)), stream=False, seed=21)
+    samples = await tracked_samples(dut, Ramp(0, vdd=(1.2, 1.14), temp=(27.0, 105.0)), stream=False, seed=21)
+    worst = record_phases("tracking_bursty", samples)
     record("tracking_bursty_ps", worst)
     assert worst <= 40, f"worst sampling error {worst:.1f} ps over the ramp with 25% reads"
 
@@ -610,9 +626,53 @@ async def tracking_ramp_bursty(dut):
 @cocotb.test()
 async def tracking_ramp_stream(dut):
     """The same ramp under a 100% read stream, where stale votes must be dropped."""
-    worst = await tracked_worst_ps(dut, Ramp(0, vdd=(1.2, 1.14), temp=(27.0, 105.0)), stream=True, seed=22)
+    samples = await tracked_samples(dut, Ramp(0, vdd=(1.2, 1.14), temp=(27.0, 105.0)), stream=True, seed=22)
+    worst = record_phases("tracking_stream", samples)
     record("tracking_stream_ps", worst)
     assert worst <= 40, f"worst sampling error {worst:.1f} ps over the ramp with a 100% read stream"
+
+
+class Legs:
+    """Ramps one after another, each from the end of the one before."""
+
+    def __init__(self, *ramps):
+        self.ramps = ramps
+
+    def leg(self, time_ns):
+        current = self.ramps[0]
+        for ramp in self.ramps[1:]:
+            if time_ns >= ramp.start_ns:
+                current = ramp
+        return current
+
+    def vdd(self, time_ns):
+        return self.leg(time_ns).vdd(time_ns)
+
+    def temp(self, time_ns):
+        return self.leg(time_ns).temp(time_ns)
+
+
+@cocotb.test()
+async def tracking_ramp_reverse(dut):
+    """The ramp to 1.14 V and 105 C, then back at the same rates to 1.26 V and
+    -40 C with 25% reads, measured on the way back."""
+    lane = model_lane(seed=27)
+    apb, plant, status, cycles = await trained_lane(dut, lane, conditions=Conditions())
+    assert status & 0xF == STATUS_DONE, f"training ended with status {status & 0xF}"
+    begin = cocotb.utils.get_sim_time("ns")
+    out = Ramp(begin, vdd=(1.2, 1.14), temp=(27.0, 105.0))
+    back = Ramp(begin + REVERSE_TURN_NS, vdd=(1.14, 1.26), temp=(105.0, -40.0),
+                vdd_ns=REVERSE_VDD_NS, temp_ns=REVERSE_TEMP_NS)
+    path = Legs(out, back)
+    plant.conditions = Conditions(vdd=path.vdd, temp=path.temp)
+    await run_traffic(dut, plant, REVERSE_TURN_NS, traffic=0.25)
+    since = len(plant.samples)
+    await run_traffic(dut, plant, REVERSE_VDD_NS + 2000.0, traffic=0.25)
+    assert len(plant.samples) > since, "no read reached the lane on the way back"
+    assert_no_open_coarse_change(plant)
+    worst = record_phases("tracking_reverse", plant.samples[since:])
+    record("tracking_reverse_ps", worst)
+    assert worst <= 40, f"worst sampling error {worst:.1f} ps over the reverse ramp with 25% reads"
 
 
 @cocotb.test()
@@ -722,15 +782,18 @@ async def tracking_settled_grid(dut):
     assert status & 0xF == STATUS_DONE, f"training ended with status {status & 0xF}"
     worst = 0.0
     where = None
+    measured = []
     for vdd in (1.14, 1.2, 1.26):
         for temp in (-40.0, 27.0, 105.0):
             plant.conditions = Conditions(vdd=lambda time_ns, vdd=vdd: vdd, temp=lambda time_ns, temp=temp: temp)
             await run_traffic(dut, plant, GRID_SETTLE_NS, traffic=0.25)
             since = len(plant.samples)
             await run_traffic(dut, plant, GRID_MEASURE_NS, traffic=0.25)
+            measured += plant.samples[since:]
             point = worst_sample_ps(plant, since)
             if point > worst:
                 worst, where = point, (vdd, temp)
+    record_phases("tracking_grid", measured)
     record("tracking_grid_ps", worst)
     assert_no_open_coarse_change(plant)
     assert worst <= 40, f"worst settled sampling error {worst:.1f} ps at {where[0]} V and {where[1]} C"

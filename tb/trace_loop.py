@@ -10,7 +10,7 @@ from cocotb.triggers import RisingEdge
 import test_logic
 from test_logic import bench_folder
 
-CASES = ("tracking_settled_grid", "tracking_ramp_bursty", "tracking_ramp_stream", "stream_dither",
+CASES = ("tracking_settled_grid", "tracking_ramp_bursty", "tracking_ramp_stream", "tracking_ramp_reverse", "stream_dither",
          "centring_with_duty_error_and_skew", "full_training")
 
 
