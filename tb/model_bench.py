@@ -12,8 +12,9 @@ import run
 ROOT = Path(__file__).resolve().parent.parent
 
 # cases whose figures the model bench reports
-CASES = ("full_training", "tracking_settled_grid", "tracking_ramp_bursty", "tracking_ramp_stream", "stream_dither")
-TRACKING = ("tracking_grid_ps", "tracking_bursty_ps", "tracking_stream_ps")
+CASES = ("full_training", "tracking_settled_grid", "tracking_ramp_bursty", "tracking_ramp_stream",
+         "tracking_ramp_reverse", "stream_dither")
+TRACKING = ("tracking_grid_ps", "tracking_bursty_ps", "tracking_stream_ps", "tracking_reverse_ps")
 LOCK     = ("n1", "headroom_low_ps", "headroom_high_ps")
 
 
@@ -39,6 +40,18 @@ def worst_tracking(figures):
     if missing:
         raise run.BenchError(f"no tracking figure from {', '.join(missing)}")
     return max(figures[name] for name in TRACKING)
+
+
+def worst_phases(figures):
+    """Worst error of the even and of the odd phase over the tracking cases."""
+    worst = []
+    for phase in ("even", "odd"):
+        names = [name.replace("_ps", f"_{phase}_ps") for name in TRACKING]
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise run.BenchError(f"no {phase} tracking figure from {', '.join(missing)}")
+        worst.append(max(figures[name] for name in names))
+    return tuple(worst)
 
 
 def lock_figures(figures):
@@ -73,6 +86,7 @@ def main():
         cases = run.case_results(results, CASES)
         figures = read_figures(figures_file)
         tracking = worst_tracking(figures)
+        even, odd = worst_phases(figures)
         lock_figures(figures)
         if "training_time_us" not in figures:
             raise run.BenchError("full training recorded no training time")
@@ -84,6 +98,8 @@ def main():
         print(f"# case {name:<28} {'pass' if passed else 'FAIL ' + message}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+    print(f"tracking_even_ps = {even:.4g}")
+    print(f"tracking_odd_ps = {odd:.4g}")
     print(f"tracking_error_ps = {tracking:.4g}")
     return 0
 

@@ -69,14 +69,35 @@ def test_unknown_count(tmp_path):
 # Model bench figures
 # -----------------------------------------------------------------------------
 
-from model_bench import read_figures, worst_tracking  # noqa: E402
+from model_bench import read_figures, worst_phases, worst_tracking  # noqa: E402
 
 
 def test_worst_tracking_in_both_orders(tmp_path):
-    low_first = write(tmp_path, "tracking_grid_ps = 12.5\ntracking_bursty_ps = 31\ntracking_stream_ps = 20\n", "a.txt")
-    high_first = write(tmp_path, "tracking_grid_ps = 31\ntracking_bursty_ps = 12.5\ntracking_stream_ps = 20\n", "b.txt")
+    low_first = write(tmp_path, "tracking_grid_ps = 12.5\ntracking_bursty_ps = 31\ntracking_stream_ps = 20\n"
+                      "tracking_reverse_ps = 18\n", "a.txt")
+    high_first = write(tmp_path, "tracking_grid_ps = 31\ntracking_bursty_ps = 12.5\ntracking_stream_ps = 20\n"
+                       "tracking_reverse_ps = 18\n", "b.txt")
     assert worst_tracking(read_figures(low_first)) == 31
     assert worst_tracking(read_figures(high_first)) == 31
+
+
+def phase_text(even, odd):
+    cases = ("grid", "bursty", "stream", "reverse")
+    return "".join(f"tracking_{case}_even_ps = {value}\ntracking_{case}_odd_ps = {other}\n"
+                   for case, value, other in zip(cases, even, odd))
+
+
+def test_worst_phases_in_both_orders(tmp_path):
+    low_first = write(tmp_path, phase_text((10, 12, 31, 9), (22, 5, 7, 8)), "e.txt")
+    high_first = write(tmp_path, phase_text((31, 12, 10, 9), (8, 7, 5, 22)), "f.txt")
+    assert worst_phases(read_figures(low_first)) == (31, 22)
+    assert worst_phases(read_figures(high_first)) == (31, 22)
+
+
+def test_phase_figure_missing_fails(tmp_path):
+    text = phase_text((10, 12, 31, 9), (22, 5, 7, 8)).replace("tracking_reverse_odd_ps", "tracking_reverse_ps")
+    with pytest.raises(BenchError):
+        worst_phases(read_figures(write(tmp_path, text, "g.txt")))
 
 
 def test_tracking_figure_missing_fails(tmp_path):
@@ -115,6 +136,23 @@ def test_errors_signed_and_wrapped():
     assert even == pytest.approx(10e-12, abs=1e-15)
     assert odd == pytest.approx(-20e-12, abs=1e-15)
     assert plant.samples == [(0, 0, even), (0, 1, odd)]
+
+
+def test_phase_errors_mean_and_worst():
+    from plant import phase_errors_ps
+    samples = [(0, 0, 10e-12), (1, 0, -30e-12), (0, 1, 4e-12), (1, 1, 8e-12)]
+    figures = phase_errors_ps(samples)
+    assert figures["even"] == pytest.approx((-10.0, 30.0))
+    assert figures["odd"] == pytest.approx((6.0, 8.0))
+    assert phase_errors_ps(list(reversed(samples))) == figures
+
+
+def test_phase_errors_without_a_phase_fail():
+    from plant import phase_errors_ps
+    with pytest.raises(AssertionError):
+        phase_errors_ps([(0, 0, 10e-12), (1, 0, 5e-12)])
+    with pytest.raises(AssertionError):
+        phase_errors_ps([])
 
 
 def test_errors_follow_skew():
