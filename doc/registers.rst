@@ -97,7 +97,7 @@ samplers or segments is packed with sampler or segment ``k`` at bits
    * - gap_request
      - out
      - 1
-     - a coarse carry has waited 200 ns for a gap
+     - a coarse carry has waited 20 ns, or stage 1 has reached its cell end
    * - read_data, read_valid
      - out
      - 128, 1
@@ -308,22 +308,29 @@ two loops do not disturb each other. A stage 1 update is one fine step, or two
 after four agreeing votes. A stage 2 update is always one fine step of one
 segment.
 
-Stage 2 gives its updates to segment d while d stays within one step of the
-levels of a, b and c. A vote that would take d further moves one of a, b and c
-instead, in the order a, b, c, and leaves d where it is. The bang-bang dither
-of stage 2 therefore sits on d, which moves neither clk_e nor clk_o, and the
-jump of a dcdl_q coarse boundary (fine range shorter than the coarse step) is
-taken up by d rather than toggling a tap. Segments a to c differ by at most
-one step, and d by at most two, apart from the split (a and c at base plus
-split, b and d at base minus split).
+Stage 2 keeps segment d within one step of the mean level of a, b and c, and
+d takes the bang-bang dither, because it moves neither clk_e nor clk_o. A vote
+in the direction of the last stage 2 update moves one of a, b and c while d
+stays within that step, so that in a drift the taps lead and d trails. Any
+other vote moves d, or one of a, b and c where d has reached its limit. The
+group moves one segment an update. Segment a leads in the direction of the
+drift and b follows it, c then comes level with both, and after a reversal
+the last segment to lead steps back first. Segments a to c differ by at most
+one step, apart from the split (a and c at base plus split, b and d at base
+minus split, where the base is the level of c). In a steady drift neither tap
+trails the locked end of the line by more than one step.
 
 Fine codes change at once. A position that crosses into the next coarse cell
 holds the fine code at its end and waits for a gap. Stage 1 moves no further
 meanwhile. In stage 2, segment d waiting for its carry may only step back into
-its cell, and a to c take the votes meanwhile only while they stay within
-their cells. a to c waiting for a carry leave the votes to d. ``keepalive_request`` rises after 1 us (100 cycles) with
-``gate_arm`` and the gate low, and ``gap_request`` after a carry has waited
-200 ns (20 cycles), because a read stream leaves no gap of its own.
+its cell. A step of a, b or c that stays inside its own cell goes ahead while
+another segment waits for its carry, and a step out of the cell waits until
+no carry is pending. ``keepalive_request`` rises after 1 us (100 cycles) with
+``gate_arm`` and the gate low. ``gap_request`` rises after a carry has waited
+20 ns (2 cycles), because a read stream leaves no gap of its own, and once
+when stage 1 reaches the last code of its cell in the direction of its last
+step, because a controller may finish a series of seamless bursts before it
+leaves the gap.
 
 6. Register Map
 ===============
@@ -369,9 +376,10 @@ Offsets 0x080 to 0x0fc are reserved for the margin scan and read as zero.
    * - 0x014
      - STAGE2
      - rw
-     - [5:0] base (0). [12:8] split, two's complement (0). [17:16] segments
-       of a to c above base, read only. [22:20] segment d from base, two's
-       complement, read only
+     - [5:0] base, the level of c (0). [12:8] split, two's complement (0).
+       [17:16] leading segments (a, then b) one step from base, read only.
+       [18] leaders below base, read only. [22:20] segment d from base,
+       two's complement, read only
    * - 0x018
      - VREF
      - rw

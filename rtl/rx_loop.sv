@@ -43,6 +43,7 @@ module rx_loop #(
   output logic [8:0]          stage1_position,
   output logic [5:0]          stage2_base,
   output logic [1:0]          stage2_turn,
+  output logic                stage2_below,
   output logic signed [2:0]   stage2_last,
   output logic [TAG_BITS-1:0] stage1_count,
   output logic [TAG_BITS-1:0] stage2_count,
@@ -120,7 +121,6 @@ module rx_loop #(
   logic                 move2;
   logic signed [6:0]    last_offset;
   logic signed [6:0]    leader_offset;
-  logic                 group_falling;
   logic                 falling_up;
   logic                 falling_down;
   logic signed [6:0]    lead_last;
@@ -269,9 +269,9 @@ module rx_loop #(
     else                                          return {base, leaders, below};
   endfunction
 
-  assign {base_up, turn_up, falling_up}       = group_step(stage2_base, stage2_turn, group_falling, 1'b0);
-  assign {base_down, turn_down, falling_down} = group_step(stage2_base, stage2_turn, group_falling, 1'b1);
-  assign leader_offset                        = group_falling ? -7'(signed'({1'b0, stage2_turn}))
+  assign {base_up, turn_up, falling_up}       = group_step(stage2_base, stage2_turn, stage2_below, 1'b0);
+  assign {base_down, turn_down, falling_down} = group_step(stage2_base, stage2_turn, stage2_below, 1'b1);
+  assign leader_offset                        = stage2_below ? -7'(signed'({1'b0, stage2_turn}))
                                                               : 7'(signed'({1'b0, stage2_turn}));
   assign stage2_last            = 3'(signed'({1'b0, last_level}) - signed'({1'b0, stage2_base}));
   assign last_offset            = 7'(signed'({1'b0, last_level})) - 7'(signed'({1'b0, stage2_base}));
@@ -282,7 +282,7 @@ module rx_loop #(
       logic signed [8:0] position;
       position = 9'(signed'({3'b000, stage2_base})) + ((k % 2 == 0) ? 9'(split) : -9'(split))
                + ((k == 3) ? 9'(signed'({3'b000, last_level})) - 9'(signed'({3'b000, stage2_base}))
-                           : (2'(k) < stage2_turn) ? (group_falling ? -9'sd1 : 9'sd1) : 9'sd0);
+                           : (2'(k) < stage2_turn) ? (stage2_below ? -9'sd1 : 9'sd1) : 9'sd0);
       if (position < 9'sd0)  position = 9'sd0;
       if (position > 9'sd63) position = 9'sd63;
       segment_position[k] = position[5:0];
@@ -321,8 +321,8 @@ module rx_loop #(
                           && (!carry_last || last_up_cell == segment_coarse[7:6]);
   assign last_down_ok      = lead_last >= 7'sd0 && last_level != 6'd0 && segment_position[3] != 6'd0
                           && (!carry_last || last_down_cell == segment_coarse[7:6]);
-  assign group_up_index    = (stage2_turn == 2'd0) ? 2'd0 : group_falling ? stage2_turn - 2'd1 : stage2_turn;
-  assign group_down_index  = (stage2_turn == 2'd0) ? 2'd0 : group_falling ? stage2_turn : stage2_turn - 2'd1;
+  assign group_up_index    = (stage2_turn == 2'd0) ? 2'd0 : stage2_below ? stage2_turn - 2'd1 : stage2_turn;
+  assign group_down_index  = (stage2_turn == 2'd0) ? 2'd0 : stage2_below ? stage2_turn : stage2_turn - 2'd1;
   assign group_up_cell     = 2'((segment_position[group_up_index] + 6'd1) >> 4);
   assign group_down_cell   = 2'((segment_position[group_down_index] - 6'd1) >> 4);
   assign group_up_inside   = group_up_cell == segment_coarse[2*group_up_index +: 2]
@@ -339,7 +339,7 @@ module rx_loop #(
     if (!rst_n) begin
       stage2_base    <= '0;
       stage2_turn    <= '0;
-      group_falling  <= 1'b0;
+      stage2_below  <= 1'b0;
       last_level     <= '0;
       segment_coarse <= '0;
       segment_fine   <= '0;
@@ -358,10 +358,10 @@ module rx_loop #(
         stage2_moved <= 1'b1;
         stage2_up    <= want_up2;
         if (want_up2) begin
-          if (group_up_first) {stage2_base, stage2_turn, group_falling} <= {base_up, turn_up, falling_up};
+          if (group_up_first) {stage2_base, stage2_turn, stage2_below} <= {base_up, turn_up, falling_up};
           else                last_level <= last_level + 6'd1;
         end else begin
-          if (group_down_first) {stage2_base, stage2_turn, group_falling} <= {base_down, turn_down, falling_down};
+          if (group_down_first) {stage2_base, stage2_turn, stage2_below} <= {base_down, turn_down, falling_down};
           else                  last_level <= last_level - 6'd1;
         end
       end

@@ -71,6 +71,7 @@ module rx_regs #(
   input  logic [3:0]              dcdl_fine,
   input  logic [5:0]              stage2_base,
   input  logic [1:0]              stage2_turn,
+  input  logic                    stage2_below,
   input  logic signed [2:0]       stage2_last,
   input  logic signed [4:0]       split,
   input  logic [5:0]              vref_code,
@@ -218,7 +219,7 @@ module rx_regs #(
       CAL_FAIL:     read_value = 32'(cal_failed);
       OVERRIDE:     read_value = {27'd0, override};
       STAGE1:       read_value = {falling, 3'd0, dcdl_fine, 3'd0, dcdl_coarse, 7'd0, stage1_position};
-      STAGE2:       read_value = {9'd0, stage2_last, 2'd0, stage2_turn, 3'd0, split, 2'd0, stage2_base};
+      STAGE2:       read_value = {9'd0, stage2_last, 1'b0, stage2_below, stage2_turn, 3'd0, split, 2'd0, stage2_base};
       VREF:         read_value = {26'd0, vref_code};
       SLIP:         read_value = {12'd0, gate_len, 16'(slip)};
       TRAIN_CONFIG: read_value = {16'd0, settle, bursts, headroom};

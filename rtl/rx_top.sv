@@ -157,6 +157,7 @@ module rx_top #(
   logic [8:0]                stage1_position;
   logic [5:0]                stage2_base;
   logic [1:0]                stage2_turn;
+  logic                      stage2_below;
   logic signed [2:0]         stage2_last;
   logic [TAG_BITS-1:0]       stage1_count;
   logic [TAG_BITS-1:0]       stage2_count;
@@ -321,6 +322,7 @@ module rx_top #(
     .dcdl_fine          (dcdl_fine_code),
     .stage2_base        (stage2_base),
     .stage2_turn        (stage2_turn),
+    .stage2_below       (stage2_below),
     .stage2_last        (stage2_last),
     .split              (split),
     .vref_code          (vref_code),
@@ -491,6 +493,7 @@ module rx_top #(
     .stage1_position   (stage1_position),
     .stage2_base       (stage2_base),
     .stage2_turn       (stage2_turn),
+    .stage2_below      (stage2_below),
     .stage2_last       (stage2_last),
     .stage1_count      (stage1_count),
     .stage2_count      (stage2_count),

@@ -251,8 +251,10 @@ def codes_from_registers(registers):
     base = field_value(stage2, 0, 6)
     split = field_value(stage2, 8, 5, signed=True)
     turn = field_value(stage2, 16, 2)
+    lead = -1 if field_value(stage2, 18, 1) else 1
     last = field_value(stage2, 20, 3, signed=True)
-    segments = [base + split + (turn > 0), base - split + (turn > 1), base + split + (turn > 2), base - split + last]
+    segments = [base + split + lead * (turn > 0), base - split + lead * (turn > 1), base + split + lead * (turn > 2),
+                base - split + last]
     segments = tuple(min(max(code, 0), 63) for code in segments)
 
     return {

@@ -40,6 +40,10 @@ def test_segments_with_negative_split_full_turn_and_low_d():
     stage2 = 30 | (0b11110 << 8) | (3 << 16) | (0b111 << 20)
     found = codes_from_registers(registers(STAGE2=stage2))
     assert found["segments"] == (29, 33, 29, 31)
+    # a and b leading one step below the base
+    below = 30 | (2 << 16) | (1 << 18) | (0b111 << 20)
+    assert codes_from_registers(registers(STAGE2=below))["segments"] == (29, 29, 30, 29)
+    assert codes_from_registers(registers(STAGE2=below & ~(1 << 18)))["segments"] == (31, 31, 30, 29)
     # the split alone, in both signs
     assert codes_from_registers(registers(STAGE2=30 | (2 << 8)))["segments"] == (32, 28, 32, 28)
 
