@@ -121,8 +121,8 @@ module rx_loop #(
   logic                 move2;
   logic signed [6:0]    last_offset;
   logic signed [6:0]    leader_offset;
-  logic                 falling_up;
-  logic                 falling_down;
+  logic                 below_up;
+  logic                 below_down;
   logic signed [6:0]    lead_last;
   logic                 group_up_first;
   logic                 group_down_first;
@@ -255,11 +255,14 @@ module rx_loop #(
   // direction of the last update goes to a to c while d stays so, because
   // in a drift d must trail the group. When d led the drift, clk_e and clk_o
   // trailed it by up to two steps. Other votes go to d, or to the group
-  // where d has reached its limit. a to c move one at a time, a first
-  // upwards and c first downwards. Those of a to c below stage2_turn sit one
-  // step above the base, and the split adds to a and c and takes from b and d.
-  // A group step moves the next leader away from c, or brings c level
-  // with both leaders, or takes the last leader back after a reversal.
+  // where d has reached its limit.
+  //
+  // a to c move one at a time. The first stage2_turn of them (a, then b)
+  // lead c by one step, below c when stage2_below is set, and c sets the
+  // base. A group step moves the next leader away from c, brings c level
+  // with both leaders, or takes the last leader back after a reversal, so a
+  // leads in either direction. The split adds to a and c and takes from b
+  // and d.
   function automatic logic [8:0] group_step(input logic [5:0] base, input logic [1:0] leaders,
                                             input logic below, input logic down);
     if (leaders == 2'd0)                          return {base, 2'd1, down};
@@ -269,13 +272,12 @@ module rx_loop #(
     else                                          return {base, leaders, below};
   endfunction
 
-  assign {base_up, turn_up, falling_up}       = group_step(stage2_base, stage2_turn, stage2_below, 1'b0);
-  assign {base_down, turn_down, falling_down} = group_step(stage2_base, stage2_turn, stage2_below, 1'b1);
-  assign leader_offset                        = stage2_below ? -7'(signed'({1'b0, stage2_turn}))
-                                                              : 7'(signed'({1'b0, stage2_turn}));
-  assign stage2_last            = 3'(signed'({1'b0, last_level}) - signed'({1'b0, stage2_base}));
-  assign last_offset            = 7'(signed'({1'b0, last_level})) - 7'(signed'({1'b0, stage2_base}));
-  assign lead_last              = (last_offset <<< 1) + last_offset - leader_offset;
+  assign {base_up, turn_up, below_up}       = group_step(stage2_base, stage2_turn, stage2_below, 1'b0);
+  assign {base_down, turn_down, below_down} = group_step(stage2_base, stage2_turn, stage2_below, 1'b1);
+  assign leader_offset = stage2_below ? -7'(signed'({1'b0, stage2_turn})) : 7'(signed'({1'b0, stage2_turn}));
+  assign stage2_last   = 3'(signed'({1'b0, last_level}) - signed'({1'b0, stage2_base}));
+  assign last_offset   = 7'(signed'({1'b0, last_level})) - 7'(signed'({1'b0, stage2_base}));
+  assign lead_last     = (last_offset <<< 1) + last_offset - leader_offset;
 
   always_comb begin
     for (int k = 0; k < 4; k++) begin
@@ -358,10 +360,10 @@ module rx_loop #(
         stage2_moved <= 1'b1;
         stage2_up    <= want_up2;
         if (want_up2) begin
-          if (group_up_first) {stage2_base, stage2_turn, stage2_below} <= {base_up, turn_up, falling_up};
+          if (group_up_first) {stage2_base, stage2_turn, stage2_below} <= {base_up, turn_up, below_up};
           else                last_level <= last_level + 6'd1;
         end else begin
-          if (group_down_first) {stage2_base, stage2_turn, stage2_below} <= {base_down, turn_down, falling_down};
+          if (group_down_first) {stage2_base, stage2_turn, stage2_below} <= {base_down, turn_down, below_down};
           else                  last_level <= last_level - 6'd1;
         end
       end
@@ -395,9 +397,8 @@ module rx_loop #(
   // -------------------------------------------------------------------------
 
   // Stage 1 at the last code of its cell in the direction it last moved
-  // asks for a gap once, before it needs the carry. A controller may finish
-  // a series of seamless bursts before it honours the request, which took up
-  // to 445 ns in a stream when the request waited for the carry itself.
+  // asks for a gap once, before it needs the carry, because a controller may
+  // finish a series of up to 16 seamless bursts before it leaves the gap.
   assign cell_end1 = !carry1 && (stage1_rising ? dcdl_fine == 4'd15 : dcdl_fine == 4'd0);
 
   always_ff @(posedge clk or negedge rst_n) begin
