@@ -75,17 +75,25 @@ tracking_settled_grid      29.1        26.4         27.5 (-0.5, +0.3)
 stream_dither, p-p         7.2         7.2          7.2
 =========================  ==========  ===========  ===========================
 
-The model bench on the schematic fits (``build/signoff/loop-model-tt``,
-``-ss`` and ``-ff``) gives the tracking row in the next table, in ps. The
-stream ramp sets the row at every corner.
+The model bench on the schematic fits gives the figures in the next table,
+in ps, for the earlier logic (``build/loop/basetree/build/signoff/base-model-tt``,
+``-ss`` and ``-ff``) and the present logic (``build/signoff/loop-model-tt``,
+``-ss`` and ``-ff``). The earlier bench had no phase figures and no reverse
+ramp. The stream ramp sets the row at every corner.
 
-======  ===========  ==========  ==========  ===========  ============
-Corner  Earlier row  Even worst  Odd worst   Present row  Training us
-======  ===========  ==========  ==========  ===========  ============
-tt      44.5         33.9        36.1        36.1         58.3
-ss      46.5         39.9        38.0        39.9         59.4
-ff      34.4         30.9        32.5        32.5         69.4
-======  ===========  ==========  ==========  ===========  ============
+============================  ======  ======  ======  ======  ======  ======
+Figure                        tt was  tt      ss was  ss      ff was  ff
+============================  ======  ======  ======  ======  ======  ======
+tracking row                  44.5    36.1    46.5    39.9    34.4    32.5
+worst even over the cases             33.9            39.9            30.9
+worst odd over the cases              36.1            38.0            32.5
+tracking_ramp_bursty          37.7    32.9    35.9    32.4    29.7    25.2
+tracking_ramp_stream          44.5    36.1    46.5    39.9    34.4    32.5
+tracking_ramp_reverse                 30.9            34.1            30.9
+tracking_settled_grid         29.1    27.5    26.7    34.0    32.0    23.1
+stream_dither, p-p            7.2     7.2     31.1    18.5    5.7     5.7
+training time (us)            58.3    58.3    57.2    59.4    69.4    69.4
+============================  ======  ======  ======  ======  ======  ======
 
 6. Limits
 ---------
@@ -95,6 +103,10 @@ The mean error of both phases still moves about 6 ps late from 1.2 V and
 loops. A segment of a to c that crosses a dcdl_q coarse boundary still moves
 its tap by the boundary step (8.95 and 15.79 ps against a fine step of
 6.05 ps at tt) until the cell is mended. ``trained_worst_ps`` of full training
-moved from 16.9 to 21.5 ps at tt, because centring took a split of +3 in place
-of +2. The lock code that centring starts from is one sample of the stage 1
-dither, and the new vote timing picked the other code of the pair.
+moved from 16.9 to 21.5 ps at tt, and the settled grid at ss from 26.7 to
+34.0 ps, because centring took a split one step higher (+3 for +2 at tt, +1
+for 0 at ss). The lock code that centring starts from is one sample of the
+stage 1 dither (99 in place of 100 at ss), and the new vote timing picked the
+other code of the pair. At ss both phases of the grid sit about 6 ps later
+at every point, and the rule itself leaves d centred on a to c there. The
+stream dither at ss still misses (18.5 ps with three segment steps).
