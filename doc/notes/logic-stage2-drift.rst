@@ -22,9 +22,10 @@ The earlier rule gave each vote to d while d stayed within one step of the
 levels of a to c, and moved a to c one at a time, c first downwards, only
 when d could go no further. In a drift d therefore led, and the group, which
 sets both taps, trailed it. Because PD2 holds the sum of the four segments,
-clk_o (the locked end less d) trailed by as much as d led. A behavioural
-copy of the rule (codes only, uniform steps) put both taps 0.5 to 1 step
-late on average and up to 1.9 steps late in a fast drift. On the logic
+clk_o (the locked end less d) trailed by as much as d led. A copy of the
+rule over codes alone with uniform steps (``build/loop/tools/rules2.py``, a
+drift of 0.12 step a vote) put clk_e 0.7 and clk_o 1.05 steps late on
+average, and clk_o up to 1.94 steps late. On the logic
 bench at tt the forward ramp under a stream (1.2 V and 27 C to 1.14 V and
 105 C in 10 us) reached 44.4 ps, with a mean of both phases 10 to 13 ps late,
 and 17 to 22 ps late where a group carry held a and b for about 1 us.
