@@ -13,8 +13,9 @@ import run
 ROOT = Path(__file__).resolve().parent.parent
 
 # cases whose figures the model bench reports
-CASES = ("full_training", "tracking_settled_grid", "tracking_ramp_bursty", "tracking_ramp_stream", "stream_dither")
-TRACKING = ("tracking_grid_ps", "tracking_bursty_ps", "tracking_stream_ps")
+CASES = ("full_training", "tracking_settled_grid", "tracking_ramp_bursty", "tracking_ramp_stream",
+         "tracking_ramp_reverse", "stream_dither")
+TRACKING = ("tracking_grid_ps", "tracking_bursty_ps", "tracking_stream_ps", "tracking_reverse_ps")
 LOCK     = ("n1", "headroom_low_ps", "headroom_high_ps")
 
 
@@ -59,6 +60,18 @@ def worst_tracking(figures):
     return max(figures[name] for name in TRACKING)
 
 
+def worst_phases(figures):
+    """Worst error of the even and of the odd phase over the tracking cases."""
+    worst = []
+    for phase in ("even", "odd"):
+        names = [name.replace("_ps", f"_{phase}_ps") for name in TRACKING]
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise run.BenchError(f"no {phase} tracking figure from {', '.join(missing)}")
+        worst.append(max(figures[name] for name in names))
+    return tuple(worst)
+
+
 def lock_figures(figures):
     """N1 and the headroom on both sides of the stage 1 lock code, from full training."""
     missing = [name for name in LOCK if name not in figures]
@@ -81,6 +94,11 @@ def report(cases, figures):
     except run.BenchError as error:
         return lines, str(error)
     lines += [f"{name} = {value:.4g}" for name, value in figures.items()]
+    try:
+        even, odd = worst_phases(figures)
+        lines += [f"tracking_even_ps = {even:.4g}", f"tracking_odd_ps = {odd:.4g}"]
+    except run.BenchError as error:
+        lines.append(f"# {error}, so no tracking_even_ps or tracking_odd_ps")
     try:
         lines.append(f"tracking_error_ps = {worst_tracking(figures):.4g}")
     except run.BenchError as error:

@@ -23,9 +23,10 @@ MODEL_CASE = ROOT / "tests" / "cases" / "model_fit_tt.json"
 TRAINING = "training_time_us = 58.3\nn1 = 2\nheadroom_low_ps = 405.6\nheadroom_high_ps = 3182\n"
 FIGURES = {
     "full_training": TRAINING,
-    "tracking_settled_grid": "tracking_grid_ps = 29.1\n",
-    "tracking_ramp_bursty": "tracking_bursty_ps = 37.7\n",
-    "tracking_ramp_stream": "tracking_stream_ps = 44.5\n",
+    "tracking_settled_grid": "tracking_grid_ps = 29.1\ntracking_grid_even_ps = 29.1\ntracking_grid_odd_ps = 27.5\n",
+    "tracking_ramp_bursty": "tracking_bursty_ps = 37.7\ntracking_bursty_even_ps = 28.5\ntracking_bursty_odd_ps = 37.7\n",
+    "tracking_ramp_stream": "tracking_stream_ps = 44.5\ntracking_stream_even_ps = 44.5\ntracking_stream_odd_ps = 36.2\n",
+    "tracking_ramp_reverse": "tracking_reverse_ps = 31.0\ntracking_reverse_even_ps = 31.0\ntracking_reverse_odd_ps = 30.1\n",
 }
 
 
@@ -52,7 +53,7 @@ def printed(lines, name):
 def test_passing_cases_keep_their_figures(tmp_path):
     figures = case_figures(outcome(), files(tmp_path, FIGURES))
     assert figures["training_time_us"] == 58.3 and figures["tracking_stream_ps"] == 44.5
-    assert len(figures) == 7
+    assert len(figures) == 16
 
 
 def test_failed_case_loses_its_figures(tmp_path):
@@ -94,6 +95,8 @@ def test_every_row_figure_from_passing_cases(tmp_path):
     assert error is None
     assert printed(lines, "training_time_us") == [58.3]
     assert printed(lines, "tracking_error_ps") == [44.5]
+    assert printed(lines, "tracking_even_ps") == [44.5]
+    assert printed(lines, "tracking_odd_ps") == [37.7]
 
 
 def test_failed_training_prints_no_figure(tmp_path):
@@ -104,12 +107,14 @@ def test_failed_training_prints_no_figure(tmp_path):
     assert "# case full_training                FAIL checks failed" in lines
 
 
-@pytest.mark.parametrize("case", ["tracking_settled_grid", "tracking_ramp_bursty", "tracking_ramp_stream"])
+@pytest.mark.parametrize("case", ["tracking_settled_grid", "tracking_ramp_bursty", "tracking_ramp_stream",
+                                  "tracking_ramp_reverse"])
 def test_failed_tracking_case_prints_no_tracking_figure(tmp_path, case):
     cases = outcome(failed={case})
     lines, error = report(cases, case_figures(cases, files(tmp_path, FIGURES)))
     assert error is None
     assert printed(lines, "tracking_error_ps") == []
+    assert printed(lines, "tracking_even_ps") == [] and printed(lines, "tracking_odd_ps") == []
     assert printed(lines, "training_time_us") == [58.3]
 
 
