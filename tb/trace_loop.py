@@ -11,7 +11,7 @@ import test_logic
 from test_logic import bench_folder
 
 CASES = ("tracking_settled_grid", "tracking_ramp_bursty", "tracking_ramp_stream", "tracking_ramp_reverse", "stream_dither",
-         "centring_with_duty_error_and_skew", "full_training")
+         "centring_with_duty_error_and_skew", "centring_split_near_six", "full_training")
 
 
 class Tracer:
@@ -37,12 +37,14 @@ class Tracer:
                                   f"double {int(loop.double1.value)}\n")
             state = (int(loop.stage1_position.value), int(loop.dcdl_coarse.value), int(loop.dcdl_fine.value),
                      int(loop.stage2_base.value), int(loop.stage2_turn.value), int(loop.segment_coarse.value),
-                     int(loop.segment_fine.value), int(loop.split.value))
+                     int(loop.segment_fine.value), int(loop.split.value), int(loop.stage2_below.value),
+                     int(loop.last_level.value), int(dut.train.step.value), int(dut.train.phase.value))
             if state != last:
                 self.handle.write(f"{now:10.1f} codes position {state[0]} dcdl {state[1]}/{state[2]} "
                                   f"base {state[3]} turn {state[4]} segments "
                                   + " ".join(f"{(state[5] >> (2 * k)) & 3}/{(state[6] >> (4 * k)) & 15}"
-                                             for k in range(4)) + f" split {state[7]}\n")
+                                             for k in range(4)) + f" split {state[7]} below {state[8]} "
+                                  f"last {state[9]} step {state[10]}/{state[11]}\n")
                 last = state
 
 
