@@ -155,6 +155,8 @@ module rx_train #(
   logic signed [5:0] edge_first;
   logic signed [5:0] edge_last;
   logic signed [5:0] edge_low;
+  logic [15:0]       errors_low;
+  logic [15:0]       errors_high;
   runs_t             runs;
   logic [5:0]        vref_start;
 
@@ -168,6 +170,9 @@ module rx_train #(
   logic signed [10:0] probe_second;
   logic signed [4:0] edge_middle;
   logic signed [6:0] edge_sum;
+  logic signed [6:0] centre_sum;
+  logic              centre_up;
+  logic signed [6:0] centre_split;
   logic [8:0]        ui_candidate;
   logic [9:0]        low_room;
   logic [10:0]       high_room;
@@ -228,6 +233,15 @@ module rx_train #(
   // split bisection, floor for the lower edge and ceiling for the upper one
   assign edge_sum     = 7'(edge_first) + 7'(edge_last) + 7'(upper_edge);
   assign edge_middle  = 5'(edge_sum >>> 1);
+
+  // Centre split, the middle of the two edges. Where it falls halfway
+  // between two splits, the side whose failing neighbour read more errors is
+  // the deeper one, so the split moves away from it. Equal counts round
+  // toward 0.
+  assign centre_sum   = 7'(edge_low) + 7'(edge_first);
+  assign centre_up    = centre_sum[0] && (errors_low != errors_high ? errors_low > errors_high
+                                                                    : centre_sum < 7'sd0);
+  assign centre_split = (centre_sum >>> 1) + 7'(centre_up);
   assign next_slip     = (SLIP_BITS + 1)'(slip) + 1'b1;
 
   always_comb begin
@@ -301,6 +315,8 @@ module rx_train #(
       edge_first     <= '0;
       edge_last      <= '0;
       edge_low       <= '0;
+      errors_low     <= '0;
+      errors_high    <= '0;
       runs           <= '0;
       vref_start     <= '0;
     end else begin
@@ -648,6 +664,8 @@ module rx_train #(
               upper_edge    <= 1'b0;
               edge_first    <= SPLIT_LOW;
               edge_last     <= SPLIT_HIGH + 6'sd1;
+              errors_low    <= '0;
+              errors_high   <= '0;
               phase         <= PHASE_SPLIT;
             end
           end
@@ -668,8 +686,8 @@ module rx_train #(
               stage1_load   <= 1'b1;
               stage1_value  <= lock_code;
               split_limited <= edge_low > SPLIT_HIGH || edge_first < SPLIT_LOW;
-              split         <= (edge_low + edge_first < 6'sd0) ? 5'(-((-(edge_low + edge_first)) >>> 1))
-                                                              : 5'((edge_low + edge_first) >>> 1);
+              split         <= (centre_split > 7'(SPLIT_HIGH)) ? 5'(SPLIT_HIGH)
+                             : (centre_split < 7'(SPLIT_LOW)) ? 5'(SPLIT_LOW) : 5'(centre_split);
               step          <= STEP_VREF;
               phase         <= PHASE_ENTER;
               timer         <= '0;
@@ -698,10 +716,13 @@ module rx_train #(
             end
           end
 
-          // lowest passing split below the window, highest above it
+          // Lowest passing split below the window, highest above it. The
+          // last failing read of each edge is its neighbour outside the eye.
           PHASE_EDGE_DECIDE: begin
             if ((error_total == '0) != upper_edge) edge_last  <= 6'(split) - 6'(upper_edge);
             else                                   edge_first <= 6'(split) + 6'(!upper_edge);
+            if (error_total != '0 && upper_edge)   errors_high <= error_total;
+            if (error_total != '0 && !upper_edge)  errors_low  <= error_total;
             phase <= PHASE_SPLIT;
           end
 

@@ -30,6 +30,9 @@ class Tracer:
             now = cocotb.utils.get_sim_time("ns")
             if not int(dut.rst_n.value) or not loop.split.value.is_resolvable:
                 continue
+            if int(dut.train.step.value) == 4 and int(dut.train.phase.value) == 12:
+                self.handle.write(f"{now:10.1f} edge upper {int(dut.train.upper_edge.value)} "
+                                  f"split {loop.split.value.to_signed()} errors {int(dut.train.error_total.value)}\n")
             if int(loop.vote_valid.value):
                 self.handle.write(f"{now:10.1f} vote pd1 {int(loop.pd1_ones.value)} pd2 {int(loop.pd2_ones.value)} "
                                   f"fresh {int(loop.stage1_fresh.value)}{int(loop.stage2_fresh.value)} "
