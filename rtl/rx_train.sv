@@ -241,7 +241,7 @@ module rx_train #(
   assign centre_sum   = 7'(edge_low) + 7'(edge_first);
   assign centre_up    = centre_sum[0] && (errors_low != errors_high ? errors_low > errors_high
                                                                     : centre_sum < 7'sd0);
-  assign centre_split = (centre_sum >>> 1) + 7'(centre_up);
+  assign centre_split = (centre_sum >>> 1) + (centre_up ? 7'sd1 : 7'sd0);
   assign next_slip     = (SLIP_BITS + 1)'(slip) + 1'b1;
 
   always_comb begin
