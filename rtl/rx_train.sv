@@ -156,7 +156,8 @@ module rx_train #(
   logic signed [5:0] edge_last;
   logic signed [5:0] edge_low;
   logic [15:0]       errors_low;
-  logic [15:0]       errors_high;
+  logic              low_deeper;
+  logic              low_level;
   runs_t             runs;
   logic [5:0]        vref_start;
 
@@ -235,12 +236,11 @@ module rx_train #(
   assign edge_middle  = 5'(edge_sum >>> 1);
 
   // Centre split, the middle of the two edges. Where it falls halfway
-  // between two splits, the side whose failing neighbour read more errors is
-  // the deeper one, so the split moves away from it. Equal counts round
+  // between two splits, the edge whose failing neighbour read more errors
+  // lies the deeper, so the split moves away from it. Equal counts round
   // toward 0.
   assign centre_sum   = 7'(edge_low) + 7'(edge_first);
-  assign centre_up    = centre_sum[0] && (errors_low != errors_high ? errors_low > errors_high
-                                                                    : centre_sum < 7'sd0);
+  assign centre_up    = centre_sum[0] && (low_level ? centre_sum < 7'sd0 : low_deeper);
   assign centre_split = (centre_sum >>> 1) + (centre_up ? 7'sd1 : 7'sd0);
   assign next_slip     = (SLIP_BITS + 1)'(slip) + 1'b1;
 
@@ -316,7 +316,8 @@ module rx_train #(
       edge_last      <= '0;
       edge_low       <= '0;
       errors_low     <= '0;
-      errors_high    <= '0;
+      low_deeper     <= 1'b0;
+      low_level      <= 1'b0;
       runs           <= '0;
       vref_start     <= '0;
     end else begin
@@ -665,7 +666,6 @@ module rx_train #(
               edge_first    <= SPLIT_LOW;
               edge_last     <= SPLIT_HIGH + 6'sd1;
               errors_low    <= '0;
-              errors_high   <= '0;
               phase         <= PHASE_SPLIT;
             end
           end
@@ -677,6 +677,8 @@ module rx_train #(
               phase <= PHASE_EDGE_APPLY;
             end else if (!upper_edge) begin
               edge_low     <= edge_first;
+              low_deeper   <= errors_low != '0;
+              low_level    <= errors_low == '0;
               upper_edge   <= 1'b1;
               edge_first   <= SPLIT_LOW - 6'sd1;
               edge_last    <= SPLIT_HIGH;
@@ -721,8 +723,11 @@ module rx_train #(
           PHASE_EDGE_DECIDE: begin
             if ((error_total == '0) != upper_edge) edge_last  <= 6'(split) - 6'(upper_edge);
             else                                   edge_first <= 6'(split) + 6'(!upper_edge);
-            if (error_total != '0 && upper_edge)   errors_high <= error_total;
-            if (error_total != '0 && !upper_edge)  errors_low  <= error_total;
+            if (error_total != '0 && !upper_edge) errors_low <= error_total;
+            if (error_total != '0 && upper_edge) begin
+              low_deeper <= errors_low > error_total;
+              low_level  <= errors_low == error_total;
+            end
             phase <= PHASE_SPLIT;
           end
 
