@@ -254,8 +254,9 @@ stage 1, in half codes. The longest error-free run of the stage 1 sweep, taken
 with the split at 0, places two probe codes, one near each end of the run,
 whose sum is twice the lock point. At the lower probe the lowest split from -8
 to 8 that reads no error is found by bisection, and at the upper probe the
-highest. The split is set to the middle of the two, rounded toward 0 because a
-smaller split drifts less. A probe reads 16 words at each split, two periods
+highest. The split is set to the middle of the two. A middle halfway between
+two splits goes away from the edge whose failing neighbour read more errors,
+and equal counts round toward 0. A probe reads 16 words at each split, two periods
 of PRBS7 on each DQ, so that a rare pattern near either edge is seen alike.
 
 A passing strobe window that reaches the first or last code of the sweep sets

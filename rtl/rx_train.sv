@@ -155,9 +155,9 @@ module rx_train #(
   logic signed [5:0] edge_first;
   logic signed [5:0] edge_last;
   logic signed [5:0] edge_low;
-  logic [15:0]       errors_low;
-  logic              low_deeper;
-  logic              low_level;
+  logic [15:0]       lower_errors;
+  logic              lower_deeper;
+  logic              counts_equal;
   runs_t             runs;
   logic [5:0]        vref_start;
 
@@ -240,7 +240,7 @@ module rx_train #(
   // lies the deeper, so the split moves away from it. Equal counts round
   // toward 0.
   assign centre_sum   = 7'(edge_low) + 7'(edge_first);
-  assign centre_up    = centre_sum[0] && (low_level ? centre_sum < 7'sd0 : low_deeper);
+  assign centre_up    = centre_sum[0] && (counts_equal ? centre_sum < 7'sd0 : lower_deeper);
   assign centre_split = (centre_sum >>> 1) + (centre_up ? 7'sd1 : 7'sd0);
   assign next_slip     = (SLIP_BITS + 1)'(slip) + 1'b1;
 
@@ -315,9 +315,9 @@ module rx_train #(
       edge_first     <= '0;
       edge_last      <= '0;
       edge_low       <= '0;
-      errors_low     <= '0;
-      low_deeper     <= 1'b0;
-      low_level      <= 1'b0;
+      lower_errors   <= '0;
+      lower_deeper   <= 1'b0;
+      counts_equal   <= 1'b0;
       runs           <= '0;
       vref_start     <= '0;
     end else begin
@@ -665,7 +665,7 @@ module rx_train #(
               upper_edge    <= 1'b0;
               edge_first    <= SPLIT_LOW;
               edge_last     <= SPLIT_HIGH + 6'sd1;
-              errors_low    <= '0;
+              lower_errors  <= '0;
               phase         <= PHASE_SPLIT;
             end
           end
@@ -677,8 +677,8 @@ module rx_train #(
               phase <= PHASE_EDGE_APPLY;
             end else if (!upper_edge) begin
               edge_low     <= edge_first;
-              low_deeper   <= errors_low != '0;
-              low_level    <= errors_low == '0;
+              lower_deeper <= lower_errors != '0;
+              counts_equal <= lower_errors == '0;
               upper_edge   <= 1'b1;
               edge_first   <= SPLIT_LOW - 6'sd1;
               edge_last    <= SPLIT_HIGH;
@@ -723,10 +723,10 @@ module rx_train #(
           PHASE_EDGE_DECIDE: begin
             if ((error_total == '0) != upper_edge) edge_last  <= 6'(split) - 6'(upper_edge);
             else                                   edge_first <= 6'(split) + 6'(!upper_edge);
-            if (error_total != '0 && !upper_edge) errors_low <= error_total;
+            if (error_total != '0 && !upper_edge) lower_errors <= error_total;
             if (error_total != '0 && upper_edge) begin
-              low_deeper <= errors_low > error_total;
-              low_level  <= errors_low == error_total;
+              lower_deeper <= lower_errors > error_total;
+              counts_equal <= lower_errors == error_total;
             end
             phase <= PHASE_SPLIT;
           end

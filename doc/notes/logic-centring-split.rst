@@ -12,7 +12,9 @@ point, BURSTS words a code, for the longest error-free run. Two probe codes
 are placed near the ends of that run so that their sum is twice the lock
 point. At the lower probe the lowest split from -8 to 8 that reads no error is
 bisected, and at the upper probe the highest, 16 words a split. The split is
-set to the middle of the two edges, rounded toward 0.
+set to the middle of the two edges. A middle halfway between two splits
+follows the error counts of the edges' failing neighbours
+(``logic-centring-halfway.rst``).
 
 A sampling instant is the stage 1 delay plus the delay of the segments, so
 with the probes symmetric about the lock point the middle of the two edge
@@ -105,7 +107,8 @@ the split is 1 where the previous logic set 2 (probes ``build/p22n`` and
 the whole ramp (trace in ``build/trace-stream``), clear of the dcdl_q boundary
 between codes 16 and 15, and the case gives 29.0 ps
 instead of 44.4 ps. The update rule of stage 2 is unchanged, so this figure
-rests on that rounding and not on a tracking fix.
+rests on that rounding and not on a tracking fix. A halfway middle now
+follows the error counts at the edges (``logic-centring-halfway.rst``).
 
 The table below gives the size of ``rx_top`` in the flow's own synthesis,
 run as in ``logic-size.rst`` (``build/synth-base`` and ``build/synth-new``).
