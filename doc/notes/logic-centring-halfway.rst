@@ -74,7 +74,7 @@ errors than the upper one (split 6 at code 97, 1 error), so the middle of
 ----------
 
 The table below gives the logic bench before the change
-(``build/c2/base-all``) and after it (``build/c2/new-all3``). Errors are the
+(``build/c2/base-all``) and after it (``build/c2/final-all``). Errors are the
 means of the even and the odd phase in ps. Tracking figures are the worst
 sampling error of any DQ in ps, with the mean of each phase.
 
