@@ -264,7 +264,7 @@ def path_deck(corner, condition, slowness=1.0):
 
     The line sits at PATH_LINE and the segments at coarse 0 to 3 with no fine
     load, segment a after the line and d into PD2. PD1, the data sampler and
-    the deserialiser load the clock buffers.
+    the deserialiser load the clock buffers, the deserialiser through its own.
     """
     stream = path_stream(corner)
     stop = path_rises(stream)[-1] + 3.3e-9 * slowness
@@ -301,12 +301,13 @@ def path_deck(corner, condition, slowness=1.0):
         "xbuf_o tap_c clk_o vdd 0 clkbuf",
         "xbuf_d tap_d clk_d vdd 0 clkbuf",
         "xpd2 tap_d edge q_pd2 vdd 0 pd2",
+        "xdbuf edge tap_a tap_b tap_c tap_d clk_de clk_do vdd 0 deser_clkbuf",
         "",
         "* data sampler on a static input, and the deserialiser",
         f"vdq_in dq_in 0 {SAMPLER_DQ_V}",
         f"vvref vref 0 {SAMPLER_VREF_V}",
         f"xsamp dq_in vref clk_e clk_o 0 {zero} {zero} q_even q_odd vdd 0 dq_sampler",
-        f"xdeser q_even q_odd clk_e clk_o gate_open {evens} {odds} wclk vdd 0 deser",
+        f"xdeser q_even q_odd clk_de clk_do gate_open {evens} {odds} wclk vdd 0 deser",
         GMIN_OPTIONS,
         ".control",
         f"tran {PATH_STEP} {stop:.4e} 0 {PATH_STEP}",
@@ -387,6 +388,8 @@ def path_result(raw, vdd, sources, path="path.raw"):
         "path_segments_s": [last["tap_a"] - last["edge"], last["tap_b"] - last["tap_a"],
                             last["tap_c"] - last["tap_b"], last["tap_d"] - last["tap_c"]],
         "tap_clkbuf_s": 0.5 * ((last["clk_e"] - last["tap_a"]) + (last["clk_o"] - last["tap_c"])),
+        "clk_e_less_pd1_s": (last["clk_e"] - last["tap_a"]) - (last["clk_pd1"] - last["edge"]),
+        "clk_o_less_e_s": (last["clk_o"] - last["tap_c"]) - (last["clk_e"] - last["tap_a"]),
         "rx_gate_first_s": float(times["gated"][0] - times["pad"][0]),
     }
 
@@ -428,6 +431,9 @@ def front_deck(corner, condition, slowness=1.0):
         "xbuf2 tap2 ck2 vdd 0 clkbuf",
         "xbuf3 tap3 ck3 vdd 0 clkbuf",
         "xbuf_out seg_out ck_out vdd 0 clkbuf",
+        "* deserialiser clock buffer inputs, as on every tap of the lane",
+        *(f"xdin_{node} {node} vdd 0 deser_clkbuf_input"
+          for node in ("seg_in", "tap0", "tap1", "tap2", "tap3", "seg_out")),
         TRAN_OPTIONS,
         ".control",
         f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_STEP}",
@@ -479,6 +485,7 @@ def line_deck(corner, condition, slowness=1.0):
         f"rin in_src in {SOURCE_OHM}",
         f"xline in edge {line_rails(deck.DCDL_COARSE - 1, 0, deck.DCDL_COARSE)} vdd 0 dcdl",
         "xbuf_pd1 edge clk_pd1 vdd 0 clkbuf",
+        "xdin edge vdd 0 deser_clkbuf_input",
         "xpd2 0 edge q_pd2 vdd 0 pd2",
         TRAN_OPTIONS,
         ".control",
@@ -564,13 +571,16 @@ def fine_deck(corner, condition, slowness=1.0):
             clock_source(f"q{code}", f"qin{code}", FINE_START_S, 2 * TCK_S, 1),
             f"xline{code} lin{code} lout{code} {line} vdd 0 {cut['dcdl', 0]}",
             f"xlbuf{code} lout{code} lck{code} vdd 0 clkbuf",
+            f"xldin{code} lout{code} vdd 0 deser_clkbuf_input",
             f"xseg{code} qin{code} qout{code} {segment} vdd 0 {cut['dcdl_q', 0]}",
             f"xqload{code} qout{code} qnext{code} {line_rails(0, 0, deck.DCDL_Q_COARSE)} vdd 0 {cut['dcdl_q', 0]}",
             f"xqbuf{code} qout{code} qck{code} vdd 0 clkbuf",
+            f"xqdin{code} qout{code} vdd 0 deser_clkbuf_input",
             clock_source(f"u{code}", f"uin{code}", FINE_START_S, 2 * TCK_S, 1),
             f"xsegu{code} uin{code} uout{code} {segment} vdd 0 {cut['dcdl_q', 0]}",
             f"xuload{code} uout{code} unext{code} {line_rails(1, 0, deck.DCDL_Q_COARSE)} vdd 0 {cut['dcdl_q', 1]}",
             f"xubuf{code} uout{code} uck{code} vdd 0 clkbuf",
+            f"xudin{code} uout{code} vdd 0 deser_clkbuf_input",
         ]
     probes = " ".join(f"v(lin{code}) v(lout{code}) v(qin{code}) v(qout{code}) v(qnext{code}) v(qck{code})"
                       f" v(uout{code}) v(unext{code})" for code in FINE_CODES)
@@ -644,11 +654,14 @@ def check_deck(corner, condition, slowness=1.0):
         clock_source("ck", "ck", CHECK_START_S, 2 * TCK_S, 1),
         f"xline ck line_out {line} vdd 0 {cut['dcdl', CHECK_LINE[0]]}",
         "xbuf_line line_out line_ck vdd 0 clkbuf",
+        "xdin_line line_out vdd 0 deser_clkbuf_input",
         f"xseg_in ck seg_in {first} vdd 0 {cut['dcdl_q', 0]}",
         "xbuf_in seg_in in_ck vdd 0 clkbuf",
+        "xdin_in seg_in vdd 0 deser_clkbuf_input",
         f"xseg seg_in seg_out {segment} vdd 0 {cut['dcdl_q', CHECK_SEGMENT[0]]}",
         f"xseg_load seg_out load_out {first} vdd 0 {cut['dcdl_q', 0]}",
         "xbuf_seg seg_out seg_ck vdd 0 clkbuf",
+        "xdin_seg seg_out vdd 0 deser_clkbuf_input",
         TRAN_OPTIONS,
         ".control",
         f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_STEP}",
@@ -1126,6 +1139,8 @@ def fit_corner(corner, folder, process=""):
     placed = path["path_segments_s"]
     coarse = nominal["dcdl_q_coarse_s"]
     fit.put("rx_gate_first_s", path["rx_gate_first_s"], "path_nominal")
+    fit.put("clk_e_less_pd1_s", path["clk_e_less_pd1_s"], "path_nominal")
+    fit.put("clk_o_less_e_s", path["clk_o_less_e_s"], "path_nominal")
     fit.put("dcdl_q_first_s", placed[0] - coarse[0], "path_nominal, front_nominal")
     fit.put("dcdl_q_last_s", placed[3] - coarse[3], "path_nominal, front_nominal")
     fit.put("dcdl_q_middle_error_s", [placed[1] - coarse[1], placed[2] - coarse[2]], "path_nominal, front_nominal")

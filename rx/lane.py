@@ -123,6 +123,9 @@ def strobe_quarter(codes, segment_cells=("dcdl_q",) * 4):
         "xbuf_o tap_c clk_o   vdd_stb 0 clkbuf",
         "xbuf_d tap_d clk_d   vdd_stb 0 clkbuf",
         "xpd2   tap_d dqs_edge q_pd2 vdd_stb 0 pd2",
+        "",
+        "* deserialiser clocks of eight DQs from taps a and c, input dummies on the rest",
+        "xdbuf dqs_edge tap_a tap_b tap_c tap_d clk_de clk_do vdd_dcb 0 deser_clkbuf",
     ])
 
 
@@ -166,9 +169,10 @@ def edge_marks(stream):
 
 def supplies():
     return "\n".join([
-        "* supplies: one DQ path, the strobe path, and bench logic",
+        "* supplies: one DQ path, the strobe path and its deserialiser clocks, and bench logic",
         "vdq  vdd_dq  0 {vdd}",
         "vstb vdd_stb 0 {vdd}",
+        "vdcb vdd_dcb 0 {vdd}",
         "vlog vdd_log 0 {vdd}",
     ])
 
@@ -440,7 +444,7 @@ def deserialiser(codes, corner, folder):
     shutil.copyfile(image, folder / "rx_deser2.vvp")
     return "\n".join([
         "* deserialiser on transistors, run by the gate's open flag",
-        f"xdeser q_even q_odd clk_e clk_o gate_open {evens} {odds} wclk vdd_dq 0 deser",
+        f"xdeser q_even q_odd clk_de clk_do gate_open {evens} {odds} wclk vdd_dq 0 deser",
         "* divider starts cleared, as every burst leaves it",
         ".ic v(xdeser.xj0.qb)={vdd} v(xdeser.xj1.qb)={vdd}",
         "",
@@ -465,7 +469,7 @@ def lane_deck(corner, stream, codes, folder):
         f"v({PREAMP_OUT[0]}) v({PREAMP_OUT[1]})",
         "v(clk_e) v(clk_o) v(clk_pd1) v(dqs_edge) v(tap_d)",
         "v(q_pd1) v(q_pd2) v(q_even) v(q_odd) v(gate_open) v(wclk)",
-        "i(vdq) i(vstb)",
+        "i(vdq) i(vstb) i(vdcb)",
     ])
     lines, line_cell, segment_cells, _ = cut_lines(corner.netlist.read_text(), codes)
     return "\n".join([
@@ -562,14 +566,18 @@ def lane_figures(raw, corner, stream, codes, folder, slicer_delay_s):
     steady_stop = burst.first_bit_s + (len(burst.bits) - 8) * ui
     figures = {}
 
-    # energy of one DQ path and the strobe path
+    # Energy of one DQ path and the whole strobe path. The strobe path's clock
+    # buffers drive the slicers and deserialisers of eight DQs, and the whole
+    # of it is charged to the bits of the one DQ simulated.
     supply = corner.vdd
     window_bits = round((steady_stop - steady_start) / ui)
     dq = measure.energy_pj_per_bit(time, -raw["i(vdq)"], supply, steady_start, steady_stop, window_bits)
     strobe = measure.energy_pj_per_bit(time, -raw["i(vstb)"], supply, steady_start, steady_stop, window_bits)
+    clocks = measure.energy_pj_per_bit(time, -raw["i(vdcb)"], supply, steady_start, steady_stop, window_bits)
     figures["energy_dq_pj_per_bit"] = dq
-    figures["energy_strobe_pj_per_bit"] = strobe
-    figures["energy_pj_per_bit"] = dq + strobe
+    figures["energy_strobe_pj_per_bit"] = strobe + clocks
+    figures["energy_deser_clock_pj_per_bit"] = clocks
+    figures["energy_pj_per_bit"] = dq + strobe + clocks
 
     # reference settled before the first preamble
     figures["vref_shortfall_mv"] = vref_shortfall_mv(

@@ -271,6 +271,24 @@ def test_path_deck_times_its_last_edge():
     assert result["tap_clkbuf_s"] == pytest.approx(170e-12, abs=1.5e-12)
 
 
+def test_path_deck_buffer_skews():
+    result = fits.path_result(path_raw(), 1.2, SOURCES_S)
+    assert result["clk_e_less_pd1_s"] == pytest.approx(27e-12, abs=1e-12)
+    assert result["clk_o_less_e_s"] == pytest.approx(10e-12, abs=1e-12)
+
+
+def test_path_deck_buffer_skews_change_sign():
+    delays = dict(PATH_DELAYS_S)
+    PATH_DELAYS_S.update({"clk_pd1": ("edge", 165e-12), "clk_e": ("tap_a", 138e-12), "clk_o": ("tap_c", 128e-12)})
+    try:
+        result = fits.path_result(path_raw(), 1.2, SOURCES_S)
+    finally:
+        PATH_DELAYS_S.clear()
+        PATH_DELAYS_S.update(delays)
+    assert result["clk_e_less_pd1_s"] == pytest.approx(-27e-12, abs=1e-12)
+    assert result["clk_o_less_e_s"] == pytest.approx(-10e-12, abs=1e-12)
+
+
 def test_path_deck_with_a_missing_edge_fails():
     raw = path_raw()
     time = raw["time"]

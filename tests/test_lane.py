@@ -8,7 +8,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from rx import deck
+from rx import deck, lane
 from rx.lane import burst_errors, held_values, received_words
 from rx.prbs import prbs7
 from rx.spice import SimulationError
@@ -262,3 +262,12 @@ def test_width_error_bad_input_fails():
     for model, transistor in ((float("nan"), 571.0), (553.0, 0.0), (-1.0, 571.0), (553.0, float("inf"))):
         with pytest.raises(SimulationError):
             width_error_pct(model, transistor)
+
+
+def test_deserialiser_clock_buffers_load_every_tap_and_the_line_once():
+    text = lane.strobe_quarter(lane.Codes(segments=(0, 0, 0, 0)))
+    buffers = [line.split() for line in text.splitlines() if line.endswith(" deser_clkbuf")]
+    assert len(buffers) == 1
+    assert buffers[0][1:8] == ["dqs_edge", "tap_a", "tap_b", "tap_c", "tap_d", "clk_de", "clk_do"]
+    slicer_clocks = [line.split()[2] for line in text.splitlines() if line.endswith(" clkbuf")]
+    assert sorted(slicer_clocks) == ["clk_b", "clk_d", "clk_e", "clk_o"]
