@@ -1,4 +1,4 @@
-clkbuf and deser_clkbuf skew on the line output and the sampling taps
+clkbuf and clkbuf_deser skew on the line output and the sampling taps
 
 * =============================================================================
 * clkbuf.sp                    Sampling-clock skew under the lane's loads
@@ -36,14 +36,7 @@ cnxc     tap_c   0  4f
 * -----------------------------------------------------------------------------
 
 xbuf_pd1 edge  clk_pd1 vdd_buf 0  clkbuf
-xbuf_e   tap_a clk_e   vdd_buf 0  clkbuf
-xbuf_o   tap_c clk_o   vdd_buf 0  clkbuf
-
-* Taps b and d are left out; the block's own dummies on them match the
-* line output's.
-xdbuf    edge tap_a tap_b tap_c tap_d dclk_e dclk_o vdd_des 0  deser_clkbuf
-vtapb    tap_b 0  0
-vtapd    tap_d 0  0
+xbuf_eo  tap_a tap_c clk_e clk_o dclk_e dclk_o vdd_buf vdd_des 0  clkbuf_deser
 
 * PD1 on a static strobe, its odd slicer idle, as in the lane
 vdqs     dqs_t   0  0.35
@@ -52,8 +45,8 @@ xpd1     dqs_t dqs_c clk_pd1 0 0  0 0 0 0 0 0  0 0 0 0 0 0  q_pd1 q_pd1_odd vdd 
 
 * Data sampler on a DQ that turns between the samples of every edge, so both
 * slicers decide alternately high and low and the deserialiser shifts.
-vdq      dq      0  pulse(0.10 0.20 1.17n 50p 50p 1.2n 2.5n)
-vref     vref    0  0.15
+vdq      dq      0  pulse(0 0.34 1.17n 50p 50p 1.2n 2.5n)
+vref     vref    0  0.17
 xsamp    dq vref clk_e clk_o 0  0 0 0 0 0 0  0 0 0 0 0 0  q_even q_odd vdd 0  dq_sampler
 xdeser   q_even q_odd dclk_e dclk_o 0 de3 de2 de1 de0 do3 do2 do1 do0 wclk vdd 0  deser
 
@@ -63,7 +56,6 @@ xdeser   q_even q_odd dclk_e dclk_o 0 de3 de2 de1 de0 do3 do2 do1 do0 wclk vdd 0
 
 .control
 tran 2p 4.2n
-write clkbuf.raw v(edge) v(tap_a) v(tap_c) v(clk_pd1) v(clk_e) v(clk_o) v(dclk_e) v(dclk_o) v(xdeser.clk_os) v(q_even) v(q_odd) v(dq) v(xdeser.se0) v(xdeser.so0)
 let half = 0.5 * v(vdd)[0]
 
 * the second edge of every node, once the first has set the dynamic nodes
@@ -82,7 +74,7 @@ meas tran t_q_even  when v(q_even)=$&half  cross=1 td=$&t_clk_e
 meas tran t_q_odd   when v(q_odd)=$&half   cross=1 td=$&t_clk_o
 
 meas tran clkbuf_current avg i(vbuf) from=1.85n to=3.1n
-meas tran deser_clkbuf_current avg i(vdes) from=1.85n to=3.1n
+meas tran deser_current avg i(vdes) from=1.85n to=3.1n
 
 let clk_e_less_pd1_ps = ((t_clk_e - t_tap_a) - (t_clk_pd1 - t_edge)) * 1e12
 let clk_o_less_e_ps = ((t_clk_o - t_tap_c) - (t_clk_e - t_tap_a)) * 1e12
@@ -93,9 +85,9 @@ let deser_o_less_clk_o_ps = (t_dclk_o - t_clk_o) * 1e12
 let hold_even_ps = (t_q_even - t_dclk_e) * 1e12
 let hold_odd_ps = (t_q_odd - t_clk_os) * 1e12
 let clkbuf_ua = -clkbuf_current * 1e6
-let deser_clkbuf_ua = -deser_clkbuf_current * 1e6
+let deser_clock_ua = -deser_current * 1e6
 print clk_e_less_pd1_ps clk_o_less_e_ps tap_a_less_edge_ps clk_pd1_delay_ps
 print deser_e_less_clk_e_ps deser_o_less_clk_o_ps hold_even_ps hold_odd_ps
-print clkbuf_ua deser_clkbuf_ua
+print clkbuf_ua deser_clock_ua
 .endc
 .end

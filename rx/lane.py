@@ -117,15 +117,12 @@ def strobe_quarter(codes, segment_cells=("dcdl_q",) * 4):
         f"xseg_c tap_b    tap_c {c} vdd_stb 0 {cell_c}",
         f"xseg_d tap_c    tap_d {d} vdd_stb 0 {cell_d}",
         "",
-        "* sampling taps; b and d carry equal buffers so every segment sees one load",
-        "xbuf_e tap_a clk_e   vdd_stb 0 clkbuf",
-        "xbuf_b tap_b clk_b   vdd_stb 0 clkbuf",
-        "xbuf_o tap_c clk_o   vdd_stb 0 clkbuf",
-        "xbuf_d tap_d clk_d   vdd_stb 0 clkbuf",
-        "xpd2   tap_d dqs_edge q_pd2 vdd_stb 0 pd2",
-        "",
-        "* deserialiser clocks of eight DQs from taps a and c, input dummies on the rest",
-        "xdbuf dqs_edge tap_a tap_b tap_c tap_d clk_de clk_do vdd_dcb 0 deser_clkbuf",
+        "* sampling taps with the deserialiser clocks off a and c; b and d carry equal",
+        "* buffers so every segment sees one load",
+        "xbuf_eo tap_a tap_c clk_e clk_o clk_de clk_do vdd_stb vdd_dcb 0 clkbuf_deser",
+        "xbuf_b  tap_b clk_b   vdd_stb 0 clkbuf",
+        "xbuf_d  tap_d clk_d   vdd_stb 0 clkbuf",
+        "xpd2    tap_d dqs_edge q_pd2 vdd_stb 0 pd2",
     ])
 
 

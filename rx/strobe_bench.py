@@ -116,16 +116,15 @@ def stage_two(codes):
         f"xseg_d tap_c    tap_d {d} vdd_stb 0 dcdl_q",
         "",
         "* sampling taps, two of them dummies, and PD2",
-        "xbuf_e tap_a clk_e vdd_stb 0 clkbuf",
-        "xbuf_b tap_b clk_b vdd_stb 0 clkbuf",
-        "xbuf_o tap_c clk_o vdd_stb 0 clkbuf",
-        "xbuf_d tap_d clk_d vdd_stb 0 clkbuf",
-        "xpd2   tap_d dqs_edge q_pd2 vdd_stb 0 pd2",
+        "xbuf_eo tap_a tap_c clk_e clk_o clk_de clk_do vdd_stb vdd_stb 0 clkbuf_deser",
+        "xbuf_b  tap_b clk_b vdd_stb 0 clkbuf",
+        "xbuf_d  tap_d clk_d vdd_stb 0 clkbuf",
+        "xpd2    tap_d dqs_edge q_pd2 vdd_stb 0 pd2",
     ])
 
 
 def clock_loads():
-    """Data sampler and deserialiser on clk_e and clk_o, as in the lane."""
+    """Data sampler on clk_e and clk_o and the deserialiser on its own clocks, as in the lane."""
     zero = deck.rails([0] * deck.TRIM_BITS, "vdd_dq")
     evens = " ".join(f"d_even{bit}" for bit in (3, 2, 1, 0))
     odds = " ".join(f"d_odd{bit}" for bit in (3, 2, 1, 0))
@@ -136,7 +135,7 @@ def clock_loads():
         f"xsamp dq_in vref clk_e clk_o 0 {zero} {zero} q_even q_odd vdd_dq 0 dq_sampler",
         "",
         "* deserialiser, for its clock loads",
-        f"xdeser q_even q_odd clk_e clk_o gate_open {evens} {odds} wclk vdd_dq 0 deser",
+        f"xdeser q_even q_odd clk_de clk_do gate_open {evens} {odds} wclk vdd_dq 0 deser",
     ])
 
 

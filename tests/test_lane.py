@@ -264,10 +264,10 @@ def test_width_error_bad_input_fails():
             width_error_pct(model, transistor)
 
 
-def test_deserialiser_clock_buffers_load_every_tap_and_the_line_once():
+def test_deserialiser_clocks_come_from_taps_a_and_c_and_every_tap_has_one_buffer():
     text = lane.strobe_quarter(lane.Codes(segments=(0, 0, 0, 0)))
-    buffers = [line.split() for line in text.splitlines() if line.endswith(" deser_clkbuf")]
-    assert len(buffers) == 1
-    assert buffers[0][1:8] == ["dqs_edge", "tap_a", "tap_b", "tap_c", "tap_d", "clk_de", "clk_do"]
-    slicer_clocks = [line.split()[2] for line in text.splitlines() if line.endswith(" clkbuf")]
-    assert sorted(slicer_clocks) == ["clk_b", "clk_d", "clk_e", "clk_o"]
+    pairs = [line.split() for line in text.splitlines() if line.endswith(" clkbuf_deser")]
+    assert len(pairs) == 1
+    assert pairs[0][1:7] == ["tap_a", "tap_c", "clk_e", "clk_o", "clk_de", "clk_do"]
+    singles = [line.split()[1:3] for line in text.splitlines() if line.endswith(" clkbuf")]
+    assert sorted(singles) == [["tap_b", "clk_b"], ["tap_d", "clk_d"]]
