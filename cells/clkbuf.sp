@@ -25,8 +25,8 @@ cdmid  dmid  vss   30f
 * -----------------------------------------------------------------------------
 
 * The clock inverters of the slicers of seven more DQs sit here, so every copy
-* (the two taps, the two dummies and PD1) drives the load of eight DQs with
-* one real slicer at its output.
+* (PD1, the two dummies and the halves of clkbuf_deser on the two taps) drives
+* the load of eight DQs with one real slicer at its output.
 xmpld  spare out   vdd   vdd  sg13_lv_pmos  w=28u   l=0.13u  ng=14
 xmnld  spare out   vss   vss  sg13_lv_nmos  w=14u   l=0.13u  ng=7
 * Loading the dummies lightly keeps their Miller charge near that of a real
