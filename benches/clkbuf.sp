@@ -44,7 +44,9 @@ vdqsc    dqs_c   0  0.25
 xpd1     dqs_t dqs_c clk_pd1 0 0  0 0 0 0 0 0  0 0 0 0 0 0  q_pd1 q_pd1_odd vdd 0  dq_sampler
 
 * Data sampler on a DQ that turns between the samples of every edge, so both
-* slicers decide alternately high and low and the deserialiser shifts.
+* slicers decide alternately high and low and the deserialiser shifts. The
+* lane's full pad swing gives the slicers their shortest clock to output, the
+* least hold margin in the deserialiser.
 vdq      dq      0  pulse(0 0.34 1.17n 50p 50p 1.2n 2.5n)
 vref     vref    0  0.17
 xsamp    dq vref clk_e clk_o 0  0 0 0 0 0 0  0 0 0 0 0 0  q_even q_odd vdd 0  dq_sampler

@@ -1,0 +1,107 @@
+Sampling clocks of eight DQs' deserialisers
+===========================================
+
+1. Cause
+--------
+
+Every copy of clkbuf carries the clock inverters of seven more DQs' slicers,
+so with the one real slicer at its output it drives the slicers of eight
+DQs. The lane's deserialiser was clocked from clk_e and clk_o behind those
+buffers, and nothing stood for the deserialisers of the other seven DQs. Each
+one adds 14.7 um of gate and 6 fF of wire to clk_e (the clock inputs of seven
+flip-flops) and 5.5 um and 4 fF to clk_o (two clock ANDs and an inverter).
+With gate stand-ins for eight deserialisers on the taps, clk_e lagged PD1's
+clock by 35 ps at tt and 47 ps at ss instead of 5 to 6 ps, and clk_o lagged
+clk_e by 19 to 25 ps. Training moves clk_e and clk_o together through the
+split, so this even-to-odd skew cannot be trained out.
+
+2. Fix
+------
+
+The deserialisers now take their clocks from buffers of their own, and every
+slicer clock copy (clk_e, clk_o, clk_b, clk_d and clk_pd1) drives exactly
+eight slicers. On taps a and c the block clkbuf_deser holds clkbuf's devices
+and loads unchanged for the slicers, and a branch of three stages (5 um,
+20 um and 84 um) leaves clkbuf's mid node for the deserialiser clocks of
+eight DQs. Each branch drives the lane's deserialiser and stand-ins for seven
+more, which came within 1.1 ps (even) and 0.6 ps (odd) of eight real
+deserialisers at tt. Every clkbuf carries the branch's first stage with the
+next stage's gate as a 30 fF capacitor, so PD1's copy, the two dummies and
+the two tap copies keep one delay, and every tap keeps the 6 um input it had.
+The branch's first stage makes every slicer clock about 5 ps later, which the
+fits take up.
+
+A first version put a separate buffer with a 1.5 um input on every tap and on
+the line output. A segment drives its tap from a 1.5 um return gate, so that
+input alone slowed each segment by about 8 ps at tt (coarse 0 of the segment
+table from 168.6 ps to 177.9 ps), and the delay-line benches, which load
+their taps with a clkbuf alone, would no longer have matched the lane.
+
+The deserialiser clocks come 75 ps (ff) to 137 ps (ss) after the slicer
+clocks. The deserialiser takes each decision a whole strobe period after its
+slicer's edge, and a slicer's output changes no sooner than about 270 ps
+after that edge at ff with the lane's full pad swing, so the register still
+takes the previous decision at every edge. The hold figures of section 4 give
+the margin that is left.
+
+3. Energy
+---------
+
+The deserialiser clock branches of taps a and c, with the stand-ins, run
+from their own supply in the lane (vdd_dcb) and belong to the strobe path.
+The energy figure counts one DQ path and the whole strobe path, and the whole
+strobe path serves eight DQs, so the branches' energy for all eight DQs'
+deserialisers is charged in full to the bits of the one DQ simulated. Eight
+DQs together would spend one eighth of that share on each bit. The internal
+energy of the seven stand-in deserialisers is not counted, only the charge of
+their clock gates.
+
+4. Runs
+-------
+
+The clkbuf bench drives the line output and taps a and c as a segment's
+return gate does, and puts PD1, the data sampler at the lane's pad levels and
+a real deserialiser behind the buffers. Its figures at each corner are given
+below (schematic, commit 325a8bd, ``signoff sim crossed/crossed.toml clkbuf
+--corner CORNER``).
+
+===========================================  ======  ======  ======
+Figure                                         tt      ss      ff
+===========================================  ======  ======  ======
+clk_e less clk_pd1, buffers alone (ps)         0.09    0.10    0.06
+clk_o less clk_e, buffers alone (ps)           0.00    0.00    0.00
+tap a less line output (ps)                    0.00    0.00    0.00
+deserialiser clock after slicer, even (ps)    100.5   137.4    75.1
+deserialiser clock after slicer, odd (ps)      93.1   127.4    69.4
+hold, even register (ps)                      354.7   509.9   243.2
+hold, odd register behind its gate (ps)       201.9   295.0   134.2
+deserialiser clock supply (mA)                 1.07    0.98    1.17
+===========================================  ======  ======  ======
+
+The strobe path deck of the fits holds the lane's receiver, line, segments,
+PD1, data sampler and deserialiser with their real loads. Its buffer skews
+at 1.2 V and 27 C are given below, from the lane runs that follow
+(``model_fit.json``, path_nominal).
+
+===========================================  ======  ======
+Figure                                         tt      ss
+===========================================  ======  ======
+clk_e less clk_pd1 (ps)                       -0.50   -0.93
+clk_o less clk_e (ps)                         -1.88   -1.88
+===========================================  ======  ======
+
+The lane at 1.6 Gb/s (``signoff sim signoff/rx.toml lane --corner CORNER --at
+gbps=1.6``, schematic) gave the figures below, at tt on commit e26bfe6 and at
+ss on commit 325a8bd, which differ only in a comment.
+
+==============================================  ===========  ===========
+Figure                                              tt           ss
+==============================================  ===========  ===========
+PRBS7 errors and bits compared                   0 of 272     0 of 272
+energy, pJ/bit                                   4.29         3.62
+of which the deserialiser clocks, pJ/bit         0.81         0.70
+even and odd sampling instants, transistors      -3.1, +0.5   -17.6, -9.5
+the same from the model                          -6.5, -9.6   -6.1, -3.5
+CPU of the transistor run, s a bit               2.00         1.69
+CPU of the fits and of the logic training, s     144, 19      259, 19
+==============================================  ===========  ===========
