@@ -80,8 +80,8 @@ errors and stopped runs make ``make crossed`` fail.
 Every figure below comes from the schematic. The runs were made on
 21 December 2026 between 04:04 and 04:45 UTC, each on the tree of one commit
 exported with ``CROSSED_COMMIT``. Commit b0b2e3b served dqs_rx, dqs_gate,
-clkbuf, pd2, deser, sampler and offset, and commit 927d201 served dcdl and
-dcdl_q. No bench, cell, script or RTL file that these runs use differs
+pd2, deser, sampler and offset, and commit 927d201 served dcdl and dcdl_q.
+The clkbuf figures come from a later run, named in section 3.5. No bench, cell, script or RTL file that these runs use differs
 between the two commits, and 927d201 holds the cells as committed at 04:25.
 
 The dcdl run at ss_cold was made later, from 09:01 to 09:11 UTC on the tree
@@ -178,18 +178,27 @@ result                            pass        pass  not run  not run
 3.5 Clock buffer
 ----------------
 
-The clkbuf bench drives the buffer through 200 ohm with 60 ps edges into the
-even slicer of a dq_sampler. Its figures are given below.
+The clkbuf bench drives the line output and taps a and c as a segment's
+return gate drives its tap. PD1's clkbuf, clkbuf_deser on the two taps, PD1,
+a data sampler at the lane's pad swing and one deserialiser are placed
+behind them. The skews are those of the buffers alone, and the hold figures
+give the time from a deserialiser register's clock to the change of the
+slicer output it takes. These runs were made with ``signoff sim
+crossed/crossed.toml clkbuf --corner CORNER`` on commit 61af754, after the
+runs of section 2, and their figures are given below.
 
-=========================  =======  ==========  ======  ======
-Figure                     ss_cold  ff_hot_low  tt_wcs  tt_bcs
-=========================  =======  ==========  ======  ======
-rising delay (ps)            134.3       98.73   103.7   103.7
-falling delay (ps)           144.6       100.5   112.0   112.0
-rise time, 10 to 90% (ps)    79.60       65.43   65.77   65.77
-supply current (uA)          231.1       254.0   250.6   250.6
-result                        pass        pass    pass    pass
-=========================  =======  ==========  ======  ======
+=====================================  =======  ==========  ======  ======
+Figure                                 ss_cold  ff_hot_low  tt_wcs  tt_bcs
+=====================================  =======  ==========  ======  ======
+clk_e less clk_pd1 (ps)                   0.11        0.08    0.09    0.09
+clk_o less clk_e (ps)                     0.01        0.00    0.00    0.00
+PD1 clkbuf delay (ps)                    172.9       118.3   128.1   128.1
+deserialiser clock after clk_e (ps)      132.5        93.7   100.5   100.5
+hold, even register (ps)                 528.4       299.6   362.6   347.0
+hold, odd register (ps)                  310.3       165.6   209.6   194.7
+deserialiser clock supply (uA)             981        1091    1068    1068
+result                                    pass        pass    pass    pass
+=====================================  =======  ==========  ======  ======
 
 3.6 Stage 2 phase detector
 --------------------------
@@ -302,15 +311,16 @@ At ss_cold the largest dcdl_q step is 28.9 ps, at the coarse boundaries
 between codes 47 and 48 and between codes 31 and 32 (28.8 ps), where the fine
 loads fall short of one coarse step. No row holds this step, and stage 2 still
 has a lock point. The strobe and clock blocks are slowest at ss_cold, where
-clkbuf takes 134.3 ps, pd2 334.3 ps from clock to q, dqs_rx 212.9 ps and the
+PD1's clkbuf takes 172.9 ps, pd2 334.3 ps from clock to q, dqs_rx 212.9 ps and the
 gate 493.6 ps from arm to open.
 
 The two typical crossings differ only in benches that hold the kit's passive
 devices (dq_pad, vref_ladder, dq_sampler and the bias resistor of dqs_rx).
 The largest differences are in the sampler, with a preamplifier bandwidth of
 2.85 GHz at tt_wcs against 3.37 GHz at tt_bcs and a current of 0.43 against
-0.578 mA, and in the trim range (95.9 against 87.4 mV). clkbuf, pd2 and deser
-give the same figures at both.
+0.578 mA, and in the trim range (95.9 against 87.4 mV). pd2 and deser give
+the same figures at both, and clkbuf the same delays and skews, its hold
+figures following the sampler.
 
 5. Runs not made
 ================
