@@ -28,8 +28,9 @@ more, which came within 1.1 ps (even) and 0.6 ps (odd) of eight real
 deserialisers at tt. Every clkbuf carries the branch's first stage with the
 next stage's gate as a 30 fF capacitor, so PD1's copy, the two dummies and
 the two tap copies keep one delay, and every tap keeps the 6 um input it had.
-The branch's first stage makes every slicer clock about 5 ps later, which the
-fits take up.
+The branch's first stage makes every slicer clock later, by 5 ps in the path
+deck at tt and by 3 to 10 ps in the lane at ss (section 4), which the fits
+take up.
 
 A first version put a separate buffer with a 1.5 um input on every tap and on
 the line output. A segment drives its tap from a 1.5 um return gate, so that
@@ -38,10 +39,11 @@ table from 168.6 ps to 177.9 ps), and the delay-line benches, which load
 their taps with a clkbuf alone, would no longer have matched the lane.
 
 The deserialiser clocks come 75 ps (ff) to 137 ps (ss) after the slicer
-clocks. The deserialiser takes each decision a whole strobe period after its
-slicer's edge, and a slicer's output changes no sooner than about 270 ps
-after that edge at ff with the lane's full pad swing, so the register still
-takes the previous decision at every edge. The hold figures of section 4 give
+clocks. A register takes each decision at the clock edge after the one that
+made it, so it must not see the new decision at the delayed copy of that
+edge. A slicer's output changes no sooner than about 270 ps after its edge
+at ff with the lane's full pad swing, so the register still holds the
+previous decision when its clock arrives. The hold figures of section 4 give
 the margin that is left.
 
 3. Energy
@@ -59,11 +61,13 @@ their clock gates.
 4. Runs
 -------
 
-The clkbuf bench drives the line output and taps a and c as a segment's
-return gate does, and puts PD1, the data sampler at the lane's pad levels and
-a real deserialiser behind the buffers. Its figures at each corner are given
-below (schematic, commit 325a8bd, ``signoff sim crossed/crossed.toml clkbuf
---corner CORNER``).
+The clkbuf bench drives the line output and taps a and c alike, as a
+segment's return gate drives its tap, and puts PD1, a data sampler at the
+lane's pad swing and a real deserialiser behind the buffers. Its skews are
+therefore those of the buffers alone. Its figures at each corner are given
+below (schematic, commit 61af754, ``signoff sim crossed/crossed.toml clkbuf
+--corner CORNER``). A run takes 21 to 25 CPU s, and the bench judges no row,
+so it is a design bench run by hand and listed in crossed/crossed.toml only.
 
 ===========================================  ======  ======  ======
 Figure                                         tt      ss      ff
@@ -79,9 +83,10 @@ deserialiser clock supply (mA)                 1.07    0.98    1.17
 ===========================================  ======  ======  ======
 
 The strobe path deck of the fits holds the lane's receiver, line, segments,
-PD1, data sampler and deserialiser with their real loads. Its buffer skews
-at 1.2 V and 27 C are given below, from the lane runs that follow
-(``model_fit.json``, path_nominal).
+PD1, data sampler and deserialiser with their real loads, so the line output
+and the taps keep their own edges there. Its buffer skews at 1.2 V and 27 C
+are given below, from the lane runs that follow (``model_fit.json``, values
+clk_e_less_pd1_s and clk_o_less_e_s of path_nominal).
 
 ===========================================  ======  ======
 Figure                                         tt      ss
@@ -105,3 +110,24 @@ the same from the model                          -6.5, -9.6   -6.1, -3.5
 CPU of the transistor run, s a bit               2.00         1.69
 CPU of the fits and of the logic training, s     144, 19      259, 19
 ==============================================  ===========  ===========
+
+At tt the transistor run costs what it did before (2.0 CPU s a bit in
+README), and the lane holds 22 more devices. At ss the same lane run on the
+parent commit 5005439 (``build/base``, the tree exported by ``git archive``)
+gave 0 errors in 272 bits, 2.85 pJ/bit, sampling instants of +1.9 and +0.3 ps,
+1.27 CPU s a bit and 207 CPU s of fits, so the change adds 0.77 pJ/bit at
+ss. The CPU figures of the two runs differ by more than the change explains
+(the README gives 1.9 CPU s a bit at ss for the parent), because the machine
+was shared. The transistor run took 38,657 Newton iterations against 37,890,
+2 % more, with 1 % more devices, so the change costs about 3 % of the lane's
+transistor run, some 15 CPU s a corner. The clock buffers added 10.5 ps to PD1's clock at ss and 3.2 ps to tap
+a's path to clk_e, which puts clk_e 7.3 ps earlier against PD1 now that it no
+longer carries a deserialiser. The model's strobe path stayed within 1.2 ps
+(PD1), 3.1 ps (clk_e) and 5.5 ps (clk_o less clk_e) of the transistors. The
+training chose stage 1 code 71 in place of 73, because the model's PD1
+instant moved by 18 ps, 10 ps of it the clock buffer and 8 ps the slicer
+instant, which the fits at ss now put at 235.8 ps in place of 227.8 ps. The
+lane's own vernier at the corner read 236.8 ps in place of 239.8 ps. The
+even instant therefore moved by 19.5 ps and the odd one by 9.8 ps, and the
+model's prediction of them moved from 3.0 and 6.5 ps early to 11.5 and 6.0 ps
+late.
