@@ -14,8 +14,8 @@ xmn2   out   mid   vss   vss  sg13_lv_nmos  w=12u   l=0.13u  ng=4
 
 * The deserialiser clocks of taps a and c branch off mid through a stage of
 * this size (clkbuf_deser). Every copy carries the stage, with the next
-* stage's gate as a capacitor, so all five copies keep one delay and every
-* tap one load.
+* stage's 20 um of gate as a capacitor, so all five copies keep one delay and
+* every tap one load.
 xmpd   dmid  mid   vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2
 xmnd   dmid  mid   vss   vss  sg13_lv_nmos  w=1u    l=0.13u
 cdmid  dmid  vss   30f

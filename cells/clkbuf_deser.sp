@@ -22,8 +22,10 @@ cspare spare vss   20f
 cwmid  mid   vss   2f
 cwout  out   vss   30f
 
-* deserialiser branch, tapering by about six; its first stage is the one that
-* every clkbuf carries
+* Deserialiser branch, tapering by about four. Its first stage is the one
+* that every clkbuf carries, an eighth of mid's load. The first two stages
+* favour the edges that lead to a rising clock (a wide p, then a wide n),
+* because the registers clock on it and its lag eats their hold margin.
 xmpd   dmid  mid   vdd_deser  vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2
 xmnd   dmid  mid   vss        vss  sg13_lv_nmos  w=1u    l=0.13u
 xmpb   dn    dmid  vdd_deser  vdd  sg13_lv_pmos  w=10u   l=0.13u  ng=2

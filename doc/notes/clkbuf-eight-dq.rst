@@ -88,46 +88,63 @@ and the taps keep their own edges there. Its buffer skews at 1.2 V and 27 C
 are given below, from the lane runs that follow (``model_fit.json``, values
 clk_e_less_pd1_s and clk_o_less_e_s of path_nominal).
 
-===========================================  ======  ======
-Figure                                         tt      ss
-===========================================  ======  ======
-clk_e less clk_pd1 (ps)                       -0.50   -0.93
-clk_o less clk_e (ps)                         -1.88   -1.88
-===========================================  ======  ======
+===========================================  ======  ======  ======
+Figure                                         tt      ss      ff
+===========================================  ======  ======  ======
+clk_e less clk_pd1 (ps)                       -0.50   -0.93   -0.80
+clk_o less clk_e (ps)                         -1.88   -1.88   -1.72
+===========================================  ======  ======  ======
 
 The lane at 1.6 Gb/s (``signoff sim signoff/rx.toml lane --corner CORNER --at
 gbps=1.6``, schematic) gave the figures below, at tt on commit e26bfe6 and at
-ss on commit 325a8bd, which differ only in a comment.
+ss and ff on commits 325a8bd and 5908212, which differ from it only in
+comments and documents.
 
-==============================================  ===========  ===========
-Figure                                              tt           ss
-==============================================  ===========  ===========
-PRBS7 errors and bits compared                   0 of 272     0 of 272
-energy, pJ/bit                                   4.29         3.62
-of which the deserialiser clocks, pJ/bit         0.81         0.70
-even and odd sampling instants, transistors      -3.1, +0.5   -17.6, -9.5
-the same from the model                          -6.5, -9.6   -6.1, -3.5
-CPU of the transistor run, s a bit               2.00         1.69
-CPU of the fits and of the logic training, s     144, 19      259, 19
-==============================================  ===========  ===========
+==============================================  ===========  ===========  ===========
+Figure                                              tt           ss           ff
+==============================================  ===========  ===========  ===========
+PRBS7 errors and bits compared                   0 of 272     0 of 272     0 of 272
+energy, pJ/bit                                   4.29         3.62         5.22
+of which the deserialiser clocks, pJ/bit         0.81         0.70         0.95
+even and odd sampling instants, transistors      -3.1, +0.5   -17.6, -9.5  +8.1, +17.0
+the same from the model                          -6.5, -9.6   -6.1, -3.5   -2.5, -2.7
+CPU of the transistor run, s a bit               2.00         1.69         1.80
+CPU of the fits and of the logic training, s     144, 19      259, 19      108, 17
+==============================================  ===========  ===========  ===========
 
-At tt the transistor run costs what it did before (2.0 CPU s a bit in
-README), and the lane holds 22 more devices. At ss the same lane run on the
-parent commit 5005439 (``build/base``, the tree exported by ``git archive``)
-gave 0 errors in 272 bits, 2.85 pJ/bit, sampling instants of +1.9 and +0.3 ps,
-1.27 CPU s a bit and 207 CPU s of fits, so the change adds 0.77 pJ/bit at
-ss. The CPU figures of the two runs differ by more than the change explains
-(the README gives 1.9 CPU s a bit at ss for the parent), because the machine
-was shared. The transistor run took 38,657 Newton iterations against 37,890,
-2 % more, with 1 % more devices, so the change costs about 3 % of the lane's
-transistor run, some 15 CPU s a corner. The clock buffers added 10.5 ps to PD1's clock at ss and 3.2 ps to tap
-a's path to clk_e, which puts clk_e 7.3 ps earlier against PD1 now that it no
-longer carries a deserialiser. The model's strobe path stayed within 1.2 ps
-(PD1), 3.1 ps (clk_e) and 5.5 ps (clk_o less clk_e) of the transistors. The
-training chose stage 1 code 71 in place of 73, because the model's PD1
-instant moved by 18 ps, 10 ps of it the clock buffer and 8 ps the slicer
-instant, which the fits at ss now put at 235.8 ps in place of 227.8 ps. The
-lane's own vernier at the corner read 236.8 ps in place of 239.8 ps. The
-even instant therefore moved by 19.5 ps and the odd one by 9.8 ps, and the
-model's prediction of them moved from 3.0 and 6.5 ps early to 11.5 and 6.0 ps
-late.
+5. Against the parent commit
+----------------------------
+
+At ss the lane was also run on the parent commit 5005439 (the tree exported
+by ``git archive`` to ``build/base``). It gave 0 errors in 272 bits,
+2.85 pJ/bit, sampling instants of +1.9 and +0.3 ps, 1.27 CPU s a bit and
+207 CPU s of fits, so the change adds 0.77 pJ/bit at ss. README gives the
+parent 3.40 pJ/bit at tt and 4.19 pJ/bit at ff, so the change adds 0.89 and
+1.03 pJ/bit there.
+
+The CPU figures of the two ss runs differ by more than the change explains
+(README gives 1.9 CPU s a bit at ss for the parent), because the machine was
+shared. The transistor run took 38,657 Newton iterations against 37,890, 2 %
+more, with 22 more devices (1 %), so the change costs about 3 % of the
+lane's transistor run, some 15 CPU s a corner, and a few percent of the
+fits.
+
+The clock buffers added 10.5 ps to PD1's clock at ss and 3.2 ps to the path
+from the line output to clk_e, which puts clk_e 7.3 ps earlier against PD1
+now that it no longer carries a deserialiser. The model's strobe path stayed
+within 1.2 ps (PD1), 3.1 ps (clk_e) and 5.5 ps (clk_o less clk_e) of the
+transistors. The training chose stage 1 code 71 in place of 73, because the
+model's PD1 instant moved by 18 ps, 10 ps of it the clock buffer and 8 ps the
+slicer instant, which the fits at ss now put at 235.8 ps in place of
+227.8 ps. The lane's own vernier at the corner read 236.8 ps in place of
+239.8 ps. The even instant therefore moved by 19.5 ps and the odd one by
+9.8 ps, and the model's prediction of them moved from 3.0 and 6.5 ps early
+to 11.5 and 6.0 ps late. At ff the instants (+8.1 and +17.0 ps) are those
+that README gives for the parent (+8 and +16 ps).
+
+The trained trims moved from 5, 4 and 5 (even, odd, PD1) with the separate
+buffers, whose clkbufs were unchanged, to -1 at tt, and from 4 to -1 at ss.
+The fits take a slicer's offset as the middle of the range of offsets that
+explains every decision of the sampler vernier, and that range is about
+34 mV wide at the pad, so its middle moved by 16 to 18 mV at the pad with
+the later slicer clock while the lane stayed error-free.
