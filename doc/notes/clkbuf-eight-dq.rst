@@ -112,6 +112,11 @@ CPU of the transistor run, s a bit               2.00         1.69         1.80
 CPU of the fits and of the logic training, s     144, 19      259, 19      108, 17
 ==============================================  ===========  ===========  ===========
 
+At 2.0 Gb/s and tt (commit 7da8fb4, ``--at gbps=2.0``) the lane was
+error-free over 272 bits at 4.08 pJ/bit, 0.81 pJ/bit of it the deserialiser
+clocks, with sampling instants of -7.3 and -8.7 ps (model -2.7 and -3.4 ps)
+and 1.32 CPU s a bit.
+
 5. Against the parent commit
 ----------------------------
 
