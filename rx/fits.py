@@ -264,7 +264,7 @@ def path_deck(corner, condition, slowness=1.0):
 
     The line sits at PATH_LINE and the segments at coarse 0 to 3 with no fine
     load, segment a after the line and d into PD2. PD1, the data sampler and
-    the deserialiser load the clock buffers.
+    the deserialiser load the clock buffers, the deserialiser through its own.
     """
     stream = path_stream(corner)
     stop = path_rises(stream)[-1] + 3.3e-9 * slowness
@@ -296,9 +296,8 @@ def path_deck(corner, condition, slowness=1.0):
         f"xseg_b tap_a tap_b {segments[1]} vdd 0 {cut['dcdl_q', 1]}",
         f"xseg_c tap_b tap_c {segments[2]} vdd 0 {cut['dcdl_q', 2]}",
         f"xseg_d tap_c tap_d {segments[3]} vdd 0 {cut['dcdl_q', 3]}",
-        "xbuf_e tap_a clk_e vdd 0 clkbuf",
+        "xbuf_eo tap_a tap_c clk_e clk_o clk_de clk_do vdd vdd 0 clkbuf_deser",
         "xbuf_b tap_b clk_b vdd 0 clkbuf",
-        "xbuf_o tap_c clk_o vdd 0 clkbuf",
         "xbuf_d tap_d clk_d vdd 0 clkbuf",
         "xpd2 tap_d edge q_pd2 vdd 0 pd2",
         "",
@@ -306,7 +305,7 @@ def path_deck(corner, condition, slowness=1.0):
         f"vdq_in dq_in 0 {SAMPLER_DQ_V}",
         f"vvref vref 0 {SAMPLER_VREF_V}",
         f"xsamp dq_in vref clk_e clk_o 0 {zero} {zero} q_even q_odd vdd 0 dq_sampler",
-        f"xdeser q_even q_odd clk_e clk_o gate_open {evens} {odds} wclk vdd 0 deser",
+        f"xdeser q_even q_odd clk_de clk_do gate_open {evens} {odds} wclk vdd 0 deser",
         GMIN_OPTIONS,
         ".control",
         f"tran {PATH_STEP} {stop:.4e} 0 {PATH_STEP}",
@@ -387,6 +386,8 @@ def path_result(raw, vdd, sources, path="path.raw"):
         "path_segments_s": [last["tap_a"] - last["edge"], last["tap_b"] - last["tap_a"],
                             last["tap_c"] - last["tap_b"], last["tap_d"] - last["tap_c"]],
         "tap_clkbuf_s": 0.5 * ((last["clk_e"] - last["tap_a"]) + (last["clk_o"] - last["tap_c"])),
+        "clk_e_less_pd1_s": (last["clk_e"] - last["tap_a"]) - (last["clk_pd1"] - last["edge"]),
+        "clk_o_less_e_s": (last["clk_o"] - last["tap_c"]) - (last["clk_e"] - last["tap_a"]),
         "rx_gate_first_s": float(times["gated"][0] - times["pad"][0]),
     }
 
@@ -1126,6 +1127,8 @@ def fit_corner(corner, folder, process=""):
     placed = path["path_segments_s"]
     coarse = nominal["dcdl_q_coarse_s"]
     fit.put("rx_gate_first_s", path["rx_gate_first_s"], "path_nominal")
+    fit.put("clk_e_less_pd1_s", path["clk_e_less_pd1_s"], "path_nominal")
+    fit.put("clk_o_less_e_s", path["clk_o_less_e_s"], "path_nominal")
     fit.put("dcdl_q_first_s", placed[0] - coarse[0], "path_nominal, front_nominal")
     fit.put("dcdl_q_last_s", placed[3] - coarse[3], "path_nominal, front_nominal")
     fit.put("dcdl_q_middle_error_s", [placed[1] - coarse[1], placed[2] - coarse[2]], "path_nominal, front_nominal")

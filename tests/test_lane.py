@@ -8,7 +8,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from rx import deck
+from rx import deck, lane
 from rx.lane import burst_errors, held_values, received_words
 from rx.prbs import prbs7
 from rx.spice import SimulationError
@@ -262,3 +262,12 @@ def test_width_error_bad_input_fails():
     for model, transistor in ((float("nan"), 571.0), (553.0, 0.0), (-1.0, 571.0), (553.0, float("inf"))):
         with pytest.raises(SimulationError):
             width_error_pct(model, transistor)
+
+
+def test_deserialiser_clocks_come_from_taps_a_and_c_and_every_tap_has_one_buffer():
+    text = lane.strobe_quarter(lane.Codes(segments=(0, 0, 0, 0)))
+    pairs = [line.split() for line in text.splitlines() if line.endswith(" clkbuf_deser")]
+    assert len(pairs) == 1
+    assert pairs[0][1:7] == ["tap_a", "tap_c", "clk_e", "clk_o", "clk_de", "clk_do"]
+    singles = [line.split()[1:3] for line in text.splitlines() if line.endswith(" clkbuf")]
+    assert sorted(singles) == [["tap_b", "clk_b"], ["tap_d", "clk_d"]]
