@@ -91,23 +91,32 @@ def _simulate_table(deck, name, columns, folder):
             holder.cleanup()
 
 
-def ac_network(start_hz, stop_hz, points, sweep="lin", folder=None):
-    """Two-port of the channel in a 40 ohm system, from one ngspice .ac run."""
+def includes(board=None):
+    """The sign-off channel deck, which holds the ladder section, and the board's own deck."""
+    decks = [CHANNEL_DECK]
+    if board is not None and board.deck != CHANNEL_DECK:
+        decks.append(board.deck)
+    return "\n".join(f".include {path}" for path in decks)
+
+
+def ac_network(start_hz, stop_hz, points, sweep="lin", folder=None, board=None):
+    """Two-port of the channel (the board's, when given) in a 40 ohm system, from one ngspice .ac run."""
     if sweep not in ("lin", "dec"):
         raise ValueError("sweep must be lin or dec")
     if points < 2 or stop_hz <= start_hz or start_hz < 0:
         raise ValueError("the sweep needs a rising span and at least two points")
 
     # Both ports are driven in turn, so S22 and S12 come from the same run.
+    channel = "channel" if board is None else board.channel
     deck = f"""channel two-port in {Z0_OHM:g} ohm
-.include {CHANNEL_DECK}
+{includes(board)}
 vs1  a1  0   dc 0 ac 1
 rs1  a1  p1  {Z0_OHM:g}
-x1   p1  q1  channel
+x1   p1  q1  {channel}
 rl1  q1  0   {Z0_OHM:g}
 vs2  a2  0   dc 0 ac 1
 rs2  a2  q2  {Z0_OHM:g}
-x2   p2  q2  channel
+x2   p2  q2  {channel}
 rl2  p2  0   {Z0_OHM:g}
 .control
 ac {sweep} {points} {start_hz:.9g} {stop_hz:.9g}

@@ -86,7 +86,7 @@ def logic_pwl(windows, vdd, edge_s=100e-12):
 # Far end and channel
 # -----------------------------------------------------------------------------
 
-def far_end(stream, pins=("dq", "dqs_t", "dqs_c"), breakpoints=True):
+def far_end(stream, pins=("dq", "dqs_t", "dqs_c"), breakpoints=True, channel="channel"):
     """Bench DRAM drivers and channels up to the pad nets pad_<pin>."""
     lines = ["* bench DRAM drivers and channels"]
     for pin in pins:
@@ -95,12 +95,13 @@ def far_end(stream, pins=("dq", "dqs_t", "dqs_c"), breakpoints=True):
         else:
             lines.append(pwl_expression(f"bsrc_{pin}", f"src_{pin}", getattr(stream, pin)))
         lines.append(f"xdrv_{pin} src_{pin} far_{pin} 0 dram_driver")
-        lines.append(f"xch_{pin} far_{pin} pad_{pin} channel")
+        lines.append(f"xch_{pin} far_{pin} pad_{pin} {channel}")
     return "\n".join(lines)
 
 
-def bench_includes():
-    return "\n".join([
-        f".include {ROOT / 'channel' / 'channel.sp'}",
-        f".include {ROOT / 'channel' / 'dram_driver.sp'}",
-    ])
+def bench_includes(board=None):
+    """The sign-off channel and the DRAM driver, and the board's own channel deck."""
+    decks = [ROOT / "channel" / "channel.sp", ROOT / "channel" / "dram_driver.sp"]
+    if board is not None and board.deck not in decks:
+        decks.append(board.deck)
+    return "\n".join(f".include {path}" for path in decks)

@@ -139,7 +139,7 @@ def deck_top(title, corner, condition):
         title,
         condition_header(Path(corner.header).read_text(), condition),
         f".include {corner.netlist}",
-        deck.bench_includes(),
+        deck.bench_includes(corner.board),
         "vsup vdd 0 {vdd}",
     ])
 
@@ -225,24 +225,32 @@ CHECK_SPAN_S = 1.0e-9
 # that toggled from the preamble state at the operating point settled 10 ps
 # slower in the receiver and gate (tt). Its 10 ps step ceiling keeps the line
 # within 1 ps of a run at 5 ps, where 20 ps read 4.5 ps long.
+#
+# The deck starts from uic, as the lane does, because its operating point ran
+# through the channels and failed on some channels of their own form. Both
+# strobe legs idle low, so every channel node starts at its DC level of zero.
+# The idle lead-in lets the receiver's bias settle: a 2 ns lead-in gave every
+# figure within 0.02 ps of a 5 ns one (tt).
 PATH_STEP   = "10p"
 PATH_EDGES  = 2
-PATH_LEAD_S = 0.6e-9
+PATH_LEAD_S = 3e-9
 PATH_LINE   = (4, 15)
 
 SAMPLER_DQ_V   = 0.23
 SAMPLER_VREF_V = 0.18
 
 
-# bench DRAM drivers, channels and pads of the strobe pair
-STROBE_PADS = (
-    "xdrv_t src_t far_t 0 dram_driver",
-    "xdrv_c src_c far_c 0 dram_driver",
-    "xch_t far_t pad_t channel",
-    "xch_c far_c pad_c channel",
-    "xpad_t pad_t vdd vdd 0 dq_pad",
-    "xpad_c pad_c vdd vdd 0 dq_pad",
-)
+def strobe_pads(corner):
+    """Bench DRAM drivers, the board's channels and the pads of the strobe pair."""
+    channel = corner.board.channel
+    return (
+        "xdrv_t src_t far_t 0 dram_driver",
+        "xdrv_c src_c far_c 0 dram_driver",
+        f"xch_t far_t pad_t {channel}",
+        f"xch_c far_c pad_c {channel}",
+        "xpad_t pad_t vdd vdd 0 dq_pad",
+        "xpad_c pad_c vdd vdd 0 dq_pad",
+    )
 
 
 def strobe_sources(corner, start_s, edges):
@@ -255,7 +263,7 @@ def strobe_sources(corner, start_s, edges):
     return "\n".join([
         pwl_text("vsrc_t", "src_t", ramps(true_steps, 0, corner.vddq)),
         pwl_text("vsrc_c", "src_c", ramps(complement_steps, 0, corner.vddq, initial=1)),
-        *STROBE_PADS,
+        *strobe_pads(corner),
     ])
 
 
@@ -280,13 +288,15 @@ def path_deck(corner, condition, slowness=1.0):
         "* read burst from the bench DRAM through the channels",
         pwl_text("vsrc_t", "src_t", stream.dqs_t),
         pwl_text("vsrc_c", "src_c", stream.dqs_c),
-        *STROBE_PADS,
+        *strobe_pads(corner),
         "",
         "* receiver and gate, armed from the start, and the line",
         "xrx pad_t pad_c rx_out vdd 0 dqs_rx",
         "varm arm_src 0 {vdd}",
         "rarm arm_src arm 200",
         f"xgate rx_out arm {deck.rails(deck.binary(GATE_COUNT, 4), 'vdd')} gated gate_open vdd 0 dqs_gate",
+        "* the gate has no reset and starts closed",
+        ".ic v(gate_open)=0",
         f"xline gated edge {line_rails(*PATH_LINE, deck.DCDL_COARSE)} vdd 0 {cut['dcdl', PATH_LINE[0]]}",
         "xbuf_pd1 edge clk_pd1 vdd 0 clkbuf",
         f"xpd1 pad_t pad_c clk_pd1 0 0 {zero} {zero} q_pd1 q_pd1_odd vdd 0 dq_sampler",
@@ -309,7 +319,7 @@ def path_deck(corner, condition, slowness=1.0):
         f"xdeser q_even q_odd clk_e clk_o gate_open {evens} {odds} wclk vdd 0 deser",
         GMIN_OPTIONS,
         ".control",
-        f"tran {PATH_STEP} {stop:.4e} 0 {PATH_STEP}",
+        f"tran {PATH_STEP} {stop:.4e} 0 {PATH_STEP} uic",
         f"write path.raw {probes}",
         ".endc",
         ".end",

@@ -187,7 +187,7 @@ def header(title, corner):
         title,
         f".include {corner.header}",
         f".include {corner.netlist}",
-        deck.bench_includes(),
+        deck.bench_includes(corner.board),
     ])
 
 
@@ -326,7 +326,8 @@ def train_on_model(corner, fit_path, offsets_v, folder):
     env = {"LOGIC_MODEL_FIT": str(fit_path), "LOGIC_MODEL_GBPS": f"{corner.gbps:g}",
            "LOGIC_MODEL_VDDQ": f"{corner.vddq:g}", "LANE_VDD": f"{corner.vdd:g}", "LANE_TEMP": f"{corner.temp:g}",
            "LANE_SLICER_OFFSETS_V": ",".join(f"{value:.6e}" for value in offsets_v),
-           "LANE_TRAINING_FILE": str(output), "LANE_CHANNEL_DIR": str(folder / "channel")}
+           "LANE_TRAINING_FILE": str(output), "LANE_CHANNEL_DIR": str(folder / "channel"),
+           "LANE_BOARD": str(corner.board.path)}
     before = children_cpu_s()
     try:
         results = logic.run(folder, TRAINING_MODULE, testcase=[TRAINING_CASE], extra_env=env)
@@ -472,7 +473,7 @@ def lane_deck(corner, stream, codes, folder):
         header("read lane, pad to word", corner),
         lines,
         supplies(),
-        deck.far_end(stream, breakpoints=False),
+        deck.far_end(stream, breakpoints=False, channel=corner.board.channel),
         edge_marks(stream),
         pads(),
         reference(codes),
@@ -685,7 +686,8 @@ def main():
     corner = corner_from_environment()
     folder = corner.folder
     folder.mkdir(parents=True, exist_ok=True)
-    stream = build_stream(seed=SEED, gbps=corner.gbps, vddq=corner.vddq, gap_s=MIN_GAP_S)
+    board = corner.board
+    stream = build_stream(seed=SEED, gbps=corner.gbps, vddq=corner.vddq, gap_s=MIN_GAP_S, dq_skew_s=board.dq_skew_s)
     cpu = {}
 
     # block fits and the slicer instant at the corner
@@ -717,7 +719,8 @@ def main():
     figures["slicer_delay_ps"] = slicer_delay_s * 1e12
 
     # the model at the same codes
-    plant = Plant(fit, gbps=corner.gbps, vddq=corner.vddq, network=channel_network(str(folder / "channel")))
+    plant = Plant(fit, gbps=corner.gbps, vddq=corner.vddq, network=channel_network(str(folder / "channel"), board),
+                  dq_skew_s=board.dq_skew_s)
     figures.update(model_figures(plant, corner, codes, figures["eye_width_ps"]))
 
     simulated_bits = sum(len(burst.bits) for burst in stream.bursts)
@@ -733,8 +736,10 @@ def main():
                     "gate_count": codes.gate_count, "trim_even": codes.trim_even, "trim_odd": codes.trim_odd,
                     "trim_pd1": codes.trim_pd1})
     figures.update({f"segment_{name}_code": code for name, code in zip("abcd", codes.segments)})
-    (folder / "figures.json").write_text(json.dumps({**figures, "slicer_delay_from": slicer_how}, indent=1))
+    (folder / "figures.json").write_text(json.dumps({**figures, "slicer_delay_from": slicer_how,
+                                                     "board": board.describe()}, indent=1))
 
+    print(f"# {board.describe()}")
     print(f"# slicer_delay_ps from {slicer_how}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -38,15 +38,15 @@ TRIM_LIMIT     = (1 << (deck.TRIM_BITS - 1)) - 1
 # -----------------------------------------------------------------------------
 
 @lru_cache(maxsize=4)
-def channel_network(folder=None):
-    return channel.ac_network(0, SWEEP_STOP_HZ, SWEEP_POINTS, folder=folder)
+def channel_network(folder=None, board=None):
+    return channel.ac_network(0, SWEEP_STOP_HZ, SWEEP_POINTS, folder=folder, board=board)
 
 
-def pad_pulse(network, ui_s, vddq, termination_ohm, span_uis=24):
-    """h_pad(t) for one bit of VDDQ from driver through channel into the pad."""
+def pad_pulse(network, ui_s, vddq, termination_ohm, span_uis=24, launch_s=0.0):
+    """h_pad(t) for one bit of VDDQ from driver through channel into the pad, launched at launch_s."""
     time_s, volts = channel.pulse_response(network, width_s=ui_s, edge_s=EDGE_S, amplitude_v=vddq,
-                                           step_s=STEP_S, source_ohm=DRIVER_OHM, source_f=DRIVER_F,
-                                           load_ohm=termination_ohm, load_f=PAD_F)
+                                           start_s=launch_s, step_s=STEP_S, source_ohm=DRIVER_OHM,
+                                           source_f=DRIVER_F, load_ohm=termination_ohm, load_f=PAD_F)
     keep = int(round(span_uis * ui_s / STEP_S))
     return volts[:keep]
 
@@ -260,13 +260,15 @@ class Plant:
 
     Times are in seconds and voltages in volts. Sampling instants are given at
     the preamp output, where the eye is measured, as the signed distance from
-    the eye centre (positive when late). A vote of 1 means the PD sampled a
+    the eye centre (positive when late). Every DQ is launched dq_skew_s after
+    the strobe at the DRAM, the board's skew, and each DQ's own fault skew
+    comes on top. A vote of 1 means the PD sampled a
     high level: PD1 saw the strobe high, PD2 saw the end of segment d ahead of
     the next dqs_edge.
     """
 
     def __init__(self, fit, gbps=None, vddq=None, faults=None, duty_error_s=0.0, pd1_offset_v=0.0,
-                 network=None):
+                 network=None, dq_skew_s=0.0):
         self.fit = fit
         values = fit.values
         gbps = gbps if gbps is not None else values.get("gbps", 1.6)
@@ -301,10 +303,15 @@ class Plant:
         self.vref_low_v = values["vref_low_v"]
         self.vref_step_v = values["vref_step_v"]
 
-        # pulse responses
+        # pulse responses of the data and of the strobe
         network = network if network is not None else channel_network()
-        self.h_pad = pad_pulse(network, self.ui_s, vddq, values["termination_ohm"])
+        self.dq_skew_s = dq_skew_s
+        self.h_pad = pad_pulse(network, self.ui_s, vddq, values["termination_ohm"], launch_s=dq_skew_s)
         self.h_pre = preamp_pulse(self.h_pad, self.gain, self.pole_hz, self.aperture_s)
+        self.h_strobe_pad, self.h_strobe_pre = self.h_pad, self.h_pre
+        if dq_skew_s:
+            self.h_strobe_pad = pad_pulse(network, self.ui_s, vddq, values["termination_ohm"])
+            self.h_strobe_pre = preamp_pulse(self.h_strobe_pad, self.gain, self.pole_hz, self.aperture_s)
         self._strobe = None
         self._pad_crossing = None
 
@@ -342,7 +349,7 @@ class Plant:
         UI later plus the duty error.
         """
         if self._strobe is None:
-            self._strobe = self.periodic_strobe(self.h_pre)
+            self._strobe = self.periodic_strobe(self.h_strobe_pre)
         index = int(round(time_s / STEP_S)) % len(self._strobe)
         return float(self._strobe[index])
 
@@ -370,7 +377,7 @@ class Plant:
     def _pad_strobe_s(self):
         """Rising strobe crossing at the pad after its source edge."""
         if self._pad_crossing is None:
-            wave = self.periodic_strobe(self.h_pad)
+            wave = self.periodic_strobe(self.h_strobe_pad)
             rising = np.flatnonzero((wave[:-1] <= 0) & (wave[1:] > 0))
             if len(rising) != 1:
                 raise ValueError(f"the model strobe at the pad crosses upward {len(rising)} times a period")

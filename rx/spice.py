@@ -5,8 +5,10 @@
 import os
 import re
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
+
+from rx.board import LOCKED_FILE, Board, board_from_environment, read_board
 
 KIT_OSDI = ["psp103", "psp103_nqs", "r3_cmc", "mosvar"]
 
@@ -37,6 +39,7 @@ class Corner:
     header: Path
     netlist: Path
     folder: Path
+    board: Board = field(default_factory=lambda: read_board(LOCKED_FILE))
 
     @property
     def ui_s(self):
@@ -58,6 +61,7 @@ def corner_from_environment():
             header=Path(os.environ["SIGNOFF_HEADER"]),
             netlist=Path(os.environ["SIGNOFF_NETLIST"]),
             folder=Path(os.environ["SIGNOFF_DIR"]),
+            board=board_from_environment(),
         )
     except KeyError as missing:
         raise SimulationError(f"sign-off variable {missing} is not set") from None

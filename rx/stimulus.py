@@ -67,8 +67,12 @@ def _ramps(transitions, vddq, edge_s, stop_s):
 
 
 def build_stream(seed=0x7F, gbps=1.6, vddq=0.6, burst_bits=(16, 256), gap_s=GAP_S,
-                 lead_s=5e-9, edge_s=EDGE_S):
-    """DQ, DQS_t and DQS_c for a row of seamless bursts separated by idle gaps."""
+                 lead_s=5e-9, edge_s=EDGE_S, dq_skew_s=0.0):
+    """DQ, DQS_t and DQS_c for a row of seamless bursts separated by idle gaps.
+
+    DQ is launched dq_skew_s after its place against the strobe (late when
+    positive); the burst times stay those of the strobe.
+    """
     if gbps <= 0 or vddq <= 0:
         raise ValueError("gbps and vddq must be positive")
     ui = 1e-9 / gbps
@@ -80,6 +84,8 @@ def build_stream(seed=0x7F, gbps=1.6, vddq=0.6, burst_bits=(16, 256), gap_s=GAP_
         raise ValueError(f"the idle gap between bursts must be at least {MIN_GAP_S * 1e9:g} ns")
     if lead_s < 4 * edge_s:
         raise ValueError("the lead-in idle time is too short")
+    if not abs(dq_skew_s) < ui / 2:
+        raise ValueError("the DQ launch skew must be within half a UI")
 
     if not 1 <= seed <= 0x7F:
         raise ValueError("a PRBS7 seed must be a nonzero 7-bit state")
@@ -110,8 +116,8 @@ def build_stream(seed=0x7F, gbps=1.6, vddq=0.6, burst_bits=(16, 256), gap_s=GAP_
         comp_transitions.append((end, 0))
 
         for index, bit in enumerate(bits):
-            dq_transitions.append((first_bit + index * ui, bit))
-        dq_transitions.append((postamble, 0))
+            dq_transitions.append((first_bit + index * ui + dq_skew_s, bit))
+        dq_transitions.append((postamble + dq_skew_s, 0))
 
         # arm and deserialiser run window
         prepare = (run_fall + preamble) / 2

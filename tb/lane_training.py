@@ -43,18 +43,20 @@ def lane_under_test():
 
 @cocotb.test()
 async def train_byte_lane(dut):
+    from rx.board import read_board
     from rx.model import channel_network
 
     output = Path(setting("LANE_TRAINING_FILE"))
     vdd = float(setting("LANE_VDD"))
     temp = float(setting("LANE_TEMP"))
     conditions = Conditions(vdd=lambda time_ns: vdd, temp=lambda time_ns: temp)
-    network = channel_network(setting("LANE_CHANNEL_DIR"))
+    board = read_board(setting("LANE_BOARD"))
+    network = channel_network(setting("LANE_CHANNEL_DIR"), board)
 
-    # full training at the corner
+    # full training at the corner, on the lane's own board
     lane = lane_under_test()
     apb, plant, status, cycles = await trained_lane(dut, lane, conditions=conditions,
-                                                    plant_options={"network": network})
+                                                    plant_options={"network": network, "dq_skew_s": board.dq_skew_s})
 
     # registers, then the pins they drive
     registers = {name: await apb.read(address) for name, address in REGISTERS.items()}
@@ -68,6 +70,7 @@ async def train_byte_lane(dut):
                  "trim_pd1": pins.trim_even[PD1], "gate_count": int(dut.gate_len.value),
                  "cal_en": pins.cal_en},
         "lane": {"skew_s": list(lane.skew_s), "offset_v": [list(pair) for pair in lane.offset_v]},
+        "board": board.describe(),
     }
     output.write_text(json.dumps(result, indent=1) + "\n")
     assert status & 0xF == STATUS_DONE, f"training ended with status {status & 0xF}"
