@@ -6,7 +6,8 @@ PYTHON  ?= .venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv test pytest signoff lane model-case plots training-plot clean
+.PHONY: all venv test pytest signoff lane lane-skew lane-long lane-pad-line lane-boards model-case plots \
+        training-plot clean
 
 all: venv rtl
 
@@ -49,6 +50,22 @@ signoff: all
 # rate is pinned here to run the typical corner alone.
 lane: all
 	signoff sim signoff/rx.toml lane --corner tt --at gbps=1.6
+
+# The lane at tt on another board of channel/boards, which the lane's fits and
+# the model that trains the logic take as well.
+lane-skew: all
+	LANE_BOARD=channel/boards/skew40.toml signoff sim signoff/rx.toml lane --corner tt --at gbps=1.6 \
+	  --out build/signoff/lane-skew
+
+lane-long: all
+	LANE_BOARD=channel/boards/long.toml signoff sim signoff/rx.toml lane --corner tt --at gbps=1.6 \
+	  --out build/signoff/lane-long
+
+lane-pad-line: all
+	LANE_BOARD=channel/boards/pad_line.toml signoff sim signoff/rx.toml lane --corner tt --at gbps=1.6 \
+	  --out build/signoff/lane-pad-line
+
+lane-boards: lane-skew lane-long lane-pad-line
 
 # Model parameters at tt for the logic bench, from the model bench's fits.
 # The bench's own rows may miss, so only a missing fit file stops the target.
