@@ -22,8 +22,11 @@ other failures were seen in the same runs:
 
 - On a ladder of 40 sections the front deck, which keeps its operating point
   start, ran, but its gate never passed the strobe edge at any of its three
-  conditions. The gate has no reset, and its state at the start is the one
-  that the operating point happened to find.
+  conditions. This is its stimulus, not its start: a single strobe pulse
+  from a long preamble level raised the pad differential to only 91 mV
+  through that channel, and the receiver gave a 120 ps runt. The gate's
+  state at the start was open, and starting it closed (``.ic``) gave the
+  same result, and on the sign-off channel the same figures to 0.001 ps.
 - A 5 ps line at the pad, half the path deck's step ceiling, stopped at
   4.7 ns with "timestep too small" at the pad's ESD diode, from either
   start. The channel's form puts its lossless delay behind the ladder, with
@@ -62,10 +65,15 @@ segment d              497.480  497.535  +0.055
 The lane at tt on the sign-off board trained the same codes as before and
 gave the same figures (doc/lane_board.rst).
 
-The front deck keeps its operating point start. A front deck from ``uic``
-with the complement leg raised 2.7 ns ahead of the edge moved the receiver
-and gate by -11 ps and segment b by -2.4 ps at tt, so that change needs its
-own settling study before it can replace the present start.
+The front deck keeps its operating point start, which found its operating
+point by source stepping on every channel tried, the two other boards of
+doc/lane_board.rst included. Its complement leg sits at the preamble level
+from the start, so its channel carries a DC current and has no start at
+zero. A front deck from ``uic`` with both legs low and the complement raised
+2.7 ns ahead of the edge moved the receiver and gate by -11 ps and segment b
+by -2.4 ps at tt, because the channel's skin-effect tail settles over
+several nanoseconds, so that start would need a longer lead-in and its own
+study of the figures before it can replace the present one.
 
 3. CPU time
 -----------
