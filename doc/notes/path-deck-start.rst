@@ -71,9 +71,10 @@ doc/lane_board.rst included. Its complement leg sits at the preamble level
 from the start, so its channel carries a DC current and has no start at
 zero. A front deck from ``uic`` with both legs low and the complement raised
 2.7 ns ahead of the edge moved the receiver and gate by -11 ps and segment b
-by -2.4 ps at tt, because the channel's skin-effect tail settles over
-several nanoseconds, so that start would need a longer lead-in and its own
-study of the figures before it can replace the present one.
+by -2.4 ps at tt (scratch runs, schematic). The skin-effect tail of the
+complement's channel, which settles over several nanoseconds, explains part
+of the receiver's move at most, and the segments' move is not explained, so
+that start needs its own study before it can replace the present one.
 
 3. CPU time
 -----------
