@@ -33,9 +33,10 @@ Key             Meaning
 ``deck``        file that defines it, relative to the project's root
 ==============  ===========================================================
 
-``LANE_BOARD`` names the board file of a run. When it is not set, the run
-takes ``channel/boards/locked.toml``, the sign-off board, on which every deck
-is the same text as before boards existed. A missing, empty or garbled board
+``LANE_BOARD`` names the board file of a lane run. When it is not set, the
+run takes ``channel/boards/locked.toml``, the sign-off board, on which every
+deck is the same text as before boards existed. Only the lane bench reads
+``LANE_BOARD``, and every other bench stays on the locked board. A missing, empty or garbled board
 file stops the run with an error. The lane prints its board as a comment
 line ahead of its figures and writes it to ``figures.json``.
 

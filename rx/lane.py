@@ -6,13 +6,14 @@ import json
 import resource
 import shutil
 import sys
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass, field, replace
 from os import environ
 from time import process_time
 
 import numpy as np
 
 from rx import deck, measure
+from rx.board import board_from_environment
 from rx.fits import (NARROW_COUNT, NARROW_SPAN_S, NOMINAL_T, NOMINAL_V, WIDE_CENTRE_S, WIDE_COUNT, WIDE_SPAN_S,
                      Condition, fit_corner, load_raw, sampler_deck, sampler_result, vernier_plan)
 from rx.fits import run as run_block
@@ -683,7 +684,8 @@ def trained_codes(corner, fit, fit_path, folder):
 
 
 def main():
-    corner = corner_from_environment()
+    # Only the lane takes LANE_BOARD; the other benches stay on the locked board.
+    corner = replace(corner_from_environment(), board=board_from_environment())
     folder = corner.folder
     folder.mkdir(parents=True, exist_ok=True)
     board = corner.board

@@ -260,11 +260,10 @@ class Plant:
 
     Times are in seconds and voltages in volts. Sampling instants are given at
     the preamp output, where the eye is measured, as the signed distance from
-    the eye centre (positive when late). Every DQ is launched dq_skew_s after
-    the strobe at the DRAM, the board's skew, and each DQ's own fault skew
-    comes on top. A vote of 1 means the PD sampled a
+    the eye centre (positive when late). A vote of 1 means the PD sampled a
     high level: PD1 saw the strobe high, PD2 saw the end of segment d ahead of
-    the next dqs_edge.
+    the next dqs_edge. Every DQ is launched dq_skew_s after its place against
+    the strobe, the board's skew, and each DQ's fault skew comes on top.
     """
 
     def __init__(self, fit, gbps=None, vddq=None, faults=None, duty_error_s=0.0, pd1_offset_v=0.0,
@@ -329,7 +328,8 @@ class Plant:
     def eye(self, vref_code, offset_v=0.0):
         """Peak-distortion eye at the preamp output: (centre_s, width_s).
 
-        The centre is the time after the bit's launch at the far-end source.
+        The centre is the time after the bit's place at the far-end source,
+        which is the strobe's timing, so it holds the board's DQ skew.
         """
         width, centre = peak_distortion_eye(self.h_pre, self.samples_per_ui, self.threshold_v(vref_code, offset_v))
         return centre, width

@@ -8,7 +8,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from rx.board import LOCKED_FILE, Board, board_from_environment, read_board
+from rx.board import LOCKED_FILE, Board, read_board
 
 KIT_OSDI = ["psp103", "psp103_nqs", "r3_cmc", "mosvar"]
 
@@ -61,7 +61,6 @@ def corner_from_environment():
             header=Path(os.environ["SIGNOFF_HEADER"]),
             netlist=Path(os.environ["SIGNOFF_NETLIST"]),
             folder=Path(os.environ["SIGNOFF_DIR"]),
-            board=board_from_environment(),
         )
     except KeyError as missing:
         raise SimulationError(f"sign-off variable {missing} is not set") from None

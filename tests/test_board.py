@@ -84,16 +84,27 @@ def test_environment_names_the_board(monkeypatch):
             board.board_from_environment()
 
 
-def test_corner_carries_the_board(monkeypatch, tmp_path):
+def test_other_benches_stay_on_the_locked_board(monkeypatch, tmp_path):
     for name, value in {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27", "SIGNOFF_VDDQ": "0.6",
                         "SIGNOFF_GBPS": "1.6", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
                         "SIGNOFF_DIR": str(tmp_path)}.items():
         monkeypatch.setenv(name, value)
     monkeypatch.setenv(board.BOARD_VARIABLE, "channel/boards/long.toml")
-    assert spice.corner_from_environment().board.channel == "channel_long"
-    monkeypatch.setenv(board.BOARD_VARIABLE, "channel/boards/garbled.toml")
-    with pytest.raises(BoardError):
-        spice.corner_from_environment()
+    assert spice.corner_from_environment().board.name == "locked"
+
+
+def test_lane_stops_on_a_garbled_board(monkeypatch, tmp_path):
+    from rx import lane
+
+    for name, value in {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27", "SIGNOFF_VDDQ": "0.6",
+                        "SIGNOFF_GBPS": "1.6", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
+                        "SIGNOFF_DIR": str(tmp_path / "run")}.items():
+        monkeypatch.setenv(name, value)
+    for text in ("", LOCKED.replace("dq_skew_ps = 0", "dq_skew_ps = forty")):
+        monkeypatch.setenv(board.BOARD_VARIABLE, str(board_file(tmp_path, text)) if text else "")
+        with pytest.raises(BoardError):
+            lane.main()
+    assert not (tmp_path / "run").exists()
 
 
 # -----------------------------------------------------------------------------
