@@ -115,7 +115,11 @@ pad_line    +5.0, +6.0    -1.8, -4.7    560 ps       548 ps
 
 On the locked board the codes and figures are those of the sign-off lane
 at tt before boards existed (README): 0 of 272 errors, +5 and +6 ps from
-the transistors, -1 and -4 ps from the model, and the same codes.
+the transistors, -1 and -4 ps from the model, and the same codes. The lane
+at ss on the locked board (``build/signoff/lane-ss``, same tree) also
+matched its earlier figures: 0 of 272 errors, N1 = 3, stage 1 at 73,
+segments 9 9 8 9, tap 24, slip 5, +2 and 0 ps from the transistors and -1
+and -6 ps from the model.
 
 5. DQ launch skew
 =================
@@ -168,4 +172,6 @@ pad_line    120    32.7    21          408    1.50
 
 The path deck now starts from ``uic`` after a 3 ns lead-in
 (doc/notes/path-deck-start.rst), which costs the fits about 3 s more at tt
-and about 72 s less at ss.
+and about 72 s less at ss. In the lane at ss the fits took 142.7 s, of
+which 38.9 s for the path deck, against 269 s in the lane of the clean-clone
+CI run of 0fef209.
