@@ -36,9 +36,10 @@ Key             Meaning
 ``LANE_BOARD`` names the board file of a lane run. When it is not set, the
 run takes ``channel/boards/locked.toml``, the sign-off board, on which every
 deck is the same text as before boards existed. Only the lane bench reads
-``LANE_BOARD``, and every other bench stays on the locked board. A missing, empty or garbled board
-file stops the run with an error. The lane prints its board as a comment
-line ahead of its figures and writes it to ``figures.json``.
+``LANE_BOARD``, and every other bench stays on the locked board. A missing,
+empty or garbled board file stops the run with an error. The lane prints its
+board as a comment line ahead of its figures and writes it to
+``figures.json``.
 
 2. Boards
 =========
@@ -66,9 +67,9 @@ model (``channel/ac.txt`` in its run folder).
 =======
 
 Each run is the lane bench at tt and 1.6 Gb/s through ``signoff sim`` on the
-schematic of the cells, on the tree of commit 7117fab. The runs were made on 21 December 2026
-between 20:08 and 21:00 UTC, one after the other. The make target and
-run folder of each are given below.
+schematic of the cells, on the product code of commit 7117fab. The runs were
+made on 21 December 2026 between 20:08 and 21:00 UTC, one after the other.
+The make target and run folder of each are given below.
 
 ==========  ========================  ==================================
 Board       Target                    Run folder
@@ -116,7 +117,7 @@ pad_line    +5.0, +6.0    -1.8, -4.7    560 ps       548 ps
 On the locked board the codes and figures are those of the sign-off lane
 at tt before boards existed (README): 0 of 272 errors, +5 and +6 ps from
 the transistors, -1 and -4 ps from the model, and the same codes. The lane
-at ss on the locked board (``build/signoff/lane-ss``, same tree) also
+at ss on the locked board (``build/signoff/lane-ss``, same code) also
 matched its earlier figures: 0 of 272 errors, N1 = 3, stage 1 at 73,
 segments 9 9 8 9, tap 24, slip 5, +2 and 0 ps from the transistors and -1
 and -6 ps from the model.
@@ -128,9 +129,9 @@ With DQ launched 40 ps late the logic moved the split from +2 to +5, so
 segments a and c went up three steps and b and d down three, and both
 transistor instants came within 14 ps of the eye centre. Codes trained
 without the skew would leave them about 40 ps early, at about -35 and
--34 ps (the locked board's instants less the skew, not run). The reference tap, the trims, stage 1 and
-the slip are unchanged, because none of them depends on the data's timing
-against the strobe.
+-34 ps (the locked board's instants less the skew, not run). The reference
+tap, the trims, stage 1 and the slip are unchanged, because none of them
+depends on the data's timing against the strobe.
 
 The split moved three steps (about 19 ps) for a skew of 40 ps. Centring
 sweeps stage 1 across half a UI each side of the lock code (WINDOW register,
@@ -147,7 +148,8 @@ whole eye would put the split about six steps up.
 Every deck of the lane and its fits reached its start on both other
 channels, and both lanes were error-free. On the long channel the eye at the
 preamp output closes to 493 ps, and the model follows it within 3.3%
-(477 ps). Its strobe reaches the pads about 120 ps later, so the logic
+(477 ps). Its strobe reaches the pads about 120 ps later (group delay of
+the .ac run), so the logic
 locked stage 1 at N1 = 3 and code 145 with slip 5, where the lane deck
 frames N1 of 2 to 4. The line at the pad delays strobe and data alike, so
 the codes are those of the locked board.
@@ -157,8 +159,8 @@ the codes are those of the locked board.
 
 The CPU time of each run is given below in seconds (user and system time of
 the bench's own processes). The machine was shared with other work, so the
-same deck varied by up to 25% between runs, and the transistor lanes took the
-same number of time points (10,984) and iterations within 4%.
+same deck varied by up to 35% between runs, while the transistor lanes took
+the same number of time points (10,984) and iterations within 4%.
 
 ==========  =====  ======  ==========  =====  =====
 Board       Fits   Path    Logic       Lane   Lane,
