@@ -30,8 +30,12 @@ class Board:
     path: Path
 
     def describe(self):
-        return (f"board {self.name} ({self.path.relative_to(ROOT)}): DQ launched {self.dq_skew_s * 1e12:+g} ps "
-                f"from DQS, channel {self.channel} of {self.deck.relative_to(ROOT)}")
+        return (f"board {self.name} ({shown(self.path)}): DQ launched {self.dq_skew_s * 1e12:+g} ps "
+                f"from DQS, channel {self.channel} of {shown(self.deck)}")
+
+
+def shown(path):
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
 def defined_subcircuits(path):

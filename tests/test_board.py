@@ -47,6 +47,7 @@ def test_board_path_is_taken_from_the_project_root(tmp_path):
 def test_negative_skew_reads_with_its_sign(tmp_path):
     found = read_board(board_file(tmp_path, LOCKED.replace("dq_skew_ps = 0", "dq_skew_ps = -25.5")))
     assert found.dq_skew_s == pytest.approx(-25.5e-12)
+    assert "DQ launched -25.5 ps from DQS, channel channel of channel/channel.sp" in found.describe()
 
 
 @pytest.mark.parametrize("text", [
