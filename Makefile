@@ -65,7 +65,11 @@ lane-pad-line: all
 	LANE_BOARD=channel/boards/pad_line.toml signoff sim signoff/rx.toml lane --corner tt --at gbps=1.6 \
 	  --out build/signoff/lane-pad-line
 
-lane-boards: lane-skew lane-long lane-pad-line
+# One lane at a time, also under make -j.
+lane-boards: all
+	$(MAKE) lane-skew
+	$(MAKE) lane-long
+	$(MAKE) lane-pad-line
 
 # Model parameters at tt for the logic bench, from the model bench's fits.
 # The bench's own rows may miss, so only a missing fit file stops the target.
