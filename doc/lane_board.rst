@@ -116,11 +116,20 @@ pad_line    +5.0, +6.0    -1.8, -4.7    560 ps       548 ps
 
 On the locked board the codes and figures are those of the sign-off lane
 at tt before boards existed (README): 0 of 272 errors, +5 and +6 ps from
-the transistors, -1 and -4 ps from the model, and the same codes. The lane
-at ss on the locked board (``build/signoff/lane-ss``, same code) also
-matched its earlier figures: 0 of 272 errors, N1 = 3, stage 1 at 73,
-segments 9 9 8 9, tap 24, slip 5, +2 and 0 ps from the transistors and -1
-and -6 ps from the model.
+the transistors, -1 and -4 ps from the model, and the same codes. The
+lanes at ss and ff on the locked board (``build/signoff/lane-ss`` and
+``lane-ff``, same code, 21:05 to 21:27 UTC) also matched their earlier
+figures, as the table below gives.
+
+======  ==  ======  ==============  ===  ====  ============  ============
+Corner  N1  Stage1  Segments a-d    Tap  Slip  Transistors   Model
+======  ==  ======  ==============  ===  ====  ============  ============
+ss      3   73      9 9 8 9         24   5     +1.9, +0.3    -0.9, -5.9
+ff      2   125     42 41 41 41     23   6     +7.6, +15.9   -0.1, +0.3
+======  ==  ======  ==============  ===  ====  ============  ============
+
+Both were error-free over 272 bits, with eyes of 514 and 578 ps on
+transistors and 543 and 544 ps in the model.
 
 5. DQ launch skew
 =================
@@ -174,6 +183,6 @@ pad_line    120    32.7    21          408    1.50
 
 The path deck now starts from ``uic`` after a 3 ns lead-in
 (doc/notes/path-deck-start.rst), which costs the fits about 3 s more at tt
-and about 72 s less at ss. In the lane at ss the fits took 142.7 s, of
-which 38.9 s for the path deck, against 269 s in the lane of the clean-clone
-CI run of 0fef209.
+and about 72 s less at ss. In the lanes at ss and ff the fits took 142.7 s
+and 133.5 s, of which 38.9 s and 32.9 s for the path deck, against 269 s
+and 167 s in the lanes of the clean-clone CI run of 0fef209.
