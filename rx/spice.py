@@ -5,8 +5,10 @@
 import os
 import re
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
+
+from rx.board import LOCKED_FILE, Board, read_board
 
 KIT_OSDI = ["psp103", "psp103_nqs", "r3_cmc", "mosvar"]
 
@@ -37,6 +39,7 @@ class Corner:
     header: Path
     netlist: Path
     folder: Path
+    board: Board = field(default_factory=lambda: read_board(LOCKED_FILE))
 
     @property
     def ui_s(self):
