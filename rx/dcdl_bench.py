@@ -1,5 +1,5 @@
 # =============================================================================
-# dcdl_bench.py                Stage 1 delay line over its codes
+# dcdl_bench.py                Delay line and segment over their codes
 # =============================================================================
 
 import json
@@ -531,11 +531,20 @@ def main():
     values["cut_check_ps"] = max(abs(value) for value in cut_checks.values()) * 1e12
     values["codes"] = len(delays)
     values["codes_measured"] = len(measured)
+
+    # Stage 2 segment between its neighbours. The module takes its deck pieces
+    # from this one, so it is imported here and not at the top.
+    from rx import dcdl_segment
+    segment_values, segment_delays, segment_runs = dcdl_segment.sweep(corner, folder)
+    values.update(segment_values)
+    runs.update(segment_runs)
+
     values["iterations"] = sum(usage["iterations"] for usage in runs.values())
     values["cpu_s"] = sum(usage["cpu_s"] for usage in runs.values()) + process_time()
 
     (folder / "delays.json").write_text(json.dumps({
         "delays_ps": [round(value * 1e12, 3) for value in delays],
+        "segment_delays_ps": [round(value * 1e12, 3) for value in segment_delays],
         "measured_ps": {f"{coarse},{fine}": round(value * 1e12, 3) for (coarse, fine), value in measured.items()},
         "checks_ps": {f"{coarse},{fine}": round(value * 1e12, 3) for (coarse, fine), value in checks.items()},
         "cut_checks_ps": {f"{coarse},{fine}": round(value * 1e12, 3) for (coarse, fine), value in cut_checks.items()},

@@ -1,0 +1,310 @@
+# =============================================================================
+# dcdl_segment.py              Stage 2 segment over its 64 codes
+# =============================================================================
+
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from rx import deck
+from rx.dcdl_bench import CODE_EDGE_S, PIVOT_OPTION, STROBE_EDGE_S, TOLERANCE_OPTION, edge_delays, run_line
+from rx.dcdl_boundary import LIMITS, corner_for
+from rx.lines import cut_line
+from rx.spice import SimulationError
+
+COARSE = deck.DCDL_Q_COARSE
+FINE = deck.FINE_LOADS + 1
+CODES = COARSE * FINE
+
+FIRST_EDGE_S = 0.3e-9
+TRAN_STEP = "10p"
+
+# A deck holds one coarse code and steps the fine code up by one load a
+# period. The first edge is a spare, because the first edge after the start
+# runs slower than the rest, and the last code is held for one more edge to
+# show that a code has settled by the edge that measures it.
+SPARE_FIRST = 1
+SETTLE_TOLERANCE_S = 0.3e-12
+
+# Coarse 0 loads the turn node of cell 0, which falls one gate after the tap
+# before it rises and stays low for half a period. The source edge that ends
+# the pulse falls in that window at every corner, so the load switches then.
+# Coarse 1 to 3 load the return node of cell 1, which falls just before the
+# tap; a load switches a quarter period after the estimated tap edge.
+TURN_CHANGE_S = 0.5
+
+# each deck's fine range must pass this part of a coarse step
+LEAST_FINE_PART = 0.25
+
+# run past the last falling source edge
+TAIL_SCALE = 1.2
+TAIL_MARGIN_S = 100e-12
+FIRST_TAIL_S = 1.2e-9
+
+
+# -----------------------------------------------------------------------------
+# Codes and sources
+# -----------------------------------------------------------------------------
+
+def deck_fines():
+    """Fine code of each pulse of a deck, spare and repeat included."""
+    return [0] * SPARE_FIRST + list(range(FINE)) + [FINE - 1]
+
+
+def edge_times(count, period_s):
+    rises = FIRST_EDGE_S + period_s * np.arange(count)
+    return rises, rises + period_s / 2
+
+
+def strobe_points(count, period_s, vdd):
+    rises, falls = edge_times(count, period_s)
+    half = STROBE_EDGE_S / 2
+    points = [(0.0, 0.0)]
+    for rise, fall in zip(rises, falls):
+        points += [(rise - half, 0.0), (rise + half, vdd), (fall - half, vdd), (fall + half, 0.0)]
+    return points
+
+
+def change_times(coarse, fines, period_s, arrivals_s=None):
+    """Time of each fine change after the pulse that measured the old code.
+
+    arrivals_s[fine] estimates the tap edge of the segment under test after
+    its source edge; coarse 0 needs none.
+    """
+    rises, _ = edge_times(len(fines), period_s)
+    changes = []
+    for index, (fine, following) in enumerate(zip(fines, fines[1:])):
+        if following == fine:
+            continue
+        if coarse == 0:
+            at = rises[index] + TURN_CHANGE_S * period_s
+        else:
+            if arrivals_s is None:
+                raise ValueError(f"coarse {coarse} needs tap arrival estimates")
+            at = rises[index] + arrivals_s[fine] + period_s / 4
+        changes.append((at, following))
+    return changes
+
+
+def fine_sources(fines, changes, vdd):
+    """PWL sources of fine14..fine0 for one deck."""
+    lines = []
+    for bit in reversed(range(FINE - 1)):
+        level = bit < fines[0]
+        points = [(0.0, vdd if level else 0.0)]
+        for at, fine in changes:
+            new = bit < fine
+            if new != level:
+                points += [(at, vdd if level else 0.0), (at + CODE_EDGE_S, vdd if new else 0.0)]
+                level = new
+        lines.append(deck.pwl_source(f"vfine{bit}", f"fine{bit}", points))
+    return "\n".join(lines)
+
+
+def next_arrivals(arrivals_s):
+    """Tap arrivals one coarse code up, from those of the coarse code below.
+
+    The segment under test and the one driving it both move by one coarse
+    step, about the fine range plus one fine step.
+    """
+    arrivals_s = np.asarray(arrivals_s, dtype=float)
+    step = arrivals_s[-1] - arrivals_s[0] + (arrivals_s[-1] - arrivals_s[-2])
+    return arrivals_s + 2 * step
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+
+def segment_deck(corner, coarse, fines, changes, stop_s):
+    """Segment b between segments a and c, each tap with its clock buffer.
+
+    Segments a and c sit at the same coarse code with no fine load, as the
+    strobe path holds its segments within one code of each other. Each copy
+    is cut after the cell beyond its turn.
+    """
+    netlist = corner.netlist.read_text()
+    cut, name, _ = cut_line(netlist, "dcdl_q", COARSE, min(COARSE, coarse + 2))
+    neighbour = deck.line_code(coarse * FINE, COARSE, "vdd")
+    selects = deck.rails(deck.one_hot(coarse, COARSE), "vdd")
+    fine_nodes = " ".join(f"fine{bit}" for bit in reversed(range(FINE - 1)))
+    strobe = strobe_points(len(fines), corner.tck_s, corner.vdd)
+    return "\n".join([
+        f"dcdl_q segment at coarse {coarse} over its fine codes",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        "vdd vdd 0 {vdd}",
+        cut,
+        "",
+        PIVOT_OPTION,
+        TOLERANCE_OPTION,
+        "",
+        "* strobe through a clock buffer",
+        deck.pwl_source("vstb", "stb", strobe),
+        "xdrive stb in vdd 0 clkbuf",
+        "",
+        "* segments a, b and c of the strobe path, b under test",
+        f"xseg_a in tap_a {neighbour} vdd 0 {name}",
+        f"xseg_b tap_a tap_b {selects} {fine_nodes} vdd 0 {name}",
+        f"xseg_c tap_b tap_c {neighbour} vdd 0 {name}",
+        "xbuf_a tap_a clk_a vdd 0 clkbuf",
+        "xbuf_b tap_b clk_b vdd 0 clkbuf",
+        fine_sources(fines, changes, corner.vdd),
+        "",
+        ".control",
+        f"tran {TRAN_STEP} {stop_s:.5e}",
+        "rusage traniter tranpoints accept rejected",
+        "write line.raw v(stb) v(tap_a) v(tap_b)",
+        ".endc",
+        ".end",
+    ])
+
+
+def run_coarse(corner, folder, coarse, arrivals_s=None):
+    """Delays and tap arrivals of every fine code at one coarse code, settle check and usage."""
+    period_s = corner.tck_s
+    fines = deck_fines()
+    changes = change_times(coarse, fines, period_s, arrivals_s)
+    _, falls = edge_times(len(fines), period_s)
+    if arrivals_s is None:
+        stop_s = falls[-1] + FIRST_TAIL_S
+    else:
+        stop_s = falls[-1] + TAIL_SCALE * arrivals_s[-1] + TAIL_MARGIN_S
+    raw, usage = run_line(segment_deck(corner, coarse, fines, changes, stop_s), folder, f"segment{coarse}")
+    delays, arrivals, settle = read_deck(raw, fines, corner.vdd)
+    return delays, arrivals, settle, usage
+
+
+def read_deck(raw, fines, vdd):
+    """Delay of segment b and tap arrival after the source for each fine code, and the settle check.
+
+    Every pulse must come through both taps. The spare pulse is dropped, and
+    the repeat of the last code gives the settle check.
+    """
+    missing = [name for name in ("time", "v(stb)", "v(tap_a)", "v(tap_b)") if name not in raw]
+    if missing:
+        raise SimulationError(f"the segment run wrote no {', '.join(missing)}")
+    if list(fines[SPARE_FIRST:-1]) != list(range(FINE)) or fines[-1] != fines[-2]:
+        raise ValueError("a deck must measure fine codes 0 to 15 in order and repeat the last")
+    count = len(fines)
+    delays = edge_delays(raw["time"], raw["v(tap_a)"], raw["v(tap_b)"], vdd, count)
+    arrivals = edge_delays(raw["time"], raw["v(stb)"], raw["v(tap_b)"], vdd, count)
+    settle = float(delays[-1] - delays[-2])
+    return delays[SPARE_FIRST:-1], arrivals[SPARE_FIRST:-1], settle
+
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+
+def segment_figures(delays):
+    """Figures of the 64 delays of a segment in seconds, in ps.
+
+    Fails when a code was not run, a delay is not finite, or the code does
+    not move the delay.
+    """
+    delays = np.asarray(delays, dtype=float)
+    if delays.shape != (CODES,) or not np.all(np.isfinite(delays)):
+        raise ValueError(f"expected {CODES} finite segment delays, got {delays.size}")
+    rise = delays[-1] - delays[0]
+    if not rise > 0:
+        raise SimulationError(f"segment delay moved {rise * 1e12:.2f} ps from the first code to the last")
+    table = delays.reshape(COARSE, FINE)
+    fine_range = table[:, -1] - table[:, 0]
+    coarse_step = np.diff(table[:, 0])
+    least = LEAST_FINE_PART * np.append(coarse_step, coarse_step.mean())
+    if not np.all(fine_range > least):
+        raise SimulationError("the segment's fine code moves the delay by less than a quarter of a coarse step")
+    steps = np.diff(delays)
+    boundaries = table[1:, 0] - table[:-1, -1]
+    values = {
+        "segment_max_step_ps": steps.max(),
+        "segment_least_step_ps": steps.min(),
+        "segment_range_ps": rise,
+        "segment_max_boundary_step_ps": boundaries.max(),
+        "segment_least_boundary_step_ps": boundaries.min(),
+        "segment_delay_min_ps": delays[0],
+        "segment_delay_max_ps": delays[-1],
+    }
+    result = {name: value * 1e12 for name, value in values.items()}
+    result["segment_fine_part_least"] = (fine_range[:-1] / coarse_step).min()
+    result["segment_fine_part_max"] = (fine_range[:-1] / coarse_step).max()
+    return result
+
+
+def sweep(corner, folder):
+    """All 64 codes of segment b, one deck a coarse code; figures, delays and runs."""
+    delays, settles, runs = [], [], {}
+    arrivals = None
+    for coarse in range(COARSE):
+        measured, arrival, settle, runs[f"segment{coarse}"] = run_coarse(corner, folder, coarse, arrivals)
+        delays.extend(measured)
+        settles.append(settle)
+        arrivals = next_arrivals(arrival)
+    worst = max(abs(value) for value in settles)
+    if worst > SETTLE_TOLERANCE_S:
+        raise SimulationError(f"the last fine code of a segment deck moved {worst * 1e12:.2f} ps on its repeat")
+    values = segment_figures(delays)
+    values["segment_settle_check_ps"] = worst * 1e12
+    values["segment_codes"] = len(delays)
+    values["segment_cpu_s"] = sum(usage["cpu_s"] for usage in runs.values())
+    return values, np.array(delays), runs
+
+
+# -----------------------------------------------------------------------------
+# One corner against the rows
+# -----------------------------------------------------------------------------
+
+STEP_ROW = "segment_fine_step"
+MONOTONIC_ROW = "segment_monotonic"
+
+
+def read_rows(path=LIMITS):
+    """Corners, the step row's max and the monotonic row's min from the locked limits."""
+    data = tomllib.loads(Path(path).read_text())
+    corners = {entry["name"]: entry for entry in data.get("corner", [])}
+    rows = {entry.get("name"): entry for entry in data.get("spec", [])}
+    if "max" not in rows.get(STEP_ROW, {}) or "min" not in rows.get(MONOTONIC_ROW, {}):
+        raise ValueError(f"{path} has no {STEP_ROW} max or {MONOTONIC_ROW} min")
+    return corners, float(rows[STEP_ROW]["max"]), float(rows[MONOTONIC_ROW]["min"])
+
+
+def judge(values, corner_name, step_max, least_min):
+    """Lines naming each row the figures miss; none when both are met."""
+    misses = []
+    step, least = values["segment_max_step_ps"], values["segment_least_step_ps"]
+    if not step <= step_max:
+        misses.append(f"dcdl_q: largest step {step:.2f} ps at {corner_name}, over {step_max:g} ps of {STEP_ROW}")
+    if not least >= least_min:
+        misses.append(f"dcdl_q: least step {least:.2f} ps at {corner_name}, under {least_min:g} ps of {MONOTONIC_ROW}")
+    return misses
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Stage 2 segment steps at one corner")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--out", required=True, type=Path)
+    args = parser.parse_args(argv)
+
+    corners, step_max, least_min = read_rows()
+    if args.corner not in corners:
+        raise ValueError(f"no corner {args.corner} in {LIMITS}")
+    corner = corner_for(corners[args.corner], args.out.resolve())
+    values, _, _ = sweep(corner, corner.folder)
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    misses = judge(values, args.corner, step_max, least_min)
+    for line in misses:
+        print(line)
+    return 1 if misses else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, ValueError, OSError, KeyError) as failure:
+        print(f"dcdl_q segment: {failure}", file=sys.stderr)
+        sys.exit(2)
