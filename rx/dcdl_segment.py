@@ -5,6 +5,7 @@
 import argparse
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -22,19 +23,28 @@ CODES = COARSE * FINE
 FIRST_EDGE_S = 0.3e-9
 TRAN_STEP = "10p"
 
-# A deck holds one coarse code and steps the fine code up by one load a
-# period. The first edge is a spare, because the first edge after the start
-# runs slower than the rest, and the last code is held for one more edge to
-# show that a code has settled by the edge that measures it.
+# segments of the strobe path in the deck, b under test
+SEGMENTS = ("a", "b", "c")
+
+# A deck holds one coarse code and steps the fine code of all three segments
+# up by one load a period, as the lane holds its segments within a code of
+# each other. The first edge is a spare, because the first edge after the
+# start runs slower than the rest, and the last code is held for one more
+# edge to show that a code has settled by the edge that measures it.
 SPARE_FIRST = 1
 SETTLE_TOLERANCE_S = 0.3e-12
 
-# Coarse 0 loads the turn node of cell 0, which falls one gate after the tap
-# before it rises and stays low for half a period. The source edge that ends
-# the pulse falls in that window at every corner, so the load switches then.
-# Coarse 1 to 3 load the return node of cell 1, which falls just before the
-# tap; a load switches a quarter period after the estimated tap edge.
-TURN_CHANGE_S = 0.5
+# At coarse 0 a segment's fine loads sit on the turn node of its cell 0, which
+# falls one gate after the segment's input rises, and at coarse 1 to 3 on the
+# return node of cell 1, which falls just before its output. Each node stays
+# low for half a period, and a load switches a quarter period into it so that
+# no edge meets a capacitor that is still charging.
+CHANGE_AFTER = 0.25
+
+# The first deck's timing comes from a static run at code 0 and this growth of
+# each segment's delay over the fine range, about 0.6 at every corner.
+FIRST_FINE_GROWTH = 0.6
+PROBE_PULSES = 2
 
 # each deck's fine range must pass this part of a coarse step
 LEAST_FINE_PART = 0.25
@@ -42,11 +52,10 @@ LEAST_FINE_PART = 0.25
 # run past the last falling source edge
 TAIL_SCALE = 1.2
 TAIL_MARGIN_S = 100e-12
-FIRST_TAIL_S = 1.2e-9
 
 
 # -----------------------------------------------------------------------------
-# Codes and sources
+# Codes and timing
 # -----------------------------------------------------------------------------
 
 def deck_fines():
@@ -68,29 +77,63 @@ def strobe_points(count, period_s, vdd):
     return points
 
 
-def change_times(coarse, fines, period_s, arrivals_s=None):
-    """Time of each fine change after the pulse that measured the old code.
+@dataclass
+class Arrivals:
+    """Rising edges after the source edge at each fine code of a deck.
 
-    arrivals_s[fine] estimates the tap edge of the segment under test after
-    its source edge; coarse 0 needs none.
+    input_s is the input of segment a and taps_s[k][fine] the output of
+    segment k.
+    """
+    input_s: float
+    taps_s: np.ndarray
+
+    def segment_delays_s(self):
+        before = np.vstack([np.full(FINE, self.input_s), self.taps_s[:-1]])
+        return self.taps_s - before
+
+    @classmethod
+    def from_delays(cls, input_s, delays_s):
+        return cls(input_s=input_s, taps_s=input_s + np.cumsum(delays_s, axis=0))
+
+    def loaded_node_s(self, segment, coarse):
+        """Estimated fall of the node that a segment's fine loads sit on."""
+        if coarse == 0:
+            return np.full(FINE, self.input_s) if segment == 0 else self.taps_s[segment - 1]
+        return self.taps_s[segment]
+
+
+def first_arrivals(input_s, taps_s):
+    """Arrivals at coarse 0 from a static run at code 0."""
+    code0 = Arrivals(input_s=input_s, taps_s=np.array(taps_s, dtype=float)[:, None] * np.ones(FINE))
+    growth = 1 + FIRST_FINE_GROWTH * np.arange(FINE) / (FINE - 1)
+    return Arrivals.from_delays(input_s, code0.segment_delays_s() * growth)
+
+
+def next_arrivals(arrivals):
+    """Arrivals one coarse code up, from those measured at the code below.
+
+    Each segment moves by one coarse step, about its fine range plus one fine
+    step.
+    """
+    delays = arrivals.segment_delays_s()
+    step = delays[:, -1:] - delays[:, :1] + (delays[:, -1:] - delays[:, -2:-1])
+    return Arrivals.from_delays(arrivals.input_s, delays + step)
+
+
+def change_times(fines, period_s, node_s):
+    """(time, new fine code) of each change of one segment.
+
+    node_s[fine] is the estimated fall of its loaded node after the source
+    edge, and a code changes a part of the period after the fall at the old
+    code.
     """
     rises, _ = edge_times(len(fines), period_s)
-    changes = []
-    for index, (fine, following) in enumerate(zip(fines, fines[1:])):
-        if following == fine:
-            continue
-        if coarse == 0:
-            at = rises[index] + TURN_CHANGE_S * period_s
-        else:
-            if arrivals_s is None:
-                raise ValueError(f"coarse {coarse} needs tap arrival estimates")
-            at = rises[index] + arrivals_s[fine] + period_s / 4
-        changes.append((at, following))
-    return changes
+    return [(rises[index] + node_s[fine] + CHANGE_AFTER * period_s, following)
+            for index, (fine, following) in enumerate(zip(fines, fines[1:])) if following != fine]
 
 
-def fine_sources(fines, changes, vdd):
-    """PWL sources of fine14..fine0 for one deck."""
+def fine_sources(segment, fines, changes, vdd):
+    """PWL sources of one segment's fine bits, fine14 first."""
     lines = []
     for bit in reversed(range(FINE - 1)):
         level = bit < fines[0]
@@ -100,40 +143,32 @@ def fine_sources(fines, changes, vdd):
             if new != level:
                 points += [(at, vdd if level else 0.0), (at + CODE_EDGE_S, vdd if new else 0.0)]
                 level = new
-        lines.append(deck.pwl_source(f"vfine{bit}", f"fine{bit}", points))
+        lines.append(deck.pwl_source(f"vfine{bit}_{segment}", f"fine{bit}_{segment}", points))
     return "\n".join(lines)
-
-
-def next_arrivals(arrivals_s):
-    """Tap arrivals one coarse code up, from those of the coarse code below.
-
-    The segment under test and the one driving it both move by one coarse
-    step, about the fine range plus one fine step.
-    """
-    arrivals_s = np.asarray(arrivals_s, dtype=float)
-    step = arrivals_s[-1] - arrivals_s[0] + (arrivals_s[-1] - arrivals_s[-2])
-    return arrivals_s + 2 * step
 
 
 # -----------------------------------------------------------------------------
 # Deck
 # -----------------------------------------------------------------------------
 
-def segment_deck(corner, coarse, fines, changes, stop_s):
-    """Segment b between segments a and c, each tap with its clock buffer.
+def segment_deck(corner, coarse, fines, changes, stop_s, title=None):
+    """Segment b between segments a and c, each tap but c's with its clock buffer.
 
-    Segments a and c sit at the same coarse code with no fine load, as the
-    strobe path holds its segments within one code of each other. Each copy
-    is cut after the cell beyond its turn.
+    changes holds each segment's fine changes. Every copy is cut after the
+    cell beyond its turn.
     """
     netlist = corner.netlist.read_text()
     cut, name, _ = cut_line(netlist, "dcdl_q", COARSE, min(COARSE, coarse + 2))
-    neighbour = deck.line_code(coarse * FINE, COARSE, "vdd")
     selects = deck.rails(deck.one_hot(coarse, COARSE), "vdd")
-    fine_nodes = " ".join(f"fine{bit}" for bit in reversed(range(FINE - 1)))
     strobe = strobe_points(len(fines), corner.tck_s, corner.vdd)
+    nodes = ["in", "tap_a", "tap_b", "tap_c"]
+    segments, sources = [], []
+    for index, segment in enumerate(SEGMENTS):
+        fine_nodes = " ".join(f"fine{bit}_{segment}" for bit in reversed(range(FINE - 1)))
+        segments.append(f"xseg_{segment} {nodes[index]} {nodes[index + 1]} {selects} {fine_nodes} vdd 0 {name}")
+        sources.append(fine_sources(segment, fines, changes[index], corner.vdd))
     return "\n".join([
-        f"dcdl_q segment at coarse {coarse} over its fine codes",
+        title or f"dcdl_q segment at coarse {coarse} over its fine codes",
         f".include {corner.header}",
         f".include {corner.netlist}",
         "vdd vdd 0 {vdd}",
@@ -147,53 +182,64 @@ def segment_deck(corner, coarse, fines, changes, stop_s):
         "xdrive stb in vdd 0 clkbuf",
         "",
         "* segments a, b and c of the strobe path, b under test",
-        f"xseg_a in tap_a {neighbour} vdd 0 {name}",
-        f"xseg_b tap_a tap_b {selects} {fine_nodes} vdd 0 {name}",
-        f"xseg_c tap_b tap_c {neighbour} vdd 0 {name}",
+        *segments,
         "xbuf_a tap_a clk_a vdd 0 clkbuf",
         "xbuf_b tap_b clk_b vdd 0 clkbuf",
-        fine_sources(fines, changes, corner.vdd),
+        *sources,
         "",
         ".control",
         f"tran {TRAN_STEP} {stop_s:.5e}",
         "rusage traniter tranpoints accept rejected",
-        "write line.raw v(stb) v(tap_a) v(tap_b)",
+        "write line.raw v(stb) v(in) v(tap_a) v(tap_b) v(tap_c)",
         ".endc",
         ".end",
     ])
 
 
-def run_coarse(corner, folder, coarse, arrivals_s=None):
-    """Delays and tap arrivals of every fine code at one coarse code, settle check and usage."""
+def probe(corner, folder):
+    """Arrivals at coarse 0 from a static run at code 0, and its usage."""
+    fines = [0] * PROBE_PULSES
+    _, falls = edge_times(PROBE_PULSES, corner.tck_s)
+    text = segment_deck(corner, 0, fines, [[], [], []], falls[-1] + corner.tck_s,
+                        "dcdl_q segments at code 0")
+    raw, usage = run_line(text, folder, "segment_probe")
+    arrivals = [edge_delays(raw["time"], raw["v(stb)"], raw[f"v({node})"], corner.vdd, PROBE_PULSES)[-1]
+                for node in ("in", "tap_a", "tap_b", "tap_c")]
+    return first_arrivals(arrivals[0], arrivals[1:]), usage
+
+
+def run_coarse(corner, folder, coarse, arrivals):
+    """Delays of segment b at every fine code of one coarse code, its arrivals, settle check and usage."""
     period_s = corner.tck_s
     fines = deck_fines()
-    changes = change_times(coarse, fines, period_s, arrivals_s)
+    changes = [change_times(fines, period_s, arrivals.loaded_node_s(index, coarse))
+               for index in range(len(SEGMENTS))]
     _, falls = edge_times(len(fines), period_s)
-    if arrivals_s is None:
-        stop_s = falls[-1] + FIRST_TAIL_S
-    else:
-        stop_s = falls[-1] + TAIL_SCALE * arrivals_s[-1] + TAIL_MARGIN_S
+    stop_s = falls[-1] + TAIL_SCALE * arrivals.taps_s[-1][-1] + TAIL_MARGIN_S
     raw, usage = run_line(segment_deck(corner, coarse, fines, changes, stop_s), folder, f"segment{coarse}")
-    delays, arrivals, settle = read_deck(raw, fines, corner.vdd)
-    return delays, arrivals, settle, usage
+    delays, measured, settle = read_deck(raw, fines, corner.vdd)
+    return delays, measured, settle, usage
 
 
 def read_deck(raw, fines, vdd):
-    """Delay of segment b and tap arrival after the source for each fine code, and the settle check.
+    """Delay of segment b at each fine code, the arrivals and the settle check.
 
-    Every pulse must come through both taps. The spare pulse is dropped, and
+    Every pulse must come through every tap. The spare pulse is dropped, and
     the repeat of the last code gives the settle check.
     """
-    missing = [name for name in ("time", "v(stb)", "v(tap_a)", "v(tap_b)") if name not in raw]
+    missing = [name for name in ("time", "v(stb)", "v(in)", "v(tap_a)", "v(tap_b)", "v(tap_c)") if name not in raw]
     if missing:
         raise SimulationError(f"the segment run wrote no {', '.join(missing)}")
     if list(fines[SPARE_FIRST:-1]) != list(range(FINE)) or fines[-1] != fines[-2]:
         raise ValueError("a deck must measure fine codes 0 to 15 in order and repeat the last")
     count = len(fines)
-    delays = edge_delays(raw["time"], raw["v(tap_a)"], raw["v(tap_b)"], vdd, count)
-    arrivals = edge_delays(raw["time"], raw["v(stb)"], raw["v(tap_b)"], vdd, count)
+    time, source = raw["time"], raw["v(stb)"]
+    delays = edge_delays(time, raw["v(tap_a)"], raw["v(tap_b)"], vdd, count)
+    taps = np.array([edge_delays(time, source, raw[f"v({node})"], vdd, count)[SPARE_FIRST:-1]
+                     for node in ("tap_a", "tap_b", "tap_c")])
+    start = edge_delays(time, source, raw["v(in)"], vdd, count)
     settle = float(delays[-1] - delays[-2])
-    return delays[SPARE_FIRST:-1], arrivals[SPARE_FIRST:-1], settle
+    return delays[SPARE_FIRST:-1], Arrivals(input_s=float(np.mean(start)), taps_s=taps), settle
 
 
 # -----------------------------------------------------------------------------
@@ -238,7 +284,7 @@ def segment_figures(delays):
 def sweep(corner, folder):
     """All 64 codes of segment b, one deck a coarse code; figures, delays and runs."""
     delays, settles, runs = [], [], {}
-    arrivals = None
+    arrivals, runs["segment_probe"] = probe(corner, folder)
     for coarse in range(COARSE):
         measured, arrival, settle, runs[f"segment{coarse}"] = run_coarse(corner, folder, coarse, arrivals)
         delays.extend(measured)

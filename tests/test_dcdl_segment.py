@@ -108,39 +108,53 @@ def test_deck_measures_every_fine_code_after_a_spare_and_repeats_the_last():
     assert fines[segment.SPARE_FIRST:-1] == list(range(segment.FINE))
 
 
-def test_changes_at_coarse_0_follow_the_source_edge():
+def test_changes_follow_the_loaded_node():
     fines = segment.deck_fines()
-    changes = segment.change_times(0, fines, PERIOD)
+    node = 500e-12 + 5e-12 * np.arange(segment.FINE)
+    changes = segment.change_times(fines, PERIOD, node)
     rises, _ = segment.edge_times(len(fines), PERIOD)
     assert len(changes) == segment.FINE - 1
-    assert changes[0] == (pytest.approx(rises[1] + PERIOD / 2), 1)
-    assert changes[-1] == (pytest.approx(rises[15] + PERIOD / 2), 15)
-
-
-def test_changes_above_coarse_0_follow_the_tap_estimate():
-    fines = segment.deck_fines()
-    arrivals = 500e-12 + 5e-12 * np.arange(segment.FINE)
-    changes = segment.change_times(2, fines, PERIOD, arrivals)
-    rises, _ = segment.edge_times(len(fines), PERIOD)
+    assert changes[0] == (pytest.approx(rises[1] + 500e-12 + PERIOD / 4), 1)
     assert changes[3] == (pytest.approx(rises[4] + 515e-12 + PERIOD / 4), 4)
-    with pytest.raises(ValueError):
-        segment.change_times(1, fines, PERIOD)
 
 
-def test_next_arrivals_add_two_coarse_steps():
-    arrivals = 400e-12 + 5e-12 * np.arange(segment.FINE)
-    assert segment.next_arrivals(arrivals) == pytest.approx(arrivals + 2 * 80e-12)
+def uniform_arrivals(delay=200e-12, fine=5e-12, input_s=60e-12):
+    delays = np.tile(delay + fine * np.arange(segment.FINE), (3, 1))
+    return segment.Arrivals.from_delays(input_s, delays)
+
+
+def test_loaded_node_is_the_input_at_coarse_0_and_the_output_above():
+    arrivals = uniform_arrivals()
+    assert arrivals.loaded_node_s(0, 0) == pytest.approx(np.full(segment.FINE, 60e-12))
+    assert arrivals.loaded_node_s(1, 0)[15] == pytest.approx(60e-12 + 275e-12)
+    assert arrivals.loaded_node_s(1, 2)[15] == pytest.approx(60e-12 + 2 * 275e-12)
+    assert arrivals.loaded_node_s(2, 1)[0] == pytest.approx(60e-12 + 3 * 200e-12)
+
+
+def test_next_arrivals_add_one_coarse_step_a_segment():
+    arrivals = segment.next_arrivals(uniform_arrivals())
+    delays = arrivals.segment_delays_s()
+    assert delays[:, 0] == pytest.approx(np.full(3, 200e-12 + 80e-12))
+    assert arrivals.taps_s[2][15] == pytest.approx(60e-12 + 3 * (275e-12 + 80e-12))
+
+
+def test_first_arrivals_grow_over_the_fine_range():
+    arrivals = segment.first_arrivals(50e-12, [250e-12, 450e-12, 650e-12])
+    delays = arrivals.segment_delays_s()
+    assert delays[:, 0] == pytest.approx(np.full(3, 200e-12))
+    assert delays[:, 15] == pytest.approx(np.full(3, 200e-12 * (1 + segment.FIRST_FINE_GROWTH)))
 
 
 def test_fine_sources_step_the_thermometer():
     fines = [0, 0, 1, 2, 2]
-    text = segment.fine_sources(fines, [(1e-9, 1), (2e-9, 2)], VDD)
+    text = segment.fine_sources("b", fines, [(1e-9, 1), (2e-9, 2)], VDD)
     assert text.count("vfine") == segment.FINE - 1
-    fine0 = text[text.index("vfine0 "):]
+    fine0 = text[text.index("vfine0_b "):]
+    assert "fine0_b 0 pwl(" in fine0
     assert "1.00000e-09 0.00000 1.03000e-09 1.20000" in fine0
-    fine1 = text[text.index("vfine1 "):text.index("vfine0 ")]
+    fine1 = text[text.index("vfine1_b "):text.index("vfine0_b ")]
     assert "2.00000e-09 0.00000 2.03000e-09 1.20000" in fine1
-    fine2 = text[text.index("vfine2 "):text.index("vfine1 ")]
+    fine2 = text[text.index("vfine2_b "):text.index("vfine1_b ")]
     assert "1.20000" not in fine2
 
 
@@ -165,23 +179,29 @@ def test_deck_cuts_every_segment_after_the_turn(tmp_path):
     corner = Corner(name="tt", vdd=1.2, temp=27, vddq=0.6, gbps=1.6,
                     header=tmp_path / "header.spice", netlist=netlist, folder=tmp_path)
     fines = segment.deck_fines()
-    text = segment.segment_deck(corner, 1, fines, segment.change_times(0, fines, PERIOD), 30e-9)
+    node = np.full(segment.FINE, 300e-12)
+    changes = [segment.change_times(fines, PERIOD, node)] * 3
+    text = segment.segment_deck(corner, 1, fines, changes, 30e-9)
     assert ".subckt dcdl_q_cut3" in text and "xc2 fwd2 fwd3 vss ret2" in text and "xc3" not in text
     instances = [line for line in text.splitlines() if line.startswith("xseg")]
     assert len(instances) == 3 and all(line.endswith("vdd 0 dcdl_q_cut3") for line in instances)
-    assert "tap_a tap_b 0 0 vdd 0 fine14" in text
+    assert "xseg_b tap_a tap_b 0 0 vdd 0 fine14_b" in text
+    assert all(f"vfine0_{name} fine0_{name}" in text for name in segment.SEGMENTS)
     assert text.index(".option pivtol=1e-20") < text.index(".control")
-    whole = segment.segment_deck(corner, 3, fines, segment.change_times(0, fines, PERIOD), 30e-9)
+    whole = segment.segment_deck(corner, 3, fines, changes, 30e-9)
     assert "dcdl_q_cut" not in whole
 
 
-def deck_waves(delays, arrival_a=250e-12, stop=26e-9):
+def deck_waves(delays, input_s=60e-12, before=250e-12, after=300e-12, stop=28e-9):
     fines = segment.deck_fines()
     rises, _ = segment.edge_times(len(fines), PERIOD)
     time, source = pulses(rises, PERIOD / 2, stop)
-    _, tap_a = pulses(rises + arrival_a, PERIOD / 2, stop)
-    _, tap_b = pulses(rises + arrival_a + np.asarray(delays), PERIOD / 2, stop)
-    return {"time": time, "v(stb)": source, "v(tap_a)": tap_a, "v(tap_b)": tap_b}
+    tap_a = rises + input_s + before
+    tap_b = tap_a + np.asarray(delays)
+    waves = {"time": time, "v(stb)": source}
+    for name, at in (("in", rises + input_s), ("tap_a", tap_a), ("tap_b", tap_b), ("tap_c", tap_b + after)):
+        waves[f"v({name})"] = pulses(at, PERIOD / 2, stop)[1]
+    return waves
 
 
 def test_deck_waves_known_answer():
@@ -189,7 +209,10 @@ def test_deck_waves_known_answer():
     delays = [205e-12] + [200e-12 + 5e-12 * fine for fine in range(segment.FINE)] + [275.2e-12]
     measured, arrivals, settle = segment.read_deck(deck_waves(delays), fines, VDD)
     assert measured == pytest.approx(delays[1:-1], abs=0.3e-12)
-    assert arrivals == pytest.approx(250e-12 + np.array(delays[1:-1]), abs=0.3e-12)
+    assert arrivals.input_s == pytest.approx(60e-12, abs=0.3e-12)
+    assert arrivals.taps_s[0] == pytest.approx(np.full(segment.FINE, 310e-12), abs=0.3e-12)
+    assert arrivals.taps_s[2] == pytest.approx(610e-12 + np.array(delays[1:-1]), abs=0.3e-12)
+    assert arrivals.segment_delays_s()[1] == pytest.approx(delays[1:-1], abs=0.3e-12)
     assert settle == pytest.approx(0.2e-12, abs=0.1e-12)
 
 
@@ -201,7 +224,7 @@ def test_deck_waves_with_a_lost_pulse_or_no_tap_fail():
     with pytest.raises(SimulationError):
         segment.read_deck(waves, fines, VDD)
     waves = deck_waves(delays)
-    del waves["v(tap_b)"]
+    del waves["v(tap_c)"]
     with pytest.raises(SimulationError):
         segment.read_deck(waves, fines, VDD)
 
