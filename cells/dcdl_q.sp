@@ -54,23 +54,25 @@ cwr    rout   vss   0.5f
 .subckt dcdl_q_fine_pair turn ret en vdd vss
 xinv   enb    en    vdd  vss  dcdl_q_inv
 
-* The capacitors differ so that coarse 0 and the cells above it get equal
-* fine ranges.
-xturn  turn   en    enb   vdd  vss  dcdl_q_fine  wc=0.25u
-xret   ret    en    enb   vdd  vss  dcdl_q_fine  wc=0.31u
+* The junctions differ so that coarse 0 and the cells above it get equal
+* fine ranges. They set the fine range to 92 to 97% of the coarse step at
+* every corner, which keeps each coarse boundary step above 0 at ff and near
+* one fine step at ss.
+xturn  turn   en    enb   vdd  vss  dcdl_q_fine  wj=0.69u
+xret   ret    en    enb   vdd  vss  dcdl_q_fine  wj=0.89u
 .ends dcdl_q_fine_pair
 
-* The capacitor is a PMOS with its n-well at vss. The switch is 0.22 um wide,
-* because its junctions load the turn node at every code and set the lowest
-* delay.
-.subckt dcdl_q_fine node en enb vdd vss wc=0.3u
+* The capacitor is the drain junction of the hold device, which keeps the
+* capacitor node at vss while the switch is off. Both loaded nodes fall on a
+* rising edge. A PMOS capacitor there grew against the coarse step with the
+* larger swing at ff (fine range 106 to 108% of the coarse step at ff, 97 to
+* 100% at ss), while a reverse-biased junction shrinks with it and holds the
+* ratio within 4% over the corners. The switch is 0.22 um wide, because its
+* junctions load the turn node at every code and set the lowest delay.
+.subckt dcdl_q_fine node en enb vdd vss wj=0.69u
 xmsn   node   en    cap  vss  sg13_lv_nmos  w=0.22u  l=0.13u
 xmsp   node   enb   cap  vdd  sg13_lv_pmos  w=0.22u  l=0.13u
-xmc    vss    cap   vss  vss  sg13_lv_pmos  w={wc}    l=0.3u
-
-* The capacitor node is held at vss while the switch is off. Otherwise only
-* leakage sets it, which leaves the operating point in doubt at ss and -40 C.
-xmh    cap    enb   vss  vss  sg13_lv_nmos  w=0.15u  l=0.13u
+xmh    cap    enb   vss  vss  sg13_lv_nmos  w={wj}    l=0.13u
 .ends dcdl_q_fine
 
 * -----------------------------------------------------------------------------

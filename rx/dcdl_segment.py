@@ -133,7 +133,11 @@ def change_times(fines, period_s, node_s):
 
 
 def fine_sources(segment, fines, changes, vdd):
-    """PWL sources of one segment's fine bits, fine14 first."""
+    """Sources of one segment's fine bits, fine14 first.
+
+    They are B sources, because a PWL source's points are breakpoints, and
+    the 90 code changes of a deck then cost about a third of its time steps.
+    """
     lines = []
     for bit in reversed(range(FINE - 1)):
         level = bit < fines[0]
@@ -143,7 +147,10 @@ def fine_sources(segment, fines, changes, vdd):
             if new != level:
                 points += [(at, vdd if level else 0.0), (at + CODE_EDGE_S, vdd if new else 0.0)]
                 level = new
-        lines.append(deck.pwl_source(f"vfine{bit}_{segment}", f"fine{bit}_{segment}", points))
+        if len(points) == 1:
+            lines.append(f"vfine{bit}_{segment} fine{bit}_{segment} 0 {points[0][1]:.5f}")
+        else:
+            lines.append(deck.pwl_expression(f"bfine{bit}_{segment}", f"fine{bit}_{segment}", points))
     return "\n".join(lines)
 
 
@@ -152,7 +159,7 @@ def fine_sources(segment, fines, changes, vdd):
 # -----------------------------------------------------------------------------
 
 def segment_deck(corner, coarse, fines, changes, stop_s, title=None):
-    """Segment b between segments a and c, each tap but c's with its clock buffer.
+    """Segment b between segments a and c, each tap with its clock buffer.
 
     changes holds each segment's fine changes. Every copy is cut after the
     cell beyond its turn.
@@ -185,6 +192,7 @@ def segment_deck(corner, coarse, fines, changes, stop_s, title=None):
         *segments,
         "xbuf_a tap_a clk_a vdd 0 clkbuf",
         "xbuf_b tap_b clk_b vdd 0 clkbuf",
+        "xbuf_c tap_c clk_c vdd 0 clkbuf",
         *sources,
         "",
         ".control",

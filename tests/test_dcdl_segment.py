@@ -148,14 +148,18 @@ def test_first_arrivals_grow_over_the_fine_range():
 def test_fine_sources_step_the_thermometer():
     fines = [0, 0, 1, 2, 2]
     text = segment.fine_sources("b", fines, [(1e-9, 1), (2e-9, 2)], VDD)
-    assert text.count("vfine") == segment.FINE - 1
-    fine0 = text[text.index("vfine0_b "):]
-    assert "fine0_b 0 pwl(" in fine0
-    assert "1.00000e-09 0.00000 1.03000e-09 1.20000" in fine0
-    fine1 = text[text.index("vfine1_b "):text.index("vfine0_b ")]
-    assert "2.00000e-09 0.00000 2.03000e-09 1.20000" in fine1
-    fine2 = text[text.index("vfine2_b "):text.index("vfine1_b ")]
-    assert "1.20000" not in fine2
+    assert text.count("fine") == 2 * (segment.FINE - 1)
+    fine0 = text[text.index("bfine0_b "):]
+    assert "fine0_b 0 v=pwl(time," in fine0
+    assert "1.00000e-09, 0.00000, 1.03000e-09, 1.20000" in fine0
+    fine1 = text[text.index("bfine1_b "):text.index("bfine0_b ")]
+    assert "2.00000e-09, 0.00000, 2.03000e-09, 1.20000" in fine1
+    assert "vfine2_b fine2_b 0 0.00000" in text
+
+
+def test_fine_sources_start_at_the_first_code():
+    text = segment.fine_sources("a", [15, 15], [], VDD)
+    assert "vfine14_a fine14_a 0 1.20000" in text and "vfine0_a fine0_a 0 1.20000" in text
 
 
 # -----------------------------------------------------------------------------
@@ -186,7 +190,7 @@ def test_deck_cuts_every_segment_after_the_turn(tmp_path):
     instances = [line for line in text.splitlines() if line.startswith("xseg")]
     assert len(instances) == 3 and all(line.endswith("vdd 0 dcdl_q_cut3") for line in instances)
     assert "xseg_b tap_a tap_b 0 0 vdd 0 fine14_b" in text
-    assert all(f"vfine0_{name} fine0_{name}" in text for name in segment.SEGMENTS)
+    assert all(f"bfine0_{name} fine0_{name}" in text for name in segment.SEGMENTS)
     assert text.index(".option pivtol=1e-20") < text.index(".control")
     whole = segment.segment_deck(corner, 3, fines, changes, 30e-9)
     assert "dcdl_q_cut" not in whole
