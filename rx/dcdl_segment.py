@@ -46,6 +46,8 @@ CHANGE_AFTER = 0.25
 FIRST_FINE_GROWTH = 0.6
 PROBE_PULSES = 2
 
+FLAT_END_S = 1e-6
+
 # each deck's fine range must pass this part of a coarse step
 LEAST_FINE_PART = 0.25
 
@@ -150,6 +152,8 @@ def fine_sources(segment, fines, changes, vdd):
         if len(points) == 1:
             lines.append(f"vfine{bit}_{segment} fine{bit}_{segment} 0 {points[0][1]:.5f}")
         else:
+            # A B source's pwl goes on along its last segment, so each ends flat.
+            points.append((points[-1][0] + FLAT_END_S, points[-1][1]))
             lines.append(deck.pwl_expression(f"bfine{bit}_{segment}", f"fine{bit}_{segment}", points))
     return "\n".join(lines)
 

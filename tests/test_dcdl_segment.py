@@ -151,7 +151,7 @@ def test_fine_sources_step_the_thermometer():
     assert text.count("fine") == 2 * (segment.FINE - 1)
     fine0 = text[text.index("bfine0_b "):]
     assert "fine0_b 0 v=pwl(time," in fine0
-    assert "1.00000e-09, 0.00000, 1.03000e-09, 1.20000" in fine0
+    assert "1.00000e-09, 0.00000, 1.03000e-09, 1.20000, 1.00103e-06, 1.20000" in fine0
     fine1 = text[text.index("bfine1_b "):text.index("bfine0_b ")]
     assert "2.00000e-09, 0.00000, 2.03000e-09, 1.20000" in fine1
     assert "vfine2_b fine2_b 0 0.00000" in text
