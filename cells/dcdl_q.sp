@@ -59,7 +59,7 @@ xinv   enb    en    vdd  vss  dcdl_q_inv
 * every corner, which keeps each coarse boundary step above 0 at ff and near
 * one fine step at ss.
 xturn  turn   en    enb   vdd  vss  dcdl_q_fine  wj=0.69u
-xret   ret    en    enb   vdd  vss  dcdl_q_fine  wj=0.89u
+xret   ret    en    enb   vdd  vss  dcdl_q_fine  wj=0.87u
 .ends dcdl_q_fine_pair
 
 * The capacitor is the drain junction of the hold device, which keeps the
@@ -91,11 +91,20 @@ xmh    cap    enb   vss  vss  sg13_lv_nmos  w={wj}    l=0.13u
 * its turn gate is sized to it. Cell 1's return gate drives the return node
 * with its fine loads, and its turn gate is widened with it so that the first
 * two coarse steps stay equal.
+* The loaded nodes fall on the timed edge and must rise again within half a
+* strobe period, so the PMOS that pull them up are wide (1.6 um in cell 0's
+* turn gate, 1.4 um in cell 1's return gate). At 0.8 and 1 um they had not
+* settled at ss, and in a pulse train the fine range fell to 75 to 85% of the
+* coarse step against 93% on the first edge from rest.
+* Cell 2's return PMOS is 0.7 um, because ret2 rises into cell 1's return
+* gate, which left the step from coarse 1 to 2 about 7% longer than the
+* others at tt with the default 0.6 um.
 xc0   in     fwd1   ret1   out    bend0  sel0   vdd     selb0   vdd vss dcdl_q_cell
-+ wfn=1u    wfp=1u    wbn=1u     wbp=0.8u    wrn=1.5u  wrp=1.5u
++ wfn=1u    wfp=1u    wbn=1u     wbp=1.6u    wrn=1.5u  wrp=1.5u
 xc1   fwd1   fwd2   ret2   ret1   bend1  sel1   selb0   selb1   vdd vss dcdl_q_cell
-+ wbn=0.36u  wbp=0.36u  wrn=1u    wrp=1u
++ wbn=0.36u  wbp=0.36u  wrn=1u    wrp=1.4u
 xc2   fwd2   fwd3   ret3   ret2   bend2  sel2   selb1   selb2   vdd vss dcdl_q_cell
++ wrp=0.7u
 xc3   fwd3   fwd4   vdd    ret3   bend3  sel3   selb2   selb3   vdd vss dcdl_q_cell
 
 * fine loads
