@@ -55,9 +55,9 @@ cwr    rout   vss   0.5f
 xinv   enb    en    vdd  vss  dcdl_q_inv
 
 * The junctions differ so that coarse 0 and the cells above it get equal
-* fine ranges. They set the fine range to 92 to 97% of the coarse step at
-* every corner, which keeps each coarse boundary step above 0 at ff and near
-* one fine step at ss.
+* fine ranges. They set the fine range to 90 to 98% of the coarse step in a
+* strobe train at every corner, which keeps each coarse boundary step above
+* 0 at ff and within about one fine step at ss.
 xturn  turn   en    enb   vdd  vss  dcdl_q_fine  wj=0.69u
 xret   ret    en    enb   vdd  vss  dcdl_q_fine  wj=0.87u
 .ends dcdl_q_fine_pair
