@@ -58,7 +58,7 @@ xinv   enb    en    vdd  vss  dcdl_q_inv
 * fine ranges. They set the fine range to 90 to 98% of the coarse step in a
 * strobe train at every corner, which keeps each coarse boundary step above
 * 0 at ff and within about one fine step at ss.
-xturn  turn   en    enb   vdd  vss  dcdl_q_fine  wj=0.69u
+xturn  turn   en    enb   vdd  vss  dcdl_q_fine  wj=0.74u
 xret   ret    en    enb   vdd  vss  dcdl_q_fine  wj=0.87u
 .ends dcdl_q_fine_pair
 
@@ -69,7 +69,7 @@ xret   ret    en    enb   vdd  vss  dcdl_q_fine  wj=0.87u
 * 100% at ss), while a reverse-biased junction shrinks with it and holds the
 * ratio within 4% over the corners. The switch is 0.22 um wide, because its
 * junctions load the turn node at every code and set the lowest delay.
-.subckt dcdl_q_fine node en enb vdd vss wj=0.69u
+.subckt dcdl_q_fine node en enb vdd vss wj=0.74u
 xmsn   node   en    cap  vss  sg13_lv_nmos  w=0.22u  l=0.13u
 xmsp   node   enb   cap  vdd  sg13_lv_pmos  w=0.22u  l=0.13u
 xmh    cap    enb   vss  vss  sg13_lv_nmos  w={wj}    l=0.13u
@@ -96,11 +96,15 @@ xmh    cap    enb   vss  vss  sg13_lv_nmos  w={wj}    l=0.13u
 * turn gate, 1.4 um in cell 1's return gate). At 0.8 and 1 um they had not
 * settled at ss, and in a pulse train the fine range fell to 75 to 85% of the
 * coarse step against 93% on the first edge from rest.
+* The wide turn PMOS also speeds the falling edge, so cell 0's return NMOS is
+* cut to 1 um to bring the falling edge back within 5 ps of the rising one at
+* code 0. At 1.5 um it ran 31 to 64 ps ahead, and at 0.8 um the slower
+* output fall shortened the next segment's settling time too much at ss.
 * Cell 2's return PMOS is 0.7 um, because ret2 rises into cell 1's return
 * gate, which left the step from coarse 1 to 2 about 7% longer than the
 * others at tt with the default 0.6 um.
 xc0   in     fwd1   ret1   out    bend0  sel0   vdd     selb0   vdd vss dcdl_q_cell
-+ wfn=1u    wfp=1u    wbn=1u     wbp=1.6u    wrn=1.5u  wrp=1.5u
++ wfn=1u    wfp=1u    wbn=1u     wbp=1.6u    wrn=1u    wrp=1.5u
 xc1   fwd1   fwd2   ret2   ret1   bend1  sel1   selb0   selb1   vdd vss dcdl_q_cell
 + wbn=0.36u  wbp=0.36u  wrn=1u    wrp=1.4u
 xc2   fwd2   fwd3   ret3   ret2   bend2  sel2   selb1   selb2   vdd vss dcdl_q_cell
