@@ -238,7 +238,32 @@ dcdl_q --corner CORNER --samples 0 --out build/signoff/q-CORNER``). Its
 least step comes from the boundary after coarse 1, which the first edge
 reads 2 to 6 ps low.
 
-RV2TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest code (ps)
+     - Highest code (ps)
+     - Largest step (ps)
+     - Least step (ps)
+   * - tt
+     - 182.0
+     - 579.9
+     - 11.48
+     - 0.07
+   * - ss
+     - 257.2
+     - 827.8
+     - 14.14
+     - -0.47
+   * - ff
+     - 130.9
+     - 418.2
+     - 5.37
+     - -2.13
+
+The plan asks for 205 ps or less at the lowest code at tt, 290 ps or less
+at ss and 340 ps or more at the highest code at ff.
 
 5. Fault
 --------
