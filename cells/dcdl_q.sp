@@ -54,23 +54,25 @@ cwr    rout   vss   0.5f
 .subckt dcdl_q_fine_pair turn ret en vdd vss
 xinv   enb    en    vdd  vss  dcdl_q_inv
 
-* The capacitors differ so that coarse 0 and the cells above it get equal
-* fine ranges.
-xturn  turn   en    enb   vdd  vss  dcdl_q_fine  wc=0.25u
-xret   ret    en    enb   vdd  vss  dcdl_q_fine  wc=0.31u
+* The junctions differ so that coarse 0 and the cells above it get equal
+* fine ranges. They set the fine range to 90 to 98% of the coarse step in a
+* strobe train at every corner, which keeps each coarse boundary step above
+* 0 at ff and within about one fine step at ss.
+xturn  turn   en    enb   vdd  vss  dcdl_q_fine  wj=0.74u
+xret   ret    en    enb   vdd  vss  dcdl_q_fine  wj=0.87u
 .ends dcdl_q_fine_pair
 
-* The capacitor is a PMOS with its n-well at vss. The switch is 0.22 um wide,
-* because its junctions load the turn node at every code and set the lowest
-* delay.
-.subckt dcdl_q_fine node en enb vdd vss wc=0.3u
+* The capacitor is the drain junction of the hold device, which keeps the
+* capacitor node at vss while the switch is off. Both loaded nodes fall on a
+* rising edge. A PMOS capacitor there grew against the coarse step with the
+* larger swing at ff (fine range 106 to 108% of the coarse step at ff, 97 to
+* 100% at ss), while a reverse-biased junction shrinks with it and holds the
+* ratio within 4% over the corners. The switch is 0.22 um wide, because its
+* junctions load the turn node at every code and set the lowest delay.
+.subckt dcdl_q_fine node en enb vdd vss wj=0.74u
 xmsn   node   en    cap  vss  sg13_lv_nmos  w=0.22u  l=0.13u
 xmsp   node   enb   cap  vdd  sg13_lv_pmos  w=0.22u  l=0.13u
-xmc    vss    cap   vss  vss  sg13_lv_pmos  w={wc}    l=0.3u
-
-* The capacitor node is held at vss while the switch is off. Otherwise only
-* leakage sets it, which leaves the operating point in doubt at ss and -40 C.
-xmh    cap    enb   vss  vss  sg13_lv_nmos  w=0.15u  l=0.13u
+xmh    cap    enb   vss  vss  sg13_lv_nmos  w={wj}    l=0.13u
 .ends dcdl_q_fine
 
 * -----------------------------------------------------------------------------
@@ -89,11 +91,24 @@ xmh    cap    enb   vss  vss  sg13_lv_nmos  w=0.15u  l=0.13u
 * its turn gate is sized to it. Cell 1's return gate drives the return node
 * with its fine loads, and its turn gate is widened with it so that the first
 * two coarse steps stay equal.
+* The loaded nodes fall on the timed edge and must rise again within half a
+* strobe period, so the PMOS that pull them up are wide (1.6 um in cell 0's
+* turn gate, 1.4 um in cell 1's return gate). At 0.8 and 1 um they had not
+* settled at ss, and in a pulse train the fine range fell to 75 to 85% of the
+* coarse step against 93% on the first edge from rest.
+* The wide turn PMOS also speeds the falling edge, so cell 0's return NMOS is
+* cut to 1 um to bring the falling edge back within 5 ps of the rising one at
+* code 0. At 1.5 um it ran 31 to 64 ps ahead, and at 0.8 um the slower
+* output fall shortened the next segment's settling time too much at ss.
+* Cell 2's return PMOS is 0.7 um, because ret2 rises into cell 1's return
+* gate, which left the step from coarse 1 to 2 about 7% longer than the
+* others at tt with the default 0.6 um.
 xc0   in     fwd1   ret1   out    bend0  sel0   vdd     selb0   vdd vss dcdl_q_cell
-+ wfn=1u    wfp=1u    wbn=1u     wbp=0.8u    wrn=1.5u  wrp=1.5u
++ wfn=1u    wfp=1u    wbn=1u     wbp=1.6u    wrn=1u    wrp=1.5u
 xc1   fwd1   fwd2   ret2   ret1   bend1  sel1   selb0   selb1   vdd vss dcdl_q_cell
-+ wbn=0.36u  wbp=0.36u  wrn=1u    wrp=1u
++ wbn=0.36u  wbp=0.36u  wrn=1u    wrp=1.4u
 xc2   fwd2   fwd3   ret3   ret2   bend2  sel2   selb1   selb2   vdd vss dcdl_q_cell
++ wrp=0.7u
 xc3   fwd3   fwd4   vdd    ret3   bend3  sel3   selb2   selb3   vdd vss dcdl_q_cell
 
 * fine loads
