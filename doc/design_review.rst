@@ -264,11 +264,13 @@ and tracking, dither and centring figures come from the model.
      - serious
      - Cell 0 returns straight onto the fine-loaded output, so the fixed path
        is two gates.
-     - benches/dcdl_q.sp, run once at each corner through ``signoff sim``:
-       187.8 ps at tt and 265.3 ps at ss at the lowest code, 424.0 ps at ff
-       at the highest, monotonic over all 64 codes.
-       Stage 2 locks at ss (code 9) and at 2.0 Gb/s at tt (code 14), and the
-       lane runs error-free at ss.
+     - benches/dcdl_q.sp through ``signoff sim crossed/crossed.toml`` on the
+       segment of RC-1: 182.0 ps at tt and 257.2 ps at ss at the lowest code,
+       418.2 ps at ff at the highest. That bench times the first edge from
+       rest, which is 1.7 to 6.3 ps slow at odd coarse codes, so its least
+       step is -2.13 ps at ff and -0.47 ps at ss. In a strobe train (the dcdl
+       bench of RC-1) the segment steps up at every one of its 64 codes at
+       every corner. The lanes at tt, ss, ff and 2.0 Gb/s lock stage 2 on it.
      - yes
    * - RV-3
      - benches/dcdl.sp never moved its fine code, so it could not fail.
@@ -462,9 +464,12 @@ Each has its test or run, or stays listed in signoff/pending.
 ==========================================
 
 The lane trained by the logic on the model was reviewed at every corner, and
-the findings are RC-1 to RC-11 of that review. The table below holds the
-findings acted on so far. The others stay open in signoff/pending or in the
-plan.
+the findings are RC-1 to RC-11 of that review. The table below gives the
+state of each. Unless another run is named, circuit figures come from the
+schematic in the ``signoff sim`` runs of commit eb04384 (``build/signoff/dcdl-*``,
+``model-*`` and ``lane-*``), and logic figures from the whole logic bench on
+the model case regenerated from the fits of that commit. Findings that stay
+open are in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -476,6 +481,109 @@ plan.
      - Fix
      - Test or run
      - Run exists
+   * - RC-1
+     - The dcdl_q fine range was 106 to 108% of its coarse step at ff, so
+       every coarse boundary stepped back by 4.2 to 5.6 ps. In a 1.25 ns
+       strobe train at ss the loaded nodes did not settle between edges, and
+       the boundary steps were 12.0 to 28.7 ps. No row judged stage 2.
+     - serious
+     - The fine capacitors are the drain junctions of the hold devices
+       (0.74 and 0.87 um), which track the coarse step over the corners,
+       with wider pull-ups on the loaded nodes (doc/notes/dcdl-q-monotonic.rst).
+       The dcdl bench measures all 64 codes of segment b between a and c in
+       a strobe train (rx/dcdl_segment.py) for the rows segment_fine_step and
+       segment_monotonic.
+     - dcdl bench at tt, ss and ff: largest segment step 11.41, 13.49 and
+       5.90 ps, least 5.73, 8.08 and 1.69 ps. The fault
+       dcdl_q_short_fine_caps now runs the segment sweep at tt (11.27 ps
+       clean, 46.35 ps patched).
+     - yes
+   * - RC-2
+     - The sampling clocks carried one DQ's deserialiser, not eight. With
+       eight on the taps clk_e lagged PD1's clock by 35 ps at tt and 47 ps
+       at ss, and clk_o lagged clk_e by 19 to 25 ps, which the split cannot
+       train out.
+     - serious
+     - The deserialisers are clocked from a branch of their own on taps a
+       and c (cells/clkbuf_deser.sp) into the lane's deserialiser and
+       stand-ins for seven more. Every clkbuf carries the branch's first
+       stage, so the five slicer clock copies keep one delay, every tap one
+       load, and each drives exactly eight slicers. The lane, the path deck
+       and the energy carry the eight-DQ load.
+     - benches/clkbuf.sp at tt, ss and ff: clk_e less clk_pd1 0.09, 0.10 and
+       0.06 ps, clk_o less clk_e 0.00 ps; in the path deck -0.50, -0.93 and
+       -0.80 ps and -1.88, -1.88 and -1.72 ps
+       (doc/notes/clkbuf-eight-dq.rst). The lane is error-free at every
+       corner with the eight-DQ load (README).
+     - yes
+   * - RC-3
+     - Centring a second time replaced the trained split with what it
+       measured from there (split +2 to 0, worst error 16.9 to 29.2 ps).
+     - serious
+     - Centring clears the split when it starts and measures from split 0.
+     - Logic-bench case centring_twice: split 4 both times, each phase
+       moved 0.7 ps.
+     - yes
+   * - RC-4
+     - Slips 9 to 15 never give a word from an isolated BL16 read, so a DQ
+       one UI late ended as a gate time-out after 2,017 cycles.
+     - serious
+     - The search covers slips 0 to 8, and a burst whose word did not come
+       by the next gap counts as a miss (doc/notes/gate-slip-search.rst).
+     - Logic-bench case gate_search_without_slip: the no-slip status at
+       slip 8 after 215 cycles (one DQ one UI late) and 162 cycles
+       (two-group bursts).
+     - yes
+   * - RC-5
+     - full_training recorded its training time before its checks, and the
+       model bench printed a failed case as a comment and exited 0.
+     - serious
+     - Each case records its figures in a file of its own, and the model
+       bench reads only those of passing cases
+       (doc/notes/model-bench-case-figures.rst).
+     - tests/test_model_figures.py applies tests/faults/vref_past_window.patch
+       (398 PRBS errors after a training that reports done) to a copy and
+       checks that full_training fails and no training time is printed.
+     - yes
+   * - RC-6
+     - Segment d took each stage 2 vote first, so both sampling taps trailed
+       a drift by up to 1.9 steps, and a carry held the group for about
+       1 us. The stream ramp gave 44.5, 46.5 and 34.4 ps at tt, ss and ff.
+     - serious
+     - d stays within one step of the mean of a to c and holds the dither.
+       A vote in the direction of the last update moves a to c, and a step
+       inside a segment's own cell goes ahead while another waits for its
+       carry. The gap request follows a carry after 20 ns, and stage 1 asks
+       once on reaching its cell end (doc/notes/logic-stage2-drift.rst).
+     - Model bench at tt, ss and ff: tracking 38.35, 39.05 and 31.85 ps
+       (even 30.83, 38.59, 28.11 ps and odd 38.35, 39.05, 31.85 ps), with
+       the new reverse ramp at 34.58, 39.05 and 28.11 ps. The row is met at
+       every corner.
+     - yes
+   * - RC-7
+     - Centring converted stage 1 codes to split steps one for one, from one
+       sample of the stage 1 dither, over a sweep that cut the window.
+     - serious
+     - The lock code is the middle of the last reversal pair, the sweep is
+       half a UI plus 8 codes, and the split is bisected in its own steps at
+       two probe codes symmetric about the lock point, a middle halfway
+       between two splits going away from the deeper edge
+       (doc/notes/logic-centring-split.rst, logic-centring-halfway.rst).
+     - Logic-bench cases centring_split_near_six (split 6, even -1.7 ps and
+       odd -3.8 ps) and centring_with_duty_error_and_skew (split 8, +7.6
+       and +5.4 ps) both miss half a split step (3.3 ps) on the model case
+       of eb04384 and are listed misses. On the model case of the earlier
+       cells the first passed (+2.3 and -1.0 ps).
+     - partly
+   * - RC-8
+     - One shared strobe cannot centre DQ-to-DQ skews of 15 ps each way, so
+       the tracking floor is about 22.6 ps before any loop error.
+     - architecture
+     - Not built: a per-DQ clock trim set from each DQ's own window, for
+       after the specification is built.
+     - The stretch row tracking_25 misses at every corner (38.35, 39.05 and
+       31.85 ps).
+     - no
    * - RC-9
      - A whole .ci/run took 305 CPU minutes from a clean clone, so a
        two-core machine needs at least 153 minutes against CI's 120. The
@@ -493,4 +601,62 @@ plan.
        CPU s a corner, still over the plan's 150 s at ss and in the lanes,
        and the transistor run 1.7 to 2.4 CPU s a bit
        (doc/notes/signoff-cpu.rst).
+     - yes
+   * - RC-10
+     - The model that rx_top trains on took neither the lane's DQ-to-DQS
+       launch timing nor its channel, so a skew in the lane's DQ driver left
+       every trained code unchanged and moved both sampling instants by the
+       whole skew.
+     - serious
+     - The lane's board (DQ launch skew and channel, channel/boards/, named
+       by LANE_BOARD) is taken by the lane deck, the front and path fit
+       decks and the model that the logic trains on (rx/board.py,
+       doc/lane_board.rst).
+     - tests/test_board.py, and ``make lane-skew`` at tt with DQ launched
+       40 ps late: 0 of 272 errors, segments 32 15 31 16 against 24 21 23 22
+       on the pad-line board, whose codes are those of the locked board, and
+       instants +2.7 and +15.3 ps on transistors.
+     - yes
+   * - RC-11
+     - With a longer ladder of the channel's own sections, or a lossless
+       line section at the pad, the strobe path deck of the fits stopped at
+       its first time point, so the lane could not run.
+     - serious
+     - The path deck starts from uic after a 3 ns idle lead-in with both
+       strobe legs low, so every channel node starts at zero
+       (doc/notes/path-deck-start.rst).
+     - ``make lane-long`` (28 sections, 5.63 dB at 800 MHz) and ``make
+       lane-pad-line`` (a 30 ps 50 ohm line at the pad) at tt: 0 of 272
+       errors on both, instants -1.1 and +3.7 ps and -0.9 and +3.5 ps. The
+       front fit deck keeps its operating-point start through the channel,
+       which started on every channel tried.
+     - yes
+   * - RC-m1
+     - benches/dcdl_edge.sp printed edges_lost but never failed and was in
+       no configuration, while DR-4 cites its run.
+     - minor
+     - The bench is in crossed/crossed.toml, and crossed/run.py fails it
+       unless 10 edges enter and none is lost.
+     - ``make crossed`` at the four crossings: 10 of 10 edges at each
+       (doc/crossed_corners.rst).
+     - yes
+   * - RC-m2
+     - The review's other minor findings: the slicer's slow resolution at
+       ss, PD1's idle odd slicer, the standard-cell AND that drives the dcdl
+       bench, PD2's clock in that bench, the asynchronous release of the
+       strobe-domain reset and the drift that an idle read path holds.
+     - minor
+     - Not acted on. The slicer's aperture at ss and the idle drift are for
+       the datasheet.
+     - None.
+     - no
+   * - RC-m3
+     - A DQ stuck low passed the PRBS check, because a word of zeros seeded
+       the checker with state 0, which PRBS7 never leaves.
+     - serious
+     - The checker refuses a seed of seven zeros, and every case that reads
+       error-free words requires all eight checkers locked
+       (doc/notes/prbs-zero-seed.rst).
+     - Logic-bench case prbs_stuck_dq_stays_unlocked: PRBS_LOCKED = 0xdf with
+       DQ 5 held at 0 (0xff on the checker before).
      - yes
