@@ -47,6 +47,7 @@ dqs_rx    ``benches/dqs_rx.sp``
 dqs_gate  ``benches/dqs_gate.sp``
 dcdl      ``rx/dcdl_bench.py``
 dcdl_q    ``benches/dcdl_q.sp``
+dcdl_edge ``benches/dcdl_edge.sp``
 clkbuf    ``benches/clkbuf.sp``
 pd2       ``benches/pd2.sp``
 deser     ``benches/deser.sp``
@@ -69,6 +70,8 @@ dqs_gate  11, 19 and 11 gated edges in the three reads, no pulse under
           400 ps
 dcdl_q    four segments at the lowest code within one strobe period
           (1,250 ps), and at the highest code beyond it
+dcdl_edge 10 edges into the line and none lost while all fifteen fine
+          bits step nine times
 deser     four words, none wrong or missing
 sampler   no wrong decision in either slicer
 ========  ==============================================================
@@ -84,7 +87,17 @@ pd2, deser, sampler and offset, and commit 927d201 served dcdl and dcdl_q.
 The clkbuf figures come from a later run, named in section 3.5. No bench, cell, script or RTL file that these runs use differs
 between the two commits, and 927d201 holds the cells as committed at 04:25.
 
-The dcdl run at ss_cold was made later, from 09:01 to 09:11 UTC on the tree
+The delay lines were run again on the cells of commit e5edb84, whose
+segment has junction fine loads (doc/notes/dcdl-q-monotonic.rst) and whose
+stage 1 fine capacitors have the kit's sizes, with the dcdl_edge bench added.
+Those runs were made on 21 December 2026 from 22:22 to 22:42 UTC with
+``make crossed CROSSED_BENCH=dcdl,dcdl_q,dcdl_edge`` (runs
+``build/crossed-final``), and sections 3.3, 3.4 and 3.5 give their figures.
+The dcdl bench now also runs segment b of stage 2 over its 64 codes between
+its neighbours in a strobe train, so both stages are held to the delay-line
+rows at every crossing.
+
+An earlier dcdl run at ss_cold was made from 09:01 to 09:11 UTC on the tree
 of commit b928063 (run ``build/h4-crossed/dcdl-ss_cold``). Its fine loads hold
 their capacitor nodes at vss while off, and its ret0 capacitors are resized,
 as the note on the delay-line operating point at ss_cold describes. The dcdl
@@ -132,50 +145,66 @@ supply current (uA)                  72.98       78.77   79.35   79.31
 result                                pass        pass    pass    pass
 =================================  =======  ==========  ======  ======
 
-3.3 Delay line, stage 1
------------------------
+3.3 Delay line, stage 1 and the segment in a train
+--------------------------------------------------
 
 The dcdl bench measures the coarse codes at fine code 0 and the fine profile
 of one coarse code, builds all 512 delays from them, and checks many codes
-directly. The range and the steps are held to the rows of the specification
-(range at least 700 ps, every step above 0 and at most 15 ps), as the table
-below shows.
+directly. It then steps segment b of stage 2 through its 64 codes between
+segments a and c in a strobe train. The ranges and steps are held to the
+rows of the specification (range at least 700 ps, every step above 0 and at
+most 15 ps, in both stages), as the table below shows.
 
-========================================  =======  ==========  ======  =======
-Figure                                    ss_cold  ff_hot_low  tt_wcs   tt_bcs
-========================================  =======  ==========  ======  =======
-range, first to last code (ps)              4,988       3,252   3,556
-largest step (ps)                           13.61        8.20    8.33
-smallest step (ps)                           7.09        3.64    2.31
-largest coarse boundary step (ps)           13.61        8.20    5.43
-smallest coarse boundary step (ps)           9.74        3.64    2.31
-delay at the first code (ps)                335.1       220.4   243.5
-delay at the last code (ps)                 5,324       3,472   3,799
-largest direct code against the sum (ps)     1.67       0.575   0.426
-codes in the table                            512         512     512
-result                                       pass        pass    pass  not run
-========================================  =======  ==========  ======  =======
+========================================  =======  ==========  ======  ======
+Figure                                    ss_cold  ff_hot_low  tt_wcs  tt_bcs
+========================================  =======  ==========  ======  ======
+range, first to last code (ps)              4,989       3,253   3,557   3,557
+largest step (ps)                           13.23        7.63    8.56    8.56
+smallest step (ps)                           7.09        2.90   0.801   0.801
+largest coarse boundary step (ps)           12.57        7.34    3.63    3.63
+delay at the first code (ps)                337.1       221.4   244.5   244.5
+delay at the last code (ps)                 5,326       3,474   3,802   3,802
+largest direct code against the sum (ps)     1.52       0.566   0.466   0.466
+segment, largest step (ps)                  18.61        6.40   11.41   11.41
+segment, smallest step (ps)                  8.09        1.12    5.73    5.73
+segment, fine range against coarse step  0.87-0.93   0.96-0.99  0.89-0.94  0.89-0.94
+segment delay, code 0 to 63 (ps)         234-785     157-523  171-566  171-566
+result                                       fail        pass    pass    pass
+========================================  =======  ==========  ======  ======
 
-3.4 Delay line, stage 2 segment
--------------------------------
+3.4 Delay line, stage 2 segment from rest
+-----------------------------------------
 
 The dcdl_q bench steps one segment through its 64 codes, between two equal
-segments and with a clkbuf on its tap. Stage 2 has a lock point only when
-four segments at code 0 fit in one strobe period (1,250 ps) and four at
-code 63 reach past it. The figures are given below.
+segments and with a clkbuf on its tap, timing the first edge from rest.
+Stage 2 has a lock point only when four segments at code 0 fit in one strobe
+period (1,250 ps) and four at code 63 reach past it. The figures are given
+below.
 
 =============================  =======  ==========  =======  =======
 Figure                         ss_cold  ff_hot_low   tt_wcs   tt_bcs
 =============================  =======  ==========  =======  =======
-segment delay at code 0 (ps)     259.0       166.1
-segment delay at code 63 (ps)    823.2       538.2
-largest step (ps)                28.89       14.40
-smallest step (ps)                7.80        5.53
-codes run                           64          64
-result                            pass        pass  not run  not run
+segment delay at code 0 (ps)     248.2       166.1    181.6    181.6
+segment delay at code 63 (ps)    808.4       533.6    579.8    579.8
+largest step (ps)                21.37        6.61    11.78    11.78
+smallest step (ps)               -0.24       -2.76     0.13     0.13
+codes run                           64          64       64       64
+result                            pass        pass     pass     pass
 =============================  =======  ==========  =======  =======
 
-3.5 Clock buffer
+The first edge from rest is slower than an edge in a train at odd coarse
+codes, so this bench steps back at a boundary where the train does not
+(signoff/pending, segment_first_edge). No row is judged on it.
+
+3.5 Edges across fine-code steps
+--------------------------------
+
+The dcdl_edge bench passes ten strobe periods through the gate's AND into
+the whole line at coarse cell 4, with its clkbuf and a dcdl_q segment as
+loads, while all fifteen fine bits step nine times at instants spread over
+the output tail. It entered 10 edges and lost none at every crossing.
+
+3.6 Clock buffer
 ----------------
 
 The clkbuf bench drives the line output and taps a and c as a segment's
@@ -200,7 +229,7 @@ deserialiser clock supply (uA)             981        1091    1068    1068
 result                                    pass        pass    pass    pass
 =====================================  =======  ==========  ======  ======
 
-3.6 Stage 2 phase detector
+3.7 Stage 2 phase detector
 --------------------------
 
 The pd2 bench measures clock to q with d well ahead of the clock, and finds
@@ -218,7 +247,7 @@ supply current (uA)                 42.52       46.16   45.26   45.26
 result                               pass        pass    pass    pass
 ================================  =======  ==========  ======  ======
 
-3.7 Deserialiser
+3.8 Deserialiser
 ----------------
 
 The deser bench runs deser with rx_deser2 in d_cosim at N1 = 2 over three
@@ -237,7 +266,7 @@ energy (pJ/bit)                                0.0829      0.0889  0.0946  0.094
 result                                           pass        pass    pass    pass
 ============================================  =======  ==========  ======  ======
 
-3.8 Data sampler
+3.9 Data sampler
 ----------------
 
 The sampler bench drives a PRBS7 pattern from the pad through dq_pad into
@@ -259,8 +288,8 @@ clock input capacitance (fF)           14.36       15.63   15.06   15.07
 result                                  pass        pass    pass    pass
 ===================================  =======  ==========  ======  ======
 
-3.9 Offset and trim
--------------------
+3.10 Offset and trim
+--------------------
 
 The offset bench calibrates both slicers through cal_en, then finds the trip
 points at the calibrated code, at code 0 and at both extreme codes, all
@@ -271,26 +300,37 @@ Figure                              ss_cold  ff_hot_low  tt_wcs  tt_bcs
 ==================================  =======  ==========  ======  ======
 calibrated code, even                    -1          -1       0       0
 calibrated code, odd                      0          -1       0       0
-offset at code 0, even (mV)           -1.77       0.418   0.265   0.302
-offset at code 0, odd (mV)           0.0718       0.434   0.796   0.322
-worst residual after trim (mV)        0.692        3.21   0.731   0.332
-trim range, smaller direction (mV)    65.08       89.52   95.86   87.43
+offset at code 0, even (mV)           -1.76       0.417   0.266   0.302
+offset at code 0, odd (mV)           0.0735       0.434   0.798   0.322
+worst residual after trim (mV)        0.685        3.21   0.750   0.346
+trim range, smaller direction (mV)    65.09       90.02   95.86   86.75
 result                                 pass        pass    pass    pass
 ==================================  =======  ==========  ======  ======
+
+The offset figures above come from a run on commit 0921697 (21 December
+2026, 22:55 to 22:57 UTC, ``make crossed CROSSED_BENCH=offset``), whose
+offset bench has the solver settings of the sign-off run and the clock
+buffers of eight DQs.
 
 4. Failures and margins
 =======================
 
-Every bench ran to its end and met its rows and checks at every crossing
-that was run.
+Every bench ran to its end at every crossing. One row missed: at ss_cold the
+stage 2 segment in a strobe train steps 18.61 ps at a coarse boundary
+against the 15 ps of segment_fine_step. Its fine range is 87 to 93% of the
+coarse step there, against 96 to 99% at ff_hot_low, so the boundary steps
+are widest at ss_cold. The junction loads track the coarse step within 1 to
+3% over the three sign-off corners, but at 1.14 V and -40 C the gates slow
+more than the junctions do. Widening the fine range would take ff_hot_low
+past one coarse step, so the mend is a fine range whose ratio to the coarse
+step varies less with supply and temperature. It is listed in
+signoff/pending (crossed_segment_ss_cold), and the locked corners meet the
+row.
 
 On the line of 927d201 the dcdl bench gave no figure at ss_cold, because the
 operating point of its first deck did not converge. The capacitor nodes of
 the fine loads floated while the loads were off. With the nodes held at vss
-the bench ran at ss_cold in 550 s of CPU and met all three rows. Its largest
-step, 13.6 ps at a coarse boundary, is the closest of any dcdl figure to its
-row. At ss_cold the fine range is 92% of the mean coarse step, against 97%
-at tt, so the boundary steps are widest there.
+the bench ran at ss_cold and met all three rows.
 
 The figures nearest to a row of the specification, or to the strobe period
 that stage 2 must span, are given below.
@@ -300,17 +340,16 @@ Figure                                   Crossing    Value      Limit
 =======================================  ==========  =========  ============
 offset trim range                        ss_cold     65.1 mV    45 mV min
 worst residual offset, nominal run       ff_hot_low  3.21 mV    10 mV max
-dcdl largest step                        ss_cold     13.6 ps    15 ps max
-dcdl smallest step                       ff_hot_low  3.64 ps    above 0
-dcdl range                               ff_hot_low  3,252 ps   700 ps min
-four dcdl_q segments at code 0           ss_cold     1,036 ps   1,250 ps max
-four dcdl_q segments at code 63          ff_hot_low  2,153 ps   1,250 ps min
+dcdl largest step                        ss_cold     13.2 ps    15 ps max
+dcdl smallest step                       tt_wcs      0.80 ps    above 0
+dcdl range                               ff_hot_low  3,253 ps   700 ps min
+segment largest step, in a train         ss_cold     18.6 ps    15 ps max
+segment smallest step, in a train        ff_hot_low  1.12 ps    above 0
+four dcdl_q segments at code 0           ss_cold     993 ps     1,250 ps max
+four dcdl_q segments at code 63          ff_hot_low  2,134 ps   1,250 ps min
 =======================================  ==========  =========  ============
 
-At ss_cold the largest dcdl_q step is 28.9 ps, at the coarse boundaries
-between codes 47 and 48 and between codes 31 and 32 (28.8 ps), where the fine
-loads fall short of one coarse step. No row holds this step, and stage 2 still
-has a lock point. The strobe and clock blocks are slowest at ss_cold, where
+The strobe and clock blocks are slowest at ss_cold, where
 PD1's clkbuf takes 172.9 ps, pd2 334.3 ps from clock to q, dqs_rx 212.9 ps and the
 gate 493.6 ps from arm to open.
 
@@ -325,12 +364,10 @@ figures following the sampler.
 5. Runs not made
 ================
 
-dcdl at tt_bcs and dcdl_q at tt_wcs and tt_bcs were not run on the cells of
-commit 927d201, and dcdl at ff_hot_low and tt_wcs was not rerun on the line
-of b928063. A dcdl run takes 7 to 9 minutes of CPU and a dcdl_q run 10 to
-18, and the runs had to end by 04:49. Neither bench holds a device of the
-kit's resistor, capacitor or HBT libraries, so both typical crossings
-simulate the netlist of the typical corner. On the line of commit 81d0906,
-dcdl gave the same figures at tt_wcs and tt_bcs.
+Every bench has run at every crossing. The benches other than the delay
+lines, the clock buffer and the offset bench ran on commit b0b2e3b, and none
+of their cells or decks has changed since. The clock buffer ran on commit
+61af754, whose clkbuf and clkbuf_deser differ from the later ones in
+comments only.
 
 The 30-sample mismatch run of the offset bench was not run at any crossing.

@@ -8,8 +8,9 @@ import sys
 from pathlib import Path
 
 CODES = re.compile(r"^\s*(?P<time>[0-9.]+) codes position (?P<position>\d+) dcdl \d+/\d+ "
-                   r"base (?P<base>\d+) turn \d+ segments (?P<segments>(?:\d/\d+ ?){4}) split (?P<split>-?\d+)$")
-OTHER = re.compile(r"^\s*[0-9.]+ (vote|sample) ")
+                   r"base (?P<base>\d+) turn \d+ segments (?P<segments>(?:\d/\d+ ?){4}) split (?P<split>-?\d+)"
+                   r"(?: below [01] last \d+ step \d+/\d+)?$")
+OTHER = re.compile(r"^\s*[0-9.]+ (vote|sample|edge) ")
 
 
 class TraceError(ValueError):

@@ -41,3 +41,15 @@ def test_empty_trace_fails():
 def test_times_backwards_fail():
     with pytest.raises(TraceError):
         read_codes([TRACE[2], TRACE[0]])
+
+
+def test_codes_with_loop_state_and_edges():
+    lines = ["      50.0 edge upper 3 lower 1",
+             "     110.0 codes position 58 dcdl 7/2 base 20 turn 0 segments 1/8 1/5 1/7 1/6 split 1 below 1 last 2 step 1/3"]
+    rows = read_codes(lines)
+    assert rows == [(0.11, 58, 20, 1, (24, 21, 23, 22))]
+
+
+def test_garbled_loop_state_fails():
+    with pytest.raises(TraceError):
+        read_codes(["     110.0 codes position 58 dcdl 7/2 base 20 turn 0 segments 1/8 1/5 1/7 1/6 split 1 below 2"])

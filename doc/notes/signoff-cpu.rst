@@ -88,13 +88,21 @@ found by difference and not measured item by item, are the logic cases of
 the three model benches, the logic bench (167 CPU s in a separate run at
 ea9b0fd), the faults, the netlists, the build and the tests.
 
-4. Open items
+4. After the review repairs
+---------------------------
+
+The clean-clone .ci/run of 0921697 took 81.0 CPU minutes (80.2 user, 0.7
+system) and 21.5 minutes of wall time on 8 cores, while crossed-corner runs
+of the delay lines used up to four more cores for part of it. Against
+0fef209 the lanes fell to 1.2 to 1.9 CPU s a bit, the fits to 116 to 132 s a
+corner in every lane and model bench, because the path deck now starts from
+``uic`` (doc/notes/path-deck-start.rst), and the faults check to 227 s of
+wall time, because the dcdl_q fault now runs the segment sweep at tt alone.
+The dcdl bench rose to 293 to 329 CPU s a corner with the stage 2 segment
+sweep, and the logic bench has 19 cases against 14.
+
+5. Open items
 -------------
 
-The fits still take more than the plan's 150 s a corner in the model
-benches at ss and ff and in three of the four lanes. At ss the operating point of the path deck takes most of
-the deck, because dynamic gmin stepping fails there and source stepping
-needs about 1,800 iterations. The row ``model_fit_cpu`` of signoff/pending
-holds this. The flow of the logic is not in the run yet, and the plan gives
-it about 30 of the 210 CPU minutes of a run with the drawn sampler and the
-flow.
+The flow of the logic is not in the run yet, and the plan gives it about 30
+of the 210 CPU minutes of a run with the drawn sampler and the flow.

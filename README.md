@@ -23,36 +23,39 @@ segments whose taps at UI/2 and 3UI/2 clock the even and odd slicers.
 ## Results
 
 The tables give the figures of the whole `.ci/run` from a clean clone of
-commit 0fef209 on 8 cores, which ended SIGNOFF OPEN with every failing row
-listed. It took 25.4 minutes of wall time and 98.9 CPU minutes of user and
-system time (`time bash .ci/run`), of which the specification check took 17
-minutes of wall time and the faults check 8. Lane, offset and delay-line
-figures come from transistors (schematic, with junction areas and estimated
-wire loads, no block drawn yet). Tracking and training figures come from the
-model, whose parameters each bench fits from its own block runs at the
-corner. Every row not met is listed in `signoff/pending`, and
-doc/notes/signoff-cpu.rst gives where the CPU time goes. A second clean-clone run of
-commit 7c8c60e, whose decks are the same, gave the same figures in 90.6 CPU
-minutes and 23.0 minutes of wall time.
+commit 0921697 on 8 cores, which ended SIGNOFF OPEN with every failing row
+listed (17 of 21 specification items met, 3 of 3 faults caught). It took
+21.5 minutes of wall time and 81.0 CPU minutes of user and system time
+(`time bash .ci/run`, 80.2 user and 0.7 system), with the specification
+check at 17 minutes of wall time and the faults check at 4. The crossed-corner
+runs, made outside CI, were running on the same machine during part of it.
+Lane, offset and delay-line figures come from transistors (schematic, with
+junction areas and estimated wire loads, no block drawn yet). Tracking and
+training figures come from the model, whose parameters each bench fits from
+its own block runs at the corner. Every row not met is listed in
+`signoff/pending`, and doc/notes/signoff-cpu.rst gives where the CPU time
+went in the earlier runs.
 
 The lane carries PRBS7 from the bench DRAM driver through the channel and the
 pads to the words of rx_deser2. Its codes are the ones that rx_top found for
-DQ 0 when trained on the model fitted at the same corner.
+DQ 0 when trained on the model fitted at the same corner. The sampling clocks
+carry the slicers and deserialisers of eight DQs (doc/notes/clkbuf-eight-dq.rst).
 
 | Figure | tt | ss | ff | tt, 2.0 Gb/s | Limit |
 |---|---|---|---|---|---|
 | PRBS7 errors, pad to word (BL16 burst and 256-bit burst) | 0 | 0 | 0 | 0 | 0 |
 | PRBS7 bits compared | 272 | 272 | 272 | 272 | 254 or more |
-| energy, one DQ path and the strobe path, pJ/bit | 3.40 | 2.85 | 4.19 | 3.18 | 7 at tt |
-| eye width at the preamp output, transistors | 560 ps | 514 ps | 578 ps | 407 ps |  |
-| eye width at the preamp output, model | 548 ps | 543 ps | 544 ps | 398 ps |  |
-| model against transistors | 2.1% | 5.7% | 5.9% | 2.3% | 20% |
-| even and odd sampling instants from the preamp eye centre, transistors | +5, +6 ps | +2, 0 ps | +8, +16 ps | -5, -9 ps |  |
-| the same two instants from the model at the trained codes | -1, -4 ps | -1, -6 ps | 0, 0 ps | +4, +4 ps |  |
-| trained codes: N1, dcdl, segments a to d, reference tap, slip | 2, 58, 25 21 25 21, 24, 6 | 3, 73, 9 9 8 9, 24, 5 | 2, 125, 42 41 41 41, 23, 6 | 3, 96, 15 12 14 13, 23, 5 |  |
-| line delay below and above the lock code, model | 406, 3,182 ps | 720, 4,381 ps | 634, 1,960 ps | 670, 2,918 ps |  |
-| CPU of the transistor run | 2.0 s a bit | 1.9 s a bit | 2.4 s a bit | 1.7 s a bit | 2.5 (plan) |
-| CPU of the model fits and of the logic training | 164 s, 21 s | 269 s, 20 s | 167 s, 19 s | 146 s, 25 s |  |
+| energy, one DQ path and the strobe path, pJ/bit | 4.29 | 3.62 | 5.22 | 4.07 | 7 at tt |
+| of which the deserialiser clocks of eight DQs, pJ/bit | 0.81 | 0.70 | 0.94 | 0.80 |  |
+| eye width at the preamp output, transistors | 560 ps | 514 ps | 565 ps | 423 ps |  |
+| eye width at the preamp output, model | 548 ps | 543 ps | 559 ps | 414 ps |  |
+| model against transistors | 2.1% | 5.6% | 1.1% | 2.1% | 20% |
+| even and odd sampling instants from the preamp eye centre, transistors | -2, +3 ps | -20, +3 ps | +9, +19 ps | -10, +7 ps |  |
+| the same two instants from the model at the trained codes | -4, -6 ps | -10, -3 ps | -2, +1 ps | -11, -3 ps |  |
+| trained codes: N1, dcdl, segments a to d, reference tap, slip | 2, 56, 24 21 23 22, 24, 6 | 3, 70, 9 9 9 9, 24, 5 | 2, 123, 44 41 43 42, 24, 6 | 3, 92, 15 13 15 13, 24, 5 |  |
+| line delay below and above the lock code, model | 392, 3,196 ps | 692, 4,409 ps | 624, 1,970 ps | 643, 2,945 ps |  |
+| CPU of the transistor run | 1.6 s a bit | 1.4 s a bit | 1.9 s a bit | 1.2 s a bit | 2.5 (plan) |
+| CPU of the model fits and of the logic training | 121 s, 18 s | 132 s, 18 s | 118 s, 20 s | 116 s, 20 s |  |
 
 Every burst arrives whole, including the isolated BL16 read. PD1 and PD2
 read constant values in the noiseless transistor run, so their ones
@@ -62,24 +65,34 @@ measure the blocks.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| full read training at 100 MHz, model | 58.3 us | 57.2 us | 69.4 us | 500 us |
-| tracked sampling point from the eye centre, model, worst | 44.5 ps | 46.5 ps | 34.4 ps | 40 ps |
-| of which settled grid, bursty ramp, stream ramp | 29.1, 37.7, 44.5 ps | 26.7, 35.9, 46.5 ps | 32.0, 29.7, 34.4 ps |  |
-| loop dither in a 100% read stream, peak to peak, model | 7.2 ps | 31.1 ps | 5.7 ps |  |
-| lock point N1 and line delay below and above it, model | 2, 406, 3,182 ps | 3, 859, 3,558 ps | 2, 549, 2,362 ps |  |
-| offset trim range at the pad | 92.4 mV | 73.2 mV | 87.2 mV | 45 mV |
+| full read training at 100 MHz, model | 77.4 us | 81.6 us | 91.7 us | 500 us |
+| tracked sampling point from the eye centre, model, worst | 38.4 ps | 39.1 ps | 31.9 ps | 40 ps |
+| of which even phase, odd phase | 30.8, 38.4 ps | 38.6, 39.1 ps | 28.1, 31.9 ps |  |
+| of which settled grid, bursty ramp, stream ramp, reverse ramp | 27.9, 32.1, 38.4, 34.6 ps | 34.4, 29.9, 38.6, 39.1 ps | 27.7, 24.1, 31.9, 28.1 ps |  |
+| loop dither in a 100% read stream, peak to peak, model | 6.7 ps | 38.2 ps | 10.4 ps |  |
+| lock point N1 and line delay below and above it, model | 2, 392, 3,196 ps | 3, 850, 3,566 ps | 2, 544, 2,368 ps |  |
+| offset trim range at the pad | 91.9 mV | 73.2 mV | 86.4 mV | 45 mV |
 | residual offset at the pad, worst of 30 mismatch samples | 3.69 mV |  |  | 10 mV |
-| delay-line largest step | 8.50 ps | 14.29 ps | 5.83 ps | 15 ps |
-| delay-line least step | 1.37 ps | 6.27 ps | 2.44 ps | above 0 |
-| delay-line range | 3,556 ps | 5,076 ps | 2,552 ps | 700 ps |
+| delay-line largest step | 8.56 ps | 14.27 ps | 5.80 ps | 15 ps |
+| delay-line least step | 0.80 ps | 5.41 ps | 2.01 ps | above 0 |
+| delay-line range | 3,557 ps | 5,077 ps | 2,553 ps | 700 ps |
+| stage 2 segment largest step, 64 codes in a strobe train | 11.41 ps | 13.49 ps | 5.90 ps | 15 ps |
+| stage 2 segment least step | 5.73 ps | 8.08 ps | 1.69 ps | 0 or more |
 
-The logic bench ran 14 cases with no unknown output after reset. Two miss at
-tt on the model of the present cells, the ramp under a 100% read stream
-(44.4 ps) and centring with a duty error and skew (-22.6 ps against one fine
-step), for the causes given in `signoff/pending` and
-doc/notes/logic-centring-and-stream.rst. A simulated PRBS run proves no low
-error rate, and ngspice's devices are silent in transient, so the error
-count above is a count over the bits simulated, not a rate.
+The logic bench ran 19 cases with no unknown output after reset. Two miss at
+tt on the model case of the present cells, both by less than one split step:
+centring_split_near_six (odd phase -3.8 ps) and
+centring_with_duty_error_and_skew (even phase +7.6 ps), against half a split
+step of 3.3 ps, for the causes given in `signoff/pending`. A simulated PRBS
+run proves no low error rate, and ngspice's devices are silent in transient,
+so the error count above is a count over the bits simulated, not a rate.
+
+The lane also runs on other boards of the project's own form, with a DQ
+launch skew or another channel that the model of the same run takes, so
+that the logic trains on the board it runs on (doc/lane_board.rst). With DQ
+launched 40 ps late the trained split moved by about 44 ps and both
+instants stayed within 16 ps of the eye centre. On a longer channel and on
+one with a line section at the pad the lane was error-free at tt.
 
 The first plot below is the eye at the preamp output over the 256-bit burst
 of that run at tt, which the lane bench writes (`rx/plots.py`) into its run
@@ -94,8 +107,10 @@ names its runs).
 The third plot gives the stage 1 code and the four segment codes against
 time while rx_top trains on the model case at tt (`make training-plot`, which
 generates it from the trace of full_training). Stage 1 locks first, then
-stage 2, then centring sweeps stage 1 half a UI each side of the lock and
-hands the offset to the split, which moves a and c against b and d.
+stage 2, then centring sweeps stage 1 across half a UI plus 8 codes each side
+of the lock. It then holds stage 1 at two probe codes near the ends of the
+error-free window, bisects the split at each for the eye edge in split steps,
+and sets the split to the middle, which moves a and c against b and d.
 
 ![Training trace on the model](doc/plots/training_tt.png)
 
@@ -116,6 +131,7 @@ Other targets are listed below.
 | Target | Action |
 |---|---|
 | `make lane` | the lane at the typical corner and 1.6 Gb/s alone, through `signoff sim` |
+| `make lane-skew`, `make lane-long`, `make lane-pad-line` | the lane at tt on another board of `channel/boards/` (`make lane-boards` runs all three) |
 | `make model-case` | the model bench at tt, and its fit copied to `tests/cases/model_fit_tt.json` for the logic bench |
 | `make training-plot` | the trace of full training on the model case at tt, drawn as `doc/plots/training_tt.png` |
 | `make lint` | Verilator `-Wall` and Yosys `read_slang` on every module and on `rx_top` |
