@@ -420,6 +420,27 @@ def delay_table(measured):
     return table.reshape(-1), checks
 
 
+def step_table(delays, coarse, fine):
+    """Step figures of a delay table in code order, in seconds.
+
+    Also returns the fine range and the step to the next cell of each coarse
+    cell, for the checks that the fine code moved.
+    """
+    table = delays.reshape(coarse, fine)
+    steps = np.diff(delays)
+    boundaries = table[1:, 0] - table[:-1, -1]
+    values = {
+        "max_step_ps": steps.max(),
+        "least_step_ps": steps.min(),
+        "range_ps": delays[-1] - delays[0],
+        "least_boundary_step_ps": boundaries.min(),
+        "max_boundary_step_ps": boundaries.max(),
+        "delay_min_ps": delays[0],
+        "delay_max_ps": delays[-1],
+    }
+    return values, table[:, -1] - table[:, 0], np.diff(table[:, 0])
+
+
 def figures(delays, checks, estimate_rise_s):
     """Figures of a 512-delay table in seconds; fails if the code did not move."""
     delays = np.asarray(delays, dtype=float)
@@ -429,23 +450,10 @@ def figures(delays, checks, estimate_rise_s):
     if not rise > LEAST_RISE * estimate_rise_s:
         raise SimulationError(f"delay rose {rise * 1e12:.1f} ps from the first code to the last, "
                               f"against {estimate_rise_s * 1e12:.1f} ps expected")
-    table = delays.reshape(COARSE, FINE)
-    fine_range = table[:, -1] - table[:, 0]
-    coarse_step = np.diff(table[:, 0])
+    values, fine_range, coarse_step = step_table(delays, COARSE, FINE)
     if not np.all(fine_range[1:] > LEAST_RISE * coarse_step):
         raise SimulationError("the fine code moves the delay by less than half a coarse step")
-    steps = np.diff(delays)
-    boundaries = table[1:, 0] - table[:-1, -1]
-    values = {
-        "max_step_ps": steps.max(),
-        "least_step_ps": steps.min(),
-        "range_ps": rise,
-        "least_boundary_step_ps": boundaries.min(),
-        "max_boundary_step_ps": boundaries.max(),
-        "delay_min_ps": delays[0],
-        "delay_max_ps": delays[-1],
-        "decomposition_error_ps": max(abs(value) for value in checks.values()) if checks else np.nan,
-    }
+    values["decomposition_error_ps"] = max(abs(value) for value in checks.values()) if checks else np.nan
     result = {name: value * 1e12 for name, value in values.items()}
     result["check_codes"] = len(checks)
     return result

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from rx import deck
-from rx.dcdl_bench import CODE_EDGE_S, PIVOT_OPTION, STROBE_EDGE_S, TOLERANCE_OPTION, edge_delays, run_line
+from rx.dcdl_bench import CODE_EDGE_S, PIVOT_OPTION, STROBE_EDGE_S, TOLERANCE_OPTION, edge_delays, run_line, step_table
 from rx.dcdl_boundary import LIMITS, corner_for
 from rx.lines import cut_line
 from rx.spice import SimulationError
@@ -276,24 +276,11 @@ def segment_figures(delays):
     rise = delays[-1] - delays[0]
     if not rise > 0:
         raise SimulationError(f"segment delay moved {rise * 1e12:.2f} ps from the first code to the last")
-    table = delays.reshape(COARSE, FINE)
-    fine_range = table[:, -1] - table[:, 0]
-    coarse_step = np.diff(table[:, 0])
+    values, fine_range, coarse_step = step_table(delays, COARSE, FINE)
     least = LEAST_FINE_PART * np.append(coarse_step, coarse_step.mean())
     if not np.all(fine_range > least):
         raise SimulationError("the segment's fine code moves the delay by less than a quarter of a coarse step")
-    steps = np.diff(delays)
-    boundaries = table[1:, 0] - table[:-1, -1]
-    values = {
-        "segment_max_step_ps": steps.max(),
-        "segment_least_step_ps": steps.min(),
-        "segment_range_ps": rise,
-        "segment_max_boundary_step_ps": boundaries.max(),
-        "segment_least_boundary_step_ps": boundaries.min(),
-        "segment_delay_min_ps": delays[0],
-        "segment_delay_max_ps": delays[-1],
-    }
-    result = {name: value * 1e12 for name, value in values.items()}
+    result = {f"segment_{name}": value * 1e12 for name, value in values.items()}
     result["segment_fine_part_least"] = (fine_range[:-1] / coarse_step).min()
     result["segment_fine_part_max"] = (fine_range[:-1] / coarse_step).max()
     return result

@@ -285,13 +285,11 @@ async def read_gate_timeout_without_strobe(dut):
 # Exact counts of injected PRBS errors
 # -----------------------------------------------------------------------------
 
-@cocotb.test()
-async def prbs_injected_error_counts(dut):
-    await start(dut)
-    apb = Apb(dut)
-    plant = Plant(dut, analog=IdealAnalog(n1=2))
-    plant.idle()
+async def checked_reads(dut, apb, plant, bursts, inject=None, inject_at=4):
+    """PRBS counts after `bursts` isolated reads with the slip and codes held.
 
+    Returns PRBS_LOCKED, PRBS_ERRORS, the checked bits and the errors of each DQ.
+    """
     await apb.write(CONTROL, (CONTROL_RESET & ~TRACK & ~REQUESTS_ON))
     await apb.write(SLIP, (10 << 16) | 6)
     await apb.write(OVERRIDE, 1 << 4)
@@ -300,11 +298,9 @@ async def prbs_injected_error_counts(dut):
     await ClockCycles(dut.clk, 8)
 
     controller = Controller(dut, plant)
-    bursts = 24
-    injected = [dq + 1 for dq in range(DQ_COUNT)]
     for burst in range(bursts):
-        if burst == 4:
-            plant.inject = list(injected)
+        if inject and burst == inject_at:
+            plant.inject = list(inject)
         dut.read_arm.value = 1
         await ClockCycles(dut.clk, 2)
         dut.read_arm.value = 0
@@ -312,15 +308,29 @@ async def prbs_injected_error_counts(dut):
         await ClockCycles(dut.clk, controller.gap_cycles)
     await ClockCycles(dut.clk, 20)
 
-    assert sum(plant.inject) == 0, f"{sum(plant.inject)} errors were not injected"
     locked = await apb.read(PRBS_LOCKED)
-    assert locked == 0xFF, f"checkers seeded {locked:#04x}, expected every DQ"
     errors = await apb.read(PRBS_ERRORS)
     bits = (await apb.read(PRBS_BITS_HI)) << 32 | await apb.read(PRBS_BITS_LO)
     per_dq = []
     for pair in range(DQ_COUNT // 2):
         value = await apb.read(DQ_ERRORS + 4 * pair)
         per_dq += [value & 0xFFFF, value >> 16]
+    return locked, errors, bits, per_dq
+
+
+@cocotb.test()
+async def prbs_injected_error_counts(dut):
+    await start(dut)
+    apb = Apb(dut)
+    plant = Plant(dut, analog=IdealAnalog(n1=2))
+    plant.idle()
+
+    bursts = 24
+    injected = [dq + 1 for dq in range(DQ_COUNT)]
+    locked, errors, bits, per_dq = await checked_reads(dut, apb, plant, bursts, inject=injected)
+
+    assert sum(plant.inject) == 0, f"{sum(plant.inject)} errors were not injected"
+    assert locked == 0xFF, f"checkers seeded {locked:#04x}, expected every DQ"
     assert errors == sum(injected), f"PRBS_ERRORS {errors}, injected {sum(injected)}"
     assert per_dq == injected, f"per-DQ errors {per_dq}, injected {injected}"
     assert bits == 16 * DQ_COUNT * (bursts - 1), f"{bits} bits checked, expected {16 * DQ_COUNT * (bursts - 1)}"
@@ -334,26 +344,9 @@ async def prbs_stuck_dq_stays_unlocked(dut):
     plant = Plant(dut, analog=IdealAnalog(n1=2), lane=Lane(stuck_low=(stuck,)))
     plant.idle()
 
-    await apb.write(CONTROL, (CONTROL_RESET & ~TRACK & ~REQUESTS_ON))
-    await apb.write(SLIP, (10 << 16) | 6)
-    await apb.write(OVERRIDE, 1 << 4)
-    await ClockCycles(dut.clk, 8)
-    await apb.write(CONTROL, (CONTROL_RESET & ~TRACK & ~REQUESTS_ON) | PRBS_CLEAR)
-    await ClockCycles(dut.clk, 8)
-
-    controller = Controller(dut, plant)
     bursts = 8
-    for _ in range(bursts):
-        dut.read_arm.value = 1
-        await ClockCycles(dut.clk, 2)
-        dut.read_arm.value = 0
-        await plant.burst(1)
-        await ClockCycles(dut.clk, controller.gap_cycles)
-    await ClockCycles(dut.clk, 20)
+    locked, errors, bits, _ = await checked_reads(dut, apb, plant, bursts)
 
-    locked = await apb.read(PRBS_LOCKED)
-    errors = await apb.read(PRBS_ERRORS)
-    bits = (await apb.read(PRBS_BITS_HI)) << 32 | await apb.read(PRBS_BITS_LO)
     expected = 0xFF & ~(1 << stuck)
     assert locked == expected, f"checkers locked {locked:#04x} with DQ {stuck} stuck low, expected {expected:#04x}"
     assert errors == 0, f"{errors} PRBS errors on the DQs that were not stuck"

@@ -9,6 +9,7 @@ import pytest
 
 from rx import dcdl_bench as bench
 from rx.spice import Corner, SimulationError
+from waveforms import pulses
 
 PERIOD = 1.25e-9
 VDD = 1.2
@@ -23,14 +24,6 @@ def uniform_timing(gate=55e-12, turn=110e-12, driver=40e-12, tail=150e-12):
 
 
 TIMING = uniform_timing()
-
-
-def pulses(rises, width, stop, step=1e-12, edge=40e-12):
-    time = np.arange(0, stop, step)
-    volts = np.zeros_like(time)
-    for rise in rises:
-        volts = np.maximum(volts, np.clip((time - rise) / edge + 0.5, 0, 1) * np.clip((rise + width - time) / edge + 0.5, 0, 1))
-    return time, volts * VDD
 
 
 def linear_table(coarse_step=110e-12, fine_step=6.5e-12, offset=500e-12):

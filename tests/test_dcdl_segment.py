@@ -10,6 +10,7 @@ import pytest
 
 from rx import dcdl_segment as segment
 from rx.spice import Corner, SimulationError
+from waveforms import pulses
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 1.25e-9
@@ -22,14 +23,6 @@ def segment_delays(boundaries, fine_step=5e-12, base=130e-12):
     for code in range(1, segment.CODES):
         delays.append(delays[-1] + (fine_step if code % segment.FINE else boundaries[code // segment.FINE - 1]))
     return np.array(delays)
-
-
-def pulses(rises, width, stop, step=1e-12, edge=40e-12):
-    time = np.arange(0, stop, step)
-    volts = np.zeros_like(time)
-    for rise in rises:
-        volts = np.maximum(volts, np.clip((time - rise) / edge + 0.5, 0, 1) * np.clip((rise + width - time) / edge + 0.5, 0, 1))
-    return time, volts * VDD
 
 
 # -----------------------------------------------------------------------------

@@ -24,8 +24,10 @@ other. A garbled or missing figures file of a passing case, or one figure
 from two cases, stops the bench. The figures of full training are required,
 so a failed training ends the bench with code 1 and no figure. A failed
 tracking case leaves ``tracking_error_ps`` unprinted, so the tracking row has
-no figure at that corner and fails, and ``rx/model_row.py`` (the run of the
-``dcdl_q_short_fine_caps`` fault) names the failed case and misses the row.
+no figure at that corner and fails, and ``rx/model_row.py`` (then the run of
+the ``dcdl_q_short_fine_caps`` fault) named the failed case and missed the
+row. That fault now runs the segment sweep of the dcdl bench at tt
+(dcdl-q-monotonic.rst), and ``rx/model_row.py`` was removed with the move.
 On the patched copy the bench now exits with 1 and prints no
 ``training_time_us``, which ``tests/test_model_figures.py`` checks in about
 20 CPU s.
