@@ -9,7 +9,8 @@ waiting at slip 9 until the gate time-out. A bad DQ then read as a missing
 strobe.
 
 The logic-bench case ``gate_search_without_slip`` shows it. With DQ 3 one UI
-late at N1 = 2 (IdealAnalog), the step before the change ended with status 5
+late at N1 = 2, on the logic bench's ideal plant (IdealAnalog, no circuit
+model), the step before the change ended with status 5
 (gate time-out) at slip 9 after 2,017 cycles and 198 reads. With N1 = 8, where
 a burst fills only two groups and every slip above 0 gives no word, it ended
 the same way at slip 1.

@@ -139,3 +139,17 @@ Cell area       33,467 um2   35,347 um2
 
 The logic bench takes the same time as before (144 s against 143 s of
 simulation), and the model bench none more.
+
+Model case of the repaired cells
+--------------------------------
+
+The model case was regenerated from the fits of commit eb04384, whose clock
+buffers carry eight DQs' deserialisers on a branch of their own and whose
+stage 2 segment has junction fine loads. On it centring_split_near_six sets
+split 6 with the even phase at -1.7 ps and the odd at -3.8 ps, against half a
+split step of 3.3 ps, and misses (whole logic bench, run ``build/logic`` of
+that commit). The odd phase samples 2.1 ps before the even one at these
+codes, so the split must put the even phase between -1.2 and +3.3 ps to hold
+both, and split 6 leaves it 0.5 ps short while split 7 would put it at about
++4.9 ps. The case stays a listed miss (signoff/pending, logic_failures).
+
