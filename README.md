@@ -34,10 +34,12 @@ junction areas and estimated wire loads, no block drawn yet). Tracking and
 training figures come from the model, whose parameters each bench fits from
 its own block runs at the corner. Every row not met is listed in
 `signoff/pending`, and doc/notes/signoff-cpu.rst gives where the CPU time
-went in the earlier runs. A second clean-clone run of commit a610d8d, which
-adds these documents and a fix to the training plot's trace reader, gave the
-same figures in 77.1 CPU minutes and 18.5 minutes of wall time with nothing
-else running.
+went in the earlier runs. Two later clean-clone runs gave the same figures
+with nothing else running. The run of a610d8d, which adds these documents
+and a fix to the training plot's trace reader, took 77.1 CPU minutes and
+18.5 minutes of wall time. The run of 5f2a2f5, after a clean-up of the bench
+code with the same figures, took 75.7 CPU minutes (75.1 user, 0.7 system)
+and 18.0 minutes of wall time.
 
 The lane carries PRBS7 from the bench DRAM driver through the channel and the
 pads to the words of rx_deser2. Its codes are the ones that rx_top found for
