@@ -60,34 +60,35 @@ xmnb4  t4b   t4    vss   vss  sg13_lv_nmos  w=0.15u  l=0.13u
 xmpb5  t5b   t5    vdd   vdd  sg13_lv_pmos  w=0.3u   l=0.13u
 xmnb5  t5b   t5    vss   vss  sg13_lv_nmos  w=0.15u  l=0.13u
 
-* Every bank holds 2^i unit capacitors (the smallest cap_cmim, about 2.1 fF)
+* Every bank holds 2^i unit capacitors (a 1.15 um cap_cmim square, about 2.1
+* fF; a 1.14 um square misses the 1.30 um^2 of MIM.f)
 * and is switched to exactly one of the two nodes. Bit 5 is inverted for the
 * sign, and the fixed unit on xp balances the nodes at code 0.
-xcp0   xp    bp0   cap_cmim  w=1.14u  l=1.14u  m=1
+xcp0   xp    bp0   cap_cmim  w=1.15u  l=1.15u  m=1
 xsp0   bp0   t0b   vss   vss  sg13_lv_nmos  w=0.3u   l=0.13u
-xcn0   xn    bn0   cap_cmim  w=1.14u  l=1.14u  m=1
+xcn0   xn    bn0   cap_cmim  w=1.15u  l=1.15u  m=1
 xsn0   bn0   t0    vss   vss  sg13_lv_nmos  w=0.3u   l=0.13u
-xcp1   xp    bp1   cap_cmim  w=1.14u  l=1.14u  m=2
+xcp1   xp    bp1   cap_cmim  w=1.15u  l=1.15u  m=2
 xsp1   bp1   t1b   vss   vss  sg13_lv_nmos  w=0.6u   l=0.13u
-xcn1   xn    bn1   cap_cmim  w=1.14u  l=1.14u  m=2
+xcn1   xn    bn1   cap_cmim  w=1.15u  l=1.15u  m=2
 xsn1   bn1   t1    vss   vss  sg13_lv_nmos  w=0.6u   l=0.13u
-xcp2   xp    bp2   cap_cmim  w=1.14u  l=1.14u  m=4
+xcp2   xp    bp2   cap_cmim  w=1.15u  l=1.15u  m=4
 xsp2   bp2   t2b   vss   vss  sg13_lv_nmos  w=1.2u   l=0.13u
-xcn2   xn    bn2   cap_cmim  w=1.14u  l=1.14u  m=4
+xcn2   xn    bn2   cap_cmim  w=1.15u  l=1.15u  m=4
 xsn2   bn2   t2    vss   vss  sg13_lv_nmos  w=1.2u   l=0.13u
-xcp3   xp    bp3   cap_cmim  w=1.14u  l=1.14u  m=8
+xcp3   xp    bp3   cap_cmim  w=1.15u  l=1.15u  m=8
 xsp3   bp3   t3b   vss   vss  sg13_lv_nmos  w=2.4u   l=0.13u
-xcn3   xn    bn3   cap_cmim  w=1.14u  l=1.14u  m=8
+xcn3   xn    bn3   cap_cmim  w=1.15u  l=1.15u  m=8
 xsn3   bn3   t3    vss   vss  sg13_lv_nmos  w=2.4u   l=0.13u
-xcp4   xp    bp4   cap_cmim  w=1.14u  l=1.14u  m=16
+xcp4   xp    bp4   cap_cmim  w=1.15u  l=1.15u  m=16
 xsp4   bp4   t4b   vss   vss  sg13_lv_nmos  w=4.8u   l=0.13u
-xcn4   xn    bn4   cap_cmim  w=1.14u  l=1.14u  m=16
+xcn4   xn    bn4   cap_cmim  w=1.15u  l=1.15u  m=16
 xsn4   bn4   t4    vss   vss  sg13_lv_nmos  w=4.8u   l=0.13u
-xcp5   xp    bp5   cap_cmim  w=1.14u  l=1.14u  m=32
+xcp5   xp    bp5   cap_cmim  w=1.15u  l=1.15u  m=32
 xsp5   bp5   t5    vss   vss  sg13_lv_nmos  w=9.6u   l=0.13u
-xcn5   xn    bn5   cap_cmim  w=1.14u  l=1.14u  m=32
+xcn5   xn    bn5   cap_cmim  w=1.15u  l=1.15u  m=32
 xsn5   bn5   t5b   vss   vss  sg13_lv_nmos  w=9.6u   l=0.13u
-xcfix  xp    vss   cap_cmim  w=1.14u  l=1.14u  m=1
+xcfix  xp    vss   cap_cmim  w=1.15u  l=1.15u  m=1
 
 * Fixed load of about 55 fF on each integrating node. The smallest cap_cmim is
 * a large share of the bare node, which made the trim about three times too

@@ -36,6 +36,11 @@ MINIMUM = {
     "rhigh":         (0.50,  "Rhi.a",  0.50,   "Rhi.f"),
     "cap_cmim":      (1.14,  "MIM.a",  1.14,   "MIM.a"),
 }
+
+# least drawn area of one device, in um^2 (MIM.f: a 1.14 um square is 1.2996)
+MINIMUM_AREA = {
+    "cap_cmim":      (1.30,  "MIM.f"),
+}
 FINGERED = set(KIT_DEVICES)
 
 # every drawn feature of the layout rules sits on this grid
@@ -249,6 +254,10 @@ def size_failures(where, device, values, fixed):
         failures.append(f"{where}: {device} finger width {width_um:.4g} um, below {least_width} um ({width_rule})")
     if round(length_um, 6) < least_length:
         failures.append(f"{where}: {device} length {length_um:.4g} um, below {least_length} um ({length_rule})")
+    if device in MINIMUM_AREA:
+        least_area, area_rule = MINIMUM_AREA[device]
+        if round(width_um * length_um, 6) < least_area:
+            failures.append(f"{where}: {device} area {width_um * length_um:.4g} um^2, below {least_area} um^2 ({area_rule})")
     off = [f"{label} {size:.4g} um" for label, size in (("width", width_um), ("length", length_um))
            if not on_grid(size)]
     if off:
@@ -362,7 +371,7 @@ xl1    a  b  vdd  vss  load  wc=0.15u  lc=0.16u
 xl2    a  b  vdd  vss  load
 xmf    a  b  vdd  vdd  sg13_lv_pmos  w={half * 3}  l=0.13u  ng=4
 xr     a  b  vss  rhigh  w=1u  l=0.5u
-xc     a  vss  cap_cmim  w=1.14u  l=1.14u
+xc     a  vss  cap_cmim  w=1.15u  l=1.15u
 xesd   vdd  a  vss  diodevdd_2kv
 .ends top
 """
@@ -402,7 +411,11 @@ def test_width_is_checked_a_finger(tmp_path):
 
 def test_resistor_and_capacitor_minimums(tmp_path):
     assert "Rhi.f" in sized(tmp_path, SIZED.replace("l=0.5u", "l=0.4u"))[0]
-    assert "MIM.a" in sized(tmp_path, SIZED.replace("w=1.14u", "w=1u"))[0]
+    assert "MIM.a" in sized(tmp_path, SIZED.replace("w=1.15u", "w=1u"))[0]
+    # a 1.14 um square meets MIM.a on each side and misses MIM.f on its area
+    square = sized(tmp_path, SIZED.replace("w=1.15u  l=1.15u", "w=1.14u  l=1.14u"))
+    assert len(square) == 1 and "MIM.f" in square[0]
+    assert sized(tmp_path, SIZED.replace("w=1.15u  l=1.15u", "w=1.14u  l=1.15u")) == []
 
 
 def test_off_grid_size_is_caught(tmp_path):
