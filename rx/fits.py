@@ -15,7 +15,7 @@ from rx import deck
 from rx.lines import cut_line
 from rx.measure import crossings_s
 from rx.rawfile import RawFileError, read_raw
-from rx.spice import SimulationError, printed_values, run_deck
+from rx.spice import SimulationError, inner_net, printed_values, run_deck
 
 NOMINAL_V = 1.2
 NOMINAL_T = 27.0
@@ -902,8 +902,8 @@ def sampler_deck(corner, condition, plan, vref_tap):
         TRAN_OPTIONS,
         ".control",
         f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_STEP}",
-        "write sampler.raw v(pad) v(vref) v(xsamp.pre_p) v(xsamp.pre_n) v(clk_e) v(clk_o) v(q_even) v(q_odd)"
-        " v(xsamp.xeven.xp) v(xsamp.xeven.xn) v(xsamp.xodd.xp) v(xsamp.xodd.xn)",
+        "write sampler.raw v(pad) v(vref) v(xsamp.pre_p) v(xsamp.pre_n) v(clk_e) v(clk_o) v(q_even) v(q_odd) "
+        + " ".join(f"v(xsamp.{net})" for pair in integrating_nets(corner).values() for net in pair),
         ".endc",
         ".end",
     ])
@@ -998,6 +998,13 @@ def fit_slicer(grid, y, clocks_s, decisions, instants_s, aperture_s):
             "offset_v": 0.5 * (row[1] + row[2]), "offset_range_v": (float(row[1]), float(row[2]))}
 
 
+def integrating_nets(corner):
+    """The slicers' integrating nodes, named as the corner's netlist has them."""
+    text = Path(corner.netlist).read_text()
+    return {slicer: tuple(inner_net(text, "dq_sampler", (slicer, node)) for node in ("xp", "xn"))
+            for slicer in ("xeven", "xodd")}
+
+
 def sampler_result(raw, corner, vdd, plan, path="sampler.raw", fit=True):
     time = vector(raw, "time", path)
     half = vdd / 2
@@ -1009,6 +1016,7 @@ def sampler_result(raw, corner, vdd, plan, path="sampler.raw", fit=True):
 
     ui = corner.ui_s
     count = len(plan.offsets_s)
+    nets = integrating_nets(corner)
     for phase, clock, output in (("even", "clk_e", "q_even"), ("odd", "clk_o", "q_odd")):
         edges = crossings_s(time, vector(raw, f"v({clock})", path), half, "rise")
         edges = edges[edges > SAMPLER_START_S - 0.3 * ui]
@@ -1027,9 +1035,9 @@ def sampler_result(raw, corner, vdd, plan, path="sampler.raw", fit=True):
                 if new_bit[edge_rises].all() or not new_bit[edge_rises].any():
                     raise SimulationError(f"{path}: the {phase} slicer's decisions do not bracket its "
                                           "sampling instant; the vernier misses it")
-        slicer = "xeven" if phase == "even" else "xodd"
-        aperture = integration_window(time, vector(raw, f"v(xsamp.{slicer}.xp)", path),
-                                      vector(raw, f"v(xsamp.{slicer}.xn)", path), clocks, vdd)
+        node_p, node_n = nets["xeven" if phase == "even" else "xodd"]
+        aperture = integration_window(time, vector(raw, f"v(xsamp.{node_p})", path),
+                                      vector(raw, f"v(xsamp.{node_n})", path), clocks, vdd)
         instants = np.arange(0.0, 400e-12, FIT_GRID_S)
         result[phase] = fit_slicer(grid, y, clocks, decisions, instants, aperture) if fit else {}
         result[phase]["aperture_s"] = aperture

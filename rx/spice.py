@@ -66,6 +66,25 @@ def corner_from_environment():
         raise SimulationError(f"sign-off variable {missing} is not set") from None
 
 
+def inner_net(netlist_text, cell, path):
+    """Probe name of a net below an instance of cell, as the netlist holds it.
+
+    A schematic keeps its hierarchy (xeven.xp), while an extracted layout is
+    flat and joins the hierarchy with underscores (xeven_xp).
+    """
+    block = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", netlist_text,
+                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if block is None:
+        raise SimulationError(f"the netlist has no subcircuit {cell}")
+    lines = [line.split() for line in block.group(0).lower().splitlines()]
+    if any(words and words[0] == path[0].lower() for words in lines):
+        return ".".join(path)
+    flat = "_".join(path).lower()
+    if any(flat in words[1:] for words in lines if words and not words[0].startswith("*")):
+        return flat
+    raise SimulationError(f"{cell} in the netlist holds neither the instance {path[0]} nor the net {flat}")
+
+
 def kit_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
