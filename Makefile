@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all venv test pytest signoff lane lane-skew lane-long lane-pad-line lane-boards model-case plots \
-        training-plot clean
+        training-plot sampler-compare clean
 
 all: venv rtl
 
@@ -84,6 +84,11 @@ plots: all
 training-plot: all
 	SIGNOFF_DIR=build/training-trace $(PYTHON) tb/run.py --trace full_training --require-pass
 	$(PYTHON) tb/plot_training.py build/training-trace/full_training.trace doc/plots/training_tt.png
+
+# dq_sampler figures on the schematic and on its extraction at tt, ss and ff,
+# written to doc/dq_sampler_compare.rst.
+sampler-compare: all
+	$(PYTHON) -m rx.sampler_compare --jobs $(or $(COMPARE_JOBS),3)
 
 clean:
 	rm -rf build
