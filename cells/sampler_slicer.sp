@@ -104,11 +104,4 @@ xnorq  qi    outn  qib   vdd  vss  sg13g2_nor2_1
 xnorqb qib   outp  qi    vdd  vss  sg13g2_nor2_1
 xbufq  q     qi    vdd   vss  sg13g2_buf_2
 
-* estimated wire loads
-cwxp   xp    vss   2f
-cwxn   xn    vss   2f
-cwop   outp  vss   1f
-cwon   outn  vss   1f
-cwck   clkb  vss   2f
-
 .ends sampler_slicer
