@@ -44,14 +44,14 @@ N1_BOTTOM  = 6500
 N1_TOP     = 8500
 P2_BOTTOM  = 14100
 P2_TOP     = 16100
-P1_BOTTOM  = 21100
+P1_BOTTOM  = 22300
 
 R3 = {"out": 6000, "x": 5400, "clkb": 4800}
 R2 = {"clk_n": 9400, "clkb_n": 10000, "outn_n": 10600, "outp_n": 11200,
       "clkb": 11800, "out": 12400, "vdd": 13000, "x": 13600}
-R1 = {"clk": 17000, "outn": 17600, "outp": 18200, "vdd": 18800,
-      "xn": 19400, "xp": 20000, "tail": 20600}
-TOPTRACK = {"inp": 26100, "inn": 26700, "clkb": 27300}
+R1 = {"clk": 17000, "vdd_low": 17600, "outn": 18200, "outp": 18800, "vdd": 19400,
+      "xn": 20000, "xp": 20600, "vdd_top": 21200, "tail": 21800}
+TOPTRACK = {"inp": 27300, "inn": 27900, "clkb": 28500}
 
 BANK_WIDTH = 16500
 CENTER     = BANK_WIDTH + 500 + 9950
@@ -227,7 +227,9 @@ def draw_bank(layout, name, with_fix):
     x1 = 300 + 2 * PLATE_MARGIN + fixed
     if with_fix:
         cap_unit(cell, x1, y_fixed + PLATE_MARGIN)
-        x1 += UNIT_CAP + PLATE_MARGIN
+    # The xn side keeps the plate of the missing unit, so that both top-plate
+    # sheets lie over the same Metal5 area.
+    x1 += UNIT_CAP + PLATE_MARGIN
     rect(cell, METAL[5], 300, y_fixed, x1, y_fixed + fixed + 2 * PLATE_MARGIN)
     top_mim = y_fixed + PLATE_MARGIN + fixed
 
@@ -351,7 +353,7 @@ def draw_sampler_slicer(layout):
     for tail_x in (xc - 7880, xc + 5540):
         tail = Device(top, "pmos", "16u", 4, tail_x, P1_BOTTOM)
         for index in (0, 2, 4):
-            tracks.add("vdd", R1["vdd"], tail.down(index, R1["vdd"]))
+            tracks.add("vdd", R1["vdd_top"], tail.down(index, R1["vdd_top"]))
         for index in (1, 3):
             tracks.add("tail", R1["tail"], tail.down(index, R1["tail"]))
         yc = tail.gate(tail.strips[2])
@@ -506,8 +508,15 @@ def draw_sampler_slicer(layout):
     column(top, tracks, "xp", xc - 6800, [R3["x"], R2["x"], R1["xp"]])
     column(top, tracks, "xn", xc + 6800, [R3["x"], R2["x"], R1["xn"]])
     for x in (xc - 9800, xc + 9800):
-        column(top, tracks, "vdd", x, [R2["vdd"], R1["vdd"]], y0=y_vdd)
+        column(top, tracks, "vdd", x, [R2["vdd"], R1["vdd_low"], R1["vdd"], R1["vdd_top"]], y0=y_vdd)
         via_stack(top, x, y_vdd, 1, 3)
+
+    # Tracks of the two integrating nodes and the two latch outputs are given
+    # mirror-image spans, so that each sees the same neighbours over the same
+    # length and the wiring adds no offset.
+    tracks.add("xn", R1["xn"], 2 * xc - max(tracks.points[("xp", R1["xp"])]))
+    for x in (xc - 2300, xc + 2300):
+        tracks.add("clkb", R2["clkb"], x)
     tracks.draw(top)
 
     # ---- port labels ------------------------------------------------------------------
