@@ -28,7 +28,7 @@ TRACK        = 300
 UNIT_CAP     = 1150
 CAP_PITCH    = 1750
 PLATE_MARGIN = 600
-PLATE_GAP    = 300
+PLATE_GAP    = 500
 
 # -----------------------------------------------------------------------------
 # Floorplan (nm)
@@ -57,7 +57,6 @@ BANK_WIDTH = 16500
 CENTER     = BANK_WIDTH + 500 + 9950
 WIDTH      = 2 * CENTER
 ARRAY_Y    = 4700
-HEIGHT     = ARRAY_Y + 24800
 
 # -----------------------------------------------------------------------------
 # Drawing helpers
@@ -183,9 +182,30 @@ def label(cell, level, name, x, y):
 # Trim bank (xp side as drawn; the xn side is its mirror image)
 # -----------------------------------------------------------------------------
 
-SWITCH_ORDER = [  # bank, width, fingers
-    (5, "9.6u", 4), (2, "1.2u", 1), (4, "4.8u", 2), (3, "2.4u", 1),
-    (1, "0.6u", 1), (0, "0.3u", 1)]
+SWITCHES = {0: ("0.3u", 1), 1: ("0.6u", 1), 2: ("1.2u", 1),
+            3: ("2.4u", 1), 4: ("4.8u", 2), 5: ("9.6u", 4)}
+
+
+def plate_span(units):
+    return units * CAP_PITCH - 600 + 2 * PLATE_MARGIN
+
+
+def plan_plates():
+    """Metal5 plates as {bank: (x0, y0, columns, rows)}; bank None holds vss."""
+    plates = {}
+    y = ARRAY_Y
+    for bank, rows in ((5, 4), (4, 2), (3, 1)):
+        plates[bank] = (300, y, 8, rows)
+        y += plate_span(rows) + PLATE_GAP
+    # the small banks in one column at the outer edge, the fixed load beside them
+    plates[None] = (300 + plate_span(2) + PLATE_GAP, y, 0, 0)
+    for bank, columns, rows in ((2, 2, 2), (1, 2, 1), (0, 1, 1)):
+        plates[bank] = (300, y, columns, rows)
+        y += plate_span(rows) + PLATE_GAP
+    return plates, y - PLATE_GAP
+
+
+PLATES, HEIGHT = plan_plates()
 
 
 def cap_unit(cell, x, y, size="1.15u"):
@@ -197,80 +217,74 @@ def cap_unit(cell, x, y, size="1.15u"):
 def draw_bank(layout, name, with_fix):
     cell = layout.create_cell(name)
 
-    # plates: (bank, x0, y0, columns, rows); bank None is the vss plate
-    plates = []
-    y = ARRAY_Y
-    for bank, rows in ((5, 4), (4, 2), (3, 1)):
-        plates.append((bank, 300, y, 8, rows))
-        y += rows * CAP_PITCH - 600 + 2 * PLATE_MARGIN + PLATE_GAP
-    x = 300
-    for bank, columns in ((2, 4), (1, 2), (0, 1)):
-        plates.append((bank, x, y, columns, 1))
-        x += columns * CAP_PITCH - 600 + 2 * PLATE_MARGIN + PLATE_GAP
-    y += CAP_PITCH - 600 + 2 * PLATE_MARGIN + PLATE_GAP
-    y_fixed = y
-
+    # unit arrays
     plate_box = {}
-    for bank, x0, y0, columns, rows in plates:
-        x1 = x0 + columns * CAP_PITCH - 600 + 2 * PLATE_MARGIN
-        y1 = y0 + rows * CAP_PITCH - 600 + 2 * PLATE_MARGIN
+    top_mim = 0
+    for bank, (x0, y0, columns, rows) in PLATES.items():
+        if bank is None:
+            continue
+        x1, y1 = x0 + plate_span(columns), y0 + plate_span(rows)
         rect(cell, METAL[5], x0, y0, x1, y1)
         plate_box[bank] = (x0, y0, x1, y1)
         for column_index in range(columns):
             for row in range(rows):
                 cap_unit(cell, x0 + PLATE_MARGIN + column_index * CAP_PITCH,
                          y0 + PLATE_MARGIN + row * CAP_PITCH)
+        top_mim = max(top_mim, y1 - PLATE_MARGIN)
 
     # fixed load; the extra unit on xp balances the nodes at code 0
     fixed = 6000
-    cap_unit(cell, 300 + PLATE_MARGIN, y_fixed + PLATE_MARGIN, "6u")
-    x1 = 300 + 2 * PLATE_MARGIN + fixed
+    x0, y0, _, _ = PLATES[None]
+    cap_unit(cell, x0 + PLATE_MARGIN, y0 + PLATE_MARGIN, "6u")
+    x1 = x0 + 2 * PLATE_MARGIN + fixed
     if with_fix:
-        cap_unit(cell, x1, y_fixed + PLATE_MARGIN)
+        cap_unit(cell, x1, y0 + PLATE_MARGIN)
     # The xn side keeps the plate of the missing unit, so that both top-plate
     # sheets lie over the same Metal5 area.
     x1 += UNIT_CAP + PLATE_MARGIN
-    rect(cell, METAL[5], 300, y_fixed, x1, y_fixed + fixed + 2 * PLATE_MARGIN)
-    top_mim = y_fixed + PLATE_MARGIN + fixed
-
-    # vss plate down to the rail at the outer edge
-    x_vss = 600
+    rect(cell, METAL[5], x0, y0, x1, y0 + fixed + 2 * PLATE_MARGIN)
     y_rail = (VSS_RAIL[0] + VSS_RAIL[1]) // 2
+    x_vss = x1 - 400
     via_stack(cell, x_vss, y_rail, 1, 4)
-    rect(cell, METAL[4], x_vss - 150, y_rail, x_vss + 150, y_fixed + 300)
-    via_stack(cell, x_vss, y_fixed + 300, 4, 5)
+    rect(cell, METAL[4], x_vss - 150, y_rail, x_vss + 150, y0 + 300)
+    via_stack(cell, x_vss, y0 + 300, 4, 5)
 
-    # switches under the bank plates, each tied up to its own plate
-    x = 1500
+    # Each switch sits under its own plate, its drains stacked straight up
+    # into a row of the plate that holds no MIM, to keep the floating
+    # bottom plates small.
+    strap = (300, 600)
+    rect(cell, METAL[1], strap[0], VSS_RAIL[0], strap[1],
+         plate_box[0][1] + 300)
     gate_x = {}
-    for bank, w, ng in SWITCH_ORDER:
-        dev = Device(cell, "nmos", w, ng, x, 4600)
-        drains = dev.strips[1::2]
-        for s in dev.strips[0::2]:
-            rect(cell, METAL[1], s - 80, VSS_RAIL[0], s + 80, dev.bottom + 10)
-        y_mid = (dev.bottom + dev.top) // 2
-        for d in drains:
-            via_stack(cell, d, y_mid, 1, 4)
-        rect(cell, METAL[4], drains[0] - 150, y_mid - 150, drains[-1] + 150, y_mid + 150)
+    for bank, (w, ng) in SWITCHES.items():
         px0, py0, px1, py1 = plate_box[bank]
-        assert px0 + 300 <= drains[0] <= px1 - 300, "bank %d link misses its plate" % bank
-        link_y = py0 + 300
-        rect(cell, METAL[4], drains[0] - 150, min(y_mid, link_y), drains[0] + 150, max(y_mid, link_y))
-        via_stack(cell, drains[0], link_y, 4, 5)
+        y_link = py0 + PLATE_MARGIN + UNIT_CAP + 300 if bank == 5 else py0 + 300
+        height = int(round(float(w[:-1]) * 1000)) // ng
+        dev = Device(cell, "nmos", w, ng, 900, y_link - height // 2)
+        for d in dev.strips[1::2]:
+            via_stack(cell, d, y_link, 1, 5)
+        bar = dev.bottom - 350
+        rect(cell, METAL[1], strap[0], bar - 150, dev.strips[-1] + 80, bar + 150)
+        for source in dev.strips[0::2]:
+            rect(cell, METAL[1], source - 80, bar, source + 80, dev.bottom + 10)
 
-        # gate taken out beside the device, down to the bit's band level
+        # gate out beside the device, then down its own column to the band
         gx = dev.strips[-1] + 700
         yc = dev.gate(gx)
-        via_stack(cell, gx, yc, 1, 3)
+        via_stack(cell, gx, yc, 1, 2)
+        column_x = 4600 + 700 * (5 - bank)
+        rect(cell, METAL[2], gx - 145, yc - 145, column_x + 145, yc + 145)
+        square(cell, VIA[2], column_x, yc, VIA_SIZE)
         level = BIT_LEVEL[bank]
-        rect(cell, METAL[3], gx - 150, level - 150, gx + 150, yc)
-        via_stack(cell, gx, level, 3, 4)
-        gate_x[bank] = gx
-        x = gx + 500
+        rect(cell, METAL[3], column_x - 150, level - 150, column_x + 150, yc + 150)
+        via_stack(cell, column_x, level, 3, 4)
+        gate_x[bank] = column_x
 
-    # substrate ties under the rail, between the switches
+    # substrate ties on the rail and on the strap
     for tx in (900, 4300, 8700):
         layout_ptap(cell, tx, 3400)
+    for ty in (15000, 22800):
+        layout_ptap(cell, 160, ty)
 
     # top plates: one TopMetal1 sheet over every unit, down to xp beside the array
     island_x = 15300
