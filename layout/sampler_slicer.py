@@ -51,7 +51,8 @@ R2 = {"clk_n": 9400, "clkb_n": 10000, "outn_n": 10600, "outp_n": 11200,
       "clkb": 11800, "out": 12400, "vdd": 13000, "x": 13600}
 R1 = {"clk": 17000, "vdd_low": 17600, "outn": 18200, "outp": 18800, "vdd": 19400,
       "xn": 20000, "xp": 20600, "vdd_top": 21200, "tail": 21800}
-TOPTRACK = {"inp": 27300, "inn": 27900, "clkb": 28500}
+TOPTRACK = {"vdd_low": 26700, "inp": 27300, "vdd_mid": 27900, "inn": 28500, "vdd_top": 29100,
+            "clkb": 29700}
 
 BANK_WIDTH = 16500
 CENTER     = BANK_WIDTH + 500 + 9950
@@ -342,7 +343,9 @@ def draw_sampler_slicer(layout):
     pair_x = xc - 4740
     dummy_left = Device(top, "pmos", "2u", 1, pair_x, P1_BOTTOM)
     units = []
-    for k, side in enumerate("ABBAABBA"):
+    # ABBABAAB keeps the common centroid and puts one unit of each side next
+    # to a dummy, so that the layout mirror maps one side onto the other.
+    for k, side in enumerate("ABBABAAB"):
         units.append((side, Device(top, "pmos", "4u", 2, pair_x + 510 + 1020 * k, P1_BOTTOM)))
     dummy_right = Device(top, "pmos", "2u", 1, pair_x + 8670, P1_BOTTOM)
 
@@ -418,7 +421,7 @@ def draw_sampler_slicer(layout):
     gate_up(top, xc, yc, R2["clk_n"])
 
     # ---- well ties --------------------------------------------------------------
-    rect(top, NWELL, xc - 9600, P2_BOTTOM - 600, xc + 9600, TOPTRACK["inp"])
+    rect(top, NWELL, xc - 9600, P2_BOTTOM - 600, xc + 9600, HEIGHT)
     for nx in (xc - 8800, xc + 8800):
         layout_ntap(top, nx, R1["vdd"])
         via_stack_m1m2(top, nx, R1["vdd"])
@@ -518,11 +521,15 @@ def draw_sampler_slicer(layout):
     for x in (xc - 1500, xc + 1500):
         column(top, tracks, "clkb", x, [R3["clkb"], R2["clkb_n"], R2["clkb"], TOPTRACK["clkb"]])
     column(top, tracks, "inp", xc - 600, [TOPTRACK["inp"]], y1=HEIGHT - 150)
-    column(top, tracks, "inn", xc + 600, [TOPTRACK["inn"]], y1=HEIGHT - 150)
+    # inn runs down as far as inp does, for the same length beside clk
+    column(top, tracks, "inn", xc + 600, [TOPTRACK["inn"]], y0=TOPTRACK["inp"], y1=HEIGHT - 150)
     column(top, tracks, "xp", xc - 6800, [R3["x"], R2["x"], R1["xp"]])
     column(top, tracks, "xn", xc + 6800, [R3["x"], R2["x"], R1["xn"]])
     for x in (xc - 9800, xc + 9800):
-        column(top, tracks, "vdd", x, [R2["vdd"], R1["vdd_low"], R1["vdd"], R1["vdd_top"]], y0=y_vdd)
+        # the input gate tracks run between vdd shields, away from clkb
+        column(top, tracks, "vdd", x, [R2["vdd"], R1["vdd_low"], R1["vdd"], R1["vdd_top"],
+                                       TOPTRACK["vdd_low"], TOPTRACK["vdd_mid"], TOPTRACK["vdd_top"]],
+               y0=y_vdd)
         via_stack(top, x, y_vdd, 1, 3)
 
     # Tracks of the two integrating nodes and the two latch outputs are given
