@@ -413,9 +413,10 @@ def draw_sampler_slicer(layout):
             gate_up(top, gx, yc, gate_levels[g_net])
             tracks.add(g_net, gate_levels[g_net], gx)
 
-    clock_n = Device(top, "nmos", "2u", 1, xc - 405, N1_BOTTOM)
-    sx = clock_n.strips[0]
-    rect(top, METAL[1], sx - 80, VSS_RAIL[0], sx + 80, clock_n.bottom + 10)
+    # two 1 um fingers put the clkb drain on the axis, as in the clock PMOS
+    clock_n = Device(top, "nmos", "2u", 2, xc - 660, N1_BOTTOM)
+    for sx in clock_n.strips[0::2]:
+        rect(top, METAL[1], sx - 80, VSS_RAIL[0], sx + 80, clock_n.bottom + 10)
     tracks.add("clkb", R3["clkb"], clock_n.down(1, R3["clkb"]))
     yc = clock_n.gate(xc)
     gate_up(top, xc, yc, R2["clk_n"])
@@ -465,7 +466,7 @@ def draw_sampler_slicer(layout):
     for net, (x, y) in (("outn", nor_q_a), ("outp", nor_qb_a)):
         square(top, VIA[2], x, y, VIA_SIZE)
         levels = [R3["out"], R2[net + "_n"], R2["out"], R1[net]]
-        column(top, tracks, net, x, levels, y0=y)
+        column(top, tracks, net, x, levels, y0=y, y1=R1["outp"])
 
     # bit inverters: bits 5 4 3 left of the latch, 2 1 0 right of the buffer
     slots = {5: latch_x - 4700, 4: latch_x - 3200, 3: latch_x - 1700,
