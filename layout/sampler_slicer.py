@@ -2,9 +2,7 @@
 # sampler_slicer.py            StrongARM slicer with trim banks
 # =============================================================================
 
-import math
 import os
-import sys
 
 try:
     import pya
@@ -41,9 +39,7 @@ BAND_NWELL = 2420
 BIT_LEVEL  = [500, 1100, 1700, 2300, 2900, 3500]
 
 N1_BOTTOM  = 6500
-N1_TOP     = 8500
 P2_BOTTOM  = 14100
-P2_TOP     = 16100
 P1_BOTTOM  = 22300
 
 R3 = {"out": 6000, "x": 5400, "clkb": 4800}
@@ -102,19 +98,16 @@ class Device:
         self.bottom = y + activ.bottom
         self.top = y + activ.top
         self.poly_top = y + max(f[3] for f in fingers)
-        self.left = x + activ.left
-        self.right = x + activ.right
 
     @staticmethod
     def _boxes(pcell, layer):
         layout = pcell.layout()
         return [s.bbox() for s in pcell.each_shape(layout.layer(*layer)) if not s.is_text()]
 
-    def gate(self, contact_x, first=None, last=None):
+    def gate(self, contact_x):
         """Poly bar above the fingers with one contact; returns the contact y."""
-        fingers = self.fingers[first:last] if first is not None else self.fingers
-        x0 = min(fingers[0][0], contact_x - 150)
-        x1 = max(fingers[-1][1], contact_x + 150)
+        x0 = min(self.fingers[0][0], contact_x - 150)
+        x1 = max(self.fingers[-1][1], contact_x + 150)
         y0 = self.poly_top - 10
         rect(self.cell, POLY, x0, y0, x1, y0 + 360)
         yc = self.poly_top + 200
@@ -258,7 +251,7 @@ def draw_bank(layout, name, with_fix):
          plate_box[0][1] + 300)
     gate_x = {}
     for bank, (w, ng) in SWITCHES.items():
-        px0, py0, px1, py1 = plate_box[bank]
+        py0 = plate_box[bank][1]
         y_link = py0 + PLATE_MARGIN + UNIT_CAP + 300 if bank == 5 else py0 + 300
         height = int(round(float(w[:-1]) * 1000)) // ng
         dev = Device(cell, "nmos", w, ng, 900, y_link - height // 2)
@@ -429,11 +422,12 @@ def draw_sampler_slicer(layout):
         tracks.add("vdd", R1["vdd"], nx)
 
     # ---- SR latch, output buffer and trim bit inverters ---------------------------
+    # The row is flipped so that its vss rail is the one the slicer NMOS sit
+    # on; the NOR inputs then fall at xc -/+ 960, symmetric about the axis.
     latch_x = xc - 1475
-    mirror_x = pya.Trans.M0
     for name, dx in (("sg13g2_nor2_1", 0), ("sg13g2_nor2_1", 1920), ("sg13g2_buf_2", 3840)):
         index = standard_cell(layout, name)
-        top.insert(pya.CellInstArray(index, pya.Trans(mirror_x, latch_x + dx, STD_TOP)))
+        top.insert(pya.CellInstArray(index, pya.Trans(pya.Trans.M0, latch_x + dx, STD_TOP)))
 
     def pin(dx, y):
         return latch_x + dx, STD_TOP - y
@@ -510,6 +504,7 @@ def draw_sampler_slicer(layout):
     bank_n, _, _ = draw_bank(layout, "sampler_slicer_bank_n", False)
     top.insert(pya.CellInstArray(bank_p.cell_index(), pya.Trans(0, 0)))
     top.insert(pya.CellInstArray(bank_n.cell_index(), pya.Trans(pya.Trans.M90, WIDTH, 0)))
+    # trim bits on Metal4 under the band to the switch gate columns
     for bit, (left, right) in bit_ends.items():
         level = BIT_LEVEL[bit]
         rect(top, METAL[4], gate_x[bit] - 200, level - 150, left + 145, level + 150)
@@ -533,9 +528,9 @@ def draw_sampler_slicer(layout):
                y0=y_vdd)
         via_stack(top, x, y_vdd, 1, 3)
 
-    # Tracks of the two integrating nodes and the two latch outputs are given
-    # mirror-image spans, so that each sees the same neighbours over the same
-    # length and the wiring adds no offset.
+    # The xn track takes the mirror image of the xp span, and the upper clkb
+    # track is widened over the outp gate track as the lower one lies over
+    # outn, so that both nodes of a pair see the same neighbours.
     tracks.add("xn", R1["xn"], 2 * xc - max(tracks.points[("xp", R1["xp"])]))
     for x in (xc - 2300, xc + 2300):
         tracks.add("clkb", R2["clkb"], x)
@@ -551,7 +546,11 @@ def draw_sampler_slicer(layout):
 
 
 def port_locations(cell):
-    """Port labels of the cell as {name: (layer, datatype, DPoint in um)}."""
+    """Port labels as {name: (layer, datatype, DPoint in um)}.
+
+    The layer and datatype are those of the label (text, datatype 25); the
+    wire under it is on datatype 0 of the same layer.
+    """
     layout = cell.layout()
     ports = {}
     for index in layout.layer_indexes():
