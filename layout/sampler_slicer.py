@@ -278,7 +278,7 @@ def draw_bank(layout, name, with_fix):
     for tx in (900, 4300, 8700):
         layout_ptap(cell, tx, 3400)
     for ty in (15000, 22800):
-        layout_ptap(cell, 160, ty)
+        layout_ptap(cell, 300, ty)
 
     # top plates: one TopMetal1 sheet over every unit, down to xp beside the array
     island_x = 15300
