@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all venv test pytest signoff lane lane-skew lane-long lane-pad-line lane-boards model-case plots \
-        training-plot clean
+        training-plot layout layout-plot clean
 
 all: venv rtl
 
@@ -84,6 +84,19 @@ plots: all
 training-plot: all
 	SIGNOFF_DIR=build/training-trace $(PYTHON) tb/run.py --trace full_training --require-pass
 	$(PYTHON) tb/plot_training.py build/training-trace/full_training.trace doc/plots/training_tt.png
+
+# -----------------------------------------------------------------------------
+# Layout
+# -----------------------------------------------------------------------------
+
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+# The slicer's script (layout/sampler_slicer.py) is imported by the block's.
+layout:
+	$(KLAYOUT) -r layout/dq_sampler.py
+
+layout-plot: layout
+	$(KLAYOUT) -rd gds=build/layout/dq_sampler.gds -rd png=doc/plots/dq_sampler_layout.png -r layout/plot.py
 
 clean:
 	rm -rf build

@@ -51,10 +51,4 @@ xrld_p  pre_p  vss     vss    rppd   w=2u  l={rload_l}
 xeven   pre_p  pre_n   clk_e  te5 te4 te3 te2 te1 te0  q_even  vdd  vss  sampler_slicer
 xodd    pre_p  pre_n   clk_o  to5 to4 to3 to2 to1 to0  q_odd   vdd  vss  sampler_slicer
 
-* estimated wire loads
-cwinp   in_p   vss     3f
-cwinm   in_m   vss     3f
-cwprp   pre_p  vss     5f
-cwprn   pre_n  vss     5f
-
 .ends dq_sampler

@@ -119,6 +119,13 @@ and sets the split to the middle, which moves a and c against b and d.
 
 ![Training trace on the model](doc/plots/training_tt.png)
 
+The last plot is the drawn dq_sampler in the kit's layer colours
+(`make layout-plot`, which generates it from the GDS that `make layout`
+writes). The preamplifier sits in its well and ring above the two slicers,
+with the odd slicer mirrored about the block's axis.
+
+![Layout of dq_sampler](doc/plots/dq_sampler_layout.png)
+
 ## Use
 
 The project needs the `signoff` command on the PATH, ngspice 45 with XSPICE
@@ -139,6 +146,8 @@ Other targets are listed below.
 | `make lane-skew`, `make lane-long`, `make lane-pad-line` | the lane at tt on another board of `channel/boards/` (`make lane-boards` runs all three) |
 | `make model-case` | the model bench at tt, and its fit copied to `tests/cases/model_fit_tt.json` for the logic bench |
 | `make training-plot` | the trace of full training on the model case at tt, drawn as `doc/plots/training_tt.png` |
+| `make layout` | the layout of dq_sampler from `layout/dq_sampler.py` and the slicer's `layout/sampler_slicer.py`, written to `build/layout/dq_sampler.gds` |
+| `make layout-plot` | that layout drawn as `doc/plots/dq_sampler_layout.png` |
 | `make lint` | Verilator `-Wall` and Yosys `read_slang` on every module and on `rx_top` |
 | `make logic-smoke` | a self-checking Icarus run of `rx_top` on its own small lane model |
 | `make flow` | the kit's ORFS flow of `rx_top` (takes over 100 CPU minutes, not in sign-off) |
