@@ -215,7 +215,7 @@ def draw_front_end(d):
             d.vwire(METAL1, middle, bar_y, gate_y)
             d.via1(middle, gate_y)
     d.hwire(METAL2, side_p[0].x + 1.68, side_p[1].x + 1.68, in_p_y)
-    d.hwire(METAL2, -2.7, 2.7, in_m_y)
+    d.hwire(METAL2, side_m[0].x - 2.28, side_m[1].x + 3.96, in_m_y)
 
     # dummies tied to vdd through the ring
     for dummy, ring_x in ((dummies[0], -9.83), (dummies[1], 9.83)):
@@ -231,7 +231,10 @@ def draw_front_end(d):
         d.place(load, x, 2.2)
         d.box(METAL1, x + 0.02, 0.3, x + 1.98, 2.2 - 0.13)
         loads[net] = (x + 1.0, 2.2 + 8.78)
-    d.hwire(METAL2, side_m[0].column(1), loads["pre_p"][0], pre_p_y)
+    # Both drain tracks run the same length, pre_p's on to the left by what
+    # pre_n runs on to its farther load, so the outputs carry equal wiring.
+    extra = loads["pre_n"][0] - loads["pre_p"][0]
+    d.hwire(METAL2, side_p[0].column(1) - extra, loads["pre_p"][0], pre_p_y)
     d.vwire(METAL2, loads["pre_p"][0], pre_p_y, loads["pre_p"][1])
     d.via1(*loads["pre_p"])
     d.hwire(METAL2, side_p[0].column(1), loads["pre_n"][0], pre_n_y)
@@ -346,7 +349,7 @@ def draw_front_end(d):
 
 METALS  = (METAL1, METAL2, METAL3)
 GAP     = 4.0
-CHANNEL = {"pre_p": -1.2, "pre_n": -2.0, "shield": -3.0, "clk": -4.0, "slicer": -5.5}
+CHANNEL = {"cover": -0.4, "pre_p": -1.2, "pre_n": -2.0, "shield": -2.8, "clk": -4.0, "slicer": -5.5}
 
 
 def stack(d, layer_a, layer_b, x, y):
@@ -430,8 +433,11 @@ def draw_dq_sampler(layout):
     d.label(METAL2, "clk_e", left, CHANNEL["clk"])
     d.label(METAL2, "clk_o", right, CHANNEL["clk"])
 
-    # A grounded Metal2 track over a substrate strip lies between the clock
-    # tracks and pre_p/pre_n, to keep clock edges off the slicer inputs.
+    # Grounded Metal2 tracks lie either side of pre_p and pre_n, the lower one
+    # over a substrate strip, so that both outputs have the same neighbours
+    # and the clock tracks stay off them.
+    reach = max(spans["pre_p"]) + 1.0
+    d.hwire(METAL2, -reach, reach, CHANNEL["cover"])
     strip = CHANNEL["shield"]
     d.box(ACTIV, left, strip - 0.3, right, strip + 0.3)
     d.box(PSD, left - 0.1, strip - 0.4, right + 0.1, strip + 0.4)
@@ -468,6 +474,7 @@ def draw_dq_sampler(layout):
             stack(d, METAL3, METAL1, x, top_end)
             if net == "vss":
                 d.via2(x, strip)
+                d.via2(x, CHANNEL["cover"])
 
     # ports of the front end
     for net in ("dq", "cal_en", "vref"):
