@@ -70,9 +70,8 @@ class Drawing:
         index = self.layout.layer(*TEXT[layer])
         self.cell.shapes(index).insert(pya.DText(name, x, y))
 
-    def place(self, child, x, y, mirror=False):
-        trans = pya.DCplxTrans(1, 0, mirror, x, y)
-        self.cell.insert(pya.DCellInstArray(child.cell_index(), trans))
+    def place(self, child, x, y):
+        self.cell.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(x, y)))
 
     def ring(self, x1, y1, x2, y2, width, implant=None):
         """Tap ring of Activ, contacts and Metal1, outer edge on the box given."""
@@ -113,7 +112,7 @@ class Mos:
     """A kit PCell placed with its active's lower left corner at (x, y)."""
 
     def __init__(self, drawing, kind, w, l, ng, x, y):
-        self.d = drawing
+        self.drawing = drawing
         self.l = l
         self.finger_w = w / ng
         self.ng = ng
@@ -136,16 +135,16 @@ class Mos:
         y2 = y1 + 0.32
         left = self.finger(0) - max(self.l / 2, 0.15)
         right = self.finger(self.ng - 1) + max(self.l / 2, 0.15)
-        self.d.box(POLY, left, y1, right, y2)
-        self.d.box(METAL1, left, y1, right, y2)
+        self.drawing.box(POLY, left, y1, right, y2)
+        self.drawing.box(METAL1, left, y1, right, y2)
         for index in range(self.ng):
-            self.d.cut(self.finger(index), (y1 + y2) / 2)
+            self.drawing.cut(self.finger(index), (y1 + y2) / 2)
         return (y1 + y2) / 2
 
     def extend(self, index, y):
         """Metal1 column carried on to y beyond the active."""
         x = self.column(index)
-        self.d.box(METAL1, x - 0.08, self.y if y < self.y else self.top, x + 0.08, y)
+        self.drawing.box(METAL1, x - 0.08, self.y if y < self.y else self.top, x + 0.08, y)
 
 
 def standard_cell(layout, name):
@@ -256,7 +255,8 @@ def draw_front_end(d):
         d.vwire(METAL3, x, 0.0, y)
         ports[net] = (x, 0.0)
 
-    # input switches
+    # input switches, the reference pair mirroring the dq pair about the axis so
+    # that in_p and in_m fall to the pair over equal lengths
     switch_y = 15.0
     switches = {}
     for name, x in (("dq", -4.0), ("vr", -2.2), ("ref", 1.39), ("off", 3.19)):
@@ -282,9 +282,12 @@ def draw_front_end(d):
              "norvr": ("sg13g2_nor2_1", -2.64)}
     for name, x in cells.values():
         d.place(standard_cell(d.layout, name), x, row_y)
+
+    # The row's rails run on to the fixed switch gates and the rings.
     d.box(METAL1, -14.0, row_y - 0.22, 3.8, row_y + 0.22)
     d.box(METAL1, -10.4, row_y + 3.56, 2.0, row_y + 4.0)
 
+    # via points inside each pin's Metal1, from the cell's origin
     def pin(cell, offset_x, offset_y):
         return cells[cell][1] + offset_x, row_y + offset_y
 
