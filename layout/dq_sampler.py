@@ -38,12 +38,18 @@ TRACK   = 0.3
 class Drawing:
     """Shapes in um on one cell of a layout."""
 
-    def __init__(self, layout, cell):
+    def __init__(self, layout, cell, dx=0.0, dy=0.0):
         self.layout = layout
         self.cell = cell
+        self.dx, self.dy = dx, dy
+
+    def moved(self, dx, dy):
+        """The same cell drawn with its origin moved to (dx, dy)."""
+        return Drawing(self.layout, self.cell, self.dx + dx, self.dy + dy)
 
     def box(self, layer, x1, y1, x2, y2):
         index = self.layout.layer(*layer)
+        x1, x2, y1, y2 = x1 + self.dx, x2 + self.dx, y1 + self.dy, y2 + self.dy
         self.cell.shapes(index).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
     def hwire(self, layer, x1, x2, y, width=TRACK):
@@ -68,10 +74,10 @@ class Drawing:
 
     def label(self, layer, name, x, y):
         index = self.layout.layer(*TEXT[layer])
-        self.cell.shapes(index).insert(pya.DText(name, x, y))
+        self.cell.shapes(index).insert(pya.DText(name, x + self.dx, y + self.dy))
 
     def place(self, child, x, y):
-        self.cell.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(x, y)))
+        self.cell.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(x + self.dx, y + self.dy)))
 
     def ring(self, x1, y1, x2, y2, width, implant=None):
         """Tap ring of Activ, contacts and Metal1, outer edge on the box given."""
@@ -168,7 +174,8 @@ def draw_front_end(d):
     ports = {}
 
     # rings
-    d.ring(-14.6, 0.0, 18.2, 29.6, 0.6, implant=PSD)
+    top_y = 18.8
+    d.ring(-30.6, 0.0, 18.2, top_y, 0.6, implant=PSD)
     d.box(NWELL, -10.83, 1.6, 10.83, 13.95)
     d.ring(-10.43, 2.0, 10.43, 13.55, 0.6)
 
@@ -242,12 +249,12 @@ def draw_front_end(d):
 
     # bias resistor, its pbias end low beside the mirror
     rbias = d.layout.create_cell("rhigh", "SG13_dev", {"w": "1u", "l": "15u"})
-    d.place(rbias, -12.83, 2.5)
-    d.via1(-12.33, 2.5 - 0.28)
-    d.hwire(METAL2, -12.33, -6.3, 2.5 - 0.28)
-    d.vwire(METAL2, -6.3, 2.5 - 0.28, pbias_y)
+    d.place(rbias, -12.83, 2.1)
+    d.via1(-12.33, 2.1 - 0.28)
+    d.hwire(METAL2, -12.33, -6.3, 2.1 - 0.28)
+    d.vwire(METAL2, -6.3, 2.1 - 0.28, pbias_y)
     d.via1(-6.3, pbias_y)
-    d.box(METAL1, -14.0, 2.5 + 15.15, -12.81, 2.5 + 15.41)
+    d.box(METAL1, -12.81, 2.1 + 15.15, -11.85, top_y - 0.3)
 
     # outputs leave downwards on Metal3 either side of the axis
     for net, x, y in (("pre_p", -0.6, pre_p_y), ("pre_n", 0.6, pre_n_y)):
@@ -255,25 +262,34 @@ def draw_front_end(d):
         d.vwire(METAL3, x, 0.0, y)
         ports[net] = (x, 0.0)
 
+    # The changeover and its switches sit left of the bias resistor, level
+    # with the preamplifier, drawn in their own frame moved by (-21, -11).
+    shift_x, shift_y = -21.0, -11.0
+    d = d.moved(shift_x, shift_y)
+    ring_x = -30.0 - shift_x
+    top_y -= shift_y
+    in_p_y, in_m_y = in_p_y - shift_y, in_m_y - shift_y
+
     # input switches, the reference pair mirroring the dq pair about the axis so
     # that in_p and in_m fall to the pair over equal lengths
     switch_y = 15.0
     switches = {}
     for name, x in (("dq", -4.0), ("vr", -2.2), ("ref", 1.39), ("off", 3.19)):
         switches[name] = Mos(d, "nmos", 4, 0.13, 1, x, switch_y)
-    in_y, vref_y, dq_y = switch_y + 0.6, switch_y + 2.0, switch_y + 3.4
-    for name, index, y in (("dq", 1, in_y), ("vr", 0, in_y), ("ref", 1, in_y), ("off", 0, in_y),
+    in_y, out_y, vref_y, dq_y = switch_y + 0.6, switch_y + 1.3, switch_y + 2.0, switch_y + 3.4
+    for name, index, y in (("dq", 1, in_y), ("vr", 0, in_y), ("ref", 1, out_y), ("off", 0, out_y),
                            ("vr", 1, vref_y), ("ref", 0, vref_y), ("off", 1, vref_y),
                            ("dq", 0, dq_y)):
         d.via1(switches[name].column(index), y)
-    d.hwire(METAL2, switches["dq"].column(1), switches["vr"].column(0), in_y)
-    d.hwire(METAL2, switches["ref"].column(1), switches["off"].column(0), in_y)
+    d.hwire(METAL2, switches["dq"].column(1), 5.6, in_y)
+    d.hwire(METAL2, switches["ref"].column(1), 6.4, out_y)
     d.hwire(METAL2, switches["vr"].column(1), 4.6, vref_y)
     d.hwire(METAL2, -8.0, switches["dq"].column(0), dq_y)
-    for x, y_top, y_bottom in ((-2.7, in_y, in_p_y), (2.7, in_y, in_m_y)):
-        d.via2(x, y_top)
-        d.via2(x, y_bottom)
-        d.vwire(METAL3, x, y_bottom, y_top)
+    for x, y_switch, y_pair in ((5.6, in_y, in_p_y), (6.4, out_y, in_m_y)):
+        d.via2(x, y_switch)
+        d.via2(x, y_pair)
+        d.vwire(METAL3, x, y_switch, y_pair)
+        d.hwire(METAL2, x, -shift_x - 5.94, y_pair)
     gate = {name: (device.finger(0), device.gate_bar(above=True)) for name, device in switches.items()}
 
     # changeover logic
@@ -284,8 +300,8 @@ def draw_front_end(d):
         d.place(standard_cell(d.layout, name), x, row_y)
 
     # The row's rails run on to the fixed switch gates and the rings.
-    d.box(METAL1, -14.0, row_y - 0.22, 3.8, row_y + 0.22)
-    d.box(METAL1, -10.4, row_y + 3.56, 2.0, row_y + 4.0)
+    d.box(METAL1, ring_x, row_y - 0.22, 3.8, row_y + 0.22)
+    d.box(METAL1, -6.0, row_y + 3.56, -shift_x - 9.98, row_y + 4.0)
 
     # via points inside each pin's Metal1, from the cell's origin
     def pin(cell, offset_x, offset_y):
@@ -330,19 +346,20 @@ def draw_front_end(d):
         d.hwire(METAL3, min(along), max(along), tracks[net])
 
     # logic supply to the well ring
-    d.via1(-10.13, row_y + 3.78)
-    d.via1(-10.13, 13.25)
-    d.vwire(METAL2, -10.13, 13.25, row_y + 3.78)
+    well_x, well_y = -shift_x - 10.13, 13.25 - shift_y
+    d.via1(well_x, row_y + 3.78)
+    d.via1(well_x, well_y)
+    d.vwire(METAL2, well_x, well_y, row_y + 3.78)
 
     # pad side ports
     d.via2(-8.0, dq_y)
-    d.vwire(METAL3, -8.0, dq_y, 29.6)
+    d.vwire(METAL3, -8.0, dq_y, top_y)
     d.hwire(METAL3, -7.0, drops["cal_en"][0][0], tracks["cal_en"])
-    d.vwire(METAL3, -7.0, tracks["cal_en"], 29.6)
+    d.vwire(METAL3, -7.0, tracks["cal_en"], top_y)
     d.via2(4.6, vref_y)
-    d.vwire(METAL3, 4.6, vref_y, 29.6)
-    ports.update({"dq": (-8.0, 29.6), "cal_en": (-7.0, 29.6), "vref": (4.6, 29.6),
-                  "vss": (-14.3, 15.0), "vdd": (-10.13, 8.0)})
+    d.vwire(METAL3, 4.6, vref_y, top_y)
+    ports.update({"dq": (-8.0 + shift_x, top_y + shift_y), "cal_en": (-7.0 + shift_x, top_y + shift_y),
+                  "vref": (4.6 + shift_x, top_y + shift_y), "vss": (-30.3, 9.0), "vdd": (-10.13, 8.0)})
     return ports
 
 
