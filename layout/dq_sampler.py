@@ -270,8 +270,8 @@ def draw_front_end(d):
     top_y -= shift_y
     in_p_y, in_m_y = in_p_y - shift_y, in_m_y - shift_y
 
-    # input switches, the reference pair mirroring the dq pair about the axis so
-    # that in_p and in_m fall to the pair over equal lengths
+    # input switches, in_p and in_m running side by side to the pair over equal
+    # lengths
     switch_y = 15.0
     switches = {}
     for name, x in (("dq", -4.0), ("vr", -2.2), ("ref", 1.39), ("off", 3.19)):
