@@ -11,6 +11,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 
+from sampler_slicer import draw_sampler_slicer, port_locations  # noqa: E402
+
 STDCELL_GDS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                            "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 
@@ -386,7 +388,8 @@ def span_at(layout, cell, layer, point, edge):
     edge is ("x", value) for a vertical edge or ("y", value) for a horizontal one."""
     dbu = layout.dbu
     shapes = pya.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
-    probe = pya.Region(pya.Box(pya.Point.from_dpoint(point * (1 / dbu)), pya.Point.from_dpoint(point * (1 / dbu))).enlarged(1))
+    centre = pya.Point.from_dpoint(point * (1 / dbu))
+    probe = pya.Region(pya.Box(centre, centre).enlarged(1))
     wire = shapes.interacting(probe)
     box = cell.bbox()
     axis, value = edge
@@ -404,8 +407,6 @@ def span_at(layout, cell, layer, point, edge):
 
 
 def draw_dq_sampler(layout):
-    from sampler_slicer import draw_sampler_slicer, port_locations
-
     top = layout.create_cell("dq_sampler")
     d = Drawing(layout, top)
     front = draw_front_end(d)
