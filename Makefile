@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all venv test pytest signoff lane lane-skew lane-long lane-pad-line lane-boards model-case plots \
-        training-plot sampler-compare clean
+        training-plot sampler-compare layout layout-plot clean
 
 all: venv rtl
 
@@ -89,6 +89,19 @@ training-plot: all
 # written to doc/dq_sampler_compare.rst.
 sampler-compare: all
 	$(PYTHON) -m rx.sampler_compare --jobs $(or $(COMPARE_JOBS),3)
+
+# -----------------------------------------------------------------------------
+# Layout
+# -----------------------------------------------------------------------------
+
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+# The slicer's script (layout/sampler_slicer.py) is imported by the block's.
+layout:
+	$(KLAYOUT) -r layout/dq_sampler.py
+
+layout-plot: layout
+	$(KLAYOUT) -rd gds=build/layout/dq_sampler.gds -rd png=doc/plots/dq_sampler_layout.png -r layout/plot.py
 
 clean:
 	rm -rf build
