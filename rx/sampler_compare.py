@@ -99,8 +99,8 @@ def residuals(values_csv):
 
 
 def figures(out, netlist, corner):
-    lane = read_json(out / f"{netlist}-lane-{corner}" / "spec" / "lane" / corner / "figures.json")
-    fit = read_json(out / f"{netlist}-lane-{corner}" / "spec" / "lane" / corner / "model_fit.json")["values"]
+    lane = read_json(out / f"{netlist}-lane-{corner}" / "spec" / "lane" / f"{corner}_gbps_1.6" / "figures.json")
+    fit = read_json(out / f"{netlist}-lane-{corner}" / "spec" / "lane" / f"{corner}_gbps_1.6" / "model_fit.json")["values"]
     trim = printed(out / f"{netlist}-sampler-{corner}.log", "sampler", corner)
     row = {
         "preamp_gain": fit["preamp_ac_gain"],
