@@ -9,7 +9,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: all venv test pytest signoff lane lane-skew lane-long lane-pad-line lane-boards model-case plots \
         training-plot sampler-compare layout layout-plot clean
 
-all: venv rtl
+all: venv rtl layout
 
 # -----------------------------------------------------------------------------
 # Python environment

@@ -16,8 +16,10 @@
 * Clock
 * -----------------------------------------------------------------------------
 
-xmpck  clkb  clk   vdd   vdd  sg13_lv_pmos  w=4u     l=0.13u  ng=2
-xmnck  clkb  clk   vss   vss  sg13_lv_nmos  w=2u     l=0.13u
+* sized for the drawn clkb, about 20 fF of wire beside the tail and reset
+* gates, so that the reset starts early enough at ss
+xmpck  clkb  clk   vdd   vdd  sg13_lv_pmos  w=8u     l=0.13u  ng=4
+xmnck  clkb  clk   vss   vss  sg13_lv_nmos  w=4u     l=0.13u  ng=2
 
 * -----------------------------------------------------------------------------
 * StrongARM core
@@ -36,9 +38,11 @@ xmpcn  outp  outn  xn    vdd  sg13_lv_pmos  w=4u     l=0.13u  ng=2
 xmncp  outn  outp  vss   vss  sg13_lv_nmos  w=2u     l=0.13u
 xmncn  outp  outn  vss   vss  sg13_lv_nmos  w=2u     l=0.13u
 
-* reset to vss while clk is low
-xmrxp  xp    clkb  vss   vss  sg13_lv_nmos  w=2u     l=0.13u
-xmrxn  xn    clkb  vss   vss  sg13_lv_nmos  w=2u     l=0.13u
+* Reset to vss while clk is low. Each integrating node swings to vdd and
+* carries up to about 200 fF with its bank and wire, which must be back
+* near vss within half a period at ss.
+xmrxp  xp    clkb  vss   vss  sg13_lv_nmos  w=4u     l=0.13u  ng=2
+xmrxn  xn    clkb  vss   vss  sg13_lv_nmos  w=4u     l=0.13u  ng=2
 xmrop  outp  clkb  vss   vss  sg13_lv_nmos  w=0.5u   l=0.13u
 xmron  outn  clkb  vss   vss  sg13_lv_nmos  w=0.5u   l=0.13u
 
