@@ -23,10 +23,10 @@ class CompareError(RuntimeError):
 # Runs
 # -----------------------------------------------------------------------------
 
-def commands(out):
+def commands(out, netlists=NETLISTS):
     """Every signoff sim that the table reads, as (folder, command)."""
     runs = []
-    for netlist in NETLISTS:
+    for netlist in netlists:
         flag = ["--schematic"] if netlist == "schematic" else []
         for corner in CORNERS:
             folder = out / f"{netlist}-lane-{corner}"
@@ -41,7 +41,7 @@ def commands(out):
     return runs
 
 
-def run_all(out, jobs):
+def run_all(out, jobs, netlists=NETLISTS):
     def one(run):
         folder, command = run
         folder.mkdir(parents=True, exist_ok=True)
@@ -49,8 +49,8 @@ def run_all(out, jobs):
             return subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        codes = list(pool.map(one, commands(out)))
-    return [run[0].name for run, code in zip(commands(out), codes) if code != 0]
+        codes = list(pool.map(one, commands(out, netlists)))
+    return [run[0].name for run, code in zip(commands(out, netlists), codes) if code != 0]
 
 
 # -----------------------------------------------------------------------------
@@ -188,10 +188,12 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "sampler-compare")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--table-only", action="store_true")
+    parser.add_argument("--netlist", choices=NETLISTS, action="append",
+                        help="run only these netlists' simulations (default: both)")
     parser.add_argument("--doc", type=Path, default=ROOT / "doc" / "dq_sampler_compare.rst")
     args = parser.parse_args(argv)
     if not args.table_only:
-        failed = run_all(args.out, args.jobs)
+        failed = run_all(args.out, args.jobs, args.netlist or NETLISTS)
         if failed:
             print(f"runs with a non-zero exit: {', '.join(failed)}", file=sys.stderr)
     try:
