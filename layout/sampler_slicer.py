@@ -371,43 +371,55 @@ def draw_sampler_slicer(layout):
         tracks.add("clkb", TOPTRACK["clkb"], tail.strips[2])
 
     # ---- latch PMOS and clock PMOS ---------------------------------------------
-    p2 = [("xp", "outn", "outp", xc - 4320), ("vdd", "clkb", "clk", xc - 660),
-          ("xn", "outp", "outn", xc + 3000)]
-    for source, drain, gate_net, x in p2:
-        dev = Device(top, "pmos", "4u", 2, x, P2_BOTTOM)
+    # (source, drain, gate, x of Activ, width, fingers); the clock PMOS is
+    # centred on the axis, its gate contact over the middle vdd strip
+    p2 = [("xp", "outn", "outp", xc - 4320, "4u", 2), ("vdd", "clkb", "clk", xc - 1170, "8u", 4),
+          ("xn", "outp", "outn", xc + 3000, "4u", 2)]
+    for source, drain, gate_net, x, w, ng in p2:
+        dev = Device(top, "pmos", w, ng, x, P2_BOTTOM)
         source_level = R2["x"] if source in ("xp", "xn") else R2["vdd"]
         drain_level = R2["clkb"] if drain == "clkb" else R2["out"]
-        for index in (0, 2):
+        for index in range(0, ng + 1, 2):
             tracks.add(source, source_level, dev.down(index, source_level))
-        tracks.add(drain, drain_level, dev.down(1, drain_level))
-        yc = dev.gate(dev.strips[1])
-        gate_up(top, dev.strips[1], yc, R1[gate_net])
-        tracks.add(gate_net, R1[gate_net], dev.strips[1])
+        for index in range(1, ng, 2):
+            tracks.add(drain, drain_level, dev.down(index, drain_level))
+        gx = dev.strips[ng // 2]
+        yc = dev.gate(gx)
+        gate_up(top, gx, yc, R1[gate_net])
+        tracks.add(gate_net, R1[gate_net], gx)
 
     # ---- latch NMOS, resets and clock NMOS ------------------------------------
-    # (drain, gate, x of Activ, width); the right half mirrors the left
-    n1 = [("outn", "clkb", -5500, "0.5u"), ("xp", "clkb", -4000, "2u"),
-          ("outn", "outp", -2510, "2u")]
+    # (drain, gate, x of Activ, width, fingers); the right half mirrors the
+    # left. The xp reset goes outermost, next to the xp column, so that its
+    # drain track stays short and off the out and clkb tracks.
+    n1 = [("xp", "clkb", -6010, "4u", 2), ("outn", "clkb", -4000, "0.5u", 1),
+          ("outn", "outp", -2510, "2u", 1)]
     n1_levels = {"outn": R3["out"], "outp": R3["out"], "xp": R3["x"], "xn": R3["x"]}
     gate_levels = {"clkb": R2["clkb_n"], "outp": R2["outp_n"], "outn": R2["outn_n"]}
     swap = {"outn": "outp", "outp": "outn", "xp": "xn", "clkb": "clkb"}
-    for drain, gate_net, dx, w in n1:
+    for drain, gate_net, dx, w, ng in n1:
+        span = 300 + 510 * ng
         for mirrored in (False, True):
             d_net = swap[drain] if mirrored else drain
             g_net = swap[gate_net] if mirrored else gate_net
-            x = xc - dx - 810 if mirrored else xc + dx
-            dev = Device(top, "nmos", w, 1, x, N1_BOTTOM)
-            s_index, d_index = (1, 0) if mirrored else (0, 1)
-            sx = dev.strips[s_index]
-            rect(top, METAL[1], sx - 80, VSS_RAIL[0], sx + 80, dev.bottom + 10)
+            x = xc - dx - span if mirrored else xc + dx
+            dev = Device(top, "nmos", w, ng, x, N1_BOTTOM)
+            if ng == 1:
+                s_indexes, d_index = ((1,), 0) if mirrored else ((0,), 1)
+                gx = (dev.fingers[0][0] + dev.fingers[0][1]) // 2
+            else:
+                s_indexes, d_index = (0, 2), 1
+                gx = x + span // 2
+            for s_index in s_indexes:
+                sx = dev.strips[s_index]
+                rect(top, METAL[1], sx - 80, VSS_RAIL[0], sx + 80, dev.bottom + 10)
             tracks.add(d_net, n1_levels[d_net], dev.down(d_index, n1_levels[d_net]))
-            gx = (dev.fingers[0][0] + dev.fingers[0][1]) // 2
             yc = dev.gate(gx)
             gate_up(top, gx, yc, gate_levels[g_net])
             tracks.add(g_net, gate_levels[g_net], gx)
 
-    # two 1 um fingers put the clkb drain on the axis, as in the clock PMOS
-    clock_n = Device(top, "nmos", "2u", 2, xc - 660, N1_BOTTOM)
+    # two 2 um fingers put the clkb drain on the axis
+    clock_n = Device(top, "nmos", "4u", 2, xc - 660, N1_BOTTOM)
     for sx in clock_n.strips[0::2]:
         rect(top, METAL[1], sx - 80, VSS_RAIL[0], sx + 80, clock_n.bottom + 10)
     tracks.add("clkb", R3["clkb"], clock_n.down(1, R3["clkb"]))
