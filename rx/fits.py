@@ -682,6 +682,35 @@ def check_result(raw, vdd, path="check.raw"):
             "check_dcdl_q_s": first_after(rising("seg_out"), entry, "seg_out") - entry}
 
 
+def stretched_to_check(fine_s, check_error_s):
+    """A fine table scaled so that its last entry grows by -check_error_s.
+
+    check_error_s is the table's delay less a direct run's at the last fine
+    code, so a table that reads short is stretched.
+    """
+    fine = np.asarray(fine_s, float)
+    if len(fine) < 2 or fine[0] != 0 or np.any(np.diff(fine) <= 0):
+        raise SimulationError("a fine table must start at 0 and rise with the code")
+    stretch = (fine[-1] - check_error_s) / fine[-1]
+    if not 0.5 < stretch < 2:
+        raise SimulationError(f"the check asks for a fine range {stretch:.2f} times the table's")
+    return (fine * stretch).tolist(), float(stretch)
+
+
+def odd_cells_midway(table_s):
+    """A coarse table whose odd entries lie midway between their even neighbours.
+
+    The last entry stays where it is when it has no upper neighbour.
+    """
+    table = np.asarray(table_s, float)
+    if len(table) < 3 or np.any(np.diff(table) <= 0):
+        raise SimulationError("a coarse table must rise with the code")
+    result = table.copy()
+    for index in range(1, len(table) - 1, 2):
+        result[index] = (table[index - 1] + table[index + 1]) / 2
+    return result.tolist()
+
+
 # -----------------------------------------------------------------------------
 # PD2 decision instant
 # -----------------------------------------------------------------------------
@@ -1170,6 +1199,15 @@ def fit_corner(corner, folder, process=""):
         table = fit.values[f"{line}_coarse_s"][coarse_code] + fit.values[fine][fine_code]
         fit.put(f"check_{line}_error_s", table - fit.values[f"check_{line}_s"], "check_nominal")
 
+    # The fine deck drives a segment from a source, which reads its fine range
+    # about 10% short of a segment driven by another: the check at code 1,15
+    # and the dcdl bench's strobe train both give 92.5 to 92.9 ps at tt, where
+    # the table gave 82.9 ps. Its coarse boundaries then stepped 22 ps in the
+    # model against 11 ps on transistors, so the table is stretched to the check.
+    stretched, stretch = stretched_to_check(fit.values["dcdl_q_fine_s"], fit.values["check_dcdl_q_error_s"])
+    fit.put("dcdl_q_fine_s", stretched, "fine_nominal, check_nominal")
+    fit.put("dcdl_q_fine_stretch", stretch, "fine_nominal, check_nominal")
+
     # The pass through every cell times each turn as the last cell's, which
     # read 15 to 17 ps long against direct runs at cells 1 to 24 (tt), the
     # same at every cell. Cells 1 to 30 take the check's difference off.
@@ -1185,6 +1223,13 @@ def fit_corner(corner, folder, process=""):
     drive = path["path_dcdl_s"] - fit.values["check_dcdl_s"]
     fit.put("dcdl_drive_s", drive, "path_nominal, check_nominal")
     table = [delay + drive for delay in table]
+
+    # The line deck times each turn from rest, which alternates the coarse
+    # steps between even and odd cells by about 2.5 ps each way at tt, where
+    # the dcdl bench's strobe train alternates them by 0.8 ps the other way.
+    # Odd cells are set midway between their neighbours, so that a boundary
+    # into an odd cell no longer steps 8 ps in the model against 2 ps.
+    table = odd_cells_midway(table)
     fit.put("dcdl_coarse_s", table, "line_nominal, check_nominal, path_nominal")
 
     # ladder, termination, small signal and noise

@@ -369,3 +369,42 @@ def test_a_deck_that_fails_for_another_reason_or_on_its_last_options_raises(tmp_
     monkeypatch.setattr(fits, "run_deck", broken)
     with pytest.raises(SimulationError):
         fits.run(f"title\n{fits.TRAN_OPTIONS}\n.end", tmp_path, "front")
+
+
+# -----------------------------------------------------------------------------
+# Table corrections
+# -----------------------------------------------------------------------------
+
+def test_fine_table_stretched_to_a_check_that_reads_longer():
+    fine = [0.0, 1e-12, 2e-12, 4e-12]
+    stretched, stretch = fits.stretched_to_check(fine, -2e-12)
+    assert stretch == pytest.approx(1.5)
+    assert stretched == pytest.approx([0.0, 1.5e-12, 3e-12, 6e-12])
+    # a table that reads long is shrunk
+    shrunk, stretch = fits.stretched_to_check(fine, 1e-12)
+    assert stretch == pytest.approx(0.75)
+    assert shrunk[-1] == pytest.approx(3e-12)
+
+
+def test_fine_table_that_does_not_rise_fails():
+    with pytest.raises(SimulationError, match="rise"):
+        fits.stretched_to_check([0.0, 2e-12, 1e-12], -1e-12)
+    with pytest.raises(SimulationError, match="times the table"):
+        fits.stretched_to_check([0.0, 1e-12, 2e-12], -3e-12)
+
+
+def test_odd_cells_midway_between_even_neighbours():
+    table = [10.0, 21.0, 30.0, 44.0, 50.0]
+    assert fits.odd_cells_midway(table) == pytest.approx([10.0, 20.0, 30.0, 40.0, 50.0])
+    # an odd last entry has no upper neighbour and stays
+    assert fits.odd_cells_midway([10.0, 22.0, 30.0, 45.0]) == pytest.approx([10.0, 20.0, 30.0, 45.0])
+    # the even entries are left alone whichever way the odd ones lean
+    assert fits.odd_cells_midway([10.0, 12.0, 30.0]) == pytest.approx([10.0, 20.0, 30.0])
+    assert fits.odd_cells_midway([10.0, 28.0, 30.0]) == pytest.approx([10.0, 20.0, 30.0])
+
+
+def test_coarse_table_that_does_not_rise_fails():
+    with pytest.raises(SimulationError, match="rise"):
+        fits.odd_cells_midway([10.0, 9.0, 30.0])
+    with pytest.raises(SimulationError, match="rise"):
+        fits.odd_cells_midway([10.0])

@@ -129,8 +129,8 @@ with the odd slicer mirrored about the block's axis.
 ## Use
 
 The project needs the `signoff` command on the PATH, ngspice 45 with XSPICE
-and Icarus support for d_cosim, Icarus Verilog, Python 3.11 and the IHP
-SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off, and only a
+and Icarus support for d_cosim, Icarus Verilog, KLayout, Python 3.11 and the
+IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off, and only a
 last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of
 `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
@@ -148,6 +148,7 @@ Other targets are listed below.
 | `make training-plot` | the trace of full training on the model case at tt, drawn as `doc/plots/training_tt.png` |
 | `make layout` | the layout of dq_sampler from `layout/dq_sampler.py` and the slicer's `layout/sampler_slicer.py`, written to `build/layout/dq_sampler.gds` |
 | `make layout-plot` | that layout drawn as `doc/plots/dq_sampler_layout.png` |
+| `make sampler-compare` | dq_sampler's figures on the schematic and on its extraction at tt, ss and ff, written to `doc/dq_sampler_compare.rst` |
 | `make lint` | Verilator `-Wall` and Yosys `read_slang` on every module and on `rx_top` |
 | `make logic-smoke` | a self-checking Icarus run of `rx_top` on its own small lane model |
 | `make flow` | the kit's ORFS flow of `rx_top` (takes over 100 CPU minutes, not in sign-off) |
@@ -184,9 +185,10 @@ cycles ahead of the burst, so it needs a gap of at least 14 ns.
 | rx/ | the lane script, model, fits, stimulus, channel model and measurements |
 | flow/ | the ORFS flow script of the logic and its report parser |
 | crossed/ | the crossed-corner configuration and runner |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the klayout.db scripts of dq_sampler and its slicer, and the layout plot |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | design review, crossed corners, register map, design notes and plots |
+| doc/ | design review, crossed corners, register map, drawn sampler, design notes and plots |
 
 ## Packages
 
