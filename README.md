@@ -23,23 +23,19 @@ segments whose taps at UI/2 and 3UI/2 clock the even and odd slicers.
 ## Results
 
 The tables give the figures of the whole `.ci/run` from a clean clone of
-commit 0921697 on 8 cores, which ended SIGNOFF OPEN with every failing row
-listed (17 of 21 specification items met, 3 of 3 faults caught). It took
-21.5 minutes of wall time and 81.0 CPU minutes of user and system time
-(`time bash .ci/run`, 80.2 user and 0.7 system), with the specification
-check at 17 minutes of wall time and the faults check at 4. The crossed-corner
-runs, made outside CI, were running on the same machine during part of it.
-Lane, offset and delay-line figures come from transistors (schematic, with
-junction areas and estimated wire loads, no block drawn yet). Tracking and
-training figures come from the model, whose parameters each bench fits from
-its own block runs at the corner. Every row not met is listed in
-`signoff/pending`, and doc/notes/signoff-cpu.rst gives where the CPU time
-went in the earlier runs. Two later clean-clone runs gave the same figures
-with nothing else running. The run of a610d8d, which adds these documents
-and a fix to the training plot's trace reader, took 77.1 CPU minutes and
-18.5 minutes of wall time. The run of 5f2a2f5, after a clean-up of the bench
-code with the same figures, took 75.7 CPU minutes (75.1 user, 0.7 system)
-and 18.0 minutes of wall time.
+commit c94ea3f on 8 cores, which ended SIGNOFF OPEN for `signoff/rx.toml`
+with every failing row listed (17 of 21 specification items met, 3 of 3
+faults caught) and SIGNOFF PASS for `signoff/dq_sampler.toml`. It took 24.6
+minutes of wall time and 104.4 CPU minutes of user and system time
+(`time bash .ci/run`, 103.5 user and 1.0 system), with the specification
+check of rx at 19 minutes of wall time and its faults check at 4. dq_sampler
+is simulated from the capacitance-only extraction of its drawn layout in
+every lane, model and offset bench, PD1 included. Every other block is
+simulated from its schematic, with junction areas and estimated wire loads.
+Tracking and training figures come from the model, whose parameters each
+bench fits from its own block runs at the corner. Every row not met is
+listed in `signoff/pending`, and doc/notes/signoff-cpu.rst gives where the
+CPU time went in earlier runs.
 
 The lane carries PRBS7 from the bench DRAM driver through the channel and the
 pads to the words of rx_deser2. Its codes are the ones that rx_top found for
@@ -50,17 +46,18 @@ carry the slicers and deserialisers of eight DQs (doc/notes/clkbuf-eight-dq.rst)
 |---|---|---|---|---|---|
 | PRBS7 errors, pad to word (BL16 burst and 256-bit burst) | 0 | 0 | 0 | 0 | 0 |
 | PRBS7 bits compared | 272 | 272 | 272 | 272 | 254 or more |
-| energy, one DQ path and the strobe path, pJ/bit | 4.29 | 3.62 | 5.22 | 4.07 | 7 at tt |
-| of which the deserialiser clocks of eight DQs, pJ/bit | 0.81 | 0.70 | 0.94 | 0.80 |  |
-| eye width at the preamp output, transistors | 560 ps | 514 ps | 565 ps | 423 ps |  |
-| eye width at the preamp output, model | 548 ps | 543 ps | 559 ps | 414 ps |  |
-| model against transistors | 2.1% | 5.6% | 1.1% | 2.1% | 20% |
-| even and odd sampling instants from the preamp eye centre, transistors | -2, +3 ps | -20, +3 ps | +9, +19 ps | -10, +7 ps |  |
-| the same two instants from the model at the trained codes | -4, -6 ps | -10, -3 ps | -2, +1 ps | -11, -3 ps |  |
-| trained codes: N1, dcdl, segments a to d, reference tap, slip | 2, 56, 24 21 23 22, 24, 6 | 3, 70, 9 9 9 9, 24, 5 | 2, 123, 44 41 43 42, 24, 6 | 3, 92, 15 13 15 13, 24, 5 |  |
-| line delay below and above the lock code, model | 392, 3,196 ps | 692, 4,409 ps | 624, 1,970 ps | 643, 2,945 ps |  |
-| CPU of the transistor run | 1.6 s a bit | 1.4 s a bit | 1.9 s a bit | 1.2 s a bit | 2.5 (plan) |
-| CPU of the model fits and of the logic training | 121 s, 18 s | 132 s, 18 s | 118 s, 20 s | 116 s, 20 s |  |
+| energy, one DQ path and the strobe path, pJ/bit | 4.51 | 3.78 | 5.41 | 4.25 | 7 at tt |
+| of which the DQ path with the extracted dq_sampler, pJ/bit | 1.18 | 1.02 | 1.37 | 1.09 |  |
+| of which the deserialiser clocks of eight DQs, pJ/bit | 0.81 | 0.70 | 0.93 | 0.80 |  |
+| eye width at the preamp output, transistors | 550 ps | 497 ps | 573 ps | 394 ps |  |
+| eye width at the preamp output, model | 538 ps | 531 ps | 535 ps | 383 ps |  |
+| model against transistors | 2.3% | 6.8% | 6.7% | 2.7% | 20% |
+| even and odd sampling instants from the preamp eye centre, transistors | -6, -1 ps | -27, -23 ps | +11, +13 ps | -14, -20 ps |  |
+| the same two instants from the model at the trained codes | -7, -2 ps | -12, -7 ps | -6, -5 ps | -4, -5 ps |  |
+| trained codes: N1, dcdl, segments a to d, reference tap, slip | 3, 152, 23 20 24 20, 24, 5 | 3, 75, 8 8 8 8, 24, 5 | 2, 131, 43 40 42 40, 23, 6 | 3, 98, 15 10 14 10, 23, 5 |  |
+| line delay below and above the lock code, model | 1,060, 2,528 ps | 740, 4,361 ps | 661, 1,933 ps | 684, 2,904 ps |  |
+| CPU of the transistor run | 2.3 s a bit | 1.9 s a bit | 2.4 s a bit | 1.7 s a bit | 2.5 (plan) |
+| CPU of the model fits and of the logic training | 159 s, 19 s | 178 s, 19 s | 150 s, 21 s | 174 s, 24 s |  |
 
 Every burst arrives whole, including the isolated BL16 read. PD1 and PD2
 read constant values in the noiseless transistor run, so their ones
@@ -70,14 +67,15 @@ measure the blocks.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| full read training at 100 MHz, model | 77.4 us | 81.6 us | 91.7 us | 500 us |
-| tracked sampling point from the eye centre, model, worst | 38.4 ps | 39.1 ps | 31.9 ps | 40 ps |
-| of which even phase, odd phase | 30.8, 38.4 ps | 38.6, 39.1 ps | 28.1, 31.9 ps |  |
-| of which settled grid, bursty ramp, stream ramp, reverse ramp | 27.9, 32.1, 38.4, 34.6 ps | 34.4, 29.9, 38.6, 39.1 ps | 27.7, 24.1, 31.9, 28.1 ps |  |
-| loop dither in a 100% read stream, peak to peak, model | 6.7 ps | 38.2 ps | 10.4 ps |  |
-| lock point N1 and line delay below and above it, model | 2, 392, 3,196 ps | 3, 850, 3,566 ps | 2, 544, 2,368 ps |  |
-| offset trim range at the pad | 91.9 mV | 73.2 mV | 86.4 mV | 45 mV |
-| residual offset at the pad, worst of 30 mismatch samples | 3.69 mV |  |  | 10 mV |
+| full read training at 100 MHz, model | 77.9 us | 78.4 us | 89.0 us | 500 us |
+| tracked sampling point from the eye centre, model, worst | 36.6 ps | 39.5 ps | 33.8 ps | 40 ps |
+| of which even phase, odd phase | 33.1, 36.6 ps | 32.0, 39.5 ps | 30.3, 33.8 ps |  |
+| of which settled grid, bursty ramp, stream ramp, reverse ramp | 25.2, 30.4, 36.6, 35.4 ps | 31.9, 38.6, 39.5, 32.9 ps | 28.7, 29.0, 33.8, 25.9 ps |  |
+| loop dither in a 100% read stream, peak to peak, model | 6.7 ps | 8.3 ps | 5.4 ps | 15 ps (case stream_dither) |
+| lock point N1 and line delay below and above it, model | 3, 1,060, 2,528 ps | 3, 884, 3,532 ps | 2, 577, 2,334 ps |  |
+| offset trim range at the pad, extracted dq_sampler | 82.7 mV | 81.0 mV | 75.5 mV | 45 mV |
+| trim range at dq, extracted dq_sampler alone (`signoff/dq_sampler.toml`) | 83.8 mV | 79.8 mV | 76.8 mV | 45 mV |
+| residual offset at the pad, worst of 30 mismatch samples | 3.38 mV |  |  | 10 mV |
 | delay-line largest step | 8.56 ps | 14.27 ps | 5.80 ps | 15 ps |
 | delay-line least step | 0.80 ps | 5.41 ps | 2.01 ps | above 0 |
 | delay-line range | 3,557 ps | 5,077 ps | 2,553 ps | 700 ps |
@@ -122,7 +120,17 @@ and sets the split to the middle, which moves a and c against b and d.
 The last plot is the drawn dq_sampler in the kit's layer colours
 (`make layout-plot`, which generates it from the GDS that `make layout`
 writes). The preamplifier sits in its well and ring above the two slicers,
-with the odd slicer mirrored about the block's axis.
+with the odd slicer mirrored about the block's axis. In the same CI run the
+block (112.1 by 55.5 um) had no DRC error in the kit's KLayout deck, matched
+its schematic in LVS, and its layout fault was caught by LVS
+(doc/dq_sampler_layout.rst). doc/dq_sampler_compare.rst sets its figures on
+the schematic and on the extraction side by side at each corner. The
+extraction cuts the preamp's bandwidth from 3.3 to 1.9 GHz at tt and the trim
+range by a fifth to a quarter, and the lane stays error-free on it. The
+slicer's reset and clock inverter were widened to hold the trim range at ss
+(doc/notes/sampler-trim-reset-ss.rst), and the model's delay-line tables were
+brought to the strobe train's boundary steps to hold the tracking row
+(doc/notes/model-line-tables.rst).
 
 ![Layout of dq_sampler](doc/plots/dq_sampler_layout.png)
 
