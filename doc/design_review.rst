@@ -116,9 +116,10 @@ centring figures from the model).
      - One vote per burst for each PD, marked fresh by a toggle, with the two
        stages updated in alternate bursts.
      - Logic-bench case stream_dither and the model bench at each corner: a
-       100% read stream for 20 us gives 7.2 ps peak to peak at tt and 5.7 ps
-       at ff (one step of each stage), but 31.1 ps at ss with three segment
-       steps. The 100 us run is not made.
+       100% read stream for 20 us gives 6.7, 8.3 and 5.4 ps peak to peak at
+       tt, ss and ff (one step of each stage, clean-clone CI run of c94ea3f),
+       since the model's line tables follow the strobe train
+       (doc/notes/model-line-tables.rst). The 100 us run is not made.
      - partly
    * - DR-9
      - Drift during a 1 us idle gap was not tracked.

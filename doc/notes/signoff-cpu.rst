@@ -15,7 +15,10 @@ specification check took 1,010 s and its faults check 470 s of wall time,
 and it ended SIGNOFF OPEN. A second clean-clone run of commit 7c8c60e, whose decks
 are the same, gave the same figures in 90.6 CPU minutes (89.7 user, 0.8
 system) and 23.0 minutes of wall time. The same work took 8 % less CPU in
-the second run.
+the second run. The clean-clone run of commit c94ea3f, with the extracted
+dq_sampler in the lane, model and offset benches and signoff/dq_sampler.toml
+run as well, took 104.4 CPU minutes (103.5 user, 1.0 system) and 24.6
+minutes of wall time.
 
 2. Items
 --------
