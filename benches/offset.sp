@@ -396,6 +396,10 @@ let ranges[1] = offset[3] - offset[1]
 let ranges[2] = offset[5] - offset[6]
 let ranges[3] = offset[7] - offset[5]
 let trim_range_mv = vecmin(ranges)
+let trim_down_even_mv = ranges[0]
+let trim_up_even_mv = ranges[1]
+let trim_down_odd_mv = ranges[2]
+let trim_up_odd_mv = ranges[3]
 let residuals = vector(2)
 let residuals[0] = abs(offset[0])
 let residuals[1] = abs(offset[4])
@@ -407,6 +411,7 @@ let widest_bracket_mv = 1000*vecmax(bracket)
 let narrowest_bracket_mv = 1000*vecmin(bracket)
 print trim_code_even trim_code_odd offset_even_mv offset_odd_mv
 print residual_even_mv residual_odd_mv cycles widest_bracket_mv narrowest_bracket_mv
+print trim_down_even_mv trim_up_even_mv trim_down_odd_mv trim_up_odd_mv
 
 * -----------------------------------------------------------------------------
 * Checks

@@ -131,8 +131,8 @@ ROWS = [
     ("preamp_pole_ghz",   "Preamplifier bandwidth (-3 dB)",             "GHz",    "{:.2f}"),
     ("instant_ps",        "Slicer sampling instant after its clock",    "ps",     "{:.1f}"),
     ("aperture_ps",       "Slicer aperture",                            "ps",     "{:.1f}"),
-    ("trim_down_mv",      "Trim range down at dq, smaller slicer",      "mV",     "{:.1f}"),
-    ("trim_up_mv",        "Trim range up at dq, smaller slicer",        "mV",     "{:.1f}"),
+    ("trim_down_mv",      "Trim range down at the pad, smaller slicer", "mV",     "{:.1f}"),
+    ("trim_up_mv",        "Trim range up at the pad, smaller slicer",   "mV",     "{:.1f}"),
     ("residual_mean_mv",  "Residual offset at the pad, mean of 30",     "mV",     "{:.2f}"),
     ("residual_worst_mv", "Residual offset at the pad, worst of 30",    "mV",     "{:.2f}"),
     ("energy_dq",         "Energy of the DQ path",                      "pJ/bit", "{:.3f}"),
@@ -156,9 +156,8 @@ def table(values):
         lines.append(cells)
     widths = [max(len(row[i]) for row in [header] + lines) for i in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
-    text = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    text += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in lines]
-    return "\n".join(text + [rule])
+    text = ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in [header] + lines]
+    return "\n".join([rule, text[0], rule] + text[1:] + [rule])
 
 
 def document(values, commit):
@@ -174,9 +173,9 @@ def document(values, commit):
         "extraction of the drawn dq_sampler, which the lane also uses for PD1. All",
         "other blocks of the lane are schematic in both. Gain, bandwidth, sampling",
         "instant and aperture are the lane's own block fits, trim ranges come from",
-        "the sampler bench of signoff/dq_sampler.toml, residual offsets from the",
-        "30-sample mismatch run of the offset bench at tt, and energy, errors and",
-        "sampling instants from the lane at 1.6 Gb/s.",
+        "the offset bench as the sampler bench of signoff/dq_sampler.toml runs it,",
+        "residual offsets from its 30-sample mismatch run at tt in signoff/rx.toml,",
+        "and energy, errors and sampling instants from the lane at 1.6 Gb/s.",
         "",
         table(values),
         "",
