@@ -95,9 +95,11 @@ centring figures from the model).
      - serious
      - A differential trim that moves unit capacitors from one integrating
        node to the other, sized for 60 mV at the highest gain.
-     - The one-run offset bench in sign-off gives a trim range of 92.4,
-       73.2 and 87.2 mV at tt, ss and ff and a worst residual of 3.69 mV over
-       the 30-sample mismatch run at tt (schematic). It no longer prints the
+     - The one-run offset bench in sign-off gives a trim range of 82.7,
+       81.0 and 75.5 mV at tt, ss and ff and a worst residual of 3.38 mV over
+       the 30-sample mismatch run at tt (extracted dq_sampler, clean-clone CI
+       run of c94ea3f). The same deck is the sampler bench of
+       signoff/dq_sampler.toml. It no longer prints the
        offset at all 64 codes, so the largest step is not measured.
      - partly
    * - DR-7
@@ -126,7 +128,8 @@ centring figures from the model).
      - serious
      - A keep-alive read after 1 us of idle.
      - Logic-bench case tracking_ramp_bursty and the model bench at each
-       corner: 37.7, 35.9 and 29.7 ps at tt, ss and ff, met.
+       corner: 30.4, 38.6 and 29.0 ps at tt, ss and ff in the CI run of
+       c94ea3f, met.
      - yes
    * - DR-10
      - The CPU budget was undercounted.
@@ -196,8 +199,8 @@ part is not built.
      - A break-before-make changeover disconnects the pad from the preamp
        input before Vref is connected.
      - The offset bench searches through cal_en with the pad toggling and
-       measures the residual from the pad with cal_en low (worst 3.69 mV over
-       30 mismatch samples at tt). The lane's trim search also runs through
+       measures the residual from the pad with cal_en low (worst 3.38 mV over
+       30 mismatch samples at tt, extracted dq_sampler, CI run of c94ea3f). The lane's trim search also runs through
        cal_en with the pad driven.
      - yes
    * - SR-4
@@ -305,8 +308,9 @@ and tracking, dither and centring figures come from the model.
      - The trim search and the pad bisections in one stopped transient, 42 to
        44 CPU s a sample. The solver changes of
        doc/notes/offset-bench-cpu.rst cut its iterations by a fifth.
-     - Row offset_residual with its 30 samples at tt (worst 3.69 mV) and
-       trim_range at every corner, met.
+     - Row offset_residual with its 30 samples at tt (worst 3.38 mV on the
+       extracted dq_sampler, CI run of c94ea3f) and trim_range at every
+       corner, met.
      - yes
    * - RV-7
      - A hand-written gate and deserialiser that passed their benches lived
@@ -556,10 +560,12 @@ open are in signoff/pending.
        inside a segment's own cell goes ahead while another waits for its
        carry. The gap request follows a carry after 20 ns, and stage 1 asks
        once on reaching its cell end (doc/notes/logic-stage2-drift.rst).
-     - Model bench at tt, ss and ff: tracking 38.35, 39.05 and 31.85 ps
-       (even 30.83, 38.59, 28.11 ps and odd 38.35, 39.05, 31.85 ps), with
-       the new reverse ramp at 34.58, 39.05 and 28.11 ps. The row is met at
-       every corner.
+     - Model bench at tt, ss and ff in the clean-clone CI run of c94ea3f,
+       with the extracted dq_sampler in the fits and the model's line tables
+       held to the strobe train (doc/notes/model-line-tables.rst): tracking
+       36.55, 39.53 and 33.77 ps (even 33.09, 32.01, 30.32 ps and odd 36.55,
+       39.53, 33.77 ps), the reverse ramp at 35.41, 32.91 and 25.87 ps. The
+       row is met at every corner, with 0.5 ps to spare at ss.
      - yes
    * - RC-7
      - Centring converted stage 1 codes to split steps one for one, from one
@@ -582,8 +588,8 @@ open are in signoff/pending.
      - architecture
      - Not built: a per-DQ clock trim set from each DQ's own window, for
        after the specification is built.
-     - The stretch row tracking_25 misses at every corner (38.35, 39.05 and
-       31.85 ps).
+     - The stretch row tracking_25 misses at every corner (36.55, 39.53 and
+       33.77 ps, CI run of c94ea3f).
      - no
    * - RC-9
      - A whole .ci/run took 305 CPU minutes from a clean clone, so a
@@ -598,7 +604,10 @@ open are in signoff/pending.
        14 ns gap between the lane's bursts, and both circuit faults aimed at
        one short run at the corner where they show.
      - The clean-clone .ci/run of 0fef209 took 98.9 CPU minutes and 25.4
-       minutes of wall time on 8 cores (README). The fits took 135 to 269
+       minutes of wall time on 8 cores. With the drawn dq_sampler extracted in
+       the lane and its own configuration, that of c94ea3f took 104.4 CPU
+       minutes and 24.6 minutes, and that of 0e13806 120.3 CPU minutes and
+       29.0 minutes (README). The fits took 135 to 269
        CPU s a corner, still over the plan's 150 s at ss and in the lanes,
        and the transistor run 1.7 to 2.4 CPU s a bit
        (doc/notes/signoff-cpu.rst).

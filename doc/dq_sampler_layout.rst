@@ -40,14 +40,16 @@ Trim banks                 the xp and xn banks mirrored about the slicer's axis,
 signoff/dq_sampler.toml includes the locked signoff/dq_sampler.limits.toml
 and holds dq_sampler alone, with its layout and schematic. Its DRC runs the
 kit's KLayout deck, its LVS Magic's extraction and netgen, and its
-extraction is capacitance only. The sampler bench (benches/sampler_trim.sp)
-drives dq from 40 ohm, vref from a source of the ladder's resistance and the
-clocks from 50 ohm with 60 ps edges, and measures each slicer's trip point
-at dq at code 0, -32 and +31.
+extraction is capacitance only. Its sampler bench is the lane's offset deck
+(benches/offset.sp), whose pad node is the dq input. The deck drives the pad
+from 40 ohm, takes vref from the reference ladder, clocks the slicers through
+their clock buffers and loads them with the deserialiser's first flip-flops,
+which stay schematic. It measures each slicer's trip point at code 0, -32
+and +31.
 
-A local ``signoff run signoff/dq_sampler.toml`` on fed15e0 gave the results
-below. The trim range is the smaller of the two slicers and the two
-directions.
+A local ``signoff run signoff/dq_sampler.toml`` on 4e3cfdd gave the results
+below, all on the extracted layout. The trim range is the smaller of the two
+slicers and the two directions.
 
 ======================  ===========================  ========
 Check                   Result                       Limit
@@ -55,9 +57,9 @@ Check                   Result                       Limit
 DRC                     0 errors                     0
 LVS                     match                        match
 Extracted wiring        536 fF                       none
-trim_range, tt          83.8 mV at dq, extracted     45 mV
-trim_range, ss          79.8 mV at dq, extracted     45 mV
-trim_range, ff          76.8 mV at dq, extracted     45 mV
+trim_range, tt          82.7 mV at dq, extracted     45 mV
+trim_range, ss          81.0 mV at dq, extracted     45 mV
+trim_range, ff          75.5 mV at dq, extracted     45 mV
 Layout fault            caught by LVS                caught
 ======================  ===========================  ========
 
@@ -65,7 +67,8 @@ The layout fault (tests/faults/preamp_half_on_wrong_drain.patch) drops the
 drains of one in_m half of the preamp pair on the pre_n track, which LVS
 refuses.
 
-The extraction puts the wiring below on the block's main nets, in fF.
+The extraction of the same run puts the wiring below on the block's main
+nets, in fF.
 
 ==================  =========  ==================  =========
 Net                 Wiring     Net                 Wiring

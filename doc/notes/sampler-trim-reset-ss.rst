@@ -13,9 +13,11 @@ must discharge that within half a strobe period.
 --------
 
 The first extraction of the drawn dq_sampler gave a trim range at dq of
-74.8, 39.7 and 71.3 mV at tt, ss and ff in the sampler bench of
+74.8, 39.7 and 71.3 mV at tt, ss and ff in the first sampler bench of
 signoff/dq_sampler.toml, against 94.2, 76.7 and 87.7 mV on the schematic
-and the 45 mV of row trim_range. The extraction adds about 24 fF of wire to
+and the 45 mV of row trim_range. That bench drove the sampler alone from
+ideal sources through 40 and 50 ohm; every figure in this note comes from
+it. The extraction adds about 24 fF of wire to
 each integrating node and 20 fF to ``clkb``, against the 2 fF estimates of
 the schematic. At ss a waveform of the extracted run showed ``xp`` still at
 250 mV at the next clock edge with the code at -32, after a reset from 1.1 V
@@ -46,5 +48,8 @@ sampler bench at ss.
 -----
 
 The schematic takes the sizes of the third attempt, and the slicer's layout
-draws them. The extracted figures of the redrawn block are in
-doc/dq_sampler_compare.rst.
+draws them. The redrawn block gave 83.8, 79.8 and 76.8 mV in that bench.
+The sampler bench is now the lane's offset deck, with the real pad, ladder,
+clock buffers and deserialiser loads, and gives 82.7, 81.0 and 75.5 mV on
+the extraction (doc/dq_sampler_layout.rst). The other extracted figures are
+in doc/dq_sampler_compare.rst.

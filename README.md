@@ -75,8 +75,7 @@ measure the blocks.
 | of which settled grid, bursty ramp, stream ramp, reverse ramp | 25.2, 30.4, 36.6, 35.4 ps | 31.9, 38.6, 39.5, 32.9 ps | 28.7, 29.0, 33.8, 25.9 ps |  |
 | loop dither in a 100% read stream, peak to peak, model | 6.7 ps | 8.3 ps | 5.4 ps | 15 ps (case stream_dither) |
 | lock point N1 and line delay below and above it, model | 3, 1,060, 2,528 ps | 3, 884, 3,532 ps | 2, 577, 2,334 ps |  |
-| offset trim range at the pad, extracted dq_sampler | 82.7 mV | 81.0 mV | 75.5 mV | 45 mV |
-| trim range at dq, extracted dq_sampler alone (`signoff/dq_sampler.toml`) | 83.8 mV | 79.8 mV | 76.8 mV | 45 mV |
+| offset trim range at the pad, extracted dq_sampler (also row trim_range of `signoff/dq_sampler.toml`) | 82.7 mV | 81.0 mV | 75.5 mV | 45 mV |
 | residual offset at the pad, worst of 30 mismatch samples | 3.38 mV |  |  | 10 mV |
 | delay-line largest step | 8.56 ps | 14.27 ps | 5.80 ps | 15 ps |
 | delay-line least step | 0.80 ps | 5.41 ps | 2.01 ps | above 0 |
