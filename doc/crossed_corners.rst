@@ -271,20 +271,22 @@ result                                           pass        pass    pass    pas
 
 The sampler bench drives a PRBS7 pattern from the pad through dq_pad into
 the preamplifier and both slicers, and measures the preamplifier's gain and
-bandwidth in an AC run. The figures are given below.
+bandwidth in an AC run. dq_sampler is simulated from the extraction of its
+drawn layout here and in the offset bench, because crossed/crossed.toml
+includes signoff/rx.toml. The figures are given below.
 
 ===================================  =======  ==========  ======  ======
 Figure                               ss_cold  ff_hot_low  tt_wcs  tt_bcs
 ===================================  =======  ==========  ======  ======
-preamplifier gain                       1.97        2.03    2.07    2.08
-preamplifier bandwidth (GHz)            2.76        3.23    2.85    3.37
+preamplifier gain                       1.97        2.02    2.07    2.07
+preamplifier bandwidth (GHz)            1.78        2.15    1.83    2.19
 preamplifier output common mode (V)    0.153       0.279   0.211   0.245
 bits compared                             36          36      36      36
 wrong decisions, even slicer               0           0       0       0
 wrong decisions, odd slicer                0           0       0       0
-preamplifier current (mA)              0.276       0.705    0.43   0.578
-sampler current (mA)                    1.07        1.32    1.23    1.29
-clock input capacitance (fF)           14.36       15.63   15.06   15.07
+preamplifier current (mA)              0.262       0.705   0.357   0.505
+sampler current (mA)                    1.20        1.46    1.38    1.43
+clock input capacitance (fF)           29.05       29.52   29.16   29.06
 result                                  pass        pass    pass    pass
 ===================================  =======  ==========  ======  ======
 
@@ -298,19 +300,20 @@ referred to the pad. The figures are given below.
 ==================================  =======  ==========  ======  ======
 Figure                              ss_cold  ff_hot_low  tt_wcs  tt_bcs
 ==================================  =======  ==========  ======  ======
-calibrated code, even                    -1          -1       0       0
-calibrated code, odd                      0          -1       0       0
-offset at code 0, even (mV)           -1.76       0.417   0.266   0.302
-offset at code 0, odd (mV)           0.0735       0.434   0.798   0.322
-worst residual after trim (mV)        0.685        3.21   0.750   0.346
-trim range, smaller direction (mV)    65.09       90.02   95.86   86.75
+calibrated code, even                    -1          -1      -1      -1
+calibrated code, odd                     -1          -1      -1      -1
+offset at code 0, even (mV)           -1.96       -1.65   -1.25   -1.76
+offset at code 0, odd (mV)            -1.94       -1.65   -1.24   -1.76
+worst residual after trim (mV)         1.78        2.34    2.60    1.98
+trim range, smaller direction (mV)    73.05       79.77   87.45   75.45
 result                                 pass        pass    pass    pass
 ==================================  =======  ==========  ======  ======
 
-The offset figures above come from a run on commit 0921697 (21 December
-2026, 22:55 to 22:57 UTC, ``make crossed CROSSED_BENCH=offset``), whose
-offset bench has the solver settings of the sign-off run and the clock
-buffers of eight DQs.
+The sampler and offset figures above come from a run on commit d723efa
+(22 December 2026, ``make crossed CROSSED_BENCH=sampler,offset``), with the
+drawn dq_sampler extracted and the slicer's widened reset and clock
+inverter. The clock input capacitance doubled against the earlier schematic
+run (14.4 to 15.6 fF), with the larger clock inverter and its wiring.
 
 4. Failures and margins
 =======================
@@ -338,8 +341,8 @@ that stage 2 must span, are given below.
 =======================================  ==========  =========  ============
 Figure                                   Crossing    Value      Limit
 =======================================  ==========  =========  ============
-offset trim range                        ss_cold     65.1 mV    45 mV min
-worst residual offset, nominal run       ff_hot_low  3.21 mV    10 mV max
+offset trim range                        ss_cold     73.1 mV    45 mV min
+worst residual offset, nominal run       tt_wcs      2.60 mV    10 mV max
 dcdl largest step                        ss_cold     13.2 ps    15 ps max
 dcdl smallest step                       tt_wcs      0.80 ps    above 0
 dcdl range                               ff_hot_low  3,253 ps   700 ps min
@@ -356,17 +359,20 @@ gate 493.6 ps from arm to open.
 The two typical crossings differ only in benches that hold the kit's passive
 devices (dq_pad, vref_ladder, dq_sampler and the bias resistor of dqs_rx).
 The largest differences are in the sampler, with a preamplifier bandwidth of
-2.85 GHz at tt_wcs against 3.37 GHz at tt_bcs and a current of 0.43 against
-0.578 mA, and in the trim range (95.9 against 87.4 mV). pd2 and deser give
+1.83 GHz at tt_wcs against 2.19 GHz at tt_bcs and a current of 0.357 against
+0.505 mA, and in the trim range (87.4 against 75.5 mV). pd2 and deser give
 the same figures at both, and clkbuf the same delays and skews, its hold
 figures following the sampler.
 
 5. Runs not made
 ================
 
-Every bench has run at every crossing. The benches other than the delay
-lines, the clock buffer and the offset bench ran on commit b0b2e3b, and none
-of their cells or decks has changed since. The clock buffer ran on commit
+Every bench has run at every crossing. The sampler and offset benches ran
+on commit d723efa with the extracted dq_sampler. The benches other than the
+delay lines, the clock buffer, the sampler and the offset bench ran on
+commit b0b2e3b, and none of their cells or decks has changed since. The
+delay lines and the clock buffer were not rerun after the slicer's clock
+inverter was widened, which loads clkbuf more. The clock buffer ran on commit
 61af754, whose clkbuf and clkbuf_deser differ from the later ones in
 comments only.
 
