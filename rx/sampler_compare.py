@@ -48,9 +48,10 @@ def run_all(out, jobs, netlists=NETLISTS):
         with open(folder.with_suffix(".log"), "w") as log:
             return subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
 
+    runs = commands(out, netlists)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        codes = list(pool.map(one, commands(out, netlists)))
-    return [run[0].name for run, code in zip(commands(out, netlists), codes) if code != 0]
+        codes = list(pool.map(one, runs))
+    return [folder.name for (folder, _), code in zip(runs, codes) if code != 0]
 
 
 # -----------------------------------------------------------------------------
