@@ -37,7 +37,10 @@ bench fits from its own block runs at the corner. Every row not met is
 listed in `signoff/pending`, and doc/notes/signoff-cpu.rst gives where the
 CPU time went in earlier runs. A second clean-clone run of 0e13806, which
 adds documents only, gave the same figures in 120.3 CPU minutes (119.3 user,
-1.0 system) and 29.0 minutes of wall time.
+1.0 system) and 29.0 minutes of wall time. The last clean-clone run, of
+e838bf8, in which dq_sampler's sampler bench is the offset deck itself, gave
+the same figures in 117.1 CPU minutes (116.1 user, 1.0 system) and 26.4
+minutes of wall time.
 
 The lane carries PRBS7 from the bench DRAM driver through the channel and the
 pads to the words of rx_deser2. Its codes are the ones that rx_top found for
