@@ -540,10 +540,10 @@ def main():
     values["codes"] = len(delays)
     values["codes_measured"] = len(measured)
 
-    # Stage 2 segment between its neighbours. The module takes its deck pieces
+    # Stage 2 segments, one moving at a time. The module takes its deck pieces
     # from this one, so it is imported here and not at the top.
     from rx import dcdl_segment
-    segment_values, segment_delays, segment_runs = dcdl_segment.sweep(corner, folder)
+    segment_values, segment_tables, segment_runs = dcdl_segment.sweep(corner, folder)
     values.update(segment_values)
     runs.update(segment_runs)
 
@@ -552,7 +552,8 @@ def main():
 
     (folder / "delays.json").write_text(json.dumps({
         "delays_ps": [round(value * 1e12, 3) for value in delays],
-        "segment_delays_ps": [round(value * 1e12, 3) for value in segment_delays],
+        "segment_delays_ps": {name: [round(value * 1e12, 3) for value in table]
+                              for name, table in segment_tables.items()},
         "measured_ps": {f"{coarse},{fine}": round(value * 1e12, 3) for (coarse, fine), value in measured.items()},
         "checks_ps": {f"{coarse},{fine}": round(value * 1e12, 3) for (coarse, fine), value in checks.items()},
         "cut_checks_ps": {f"{coarse},{fine}": round(value * 1e12, 3) for (coarse, fine), value in cut_checks.items()},

@@ -1,5 +1,5 @@
 # =============================================================================
-# dcdl_segment.py              Stage 2 segment over its 64 codes
+# dcdl_segment.py              Stage 2 segments, one moving at a time
 # =============================================================================
 
 import argparse
@@ -10,63 +10,110 @@ from pathlib import Path
 
 import numpy as np
 
-from rx import deck
-from rx.dcdl_bench import CODE_EDGE_S, PIVOT_OPTION, STROBE_EDGE_S, TOLERANCE_OPTION, edge_delays, run_line, step_table
-from rx.dcdl_boundary import LIMITS, corner_for
+from rx import deck, measure
+from rx.dcdl_bench import (CODE_EDGE_S, PIVOT_OPTION, STROBE_EDGE_S, TOLERANCE_OPTION, edge_delays, level_points,
+                           run_line, step_table)
+from rx.dcdl_boundary import LIMITS, LINE_CELLS, corner_for
+from rx.lane import Codes, strobe_quarter
 from rx.lines import cut_line
-from rx.spice import SimulationError
+from rx.spice import SimulationError, kit_root
 
 COARSE = deck.DCDL_Q_COARSE
 FINE = deck.FINE_LOADS + 1
 CODES = COARSE * FINE
+TOP_CODE = CODES - 1
 
-FIRST_EDGE_S = 0.3e-9
-TRAN_STEP = "10p"
+SEGMENTS = ("a", "b", "c", "d")
+INPUTS = {"a": "dqs_edge", "b": "tap_a", "c": "tap_b", "d": "tap_c"}
+TAPS = {"a": "tap_a", "b": "tap_b", "c": "tap_c", "d": "tap_d"}
+NODES = ("dqs_edge", "tap_a", "tap_b", "tap_c", "tap_d", "clk_e", "clk_o")
 
-# segments of the strobe path in the deck, b under test
-SEGMENTS = ("a", "b", "c")
+# sampling clocks and the locked end that each segment moves
+CLOCKS = {"a": ("clk_e", "clk_o", "tap_d"), "b": ("clk_o", "tap_d"), "c": ("clk_o", "tap_d"), "d": ("tap_d",)}
 
-# A deck holds one coarse code and steps the fine code of all three segments
-# up by one load a period, as the lane holds its segments within a code of
-# each other. The first edge is a spare, because the first edge after the
-# start runs slower than the rest, and the last code is held for one more
-# edge to show that a code has settled by the edge that measures it.
-SPARE_FIRST = 1
+CELLS = LINE_CELLS + ["cells/clkbuf_deser.sp", "cells/pd2.sp"]
 
-# At ss the first edge after a change read 0.42 to 0.51 ps short of the next
-# one. The last code of a deck therefore takes its repeat, so that every
-# coarse boundary step compares two settled codes.
+# The segments that hold stay near the lane's lock points, and the stage 1
+# line turns at its first cell with half its fine loads on.
+HELD_CODE = 8
+LINE_CODE = 8
+
+# Segment b moves through every code of coarse 0 and 1, whose fine loads sit
+# on bend0 and ret1. Elsewhere a segment moves through the ends and the middle
+# of each coarse code, and its steps inside the code take b's profile of that
+# code's loaded node, scaled to its own fine range. Each middle checks the
+# profile on another segment or another coarse code, and keeps every jump
+# within 8 codes, because pd2 samples tap_d on the next dqs_edge, and the first
+# edge of a code after a jump carries about 1% of the jump's move of tap_d
+# into segments a and d.
+PROFILE_SEGMENT = "b"
+PROFILE_COARSE = (0, 1)
+CHECK_FINE = 8
+CHECK_TOLERANCE_S = 1e-12
+
+# The first edge after the start runs slower than the rest, and so does the
+# first edge after a coarse change (3 ps at tt), so each takes a spare pulse.
+# A deck ends by measuring its last code once more, and at ss the first edge
+# after a fine change read about 0.5 ps short of the next one.
 SETTLE_TOLERANCE_S = 1e-12
 
-# At coarse 0 a segment's fine loads sit on the turn node of its cell 0, which
-# falls one gate after the segment's input rises, and at coarse 1 to 3 on the
-# return node of cell 1, which falls just before its output. Each node stays
-# low for half a period, and a load switches a quarter period into it so that
-# no edge meets a capacitor that is still charging.
-CHANGE_AFTER = 0.25
+# KLU and reltol 3e-3 cut the run time by a fifth and moved no step of a
+# segment by more than 0.1 ps against a reference at reltol 1e-4 and a 2 ps
+# ceiling. At a 20 ps ceiling steps moved by up to 0.5 ps.
+SOLVER_OPTION = ".option klu reltol=3e-3"
+TRAN_STEP = "10p"
 
-# The first deck's timing comes from a static run at code 0 and this growth of
-# each segment's delay over the fine range, about 0.6 at every corner.
-FIRST_FINE_GROWTH = 0.6
-PROBE_PULSES = 2
+FIRST_EDGE_S = 0.3e-9
 
+# The probe runs one pulse, which is enough for the timing of the code
+# changes, until its rising edge has reached tap_d (in strobe periods).
+PROBE_REACH = 3
 FLAT_END_S = 1e-6
 
-# each deck's fine range must pass this part of a coarse step
-LEAST_FINE_PART = 0.25
+# A select change makes the new cell before it breaks the old one.
+BREAK_AFTER_MAKE_S = 50e-12
 
-# run past the last falling source edge
+# run past the last falling source edge until the end of stage 2 is in
 TAIL_SCALE = 1.2
 TAIL_MARGIN_S = 100e-12
 
+# each segment's fine range must pass this part of a coarse step
+LEAST_FINE_PART = 0.25
+
 
 # -----------------------------------------------------------------------------
-# Codes and timing
+# Codes
 # -----------------------------------------------------------------------------
 
-def deck_fines():
-    """Fine code of each pulse of a deck, spare and repeat included."""
-    return [0] * SPARE_FIRST + list(range(FINE)) + [FINE - 1]
+def split(code):
+    return divmod(code, FINE)
+
+
+def measured_codes(segment):
+    """Codes that a segment moves through, in run order."""
+    codes = []
+    for coarse in range(COARSE):
+        if segment == PROFILE_SEGMENT and coarse in PROFILE_COARSE:
+            fines = range(FINE)
+        else:
+            fines = (0, CHECK_FINE, FINE - 1)
+        codes += [coarse * FINE + fine for fine in fines]
+    return codes
+
+
+def pulse_codes(codes):
+    """Code of the moving segment at each pulse, and the pulse that measures each code.
+
+    The first code and the first code after each coarse change take a spare
+    pulse, and the last code is measured once more after its pulse.
+    """
+    pulses, measured = [codes[0]], []
+    for index, code in enumerate(codes):
+        if index and split(code)[0] != split(codes[index - 1])[0]:
+            pulses.append(code)
+        measured.append(len(pulses))
+        pulses.append(code)
+    return pulses + [codes[-1]], measured
 
 
 def edge_times(count, period_s):
@@ -83,189 +130,346 @@ def strobe_points(count, period_s, vdd):
     return points
 
 
+# -----------------------------------------------------------------------------
+# Timing from static probe runs
+# -----------------------------------------------------------------------------
+
 @dataclass
-class Arrivals:
-    """Rising edges after the source edge at each fine code of a deck.
+class Timing:
+    """Arrivals after the source edge, from one static probe run.
 
-    input_s is the input of segment a and taps_s[k][fine] the output of
-    segment k.
+    input_s[k] is the rising input of segment k with every segment at
+    HELD_CODE, held_s[k] its own delay there, step_s the mean rise of a
+    segment's delay from one code to the next, and gate_s the forward gate
+    delay of a segment.
     """
-    input_s: float
-    taps_s: np.ndarray
+    input_s: dict
+    held_s: dict
+    step_s: float
+    gate_s: float
 
-    def segment_delays_s(self):
-        before = np.vstack([np.full(FINE, self.input_s), self.taps_s[:-1]])
-        return self.taps_s - before
+    def delay_estimate_s(self, segment, code):
+        return self.held_s[segment] + self.step_s * (code - HELD_CODE)
 
-    @classmethod
-    def from_delays(cls, input_s, delays_s):
-        return cls(input_s=input_s, taps_s=input_s + np.cumsum(delays_s, axis=0))
+    def loaded_node_s(self, segment, code):
+        """Fall of the node that carries the fine loads at code, after the segment's input.
 
-    def loaded_node_s(self, segment, coarse):
-        """Estimated fall of the node that a segment's fine loads sit on."""
-        if coarse == 0:
-            return np.full(FINE, self.input_s) if segment == 0 else self.taps_s[segment - 1]
-        return self.taps_s[segment]
+        At coarse 0 bend0 falls one gate after the input. Above, ret1 drives
+        the same return gate and output stage, so it falls as much later than
+        that as the code's delay exceeds the delay at code 0.
+        """
+        if split(code)[0] == 0:
+            return self.gate_s
+        return self.gate_s + self.delay_estimate_s(segment, code) - self.delay_estimate_s(segment, 0)
 
-
-def first_arrivals(input_s, taps_s):
-    """Arrivals at coarse 0 from a static run at code 0."""
-    code0 = Arrivals(input_s=input_s, taps_s=np.array(taps_s, dtype=float)[:, None] * np.ones(FINE))
-    growth = 1 + FIRST_FINE_GROWTH * np.arange(FINE) / (FINE - 1)
-    return Arrivals.from_delays(input_s, code0.segment_delays_s() * growth)
+    def end_s(self, segment, code):
+        """Rising edge at tap_d with one segment at code and the others held."""
+        last = self.input_s["d"] + self.held_s["d"]
+        return last + self.delay_estimate_s(segment, code) - self.held_s[segment]
 
 
-def next_arrivals(arrivals):
-    """Arrivals one coarse code up, from those measured at the code below.
+def arrivals_from(time, waves, vdd, rise_s):
+    """Rising arrivals of the stage 2 nodes after the source edge at rise_s, each after the one before."""
+    found, after = {}, rise_s
+    for node in NODES[:5]:
+        times = measure.crossings_s(time, waves[f"v({node})"], vdd / 2, "rise")
+        later = times[times > after]
+        if not len(later):
+            raise SimulationError(f"probe: no rising edge on {node}")
+        after = float(later[0])
+        found[node] = after - rise_s
+    return found
 
-    Each segment moves by one coarse step, about its fine range plus one fine
-    step.
+
+def timing_from(arrivals, forward_s):
+    """Timing from the probe's arrivals and the forward arrivals of its last segment.
+
+    The probe holds a, b and c at HELD_CODE and d at TOP_CODE, so d's delay
+    at HELD_CODE is taken as the mean of the other three.
     """
-    delays = arrivals.segment_delays_s()
-    step = delays[:, -1:] - delays[:, :1] + (delays[:, -1:] - delays[:, -2:-1])
-    return Arrivals.from_delays(arrivals.input_s, delays + step)
+    chain = NODES[:5]
+    own = {segment: arrivals[chain[index + 1]] - arrivals[chain[index]] for index, segment in enumerate(SEGMENTS)}
+    held_s = {segment: own[segment] for segment in SEGMENTS[:-1]}
+    held_s["d"] = float(np.mean(list(held_s.values())))
+    step_s = (own["d"] - held_s["d"]) / (TOP_CODE - HELD_CODE)
+    if not all(value > 0 for value in own.values()) or not step_s > 0:
+        raise SimulationError("probe: a segment is no slower at its top code than at the held code")
+    steps = np.diff(forward_s)
+    if len(forward_s) != COARSE or not np.all(steps > 0):
+        raise SimulationError("probe: forward arrivals do not rise along the segment")
+    return Timing(input_s={segment: arrivals[INPUTS[segment]] for segment in SEGMENTS},
+                  held_s=held_s, step_s=float(step_s), gate_s=float(np.mean(steps)))
 
 
-def change_times(fines, period_s, node_s):
-    """(time, new fine code) of each change of one segment.
+# -----------------------------------------------------------------------------
+# Code sources of the moving segment
+# -----------------------------------------------------------------------------
 
-    node_s[fine] is the estimated fall of its loaded node after the source
-    edge, and a code changes a part of the period after the fall at the old
-    code.
+def select_name(segment, bit):
+    return f"sel{bit}_{segment}"
+
+
+def fine_name(segment, bit):
+    return f"fine{bit}_{segment}"
+
+
+def code_changes(codes, segment, timing, period_s):
+    """[(time, node, level)] of the moving segment's select and fine bits.
+
+    Fine bits change a quarter period after the fall of the loaded node at
+    the old code, in the middle of its low half, so no edge meets a
+    capacitor that is still charging. A coarse step from c to c + 1 first
+    raises sel(c + 1), which leaves the segment at code c, and drops sel(c) a
+    quarter period into the half period in which fwd(c) is low. fwd(c)
+    follows the input for even c and its inverse for odd c, so the break
+    neither makes nor cuts an edge.
     """
-    rises, _ = edge_times(len(fines), period_s)
-    return [(rises[index] + node_s[fine] + CHANGE_AFTER * period_s, following)
-            for index, (fine, following) in enumerate(zip(fines, fines[1:])) if following != fine]
+    rises, _ = edge_times(len(codes), period_s)
+    changes = []
+    for index, (old, new) in enumerate(zip(codes, codes[1:])):
+        if new == old:
+            continue
+        (coarse, fine), (new_coarse, new_fine) = split(old), split(new)
+        if new_coarse not in (coarse, coarse + 1) or new < old:
+            raise ValueError(f"codes must rise by at most one coarse cell at a time, not {old} to {new}")
+        arrival = rises[index] + timing.input_s[segment]
+        following = rises[index + 1] + timing.input_s[segment]
+        at = arrival + timing.loaded_node_s(segment, old) + period_s / 4
+        late = at > following + timing.loaded_node_s(segment, new) - CODE_EDGE_S
+        changes += [(at, fine_name(segment, bit), int(bit < new_fine))
+                    for bit in range(FINE - 1) if (bit < fine) != (bit < new_fine)]
+        if new_coarse != coarse:
+            low_half = arrival + (0 if coarse % 2 else period_s / 2)
+            release = low_half + coarse * timing.gate_s + period_s / 4
+            make = release - CODE_EDGE_S - BREAK_AFTER_MAKE_S
+            changes += [(make, select_name(segment, new_coarse), 1), (release, select_name(segment, coarse), 0)]
+            late = late or release > following - CODE_EDGE_S
+        if late:
+            raise SimulationError(f"no room for the change from code {old} to {new} of segment {segment}")
+    return sorted(changes)
 
 
-def fine_sources(segment, fines, changes, vdd):
-    """Sources of one segment's fine bits, fine14 first.
+def code_sources(codes, segment, changes, vdd):
+    """Sources of the moving segment's selects and fine bits, sel3 and fine14 first.
 
-    They are B sources, because a PWL source's points are breakpoints, and
-    the 90 code changes of a deck then cost about a third of its time steps.
+    Bits that change are B sources, because a PWL source's points are
+    breakpoints and cost about a tenth of the time steps.
     """
+    coarse, fine = split(codes[0])
+    initial = {select_name(segment, bit): int(bit == coarse) for bit in range(COARSE)}
+    initial.update({fine_name(segment, bit): int(bit < fine) for bit in range(FINE - 1)})
     lines = []
-    for bit in reversed(range(FINE - 1)):
-        level = bit < fines[0]
-        points = [(0.0, vdd if level else 0.0)]
-        for at, fine in changes:
-            new = bit < fine
-            if new != level:
-                points += [(at, vdd if level else 0.0), (at + CODE_EDGE_S, vdd if new else 0.0)]
-                level = new
+    for node in ports(segment).split():
+        moves = [(at, level) for at, name, level in changes if name == node]
+        points = level_points(initial[node], moves, vdd)
         if len(points) == 1:
-            lines.append(f"vfine{bit}_{segment} fine{bit}_{segment} 0 {points[0][1]:.5f}")
-        else:
-            # A B source's pwl goes on along its last segment, so each ends flat.
-            points.append((points[-1][0] + FLAT_END_S, points[-1][1]))
-            lines.append(deck.pwl_expression(f"bfine{bit}_{segment}", f"fine{bit}_{segment}", points))
+            lines.append(f"v{node} {node} 0 {points[0][1]:.5f}")
+            continue
+        # A B source's pwl goes on along its last segment, so each ends flat.
+        points.append((points[-1][0] + FLAT_END_S, points[-1][1]))
+        lines.append(deck.pwl_expression(f"b{node}", node, points))
     return "\n".join(lines)
+
+
+def ports(segment):
+    selects = [select_name(segment, bit) for bit in reversed(range(COARSE))]
+    fines = [fine_name(segment, bit) for bit in reversed(range(FINE - 1))]
+    return " ".join(selects + fines)
 
 
 # -----------------------------------------------------------------------------
 # Deck
 # -----------------------------------------------------------------------------
 
-def segment_deck(corner, coarse, fines, changes, stop_s, title=None):
-    """Segment b between segments a and c, each tap with its clock buffer.
+def stage_two(netlist, codes, moving=None):
+    """Subcircuit cuts, the stage 1 line and stage 2 as the lane places it.
 
-    changes holds each segment's fine changes. Every copy is cut after the
-    cell beyond its turn.
+    codes gives each segment's static code. The moving segment keeps all its
+    cells and takes its code from the nodes of ports(moving); the others are
+    cut after the cell beyond their turn.
     """
-    netlist = corner.netlist.read_text()
-    cut, name, _ = cut_line(netlist, "dcdl_q", COARSE, min(COARSE, coarse + 2))
-    selects = deck.rails(deck.one_hot(coarse, COARSE), "vdd")
-    strobe = strobe_points(len(fines), corner.tck_s, corner.vdd)
-    nodes = ["in", "tap_a", "tap_b", "tap_c"]
-    segments, sources = [], []
-    for index, segment in enumerate(SEGMENTS):
-        fine_nodes = " ".join(f"fine{bit}_{segment}" for bit in reversed(range(FINE - 1)))
-        segments.append(f"xseg_{segment} {nodes[index]} {nodes[index + 1]} {selects} {fine_nodes} vdd 0 {name}")
-        sources.append(fine_sources(segment, fines, changes[index], corner.vdd))
+    line_cut, line_name, _ = cut_line(netlist, "dcdl", deck.DCDL_COARSE, split(LINE_CODE)[0] + 2)
+    cuts, cells = {}, []
+    for segment, code in zip(SEGMENTS, codes):
+        kept = COARSE if segment == moving else split(code)[0] + 2
+        text, name, _ = cut_line(netlist, "dcdl_q", COARSE, kept)
+        cuts[name] = text
+        cells.append(name)
+    lines = strobe_quarter(Codes(segments=tuple(codes)), tuple(cells)).splitlines()
+    if moving is not None:
+        index = next(index for index, line in enumerate(lines) if line.startswith(f"xseg_{moving} "))
+        name, start, end = lines[index].split()[:3]
+        lines[index] = f"{name} {start} {end} {ports(moving)} vdd_stb 0 dcdl_q"
+    line_code = deck.line_code(LINE_CODE, deck.DCDL_COARSE, "vdd_stb")
     return "\n".join([
-        title or f"dcdl_q segment at coarse {coarse} over its fine codes",
+        line_cut,
+        *[text for text in cuts.values() if text],
+        "",
+        "* strobe through the gate's output AND and the stage 1 line, as in the lane",
+        "xdrive in stb vdd_stb vdd_stb 0 sg13g2_and2_2",
+        f"xline in dqs_edge {line_code} vdd_stb 0 {line_name}",
+        "",
+        "* dqs_edge loads: PD1's clock buffer and pd2's clock",
+        "xbuf_pd1 dqs_edge clk_pd1 vdd_stb 0 clkbuf",
+        "",
+        *lines,
+    ])
+
+
+def stage_deck(corner, title, codes, count, stop_s, moving=None, sources="", probes=()):
+    netlist = corner.netlist.read_text()
+    stdcells = kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    include = [] if ".subckt sg13g2_and2_2" in netlist.lower() else [f".include {stdcells}"]
+    saved = " ".join([f"v({node})" for node in ("stb",) + NODES] + list(probes))
+    return "\n".join([
+        title,
         f".include {corner.header}",
         f".include {corner.netlist}",
-        "vdd vdd 0 {vdd}",
-        cut,
+        *include,
+        "vstb vdd_stb 0 {vdd}",
+        "vdcb vdd_dcb 0 {vdd}",
         "",
         PIVOT_OPTION,
         TOLERANCE_OPTION,
+        SOLVER_OPTION,
         "",
-        "* strobe through a clock buffer",
-        deck.pwl_source("vstb", "stb", strobe),
-        "xdrive stb in vdd 0 clkbuf",
-        "",
-        "* segments a, b and c of the strobe path, b under test",
-        *segments,
-        "xbuf_a tap_a clk_a vdd 0 clkbuf",
-        "xbuf_b tap_b clk_b vdd 0 clkbuf",
-        "xbuf_c tap_c clk_c vdd 0 clkbuf",
-        *sources,
+        deck.pwl_source("vsrc", "stb", strobe_points(count, corner.tck_s, corner.vdd)),
+        stage_two(netlist, codes, moving),
+        sources,
         "",
         ".control",
         f"tran {TRAN_STEP} {stop_s:.5e}",
         "rusage traniter tranpoints accept rejected",
-        "write line.raw v(stb) v(in) v(tap_a) v(tap_b) v(tap_c)",
+        f"write line.raw {saved}",
         ".endc",
         ".end",
     ])
 
 
-def probe(corner, folder):
-    """Arrivals at coarse 0 from a static run at code 0, and its usage."""
-    fines = [0] * PROBE_PULSES
-    _, falls = edge_times(PROBE_PULSES, corner.tck_s)
-    text = segment_deck(corner, 0, fines, [[], [], []], falls[-1] + corner.tck_s,
-                        "dcdl_q segments at code 0")
+def forward_arrivals(raw, vdd, rise_s, segment):
+    """Input and forward node arrivals of one segment after the source edge."""
+    names = [f"v({INPUTS[segment]})"] + [f"v(xseg_{segment}.fwd{cell})" for cell in range(1, COARSE)]
+    found, after = [], rise_s
+    for name in names:
+        times = measure.crossings_s(raw["time"], raw[name], vdd / 2, "both")
+        later = times[times > after]
+        if not len(later):
+            raise SimulationError(f"probe: no edge on {name}")
+        after = float(later[0])
+        found.append(after - rise_s)
+    return np.array(found)
+
+
+def probe_timing(corner, folder):
+    """Timing of the code changes from one pulse with a, b and c held and d at its top code."""
+    rise_s = edge_times(1, corner.tck_s)[0][-1]
+    forward = [f"v(xseg_d.fwd{cell})" for cell in range(1, COARSE)]
+    codes = [HELD_CODE] * (len(SEGMENTS) - 1) + [TOP_CODE]
+    text = stage_deck(corner, "stage 2 with a, b and c held and d at its top code", codes, 1,
+                      rise_s + PROBE_REACH * corner.tck_s, probes=forward)
     raw, usage = run_line(text, folder, "segment_probe")
-    arrivals = [edge_delays(raw["time"], raw["v(stb)"], raw[f"v({node})"], corner.vdd, PROBE_PULSES)[-1]
-                for node in ("in", "tap_a", "tap_b", "tap_c")]
-    return first_arrivals(arrivals[0], arrivals[1:]), usage
+    arrivals = arrivals_from(raw["time"], raw, corner.vdd, rise_s)
+    return timing_from(arrivals, forward_arrivals(raw, corner.vdd, rise_s, "d")), {"segment_probe": usage}
 
 
-def run_coarse(corner, folder, coarse, arrivals):
-    """Delays of segment b at every fine code of one coarse code, its arrivals, settle check and usage."""
-    period_s = corner.tck_s
-    fines = deck_fines()
-    changes = [change_times(fines, period_s, arrivals.loaded_node_s(index, coarse))
-               for index in range(len(SEGMENTS))]
-    _, falls = edge_times(len(fines), period_s)
-    stop_s = falls[-1] + TAIL_SCALE * arrivals.taps_s[-1][-1] + TAIL_MARGIN_S
-    raw, usage = run_line(segment_deck(corner, coarse, fines, changes, stop_s), folder, f"segment{coarse}")
-    delays, measured, settle = read_deck(raw, fines, corner.vdd)
-    return delays, measured, settle, usage
+# -----------------------------------------------------------------------------
+# One segment over its codes
+# -----------------------------------------------------------------------------
+
+@dataclass
+class Run:
+    """Own delays of every segment and node arrivals at each measured pulse of one deck."""
+    codes: list
+    own_s: dict
+    arrivals_s: dict
+    settle_s: float
 
 
-def read_deck(raw, fines, vdd):
-    """Delay of segment b at each fine code, the arrivals and the settle check.
+def read_run(raw, codes, segment, vdd):
+    """Own delays and arrivals at each measured code, and the settle check.
 
-    Every pulse must come through every tap. The spare pulse is dropped, and
-    the last code takes its repeat, whose difference from the first pulse at
-    that code is the settle check.
+    Every pulse must come through every node. Spare pulses are dropped, and
+    the repeat of the last code is compared with the pulse that measured it.
     """
-    missing = [name for name in ("time", "v(stb)", "v(in)", "v(tap_a)", "v(tap_b)", "v(tap_c)") if name not in raw]
+    missing = [name for name in ("time", "v(stb)") + tuple(f"v({node})" for node in NODES) if name not in raw]
     if missing:
         raise SimulationError(f"the segment run wrote no {', '.join(missing)}")
-    if list(fines[SPARE_FIRST:-1]) != list(range(FINE)) or fines[-1] != fines[-2]:
-        raise ValueError("a deck must measure fine codes 0 to 15 in order and repeat the last")
-    count = len(fines)
-    time, source = raw["time"], raw["v(stb)"]
-    delays = edge_delays(time, raw["v(tap_a)"], raw["v(tap_b)"], vdd, count)
-    taps = np.array([edge_delays(time, source, raw[f"v({node})"], vdd, count)[SPARE_FIRST:-1]
-                     for node in ("tap_a", "tap_b", "tap_c")])
-    start = edge_delays(time, source, raw["v(in)"], vdd, count)
-    settle = float(delays[-1] - delays[-2])
-    measured = np.append(delays[SPARE_FIRST:-2], delays[-1])
-    return measured, Arrivals(input_s=float(np.mean(start)), taps_s=taps), settle
+    pulses, measured = pulse_codes(codes)
+    arrivals = {node: edge_delays(raw["time"], raw["v(stb)"], raw[f"v({node})"], vdd, len(pulses)) for node in NODES}
+    own = {name: arrivals[TAPS[name]] - arrivals[INPUTS[name]] for name in SEGMENTS}
+    if not all(np.all(delays > 0) for delays in own.values()):
+        raise SimulationError("a tap rises before the input of its segment")
+    settle = float(own[segment][-1] - own[segment][measured[-1]])
+    return Run(codes=list(codes), own_s={name: delays[measured] for name, delays in own.items()},
+               arrivals_s={node: times[measured] for node, times in arrivals.items()}, settle_s=settle)
+
+
+def run_segment(corner, folder, segment, timing):
+    codes = measured_codes(segment)
+    pulses, _ = pulse_codes(codes)
+    held = [HELD_CODE] * len(SEGMENTS)
+    held[SEGMENTS.index(segment)] = codes[0]
+    changes = code_changes(pulses, segment, timing, corner.tck_s)
+    _, falls = edge_times(len(pulses), corner.tck_s)
+    stop_s = falls[-1] + TAIL_SCALE * timing.end_s(segment, codes[-1]) + TAIL_MARGIN_S
+    text = stage_deck(corner, f"stage 2 with segment {segment} over its codes", held, len(pulses), stop_s,
+                      segment, code_sources(pulses, segment, changes, corner.vdd))
+    raw, usage = run_line(text, folder, f"segment_{segment}")
+    return read_run(raw, codes, segment, corner.vdd), usage
 
 
 # -----------------------------------------------------------------------------
-# Figures
+# Tables and figures
 # -----------------------------------------------------------------------------
 
-def segment_figures(delays):
-    """Figures of the 64 delays of a segment in seconds, in ps.
+def profiles(measured):
+    """Fine profile of each loaded node, 0 at fine 0 and 1 at fine 15, from the profile segment."""
+    delays = measured[PROFILE_SEGMENT]
+    result = {}
+    for coarse in PROFILE_COARSE:
+        codes = [coarse * FINE + fine for fine in range(FINE)]
+        missing = [code for code in codes if code not in delays]
+        if missing:
+            raise ValueError(f"segment {PROFILE_SEGMENT} has no delays at codes {missing}")
+        values = np.array([delays[code] for code in codes])
+        span = values[-1] - values[0]
+        if not span > 0:
+            raise SimulationError(f"the fine code of segment {PROFILE_SEGMENT} does not move coarse code {coarse}")
+        result[coarse] = (values - values[0]) / span
+    return result
+
+
+def profile_for(coarse):
+    """Loaded node of a coarse code: bend0 at coarse 0 and ret1 above, as the profile coarse codes."""
+    return PROFILE_COARSE[0] if coarse == 0 else PROFILE_COARSE[1]
+
+
+def segment_table(delays, profile):
+    """64 delays of one segment from its measured codes, and the check differences.
+
+    A code that was not measured takes the ends of its coarse code and the
+    profile of its loaded node between them. A measured code keeps its own
+    delay, and every measured middle that the profile would have filled is a
+    check.
+    """
+    missing = [coarse * FINE + fine for coarse in range(COARSE) for fine in (0, FINE - 1)
+               if coarse * FINE + fine not in delays]
+    if missing:
+        raise ValueError(f"codes {missing} were not measured")
+    table, checks = np.empty(CODES), {}
+    for coarse in range(COARSE):
+        first, last = delays[coarse * FINE], delays[coarse * FINE + FINE - 1]
+        filled = first + (last - first) * profile[profile_for(coarse)]
+        for fine in range(FINE):
+            code = coarse * FINE + fine
+            table[code] = delays.get(code, filled[fine])
+            if code in delays and 0 < fine < FINE - 1:
+                checks[code] = delays[code] - filled[fine]
+    return table, checks
+
+
+def segment_figures(delays, name=None):
+    """Figures of the 64 delays of a segment in seconds, in ps, under segment_NAME_.
 
     Fails when a code was not run, a delay is not finite, or the code does
     not move the delay.
@@ -280,29 +484,82 @@ def segment_figures(delays):
     least = LEAST_FINE_PART * np.append(coarse_step, coarse_step.mean())
     if not np.all(fine_range > least):
         raise SimulationError("the segment's fine code moves the delay by less than a quarter of a coarse step")
-    result = {f"segment_{name}": value * 1e12 for name, value in values.items()}
-    result["segment_fine_part_least"] = (fine_range[:-1] / coarse_step).min()
-    result["segment_fine_part_max"] = (fine_range[:-1] / coarse_step).max()
+    prefix = f"segment_{name}_" if name else "segment_"
+    result = {f"{prefix}{key}": value * 1e12 for key, value in values.items()}
+    result[f"{prefix}fine_part_least"] = (fine_range[:-1] / coarse_step).min()
+    result[f"{prefix}fine_part_max"] = (fine_range[:-1] / coarse_step).max()
     return result
 
 
-def sweep(corner, folder):
-    """All 64 codes of segment b, one deck a coarse code; figures, delays and runs."""
-    delays, settles, runs = [], [], {}
-    arrivals, runs["segment_probe"] = probe(corner, folder)
-    for coarse in range(COARSE):
-        measured, arrival, settle, runs[f"segment{coarse}"] = run_coarse(corner, folder, coarse, arrivals)
-        delays.extend(measured)
-        settles.append(settle)
-        arrivals = next_arrivals(arrival)
-    worst = max(abs(value) for value in settles)
-    if worst > SETTLE_TOLERANCE_S:
-        raise SimulationError(f"the last fine code of a segment deck moved {worst * 1e12:.2f} ps on its repeat")
-    values = segment_figures(delays)
-    values["segment_settle_check_ps"] = worst * 1e12
-    values["segment_codes"] = len(delays)
-    values["segment_cpu_s"] = sum(usage["cpu_s"] for usage in runs.values())
-    return values, np.array(delays), runs
+def adjacent_steps(codes, values):
+    """Steps of values between measured codes one apart, as {(code, code + 1): step}."""
+    return {(old, new): values[index + 1] - values[index]
+            for index, (old, new) in enumerate(zip(codes, codes[1:])) if new == old + 1}
+
+
+def boundary_figures(runs):
+    """Coarse boundary steps measured directly, and what each move does downstream.
+
+    next_step is the largest change of the next segment's own delay while a
+    segment crosses a coarse boundary, and clock_least_step the least step
+    of the sampling clocks and the locked end behind a moving segment.
+    """
+    values, nexts, clocks = {}, [], []
+    for segment, run in runs.items():
+        steps = adjacent_steps(run.codes, run.own_s[segment])
+        boundaries = [step for (old, _), step in steps.items() if old % FINE == FINE - 1]
+        if len(boundaries) != COARSE - 1:
+            raise ValueError(f"segment {segment} crossed {len(boundaries)} coarse boundaries, not {COARSE - 1}")
+        values[f"segment_{segment}_max_boundary_step_ps"] = max(boundaries) * 1e12
+        values[f"segment_{segment}_least_boundary_step_ps"] = min(boundaries) * 1e12
+        position = SEGMENTS.index(segment)
+        if position + 1 < len(SEGMENTS):
+            following = adjacent_steps(run.codes, run.own_s[SEGMENTS[position + 1]])
+            nexts += [abs(step) for (old, _), step in following.items() if old % FINE == FINE - 1]
+        for node in CLOCKS[segment]:
+            clocks += list(adjacent_steps(run.codes, run.arrivals_s[node]).values())
+    values["segment_max_boundary_step_ps"] = max(values[f"segment_{name}_max_boundary_step_ps"] for name in runs)
+    values["segment_least_boundary_step_ps"] = min(values[f"segment_{name}_least_boundary_step_ps"] for name in runs)
+    if nexts:
+        values["segment_next_step_ps"] = max(nexts) * 1e12
+    values["segment_clock_least_step_ps"] = min(clocks) * 1e12
+    return values
+
+
+def sweep_figures(runs):
+    """Figures of every segment that moved; its whole table where the profile segment moved too."""
+    values = boundary_figures(runs)
+    tables, checks = {}, {}
+    if PROFILE_SEGMENT in runs:
+        measured = {segment: dict(zip(run.codes, run.own_s[segment])) for segment, run in runs.items()}
+        profile = profiles(measured)
+        for segment, delays in measured.items():
+            tables[segment], found = segment_table(delays, profile)
+            checks.update({(segment, code): value for code, value in found.items()})
+            values.update(segment_figures(tables[segment], segment))
+        worst = max((abs(value) for value in checks.values()), default=0.0)
+        if worst > CHECK_TOLERANCE_S:
+            raise SimulationError(f"a measured middle code differs by {worst * 1e12:.2f} ps from the fine profile")
+        values["segment_max_step_ps"] = max(values[f"segment_{name}_max_step_ps"] for name in runs)
+        values["segment_least_step_ps"] = min(values[f"segment_{name}_least_step_ps"] for name in runs)
+        values["segment_profile_check_ps"] = worst * 1e12
+    settle = max(abs(run.settle_s) for run in runs.values())
+    if settle > SETTLE_TOLERANCE_S:
+        raise SimulationError(f"the last code of a segment deck moved {settle * 1e12:.2f} ps on its repeat")
+    values["segment_settle_check_ps"] = settle * 1e12
+    values["segment_codes_measured"] = sum(len(run.codes) for run in runs.values())
+    return values, tables
+
+
+def sweep(corner, folder, segments=SEGMENTS):
+    """Each segment over its codes with the others held; figures, tables and runs."""
+    timing, usages = probe_timing(corner, folder)
+    runs = {}
+    for segment in segments:
+        runs[segment], usages[f"segment_{segment}"] = run_segment(corner, folder, segment, timing)
+    values, tables = sweep_figures(runs)
+    values["segment_cpu_s"] = sum(usage["cpu_s"] for usage in usages.values())
+    return values, tables, usages
 
 
 # -----------------------------------------------------------------------------
@@ -324,13 +581,21 @@ def read_rows(path=LIMITS):
 
 
 def judge(values, corner_name, step_max, least_min):
-    """Lines naming each row the figures miss; none when both are met."""
+    """Lines naming each row the figures miss; none when both are met.
+
+    Without the profile segment only the boundary steps are known, and they
+    are held to the same rows.
+    """
+    if "segment_max_step_ps" in values:
+        kind, step, least = "", values["segment_max_step_ps"], values["segment_least_step_ps"]
+    else:
+        kind, step, least = "boundary ", values["segment_max_boundary_step_ps"], values["segment_least_boundary_step_ps"]
     misses = []
-    step, least = values["segment_max_step_ps"], values["segment_least_step_ps"]
     if not step <= step_max:
-        misses.append(f"dcdl_q: largest step {step:.2f} ps at {corner_name}, over {step_max:g} ps of {STEP_ROW}")
+        misses.append(f"dcdl_q: largest {kind}step {step:.2f} ps at {corner_name}, over {step_max:g} ps of {STEP_ROW}")
     if not least >= least_min:
-        misses.append(f"dcdl_q: least step {least:.2f} ps at {corner_name}, under {least_min:g} ps of {MONOTONIC_ROW}")
+        misses.append(f"dcdl_q: least {kind}step {least:.2f} ps at {corner_name}, under {least_min:g} ps of "
+                      f"{MONOTONIC_ROW}")
     return misses
 
 
@@ -338,13 +603,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Stage 2 segment steps at one corner")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--out", required=True, type=Path)
+    parser.add_argument("--segments", default="".join(SEGMENTS),
+                        help="segments to move, such as abcd or a")
     args = parser.parse_args(argv)
 
+    segments = tuple(args.segments)
+    if not segments or any(segment not in SEGMENTS for segment in segments) or len(set(segments)) != len(segments):
+        raise ValueError(f"segments must be some of {''.join(SEGMENTS)}, not {args.segments!r}")
     corners, step_max, least_min = read_rows()
     if args.corner not in corners:
         raise ValueError(f"no corner {args.corner} in {LIMITS}")
-    corner = corner_for(corners[args.corner], args.out.resolve())
-    values, _, _ = sweep(corner, corner.folder)
+    corner = corner_for(corners[args.corner], args.out.resolve(), CELLS)
+    values, _, _ = sweep(corner, corner.folder, segments)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     misses = judge(values, args.corner, step_max, least_min)

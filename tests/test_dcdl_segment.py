@@ -15,18 +15,19 @@ from waveforms import pulses
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 1.25e-9
 VDD = 1.2
+FINE = segment.FINE
 
 
 def segment_delays(boundaries, fine_step=5e-12, base=130e-12):
     """64 delays with equal fine steps and the given boundary steps."""
     delays = [base]
     for code in range(1, segment.CODES):
-        delays.append(delays[-1] + (fine_step if code % segment.FINE else boundaries[code // segment.FINE - 1]))
+        delays.append(delays[-1] + (fine_step if code % FINE else boundaries[code // FINE - 1]))
     return np.array(delays)
 
 
 # -----------------------------------------------------------------------------
-# Figures
+# Figures of one table
 # -----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("boundaries", [(12e-12, 3e-12, -4.5e-12), (-4.5e-12, 3e-12, 12e-12)])
@@ -34,10 +35,14 @@ def test_figures_known_answer_in_both_orders(boundaries):
     values = segment.segment_figures(segment_delays(boundaries))
     assert values["segment_max_step_ps"] == pytest.approx(12)
     assert values["segment_least_step_ps"] == pytest.approx(-4.5)
-    assert values["segment_max_boundary_step_ps"] == pytest.approx(12)
-    assert values["segment_least_boundary_step_ps"] == pytest.approx(-4.5)
     assert values["segment_range_ps"] == pytest.approx(60 * 5 + 12 + 3 - 4.5)
     assert values["segment_delay_min_ps"] == pytest.approx(130)
+
+
+def test_figures_carry_the_segment_name():
+    values = segment.segment_figures(segment_delays((5e-12,) * 3), "c")
+    assert values["segment_c_max_step_ps"] == pytest.approx(5)
+    assert "segment_max_step_ps" not in values
 
 
 def test_backward_fine_step_is_negative():
@@ -57,9 +62,6 @@ def test_fine_part_of_the_coarse_step():
 def test_figures_fail_when_the_code_does_not_move():
     with pytest.raises(SimulationError):
         segment.segment_figures(np.full(segment.CODES, 300e-12))
-
-
-def test_figures_fail_when_the_fine_code_does_not_move():
     with pytest.raises(SimulationError):
         segment.segment_figures(segment_delays((70e-12, 70e-12, 70e-12), fine_step=0.0))
 
@@ -73,163 +75,369 @@ def test_figures_refuse_a_short_or_garbled_table():
         segment.segment_figures(garbled)
 
 
-def test_printed_names_are_the_rows_of_the_limits():
-    data = tomllib.loads((ROOT / "signoff" / "rx.limits.toml").read_text())
-    figures = {row["name"]: row["figure"] for row in data["spec"]}
-    values = segment.segment_figures(segment_delays((5e-12,) * 3))
+# -----------------------------------------------------------------------------
+# Codes
+# -----------------------------------------------------------------------------
+
+def test_profile_segment_moves_through_every_code_of_its_profiles():
+    codes = segment.measured_codes("b")
+    assert codes[:32] == list(range(32))
+    assert codes[32:] == [32, 40, 47, 48, 56, 63]
+
+
+def test_other_segments_move_through_ends_and_middles():
+    assert segment.measured_codes("a") == [0, 8, 15, 16, 24, 31, 32, 40, 47, 48, 56, 63]
+    assert segment.measured_codes("d") == segment.measured_codes("a")
+
+
+def test_pulses_take_a_spare_at_the_start_and_after_each_coarse_change():
+    pulses_run, measured = segment.pulse_codes([0, 8, 15, 16, 24, 32, 47])
+    assert pulses_run == [0, 0, 8, 15, 16, 16, 24, 32, 32, 47, 47]
+    assert measured == [1, 2, 3, 5, 6, 8, 9]
+    assert [pulses_run[index] for index in measured] == [0, 8, 15, 16, 24, 32, 47]
+
+
+# -----------------------------------------------------------------------------
+# Timing and code changes
+# -----------------------------------------------------------------------------
+
+def timing(gate=40e-12):
+    inputs = {"a": 500e-12, "b": 700e-12, "c": 900e-12, "d": 1100e-12}
+    return segment.Timing(input_s=inputs, held_s={name: 200e-12 for name in inputs}, step_s=10e-12, gate_s=gate)
+
+
+def test_timing_estimates_known_answer():
+    known = timing()
+    assert known.delay_estimate_s("b", 8) == pytest.approx(200e-12)
+    assert known.delay_estimate_s("b", 63) == pytest.approx(750e-12)
+    assert known.delay_estimate_s("b", 0) == pytest.approx(120e-12)
+    assert known.loaded_node_s("c", 5) == pytest.approx(40e-12)
+    assert known.loaded_node_s("c", 20) == pytest.approx(40e-12 + 200e-12)
+    assert known.end_s("a", 63) == pytest.approx(1300e-12 + 550e-12)
+
+
+def test_timing_from_the_probe_with_d_at_its_top_code():
+    arrivals = {"dqs_edge": 500e-12, "tap_a": 700e-12, "tap_b": 910e-12, "tap_c": 1100e-12, "tap_d": 1850e-12}
+    found = segment.timing_from(arrivals, np.array([0, 45e-12, 95e-12, 135e-12]))
+    assert found.input_s == pytest.approx({"a": 500e-12, "b": 700e-12, "c": 910e-12, "d": 1100e-12})
+    assert found.held_s["b"] == pytest.approx(210e-12) and found.held_s["c"] == pytest.approx(190e-12)
+    assert found.held_s["d"] == pytest.approx(200e-12)
+    assert found.step_s == pytest.approx(550e-12 / 55)
+    assert found.gate_s == pytest.approx(45e-12)
+    slow = dict(arrivals, tap_d=1250e-12)
+    with pytest.raises(SimulationError):
+        segment.timing_from(slow, np.array([0, 45e-12, 95e-12, 135e-12]))
+    with pytest.raises(SimulationError):
+        segment.timing_from(arrivals, np.array([0, 45e-12, 40e-12, 135e-12]))
+
+
+def by_node(changes):
+    found = {}
+    for at, node, level in changes:
+        found.setdefault(node, []).append((at, level))
+    return found
+
+
+def test_fine_change_sits_a_quarter_period_into_the_loaded_node_low():
+    known = timing()
+    changes = by_node(segment.code_changes([20, 20, 21], "b", known, PERIOD))
+    rises, _ = segment.edge_times(3, PERIOD)
+    assert list(changes) == ["fine4_b"]
+    at = rises[1] + 700e-12 + known.loaded_node_s("b", 20) + PERIOD / 4
+    assert changes["fine4_b"] == [(pytest.approx(at), 1)]
+
+
+def test_coarse_change_makes_before_it_breaks_in_the_low_half_of_fwd():
+    known = timing()
+    rises, falls = segment.edge_times(3, PERIOD)
+    even = by_node(segment.code_changes([15, 15, 16], "a", known, PERIOD))
+    assert len([node for node in even if node.startswith("fine")]) == FINE - 1
+    make, release = even["sel1_a"][0], even["sel0_a"][0]
+    assert make[1] == 1 and release[1] == 0 and make[0] < release[0]
+    assert release[0] == pytest.approx(falls[1] + 500e-12 + PERIOD / 4)
+    odd = by_node(segment.code_changes([31, 31, 32], "a", known, PERIOD))
+    assert odd["sel1_a"][0][1] == 0 and odd["sel2_a"][0][0] < odd["sel1_a"][0][0]
+    assert odd["sel1_a"][0][0] == pytest.approx(rises[1] + 500e-12 + 40e-12 + PERIOD / 4)
+
+
+def test_code_changes_refuse_a_fall_a_jump_or_no_room():
+    with pytest.raises(ValueError):
+        segment.code_changes([20, 19], "b", timing(), PERIOD)
+    with pytest.raises(ValueError):
+        segment.code_changes([15, 32], "b", timing(), PERIOD)
+    with pytest.raises(SimulationError):
+        segment.code_changes([47, 48], "b", timing(gate=200e-12), PERIOD)
+
+
+def test_code_sources_hold_static_bits_and_step_the_rest():
+    changes = segment.code_changes([15, 15, 16], "c", timing(), PERIOD)
+    text = segment.code_sources([15, 15, 16], "c", changes, VDD)
+    assert "vsel3_c sel3_c 0 0.00000" in text and "vsel2_c sel2_c 0 0.00000" in text
+    assert "bsel0_c sel0_c 0 v=pwl(time," in text and "bfine14_c fine14_c 0 v=pwl(time," in text
+    first = text[text.index("bfine0_c"):].split("\n")[1]
+    assert first.startswith("+ 0.00000e+00, 1.20000")
+    assert text.count("v=pwl(time,") == 2 + FINE - 1
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+
+def line_netlist(name, cells, ports):
+    lines = [f".subckt {name} in out {ports} vdd vss"]
+    for cell in range(cells):
+        before = "in" if cell == 0 else f"fwd{cell}"
+        rin = "vdd" if cell == cells - 1 else f"ret{cell + 1}"
+        rout = "out" if cell == 0 else f"ret{cell}"
+        lines.append(f"xc{cell} {before} fwd{cell + 1} {rin} {rout} sel{cell} vdd selb{cell} vdd vss cell")
+    return lines + [f".ends {name}"]
+
+
+def netlist(tmp_path):
+    text = line_netlist("dcdl", 32, "sel0 fine0") + line_netlist("dcdl_q", segment.COARSE, "sel0 fine0")
+    path = tmp_path / "cells.spice"
+    path.write_text("\n".join(text))
+    return Corner(name="tt", vdd=1.2, temp=27, vddq=0.6, gbps=1.6,
+                  header=tmp_path / "header.spice", netlist=path, folder=tmp_path)
+
+
+def test_stage_two_places_the_segments_as_the_lane(tmp_path):
+    corner = netlist(tmp_path)
+    text = segment.stage_two(corner.netlist.read_text(), [8, 8, 8, 8], "c")
+    assert ".subckt dcdl_cut2" in text and ".subckt dcdl_q_cut2" in text
+    assert "xline in dqs_edge" in text and text.split("xline")[1].split("\n")[0].endswith("dcdl_cut2")
+    assert "xbuf_pd1 dqs_edge clk_pd1 vdd_stb 0 clkbuf" in text
+    for name, start, end in (("a", "dqs_edge", "tap_a"), ("b", "tap_a", "tap_b"), ("d", "tap_c", "tap_d")):
+        line = next(line for line in text.splitlines() if line.startswith(f"xseg_{name} "))
+        assert line.split()[1:3] == [start, end] and line.endswith("dcdl_q_cut2")
+    moving = next(line for line in text.splitlines() if line.startswith("xseg_c "))
+    assert moving == f"xseg_c tap_b tap_c {segment.ports('c')} vdd_stb 0 dcdl_q"
+    assert "clkbuf_deser" in text and "xpd2    tap_d dqs_edge q_pd2 vdd_stb 0 pd2" in text
+
+
+def test_deck_includes_the_kit_cells_once(tmp_path):
+    corner = netlist(tmp_path)
+    text = segment.stage_deck(corner, "title", [8] * 4, 2, 5e-9)
+    assert text.count("sg13g2_stdcell.spice") == 1
+    assert text.index(".option klu") < text.index(".control")
+    corner.netlist.write_text(corner.netlist.read_text() + "\n.subckt sg13g2_and2_2 X A B VDD VSS\n.ends\n")
+    assert "sg13g2_stdcell.spice" not in segment.stage_deck(corner, "title", [8] * 4, 2, 5e-9)
+
+
+# -----------------------------------------------------------------------------
+# Waves of a run
+# -----------------------------------------------------------------------------
+
+def run_waves(codes, own_of, input_s=300e-12, stop=None):
+    """Waves whose segments take own_of(segment, pulse) at each pulse of the run of codes."""
+    pulses_run, _ = segment.pulse_codes(codes)
+    count = len(pulses_run)
+    rises, _ = segment.edge_times(count, PERIOD)
+    stop = stop or rises[-1] + 4e-9
+    time, source = pulses(rises, PERIOD / 2, stop)
+    waves = {"time": time, "v(stb)": source}
+    at = rises + input_s
+    waves["v(dqs_edge)"] = pulses(at, PERIOD / 2, stop)[1]
+    for name in segment.SEGMENTS:
+        at = at + np.array([own_of(name, index) for index in range(count)])
+        waves[f"v({segment.TAPS[name]})"] = pulses(at, PERIOD / 2, stop)[1]
+        if name in ("a", "c"):
+            waves[f"v(clk_{'e' if name == 'a' else 'o'})"] = pulses(at + 150e-12, PERIOD / 2, stop)[1]
+    return waves
+
+
+def test_run_known_answer_drops_spares_and_checks_the_repeat():
+    codes = [0, 8, 15, 16, 63]
+    pulses_run, _ = segment.pulse_codes(codes)
+
+    def own(name, index):
+        if name != "b":
+            return 200e-12
+        extra = 0.4e-12 if index == len(pulses_run) - 1 else 0.0
+        return 150e-12 + 5e-12 * pulses_run[index] + extra
+
+    run = segment.read_run(run_waves(codes, own), codes, "b", VDD)
+    assert run.own_s["b"] == pytest.approx(150e-12 + 5e-12 * np.array(codes), abs=0.2e-12)
+    assert run.own_s["c"] == pytest.approx(np.full(len(codes), 200e-12), abs=0.2e-12)
+    assert run.arrivals_s["clk_o"] - run.arrivals_s["tap_c"] == pytest.approx(np.full(len(codes), 150e-12), abs=0.2e-12)
+    assert run.settle_s == pytest.approx(0.4e-12, abs=0.1e-12)
+
+
+def test_run_with_a_lost_pulse_or_no_node_fails():
+    codes = [0, 8, 15]
+    waves = run_waves(codes, lambda name, index: 200e-12)
+    waves["v(tap_c)"][waves["time"] > 3e-9] = 0.0
+    with pytest.raises(SimulationError):
+        segment.read_run(waves, codes, "a", VDD)
+    waves = run_waves(codes, lambda name, index: 200e-12)
+    del waves["v(clk_e)"]
+    with pytest.raises(SimulationError):
+        segment.read_run(waves, codes, "a", VDD)
+
+
+def test_run_garbled_fails():
+    codes = [0, 8, 15]
+    waves = run_waves(codes, lambda name, index: 200e-12)
+    waves["v(tap_a)"][1500] = np.nan
+    with pytest.raises(ValueError):
+        segment.read_run(waves, codes, "a", VDD)
+
+
+def test_probe_arrivals_follow_the_chain():
+    codes = [0]
+    waves = run_waves(codes, lambda name, index: {"a": 210e-12, "b": 220e-12, "c": 230e-12, "d": 240e-12}[name])
+    rises, _ = segment.edge_times(3, PERIOD)
+    found = segment.arrivals_from(waves["time"], waves, VDD, rises[1])
+    assert found["tap_b"] - found["tap_a"] == pytest.approx(220e-12, abs=0.2e-12)
+    assert found["tap_d"] == pytest.approx(300e-12 + 900e-12, abs=0.2e-12)
+    waves["v(tap_d)"][:] = 0.0
+    with pytest.raises(SimulationError):
+        segment.arrivals_from(waves["time"], waves, VDD, rises[1])
+
+
+# -----------------------------------------------------------------------------
+# Figures of the sweep
+# -----------------------------------------------------------------------------
+
+def profile_delays(coarse_step=100e-12, base=200e-12, curve=0.1):
+    """A segment whose fine range in every coarse code bends the same way."""
+    fine = np.arange(FINE) / (FINE - 1)
+    shape = fine + curve * fine * (1 - fine)
+    return np.concatenate([base + coarse * coarse_step + 0.92 * coarse_step * shape for coarse in range(4)])
+
+
+def make_run(name, table, others=200e-12, next_moves=0.0, clock_steps=None, settle=0.0):
+    codes = segment.measured_codes(name)
+    own = {other: np.full(len(codes), others) for other in segment.SEGMENTS}
+    own[name] = np.array([table[code] for code in codes])
+    position = segment.SEGMENTS.index(name)
+    if position < 3:
+        after = segment.SEGMENTS[position + 1]
+        own[after] = own[after] - next_moves * np.array([code // FINE for code in codes])
+    arrivals = {node: np.cumsum(np.full(len(codes), 0.0)) + 1e-9 for node in segment.NODES}
+    for node in segment.CLOCKS[name]:
+        arrivals[node] = 1e-9 + own[name] if clock_steps is None else 1e-9 + np.cumsum(clock_steps(codes))
+    return segment.Run(codes=codes, own_s=own, arrivals_s=arrivals, settle_s=settle)
+
+
+def sweep_runs(tables):
+    return {name: make_run(name, tables[name]) for name in segment.SEGMENTS}
+
+
+def test_segment_table_fills_from_the_profile_and_checks_middles():
+    table = profile_delays()
+    measured = {name: {code: table[code] for code in segment.measured_codes(name)} for name in "ab"}
+    profile = segment.profiles(measured)
+    filled, checks = segment.segment_table(measured["a"], profile)
+    assert filled == pytest.approx(table, abs=1e-16)
+    assert set(checks) == {8, 24, 40, 56} and max(abs(value) for value in checks.values()) < 1e-16
+    measured["a"][24] += 0.5e-12
+    filled, checks = segment.segment_table(measured["a"], profile)
+    assert checks[24] == pytest.approx(0.5e-12) and filled[24] == pytest.approx(table[24] + 0.5e-12)
+    del measured["a"][47]
+    with pytest.raises(ValueError):
+        segment.segment_table(measured["a"], profile)
+
+
+def test_profiles_need_every_code_and_a_moving_fine_code():
+    table = profile_delays()
+    measured = {"b": {code: table[code] for code in segment.measured_codes("b")}}
+    assert segment.profiles(measured)[1][[0, 15]] == pytest.approx([0, 1])
+    flat = {"b": {code: 300e-12 for code in segment.measured_codes("b")}}
+    with pytest.raises(SimulationError):
+        segment.profiles(flat)
+    del measured["b"][5]
+    with pytest.raises(ValueError):
+        segment.profiles(measured)
+
+
+@pytest.mark.parametrize("order", [("a", "d"), ("d", "a")])
+def test_sweep_figures_pick_each_segment_and_the_worst_in_both_orders(order):
+    tables = {name: profile_delays() for name in segment.SEGMENTS}
+    high, low = order
+    tables[high][16:] += 10e-12
+    tables[low][48:] -= 10e-12
+    values, filled = segment.sweep_figures(sweep_runs(tables))
+    base = segment.segment_figures(profile_delays())
+    assert values[f"segment_{high}_max_step_ps"] == pytest.approx(base["segment_max_step_ps"] + 10)
+    assert values[f"segment_{low}_least_step_ps"] == pytest.approx(base["segment_max_step_ps"] - 10)
+    assert values["segment_max_step_ps"] == pytest.approx(values[f"segment_{high}_max_step_ps"])
+    assert values["segment_least_step_ps"] == pytest.approx(values[f"segment_{low}_least_step_ps"])
+    assert values["segment_b_max_step_ps"] == pytest.approx(base["segment_max_step_ps"])
+    assert values[f"segment_{high}_max_boundary_step_ps"] == pytest.approx(base["segment_max_step_ps"] + 10)
+    assert values["segment_profile_check_ps"] < 1e-3
+    assert set(filled) == set(segment.SEGMENTS)
+
+
+def test_sweep_figures_fail_on_a_check_or_settle_beyond_tolerance():
+    tables = {name: profile_delays() for name in segment.SEGMENTS}
+    tables["c"][24] += 1.5e-12
+    with pytest.raises(SimulationError):
+        segment.sweep_figures(sweep_runs(tables))
+    runs = sweep_runs({name: profile_delays() for name in segment.SEGMENTS})
+    runs["d"].settle_s = -1.5e-12
+    with pytest.raises(SimulationError):
+        segment.sweep_figures(runs)
+
+
+def test_boundaries_alone_without_the_profile_segment():
+    table = profile_delays()
+    values, filled = segment.sweep_figures({"a": make_run("a", table)})
+    step = table[16] - table[15]
+    assert values["segment_a_max_boundary_step_ps"] == pytest.approx(max(table[[16, 32, 48]] - table[[15, 31, 47]]) * 1e12)
+    assert values["segment_max_boundary_step_ps"] >= step * 1e12
+    assert "segment_max_step_ps" not in values and filled == {}
+
+
+def test_next_segment_and_clock_steps():
+    table = profile_delays()
+    runs = {"a": make_run("a", table, next_moves=4e-12), "c": make_run("c", table, next_moves=-6e-12)}
+    values, _ = segment.sweep_figures(runs)
+    assert values["segment_next_step_ps"] == pytest.approx(6)
+    backward = make_run("d", table, clock_steps=lambda codes: np.where(np.array(codes) == 48, -0.7e-12, 2e-12))
+    values, _ = segment.sweep_figures({"a": make_run("a", table), "d": backward})
+    assert values["segment_clock_least_step_ps"] == pytest.approx(-0.7)
+
+
+def test_boundaries_must_all_be_crossed():
+    run = make_run("a", profile_delays())
+    keep = [index for index, code in enumerate(run.codes) if code != 32]
+    run.codes = [run.codes[index] for index in keep]
+    run.own_s = {name: values[keep] for name, values in run.own_s.items()}
+    run.arrivals_s = {name: values[keep] for name, values in run.arrivals_s.items()}
+    with pytest.raises(ValueError):
+        segment.sweep_figures({"a": run})
+
+
+# -----------------------------------------------------------------------------
+# Rows
+# -----------------------------------------------------------------------------
+
+def test_printed_names_are_the_rows_of_the_limits_and_the_configuration():
+    limits = tomllib.loads((ROOT / "signoff" / "rx.limits.toml").read_text())
+    figures = {row["name"]: row["figure"] for row in limits["spec"]}
     assert figures[segment.STEP_ROW] == "dcdl.segment_max_step_ps"
     assert figures[segment.MONOTONIC_ROW] == "dcdl.segment_least_step_ps"
-    assert "segment_max_step_ps" in values and "segment_least_step_ps" in values
+    config = tomllib.loads((ROOT / "signoff" / "rx.toml").read_text())
+    rows = {row["name"]: row for row in config.get("spec", [])}
+    values, _ = segment.sweep_figures(sweep_runs({name: profile_delays() for name in segment.SEGMENTS}))
+    for name in segment.SEGMENTS:
+        step, least = rows[f"segment_{name}_fine_step"], rows[f"segment_{name}_monotonic"]
+        assert step["figure"] == f"dcdl.segment_{name}_max_step_ps" and step["max"] == 15
+        assert least["figure"] == f"dcdl.segment_{name}_least_step_ps" and least["min"] == 0
+        assert step["figure"].split(".")[1] in values and least["figure"].split(".")[1] in values
 
 
 def test_judge_names_each_missed_row():
-    values = segment.segment_figures(segment_delays((20e-12, 3e-12, -1e-12)))
+    values = {"segment_max_step_ps": 20.0, "segment_least_step_ps": -1.0}
     misses = segment.judge(values, "ss", 15, 0)
     assert len(misses) == 2
     assert "ps of segment_fine_step" in misses[0] and "20.00" in misses[0]
     assert "segment_monotonic" in misses[1] and "-1.00" in misses[1]
-    assert segment.judge(segment.segment_figures(segment_delays((5e-12,) * 3)), "ss", 15, 0) == []
+    assert segment.judge({"segment_max_step_ps": 14.0, "segment_least_step_ps": 0.5}, "ss", 15, 0) == []
 
 
-# -----------------------------------------------------------------------------
-# Codes and sources
-# -----------------------------------------------------------------------------
-
-def test_deck_measures_every_fine_code_after_a_spare_and_repeats_the_last():
-    fines = segment.deck_fines()
-    assert fines[:2] == [0, 0] and fines[-2:] == [15, 15]
-    assert fines[segment.SPARE_FIRST:-1] == list(range(segment.FINE))
-
-
-def test_changes_follow_the_loaded_node():
-    fines = segment.deck_fines()
-    node = 500e-12 + 5e-12 * np.arange(segment.FINE)
-    changes = segment.change_times(fines, PERIOD, node)
-    rises, _ = segment.edge_times(len(fines), PERIOD)
-    assert len(changes) == segment.FINE - 1
-    assert changes[0] == (pytest.approx(rises[1] + 500e-12 + PERIOD / 4), 1)
-    assert changes[3] == (pytest.approx(rises[4] + 515e-12 + PERIOD / 4), 4)
-
-
-def uniform_arrivals(delay=200e-12, fine=5e-12, input_s=60e-12):
-    delays = np.tile(delay + fine * np.arange(segment.FINE), (3, 1))
-    return segment.Arrivals.from_delays(input_s, delays)
-
-
-def test_loaded_node_is_the_input_at_coarse_0_and_the_output_above():
-    arrivals = uniform_arrivals()
-    assert arrivals.loaded_node_s(0, 0) == pytest.approx(np.full(segment.FINE, 60e-12))
-    assert arrivals.loaded_node_s(1, 0)[15] == pytest.approx(60e-12 + 275e-12)
-    assert arrivals.loaded_node_s(1, 2)[15] == pytest.approx(60e-12 + 2 * 275e-12)
-    assert arrivals.loaded_node_s(2, 1)[0] == pytest.approx(60e-12 + 3 * 200e-12)
-
-
-def test_next_arrivals_add_one_coarse_step_a_segment():
-    arrivals = segment.next_arrivals(uniform_arrivals())
-    delays = arrivals.segment_delays_s()
-    assert delays[:, 0] == pytest.approx(np.full(3, 200e-12 + 80e-12))
-    assert arrivals.taps_s[2][15] == pytest.approx(60e-12 + 3 * (275e-12 + 80e-12))
-
-
-def test_first_arrivals_grow_over_the_fine_range():
-    arrivals = segment.first_arrivals(50e-12, [250e-12, 450e-12, 650e-12])
-    delays = arrivals.segment_delays_s()
-    assert delays[:, 0] == pytest.approx(np.full(3, 200e-12))
-    assert delays[:, 15] == pytest.approx(np.full(3, 200e-12 * (1 + segment.FIRST_FINE_GROWTH)))
-
-
-def test_fine_sources_step_the_thermometer():
-    fines = [0, 0, 1, 2, 2]
-    text = segment.fine_sources("b", fines, [(1e-9, 1), (2e-9, 2)], VDD)
-    assert text.count("fine") == 2 * (segment.FINE - 1)
-    fine0 = text[text.index("bfine0_b "):]
-    assert "fine0_b 0 v=pwl(time," in fine0
-    assert "1.00000e-09, 0.00000, 1.03000e-09, 1.20000, 1.00103e-06, 1.20000" in fine0
-    fine1 = text[text.index("bfine1_b "):text.index("bfine0_b ")]
-    assert "2.00000e-09, 0.00000, 2.03000e-09, 1.20000" in fine1
-    assert "vfine2_b fine2_b 0 0.00000" in text
-
-
-def test_fine_sources_start_at_the_first_code():
-    text = segment.fine_sources("a", [15, 15], [], VDD)
-    assert "vfine14_a fine14_a 0 1.20000" in text and "vfine0_a fine0_a 0 1.20000" in text
-
-
-# -----------------------------------------------------------------------------
-# Deck and its waves
-# -----------------------------------------------------------------------------
-
-def segment_netlist():
-    lines = [".subckt clkbuf in out vdd vss", ".ends clkbuf",
-             ".subckt dcdl_q in out sel3 sel2 sel1 sel0 fine0 vdd vss"]
-    for cell in range(segment.COARSE):
-        before = "in" if cell == 0 else f"fwd{cell}"
-        rin = "vdd" if cell == segment.COARSE - 1 else f"ret{cell + 1}"
-        rout = "out" if cell == 0 else f"ret{cell}"
-        lines.append(f"xc{cell} {before} fwd{cell + 1} {rin} {rout} bend{cell} sel{cell} vdd selb{cell} vdd vss dcdl_q_cell")
-    return "\n".join(lines + [".ends dcdl_q"])
-
-
-def test_deck_cuts_every_segment_after_the_turn(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(segment_netlist())
-    corner = Corner(name="tt", vdd=1.2, temp=27, vddq=0.6, gbps=1.6,
-                    header=tmp_path / "header.spice", netlist=netlist, folder=tmp_path)
-    fines = segment.deck_fines()
-    node = np.full(segment.FINE, 300e-12)
-    changes = [segment.change_times(fines, PERIOD, node)] * 3
-    text = segment.segment_deck(corner, 1, fines, changes, 30e-9)
-    assert ".subckt dcdl_q_cut3" in text and "xc2 fwd2 fwd3 vss ret2" in text and "xc3" not in text
-    instances = [line for line in text.splitlines() if line.startswith("xseg")]
-    assert len(instances) == 3 and all(line.endswith("vdd 0 dcdl_q_cut3") for line in instances)
-    assert "xseg_b tap_a tap_b 0 0 vdd 0 fine14_b" in text
-    assert all(f"bfine0_{name} fine0_{name}" in text for name in segment.SEGMENTS)
-    assert text.index(".option pivtol=1e-20") < text.index(".control")
-    whole = segment.segment_deck(corner, 3, fines, changes, 30e-9)
-    assert "dcdl_q_cut" not in whole
-
-
-def deck_waves(delays, input_s=60e-12, before=250e-12, after=300e-12, stop=28e-9):
-    fines = segment.deck_fines()
-    rises, _ = segment.edge_times(len(fines), PERIOD)
-    time, source = pulses(rises, PERIOD / 2, stop)
-    tap_a = rises + input_s + before
-    tap_b = tap_a + np.asarray(delays)
-    waves = {"time": time, "v(stb)": source}
-    for name, at in (("in", rises + input_s), ("tap_a", tap_a), ("tap_b", tap_b), ("tap_c", tap_b + after)):
-        waves[f"v({name})"] = pulses(at, PERIOD / 2, stop)[1]
-    return waves
-
-
-def test_deck_waves_known_answer():
-    fines = segment.deck_fines()
-    delays = [205e-12] + [200e-12 + 5e-12 * fine for fine in range(segment.FINE)] + [275.2e-12]
-    measured, arrivals, settle = segment.read_deck(deck_waves(delays), fines, VDD)
-    assert measured[:-1] == pytest.approx(delays[1:-2], abs=0.3e-12)
-    assert measured[-1] == pytest.approx(275.2e-12, abs=0.3e-12)
-    assert arrivals.input_s == pytest.approx(60e-12, abs=0.3e-12)
-    assert arrivals.taps_s[0] == pytest.approx(np.full(segment.FINE, 310e-12), abs=0.3e-12)
-    assert arrivals.taps_s[2] == pytest.approx(610e-12 + np.array(delays[1:-1]), abs=0.3e-12)
-    assert arrivals.segment_delays_s()[1] == pytest.approx(delays[1:-1], abs=0.3e-12)
-    assert settle == pytest.approx(0.2e-12, abs=0.1e-12)
-
-
-def test_deck_waves_with_a_lost_pulse_or_no_tap_fail():
-    fines = segment.deck_fines()
-    delays = [200e-12] * len(fines)
-    waves = deck_waves(delays)
-    waves["v(tap_b)"][waves["time"] > 20e-9] = 0.0
-    with pytest.raises(SimulationError):
-        segment.read_deck(waves, fines, VDD)
-    waves = deck_waves(delays)
-    del waves["v(tap_c)"]
-    with pytest.raises(SimulationError):
-        segment.read_deck(waves, fines, VDD)
-
-
-def test_deck_waves_garbled_fail():
-    fines = segment.deck_fines()
-    waves = deck_waves([200e-12] * len(fines))
-    waves["v(tap_a)"][5000] = np.nan
-    with pytest.raises(ValueError):
-        segment.read_deck(waves, fines, VDD)
+def test_judge_holds_boundaries_alone_to_the_rows():
+    values = {"segment_max_boundary_step_ps": 31.0, "segment_least_boundary_step_ps": 2.0}
+    misses = segment.judge(values, "tt", 15, 0)
+    assert len(misses) == 1 and "boundary step 31.00 ps" in misses[0] and "ps of segment_fine_step" in misses[0]
