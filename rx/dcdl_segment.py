@@ -28,8 +28,8 @@ INPUTS = {"a": "dqs_edge", "b": "tap_a", "c": "tap_b", "d": "tap_c"}
 TAPS = {"a": "tap_a", "b": "tap_b", "c": "tap_c", "d": "tap_d"}
 NODES = ("dqs_edge", "tap_a", "tap_b", "tap_c", "tap_d", "clk_e", "clk_o")
 
-# sampling clocks and the locked end that each segment moves
-CLOCKS = {"a": ("clk_e", "clk_o", "tap_d"), "b": ("clk_o", "tap_d"), "c": ("clk_o", "tap_d"), "d": ("tap_d",)}
+# sampling clocks behind each segment
+CLOCKS = {"a": ("clk_e", "clk_o"), "b": ("clk_o",), "c": ("clk_o",), "d": ()}
 
 CELLS = LINE_CELLS + ["cells/clkbuf_deser.sp", "cells/pd2.sp"]
 
@@ -39,13 +39,12 @@ HELD_CODE = 8
 LINE_CODE = 8
 
 # Segment b moves through every code of coarse 0 and 1, whose fine loads sit
-# on bend0 and ret1. Elsewhere a segment moves through the ends and the middle
-# of each coarse code, and its steps inside the code take b's profile of that
-# code's loaded node, scaled to its own fine range. Each middle checks the
-# profile on another segment or another coarse code, and keeps every jump
-# within 8 codes, because pd2 samples tap_d on the next dqs_edge, and the first
-# edge of a code after a jump carries about 1% of the jump's move of tap_d
-# into segments a and d.
+# on bend0 and ret1, and through the ends and the middle of coarse 2 and 3.
+# The others move through the ends of every coarse code and the middles of
+# coarse 0 and 1. A segment's steps inside a coarse code that it did not run
+# take b's profile of that code's loaded node, scaled to its own fine range,
+# and each measured middle checks a profile on another segment or another
+# coarse code.
 PROFILE_SEGMENT = "b"
 PROFILE_COARSE = (0, 1)
 CHECK_FINE = 8
@@ -53,9 +52,18 @@ CHECK_TOLERANCE_S = 1e-12
 
 # The first edge after the start runs slower than the rest, and so does the
 # first edge after a coarse change (3 ps at tt), so each takes a spare pulse.
-# A deck ends by measuring its last code once more, and at ss the first edge
-# after a fine change read about 0.5 ps short of the next one.
+# A deck ends by measuring its last code once more.
 SETTLE_TOLERANCE_S = 1e-12
+
+# pd2 samples tap_d on every rising dqs_edge and precharges on every falling
+# one. Its kickback moved d's own delay by up to 5 ps at ss where tap_d crossed
+# within about 150 ps of either clock edge, and a's by about 0.5 ps through
+# dqs_edge. a and d therefore move over each half of their codes in a deck of
+# its own, with the other segments held where tap_d keeps CLEAR_S from both
+# clock edges. b and c do not feel pd2 and hold HELD_CODE.
+CLEARED = ("a", "d")
+SPLIT_CODE = 2 * FINE - 1
+CLEAR_S = 130e-12
 
 # KLU and reltol 3e-3 cut the run time by a fifth and moved no step of a
 # segment by more than 0.1 ps against a reference at reltol 1e-4 and a 2 ps
@@ -93,12 +101,20 @@ def measured_codes(segment):
     """Codes that a segment moves through, in run order."""
     codes = []
     for coarse in range(COARSE):
-        if segment == PROFILE_SEGMENT and coarse in PROFILE_COARSE:
-            fines = range(FINE)
+        if segment == PROFILE_SEGMENT:
+            fines = range(FINE) if coarse in PROFILE_COARSE else (0, CHECK_FINE, FINE - 1)
         else:
-            fines = (0, CHECK_FINE, FINE - 1)
+            fines = (0, CHECK_FINE, FINE - 1) if coarse in PROFILE_COARSE else (0, FINE - 1)
         codes += [coarse * FINE + fine for fine in fines]
     return codes
+
+
+def deck_codes(segment):
+    """Codes of each deck of a segment; a cleared segment's second deck starts at the first's last code."""
+    codes = measured_codes(segment)
+    if segment not in CLEARED:
+        return [codes]
+    return [[code for code in codes if code <= SPLIT_CODE], [code for code in codes if code >= SPLIT_CODE]]
 
 
 def pulse_codes(codes):
@@ -162,10 +178,39 @@ class Timing:
             return self.gate_s
         return self.gate_s + self.delay_estimate_s(segment, code) - self.delay_estimate_s(segment, 0)
 
-    def end_s(self, segment, code):
-        """Rising edge at tap_d with one segment at code and the others held."""
-        last = self.input_s["d"] + self.held_s["d"]
-        return last + self.delay_estimate_s(segment, code) - self.held_s[segment]
+    def end_s(self, segment, code, held=HELD_CODE):
+        """Rising edge at tap_d after the source edge, with one segment at code and the others at held."""
+        return self.input_s["a"] + self.stage_two_s(segment, code, held)
+
+    def input_at_s(self, segment, held):
+        """Rising input of a segment after the source edge, with the segments before it at held."""
+        before = SEGMENTS[:SEGMENTS.index(segment)]
+        return self.input_s["a"] + sum(self.delay_estimate_s(name, held) for name in before)
+
+    def stage_two_s(self, segment, code, held):
+        """Rising edge at tap_d after dqs_edge, with one segment at code and the others at held."""
+        return sum(self.delay_estimate_s(name, code if name == segment else held) for name in SEGMENTS)
+
+
+def clear_code(timing, segment, codes, period_s):
+    """Code of the held segments that keeps tap_d furthest from pd2's clock edges over codes.
+
+    pd2's clock edges fall every half period after dqs_edge, so tap_d must
+    stay inside one half period, CLEAR_S from both of its ends.
+    """
+    half = period_s / 2
+    best, best_margin = None, -np.inf
+    for held in range(CODES):
+        first = timing.stage_two_s(segment, min(codes), held)
+        last = timing.stage_two_s(segment, max(codes), held)
+        turn = np.floor(first / half)
+        margin = min(first - turn * half, (turn + 1) * half - last)
+        if margin > best_margin:
+            best, best_margin = held, margin
+    if best_margin < CLEAR_S:
+        raise SimulationError(f"no held code keeps tap_d {CLEAR_S * 1e12:.0f} ps from pd2's clock edges "
+                              f"while segment {segment} moves over codes {min(codes)} to {max(codes)}")
+    return best
 
 
 def arrivals_from(time, waves, vdd, rise_s):
@@ -213,7 +258,7 @@ def fine_name(segment, bit):
     return f"fine{bit}_{segment}"
 
 
-def code_changes(codes, segment, timing, period_s):
+def code_changes(codes, segment, timing, period_s, held=HELD_CODE):
     """[(time, node, level)] of the moving segment's select and fine bits.
 
     Fine bits change a quarter period after the fall of the loaded node at
@@ -232,8 +277,8 @@ def code_changes(codes, segment, timing, period_s):
         (coarse, fine), (new_coarse, new_fine) = split(old), split(new)
         if new_coarse not in (coarse, coarse + 1) or new < old:
             raise ValueError(f"codes must rise by at most one coarse cell at a time, not {old} to {new}")
-        arrival = rises[index] + timing.input_s[segment]
-        following = rises[index + 1] + timing.input_s[segment]
+        arrival = rises[index] + timing.input_at_s(segment, held)
+        following = rises[index + 1] + timing.input_at_s(segment, held)
         at = arrival + timing.loaded_node_s(segment, old) + period_s / 4
         late = at > following + timing.loaded_node_s(segment, new) - CODE_EDGE_S
         changes += [(at, fine_name(segment, bit), int(bit < new_fine))
@@ -404,17 +449,19 @@ def read_run(raw, codes, segment, vdd):
                arrivals_s={node: times[measured] for node, times in arrivals.items()}, settle_s=settle)
 
 
-def run_segment(corner, folder, segment, timing):
-    codes = measured_codes(segment)
+def run_deck(corner, folder, segment, codes, timing, name):
+    """One deck of a segment moving over codes with the others held; its run, held code and usage."""
+    held = clear_code(timing, segment, codes, corner.tck_s) if segment in CLEARED else HELD_CODE
     pulses, _ = pulse_codes(codes)
-    held = [HELD_CODE] * len(SEGMENTS)
-    held[SEGMENTS.index(segment)] = codes[0]
-    changes = code_changes(pulses, segment, timing, corner.tck_s)
+    static = [held] * len(SEGMENTS)
+    static[SEGMENTS.index(segment)] = codes[0]
+    changes = code_changes(pulses, segment, timing, corner.tck_s, held)
     _, falls = edge_times(len(pulses), corner.tck_s)
-    stop_s = falls[-1] + TAIL_SCALE * timing.end_s(segment, codes[-1]) + TAIL_MARGIN_S
-    text = stage_deck(corner, f"stage 2 with segment {segment} over its codes", held, len(pulses), stop_s,
-                      segment, code_sources(pulses, segment, changes, corner.vdd))
-    raw, usage = run_line(text, folder, f"segment_{segment}")
+    stop_s = falls[-1] + TAIL_SCALE * timing.end_s(segment, codes[-1], held) + TAIL_MARGIN_S
+    text = stage_deck(corner, f"stage 2 with segment {segment} over codes {codes[0]} to {codes[-1]}", static,
+                      len(pulses), stop_s, segment, code_sources(pulses, segment, changes, corner.vdd))
+    raw, usage = run_line(text, folder, name)
+    usage["held_code"] = held
     return read_run(raw, codes, segment, corner.vdd), usage
 
 
@@ -497,41 +544,72 @@ def adjacent_steps(codes, values):
             for index, (old, new) in enumerate(zip(codes, codes[1:])) if new == old + 1}
 
 
+def merged_delays(decks, segment):
+    """Own delays of a segment over all its decks, and the largest offset between decks.
+
+    A later deck starts at a code that an earlier one measured, and is moved
+    by the difference there, which the change of the held code sets.
+    """
+    delays, offset = {}, 0.0
+    for run in decks:
+        values = dict(zip(run.codes, run.own_s[segment]))
+        shift = 0.0
+        if delays:
+            if run.codes[0] not in delays:
+                raise ValueError(f"a deck of segment {segment} starts at code {run.codes[0]}, which no earlier deck ran")
+            shift = delays[run.codes[0]] - values[run.codes[0]]
+            offset = max(offset, abs(shift))
+        delays.update({code: value + shift for code, value in values.items() if code not in delays})
+    return delays, offset
+
+
 def boundary_figures(runs):
-    """Coarse boundary steps measured directly, and what each move does downstream.
+    """Coarse boundary steps measured inside a deck, and what each move does around it.
 
     next_step is the largest change of the next segment's own delay while a
-    segment crosses a coarse boundary, and clock_least_step the least step
-    of the sampling clocks and the locked end behind a moving segment.
+    segment crosses a coarse boundary (not d, whose tap pd2 samples), and
+    clock_least_step the least step of the sampling clocks behind a moving
+    segment.
     """
     values, nexts, clocks = {}, [], []
-    for segment, run in runs.items():
-        steps = adjacent_steps(run.codes, run.own_s[segment])
-        boundaries = [step for (old, _), step in steps.items() if old % FINE == FINE - 1]
+    for segment, decks in runs.items():
+        boundaries = []
+        position = SEGMENTS.index(segment)
+        following = SEGMENTS[position + 1] if position + 2 < len(SEGMENTS) else None
+        for run in decks:
+            steps = adjacent_steps(run.codes, run.own_s[segment])
+            boundaries += [step for (old, _), step in steps.items() if old % FINE == FINE - 1]
+            if following:
+                moves = adjacent_steps(run.codes, run.own_s[following])
+                nexts += [abs(step) for (old, _), step in moves.items() if old % FINE == FINE - 1]
+            for node in CLOCKS[segment]:
+                clocks += list(adjacent_steps(run.codes, run.arrivals_s[node]).values())
         if len(boundaries) != COARSE - 1:
             raise ValueError(f"segment {segment} crossed {len(boundaries)} coarse boundaries, not {COARSE - 1}")
         values[f"segment_{segment}_max_boundary_step_ps"] = max(boundaries) * 1e12
         values[f"segment_{segment}_least_boundary_step_ps"] = min(boundaries) * 1e12
-        position = SEGMENTS.index(segment)
-        if position + 1 < len(SEGMENTS):
-            following = adjacent_steps(run.codes, run.own_s[SEGMENTS[position + 1]])
-            nexts += [abs(step) for (old, _), step in following.items() if old % FINE == FINE - 1]
-        for node in CLOCKS[segment]:
-            clocks += list(adjacent_steps(run.codes, run.arrivals_s[node]).values())
     values["segment_max_boundary_step_ps"] = max(values[f"segment_{name}_max_boundary_step_ps"] for name in runs)
     values["segment_least_boundary_step_ps"] = min(values[f"segment_{name}_least_boundary_step_ps"] for name in runs)
     if nexts:
         values["segment_next_step_ps"] = max(nexts) * 1e12
-    values["segment_clock_least_step_ps"] = min(clocks) * 1e12
+    if clocks:
+        values["segment_clock_least_step_ps"] = min(clocks) * 1e12
     return values
 
 
 def sweep_figures(runs):
-    """Figures of every segment that moved; its whole table where the profile segment moved too."""
+    """Figures of every segment that moved, from {segment: [run of each deck]}.
+
+    A segment's whole table needs the profile segment to have moved too;
+    without it only the boundary figures are known.
+    """
     values = boundary_figures(runs)
-    tables, checks = {}, {}
+    tables, checks, offsets = {}, {}, []
     if PROFILE_SEGMENT in runs:
-        measured = {segment: dict(zip(run.codes, run.own_s[segment])) for segment, run in runs.items()}
+        measured = {}
+        for segment, decks in runs.items():
+            measured[segment], offset = merged_delays(decks, segment)
+            offsets.append(offset)
         profile = profiles(measured)
         for segment, delays in measured.items():
             tables[segment], found = segment_table(delays, profile)
@@ -543,11 +621,12 @@ def sweep_figures(runs):
         values["segment_max_step_ps"] = max(values[f"segment_{name}_max_step_ps"] for name in runs)
         values["segment_least_step_ps"] = min(values[f"segment_{name}_least_step_ps"] for name in runs)
         values["segment_profile_check_ps"] = worst * 1e12
-    settle = max(abs(run.settle_s) for run in runs.values())
+        values["segment_deck_offset_ps"] = max(offsets) * 1e12
+    settle = max(abs(run.settle_s) for decks in runs.values() for run in decks)
     if settle > SETTLE_TOLERANCE_S:
         raise SimulationError(f"the last code of a segment deck moved {settle * 1e12:.2f} ps on its repeat")
     values["segment_settle_check_ps"] = settle * 1e12
-    values["segment_codes_measured"] = sum(len(run.codes) for run in runs.values())
+    values["segment_codes_measured"] = sum(len(run.codes) for decks in runs.values() for run in decks)
     return values, tables
 
 
@@ -556,7 +635,11 @@ def sweep(corner, folder, segments=SEGMENTS):
     timing, usages = probe_timing(corner, folder)
     runs = {}
     for segment in segments:
-        runs[segment], usages[f"segment_{segment}"] = run_segment(corner, folder, segment, timing)
+        runs[segment] = []
+        for index, codes in enumerate(deck_codes(segment)):
+            name = f"segment_{segment}{index}"
+            run, usages[name] = run_deck(corner, folder, segment, codes, timing, name)
+            runs[segment].append(run)
     values, tables = sweep_figures(runs)
     values["segment_cpu_s"] = sum(usage["cpu_s"] for usage in usages.values())
     return values, tables, usages

@@ -85,9 +85,16 @@ def test_profile_segment_moves_through_every_code_of_its_profiles():
     assert codes[32:] == [32, 40, 47, 48, 56, 63]
 
 
-def test_other_segments_move_through_ends_and_middles():
-    assert segment.measured_codes("a") == [0, 8, 15, 16, 24, 31, 32, 40, 47, 48, 56, 63]
-    assert segment.measured_codes("d") == segment.measured_codes("a")
+def test_other_segments_move_through_ends_and_the_profile_middles():
+    assert segment.measured_codes("a") == [0, 8, 15, 16, 24, 31, 32, 47, 48, 63]
+    assert segment.measured_codes("d") == segment.measured_codes("c") == segment.measured_codes("a")
+
+
+def test_segments_that_pd2_reaches_run_each_half_in_its_own_deck():
+    assert segment.deck_codes("a") == [[0, 8, 15, 16, 24, 31], [31, 32, 47, 48, 63]]
+    assert segment.deck_codes("d") == segment.deck_codes("a")
+    assert segment.deck_codes("c") == [segment.measured_codes("c")]
+    assert segment.deck_codes("b") == [segment.measured_codes("b")]
 
 
 def test_pulses_take_a_spare_at_the_start_and_after_each_coarse_change():
@@ -114,6 +121,30 @@ def test_timing_estimates_known_answer():
     assert known.loaded_node_s("c", 5) == pytest.approx(40e-12)
     assert known.loaded_node_s("c", 20) == pytest.approx(40e-12 + 200e-12)
     assert known.end_s("a", 63) == pytest.approx(1300e-12 + 550e-12)
+
+
+def test_inputs_and_the_end_of_stage_2_at_a_held_code():
+    known = timing()
+    assert known.input_at_s("a", 20) == pytest.approx(500e-12)
+    assert known.input_at_s("c", 20) == pytest.approx(500e-12 + 2 * 320e-12)
+    assert known.stage_two_s("b", 63, 20) == pytest.approx(3 * 320e-12 + 750e-12)
+    assert known.end_s("b", 63, 20) == pytest.approx(500e-12 + 3 * 320e-12 + 750e-12)
+
+
+def test_clear_code_keeps_tap_d_inside_a_half_period():
+    known = timing()
+    held = segment.clear_code(known, "d", [31, 32, 47, 48, 63], PERIOD)
+    first, last = known.stage_two_s("d", 31, held), known.stage_two_s("d", 63, held)
+    turn = np.floor(first / (PERIOD / 2))
+    assert first - turn * PERIOD / 2 >= segment.CLEAR_S and (turn + 1) * PERIOD / 2 - last >= segment.CLEAR_S
+    margins = []
+    for other in range(segment.CODES):
+        low, high = known.stage_two_s("d", 31, other), known.stage_two_s("d", 63, other)
+        edge = np.floor(low / (PERIOD / 2))
+        margins.append(min(low - edge * PERIOD / 2, (edge + 1) * PERIOD / 2 - high))
+    assert held == int(np.argmax(margins))
+    with pytest.raises(SimulationError):
+        segment.clear_code(known, "a", [0, 63], PERIOD)
 
 
 def test_timing_from_the_probe_with_d_at_its_top_code():
@@ -306,22 +337,32 @@ def profile_delays(coarse_step=100e-12, base=200e-12, curve=0.1):
     return np.concatenate([base + coarse * coarse_step + 0.92 * coarse_step * shape for coarse in range(4)])
 
 
-def make_run(name, table, others=200e-12, next_moves=0.0, clock_steps=None, settle=0.0):
-    codes = segment.measured_codes(name)
+def make_run(name, table, codes=None, others=200e-12, next_moves=0.0, clock_steps=None, settle=0.0):
+    codes = codes or segment.measured_codes(name)
     own = {other: np.full(len(codes), others) for other in segment.SEGMENTS}
     own[name] = np.array([table[code] for code in codes])
     position = segment.SEGMENTS.index(name)
     if position < 3:
         after = segment.SEGMENTS[position + 1]
         own[after] = own[after] - next_moves * np.array([code // FINE for code in codes])
-    arrivals = {node: np.cumsum(np.full(len(codes), 0.0)) + 1e-9 for node in segment.NODES}
+    arrivals = {node: np.full(len(codes), 1e-9) for node in segment.NODES}
     for node in segment.CLOCKS[name]:
         arrivals[node] = 1e-9 + own[name] if clock_steps is None else 1e-9 + np.cumsum(clock_steps(codes))
-    return segment.Run(codes=codes, own_s=own, arrivals_s=arrivals, settle_s=settle)
+    return segment.Run(codes=list(codes), own_s=own, arrivals_s=arrivals, settle_s=settle)
 
 
-def sweep_runs(tables):
-    return {name: make_run(name, tables[name]) for name in segment.SEGMENTS}
+def make_decks(name, table, shift=0.0, **options):
+    """Runs of each deck of a segment, the later decks moved by shift."""
+    decks = []
+    for index, codes in enumerate(segment.deck_codes(name)):
+        run = make_run(name, table, codes, **options)
+        run.own_s[name] = run.own_s[name] + index * shift
+        decks.append(run)
+    return decks
+
+
+def sweep_runs(tables, shift=0.0):
+    return {name: make_decks(name, tables[name], shift) for name in segment.SEGMENTS}
 
 
 def test_segment_table_fills_from_the_profile_and_checks_middles():
@@ -330,7 +371,7 @@ def test_segment_table_fills_from_the_profile_and_checks_middles():
     profile = segment.profiles(measured)
     filled, checks = segment.segment_table(measured["a"], profile)
     assert filled == pytest.approx(table, abs=1e-16)
-    assert set(checks) == {8, 24, 40, 56} and max(abs(value) for value in checks.values()) < 1e-16
+    assert set(checks) == {8, 24} and max(abs(value) for value in checks.values()) < 1e-16
     measured["a"][24] += 0.5e-12
     filled, checks = segment.segment_table(measured["a"], profile)
     assert checks[24] == pytest.approx(0.5e-12) and filled[24] == pytest.approx(table[24] + 0.5e-12)
@@ -375,38 +416,50 @@ def test_sweep_figures_fail_on_a_check_or_settle_beyond_tolerance():
     with pytest.raises(SimulationError):
         segment.sweep_figures(sweep_runs(tables))
     runs = sweep_runs({name: profile_delays() for name in segment.SEGMENTS})
-    runs["d"].settle_s = -1.5e-12
+    runs["d"][1].settle_s = -1.5e-12
     with pytest.raises(SimulationError):
         segment.sweep_figures(runs)
 
 
+def test_later_decks_join_at_their_first_code():
+    tables = {name: profile_delays() for name in segment.SEGMENTS}
+    values, filled = segment.sweep_figures(sweep_runs(tables, shift=2e-12))
+    assert values["segment_deck_offset_ps"] == pytest.approx(2)
+    assert filled["a"] == pytest.approx(profile_delays(), abs=1e-16)
+    decks = make_decks("a", profile_delays())
+    decks[1].codes[0] = 30
+    with pytest.raises(ValueError):
+        segment.merged_delays(decks, "a")
+
+
 def test_boundaries_alone_without_the_profile_segment():
     table = profile_delays()
-    values, filled = segment.sweep_figures({"a": make_run("a", table)})
-    step = table[16] - table[15]
+    values, filled = segment.sweep_figures({"a": make_decks("a", table)})
     assert values["segment_a_max_boundary_step_ps"] == pytest.approx(max(table[[16, 32, 48]] - table[[15, 31, 47]]) * 1e12)
-    assert values["segment_max_boundary_step_ps"] >= step * 1e12
     assert "segment_max_step_ps" not in values and filled == {}
 
 
 def test_next_segment_and_clock_steps():
     table = profile_delays()
-    runs = {"a": make_run("a", table, next_moves=4e-12), "c": make_run("c", table, next_moves=-6e-12)}
+    runs = {"a": make_decks("a", table, next_moves=4e-12), "b": make_decks("b", table, next_moves=-6e-12),
+            "c": make_decks("c", table, next_moves=9e-12)}
     values, _ = segment.sweep_figures(runs)
     assert values["segment_next_step_ps"] == pytest.approx(6)
-    backward = make_run("d", table, clock_steps=lambda codes: np.where(np.array(codes) == 48, -0.7e-12, 2e-12))
-    values, _ = segment.sweep_figures({"a": make_run("a", table), "d": backward})
+    backward = make_decks("c", table, clock_steps=lambda codes: np.where(np.array(codes) == 48, -0.7e-12, 2e-12))
+    values, _ = segment.sweep_figures({"a": make_decks("a", table), "c": backward})
     assert values["segment_clock_least_step_ps"] == pytest.approx(-0.7)
+    values, _ = segment.sweep_figures({"d": make_decks("d", table)})
+    assert "segment_clock_least_step_ps" not in values and "segment_next_step_ps" not in values
 
 
 def test_boundaries_must_all_be_crossed():
-    run = make_run("a", profile_delays())
+    run = make_run("c", profile_delays())
     keep = [index for index, code in enumerate(run.codes) if code != 32]
     run.codes = [run.codes[index] for index in keep]
     run.own_s = {name: values[keep] for name, values in run.own_s.items()}
     run.arrivals_s = {name: values[keep] for name, values in run.arrivals_s.items()}
     with pytest.raises(ValueError):
-        segment.sweep_figures({"a": run})
+        segment.sweep_figures({"c": [run]})
 
 
 # -----------------------------------------------------------------------------
