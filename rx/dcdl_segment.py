@@ -55,15 +55,18 @@ CHECK_TOLERANCE_S = 1e-12
 # A deck ends by measuring its last code once more.
 SETTLE_TOLERANCE_S = 1e-12
 
-# pd2 samples tap_d on every rising dqs_edge and precharges on every falling
-# one. Its kickback moved d's own delay by up to 5 ps at ss where tap_d crossed
-# within about 150 ps of either clock edge, and a's by about 0.5 ps through
-# dqs_edge. a and d therefore move over each half of their codes in a deck of
-# its own, with the other segments held where tap_d keeps CLEAR_S from both
-# clock edges. b and c do not feel pd2 and hold HELD_CODE.
-CLEARED = ("a", "d")
+# pd2 samples tap_d on every rising dqs_edge and is precharged while dqs_edge
+# is low, and its input pair leaves tap_d's load with a memory of its last
+# decision. With pd2 on tap_d, d's own delay at ss moved by 6.6 ps between the
+# first and second edges of a code, and by 0.0 ps without it. d therefore
+# takes two edges of every code and is read on the second, and runs each
+# half of its codes in a deck of its own, with the other segments held where
+# tap_d rises while pd2 is precharged and falls after it has decided, CLEAR_S
+# from every clock edge. pd2 reaches a only through dqs_edge, by about 0.5 ps
+# after a jump of 15 codes, so a's jumps are kept to 8 codes.
+SETTLED = ("d",)
 SPLIT_CODE = 2 * FINE - 1
-CLEAR_S = 130e-12
+CLEAR_S = 100e-12
 
 # KLU and reltol 3e-3 cut the run time by a fifth and moved no step of a
 # segment by more than 0.1 ps against a reference at reltol 1e-4 and a 2 ps
@@ -101,31 +104,34 @@ def measured_codes(segment):
     """Codes that a segment moves through, in run order."""
     codes = []
     for coarse in range(COARSE):
-        if segment == PROFILE_SEGMENT:
-            fines = range(FINE) if coarse in PROFILE_COARSE else (0, CHECK_FINE, FINE - 1)
+        if segment == PROFILE_SEGMENT and coarse in PROFILE_COARSE:
+            fines = range(FINE)
+        elif segment in (PROFILE_SEGMENT, "a") or coarse in PROFILE_COARSE:
+            fines = (0, CHECK_FINE, FINE - 1)
         else:
-            fines = (0, CHECK_FINE, FINE - 1) if coarse in PROFILE_COARSE else (0, FINE - 1)
+            fines = (0, FINE - 1)
         codes += [coarse * FINE + fine for fine in fines]
     return codes
 
 
 def deck_codes(segment):
-    """Codes of each deck of a segment; a cleared segment's second deck starts at the first's last code."""
+    """Codes of each deck of a segment; a settled segment's second deck starts at the first's last code."""
     codes = measured_codes(segment)
-    if segment not in CLEARED:
+    if segment not in SETTLED:
         return [codes]
     return [[code for code in codes if code <= SPLIT_CODE], [code for code in codes if code >= SPLIT_CODE]]
 
 
-def pulse_codes(codes):
+def pulse_codes(codes, settled=False):
     """Code of the moving segment at each pulse, and the pulse that measures each code.
 
     The first code and the first code after each coarse change take a spare
-    pulse, and the last code is measured once more after its pulse.
+    pulse, as does every code of a settled deck, and the last code is
+    measured once more after its pulse.
     """
     pulses, measured = [codes[0]], []
     for index, code in enumerate(codes):
-        if index and split(code)[0] != split(codes[index - 1])[0]:
+        if index and (settled or split(code)[0] != split(codes[index - 1])[0]):
             pulses.append(code)
         measured.append(len(pulses))
         pulses.append(code)
@@ -156,13 +162,16 @@ class Timing:
 
     input_s[k] is the rising input of segment k with every segment at
     HELD_CODE, held_s[k] its own delay there, step_s the mean rise of a
-    segment's delay from one code to the next, and gate_s the forward gate
-    delay of a segment.
+    segment's delay from one code to the next, gate_s the forward gate delay
+    of a segment, and clock_high_s and tap_high_s the high times of dqs_edge
+    and tap_d.
     """
     input_s: dict
     held_s: dict
     step_s: float
     gate_s: float
+    clock_high_s: float = 0.0
+    tap_high_s: float = 0.0
 
     def delay_estimate_s(self, segment, code):
         return self.held_s[segment] + self.step_s * (code - HELD_CODE)
@@ -192,19 +201,29 @@ class Timing:
         return sum(self.delay_estimate_s(name, code if name == segment else held) for name in SEGMENTS)
 
 
+def window_margin(first, last, start, end, period_s):
+    """Distance of the span first..last from the nearer end of the window start..end, repeated every period.
+
+    Negative where the span leaves the window.
+    """
+    shift = np.floor((first - start) / period_s) * period_s
+    return min(first - shift - start, end - (last - shift))
+
+
 def clear_code(timing, segment, codes, period_s):
     """Code of the held segments that keeps tap_d furthest from pd2's clock edges over codes.
 
-    pd2's clock edges fall every half period after dqs_edge, so tap_d must
-    stay inside one half period, CLEAR_S from both of its ends.
+    tap_d must rise while dqs_edge is low and fall while it is high, CLEAR_S
+    from every edge of dqs_edge.
     """
-    half = period_s / 2
+    high = timing.clock_high_s
     best, best_margin = None, -np.inf
     for held in range(CODES):
         first = timing.stage_two_s(segment, min(codes), held)
         last = timing.stage_two_s(segment, max(codes), held)
-        turn = np.floor(first / half)
-        margin = min(first - turn * half, (turn + 1) * half - last)
+        rising = window_margin(first, last, high, period_s, period_s)
+        falling = window_margin(first + timing.tap_high_s, last + timing.tap_high_s, 0.0, high, period_s)
+        margin = min(rising, falling)
         if margin > best_margin:
             best, best_margin = held, margin
     if best_margin < CLEAR_S:
@@ -226,7 +245,7 @@ def arrivals_from(time, waves, vdd, rise_s):
     return found
 
 
-def timing_from(arrivals, forward_s):
+def timing_from(arrivals, forward_s, clock_high_s=0.0, tap_high_s=0.0):
     """Timing from the probe's arrivals and the forward arrivals of its last segment.
 
     The probe holds a, b and c at HELD_CODE and d at TOP_CODE, so d's delay
@@ -243,7 +262,8 @@ def timing_from(arrivals, forward_s):
     if len(forward_s) != COARSE or not np.all(steps > 0):
         raise SimulationError("probe: forward arrivals do not rise along the segment")
     return Timing(input_s={segment: arrivals[INPUTS[segment]] for segment in SEGMENTS},
-                  held_s=held_s, step_s=float(step_s), gate_s=float(np.mean(steps)))
+                  held_s=held_s, step_s=float(step_s), gate_s=float(np.mean(steps)),
+                  clock_high_s=clock_high_s, tap_high_s=tap_high_s)
 
 
 # -----------------------------------------------------------------------------
@@ -414,7 +434,19 @@ def probe_timing(corner, folder):
                       rise_s + PROBE_REACH * corner.tck_s, probes=forward)
     raw, usage = run_line(text, folder, "segment_probe")
     arrivals = arrivals_from(raw["time"], raw, corner.vdd, rise_s)
-    return timing_from(arrivals, forward_arrivals(raw, corner.vdd, rise_s, "d")), {"segment_probe": usage}
+    highs = [high_time(raw["time"], raw[f"v({node})"], corner.vdd, rise_s + arrivals[node])
+             for node in ("dqs_edge", "tap_d")]
+    timing = timing_from(arrivals, forward_arrivals(raw, corner.vdd, rise_s, "d"), *highs)
+    return timing, {"segment_probe": usage}
+
+
+def high_time(time, wave, vdd, rise_s):
+    """Time from the rising edge at rise_s to the next falling one."""
+    falls = measure.crossings_s(time, wave, vdd / 2, "fall")
+    later = falls[falls > rise_s]
+    if not len(later):
+        raise SimulationError("probe: a pulse did not fall")
+    return float(later[0] - rise_s)
 
 
 # -----------------------------------------------------------------------------
@@ -439,7 +471,7 @@ def read_run(raw, codes, segment, vdd):
     missing = [name for name in ("time", "v(stb)") + tuple(f"v({node})" for node in NODES) if name not in raw]
     if missing:
         raise SimulationError(f"the segment run wrote no {', '.join(missing)}")
-    pulses, measured = pulse_codes(codes)
+    pulses, measured = pulse_codes(codes, segment in SETTLED)
     arrivals = {node: edge_delays(raw["time"], raw["v(stb)"], raw[f"v({node})"], vdd, len(pulses)) for node in NODES}
     own = {name: arrivals[TAPS[name]] - arrivals[INPUTS[name]] for name in SEGMENTS}
     if not all(np.all(delays > 0) for delays in own.values()):
@@ -451,8 +483,9 @@ def read_run(raw, codes, segment, vdd):
 
 def run_deck(corner, folder, segment, codes, timing, name):
     """One deck of a segment moving over codes with the others held; its run, held code and usage."""
-    held = clear_code(timing, segment, codes, corner.tck_s) if segment in CLEARED else HELD_CODE
-    pulses, _ = pulse_codes(codes)
+    settled = segment in SETTLED
+    held = clear_code(timing, segment, codes, corner.tck_s) if settled else HELD_CODE
+    pulses, _ = pulse_codes(codes, settled)
     static = [held] * len(SEGMENTS)
     static[SEGMENTS.index(segment)] = codes[0]
     changes = code_changes(pulses, segment, timing, corner.tck_s, held)

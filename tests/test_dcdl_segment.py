@@ -85,16 +85,22 @@ def test_profile_segment_moves_through_every_code_of_its_profiles():
     assert codes[32:] == [32, 40, 47, 48, 56, 63]
 
 
-def test_other_segments_move_through_ends_and_the_profile_middles():
-    assert segment.measured_codes("a") == [0, 8, 15, 16, 24, 31, 32, 47, 48, 63]
-    assert segment.measured_codes("d") == segment.measured_codes("c") == segment.measured_codes("a")
+def test_other_segments_move_through_ends_and_middles():
+    assert segment.measured_codes("a") == [0, 8, 15, 16, 24, 31, 32, 40, 47, 48, 56, 63]
+    assert segment.measured_codes("c") == [0, 8, 15, 16, 24, 31, 32, 47, 48, 63]
+    assert segment.measured_codes("d") == segment.measured_codes("c")
 
 
-def test_segments_that_pd2_reaches_run_each_half_in_its_own_deck():
-    assert segment.deck_codes("a") == [[0, 8, 15, 16, 24, 31], [31, 32, 47, 48, 63]]
-    assert segment.deck_codes("d") == segment.deck_codes("a")
-    assert segment.deck_codes("c") == [segment.measured_codes("c")]
-    assert segment.deck_codes("b") == [segment.measured_codes("b")]
+def test_d_runs_each_half_in_its_own_deck():
+    assert segment.deck_codes("d") == [[0, 8, 15, 16, 24, 31], [31, 32, 47, 48, 63]]
+    for name in "abc":
+        assert segment.deck_codes(name) == [segment.measured_codes(name)]
+
+
+def test_settled_decks_read_every_code_on_its_second_pulse():
+    pulses_run, measured = segment.pulse_codes([31, 32, 47], settled=True)
+    assert pulses_run == [31, 31, 32, 32, 47, 47, 47]
+    assert measured == [1, 3, 5]
 
 
 def test_pulses_take_a_spare_at_the_start_and_after_each_coarse_change():
@@ -108,9 +114,10 @@ def test_pulses_take_a_spare_at_the_start_and_after_each_coarse_change():
 # Timing and code changes
 # -----------------------------------------------------------------------------
 
-def timing(gate=40e-12):
+def timing(gate=40e-12, clock_high=600e-12, tap_high=640e-12):
     inputs = {"a": 500e-12, "b": 700e-12, "c": 900e-12, "d": 1100e-12}
-    return segment.Timing(input_s=inputs, held_s={name: 200e-12 for name in inputs}, step_s=10e-12, gate_s=gate)
+    return segment.Timing(input_s=inputs, held_s={name: 200e-12 for name in inputs}, step_s=10e-12, gate_s=gate,
+                          clock_high_s=clock_high, tap_high_s=tap_high)
 
 
 def test_timing_estimates_known_answer():
@@ -131,30 +138,42 @@ def test_inputs_and_the_end_of_stage_2_at_a_held_code():
     assert known.end_s("b", 63, 20) == pytest.approx(500e-12 + 3 * 320e-12 + 750e-12)
 
 
-def test_clear_code_keeps_tap_d_inside_a_half_period():
+def test_window_margin_known_answer():
+    assert segment.window_margin(700e-12, 900e-12, 600e-12, 1250e-12, PERIOD) == pytest.approx(100e-12)
+    assert segment.window_margin(3300e-12, 3400e-12, 600e-12, 1250e-12, PERIOD) == pytest.approx(200e-12)
+    assert segment.window_margin(1200e-12, 1900e-12, 600e-12, 1250e-12, PERIOD) < 0
+
+
+def clear_margins(known, held, codes):
+    first, last = known.stage_two_s("d", min(codes), held), known.stage_two_s("d", max(codes), held)
+    rising = segment.window_margin(first, last, known.clock_high_s, PERIOD, PERIOD)
+    falling = segment.window_margin(first + known.tap_high_s, last + known.tap_high_s, 0, known.clock_high_s, PERIOD)
+    return rising, falling
+
+
+def test_clear_code_rises_while_pd2_precharges_and_falls_after_it_decides():
     known = timing()
-    held = segment.clear_code(known, "d", [31, 32, 47, 48, 63], PERIOD)
-    first, last = known.stage_two_s("d", 31, held), known.stage_two_s("d", 63, held)
-    turn = np.floor(first / (PERIOD / 2))
-    assert first - turn * PERIOD / 2 >= segment.CLEAR_S and (turn + 1) * PERIOD / 2 - last >= segment.CLEAR_S
-    margins = []
-    for other in range(segment.CODES):
-        low, high = known.stage_two_s("d", 31, other), known.stage_two_s("d", 63, other)
-        edge = np.floor(low / (PERIOD / 2))
-        margins.append(min(low - edge * PERIOD / 2, (edge + 1) * PERIOD / 2 - high))
-    assert held == int(np.argmax(margins))
+    codes = [31, 32, 47, 48, 63]
+    held = segment.clear_code(known, "d", codes, PERIOD)
+    rising, falling = clear_margins(known, held, codes)
+    assert min(rising, falling) >= segment.CLEAR_S
+    best = max(range(segment.CODES), key=lambda other: min(clear_margins(known, other, codes)))
+    assert held == best
+    first = known.stage_two_s("d", 31, held) % PERIOD
+    assert known.clock_high_s < first < PERIOD
     with pytest.raises(SimulationError):
-        segment.clear_code(known, "a", [0, 63], PERIOD)
+        segment.clear_code(known, "d", [0, 63], PERIOD)
 
 
 def test_timing_from_the_probe_with_d_at_its_top_code():
     arrivals = {"dqs_edge": 500e-12, "tap_a": 700e-12, "tap_b": 910e-12, "tap_c": 1100e-12, "tap_d": 1850e-12}
-    found = segment.timing_from(arrivals, np.array([0, 45e-12, 95e-12, 135e-12]))
+    found = segment.timing_from(arrivals, np.array([0, 45e-12, 95e-12, 135e-12]), 600e-12, 650e-12)
     assert found.input_s == pytest.approx({"a": 500e-12, "b": 700e-12, "c": 910e-12, "d": 1100e-12})
     assert found.held_s["b"] == pytest.approx(210e-12) and found.held_s["c"] == pytest.approx(190e-12)
     assert found.held_s["d"] == pytest.approx(200e-12)
     assert found.step_s == pytest.approx(550e-12 / 55)
     assert found.gate_s == pytest.approx(45e-12)
+    assert found.clock_high_s == pytest.approx(600e-12) and found.tap_high_s == pytest.approx(650e-12)
     slow = dict(arrivals, tap_d=1250e-12)
     with pytest.raises(SimulationError):
         segment.timing_from(slow, np.array([0, 45e-12, 95e-12, 135e-12]))
@@ -371,7 +390,7 @@ def test_segment_table_fills_from_the_profile_and_checks_middles():
     profile = segment.profiles(measured)
     filled, checks = segment.segment_table(measured["a"], profile)
     assert filled == pytest.approx(table, abs=1e-16)
-    assert set(checks) == {8, 24} and max(abs(value) for value in checks.values()) < 1e-16
+    assert set(checks) == {8, 24, 40, 56} and max(abs(value) for value in checks.values()) < 1e-16
     measured["a"][24] += 0.5e-12
     filled, checks = segment.segment_table(measured["a"], profile)
     assert checks[24] == pytest.approx(0.5e-12) and filled[24] == pytest.approx(table[24] + 0.5e-12)
@@ -425,11 +444,11 @@ def test_later_decks_join_at_their_first_code():
     tables = {name: profile_delays() for name in segment.SEGMENTS}
     values, filled = segment.sweep_figures(sweep_runs(tables, shift=2e-12))
     assert values["segment_deck_offset_ps"] == pytest.approx(2)
-    assert filled["a"] == pytest.approx(profile_delays(), abs=1e-16)
-    decks = make_decks("a", profile_delays())
+    assert filled["d"] == pytest.approx(profile_delays(), abs=1e-16)
+    decks = make_decks("d", profile_delays())
     decks[1].codes[0] = 30
     with pytest.raises(ValueError):
-        segment.merged_delays(decks, "a")
+        segment.merged_delays(decks, "d")
 
 
 def test_boundaries_alone_without_the_profile_segment():
