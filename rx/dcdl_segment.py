@@ -60,12 +60,11 @@ SETTLE_TOLERANCE_S = 1e-12
 # decision. With pd2 on tap_d, d's own delay at ss moved by 6.6 ps between the
 # first and second edges of a code, and by 0.0 ps without it. d therefore
 # takes two edges of every code and is read on the second, and runs each
-# half of its codes in a deck of its own, with the other segments held where
-# tap_d rises while pd2 is precharged and falls after it has decided, CLEAR_S
-# from every clock edge. pd2 reaches a only through dqs_edge, by about 0.5 ps
-# after a jump of 15 codes, so a's jumps are kept to 8 codes.
+# coarse code in a deck of its own, with the other segments held where tap_d
+# rises while pd2 is precharged and falls after it has decided, CLEAR_S from
+# every clock edge. pd2 reaches a only through dqs_edge, by about 0.5 ps after
+# a jump of 15 codes, so a's jumps are kept to 8 codes.
 SETTLED = ("d",)
-SPLIT_CODE = 2 * FINE - 1
 CLEAR_S = 100e-12
 
 # KLU and reltol 3e-3 cut the run time by a fifth and moved no step of a
@@ -115,11 +114,16 @@ def measured_codes(segment):
 
 
 def deck_codes(segment):
-    """Codes of each deck of a segment; a settled segment's second deck starts at the first's last code."""
+    """Codes of each deck of a segment.
+
+    A settled segment runs one coarse code a deck with the first code of the
+    next, where the next deck starts.
+    """
     codes = measured_codes(segment)
     if segment not in SETTLED:
         return [codes]
-    return [[code for code in codes if code <= SPLIT_CODE], [code for code in codes if code >= SPLIT_CODE]]
+    return [[code for code in codes if split(code)[0] == coarse or code == (coarse + 1) * FINE]
+            for coarse in range(COARSE)]
 
 
 def pulse_codes(codes, settled=False):

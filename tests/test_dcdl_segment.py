@@ -91,8 +91,8 @@ def test_other_segments_move_through_ends_and_middles():
     assert segment.measured_codes("d") == segment.measured_codes("c")
 
 
-def test_d_runs_each_half_in_its_own_deck():
-    assert segment.deck_codes("d") == [[0, 8, 15, 16, 24, 31], [31, 32, 47, 48, 63]]
+def test_d_runs_each_coarse_code_in_its_own_deck():
+    assert segment.deck_codes("d") == [[0, 8, 15, 16], [16, 24, 31, 32], [32, 47, 48], [48, 63]]
     for name in "abc":
         assert segment.deck_codes(name) == [segment.measured_codes(name)]
 
@@ -153,13 +153,13 @@ def clear_margins(known, held, codes):
 
 def test_clear_code_rises_while_pd2_precharges_and_falls_after_it_decides():
     known = timing()
-    codes = [31, 32, 47, 48, 63]
+    codes = [32, 47, 48]
     held = segment.clear_code(known, "d", codes, PERIOD)
     rising, falling = clear_margins(known, held, codes)
     assert min(rising, falling) >= segment.CLEAR_S
     best = max(range(segment.CODES), key=lambda other: min(clear_margins(known, other, codes)))
     assert held == best
-    first = known.stage_two_s("d", 31, held) % PERIOD
+    first = known.stage_two_s("d", 32, held) % PERIOD
     assert known.clock_high_s < first < PERIOD
     with pytest.raises(SimulationError):
         segment.clear_code(known, "d", [0, 63], PERIOD)
@@ -443,7 +443,7 @@ def test_sweep_figures_fail_on_a_check_or_settle_beyond_tolerance():
 def test_later_decks_join_at_their_first_code():
     tables = {name: profile_delays() for name in segment.SEGMENTS}
     values, filled = segment.sweep_figures(sweep_runs(tables, shift=2e-12))
-    assert values["segment_deck_offset_ps"] == pytest.approx(2)
+    assert values["segment_deck_offset_ps"] == pytest.approx(2 * (len(segment.deck_codes("d")) - 1))
     assert filled["d"] == pytest.approx(profile_delays(), abs=1e-16)
     decks = make_decks("d", profile_delays())
     decks[1].codes[0] = 30
