@@ -167,15 +167,17 @@ class Timing:
     input_s[k] is the rising input of segment k with every segment at
     HELD_CODE, held_s[k] its own delay there, step_s the mean rise of a
     segment's delay from one code to the next, gate_s the forward gate delay
-    of a segment, and clock_high_s and tap_high_s the high times of dqs_edge
-    and tap_d.
+    of a segment, clock_high_s the high time of dqs_edge, and fall_low_s and
+    fall_high_s how much longer a segment's falling edge takes than its
+    rising one at coarse 0 and above.
     """
     input_s: dict
     held_s: dict
     step_s: float
     gate_s: float
     clock_high_s: float = 0.0
-    tap_high_s: float = 0.0
+    fall_low_s: float = 0.0
+    fall_high_s: float = 0.0
 
     def delay_estimate_s(self, segment, code):
         return self.held_s[segment] + self.step_s * (code - HELD_CODE)
@@ -200,6 +202,11 @@ class Timing:
         before = SEGMENTS[:SEGMENTS.index(segment)]
         return self.input_s["a"] + sum(self.delay_estimate_s(name, held) for name in before)
 
+    def tap_high_s(self, segment, code, held):
+        """High time of tap_d with one segment at code and the others at held."""
+        shift = lambda value: self.fall_low_s if split(value)[0] == 0 else self.fall_high_s
+        return self.clock_high_s + sum(shift(code if name == segment else held) for name in SEGMENTS)
+
     def stage_two_s(self, segment, code, held):
         """Rising edge at tap_d after dqs_edge, with one segment at code and the others at held."""
         return sum(self.delay_estimate_s(name, code if name == segment else held) for name in SEGMENTS)
@@ -223,11 +230,10 @@ def clear_code(timing, segment, codes, period_s):
     high = timing.clock_high_s
     best, best_margin = None, -np.inf
     for held in range(CODES):
-        first = timing.stage_two_s(segment, min(codes), held)
-        last = timing.stage_two_s(segment, max(codes), held)
-        rising = window_margin(first, last, high, period_s, period_s)
-        falling = window_margin(first + timing.tap_high_s, last + timing.tap_high_s, 0.0, high, period_s)
-        margin = min(rising, falling)
+        rises = [timing.stage_two_s(segment, code, held) for code in codes]
+        falls = [rise + timing.tap_high_s(segment, code, held) for rise, code in zip(rises, codes)]
+        margin = min(window_margin(min(rises), max(rises), high, period_s, period_s),
+                     window_margin(min(falls), max(falls), 0.0, high, period_s))
         if margin > best_margin:
             best, best_margin = held, margin
     if best_margin < CLEAR_S:
@@ -236,38 +242,54 @@ def clear_code(timing, segment, codes, period_s):
     return best
 
 
-def arrivals_from(time, waves, vdd, rise_s):
-    """Rising arrivals of the stage 2 nodes after the source edge at rise_s, each after the one before."""
-    found, after = {}, rise_s
+def clearance_s(time, waves, vdd, measured, spares):
+    """Least distance of tap_d's edges from dqs_edge's, at the rises of the measured pulses and the falls of their spares."""
+    clock = np.sort(measure.crossings_s(time, waves["v(dqs_edge)"], vdd / 2, "both"))
+    rises = measure.crossings_s(time, waves["v(tap_d)"], vdd / 2, "rise")[measured]
+    falls = measure.crossings_s(time, waves["v(tap_d)"], vdd / 2, "fall")[spares]
+    edges = np.concatenate([rises, falls])
+    return float(np.min(np.abs(edges[:, None] - clock[None, :])))
+
+
+def arrivals_from(time, waves, vdd, edge_s, direction="rise"):
+    """Arrivals of the stage 2 nodes after the source edge at edge_s, each after the one before."""
+    found, after = {}, edge_s
     for node in NODES[:5]:
-        times = measure.crossings_s(time, waves[f"v({node})"], vdd / 2, "rise")
+        times = measure.crossings_s(time, waves[f"v({node})"], vdd / 2, direction)
         later = times[times > after]
         if not len(later):
-            raise SimulationError(f"probe: no rising edge on {node}")
+            raise SimulationError(f"probe: no {direction} edge on {node}")
         after = float(later[0])
-        found[node] = after - rise_s
+        found[node] = after - edge_s
     return found
 
 
-def timing_from(arrivals, forward_s, clock_high_s=0.0, tap_high_s=0.0):
+def timing_from(arrivals, forward_s, clock_high_s=0.0, falls=None):
     """Timing from the probe's arrivals and the forward arrivals of its last segment.
 
     The probe holds a, b and c at HELD_CODE and d at TOP_CODE, so d's delay
-    at HELD_CODE is taken as the mean of the other three.
+    at HELD_CODE is taken as the mean of the other three. falls holds the
+    falling arrivals of the same nodes, if measured.
     """
     chain = NODES[:5]
-    own = {segment: arrivals[chain[index + 1]] - arrivals[chain[index]] for index, segment in enumerate(SEGMENTS)}
-    held_s = {segment: own[segment] for segment in SEGMENTS[:-1]}
+    own = lambda found: {segment: found[chain[index + 1]] - found[chain[index]] for index, segment in enumerate(SEGMENTS)}
+    rising = own(arrivals)
+    held_s = {segment: rising[segment] for segment in SEGMENTS[:-1]}
     held_s["d"] = float(np.mean(list(held_s.values())))
-    step_s = (own["d"] - held_s["d"]) / (TOP_CODE - HELD_CODE)
-    if not all(value > 0 for value in own.values()) or not step_s > 0:
+    step_s = (rising["d"] - held_s["d"]) / (TOP_CODE - HELD_CODE)
+    if not all(value > 0 for value in rising.values()) or not step_s > 0:
         raise SimulationError("probe: a segment is no slower at its top code than at the held code")
     steps = np.diff(forward_s)
     if len(forward_s) != COARSE or not np.all(steps > 0):
         raise SimulationError("probe: forward arrivals do not rise along the segment")
+    fall_low = fall_high = 0.0
+    if falls is not None:
+        shift = {segment: own(falls)[segment] - rising[segment] for segment in SEGMENTS}
+        fall_low = float(np.mean([shift[segment] for segment in SEGMENTS[:-1]]))
+        fall_high = float(shift["d"])
     return Timing(input_s={segment: arrivals[INPUTS[segment]] for segment in SEGMENTS},
                   held_s=held_s, step_s=float(step_s), gate_s=float(np.mean(steps)),
-                  clock_high_s=clock_high_s, tap_high_s=tap_high_s)
+                  clock_high_s=clock_high_s, fall_low_s=fall_low, fall_high_s=fall_high)
 
 
 # -----------------------------------------------------------------------------
@@ -431,26 +453,17 @@ def forward_arrivals(raw, vdd, rise_s, segment):
 
 def probe_timing(corner, folder):
     """Timing of the code changes from one pulse with a, b and c held and d at its top code."""
-    rise_s = edge_times(1, corner.tck_s)[0][-1]
+    rise_s, fall_s = (times[-1] for times in edge_times(1, corner.tck_s))
     forward = [f"v(xseg_d.fwd{cell})" for cell in range(1, COARSE)]
     codes = [HELD_CODE] * (len(SEGMENTS) - 1) + [TOP_CODE]
     text = stage_deck(corner, "stage 2 with a, b and c held and d at its top code", codes, 1,
                       rise_s + PROBE_REACH * corner.tck_s, probes=forward)
     raw, usage = run_line(text, folder, "segment_probe")
     arrivals = arrivals_from(raw["time"], raw, corner.vdd, rise_s)
-    highs = [high_time(raw["time"], raw[f"v({node})"], corner.vdd, rise_s + arrivals[node])
-             for node in ("dqs_edge", "tap_d")]
-    timing = timing_from(arrivals, forward_arrivals(raw, corner.vdd, rise_s, "d"), *highs)
+    falls = arrivals_from(raw["time"], raw, corner.vdd, fall_s, "fall")
+    clock_high = falls["dqs_edge"] + fall_s - rise_s - arrivals["dqs_edge"]
+    timing = timing_from(arrivals, forward_arrivals(raw, corner.vdd, rise_s, "d"), clock_high, falls)
     return timing, {"segment_probe": usage}
-
-
-def high_time(time, wave, vdd, rise_s):
-    """Time from the rising edge at rise_s to the next falling one."""
-    falls = measure.crossings_s(time, wave, vdd / 2, "fall")
-    later = falls[falls > rise_s]
-    if not len(later):
-        raise SimulationError("probe: a pulse did not fall")
-    return float(later[0] - rise_s)
 
 
 # -----------------------------------------------------------------------------
@@ -459,11 +472,16 @@ def high_time(time, wave, vdd, rise_s):
 
 @dataclass
 class Run:
-    """Own delays of every segment and node arrivals at each measured pulse of one deck."""
+    """Own delays of every segment and node arrivals at each measured pulse of one deck.
+
+    clearance_s is the least distance of tap_d's edges from dqs_edge's in a
+    settled deck.
+    """
     codes: list
     own_s: dict
     arrivals_s: dict
     settle_s: float
+    clearance_s: float = None
 
 
 def read_run(raw, codes, segment, vdd):
@@ -481,8 +499,12 @@ def read_run(raw, codes, segment, vdd):
     if not all(np.all(delays > 0) for delays in own.values()):
         raise SimulationError("a tap rises before the input of its segment")
     settle = float(own[segment][-1] - own[segment][measured[-1]])
+    clear = None
+    if segment in SETTLED:
+        clear = clearance_s(raw["time"], raw, vdd, measured, [index - 1 for index in measured])
     return Run(codes=list(codes), own_s={name: delays[measured] for name, delays in own.items()},
-               arrivals_s={node: times[measured] for node, times in arrivals.items()}, settle_s=settle)
+               arrivals_s={node: times[measured] for node, times in arrivals.items()}, settle_s=settle,
+               clearance_s=clear)
 
 
 def run_deck(corner, folder, segment, codes, timing, name):
@@ -663,6 +685,12 @@ def sweep_figures(runs):
     if settle > SETTLE_TOLERANCE_S:
         raise SimulationError(f"the last code of a segment deck moved {settle * 1e12:.2f} ps on its repeat")
     values["segment_settle_check_ps"] = settle * 1e12
+    clearances = [run.clearance_s for decks in runs.values() for run in decks if run.clearance_s is not None]
+    if clearances:
+        if min(clearances) < CLEAR_S / 2:
+            raise SimulationError(f"tap_d came within {min(clearances) * 1e12:.0f} ps of a dqs_edge edge "
+                                  "while pd2 loaded a settled segment")
+        values["segment_clearance_ps"] = min(clearances) * 1e12
     values["segment_codes_measured"] = sum(len(run.codes) for decks in runs.values() for run in decks)
     return values, tables
 

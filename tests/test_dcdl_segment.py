@@ -114,10 +114,10 @@ def test_pulses_take_a_spare_at_the_start_and_after_each_coarse_change():
 # Timing and code changes
 # -----------------------------------------------------------------------------
 
-def timing(gate=40e-12, clock_high=600e-12, tap_high=640e-12):
+def timing(gate=40e-12, clock_high=600e-12):
     inputs = {"a": 500e-12, "b": 700e-12, "c": 900e-12, "d": 1100e-12}
     return segment.Timing(input_s=inputs, held_s={name: 200e-12 for name in inputs}, step_s=10e-12, gate_s=gate,
-                          clock_high_s=clock_high, tap_high_s=tap_high)
+                          clock_high_s=clock_high, fall_low_s=-10e-12, fall_high_s=30e-12)
 
 
 def test_timing_estimates_known_answer():
@@ -128,6 +128,13 @@ def test_timing_estimates_known_answer():
     assert known.loaded_node_s("c", 5) == pytest.approx(40e-12)
     assert known.loaded_node_s("c", 20) == pytest.approx(40e-12 + 200e-12)
     assert known.end_s("a", 63) == pytest.approx(1300e-12 + 550e-12)
+
+
+def test_tap_d_high_time_adds_each_segment_by_its_coarse_code():
+    known = timing()
+    assert known.tap_high_s("d", 5, 8) == pytest.approx(600e-12 - 40e-12)
+    assert known.tap_high_s("d", 40, 8) == pytest.approx(600e-12 - 30e-12 + 30e-12)
+    assert known.tap_high_s("d", 5, 20) == pytest.approx(600e-12 + 90e-12 - 10e-12)
 
 
 def test_inputs_and_the_end_of_stage_2_at_a_held_code():
@@ -145,9 +152,10 @@ def test_window_margin_known_answer():
 
 
 def clear_margins(known, held, codes):
-    first, last = known.stage_two_s("d", min(codes), held), known.stage_two_s("d", max(codes), held)
-    rising = segment.window_margin(first, last, known.clock_high_s, PERIOD, PERIOD)
-    falling = segment.window_margin(first + known.tap_high_s, last + known.tap_high_s, 0, known.clock_high_s, PERIOD)
+    rises = [known.stage_two_s("d", code, held) for code in codes]
+    falls = [rise + known.tap_high_s("d", code, held) for rise, code in zip(rises, codes)]
+    rising = segment.window_margin(min(rises), max(rises), known.clock_high_s, PERIOD, PERIOD)
+    falling = segment.window_margin(min(falls), max(falls), 0, known.clock_high_s, PERIOD)
     return rising, falling
 
 
@@ -167,13 +175,16 @@ def test_clear_code_rises_while_pd2_precharges_and_falls_after_it_decides():
 
 def test_timing_from_the_probe_with_d_at_its_top_code():
     arrivals = {"dqs_edge": 500e-12, "tap_a": 700e-12, "tap_b": 910e-12, "tap_c": 1100e-12, "tap_d": 1850e-12}
-    found = segment.timing_from(arrivals, np.array([0, 45e-12, 95e-12, 135e-12]), 600e-12, 650e-12)
+    falls = {"dqs_edge": 480e-12, "tap_a": 670e-12, "tap_b": 900e-12, "tap_c": 1080e-12, "tap_d": 1870e-12}
+    found = segment.timing_from(arrivals, np.array([0, 45e-12, 95e-12, 135e-12]), 600e-12, falls)
     assert found.input_s == pytest.approx({"a": 500e-12, "b": 700e-12, "c": 910e-12, "d": 1100e-12})
     assert found.held_s["b"] == pytest.approx(210e-12) and found.held_s["c"] == pytest.approx(190e-12)
     assert found.held_s["d"] == pytest.approx(200e-12)
     assert found.step_s == pytest.approx(550e-12 / 55)
     assert found.gate_s == pytest.approx(45e-12)
-    assert found.clock_high_s == pytest.approx(600e-12) and found.tap_high_s == pytest.approx(650e-12)
+    assert found.clock_high_s == pytest.approx(600e-12)
+    assert found.fall_low_s == pytest.approx((-10e-12 + 20e-12 - 10e-12) / 3)
+    assert found.fall_high_s == pytest.approx(40e-12)
     slow = dict(arrivals, tap_d=1250e-12)
     with pytest.raises(SimulationError):
         segment.timing_from(slow, np.array([0, 45e-12, 95e-12, 135e-12]))
@@ -278,9 +289,9 @@ def test_deck_includes_the_kit_cells_once(tmp_path):
 # Waves of a run
 # -----------------------------------------------------------------------------
 
-def run_waves(codes, own_of, input_s=300e-12, stop=None):
+def run_waves(codes, own_of, input_s=300e-12, stop=None, settled=False):
     """Waves whose segments take own_of(segment, pulse) at each pulse of the run of codes."""
-    pulses_run, _ = segment.pulse_codes(codes)
+    pulses_run, _ = segment.pulse_codes(codes, settled)
     count = len(pulses_run)
     rises, _ = segment.edge_times(count, PERIOD)
     stop = stop or rises[-1] + 4e-9
@@ -331,6 +342,37 @@ def test_run_garbled_fails():
     waves["v(tap_a)"][1500] = np.nan
     with pytest.raises(ValueError):
         segment.read_run(waves, codes, "a", VDD)
+
+
+def test_settled_run_reads_second_pulses_and_its_clearance():
+    codes = [32, 47, 48]
+    pulses_run, measured = segment.pulse_codes(codes, settled=True)
+
+    def own(name, index):
+        first = index in [spare for spare in (position - 1 for position in measured)]
+        return 300e-12 + 2e-12 * pulses_run[index] + (3e-12 if name == "d" and first else 0.0)
+
+    waves = run_waves(codes, own, settled=True)
+    run = segment.read_run(waves, codes, "d", VDD)
+    assert run.own_s["d"] == pytest.approx(300e-12 + 2e-12 * np.array(codes), abs=0.2e-12)
+    rises, _ = segment.edge_times(len(pulses_run), PERIOD)
+    clock = np.sort(np.concatenate([rises + 300e-12, rises + 300e-12 + PERIOD / 2]))
+    taps = rises + 300e-12 + np.array([4 * 300e-12 + 2e-12 * code * 4 for code in pulses_run])
+    taps = taps + np.array([3e-12 if index in [m - 1 for m in measured] else 0.0 for index in range(len(pulses_run))])
+    edges = np.concatenate([taps[measured], taps[[m - 1 for m in measured]] + PERIOD / 2])
+    assert run.clearance_s == pytest.approx(np.min(np.abs(edges[:, None] - clock[None, :])), abs=0.3e-12)
+    assert segment.read_run(run_waves([0, 8, 15], own), [0, 8, 15], "c", VDD).clearance_s is None
+
+
+def test_sweep_fails_where_tap_d_comes_near_a_clock_edge():
+    runs = sweep_runs({name: profile_delays() for name in segment.SEGMENTS})
+    for run in runs["d"]:
+        run.clearance_s = 120e-12
+    values, _ = segment.sweep_figures(runs)
+    assert values["segment_clearance_ps"] == pytest.approx(120)
+    runs["d"][2].clearance_s = 30e-12
+    with pytest.raises(SimulationError):
+        segment.sweep_figures(runs)
 
 
 def test_probe_arrivals_follow_the_chain():
