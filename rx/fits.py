@@ -1170,19 +1170,25 @@ def fit_corner(corner, folder, process=""):
         fit.put(key.replace("_s", "_alpha_t"), alpha_t.tolist(), f"{deck_name}_nominal, {deck_name}_hot")
 
     # Segment a is driven by the line and d loads PD2, where the table's
-    # segments are driven and loaded by segments.
+    # segments are driven and loaded by segments. The front deck times the
+    # first edge from rest, which read 8 to 9 ps slow at coarse 0 and 3 at ss
+    # and left the table's first coarse step 9 ps short of the next. In a
+    # strobe train the segment's coarse steps lie within 5% of each other
+    # (doc/notes/dcdl-q-own-step.rst), so the table takes b and c from the
+    # path deck's train and extends their step to coarse 0 and 3.
     placed = path["path_segments_s"]
     coarse = nominal["dcdl_q_coarse_s"]
     fit.put("rx_gate_first_s", path["rx_gate_first_s"], "path_nominal")
     fit.put("clk_e_less_pd1_s", path["clk_e_less_pd1_s"], "path_nominal")
     fit.put("clk_o_less_e_s", path["clk_o_less_e_s"], "path_nominal")
-    fit.put("dcdl_q_first_s", placed[0] - coarse[0], "path_nominal, front_nominal")
-    fit.put("dcdl_q_last_s", placed[3] - coarse[3], "path_nominal, front_nominal")
     fit.put("dcdl_q_middle_error_s", [placed[1] - coarse[1], placed[2] - coarse[2]], "path_nominal, front_nominal")
-    table = [coarse[0], placed[1], placed[2], coarse[3]]
+    step = placed[2] - placed[1]
+    table = [placed[1] - step, placed[1], placed[2], placed[2] + step]
     if np.any(np.diff(table) <= 0):
         raise SimulationError("the dcdl_q coarse table does not rise with the code after the path deck")
-    fit.put("dcdl_q_coarse_s", table, "front_nominal, path_nominal")
+    fit.put("dcdl_q_coarse_s", table, "path_nominal")
+    fit.put("dcdl_q_first_s", placed[0] - table[0], "path_nominal")
+    fit.put("dcdl_q_last_s", placed[3] - table[3], "path_nominal")
 
     # fine tables and combined codes at nominal
     condition = conditions()[0]
