@@ -638,13 +638,20 @@ CHECK_LINE    = PATH_LINE
 CHECK_SEGMENT = (1, 15)
 CHECK_START_S = 0.5e-9
 
+# The segment's check is timed on the second of two strobe edges, because the
+# first edge from rest ran about 10 ps slow at coarse 1 and stretched the
+# fine table past the coarse step (model fine range 97 to 102% of the coarse
+# step at tt, ss and ff against 90 to 94% in the dcdl bench's strobe train).
+# The line's check keeps the first edge, to which its table is held.
+CHECK_EDGES = 2
+
 
 def check_deck(corner, condition, slowness=1.0):
     """One line and one segment at combined codes, to hold the tables to.
 
     The segment is driven by another segment, as the front deck's are.
     """
-    stop = CHECK_START_S + CHECK_SPAN_S * slowness
+    stop = CHECK_START_S + (CHECK_EDGES - 1) * TCK_S + CHECK_SPAN_S * slowness
     line = line_rails(*CHECK_LINE, deck.DCDL_COARSE)
     segment = line_rails(*CHECK_SEGMENT, deck.DCDL_Q_COARSE)
     first = line_rails(0, 0, deck.DCDL_Q_COARSE)
@@ -652,7 +659,7 @@ def check_deck(corner, condition, slowness=1.0):
     return "\n".join([
         deck_top(f"combined line codes at {condition.vdd:g} V {condition.temp:g} C", corner, condition),
         cut_text,
-        clock_source("ck", "ck", CHECK_START_S, 2 * TCK_S, 1),
+        clock_source("ck", "ck", CHECK_START_S, TCK_S, CHECK_EDGES),
         f"xline ck line_out {line} vdd 0 {cut['dcdl', CHECK_LINE[0]]}",
         "xbuf_line line_out line_ck vdd 0 clkbuf",
         f"xseg_in ck seg_in {first} vdd 0 {cut['dcdl_q', 0]}",
@@ -676,9 +683,11 @@ def check_result(raw, vdd, path="check.raw"):
     def rising(name):
         return crossings_s(time, vector(raw, f"v({name})", path), half, "rise")
 
-    clock = first_after(rising("ck"), 0.0, "ck")
-    entry = first_after(rising("seg_in"), clock, "seg_in")
-    return {"check_dcdl_s": first_after(rising("line_out"), clock, "line_out") - clock,
+    clocks = rising("ck")
+    if len(clocks) != CHECK_EDGES:
+        raise SimulationError(f"{path}: {len(clocks)} clock edges, not {CHECK_EDGES}")
+    entry = first_after(rising("seg_in"), clocks[-1], "seg_in")
+    return {"check_dcdl_s": first_after(rising("line_out"), clocks[0], "line_out") - clocks[0],
             "check_dcdl_q_s": first_after(rising("seg_out"), entry, "seg_out") - entry}
 
 
@@ -1206,10 +1215,8 @@ def fit_corner(corner, folder, process=""):
         fit.put(f"check_{line}_error_s", table - fit.values[f"check_{line}_s"], "check_nominal")
 
     # The fine deck drives a segment from a source, which reads its fine range
-    # about 10% short of a segment driven by another: the check at code 1,15
-    # and the dcdl bench's strobe train both give 92.5 to 92.9 ps at tt, where
-    # the table gave 82.9 ps. Its coarse boundaries then stepped 22 ps in the
-    # model against 11 ps on transistors, so the table is stretched to the check.
+    # short of a segment driven by another, so the table is stretched to the
+    # check at code 1,15.
     stretched, stretch = stretched_to_check(fit.values["dcdl_q_fine_s"], fit.values["check_dcdl_q_error_s"])
     fit.put("dcdl_q_fine_s", stretched, "fine_nominal, check_nominal")
     fit.put("dcdl_q_fine_stretch", stretch, "fine_nominal, check_nominal")

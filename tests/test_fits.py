@@ -193,16 +193,20 @@ def test_fine_table_that_falls_fails():
         fits.fine_result(fine_raw(delays), 1.2)
 
 
-def test_check_times_the_segment_from_its_driver():
-    time = np.arange(0, 2e-9, 1e-12)
+def test_check_times_the_line_on_the_first_edge_and_the_segment_on_the_second():
+    time = np.arange(0, 4e-9, 1e-12)
+    clocks = [0.5e-9, 0.5e-9 + fits.TCK_S]
     raw = {"time": time,
-           "v(ck)": np.where(time > 0.5e-9, 1.2, 0.0),
-           "v(line_out)": np.where(time > 1.3e-9, 1.2, 0.0),
-           "v(seg_in)": np.where(time > 0.75e-9, 1.2, 0.0),
-           "v(seg_out)": np.where(time > 1.1e-9, 1.2, 0.0)}
+           "v(ck)": pulses(time, clocks),
+           "v(line_out)": pulses(time, [clock + 800e-12 for clock in clocks]),
+           "v(seg_in)": pulses(time, [clock + 250e-12 for clock in clocks]),
+           "v(seg_out)": pulses(time, [clocks[0] + 610e-12, clocks[1] + 600e-12])}
     result = fits.check_result(raw, 1.2)
     assert result["check_dcdl_s"] == pytest.approx(800e-12, abs=2e-12)
     assert result["check_dcdl_q_s"] == pytest.approx(350e-12, abs=2e-12)
+    single = dict(raw, **{"v(ck)": pulses(time, clocks[:1])})
+    with pytest.raises(SimulationError):
+        fits.check_result(single, 1.2)
     del raw["v(seg_in)"]
     with pytest.raises(SimulationError):
         fits.check_result(raw, 1.2)
