@@ -642,8 +642,12 @@ CHECK_START_S = 0.5e-9
 # first edge from rest ran about 10 ps slow at coarse 1 and stretched the
 # fine table past the coarse step (model fine range 97 to 102% of the coarse
 # step at tt, ss and ff against 90 to 94% in the dcdl bench's strobe train).
-# The line's check keeps the first edge, to which its table is held.
+# The line's check keeps the first edge, to which its table is held. The
+# segment loads one at coarse 2, as segment b does in the path deck that sets
+# the table's coarse 1 entry, because a load at coarse 0 takes the edge in
+# its turn gate and one above in its forward gate.
 CHECK_EDGES = 2
+CHECK_LOAD_COARSE = 2
 
 
 def check_deck(corner, condition, slowness=1.0):
@@ -655,7 +659,9 @@ def check_deck(corner, condition, slowness=1.0):
     line = line_rails(*CHECK_LINE, deck.DCDL_COARSE)
     segment = line_rails(*CHECK_SEGMENT, deck.DCDL_Q_COARSE)
     first = line_rails(0, 0, deck.DCDL_Q_COARSE)
-    cut, cut_text = cut_lines(corner, [("dcdl", CHECK_LINE[0]), ("dcdl_q", 0), ("dcdl_q", CHECK_SEGMENT[0])])
+    load = line_rails(CHECK_LOAD_COARSE, 0, deck.DCDL_Q_COARSE)
+    cut, cut_text = cut_lines(corner, [("dcdl", CHECK_LINE[0]), ("dcdl_q", 0), ("dcdl_q", CHECK_SEGMENT[0]),
+                                       ("dcdl_q", CHECK_LOAD_COARSE)])
     return "\n".join([
         deck_top(f"combined line codes at {condition.vdd:g} V {condition.temp:g} C", corner, condition),
         cut_text,
@@ -665,7 +671,7 @@ def check_deck(corner, condition, slowness=1.0):
         f"xseg_in ck seg_in {first} vdd 0 {cut['dcdl_q', 0]}",
         "xbuf_in seg_in in_ck vdd 0 clkbuf",
         f"xseg seg_in seg_out {segment} vdd 0 {cut['dcdl_q', CHECK_SEGMENT[0]]}",
-        f"xseg_load seg_out load_out {first} vdd 0 {cut['dcdl_q', 0]}",
+        f"xseg_load seg_out load_out {load} vdd 0 {cut['dcdl_q', CHECK_LOAD_COARSE]}",
         "xbuf_seg seg_out seg_ck vdd 0 clkbuf",
         TRAN_OPTIONS,
         ".control",
