@@ -1220,9 +1220,11 @@ def fit_corner(corner, folder, process=""):
         table = fit.values[f"{line}_coarse_s"][coarse_code] + fit.values[fine][fine_code]
         fit.put(f"check_{line}_error_s", table - fit.values[f"check_{line}_s"], "check_nominal")
 
-    # The fine deck drives a segment from a source, which reads its fine range
-    # short of a segment driven by another, so the table is stretched to the
-    # check at code 1,15.
+    # The fine deck times coarse 0, whose loads sit on the turn node. The
+    # loads of coarse 1 to 3 sit on ret1, and their table is the fine deck's
+    # stretched to the check at code 1,15. In the dcdl bench's strobe train
+    # the fine range of coarse 0 is 2 to 4% short of the others at tt, ss and ff.
+    fit.put("dcdl_q_first_fine_s", list(fit.values["dcdl_q_fine_s"]), "fine_nominal")
     stretched, stretch = stretched_to_check(fit.values["dcdl_q_fine_s"], fit.values["check_dcdl_q_error_s"])
     fit.put("dcdl_q_fine_s", stretched, "fine_nominal, check_nominal")
     fit.put("dcdl_q_fine_stretch", stretch, "fine_nominal, check_nominal")

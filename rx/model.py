@@ -215,16 +215,22 @@ class Drift:
 
 @dataclass
 class Line:
-    """Delay of a line over code = 16 coarse + fine, with the coarse cell's drift."""
+    """Delay of a line over code = 16 coarse + fine, with the coarse cell's drift.
+
+    first_fine_s, where given, is the fine table of coarse 0, whose loads sit
+    on another node than those of the higher coarse codes.
+    """
     coarse: Drift
     fine_s: np.ndarray
+    first_fine_s: np.ndarray = None
 
     def delay(self, code, vdd, temp):
         coarse, fine = divmod(int(code), deck.FINE_LOADS + 1)
         if not 0 <= coarse < len(self.coarse.nominal_s):
             raise ValueError(f"line code {code} is out of range")
         factor = self.coarse.factor(vdd, temp)[coarse]
-        return float((self.coarse.nominal_s[coarse] + self.fine_s[fine]) * factor)
+        table = self.first_fine_s if coarse == 0 and self.first_fine_s is not None else self.fine_s
+        return float((self.coarse.nominal_s[coarse] + table[fine]) * factor)
 
     @property
     def codes(self):
@@ -285,7 +291,9 @@ class Plant:
         self.pd2_instant = Drift.from_fit(values, "pd2_instant")
         self.instant = Drift.from_fit(values, "slicer_instant")
         self.line = Line(Drift.from_fit(values, "dcdl_coarse"), np.asarray(values["dcdl_fine_s"]))
-        self.segment = Line(Drift.from_fit(values, "dcdl_q_coarse"), np.asarray(values["dcdl_q_fine_s"]))
+        first_fine = values.get("dcdl_q_first_fine_s")
+        self.segment = Line(Drift.from_fit(values, "dcdl_q_coarse"), np.asarray(values["dcdl_q_fine_s"]),
+                            None if first_fine is None else np.asarray(first_fine))
 
         # Fits made before the path deck have no tap terms, and read as before.
         fine_zero = np.zeros(deck.FINE_LOADS + 1)

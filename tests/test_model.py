@@ -319,3 +319,14 @@ def test_instants_use_the_tap_clock_of_their_own_segment(plant):
     assert even == pytest.approx(edge + a + plant.tap_clock_s(9, 1.2, 27) + slicer)
     assert odd == pytest.approx(edge + a + b + c + plant.tap_clock_s(24, 1.2, 27) + slicer)
     assert odd - even > 600e-12
+
+
+def test_segment_line_takes_its_own_fine_table_at_coarse_0():
+    drift = model.Drift(nominal_s=np.array([200e-12, 300e-12, 400e-12, 500e-12]),
+                        alpha_v=np.zeros(4), alpha_t=np.zeros(4))
+    fine = np.linspace(0, 90e-12, 16)
+    first = np.linspace(0, 84e-12, 16)
+    line = model.Line(drift, fine, first)
+    assert line.delay(15, model.NOMINAL_V, model.NOMINAL_T) == pytest.approx(284e-12)
+    assert line.delay(31, model.NOMINAL_V, model.NOMINAL_T) == pytest.approx(390e-12)
+    assert model.Line(drift, fine).delay(15, model.NOMINAL_V, model.NOMINAL_T) == pytest.approx(290e-12)
