@@ -636,6 +636,7 @@ def fine_result(raw, vdd, path="fine.raw"):
 # coarse step would show most.
 CHECK_LINE    = PATH_LINE
 CHECK_SEGMENT = (1, 15)
+CHECK_FIRST = (0, 15)
 CHECK_START_S = 0.5e-9
 
 # The segment's check is timed on the second of two strobe edges, because the
@@ -651,9 +652,10 @@ CHECK_LOAD_COARSE = 2
 
 
 def check_deck(corner, condition, slowness=1.0):
-    """One line and one segment at combined codes, to hold the tables to.
+    """One line and two segments at combined codes, to hold the tables to.
 
-    The segment is driven by another segment, as the front deck's are.
+    Each segment is driven by another segment, as the front deck's are, one
+    at coarse 1 and one at coarse 0, whose loads sit on another node.
     """
     stop = CHECK_START_S + (CHECK_EDGES - 1) * TCK_S + CHECK_SPAN_S * slowness
     line = line_rails(*CHECK_LINE, deck.DCDL_COARSE)
@@ -673,10 +675,15 @@ def check_deck(corner, condition, slowness=1.0):
         f"xseg seg_in seg_out {segment} vdd 0 {cut['dcdl_q', CHECK_SEGMENT[0]]}",
         f"xseg_load seg_out load_out {load} vdd 0 {cut['dcdl_q', CHECK_LOAD_COARSE]}",
         "xbuf_seg seg_out seg_ck vdd 0 clkbuf",
+        f"xseg_in0 ck seg_in0 {first} vdd 0 {cut['dcdl_q', 0]}",
+        "xbuf_in0 seg_in0 in_ck0 vdd 0 clkbuf",
+        f"xseg0 seg_in0 seg_out0 {line_rails(*CHECK_FIRST, deck.DCDL_Q_COARSE)} vdd 0 {cut['dcdl_q', 0]}",
+        f"xseg_load0 seg_out0 load_out0 {load} vdd 0 {cut['dcdl_q', CHECK_LOAD_COARSE]}",
+        "xbuf_seg0 seg_out0 seg_ck0 vdd 0 clkbuf",
         TRAN_OPTIONS,
         ".control",
         f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_STEP}",
-        "write check.raw v(ck) v(line_out) v(seg_in) v(seg_out)",
+        "write check.raw v(ck) v(line_out) v(seg_in) v(seg_out) v(seg_in0) v(seg_out0)",
         ".endc",
         ".end",
     ])
@@ -692,9 +699,12 @@ def check_result(raw, vdd, path="check.raw"):
     clocks = rising("ck")
     if len(clocks) != CHECK_EDGES:
         raise SimulationError(f"{path}: {len(clocks)} clock edges, not {CHECK_EDGES}")
-    entry = first_after(rising("seg_in"), clocks[-1], "seg_in")
+    def segment(suffix):
+        entry = first_after(rising(f"seg_in{suffix}"), clocks[-1], f"seg_in{suffix}")
+        return first_after(rising(f"seg_out{suffix}"), entry, f"seg_out{suffix}") - entry
+
     return {"check_dcdl_s": first_after(rising("line_out"), clocks[0], "line_out") - clocks[0],
-            "check_dcdl_q_s": first_after(rising("seg_out"), entry, "seg_out") - entry}
+            "check_dcdl_q_s": segment(""), "check_dcdl_q_first_s": segment("0")}
 
 
 def stretched_to_check(fine_s, check_error_s):
@@ -1220,11 +1230,16 @@ def fit_corner(corner, folder, process=""):
         table = fit.values[f"{line}_coarse_s"][coarse_code] + fit.values[fine][fine_code]
         fit.put(f"check_{line}_error_s", table - fit.values[f"check_{line}_s"], "check_nominal")
 
-    # The fine deck times coarse 0, whose loads sit on the turn node. The
-    # loads of coarse 1 to 3 sit on ret1, and their table is the fine deck's
-    # stretched to the check at code 1,15. In the dcdl bench's strobe train
-    # the fine range of coarse 0 is 2 to 4% short of the others at tt, ss and ff.
-    fit.put("dcdl_q_first_fine_s", list(fit.values["dcdl_q_fine_s"]), "fine_nominal")
+    # The fine deck drives a segment from a source, which reads its fine range
+    # short of a segment driven by another. The loads of coarse 0 sit on the
+    # turn node and those of coarse 1 to 3 on ret1, so coarse 0 takes the
+    # table stretched to the check at code 0,15 and the others that stretched
+    # to the check at code 1,15.
+    first_error = (fit.values["dcdl_q_coarse_s"][CHECK_FIRST[0]] + fit.values["dcdl_q_fine_s"][CHECK_FIRST[1]]
+                   - fit.values["check_dcdl_q_first_s"])
+    first_fine, first_stretch = stretched_to_check(fit.values["dcdl_q_fine_s"], first_error)
+    fit.put("dcdl_q_first_fine_s", first_fine, "fine_nominal, check_nominal")
+    fit.put("dcdl_q_first_fine_stretch", first_stretch, "fine_nominal, check_nominal")
     stretched, stretch = stretched_to_check(fit.values["dcdl_q_fine_s"], fit.values["check_dcdl_q_error_s"])
     fit.put("dcdl_q_fine_s", stretched, "fine_nominal, check_nominal")
     fit.put("dcdl_q_fine_stretch", stretch, "fine_nominal, check_nominal")

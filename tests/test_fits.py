@@ -200,10 +200,13 @@ def test_check_times_the_line_on_the_first_edge_and_the_segment_on_the_second():
            "v(ck)": pulses(time, clocks),
            "v(line_out)": pulses(time, [clock + 800e-12 for clock in clocks]),
            "v(seg_in)": pulses(time, [clock + 250e-12 for clock in clocks]),
-           "v(seg_out)": pulses(time, [clocks[0] + 610e-12, clocks[1] + 600e-12])}
+           "v(seg_out)": pulses(time, [clocks[0] + 610e-12, clocks[1] + 600e-12]),
+           "v(seg_in0)": pulses(time, [clock + 240e-12 for clock in clocks]),
+           "v(seg_out0)": pulses(time, [clocks[0] + 530e-12, clocks[1] + 520e-12])}
     result = fits.check_result(raw, 1.2)
     assert result["check_dcdl_s"] == pytest.approx(800e-12, abs=2e-12)
     assert result["check_dcdl_q_s"] == pytest.approx(350e-12, abs=2e-12)
+    assert result["check_dcdl_q_first_s"] == pytest.approx(280e-12, abs=2e-12)
     single = dict(raw, **{"v(ck)": pulses(time, clocks[:1])})
     with pytest.raises(SimulationError):
         fits.check_result(single, 1.2)
