@@ -218,6 +218,11 @@ TCK_S          = 1.25e-9
 # after the strobe edge at tt 1.14 V and 2.3 ns times the ss slowness at ss,
 # and the check deck's segment 0.8 ns after its clock at tt.
 FRONT_SPAN_S = 3.1e-9
+
+# The front deck times the second of two strobe edges. The first edge from
+# rest ran 8 to 9 ps slow at coarse 0 and 3 of the buffered segment at ss,
+# and its drift differed from coarse cell to coarse cell.
+FRONT_EDGES = 2
 CHECK_SPAN_S = 1.0e-9
 
 # The path deck runs the lane's own read burst from an idle strobe and times
@@ -409,7 +414,7 @@ def front_deck(corner, condition, slowness=1.0):
     segment and a clock buffer, which is how the segment table is defined.
     """
     start = STROBE_START_S
-    stop = start + FRONT_SPAN_S * slowness
+    stop = start + (FRONT_EDGES - 1) * TCK_S + FRONT_SPAN_S * slowness
     first = line_rails(0, 0, deck.DCDL_Q_COARSE)
     codes = [line_rails(coarse, 0, deck.DCDL_Q_COARSE) for coarse in range(4)]
     cut, cut_text = cut_lines(corner, [("dcdl_q", coarse) for coarse in range(4)])
@@ -418,7 +423,7 @@ def front_deck(corner, condition, slowness=1.0):
         deck_top(f"strobe receiver, gate and segments at {condition.vdd:g} V {condition.temp:g} C",
                  corner, condition),
         cut_text,
-        strobe_sources(corner, start, 1),
+        strobe_sources(corner, start, FRONT_EDGES),
         "",
         "* receiver and gate, armed from the start",
         "xrx pad_t pad_c rx_out vdd 0 dqs_rx",
@@ -454,9 +459,9 @@ def front_result(raw, vdd, path="front.raw"):
     pad = vector(raw, "v(pad_t)", path) - vector(raw, "v(pad_c)", path)
     rising = crossings_s(time, pad, 0.0, "rise")
     rising = rising[rising > STROBE_START_S]
-    if len(rising) != 1:
+    if len(rising) != FRONT_EDGES:
         raise SimulationError(f"{path}: the strobe at the pads crosses upward {len(rising)} times")
-    t_pad = float(rising[0])
+    t_pad = float(rising[-1])
 
     def rise(name, after):
         return first_after(crossings_s(time, vector(raw, f"v({name})", path), vdd / 2, "rise"), after, name)
@@ -1195,25 +1200,19 @@ def fit_corner(corner, folder, process=""):
         fit.put(key.replace("_s", "_alpha_t"), alpha_t.tolist(), f"{deck_name}_nominal, {deck_name}_hot")
 
     # Segment a is driven by the line and d loads PD2, where the table's
-    # segments are driven and loaded by segments. The front deck times the
-    # first edge from rest, which read 8 to 9 ps slow at coarse 0 and 3 at ss
-    # and left the table's first coarse step 9 ps short of the next. In a
-    # strobe train the segment's coarse steps lie within 5% of each other
-    # (doc/notes/dcdl-q-own-step.rst), so the table takes b and c from the
-    # path deck's train and extends their step to coarse 0 and 3.
+    # segments are driven and loaded by segments.
     placed = path["path_segments_s"]
     coarse = nominal["dcdl_q_coarse_s"]
     fit.put("rx_gate_first_s", path["rx_gate_first_s"], "path_nominal")
     fit.put("clk_e_less_pd1_s", path["clk_e_less_pd1_s"], "path_nominal")
     fit.put("clk_o_less_e_s", path["clk_o_less_e_s"], "path_nominal")
+    fit.put("dcdl_q_first_s", placed[0] - coarse[0], "path_nominal, front_nominal")
+    fit.put("dcdl_q_last_s", placed[3] - coarse[3], "path_nominal, front_nominal")
     fit.put("dcdl_q_middle_error_s", [placed[1] - coarse[1], placed[2] - coarse[2]], "path_nominal, front_nominal")
-    step = placed[2] - placed[1]
-    table = [placed[1] - step, placed[1], placed[2], placed[2] + step]
+    table = [coarse[0], placed[1], placed[2], coarse[3]]
     if np.any(np.diff(table) <= 0):
         raise SimulationError("the dcdl_q coarse table does not rise with the code after the path deck")
-    fit.put("dcdl_q_coarse_s", table, "path_nominal")
-    fit.put("dcdl_q_first_s", placed[0] - table[0], "path_nominal")
-    fit.put("dcdl_q_last_s", placed[3] - table[3], "path_nominal")
+    fit.put("dcdl_q_coarse_s", table, "front_nominal, path_nominal")
 
     # fine tables and combined codes at nominal
     condition = conditions()[0]

@@ -310,16 +310,18 @@ def test_path_deck_with_a_missing_edge_fails():
         fits.path_result(path_raw(), 1.2, [source + 0.6e-9 for source in SOURCES_S])
 
 
-def front_raw(segments_s=(180e-12, 290e-12, 395e-12, 510e-12)):
-    time = np.arange(0, 4e-9, 1e-12)
+def front_raw(segments_s=(180e-12, 290e-12, 395e-12, 510e-12), first_extra_s=9e-12):
+    """Two strobe edges, the first from rest slower through every stage by first_extra_s."""
+    time = np.arange(0, 6e-9, 1e-12)
     raw = {"time": time}
-    pad = fits.STROBE_START_S + 0.43e-9
-    raw["v(pad_t)"] = pulses(time, [pad], high=0.3, width_s=625e-12)
+    pads = [fits.STROBE_START_S + 0.43e-9 + edge * fits.TCK_S for edge in range(fits.FRONT_EDGES)]
+    raw["v(pad_t)"] = pulses(time, pads, high=0.3, width_s=625e-12)
     raw["v(pad_c)"] = 0.3 - raw["v(pad_t)"]
-    edges = np.cumsum([pad, 375e-12, 190e-12, *segments_s])
-    for node, edge in zip(["gated", "seg_in", "tap0", "tap1", "tap2", "tap3"], edges[1:]):
-        raw[f"v({node})"] = pulses(time, [edge])
-    raw["v(ck0)"] = pulses(time, [edges[3] + 160e-12])
+    chains = [np.cumsum([pad, 375e-12, 190e-12, *segments_s]) + (first_extra_s if index == 0 else 0.0)
+              * np.arange(len(segments_s) + 3) for index, pad in enumerate(pads)]
+    for position, node in enumerate(["gated", "seg_in", "tap0", "tap1", "tap2", "tap3"], 1):
+        raw[f"v({node})"] = pulses(time, [chain[position] for chain in chains])
+    raw["v(ck0)"] = pulses(time, [chain[3] + 160e-12 for chain in chains])
     return raw
 
 
