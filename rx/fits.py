@@ -648,12 +648,11 @@ CHECK_START_S = 0.5e-9
 # first edge from rest ran about 10 ps slow at coarse 1 and stretched the
 # fine table past the coarse step (model fine range 97 to 102% of the coarse
 # step at tt, ss and ff against 90 to 94% in the dcdl bench's strobe train).
-# The line's check keeps the first edge, to which its table is held. The
-# segment loads one at coarse 2, as segment b does in the path deck that sets
-# the table's coarse 1 entry, because a load at coarse 0 takes the edge in
-# its turn gate and one above in its forward gate.
+# The line's check keeps the first edge, to which its table is held. Each
+# checked segment loads one at the next coarse code, as in the front deck's
+# chain that sets the coarse table, because a load at coarse 0 takes the edge
+# in its turn gate and one above in its forward gate.
 CHECK_EDGES = 2
-CHECK_LOAD_COARSE = 2
 
 
 def check_deck(corner, condition, slowness=1.0):
@@ -666,9 +665,10 @@ def check_deck(corner, condition, slowness=1.0):
     line = line_rails(*CHECK_LINE, deck.DCDL_COARSE)
     segment = line_rails(*CHECK_SEGMENT, deck.DCDL_Q_COARSE)
     first = line_rails(0, 0, deck.DCDL_Q_COARSE)
-    load = line_rails(CHECK_LOAD_COARSE, 0, deck.DCDL_Q_COARSE)
+    load = line_rails(CHECK_SEGMENT[0] + 1, 0, deck.DCDL_Q_COARSE)
+    first_load = line_rails(CHECK_FIRST[0] + 1, 0, deck.DCDL_Q_COARSE)
     cut, cut_text = cut_lines(corner, [("dcdl", CHECK_LINE[0]), ("dcdl_q", 0), ("dcdl_q", CHECK_SEGMENT[0]),
-                                       ("dcdl_q", CHECK_LOAD_COARSE)])
+                                       ("dcdl_q", CHECK_SEGMENT[0] + 1), ("dcdl_q", CHECK_FIRST[0] + 1)])
     return "\n".join([
         deck_top(f"combined line codes at {condition.vdd:g} V {condition.temp:g} C", corner, condition),
         cut_text,
@@ -678,12 +678,12 @@ def check_deck(corner, condition, slowness=1.0):
         f"xseg_in ck seg_in {first} vdd 0 {cut['dcdl_q', 0]}",
         "xbuf_in seg_in in_ck vdd 0 clkbuf",
         f"xseg seg_in seg_out {segment} vdd 0 {cut['dcdl_q', CHECK_SEGMENT[0]]}",
-        f"xseg_load seg_out load_out {load} vdd 0 {cut['dcdl_q', CHECK_LOAD_COARSE]}",
+        f"xseg_load seg_out load_out {load} vdd 0 {cut['dcdl_q', CHECK_SEGMENT[0] + 1]}",
         "xbuf_seg seg_out seg_ck vdd 0 clkbuf",
         f"xseg_in0 ck seg_in0 {first} vdd 0 {cut['dcdl_q', 0]}",
         "xbuf_in0 seg_in0 in_ck0 vdd 0 clkbuf",
         f"xseg0 seg_in0 seg_out0 {line_rails(*CHECK_FIRST, deck.DCDL_Q_COARSE)} vdd 0 {cut['dcdl_q', 0]}",
-        f"xseg_load0 seg_out0 load_out0 {load} vdd 0 {cut['dcdl_q', CHECK_LOAD_COARSE]}",
+        f"xseg_load0 seg_out0 load_out0 {first_load} vdd 0 {cut['dcdl_q', CHECK_FIRST[0] + 1]}",
         "xbuf_seg0 seg_out0 seg_ck0 vdd 0 clkbuf",
         TRAN_OPTIONS,
         ".control",
@@ -1209,10 +1209,9 @@ def fit_corner(corner, folder, process=""):
     fit.put("dcdl_q_first_s", placed[0] - coarse[0], "path_nominal, front_nominal")
     fit.put("dcdl_q_last_s", placed[3] - coarse[3], "path_nominal, front_nominal")
     fit.put("dcdl_q_middle_error_s", [placed[1] - coarse[1], placed[2] - coarse[2]], "path_nominal, front_nominal")
-    table = [coarse[0], placed[1], placed[2], coarse[3]]
-    if np.any(np.diff(table) <= 0):
-        raise SimulationError("the dcdl_q coarse table does not rise with the code after the path deck")
-    fit.put("dcdl_q_coarse_s", table, "front_nominal, path_nominal")
+    if np.any(np.diff(coarse) <= 0):
+        raise SimulationError("the dcdl_q coarse table does not rise with the code")
+    fit.put("dcdl_q_coarse_s", list(coarse), "front_nominal")
 
     # fine tables and combined codes at nominal
     condition = conditions()[0]
