@@ -15,7 +15,7 @@ All figures below are from the schematic with estimated wire loads.
 1. Cause
 --------
 
-In the previous cell (kept as ``cells/dcdl_q_v3.sp``) each load was a
+In the previous cell (``cells/dcdl_q_v3.sp`` up to commit 1fb7369) each load was a
 0.3 um long PMOS capacitor with its n-well at vss. In ``benches/dcdl_q.sp``
 the fine range was 97 to 100% of the coarse step at ss and 106 to 108% at
 ff, so every coarse boundary at ff stepped back by 4.2 to 5.6 ps. Two more

@@ -56,3 +56,7 @@ lie midway between their neighbours. The model bench at tt, ss and ff gave
 tracking of 36.55, 39.53 and 33.77 ps and stream dither of 6.7, 8.3 and
 5.4 ps. The margin at ss is 0.5 ps, so the tracking row stays sensitive to
 small changes of the fits.
+
+With the buffered dcdl_q the front deck and the checks are timed in a
+strobe train, and coarse 0 of the segment has a fine table of its own
+(doc/notes/dcdl-q-own-step.rst).
