@@ -87,7 +87,8 @@ measure the blocks.
 | stage 2 segment least step | 5.73 ps | 8.08 ps | 1.69 ps | 0 or more |
 
 The logic bench ran 19 cases with no unknown output after reset. Two miss at
-tt on the model case of the present cells, both by less than one split step:
+tt on the model case regenerated at eb04384, before dcdl_q took its output
+buffer, both by less than one split step:
 centring_split_near_six (odd phase -3.8 ps) and
 centring_with_duty_error_and_skew (even phase +7.6 ps), against half a split
 step of 3.3 ps, for the causes given in `signoff/pending`. A simulated PRBS
