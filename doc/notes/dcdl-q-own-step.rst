@@ -97,9 +97,8 @@ moves by more than 1 ps on its repeat, or a profile check is missed.
 ----------
 
 The table gives the bench on the present cell (``python -m rx.dcdl_segment
---corner CORNER``, commit 2e83910's cell with the bench of commit f116db6,
-runs ``build/segq2-tt``, ``-ss`` and ``-ff``). Steps are in ps, each segment
-moving alone.
+--corner CORNER`` on commit e3136ad, runs ``build/segq3-tt``, ``-ss`` and
+``-ff``). Steps are in ps, each segment moving alone.
 
 .. list-table::
    :header-rows: 1
@@ -110,36 +109,36 @@ moving alone.
      - Profile check
      - CPU (s)
    * - tt
-     - 8.42, 9.28, 9.35, 9.31
-     - 5.73, 5.58, 5.58, 5.59
-     - 0.49
-     - 453
+     - 9.80, 10.75, 10.77, 10.85
+     - 5.45, 5.85, 5.85, 5.88
+     - 0.63
+     - 482
    * - ss
-     - 12.87, 12.80, 12.62, 12.77
-     - 7.76, 8.21, 8.21, 8.24
-     - 0.52
-     - 441
+     - 14.79, 14.60, 14.37, 14.95
+     - 8.08, 8.06, 8.07, 7.87
+     - 0.73
+     - 490
    * - ff
-     - 5.21, 5.14, 5.26, 5.06
-     - 2.14, 2.06, 2.21, 2.19
-     - 0.50
-     - 446
+     - 5.33, 5.72, 5.82, 5.50
+     - 2.47, 2.01, 2.21, 2.18
+     - 0.40
+     - 483
 
-The next segment moves by 0.19 ps at most when a segment crosses a boundary,
-and the sampling clocks clk_e and clk_o step by at least 5.66, 8.04 and
-1.93 ps at tt, ss and ff. A segment at code 0 takes 201.2 ps at tt and
-284.9 ps at ss (b with all four at code 0), and 442.4 ps at code 63 at ff
-(a), where the lane needs 205 ps or less, 290 ps or less and 340 ps or more.
-At the crossed corners a copy of the deck at static codes (runs
-``build/mend2/final_ss_cold`` and ``final_ff_hot_low``) gave steps from 15 to
-16 of 11.7 ps (a) and 12.9 ps (b) at ss_cold, and every boundary step at 1.33 ps
-or more at ff_hot_low.
+The next segment moves by 0.36 ps at most when a segment crosses a boundary,
+and clk_e and clk_o step by at least 5.91, 8.22 and 2.13 ps at tt, ss and
+ff. A copy of the deck at static codes (runs ``build/mend3/k1_*`` and
+``final_*``) gave b 272.9 ps at code 0 at ss and 192.6 ps at tt with all
+four segments at code 0, a at code 63 440.8 ps at ff, steps from 15 to 16 of
+14.3 ps (a) and 15.1 ps (b) at ss_cold, and every boundary step at 1.37 ps
+or more at ff_hot_low. The earlier cell of the second attempt met the rows
+with less margin at ss (12.87 ps at most, runs ``build/segq2-*``) but took
+284.9 ps at code 0 at ss.
 
 The bench runs the probe and 105 pulses of the whole stage 2 a corner, about
-450 CPU s on this machine against about 175 s for the sweep of segment b that
+480 CPU s on this machine against about 175 s for the sweep of segment b that
 it replaces. The fault dcdl_q_short_fine_caps runs segment a alone at tt
-(8.42 ps clean and 61.83 ps patched, 79 CPU s each, runs
-``build/fault-clean`` and ``build/fault-patched``).
+(8.42 ps clean and 61.83 ps patched on the second attempt's cell, 79 CPU s
+each, runs ``build/fault-clean`` and ``build/fault-patched``).
 
 6. Model
 --------
@@ -160,3 +159,28 @@ checked segment loads one at the next coarse code, as in that chain, and
 coarse 0, whose loads sit on the turn node, takes the fine deck's table
 stretched to a check at code 0,15, while coarse 1 to 3 take it stretched to
 the check at code 1,15.
+
+7. Open
+-------
+
+The model bench misses row tracking at ss with the present cell, which it
+met with the cell before the buffer (39.53 ps). ``signoff sim
+signoff/rx.toml model`` on commit e3136ad gave 32.15 ps at tt and 35.86 ps at
+ff, and at ss 44.1 ps on the ramp with 25% reads and 41.1 ps on the 100% read
+stream (runs ``build/chk9-model-*``). A trace of the first case
+(``build/trace-ss2``) shows both phases drifting late by 14 to 25 ps on
+average at 62 C while stage 2 still sits at base code 8, so the loss is lag
+and not the floor of the code range. The fixed path of the buffered segment
+is four gates, and its delay moves more with supply and temperature than the
+two gates and junction loads before, so the loop has more codes to move in
+the same ramp. With the second attempt's cell (284.9 ps at code 0 at ss) the
+same cases also reached the code floor at 1.14 V and 105 C, where a split of
+5 codes asked b and d for code -1 (60.2 ps, run ``build/chk8-model-ss``).
+
+Three cuts of the fixed delay were tried: the first and second attempts of
+section 3, and the wider return gate and buffer of the present cell. The
+larger cuts broke the boundary steps, because speeding the turn node also
+weakens the fine loads on it. Holding row tracking at ss needs either a
+faster update of stage 2 in the logic or a segment whose fixed path drifts
+as little as the previous one. Neither is made, so the present cell does not
+land, and the row stays as the previous landing met it.
