@@ -504,11 +504,13 @@ open are in signoff/pending.
        clean, 46.35 ps patched).
      - yes
    * - RC-1b
-     - With one segment moving, segment a stepped 24.6 ps at ss, as the loaded nodes drove its tap.
+     - With one segment moving, segment a stepped 24.6 ps at ss, as the
+       loaded nodes drove its tap.
      - serious
-     - Output buffer, each segment swept alone (doc/notes/dcdl-q-own-step.rst).
-     - dcdl bench at ss: 12.87 ps at most.
-     - yes
+     - Output buffer, each segment swept alone
+       (doc/notes/dcdl-q-own-step.rst).
+     - dcdl bench at ss: 14.95 ps at most. Tracking at ss open.
+     - partly
    * - RC-2
      - The sampling clocks carried one DQ's deserialiser, not eight. With
        eight on the taps clk_e lagged PD1's clock by 35 ps at tt and 47 ps

@@ -182,5 +182,4 @@ section 3, and the wider return gate and buffer of the present cell. The
 larger cuts broke the boundary steps, because speeding the turn node also
 weakens the fine loads on it. Holding row tracking at ss needs either a
 faster update of stage 2 in the logic or a segment whose fixed path drifts
-as little as the previous one. Neither is made, so the present cell does not
-land, and the row stays as the previous landing met it.
+as little as the previous one. Neither is made yet.
