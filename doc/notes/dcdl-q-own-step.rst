@@ -163,23 +163,28 @@ the check at code 1,15.
 7. Open
 -------
 
-The model bench misses row tracking at ss with the present cell, which it
-met with the cell before the buffer (39.53 ps). ``signoff sim
-signoff/rx.toml model`` on commit e3136ad gave 32.15 ps at tt and 35.86 ps at
-ff, and at ss 44.1 ps on the ramp with 25% reads and 41.1 ps on the 100% read
-stream (runs ``build/chk9-model-*``). A trace of the first case
-(``build/trace-ss2``) shows both phases drifting late by 14 to 25 ps on
-average at 62 C while stage 2 still sits at base code 8, so the loss is lag
-and not the floor of the code range. The fixed path of the buffered segment
-is four gates, and its delay moves more with supply and temperature than the
-two gates and junction loads before, so the loop has more codes to move in
-the same ramp. With the second attempt's cell (284.9 ps at code 0 at ss) the
-same cases also reached the code floor at 1.14 V and 105 C, where a split of
-5 codes asked b and d for code -1 (60.2 ps, run ``build/chk8-model-ss``).
+Row tracking is missed at ss. ``signoff sim signoff/rx.toml model`` on
+commit e3136ad gave 32.15 ps at tt and 35.86 ps at ff, and at ss 44.1 ps on
+the ramp with 25% reads and 41.1 ps on the 100% read stream, with the
+settled grid at 33.5 ps and the reverse ramp at 37.7 ps (runs
+``build/chk9-model-*``). The cell before the buffer (commit 1fb7369), fitted
+by the present model code (that cell in a checkout of commit 3606c0a, run
+``build/old-model-ss``), misses the row at ss too: 47.0 ps on the reverse
+ramp, and 36.7, 38.2 and 39.3 ps on the 25% ramp, the stream ramp and the
+grid. Its 39.53 ps in the clean-clone run of c94ea3f came from fits that
+timed the segments on the first strobe edge from rest (section 6).
+
+In the 25% ramp on the present cell the worst sample, odd at +44.1 ps, falls
+at 1.173 V and 61.7 C with stage 2 at base code 8, above the code floor, and
+every vote of the ramp was fresh and taken by both stages (trace of the case
+on the fit of ``build/chk9-model-ss``, run ``build/exp/base``). With the
+segments' drift with supply and temperature halved or set to zero in copies
+of that fit, the same case gives 41.4 and 30.3 ps (runs ``build/exp/halfseg``
+and ``build/exp/noseg``), so the segments' drift sets most of the loss.
 
 Three cuts of the fixed delay were tried: the first and second attempts of
 section 3, and the wider return gate and buffer of the present cell. The
 larger cuts broke the boundary steps, because speeding the turn node also
-weakens the fine loads on it. Holding row tracking at ss needs either a
-faster update of stage 2 in the logic or a segment whose fixed path drifts
-as little as the previous one. Neither is made yet.
+weakens the fine loads on it. Row tracking stays in ``signoff/pending`` at
+44.1 ps. Holding it at ss needs the logic to take up the segments' drift,
+which is not made here.
