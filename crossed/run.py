@@ -29,6 +29,8 @@ FIRST_CORNERS = ["ss_cold", "ff_hot_low"]
 
 POINT = re.compile(r"^(?P<bench>\w[\w-]*) (?P<corner>\w+): (?P<text>.*)$")
 FIGURES = re.compile(r"^\w+=\S+(?:, \w+=\S+)*$")
+# signoff shortens a long figure line to its first figures and a count
+SHORTENED = re.compile(r"^(?P<pairs>.*) and (?P<count>\d+) more$")
 ROW = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+): (?P<text>.*)$")
 
 
@@ -133,8 +135,12 @@ def read_output(text, bench, corner):
                 "text": row["text"]}
         elif point and point["bench"] == bench and point["corner"] == corner:
             seen = True
-            if FIGURES.match(point["text"]):
-                for pair in point["text"].split(", "):
+            text = point["text"]
+            shortened = SHORTENED.match(text)
+            if shortened and FIGURES.match(shortened["pairs"]):
+                text = shortened["pairs"]
+            if FIGURES.match(text):
+                for pair in text.split(", "):
                     name, value = pair.split("=", 1)
                     found["figures"][name] = value
             else:

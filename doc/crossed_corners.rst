@@ -93,9 +93,12 @@ stage 1 fine capacitors have the kit's sizes, with the dcdl_edge bench added.
 Those runs were made on 21 December 2026 from 22:22 to 22:42 UTC with
 ``make crossed CROSSED_BENCH=dcdl,dcdl_q,dcdl_edge`` (runs
 ``build/crossed-final``), and sections 3.3, 3.4 and 3.5 give their figures.
-The dcdl bench now also runs segment b of stage 2 over its 64 codes between
-its neighbours in a strobe train, so both stages are held to the delay-line
-rows at every crossing.
+The dcdl and dcdl_q benches were run again on the tree of commit 3606c0a,
+whose dcdl_q has the output buffer of commit e3136ad and whose dcdl bench
+moves each stage 2 segment alone in a strobe train as the lane places it
+(doc/notes/dcdl-q-own-step.rst), on 23 December 2026 from 04:11 to 04:50
+UTC with ``make crossed CROSSED_BENCH=dcdl,dcdl_q`` (runs
+``build/crossed-q3``). Sections 3.3 and 3.4 give their figures.
 
 An earlier dcdl run at ss_cold was made from 09:01 to 09:11 UTC on the tree
 of commit b928063 (run ``build/h4-crossed/dcdl-ss_cold``). Its fine loads hold
@@ -150,27 +153,35 @@ result                                pass        pass    pass    pass
 
 The dcdl bench measures the coarse codes at fine code 0 and the fine profile
 of one coarse code, builds all 512 delays from them, and checks many codes
-directly. It then steps segment b of stage 2 through its 64 codes between
-segments a and c in a strobe train. The ranges and steps are held to the
-rows of the specification (range at least 700 ps, every step above 0 and at
-most 15 ps, in both stages), as the table below shows.
+directly. It then moves each segment of stage 2 over its codes in a strobe
+train with the other three held. The ranges and steps are held to the rows
+of the specification (range at least 700 ps, every step above 0 and at most
+15 ps, in both stages), as the table below shows.
 
-========================================  =======  ==========  ======  ======
-Figure                                    ss_cold  ff_hot_low  tt_wcs  tt_bcs
-========================================  =======  ==========  ======  ======
-range, first to last code (ps)              4,989       3,253   3,557   3,557
-largest step (ps)                           13.23        7.63    8.56    8.56
-smallest step (ps)                           7.09        2.90   0.801   0.801
-largest coarse boundary step (ps)           12.57        7.34    3.63    3.63
-delay at the first code (ps)                337.1       221.4   244.5   244.5
-delay at the last code (ps)                 5,326       3,474   3,802   3,802
-largest direct code against the sum (ps)     1.52       0.566   0.466   0.466
-segment, largest step (ps)                  18.61        6.40   11.41   11.41
-segment, smallest step (ps)                  8.09        1.12    5.73    5.73
-segment, fine range against coarse step  0.87-0.93   0.96-0.99  0.89-0.94  0.89-0.94
-segment delay, code 0 to 63 (ps)         234-785     157-523  171-566  171-566
-result                                       fail        pass    pass    pass
-========================================  =======  ==========  ======  ======
+========================================  =========  ==========  =========  =========
+Figure                                    ss_cold    ff_hot_low  tt_wcs     tt_bcs
+========================================  =========  ==========  =========  =========
+range, first to last code (ps)            4,989                  3,557      3,557
+largest step (ps)                         13.26                  8.74       8.74
+smallest step (ps)                        7.14                   0.561      0.561
+largest coarse boundary step (ps)         12.33                  3.54       3.54
+delay at the first code (ps)              337.7                  245.2      245.2
+delay at the last code (ps)               5,327                  3,803      3,803
+largest direct code against the sum (ps)  1.54                   0.480      0.480
+segment, largest step (ps)                15.43                  10.85      10.85
+segment a, largest step (ps)              14.19                  9.80       9.80
+segment, smallest step (ps)               8.14                   5.45       5.45
+segment, fine range against coarse step   0.89-0.94              0.90-0.94  0.90-0.94
+segment b delay, code 0 to 63 (ps)        261-819                193-591    193-591
+result                                    fail       error       pass       pass
+========================================  =========  ==========  =========  =========
+
+At ss_cold segments b, c and d step 15.19, 15.32 and 15.43 ps at most, over
+the 15 ps, and segment a 14.19 ps, against 30.3 ps before the output buffer.
+At ff_hot_low the bench stopped on its own settle check: segment a at code
+63 moved 1.29 ps on its repeat against the bench's 1 ps, so the run gave no
+figures. Both stand in ``signoff/pending`` (crossed_segment_ss_cold and
+crossed_segment_ff_hot_low).
 
 3.4 Delay line, stage 2 segment from rest
 -----------------------------------------
@@ -184,17 +195,17 @@ below.
 =============================  =======  ==========  =======  =======
 Figure                         ss_cold  ff_hot_low   tt_wcs   tt_bcs
 =============================  =======  ==========  =======  =======
-segment delay at code 0 (ps)     248.2       166.1    181.6    181.6
-segment delay at code 63 (ps)    808.4       533.6    579.8    579.8
-largest step (ps)                21.37        6.61    11.78    11.78
-smallest step (ps)               -0.24       -2.76     0.13     0.13
+segment delay at code 0 (ps)     272.4       183.0    199.3    199.3
+segment delay at code 63 (ps)    832.2       550.8    597.6    597.6
+largest step (ps)                17.10        6.36    11.21    11.21
+smallest step (ps)                2.31       -0.17     2.65     2.65
 codes run                           64          64       64       64
 result                            pass        pass     pass     pass
 =============================  =======  ==========  =======  =======
 
-The first edge from rest is slower than an edge in a train at odd coarse
-codes, so this bench steps back at a boundary where the train does not
-(signoff/pending, segment_first_edge). No row is judged on it.
+The first edge from rest is slower than an edge in a train at some coarse
+codes, so this bench steps back at a boundary at ff_hot_low where the train
+does not (signoff/pending, segment_first_edge). No row is judged on it.
 
 3.5 Edges across fine-code steps
 --------------------------------
@@ -318,17 +329,15 @@ run (14.4 to 15.6 fF), with the larger clock inverter and its wiring.
 4. Failures and margins
 =======================
 
-Every bench ran to its end at every crossing. One row missed: at ss_cold the
-stage 2 segment in a strobe train steps 18.61 ps at a coarse boundary
-against the 15 ps of segment_fine_step. Its fine range is 87 to 93% of the
-coarse step there, against 96 to 99% at ff_hot_low, so the boundary steps
-are widest at ss_cold. The junction loads track the coarse step within 1 to
-3% over the three sign-off corners, but at 1.14 V and -40 C the gates slow
-more than the junctions do. Widening the fine range would take ff_hot_low
-past one coarse step, so the mend is a fine range whose ratio to the coarse
-step varies less with supply and temperature. It is listed in
-signoff/pending (crossed_segment_ss_cold), and the locked corners meet the
-row.
+Every bench but one ran to its end at every crossing. At ss_cold segments
+b, c and d of stage 2 step 15.19 to 15.43 ps, each moving alone in a strobe
+train, against the 15 ps of segment_fine_step and of each segment's row,
+where segment a now steps 14.19 ps. Their fine range is 89 to 94% of the
+coarse step there. At ff_hot_low the dcdl bench stopped on its own settle
+check at segment a's last code (1.29 ps against 1 ps), so that crossing has
+no delay-line figure from the present cell. Both are listed in
+signoff/pending (crossed_segment_ss_cold and crossed_segment_ff_hot_low),
+and the locked corners meet every stage 2 row.
 
 On the line of 927d201 the dcdl bench gave no figure at ss_cold, because the
 operating point of its first deck did not converge. The capacitor nodes of
@@ -343,13 +352,13 @@ Figure                                   Crossing    Value      Limit
 =======================================  ==========  =========  ============
 offset trim range                        ss_cold     73.1 mV    45 mV min
 worst residual offset, nominal run       tt_wcs      2.60 mV    10 mV max
-dcdl largest step                        ss_cold     13.2 ps    15 ps max
-dcdl smallest step                       tt_wcs      0.80 ps    above 0
-dcdl range                               ff_hot_low  3,253 ps   700 ps min
-segment largest step, in a train         ss_cold     18.6 ps    15 ps max
-segment smallest step, in a train        ff_hot_low  1.12 ps    above 0
-four dcdl_q segments at code 0           ss_cold     993 ps     1,250 ps max
-four dcdl_q segments at code 63          ff_hot_low  2,134 ps   1,250 ps min
+dcdl largest step                        ss_cold     13.3 ps    15 ps max
+dcdl smallest step                       tt_wcs      0.56 ps    above 0
+dcdl range                               tt_wcs      3,557 ps   700 ps min
+segment largest step, in a train         ss_cold     15.4 ps    15 ps max
+segment smallest step, in a train        tt_wcs      5.45 ps    above 0
+four dcdl_q segments at code 0           ss_cold     1,090 ps   1,250 ps max
+four dcdl_q segments at code 63          ff_hot_low  2,203 ps   1,250 ps min
 =======================================  ==========  =========  ============
 
 The strobe and clock blocks are slowest at ss_cold, where
@@ -367,12 +376,14 @@ figures following the sampler.
 5. Runs not made
 ================
 
-Every bench has run at every crossing. The sampler and offset benches ran
-on commit d723efa with the extracted dq_sampler. The benches other than the
-delay lines, the clock buffer, the sampler and the offset bench ran on
-commit b0b2e3b, and none of their cells or decks has changed since. The
-delay lines and the clock buffer were not rerun after the slicer's clock
-inverter was widened, which loads clkbuf more. The clock buffer ran on commit
+Every bench has run at every crossing, and the dcdl bench gave no figures
+at ff_hot_low (section 4). The delay-line benches dcdl and dcdl_q ran on
+commit 3606c0a, and dcdl_edge on e5edb84, before the segment's output
+buffer. The sampler and offset benches ran on commit d723efa with the
+extracted dq_sampler. The other benches but the clock buffer ran on commit
+b0b2e3b, and none of their cells or decks has changed since. The clock
+buffer was not rerun after the slicer's clock inverter was widened, which
+loads clkbuf more. The clock buffer ran on commit
 61af754, whose clkbuf and clkbuf_deser differ from the later ones in
 comments only.
 

@@ -40,6 +40,19 @@ def test_figures_of_one_point():
     assert found["fault"] == "" and found["error"] == ""
 
 
+def test_shortened_figure_line():
+    text = "dcdl ss_cold: max_step_ps=13.255, least_step_ps=7.1383 and 32 more\n"
+    found = run.read_output(text, "dcdl", "ss_cold")
+    assert found["figures"] == {"max_step_ps": "13.255", "least_step_ps": "7.1383"}
+    assert found["fault"] == ""
+
+
+def test_shortened_line_of_no_figures_is_a_fault():
+    text = "dcdl ss_cold: ngspice stopped at step 3 and 2 more\n"
+    found = run.read_output(text, "dcdl", "ss_cold")
+    assert found["figures"] == {} and found["fault"] == "ngspice stopped at step 3 and 2 more"
+
+
 def test_pass_with_every_printed_figure():
     assert judged("clkbuf ss_cold: delay_ps=134.33, rise_ps=79.6\n", "clkbuf", ["delay_ps", "rise_ps"]) == ("pass", [])
 
