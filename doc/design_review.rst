@@ -504,12 +504,12 @@ open are in signoff/pending.
        clean, 46.35 ps patched).
      - yes
    * - RC-1b
-     - With one segment moving, segment a stepped 24.6 ps at ss, as the
-       loaded nodes drove its tap.
+     - With one segment moving, segment a stepped 24.6 ps at ss.
      - serious
      - Output buffer, each segment swept alone
        (doc/notes/dcdl-q-own-step.rst).
-     - dcdl bench at ss: 14.95 ps at most. Tracking at ss open.
+     - dcdl bench, CI run of 50c39fa: 14.95 ps at most at ss. Tracking at
+       ss and ss_cold open.
      - partly
    * - RC-2
      - The sampling clocks carried one DQ's deserialiser, not eight. With

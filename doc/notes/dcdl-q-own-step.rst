@@ -124,6 +124,14 @@ The table gives the bench on the present cell (``python -m rx.dcdl_segment
      - 0.40
      - 483
 
+The clean-clone CI run of 50c39fa gave the same figures at tt, ss and ff,
+and its lanes carried PRBS7 with no error at tt, ss, ff and at 2.0 Gb/s at
+tt. At the crossed corners (``make crossed CROSSED_BENCH=dcdl,dcdl_q`` on
+3606c0a, runs ``build/crossed-q3``) segment a steps 14.19 ps at most at
+ss_cold and b, c and d 15.19 to 15.43 ps, and at ff_hot_low the bench stops
+on its settle check (signoff/pending, crossed_segment_ss_cold and
+crossed_segment_ff_hot_low).
+
 The next segment moves by 0.36 ps at most when a segment crosses a boundary,
 and clk_e and clk_o step by at least 5.91, 8.22 and 2.13 ps at tt, ss and
 ff. A copy of the deck at static codes (runs ``build/mend3/k1_*`` and

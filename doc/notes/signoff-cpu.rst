@@ -5,8 +5,8 @@ Sign-off CPU time
 ---------
 
 The whole of ``.ci/run`` (the build, the tests and ``signoff run`` on every
-configuration) must take 150 CPU minutes or less of user and system time in
-one clean-clone run, so that a two-core machine finishes within CI's 120
+configuration) must take 135 CPU minutes or less of user and system time in
+one clean-clone run, before the flow,, so that a two-core machine finishes within CI's 120
 minutes. The clean-clone run of commit 441c524 took 305 CPU minutes and 76
 minutes of wall time on 8 cores. The clean-clone run of commit 0fef209
 (``time bash .ci/run``, 8 cores, schematic) took 98.0 CPU minutes of user
@@ -104,7 +104,31 @@ wall time, because the dcdl_q fault now runs the segment sweep at tt alone.
 The dcdl bench rose to 293 to 329 CPU s a corner with the stage 2 segment
 sweep, and the logic bench has 19 cases against 14.
 
-5. Open items
+5. With the buffered stage 2 segment
+------------------------------------
+
+The clean-clone .ci/run of 50c39fa took 174.2 CPU minutes (173.1 user, 1.1
+system) and 37.4 minutes of wall time on 8 cores, over the budget. Its
+specification check took 1,932 s and its faults check 171 s of wall time.
+The items that grew are these, each measured by its bench in that run:
+
+- dcdl bench: 820 to 837 CPU s a corner, of which 490 to 510 s are the
+  stage 2 sweep that moves each segment alone in the lane's placement (105
+  pulses of an 800 MHz train, doc/notes/dcdl-q-own-step.rst) and 310 to
+  350 s the stage 1 decks.
+- lane transistor run: 3.09, 2.70, 3.33 and 2.13 CPU s a bit at tt, ss, ff
+  and tt at 2.0 Gb/s, against 2.3, 1.9, 2.4 and 1.7 in the run of c94ea3f,
+  before the segment's output buffer; the cause has not been traced.
+- block fits: 261, 299, 255 and 220 CPU s in the four lanes and 261, 273
+  and 257 s in the three model benches, against 150 to 178 s in the run of
+  c94ea3f. Since then the front deck and the checks time the second of two
+  strobe edges and coarse 0 has a check of its own; the growth has not been
+  split deck by deck.
+
+None of them has been cut yet, and the run is listed in signoff/pending
+(ci_cpu).
+
+6. Open items
 -------------
 
 The flow of the logic is not in the run yet, and the plan gives it about 30

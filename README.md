@@ -23,24 +23,20 @@ segments whose taps at UI/2 and 3UI/2 clock the even and odd slicers.
 ## Results
 
 The tables give the figures of the whole `.ci/run` from a clean clone of
-commit c94ea3f on 8 cores, which ended SIGNOFF OPEN for `signoff/rx.toml`
-with every failing row listed (17 of 21 specification items met, 3 of 3
-faults caught) and SIGNOFF PASS for `signoff/dq_sampler.toml`. It took 24.6
-minutes of wall time and 104.4 CPU minutes of user and system time
-(`time bash .ci/run`, 103.5 user and 1.0 system), with the specification
-check of rx at 19 minutes of wall time and its faults check at 4. dq_sampler
-is simulated from the capacitance-only extraction of its drawn layout in
-every lane, model and offset bench, PD1 included. Every other block is
-simulated from its schematic, with junction areas and estimated wire loads.
-Tracking and training figures come from the model, whose parameters each
-bench fits from its own block runs at the corner. Every row not met is
-listed in `signoff/pending`, and doc/notes/signoff-cpu.rst gives where the
-CPU time went in earlier runs. A second clean-clone run of 0e13806, which
-adds documents only, gave the same figures in 120.3 CPU minutes (119.3 user,
-1.0 system) and 29.0 minutes of wall time. The last clean-clone run, of
-e838bf8, in which dq_sampler's sampler bench is the offset deck itself, gave
-the same figures in 117.1 CPU minutes (116.1 user, 1.0 system) and 26.4
-minutes of wall time.
+commit 50c39fa on 8 cores, which ended SIGNOFF OPEN for `signoff/rx.toml`
+with every failing row listed (24 of 30 specification items met, 3 of 3
+faults caught) and SIGNOFF PASS for `signoff/dq_sampler.toml`. It took 37.4
+minutes of wall time and 174.2 CPU minutes of user and system time
+(`time bash .ci/run`, 173.1 user and 1.1 system), over the plan's 135
+(`signoff/pending`, ci_cpu), with the specification check of rx at 32
+minutes of wall time and its faults check at 3. dq_sampler is simulated
+from the capacitance-only extraction of its drawn layout in every lane,
+model and offset bench, PD1 included. Every other block is simulated from
+its schematic, with junction areas and estimated wire loads. Tracking and
+training figures come from the model, whose parameters each bench fits from
+its own block runs at the corner. Every row not met is listed in
+`signoff/pending`, and doc/notes/signoff-cpu.rst gives where the CPU time
+went.
 
 The lane carries PRBS7 from the bench DRAM driver through the channel and the
 pads to the words of rx_deser2. Its codes are the ones that rx_top found for
@@ -51,18 +47,18 @@ carry the slicers and deserialisers of eight DQs (doc/notes/clkbuf-eight-dq.rst)
 |---|---|---|---|---|---|
 | PRBS7 errors, pad to word (BL16 burst and 256-bit burst) | 0 | 0 | 0 | 0 | 0 |
 | PRBS7 bits compared | 272 | 272 | 272 | 272 | 254 or more |
-| energy, one DQ path and the strobe path, pJ/bit | 4.51 | 3.78 | 5.41 | 4.25 | 7 at tt |
-| of which the DQ path with the extracted dq_sampler, pJ/bit | 1.18 | 1.02 | 1.37 | 1.09 |  |
-| of which the deserialiser clocks of eight DQs, pJ/bit | 0.81 | 0.70 | 0.93 | 0.80 |  |
+| energy, one DQ path and the strobe path, pJ/bit | 4.59 | 3.86 | 5.48 | 4.33 | 7 at tt |
+| of which the DQ path with the extracted dq_sampler, pJ/bit | 1.18 | 1.03 | 1.37 | 1.10 |  |
+| of which the deserialiser clocks of eight DQs, pJ/bit | 0.81 | 0.70 | 0.93 | 0.81 |  |
 | eye width at the preamp output, transistors | 550 ps | 497 ps | 573 ps | 394 ps |  |
 | eye width at the preamp output, model | 538 ps | 531 ps | 535 ps | 383 ps |  |
-| model against transistors | 2.3% | 6.8% | 6.7% | 2.7% | 20% |
-| even and odd sampling instants from the preamp eye centre, transistors | -6, -1 ps | -27, -23 ps | +11, +13 ps | -14, -20 ps |  |
-| the same two instants from the model at the trained codes | -7, -2 ps | -12, -7 ps | -6, -5 ps | -4, -5 ps |  |
-| trained codes: N1, dcdl, segments a to d, reference tap, slip | 3, 152, 23 20 24 20, 24, 5 | 3, 75, 8 8 8 8, 24, 5 | 2, 131, 43 40 42 40, 23, 6 | 3, 98, 15 10 14 10, 23, 5 |  |
-| line delay below and above the lock code, model | 1,060, 2,528 ps | 740, 4,361 ps | 661, 1,933 ps | 684, 2,904 ps |  |
-| CPU of the transistor run | 2.3 s a bit | 1.9 s a bit | 2.4 s a bit | 1.7 s a bit | 2.5 (plan) |
-| CPU of the model fits and of the logic training | 159 s, 19 s | 178 s, 19 s | 150 s, 21 s | 174 s, 24 s |  |
+| model against transistors | 2.2% | 6.8% | 6.7% | 2.8% | 20% |
+| even and odd sampling instants from the preamp eye centre, transistors | +9, +14 ps | -16, -20 ps | +13, +16 ps | -9, -7 ps |  |
+| the same two instants from the model at the trained codes | +2, +5 ps | -5, -10 ps | -7, -2 ps | -10, -7 ps |  |
+| trained codes: N1, dcdl, segments a to d, reference tap, slip | 3, 153, 22 16 21 16, 24, 5 | 3, 74, 8 0 8 1, 24, 5 | 2, 131, 41 33 41 33, 23, 6 | 3, 98, 13 5 13 5, 23, 5 |  |
+| line delay below and above the lock code, model | 1,067, 2,521 ps | 731, 4,370 ps | 662, 1,932 ps | 684, 2,904 ps |  |
+| CPU of the transistor run | 3.1 s a bit | 2.7 s a bit | 3.3 s a bit | 2.1 s a bit | 2.5 (plan) |
+| CPU of the model fits and of the logic training | 261 s, 32 s | 299 s, 36 s | 255 s, 33 s | 220 s, 27 s |  |
 
 Every burst arrives whole, including the isolated BL16 read. PD1 and PD2
 read constant values in the noiseless transistor run, so their ones
@@ -72,19 +68,26 @@ measure the blocks.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| full read training at 100 MHz, model | 77.9 us | 78.4 us | 89.0 us | 500 us |
-| tracked sampling point from the eye centre, model, worst | 36.6 ps | 39.5 ps | 33.8 ps | 40 ps |
-| of which even phase, odd phase | 33.1, 36.6 ps | 32.0, 39.5 ps | 30.3, 33.8 ps |  |
-| of which settled grid, bursty ramp, stream ramp, reverse ramp | 25.2, 30.4, 36.6, 35.4 ps | 31.9, 38.6, 39.5, 32.9 ps | 28.7, 29.0, 33.8, 25.9 ps |  |
+| full read training at 100 MHz, model | 77.9 us | 76.9 us | 88.5 us | 500 us |
+| tracked sampling point from the eye centre, model, worst | 32.2 ps | missed (44.1 ps) | 35.9 ps | 40 ps |
+| of which even phase, odd phase | 29.7, 32.2 ps | 36.4, 44.1 ps | 29.9, 35.9 ps |  |
+| of which settled grid, bursty ramp, stream ramp, reverse ramp | 24.6, 28.7, 31.4, 32.2 ps | 33.5, 44.1, 41.1, 37.7 ps | 22.6, 24.2, 35.9, 24.6 ps |  |
 | loop dither in a 100% read stream, peak to peak, model | 6.7 ps | 8.3 ps | 5.4 ps | 15 ps (case stream_dither) |
-| lock point N1 and line delay below and above it, model | 3, 1,060, 2,528 ps | 3, 884, 3,532 ps | 2, 577, 2,334 ps |  |
+| lock point N1 and line delay below and above it, model | 3, 1,061, 2,527 ps | 3, 877, 3,540 ps | 2, 573, 2,339 ps |  |
 | offset trim range at the pad, extracted dq_sampler (also row trim_range of `signoff/dq_sampler.toml`) | 82.7 mV | 81.0 mV | 75.5 mV | 45 mV |
 | residual offset at the pad, worst of 30 mismatch samples | 3.38 mV |  |  | 10 mV |
-| delay-line largest step | 8.56 ps | 14.27 ps | 5.80 ps | 15 ps |
-| delay-line least step | 0.80 ps | 5.41 ps | 2.01 ps | above 0 |
+| delay-line largest step | 8.74 ps | 14.33 ps | 5.84 ps | 15 ps |
+| delay-line least step | 0.56 ps | 5.05 ps | 1.66 ps | above 0 |
 | delay-line range | 3,557 ps | 5,077 ps | 2,553 ps | 700 ps |
-| stage 2 segment largest step, 64 codes in a strobe train | 11.41 ps | 13.49 ps | 5.90 ps | 15 ps |
-| stage 2 segment least step | 5.73 ps | 8.08 ps | 1.69 ps | 0 or more |
+| stage 2 segment largest step, each segment moving alone in a strobe train, a, b, c, d | 9.80, 10.75, 10.77, 10.85 ps | 14.79, 14.60, 14.37, 14.95 ps | 5.33, 5.72, 5.82, 5.50 ps | 15 ps |
+| stage 2 segment least step, a, b, c, d | 5.45, 5.85, 5.85, 5.88 ps | 8.08, 8.06, 8.07, 7.87 ps | 2.47, 2.01, 2.21, 2.18 ps | 0 or more |
+
+At ss the bursty and stream ramps miss the 40 ps, so the model bench prints
+no tracking figure there. The figures above at ss are those that the cases
+wrote in the run folder, and the row is listed in `signoff/pending`
+(doc/notes/dcdl-q-own-step.rst). The stage 2 rows come from the dcdl bench,
+which moves one segment at a time over its codes in the lane's placement
+with the other three held (`rx/dcdl_segment.py`).
 
 The logic bench ran 19 cases with no unknown output after reset. Two miss at
 tt on the model case regenerated at eb04384, before dcdl_q took its output
@@ -134,8 +137,7 @@ extraction cuts the preamp's bandwidth from 3.3 to 1.9 GHz at tt and the trim
 range by a fifth to a quarter, and the lane stays error-free on it. The
 slicer's reset and clock inverter were widened to hold the trim range at ss
 (doc/notes/sampler-trim-reset-ss.rst), and the model's delay-line tables were
-brought to the strobe train's boundary steps to hold the tracking row
-(doc/notes/model-line-tables.rst).
+brought to the strobe train's boundary steps (doc/notes/model-line-tables.rst).
 
 ![Layout of dq_sampler](doc/plots/dq_sampler_layout.png)
 
