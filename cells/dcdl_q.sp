@@ -77,7 +77,7 @@ cwr    rout   vss   0.5f
 .subckt dcdl_q_fine_pair turn ret en vdd vss
 xinv   enb    en    vdd  vss  dcdl_q_inv
 
-* The junctions set the fine range to 90 to 93% of the coarse step at ss and
+* The junctions set the fine range to 90 to 92% of the coarse step at ss and
 * 92 to 97% at ff. The ratio is highest with ff devices at 1.14 V and 105 C,
 * so it is held this low at ss to keep every coarse boundary step above 0
 * there. Cell 0's wide return gate switches early on a loaded node's slow

@@ -180,7 +180,8 @@ At ss_cold segments b, c and d step 15.19, 15.32 and 15.43 ps at most, over
 the 15 ps, and segment a 14.19 ps, against 30.3 ps before the output buffer.
 At ff_hot_low the bench stopped on its own settle check: segment a at code
 63 moved 1.29 ps on its repeat against the bench's 1 ps, so the run gave no
-figures. Both stand in ``signoff/pending`` (crossed_segment_ss_cold and
+figures. The first edge after the deck's jump of seven codes comes short,
+as doc/notes/dcdl-q-settle-ff-hot-low.rst shows. Both stand in ``signoff/pending`` (crossed_segment_ss_cold and
 crossed_segment_ff_hot_low).
 
 3.4 Delay line, stage 2 segment from rest

@@ -316,8 +316,9 @@ and tracking, dither and centring figures come from the model.
      - A hand-written gate and deserialiser that passed their benches lived
        on a branch and were lost.
      - minor
-     - Trial cells are kept on main beside the cells in use (the
-       standard-cell gate stays as cells/dqs_gate_stdcell.sp).
+     - Work is committed on main; a trial is removed once decided, and its
+       note cites the last commit that holds it (the standard-cell gate,
+       cells/dqs_gate_stdcell.sp, up to c7e2f35).
      - None.
      - not needed
    * - RV-8
@@ -677,4 +678,54 @@ open are in signoff/pending.
        (doc/notes/prbs-zero-seed.rst).
      - Logic-bench case prbs_stuck_dq_stays_unlocked: PRBS_LOCKED = 0xdf with
        DQ 5 held at 0 (0xff on the checker before).
+     - yes
+
+6. Review of the drawn lane
+===========================
+
+The drawn lane was reviewed again (RE-1 to RE-10 and RP-1 to RP-5). The rows
+below are the findings that the mended stage 2 segment touches; the others
+have no row yet and are not acted on. Figures come from the clean-clone CI
+run of 50c39fa: lane figures from the transistors with the extracted
+dq_sampler, tracking figures from the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Run exists
+   * - RE-1, RP-4
+     - The model's trained sampling instants sit far from the transistors'.
+     - serious
+     - Not made. Row sampling_agreement is locked and listed in
+       signoff/pending.
+     - Lane bench: model against transistors 7.1 and 8.9 ps at tt, 11.3 and
+       9.9 ps at ss, 19.3 and 18.2 ps at ff; no figure printed yet.
+     - partly
+   * - RE-6
+     - A tracking case over 40 ps drops its figure.
+     - serious
+     - Not made; the skews are still one draw a case.
+     - Model bench at ss: bursty and stream ramps 44.1 and 41.1 ps, read
+       from the cases' own files; row tracking in signoff/pending.
+     - partly
+   * - RP-5
+     - The CPU budget is 135 minutes before the flow.
+     - serious
+     - Not met: 174.2 CPU minutes (signoff/pending, ci_cpu;
+       doc/notes/signoff-cpu.rst).
+     - ``time bash .ci/run`` on a clean clone, recorded in README.
+     - yes
+   * - RE-m1
+     - Superseded dcdl_q cells, the standard-cell gate and a logic trial
+       patch in the tree; crossed delay lines not rerun.
+     - minor
+     - Removed; their notes cite 1fb7369 (dcdl_q) and c7e2f35. dcdl and
+       dcdl_q rerun at the four crossings (doc/crossed_corners.rst).
+     - ``make crossed CROSSED_BENCH=dcdl,dcdl_q``, runs build/crossed-q3.
      - yes

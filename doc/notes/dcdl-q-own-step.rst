@@ -136,17 +136,17 @@ The next segment moves by 0.36 ps at most when a segment crosses a boundary,
 and clk_e and clk_o step by at least 5.91, 8.22 and 2.13 ps at tt, ss and
 ff. A copy of the deck at static codes (runs ``build/mend3/k1_*`` and
 ``final_*``) gave b 272.9 ps at code 0 at ss and 192.6 ps at tt with all
-four segments at code 0, a at code 63 440.8 ps at ff, steps from 15 to 16 of
-14.3 ps (a) and 15.1 ps (b) at ss_cold, and every boundary step at 1.37 ps
-or more at ff_hot_low. The earlier cell of the second attempt met the rows
+four segments at code 0, a at code 63 440.8 ps at ff, and every boundary
+step at 1.37 ps or more at ff_hot_low. The earlier cell of the second attempt met the rows
 with less margin at ss (12.87 ps at most, runs ``build/segq2-*``) but took
 284.9 ps at code 0 at ss.
 
-The bench runs the probe and 105 pulses of the whole stage 2 a corner, about
-480 CPU s on this machine against about 175 s for the sweep of segment b that
-it replaces. The fault dcdl_q_short_fine_caps runs segment a alone at tt
-(8.42 ps clean and 61.83 ps patched on the second attempt's cell, 79 CPU s
-each, runs ``build/fault-clean`` and ``build/fault-patched``).
+The bench runs the probe and 105 pulses of the whole stage 2 a corner, 490
+to 510 CPU s in the CI run of 50c39fa against about 175 s for the sweep of
+segment b that it replaces (signoff/pending, ci_cpu). The fault
+dcdl_q_short_fine_caps runs segment a alone at tt, boundaries only: in that
+run its largest boundary step was 9.80 ps clean and 65.36 ps patched, 76 and
+79 CPU s.
 
 6. Model
 --------
@@ -158,7 +158,7 @@ slow at coarse 0 and 3, and took coarse 1 and 2 from the path deck's strobe
 train, so the table's first coarse step at ss was 114.9 ps against 124.0 ps
 for the next. The fine table was stretched to a check at code 1,15 that also
 timed the first edge from rest, and came out at 97 to 102% of the coarse
-step, where the dcdl bench gives 90 to 94%.
+step, where the dcdl bench gives 90 to 97% (92 to 97% at ff).
 
 rx/fits.py now times the front deck and the checks on the second of two
 strobe edges. The coarse table comes from the front deck's chain alone

@@ -6,8 +6,8 @@ Hand-written strobe gate
 
 dqs_gate is built from five true single-phase flip-flops and two C2MOS
 latches, with no scan and no unused reset. It has 155 devices, against 344 in
-the standard-cell gate that it replaces (kept as ``dqs_gate_stdcell`` in
-cells/dqs_gate_stdcell.sp). The ports and the function are unchanged.
+the standard-cell gate that it replaces (``dqs_gate_stdcell`` in
+cells/dqs_gate_stdcell.sp up to commit c7e2f35). The ports and the function are unchanged.
 
 The arm latch and the open latch are transparent while the strobe is low, so
 open only moves between strobe pulses and gated never carries a clipped pulse.

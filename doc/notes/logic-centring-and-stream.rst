@@ -172,7 +172,8 @@ logic. Lint is clean and the smoke test passes. The runs of one change alone
 and the PRBS fault ran on copies of the same tree. The fault fails its case
 as it must (``PRBS_ERRORS 8, injected 36``, ``build/h7-fault/out``). The
 product files keep the present logic because of the miss below, and the
-change is kept as ``rtl/trials/centring-sweep-group-step.patch``.
+change was kept as ``rtl/trials/centring-sweep-group-step.patch`` up to commit
+c7e2f35.
 
 The full logic bench (``build/h7-logic``) gives 13 passes out of 14 cases
 and no unknown outputs. Centring gives -5.0 ps and the stream ramp 39.4 ps,

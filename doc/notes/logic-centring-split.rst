@@ -65,7 +65,7 @@ lane of ``tracking_ramp_bursty`` (seed 21) the run reached code 99, where the
 latest DQ samples 282 ps after its eye centre, against a peak-distortion half
 eye of 276.5 ps, while the lower end stopped at -268 ps. The window centre
 came out a code late, and the split rose from 2 to 3. This is the miss of
-``rtl/trials/centring-sweep-group-step.patch`` on the bursty ramp. Two words
+``rtl/trials/centring-sweep-group-step.patch`` (up to commit c7e2f35) on the bursty ramp. Two words
 give each DQ 32 bits a code, fewer than the 127 of a PRBS7 period, so a rare
 pattern that closes the late edge could go unseen. With eight words a code the same
 sweep ended at code 97 and gave a split of 2. The runs are a probe of the
