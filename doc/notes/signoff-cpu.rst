@@ -125,8 +125,13 @@ The items that grew are these, each measured by its bench in that run:
   strobe edges and coarse 0 has a check of its own; the growth has not been
   split deck by deck.
 
-None of them has been cut yet, and the run is listed in signoff/pending
-(ci_cpu).
+A clean-clone run of db8ce52, with the same decks and figures, took 210.8 CPU
+minutes (209.3 user, 1.5 system) and 42.9 minutes of wall time, and each
+bench took about a fifth more CPU than in the run of 50c39fa (the dcdl
+bench 1,002 to 1,020 s a corner, the lane 2.2 to 4.0 s a bit, the fits 278
+to 341 s), so this machine's CPU time varies by that much between runs.
+None of the items has been cut yet, and the run is listed in
+signoff/pending (ci_cpu).
 
 6. Open items
 -------------

@@ -36,7 +36,10 @@ its schematic, with junction areas and estimated wire loads. Tracking and
 training figures come from the model, whose parameters each bench fits from
 its own block runs at the corner. Every row not met is listed in
 `signoff/pending`, and doc/notes/signoff-cpu.rst gives where the CPU time
-went.
+went. The last clean-clone run, of db8ce52, whose changes after 50c39fa are
+documents, pending text and the crossed-corner runner, gave the same figures
+in 210.8 CPU minutes (209.3 user, 1.5 system) and 42.9 minutes of wall time,
+every bench taking about a fifth more CPU than in the run of 50c39fa.
 
 The lane carries PRBS7 from the bench DRAM driver through the channel and the
 pads to the words of rx_deser2. Its codes are the ones that rx_top found for
